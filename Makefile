@@ -1,0 +1,41 @@
+# Receiver lane build
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
+
+.PHONY: all netlist channel test lane signoff pending clean
+
+all: netlist
+
+# leaf netlists
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# channel model, regenerated from its fit
+channel:
+	$(PYTHON) -m channel.fit_channel --out spice/channel.spice --plot doc/channel_loss.png
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# typical lane run, the main job
+lane: netlist
+	signoff sim signoff/lane.toml lane --corner tt
+
+signoff: netlist
+	signoff run signoff/lane.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
