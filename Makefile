@@ -7,9 +7,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlist channel test lane signoff pending clean
+.PHONY: all setup netlist channel test lane check signoff pending clean
 
 all: netlist
+
+# tools the project installs
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # leaf netlists
 netlist: $(NETLISTS)
@@ -24,17 +28,21 @@ build/netlist/%.spice: cells/%.sch
 channel:
 	$(PYTHON) -m channel.fit_channel --out spice/channel.spice --plot doc/channel_loss.png
 
-test: netlist
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # typical lane run, the main job
-lane: netlist
+lane: setup netlist
 	signoff sim signoff/lane.toml lane --corner tt
 
-signoff: netlist
+signoff: setup netlist
 	signoff run signoff/lane.toml
 
+# everything CI runs, ending with the open items
+check: test signoff pending
+
 pending:
+	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 clean:

@@ -1,0 +1,182 @@
+* front end: pads, termination and both CTLE stages
+
+.param code0=0 code1=0 calbit=0 amp=0.1
+
+* supplies
+VCC vcc 0 {vcc}
+VDD vdd 0 {vdd}
+
+* tail bias from a unit NMOS until the bias cell joins this bench
+VBIAS vddbias 0 {vdd}
+IBIAS vddbias vbn 100u
+XMBIAS vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+
+* far-end driver, 50 ohm per side, AC coupled into the pads
+* amp is the differential peak-to-peak voltage at the pads when they are matched
+VSRCP srcp 0 dc 0 ac 0.5 sin(0 {amp/2} 100meg)
+VSRCN srcn 0 dc 0 ac -0.5 sin(0 {-amp/2} 100meg)
+RSRCP srcp linep 50
+RSRCN srcn linen 50
+CACP linep rxp 100n
+CACN linen rxn 100n
+
+* controls
+VPEAK0 peak0 0 {code0*vdd}
+VPEAK1 peak1 0 {code1*vdd}
+VCAL cal 0 {calbit*vdd}
+
+XPADP rxp vcc 0 rx_pad
+XPADN rxn vcc 0 rx_pad
+XTERM rxp rxn vterm vcc 0 rx_term
+XCTLE1 rxp rxn midp midn peak0 cal vterm vbn vcc vdd 0 ctle1
+XCTLE2 midp midn outp outn peak1 vbn vcc vdd 0 ctle2
+
+* four samplers and the bus wire
+CLOADP outp 0 120f
+CLOADN outn 0 120f
+
+.option noinit
+
+.control
+set num_threads=1
+
+* operating point
+op
+let vterm_v = v(vterm)
+let ctle1_cm_v = (v(midp)+v(midn))/2
+let out_cm_v = (v(outp)+v(outn))/2
+let vcc_ma = -1000*i(vcc)
+let vdd_ua = -1e6*i(vdd)
+let ctle1_tail_v = v(xctle1.tp)
+let ctle2_tail_v = v(xctle2.tp)
+let ctle1_select_v = v(xctle1.mainsel)
+
+* largest VCE among the npn13G2 of both stages, max(a,b) as (a+b+|a-b|)/2
+let vce_a = v(midn)-v(xctle1.ep)
+let vce_b = v(midn)-v(xctle1.etp)
+let vce_c = v(xctle1.ep)-v(xctle1.tp)
+let vce_d = v(xctle1.etp)-v(xctle1.tp)
+let vce_e = v(outn)-v(xctle2.ep)
+let vce_ab = (vce_a+vce_b+abs(vce_a-vce_b))/2
+let vce_cd = (vce_c+vce_d+abs(vce_c-vce_d))/2
+let vce_abcd = (vce_ab+vce_cd+abs(vce_ab-vce_cd))/2
+let vce_max_v = (vce_abcd+vce_e+abs(vce_abcd-vce_e))/2
+
+* largest drain voltage of the lv NMOS, sources and bulks at VSS
+let mos_a = (v(xctle1.tp)+v(xctle2.tp)+abs(v(xctle1.tp)-v(xctle2.tp)))/2
+let mos_b = (v(xctle1.mainlow)+v(xctle1.twinlow)+abs(v(xctle1.mainlow)-v(xctle1.twinlow)))/2
+let mos_vmax_v = (mos_a+mos_b+abs(mos_a-mos_b))/2
+print vterm_v ctle1_cm_v out_cm_v vcc_ma vdd_ua ctle1_tail_v ctle2_tail_v ctle1_select_v vce_max_v mos_vmax_v
+
+* gain and peaking for each PEAK code, bit 0 to ctle1 and bit 1 to ctle2
+foreach code 0 1 2 3
+  if $code = 0
+    alterparam code0=0
+    alterparam code1=0
+  end
+  if $code = 1
+    alterparam code0=1
+    alterparam code1=0
+  end
+  if $code = 2
+    alterparam code0=0
+    alterparam code1=1
+  end
+  if $code = 3
+    alterparam code0=1
+    alterparam code1=1
+  end
+  reset
+  ac lin 1 10meg 10meg
+  let g = db((v(outp)-v(outn))/(v(rxp)-v(rxn)))
+  set gain_low = $&g
+  ac lin 1 5g 5g
+  let g = db((v(outp)-v(outn))/(v(rxp)-v(rxn)))
+  set gain_high = $&g
+  let peak = ($gain_high) - ($gain_low)
+  echo "gain_lf_db_code$code = $gain_low"
+  echo "gain_5g_db_code$code = $gain_high"
+  echo "peaking_db_code$code = $&peak"
+end
+
+* CAL high moves the tails to the twin pair, so the line must not reach the outputs
+alterparam code0=0
+alterparam code1=0
+alterparam calbit=1
+reset
+op
+let cal_ctle1_tail_v = v(xctle1.tp)
+let cal_twin_vce_v = v(midn)-v(xctle1.etp)
+print cal_ctle1_tail_v cal_twin_vce_v
+ac lin 1 10meg 10meg
+let cal_gain_lf_db = db((v(outp)-v(outn))/(v(rxp)-v(rxn)))
+print cal_gain_lf_db
+
+* large signal at 100 MHz, PEAK code 0
+alterparam calbit=0
+set index = 0
+foreach level 0.1 0.4 0.8 1.2 1.6 2.0
+  alterparam amp=$level
+  reset
+  tran 20p 30n
+  let t1 = vecmin(v(xctle1.tp))
+  let t2 = vecmin(v(xctle2.tp))
+  let tail = (t1+t2-abs(t1-t2))/2
+  let va = vecmax(v(midn)-v(xctle1.ep))
+  let vb = vecmax(v(midp)-v(xctle1.en))
+  let vc = vecmax(v(outn)-v(xctle2.ep))
+  let vd = vecmax(v(outp)-v(xctle2.en))
+  let vab = (va+vb+abs(va-vb))/2
+  let vcd = (vc+vd+abs(vc-vd))/2
+  let vce = (vab+vcd+abs(vab-vcd))/2
+  set tail_$index = $&tail
+  set vce_$index = $&vce
+  linearize v(outp) v(outn) v(rxp) v(rxn)
+  let t = time
+  let inside = t ge 10n
+  let share = mean(inside)
+  let w = 2*pi*100e6
+  let vo = v(outp)-v(outn)
+  let vi = v(rxp)-v(rxn)
+  let out_sin = mean(vo*sin(w*t)*inside)/share
+  let out_cos = mean(vo*cos(w*t)*inside)/share
+  let in_sin = mean(vi*sin(w*t)*inside)/share
+  let in_cos = mean(vi*cos(w*t)*inside)/share
+  let gain = 10*log10((out_sin^2+out_cos^2)/(in_sin^2+in_cos^2))
+  set gain_$index = $&gain
+  let next = $index + 1
+  set index = $&next
+end
+
+* compression against the 100 mVppd gain, and the 1 dB point by interpolation
+let amplitudes = vector(6)
+let amplitudes[0] = 0.1
+let amplitudes[1] = 0.4
+let amplitudes[2] = 0.8
+let amplitudes[3] = 1.2
+let amplitudes[4] = 1.6
+let amplitudes[5] = 2.0
+let drop = vector(6)
+let drop[0] = 0
+let drop[1] = ($gain_1) - ($gain_0)
+let drop[2] = ($gain_2) - ($gain_0)
+let drop[3] = ($gain_3) - ($gain_0)
+let drop[4] = ($gain_4) - ($gain_0)
+let drop[5] = ($gain_5) - ($gain_0)
+let compression_800mv_db = drop[2]
+let p1db_mvppd = 0
+let k = 1
+while k < 6
+  if p1db_mvppd = 0
+    if drop[k] le -1
+      let p1db_mvppd = 1000*(amplitudes[k-1]+(amplitudes[k]-amplitudes[k-1])*(-1-drop[k-1])/(drop[k]-drop[k-1]))
+    end
+  end
+  let k = k + 1
+end
+let tail_800mv_v = $tail_2
+let vce_800mv_v = $vce_2
+print compression_800mv_db p1db_mvppd tail_800mv_v vce_800mv_v
+.endc
+
+.end

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed by engineers who had no part in it, with only the specification and the plan in hand. They worked concrete cases through it and reported the faults they could show. Findings 1 to 10 come from the first review, and findings 11 to 14 from a second reading of the plan. Each row says how the design answers the case and which run covers it. A run named here is one that was actually made, and the status says whether that run has been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - A latch whose data pair hangs from emitter followers has no room for its clock pair and tail at slow_cold, and its off device sees VCE near 1.8 V at fast.
+     - blocker
+     - Every data pair is driven collector to base at collector level. Followers only shift clocks down by one VBE.
+     - Level table of cml_latch from bench ``levels`` at slow_cold and fast.
+     - STATUS_1
+   * - 2
+     - Both edge flops on one 1.25 GHz phase put one of them within 50 ps of a transition, and the Alexander pairing drifts with corner.
+     - blocker
+     - E1's flop runs on C1S, which is C1 retimed by one cml_latch on Q2.
+     - Edge-flop margins from bench ``dividers`` at tt.
+     - STATUS_2
+   * - 3
+     - The 100 nF coupling capacitors reach the operating point charged to the first bit, so every level is offset and half the ones read wrong.
+     - blocker
+     - The far-end driver rests at zero differential through the operating point.
+     - Mean sampler input over the first 127 bits, printed by bench ``lane``.
+     - STATUS_3
+   * - 4
+     - A CAL twin pair in ctle2 trims an offset the data never sees and leaves ctle1's offset untrimmed.
+     - major
+     - CAL sits in ctle1, whose twin shares its tails and loads. Pair devices are built from four instances or more.
+     - Offset bench (not built yet).
+     - not yet
+   * - 5
+     - A CDR latency of 10 words makes the bang-bang loop dither over 59 ps, and a combinational phase decode can glitch through a far code.
+     - major
+     - Latency held to 4 words. Rotator pins come straight from flip-flops, and one control bit changes a step.
+     - Logic bench and model (not built yet). The single-bit step is built into the pi's code table.
+     - not yet
+   * - 6
+     - The sequencer's time-outs run on the lane clock they are meant to check, so a missing 5 GHz clock hangs the logic.
+     - major
+     - A REFCLK domain holds the registers and a CLK250 watchdog.
+     - Logic bench (not built yet).
+     - not yet
+   * - 7
+     - demux15 loads on the edge that shifts it, so bits are doubled or dropped with corner.
+     - major
+     - Shift on the rising edge, load on the falling edge with a one-hot enable from div5.
+     - Shift-to-load margins from bench ``demux15`` at tt.
+     - STATUS_7
+   * - 8
+     - A CML-level clock squares up the bipolar interpolating pairs and makes mid-quadrant steps of 20 to 32 ps.
+     - blocker
+     - ck_inbuf feeds the pi a near-sinusoidal clock of about 2 VT peak, proportional to absolute temperature. clk_buf restores the swing.
+     - Rotator-alone sweep of all 64 codes from bench ``rotator`` at tt.
+     - STATUS_8
+   * - 9
+     - No locked corner puts wcs bipolars and -40 C together with the highest VCC.
+     - major
+     - The stress bench runs every corner at VDD 1.26 V and VCC 2.625 V.
+     - Stress bench (not built yet).
+     - not yet
+   * - 10
+     - Followers on every latch would take the lane to 24 pJ/bit.
+     - minor
+     - Followers only in clock distribution.
+     - Energy per bit from bench ``lane`` at tt.
+     - STATUS_10
+   * - 11
+     - Offset trim starts while VTERM is still charging the two 100 nF coupling capacitors (time constant about 0.4 ms), so the trim misses ctle1's loads and tails.
+     - major
+     - The sequencer waits at least 3 ms from REFCLK for VTERM before trim.
+     - STATUS_11_COVER
+     - STATUS_11
+   * - 12
+     - The sense of the TRIM, PID_TH and PID_POL bits is not tied to the circuit, so the trim loop could run with positive feedback.
+     - major
+     - The port table defines every control bit's sense. The model will take the trim slope and the phase table from transistor sweeps driven by the logic's encoding.
+     - Port table in the datasheet. Rotator sweep driven by the code table of ``rxlane.phase``.
+     - STATUS_12
+   * - 13
+     - Rows that must hold with the extracted interpolator are measured on its schematic.
+     - major
+     - Once pi is drawn, CI extracts it before the benches that use it and fails when that netlist is missing.
+     - Not built yet, listed as open.
+     - not yet
+   * - 14
+     - The CAL steering switches of ctle1 see about 1.6 V with CAL off at VCC 2.625 V and 105 C.
+     - major
+     - Tail currents are steered by npn13G2 pairs, so no lv MOS drain touches ctle1's emitters.
+     - STATUS_14_COVER
+     - STATUS_14

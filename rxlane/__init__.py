@@ -1,0 +1,1 @@
+"""Benches, measurements and link model of the receiver lane."""

@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from rxlane.measure import MeasureError, energy_per_bit, eye_height, mean_level
+from rxlane.prbs import prbs7
+
+UI = 100e-12
+
+
+def nrz(bits, amplitude, t_first, delay, edge=20e-12, step=2e-12, isi=0.0):
+    """Differential NRZ with straight edges, plus a fraction isi of the previous bit."""
+    time = np.arange(0, t_first + delay + (len(bits) + 2) * UI, step)
+    levels = np.where(np.asarray(bits) == 1, amplitude, -amplitude).astype(float)
+    previous = np.concatenate(([0.0], levels[:-1]))
+    levels = levels + isi * previous
+    signal = np.zeros_like(time)
+    for k, level in enumerate(levels):
+        start = t_first + delay + k * UI
+        before = levels[k - 1] if k else 0.0
+        ramp = np.clip((time - start) / edge, 0, 1)
+        inside = (time >= start) & (time < start + UI)
+        signal[inside] = before + (level - before) * ramp[inside]
+    return time, signal
+
+
+def test_eye_of_clean_nrz_is_twice_the_amplitude():
+    bits = prbs7(200)
+    time, signal = nrz(bits, 0.1, 1e-9, 2.73e-9)
+    height, delay = eye_height(time, signal, bits, UI, 1e-9, 5e-9)
+    assert height == pytest.approx(0.2, rel=0.01)
+    assert 2.73e-9 + 20e-12 <= delay <= 2.73e-9 + UI
+
+
+def test_eye_scales_with_amplitude():
+    bits = prbs7(200)
+    small = eye_height(*nrz(bits, 0.05, 1e-9, 1e-9), bits, UI, 1e-9, 3e-9)[0]
+    large = eye_height(*nrz(bits, 0.2, 1e-9, 1e-9), bits, UI, 1e-9, 3e-9)[0]
+    assert small == pytest.approx(0.1, rel=0.01)
+    assert large == pytest.approx(0.4, rel=0.01)
+
+
+def test_eye_loses_twice_the_intersymbol_term():
+    bits = prbs7(200)
+    time, signal = nrz(bits, 0.1, 1e-9, 1e-9, isi=0.2)
+    height, _ = eye_height(time, signal, bits, UI, 1e-9, 3e-9)
+    assert height == pytest.approx(0.2 - 2 * 0.02, rel=0.02)
+
+
+def test_inverted_signal_has_a_closed_eye():
+    bits = prbs7(200)
+    time, signal = nrz(bits, 0.1, 1e-9, 1e-9)
+    height, _ = eye_height(time, -signal, bits, UI, 1e-9, 3e-9)
+    assert height < 0
+
+
+def test_eye_refuses_missing_or_garbled_input():
+    bits = prbs7(200)
+    time, signal = nrz(bits, 0.1, 1e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        eye_height([], [], bits, UI, 1e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        eye_height(time, signal[:-5], bits, UI, 1e-9, 3e-9)
+    garbled = signal.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        eye_height(time, garbled, bits, UI, 1e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        eye_height(time, signal, bits * 2, UI, 1e-9, 3e-9)
+
+
+def test_mean_level_shows_a_charged_coupling_offset():
+    bits = prbs7(300)
+    time, signal = nrz(bits, 0.1, 0.0, 0.0)
+    centred = mean_level(time, signal, 0.0, 127 * UI)
+    offset = mean_level(time, signal + 0.1, 0.0, 127 * UI)
+    assert centred == pytest.approx(0.1 / 127, abs=2e-3)
+    assert offset == pytest.approx(0.1 + 0.1 / 127, abs=2e-3)
+    with pytest.raises(MeasureError):
+        mean_level(time, signal, 0.0, 1.0)
+
+
+def test_energy_per_bit_adds_both_supplies():
+    time = np.linspace(0, 10e-9, 101)
+    vcc = np.full_like(time, 0.080)
+    vdd = np.full_like(time, 0.004)
+    energy = energy_per_bit(time, [(2.5, vcc), (1.2, vdd)], 10e9, 1e-9, 9e-9)
+    assert energy == pytest.approx((2.5 * 0.080 + 1.2 * 0.004) / 10e9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, [], 10e9, 1e-9, 9e-9)

@@ -11,7 +11,7 @@ This page fixes what the blocks of the lane agree on, so that each one can be de
 | VSS | 0 V | common ground and substrate |
 | VBN | about 0.55 V | gate line of every tail current source |
 
-Every CML tail is an sg13_lv_nmos to VSS with its gate on VBN. A unit tail is `w=4u l=0.5u`, and it carries 100 uA at 27 C when its drain is at 0.3 V or more. The current follows the bias cell's reference, which is proportional to absolute temperature, so the CML swing scales with VT. A tail of 1 mA is ten units (`m=10` or `ng` and `w` scaled together). No sg13_lv device may see more than 1.32 V across any two terminals, at VCC 2.625 V and VDD 1.26 V.
+Every CML tail is an sg13_lv_nmos to VSS with its gate on VBN. A unit tail is `w=4u l=0.5u`, and it carries 100 uA at 27 C with its drain at 0.5 V (92 uA at 0.3 V, 112 uA at 1 V, because the short channel has a low output resistance). The current follows the bias cell's reference, which is proportional to absolute temperature, so the CML swing scales with VT. A tail of 1 mA is ten units (`m=10` or `ng` and `w` scaled together). No sg13_lv device may see more than 1.32 V across any two terminals, at VCC 2.625 V and VDD 1.26 V.
 
 Until the bias cell is in a bench, a block bench makes VBN itself: 100 uA from VDD into a diode-connected unit NMOS. The lane deck uses the bias cell only.
 

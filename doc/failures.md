@@ -1,0 +1,25 @@
+# Design failures
+
+Each failure we met while building the lane, with its cause and the fix. The runs named are schematic simulations.
+
+## bias
+
+**The hv PMOS mirror was too weak.** With w=2u l=2u the mirror gate sat near 0.41 V, Q2 saturated and the reference current came out 40% low. The sg13_hv_pmos has little drive at 50 uA, so we widened the mirror to w=20u l=2u (VSG about 1.25 V), and R2 keeps Q2's VCE under 1.6 V at fast.
+
+**A supply sweep after a transient settled on a wrong state.** A `.dc` sweep of VCC run straight after the start-up transient in the same control block found the core with its base at 0.55 V instead of 0.73 V and reported an 18% current change. A `reset` before the sweep fixed it, and the change is 0.18%.
+
+**Bracketed instance names break ngspice probes.** Instance arrays such as `Q2[31:0]` netlist to names like `XQ2[31]`, and ngspice's expression parser fails on inner nodes below them. Benches probe plain net names only.
+
+## ctle1 and ctle2
+
+**Code 0 rolled off instead of peaking.** With only the switched MIM fitted, code 0 gave 1.7 dB of loss at 5 GHz, because the two output poles take more than the emitter parasitics give back. A fixed MIM on every emitter (152 and 139 fF) with the switched MIM at 152 and 341 fF now gives 4.0 dB and 12.1 dB at tt.
+
+**A plain lv NMOS could not pull the steering bases down.** The steering bases sit at 1.1 to 1.5 V, so an NMOS pulling them to VSS would see up to 1.5 V from drain to bulk at VCC 2.625 V. A resistive divider with the switch at its lower node, held under 0.8 V by the bottom resistor, drives each select line instead.
+
+**ctle2's tail drain sat too high.** Its emitters sit one VBE below ctle1's output level, which put the tail drain near 1.46 V at 105 C and VCC 2.625 V. A 230 ohm rppd in series with each tail drops 0.4 V, so the drain is 0.95 V at the high supply and 0.64 V at slow_cold.
+
+**ngspice read negative numbers in a list as subtractions.** `compose ... values` with negative entries gave a compression of -4.08 dB instead of -0.15 dB. The frontend deck fills its vector one element at a time.
+
+## Channel model
+
+**The vector fit stalled when too much delay was taken out.** Removing the phase delay at 40 GHz (2547 ps) left an S21 error near 5e-3 whatever the order, up to 4 dB at 20 GHz, because the remainder was no longer causal. We take out only the time of flight at infinite frequency (2483 ps), and the fit error fell to about 5e-5 at order 19.
