@@ -1,0 +1,315 @@
+demux15 bench, 1.25 GHz clock and PRBS7 at 1.25 Gb/s through two cml2cmos
+.include $ROOT/spice/demux15.spice
+
+* supplies, one source a block for the currents
+VCCCK vcc_ck 0 {vcc}
+VCCDATA vcc_data 0 {vcc}
+VDDCK vdd_ck 0 {vdd}
+VDDDATA vdd_data 0 {vdd}
+VDDDIV vdd_div 0 {vdd}
+VDDDMX vdd_dmx 0 {vdd}
+VDDBIAS vdd_bias 0 {vdd}
+
+* tail bias, 100 uA into a unit NMOS
+IBN vdd_bias vbn 100u
+XMBN vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+
+* CML clock at collector level, 250 ohm loads, rising mid-bit
+VCKP ck_source_p 0 pulse({vcc-0.25} {vcc} 1.37n 60p 60p 340p 800p)
+VCKN ck_source_n 0 pulse({vcc} {vcc-0.25} 1.37n 60p 60p 340p 800p)
+RCKP ck_source_p ckin_p 250
+RCKN ck_source_n ckin_n 250
+CCKP ckin_p 0 20f
+CCKN ckin_n 0 20f
+
+* CML data, PRBS7 from 1 ns, 60 ps edges
+VDATAP data_source_p 0 pwl(
++ 0 {vcc} 6.600n {vcc} 6.660n {vcc-0.25} 11.400n {vcc-0.25} 11.460n {vcc} 12.200n {vcc}
++ 12.260n {vcc-0.25} 16.200n {vcc-0.25} 16.260n {vcc} 17.800n {vcc} 17.860n {vcc-0.25} 21.000n {vcc-0.25}
++ 21.060n {vcc} 21.800n {vcc} 21.860n {vcc-0.25} 22.600n {vcc-0.25} 22.660n {vcc} 23.400n {vcc}
++ 23.460n {vcc-0.25} 25.800n {vcc-0.25} 25.860n {vcc} 29.000n {vcc} 29.060n {vcc-0.25} 30.600n {vcc-0.25}
++ 30.660n {vcc} 31.400n {vcc} 31.460n {vcc-0.25} 33.800n {vcc-0.25} 33.860n {vcc} 34.600n {vcc}
++ 34.660n {vcc-0.25} 35.400n {vcc-0.25} 35.460n {vcc} 37.000n {vcc} 37.060n {vcc-0.25} 38.600n {vcc-0.25}
++ 38.660n {vcc} 41.000n {vcc} 41.060n {vcc-0.25} 41.800n {vcc-0.25} 41.860n {vcc} 42.600n {vcc}
++ 42.660n {vcc-0.25} 43.400n {vcc-0.25} 43.460n {vcc} 44.200n {vcc} 44.260n {vcc-0.25} 45.800n {vcc-0.25}
++ 45.860n {vcc} 49.800n {vcc} 49.860n {vcc-0.25} 50.600n {vcc-0.25} 50.660n {vcc} 51.400n {vcc}
++ 51.460n {vcc-0.25} 54.600n {vcc-0.25} 54.660n {vcc} 57.000n {vcc} 57.060n {vcc-0.25} 59.400n {vcc-0.25}
++ 59.460n {vcc} 60.200n {vcc} 60.260n {vcc-0.25} 61.800n {vcc-0.25} 61.860n {vcc} 62.600n {vcc}
++ 62.660n {vcc-0.25} 64.200n {vcc-0.25} 64.260n {vcc} 65.800n {vcc} 65.860n {vcc-0.25} 66.600n {vcc-0.25}
++ 66.660n {vcc} 68.200n {vcc} 68.260n {vcc-0.25} 69.000n {vcc-0.25} 69.060n {vcc} 69.800n {vcc}
++ 69.860n {vcc-0.25} 70.600n {vcc-0.25} 70.660n {vcc} 72.200n {vcc} 72.260n {vcc-0.25} 73.000n {vcc-0.25}
++ 73.060n {vcc} 76.200n {vcc} 76.260n {vcc-0.25} 77.000n {vcc-0.25} 77.060n {vcc} 78.600n {vcc}
++ 78.660n {vcc-0.25} 81.000n {vcc-0.25} 81.060n {vcc} 82.600n {vcc} 82.660n {vcc-0.25} 83.400n {vcc-0.25}
++ 83.460n {vcc} 84.200n {vcc} 84.260n {vcc-0.25} 85.800n {vcc-0.25} 85.860n {vcc} 86.600n {vcc}
++ 86.660n {vcc-0.25} 87.400n {vcc-0.25} 87.460n {vcc} 89.800n {vcc} 89.860n {vcc-0.25} 90.600n {vcc-0.25}
++ 90.660n {vcc} 93.000n {vcc} 93.060n {vcc-0.25} 94.600n {vcc-0.25} 94.660n {vcc} 96.200n {vcc}
++ 96.260n {vcc-0.25} 97.800n {vcc-0.25} 97.860n {vcc} 98.600n {vcc} 98.660n {vcc-0.25} 99.400n {vcc-0.25}
++ 99.460n {vcc} 100.200n {vcc} 100.260n {vcc-0.25} 101.000n {vcc-0.25} 101.060n {vcc} 101.800n {vcc}
++ 101.860n {vcc-0.25} 102.600n {vcc-0.25} 102.660n {vcc} 108.200n {vcc} 108.260n {vcc-0.25}
++ )
+
+VDATAN data_source_n 0 pwl(
++ 0 {vcc-0.25} 6.600n {vcc-0.25} 6.660n {vcc} 11.400n {vcc} 11.460n {vcc-0.25} 12.200n {vcc-0.25}
++ 12.260n {vcc} 16.200n {vcc} 16.260n {vcc-0.25} 17.800n {vcc-0.25} 17.860n {vcc} 21.000n {vcc}
++ 21.060n {vcc-0.25} 21.800n {vcc-0.25} 21.860n {vcc} 22.600n {vcc} 22.660n {vcc-0.25} 23.400n {vcc-0.25}
++ 23.460n {vcc} 25.800n {vcc} 25.860n {vcc-0.25} 29.000n {vcc-0.25} 29.060n {vcc} 30.600n {vcc}
++ 30.660n {vcc-0.25} 31.400n {vcc-0.25} 31.460n {vcc} 33.800n {vcc} 33.860n {vcc-0.25} 34.600n {vcc-0.25}
++ 34.660n {vcc} 35.400n {vcc} 35.460n {vcc-0.25} 37.000n {vcc-0.25} 37.060n {vcc} 38.600n {vcc}
++ 38.660n {vcc-0.25} 41.000n {vcc-0.25} 41.060n {vcc} 41.800n {vcc} 41.860n {vcc-0.25} 42.600n {vcc-0.25}
++ 42.660n {vcc} 43.400n {vcc} 43.460n {vcc-0.25} 44.200n {vcc-0.25} 44.260n {vcc} 45.800n {vcc}
++ 45.860n {vcc-0.25} 49.800n {vcc-0.25} 49.860n {vcc} 50.600n {vcc} 50.660n {vcc-0.25} 51.400n {vcc-0.25}
++ 51.460n {vcc} 54.600n {vcc} 54.660n {vcc-0.25} 57.000n {vcc-0.25} 57.060n {vcc} 59.400n {vcc}
++ 59.460n {vcc-0.25} 60.200n {vcc-0.25} 60.260n {vcc} 61.800n {vcc} 61.860n {vcc-0.25} 62.600n {vcc-0.25}
++ 62.660n {vcc} 64.200n {vcc} 64.260n {vcc-0.25} 65.800n {vcc-0.25} 65.860n {vcc} 66.600n {vcc}
++ 66.660n {vcc-0.25} 68.200n {vcc-0.25} 68.260n {vcc} 69.000n {vcc} 69.060n {vcc-0.25} 69.800n {vcc-0.25}
++ 69.860n {vcc} 70.600n {vcc} 70.660n {vcc-0.25} 72.200n {vcc-0.25} 72.260n {vcc} 73.000n {vcc}
++ 73.060n {vcc-0.25} 76.200n {vcc-0.25} 76.260n {vcc} 77.000n {vcc} 77.060n {vcc-0.25} 78.600n {vcc-0.25}
++ 78.660n {vcc} 81.000n {vcc} 81.060n {vcc-0.25} 82.600n {vcc-0.25} 82.660n {vcc} 83.400n {vcc}
++ 83.460n {vcc-0.25} 84.200n {vcc-0.25} 84.260n {vcc} 85.800n {vcc} 85.860n {vcc-0.25} 86.600n {vcc-0.25}
++ 86.660n {vcc} 87.400n {vcc} 87.460n {vcc-0.25} 89.800n {vcc-0.25} 89.860n {vcc} 90.600n {vcc}
++ 90.660n {vcc-0.25} 93.000n {vcc-0.25} 93.060n {vcc} 94.600n {vcc} 94.660n {vcc-0.25} 96.200n {vcc-0.25}
++ 96.260n {vcc} 97.800n {vcc} 97.860n {vcc-0.25} 98.600n {vcc-0.25} 98.660n {vcc} 99.400n {vcc}
++ 99.460n {vcc-0.25} 100.200n {vcc-0.25} 100.260n {vcc} 101.000n {vcc} 101.060n {vcc-0.25} 101.800n {vcc-0.25}
++ 101.860n {vcc} 102.600n {vcc} 102.660n {vcc-0.25} 108.200n {vcc-0.25} 108.260n {vcc}
++ )
+
+RDATAP data_source_p din_p 250
+RDATAN data_source_n din_n 250
+CDATAP din_p 0 20f
+CDATAN din_n 0 20f
+
+* converters
+XCK ckin_p ckin_n ck vbn vcc_ck vdd_ck 0 cml2cmos
+XDATA din_p din_n din vbn vcc_data vdd_data 0 cml2cmos
+
+* divider and demultiplexer
+XDIV ck clk250 load vdd_div 0 div5
+XDMX din ck load q0 q1 q2 q3 q4 vdd_dmx 0 demux15
+
+* nine more demux15 clock and LOAD pins with their wires, and the logic inputs
+CCK ck 0 150f
+CLOAD load 0 60f
+CDIN din 0 5f
+CCLK250 clk250 0 10f
+CQ0 q0 0 10f
+CQ1 q1 0 10f
+CQ2 q2 0 10f
+CQ3 q3 0 10f
+CQ4 q4 0 10f
+
+.control
+set num_threads=1
+save ck xdmx.lck xdmx.ckd2 load clk250 ckin_p ckin_n xdmx.s0 xdmx.s1 xdmx.s2 xdmx.s3 xdmx.s4 q0 q1 q2 q3 q4 data_source_p vdd_dmx vcc_ck vccck#branch vccdata#branch vddck#branch vdddata#branch vdddiv#branch vdddmx#branch
+tran 1p 113n 0 10p
+linearize
+
+let step = 1p
+let n = length(time)
+let vmid = v(vdd_dmx)[0] / 2
+let vcc = v(vcc_ck)[0]
+let tstart = 10n
+let ui = 800p
+let t0 = 1n
+
+* logic levels as 0 and 1
+let bck = v(ck) gt vmid
+let bckl = v(xdmx.lck) gt vmid
+let bckd = v(xdmx.ckd2) gt vmid
+let bload = v(load) gt vmid
+let bclk = v(clk250) gt vmid
+let bin = (v(ckin_p) - v(ckin_n)) gt 0
+let bm0 = v(xdmx.s0) gt vmid
+let bm1 = v(xdmx.s1) gt vmid
+let bm2 = v(xdmx.s2) gt vmid
+let bm3 = v(xdmx.s3) gt vmid
+let bm4 = v(xdmx.s4) gt vmid
+let bq0 = v(q0) gt vmid
+let bq1 = v(q1) gt vmid
+let bq2 = v(q2) gt vmid
+let bq3 = v(q3) gt vmid
+let bq4 = v(q4) gt vmid
+
+* edges between sample i and i+1
+let edge_ck = bck[1,n-1] - bck[0,n-2]
+let edge_ckl = bckl[1,n-1] - bckl[0,n-2]
+let edge_clk = bclk[1,n-1] - bclk[0,n-2]
+let edge_ckd = bckd[1,n-1] - bckd[0,n-2]
+let edge_load = abs(bload[1,n-1] - bload[0,n-2])
+let edge_in = bin[1,n-1] - bin[0,n-2]
+let edge_m = abs(bm0[1,n-1] - bm0[0,n-2]) + abs(bm1[1,n-1] - bm1[0,n-2]) + abs(bm2[1,n-1] - bm2[0,n-2]) + abs(bm3[1,n-1] - bm3[0,n-2]) + abs(bm4[1,n-1] - bm4[0,n-2])
+let edge_q = abs(bq0[1,n-1] - bq0[0,n-2]) + abs(bq1[1,n-1] - bq1[0,n-2]) + abs(bq2[1,n-1] - bq2[0,n-2]) + abs(bq3[1,n-1] - bq3[0,n-2]) + abs(bq4[1,n-1] - bq4[0,n-2])
+let events = abs(edge_ck) + edge_ckl + edge_clk + edge_in + edge_m + edge_q + abs(edge_ckd) + edge_load
+
+* received words, sampled on each rising CLK250
+let words = vector(40)
+let word_time = vector(40)
+let nwords = 0
+
+let load_setup = 1
+let load_hold = 1
+let clk_setup = 1
+let clk_hold = 1
+let load_hold_open = 0
+let clk_hold_open = 0
+let enable_setup = 1
+let enable_hold = 1
+let enable_hold_open = 0
+let last_load = 0
+let last_close = 0
+let last_m = 0
+let last_q = 0
+let last_cap = 0
+let last_clk = 0
+let last_in = 0
+let last_rise = 0
+let delay_sum = 0
+let delay_count = 0
+let high_sum = 0
+let period_sum = 0
+let last_ck_rise = 0
+let last_ck_fall = 0
+
+let i = 0
+while i < n - 1
+  if events[i] > 0
+    let t = time[i + 1]
+    if t > tstart
+      if edge_m[i] > 0
+        if load_hold_open > 0
+          let load_hold = min(load_hold, t - last_cap)
+          let load_hold_open = 0
+        end
+        let last_m = t
+      end
+      if edge_q[i] > 0
+        if clk_hold_open > 0
+          let clk_hold = min(clk_hold, t - last_clk)
+          let clk_hold_open = 0
+        end
+        let last_q = t
+      end
+      if edge_load[i] > 0
+        if enable_hold_open > 0
+          let enable_hold = min(enable_hold, t - last_close)
+          let enable_hold_open = 0
+        end
+        let last_load = t
+      end
+      if edge_ckd[i] < 0
+        let enable_setup = min(enable_setup, t - last_load)
+        let last_close = t
+        let enable_hold_open = 1
+      end
+      if edge_ckl[i] > 0
+        let load_setup = min(load_setup, t - last_m)
+        let last_cap = t
+        let load_hold_open = 1
+      end
+      if edge_clk[i] > 0
+        let clk_setup = min(clk_setup, t - last_q)
+        let last_clk = t
+        let clk_hold_open = 1
+        let words[nwords] = bq0[i + 1] + 2 * bq1[i + 1] + 4 * bq2[i + 1] + 8 * bq3[i + 1] + 16 * bq4[i + 1]
+        let word_time[nwords] = t
+        let nwords = nwords + 1
+      end
+      if edge_in[i] > 0
+        let last_in = t
+      end
+      if edge_ck[i] > 0
+        if last_in > 0
+          let delay_sum = delay_sum + t - last_in
+          let delay_count = delay_count + 1
+        end
+        if last_ck_fall > last_ck_rise
+          if last_ck_rise > 0
+            let high_sum = high_sum + last_ck_fall - last_ck_rise
+            let period_sum = period_sum + t - last_ck_rise
+          end
+        end
+        let last_ck_rise = t
+      end
+      if edge_ck[i] < 0
+        let last_ck_fall = t
+      end
+    end
+  end
+  let i = i + 1
+end
+
+* sent bits from the ideal source at each bit centre
+let nbits = 140
+let sent = vector(nbits)
+let j = 0
+while j < nbits
+  let k = floor((t0 + (j + 0.5) * ui) / step)
+  let sent[j] = v(data_source_p)[k] gt (vcc - 0.125)
+  let j = j + 1
+end
+
+* word w, bit b holds sent bit base + 5 w + b for the latency that fits best
+let best_errors = 1000
+let best_offset = 0
+let offset = -14
+while offset < -4
+  let errors = 0
+  let w = 1
+  while w < nwords
+    let base = floor((word_time[w] - t0) / ui) + offset
+    let b = 0
+    let word = words[w]
+    while b < 5
+      let bit = word - 2 * floor(word / 2)
+      let word = floor(word / 2)
+      let position = base + b
+      if position >= 0
+        if position < nbits
+          let errors = errors + abs(bit - sent[position])
+        end
+      end
+      let b = b + 1
+    end
+    let w = w + 1
+  end
+  if errors < best_errors
+    let best_errors = errors
+    let best_offset = offset
+  end
+  let offset = offset + 1
+end
+
+let bits_checked = 5 * (nwords - 1)
+let load_setup_ps = load_setup / 1p
+let load_hold_ps = load_hold / 1p
+let enable_setup_ps = enable_setup / 1p
+let enable_hold_ps = enable_hold / 1p
+let clk250_setup_ps = clk_setup / 1p
+let clk250_hold_ps = clk_hold / 1p
+let ck_duty_pct = 100 * high_sum / period_sum
+let ck_delay_ps = delay_sum / delay_count / 1p
+
+* average supply currents after start-up
+let a = floor(tstart / step)
+let vcc_ma = -1000 * mean(i(vccck)[a,n-1]) - 1000 * mean(i(vccdata)[a,n-1])
+let vdd_converters_ma = -1000 * mean(i(vddck)[a,n-1]) - 1000 * mean(i(vdddata)[a,n-1])
+let vdd_div5_ma = -1000 * mean(i(vdddiv)[a,n-1])
+let vdd_demux15_ma = -1000 * mean(i(vdddmx)[a,n-1])
+
+echo "errors = $&best_errors"
+echo "bits = $&bits_checked"
+echo "latency_offset = $&best_offset"
+echo "load_setup_ps = $&load_setup_ps"
+echo "load_hold_ps = $&load_hold_ps"
+echo "enable_setup_ps = $&enable_setup_ps"
+echo "enable_hold_ps = $&enable_hold_ps"
+echo "clk250_setup_ps = $&clk250_setup_ps"
+echo "clk250_hold_ps = $&clk250_hold_ps"
+echo "ck_duty_pct = $&ck_duty_pct"
+echo "ck_delay_ps = $&ck_delay_ps"
+echo "vcc_ma = $&vcc_ma"
+echo "vdd_converters_ma = $&vdd_converters_ma"
+echo "vdd_div5_ma = $&vdd_div5_ma"
+echo "vdd_demux15_ma = $&vdd_demux15_ma"
+.endc
+
+.end

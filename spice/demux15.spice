@@ -1,0 +1,43 @@
+* Five-stage shift register on the rising edge of CK, loaded in parallel on its falling edge through a clock gate
+
+.subckt demux15 DIN CK LOAD Q0 Q1 Q2 Q3 Q4 VDD VSS
+
+* shift register, S4 holds the oldest bit
+XS0 DIN CK S0 VDD VSS cmos_dff
+XS1 S0 CK S1 VDD VSS cmos_dff
+XS2 S1 CK S2 VDD VSS cmos_dff
+XS3 S2 CK S3 VDD VSS cmos_dff
+XS4 S3 CK S4 VDD VSS cmos_dff
+
+* clock delay
+* CK is delayed by two inverters, which stand in for the clock to Q of the shift flops,
+* so the load edge lands near the middle of the shift register's output window at every corner.
+XMC1N CKD1 CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMC1P CKD1 CK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMC2N CKD2 CKD1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMC2P CKD2 CKD1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+
+* enable latch, transparent while CKD2 is high
+XMLAN LOAD CKD2 LATCH VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMLAP LOAD CKD1 LATCH VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMLIN ENB LATCH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMLIP ENB LATCH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMLFN ENF ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMLFP ENF ENB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMLHN ENF CKD1 LATCH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMLHP ENF CKD2 LATCH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+
+* load clock, rises at the falling edge of CKD2 while the latched LOAD is high
+XMGN1 LCK CKD2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMGN2 LCK ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMGP1 GATE CKD2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XMGP2 LCK ENB GATE VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+
+* load register, Qk takes bit k in arrival order
+XL0 S4 LCK Q0 VDD VSS cmos_dff
+XL1 S3 LCK Q1 VDD VSS cmos_dff
+XL2 S2 LCK Q2 VDD VSS cmos_dff
+XL3 S1 LCK Q3 VDD VSS cmos_dff
+XL4 S0 LCK Q4 VDD VSS cmos_dff
+
+.ends

@@ -23,3 +23,15 @@ Each failure we met while building the lane, with its cause and the fix. The run
 ## Channel model
 
 **The vector fit stalled when too much delay was taken out.** Removing the phase delay at 40 GHz (2547 ps) left an S21 error near 5e-3 whatever the order, up to 4 dB at 20 GHz, because the remainder was no longer causal. We take out only the time of flight at infinite frequency (2483 ps), and the fit error fell to about 5e-5 at order 19.
+
+## cml2cmos, div5 and demux15
+
+**One amplifier gave a lopsided clock.** A single five-transistor amplifier and two inverters gave 45% duty at slow and 56% at fast, because the mirrored side moves more slowly and the inverter threshold shifts with corner. Two amplifiers with crossed inputs and a cross-coupled inverter pair keep the converted 1.25 GHz clock between 47% and 52.5%.
+
+**The converter's output inverter was too weak.** A 1u/2u inverter driving about 150 fF of clock net gave 61% duty and 440 ps of delay. A tapered chain ending at 5u/10u fixed it.
+
+**The load enable arrived too late for a mux.** LOAD from a rising-edge flop through buffers and an enable mux reached the load flops about 300 ps after CK rose, which left 68 ps of setup before the falling load edge at tt. A clock-gated load register behind a two-inverter delay balances the window at about 400 ps setup and 375 ps hold.
+
+**The enable latch lost LOAD at slow.** With LOAD registered on the rising edge it reached the enable latch only 136 ps before the latch closed, and nothing loaded. div5 now registers LOAD on the falling edge of CK, which gives 499 ps setup and 279 ps hold at slow.
+
+**A fine time step made the demux15 bench ten times slower.** `tran 1p 113n` limited ngspice's step to about 1 ps. A 10 ps maximum step with interpolated output brought a corner down to 2.5 CPU minutes.
