@@ -221,9 +221,9 @@ foreach name d0flop d0chain d1flop d1chain e0flop e1flop d0even d0odd d1even d1o
     end
     let k = k + 1
   end
-  let s_$name = smin * 1e12
-  let h_$name = hmin * 1e12
-  echo "$name setup $&s_$name hold $&h_$name"
+  let sx = smin * 1e12
+  let hx = hmin * 1e12
+  echo "$name setup $&sx hold $&hx"
 end
 .endc
 

@@ -24,6 +24,7 @@ DRIVER_EDGE = 20e-12
 CLOCK_PERIOD = 200e-12
 CLOCK_EDGE = 30e-12
 CLOCK_SWING = 0.2
+CLOCK_START = 100e-12
 CHANNEL_DELAY_MAX = 4e-9
 SETTLE_WORDS = 3
 WORD_PERIOD = 4e-9
@@ -90,18 +91,26 @@ def control_sources(codes, vdd):
 
 
 def clock_sources(vcc):
-    """5 GHz I and Q from a 50 ohm source per side, Q a quarter period late."""
+    """5 GHz I and Q, 400 mVppd from 50 ohm per side, Q a quarter period late.
+
+    Each side rests at its midpoint through the operating point and starts with
+    half an edge, because a clock parked at one level leaves the npn13G2 pairs
+    unequally self-heated, and that settles over tens of nanoseconds.
+    """
+    high, low = vcc, vcc - 2 * CLOCK_SWING
+    middle = (high + low) / 2
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
     lines = []
-    high = vcc - 0.0
-    low = vcc - 2 * CLOCK_SWING
-    half = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    for name, delay in (("CKI", 0.0), ("CKQ", CLOCK_PERIOD / 4)):
-        for side, first in (("P", low), ("N", high)):
-            second = high if first == low else low
-            lines.append(
-                f"v{name.lower()}{side.lower()} {name}{side}_SRC 0 "
-                f"pulse({first:g} {second:g} {delay:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {half:g} {CLOCK_PERIOD:g})"
-            )
+    for name, start in (("CKI", CLOCK_START), ("CKQ", CLOCK_START + CLOCK_PERIOD / 4)):
+        for side, first, second in (("P", high, low), ("N", low, high)):
+            begin = start + CLOCK_EDGE / 2
+            points = [
+                (0.0, middle), (start, middle), (begin, first), (begin + width, first),
+                (begin + width + CLOCK_EDGE, second), (begin + 2 * width + CLOCK_EDGE, second),
+                (begin + CLOCK_PERIOD, first),
+            ]
+            text = " ".join(f"{time:.4e} {volts:.4f}" for time, volts in points)
+            lines.append(f"v{name.lower()}{side.lower()} {name}{side}_SRC 0 pwl({text}) r={begin:.4e}")
             lines.append(f"r{name.lower()}{side.lower()} {name}{side}_SRC {name}{side} 50")
     return lines
 

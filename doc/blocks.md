@@ -24,7 +24,7 @@ Until the bias cell is in a bench, a block bench makes VBN itself: 100 uA from V
 | interpolator level | set by ck_inbuf | about 2 VT peak, near-sinusoidal | the pi's interpolating pairs |
 | CMOS | 0 and VDD | full | controls, cml2cmos outputs, demux15, div5 |
 
-Data pairs are driven collector to base at collector level, never from a follower, because a data pair fed from a follower leaves no headroom at slow_cold and exceeds VCE 1.6 V at fast. Followers appear only where a clock pair needs the level one VBE lower. A follower is an npn13G2 from VCC with an NMOS tail on VBN.
+Data pairs are driven collector to base at collector level, never from a follower, because a data pair fed from a follower leaves no headroom at slow_cold and exceeds VCE 1.6 V at fast. Followers appear only where a clock pair needs the level one VBE lower. A follower is an npn13G2 from VCC with an rppd drop resistor into an NMOS sink on VBN. The follower's emitter sits near 1.5 V and reaches 1.8 V at VCC 2.625 V, so the resistor keeps the sink's drain under 1.32 V there and above 0.3 V at slow_cold. Any other tail whose emitters sit that high gets the same resistor.
 
 ## Ports
 

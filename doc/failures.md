@@ -35,3 +35,17 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **The enable latch lost LOAD at slow.** With LOAD registered on the rising edge it reached the enable latch only 136 ps before the latch closed, and nothing loaded. div5 now registers LOAD on the falling edge of CK, which gives 499 ps setup and 279 ps hold at slow.
 
 **A fine time step made the demux15 bench ten times slower.** `tran 1p 113n` limited ngspice's step to about 1 ps. A 10 ps maximum step with interpolated output brought a corner down to 2.5 CPU minutes.
+
+## ck_inbuf, pi and clk_buf
+
+**A clock parked at one level skewed the interpolator.** The clock sources sat at one level through the operating point, so npn13G2 self-heating left the pair devices unequally warm, and the pi output showed 41.8% duty and a -30 mV offset that drifted for tens of nanoseconds. The clock sources of every bench now rest at their midpoint through the operating point and start with half an edge, and the duty is 50.0% within 0.07%.
+
+**Arctangent cell sizes gave uneven steps.** With Nx=1 instances carrying up to 1.55 mA, RE times IC was about 1.7 VT and the current sat near the knee of the model, which compressed the heavily loaded pair's weight. Steps ran from 1.9 to 6.2 ps and INL reached 7.8 degrees. Pair devices of Nx=4 and a DAC retuned from the measured law give steps of 2.8 to 3.3 ps.
+
+**A one-pole filter left 10% third harmonic at the pi inputs.** A second RC pole ahead of the followers brings it to 4.8%. A series resistor after the followers was rejected, because the pairs' input capacitance changes with code and would shift the I and Q delays with code.
+
+**The polarity switches saturated at slow.** At 40 um they dropped 0.43 V and left the DAC sources at 0.25 V. At 160 um they keep 0.35 V at least.
+
+**clk_buf came close to two limits at the high supplies.** The follower sink drain sat at 1.315 V at fast with a 450 ohm drop resistor, and the first stage's VCE reached 1.54 V at slow. A 600 ohm drop resistor and a 125 ohm common load resistor bring them to 1.273 V and 1.44 V.
+
+**A follower with its NMOS sink straight on the emitter breaks the lv limit.** The emitter of a clock follower sits near 1.5 V and up to 1.8 V at slow with VCC 2.625 V, above the 1.32 V an sg13_lv drain may see. Every follower now has an rppd drop resistor between its emitter and its sink.
