@@ -5,6 +5,7 @@ Divider chain, samplers, demux14 and edge flops at 10 Gb/s
 .include $ROOT/spice/demux12.spice
 .include $ROOT/spice/demux14.spice
 .include $ROOT/spice/edge_flop.spice
+.include $ROOT/spice/retime.spice
 
 * supplies
 VCC vcc 0 {vcc}
@@ -48,53 +49,54 @@ CWC1P c1ckp vss 20f
 CWC1N c1ckn vss 20f
 
 * PRBS7 at 10 Gb/s and collector level through 50 ohm, 30 ps edges
+* Bits start 260 ps in, so the data clock samples mid-bit and the edge clock on the crossings.
 VRXCM rxcm vss {vcc-0.125}
 VRXP rxs_p rxcm PWL(
-+ 0p -0.125 300p -0.125 330p -0.125 900p -0.125 930p 0.125 1000p 0.125 1030p -0.125 1500p -0.125
-+ 1530p 0.125 1700p 0.125 1730p -0.125 2100p -0.125 2130p 0.125 2200p 0.125 2230p -0.125
-+ 2300p -0.125 2330p 0.125 2400p 0.125 2430p -0.125 2700p -0.125 2730p 0.125 3100p 0.125
-+ 3130p -0.125 3300p -0.125 3330p 0.125 3400p 0.125 3430p -0.125 3700p -0.125 3730p 0.125
-+ 3800p 0.125 3830p -0.125 3900p -0.125 3930p 0.125 4100p 0.125 4130p -0.125 4300p -0.125
-+ 4330p 0.125 4600p 0.125 4630p -0.125 4700p -0.125 4730p 0.125 4800p 0.125 4830p -0.125
-+ 4900p -0.125 4930p 0.125 5000p 0.125 5030p -0.125 5200p -0.125 5230p 0.125 5700p 0.125
-+ 5730p -0.125 5800p -0.125 5830p 0.125 5900p 0.125 5930p -0.125 6300p -0.125 6330p 0.125
-+ 6600p 0.125 6630p -0.125 6900p -0.125 6930p 0.125 7000p 0.125 7030p -0.125 7200p -0.125
-+ 7230p 0.125 7300p 0.125 7330p -0.125 7500p -0.125 7530p 0.125 7700p 0.125 7730p -0.125
-+ 7800p -0.125 7830p 0.125 8000p 0.125 8030p -0.125 8100p -0.125 8130p 0.125 8200p 0.125
-+ 8230p -0.125 8300p -0.125 8330p 0.125 8500p 0.125 8530p -0.125 8600p -0.125 8630p 0.125
-+ 9000p 0.125 9030p -0.125 9100p -0.125 9130p 0.125 9300p 0.125 9330p -0.125 9600p -0.125
-+ 9630p 0.125 9800p 0.125 9830p -0.125 9900p -0.125 9930p 0.125 10000p 0.125 10030p -0.125
-+ 10200p -0.125 10230p 0.125 10300p 0.125 10330p -0.125 10400p -0.125 10430p 0.125 10700p 0.125
-+ 10730p -0.125 10800p -0.125 10830p 0.125 11100p 0.125 11130p -0.125 11300p -0.125 11330p 0.125
-+ 11500p 0.125 11530p -0.125 11700p -0.125 11730p 0.125 11800p 0.125 11830p -0.125 11900p -0.125
-+ 11930p 0.125 12000p 0.125 12030p -0.125 12100p -0.125 12130p 0.125 12200p 0.125 12230p -0.125
-+ 12300p -0.125 12330p 0.125 13000p 0.125 13030p -0.125 13600p -0.125 13630p 0.125 13700p 0.125
-+ 13730p -0.125 14200p -0.125 14230p 0.125 14400p 0.125 14430p -0.125 14800p -0.125 14830p 0.125
-+ 14900p 0.125 14930p -0.125 15000p -0.125 15030p 0.125 15100p 0.125 15130p -0.125 15400p -0.125
-+ 15430p 0.125 15800p 0.125 15830p -0.125 16000p -0.125 16030p 0.125 16100p 0.125 16130p -0.125)
++ 0p -0.125 860p -0.125 890p 0.125 960p 0.125 990p -0.125 1460p -0.125 1490p 0.125 1660p 0.125
++ 1690p -0.125 2060p -0.125 2090p 0.125 2160p 0.125 2190p -0.125 2260p -0.125 2290p 0.125
++ 2360p 0.125 2390p -0.125 2660p -0.125 2690p 0.125 3060p 0.125 3090p -0.125 3260p -0.125
++ 3290p 0.125 3360p 0.125 3390p -0.125 3660p -0.125 3690p 0.125 3760p 0.125 3790p -0.125
++ 3860p -0.125 3890p 0.125 4060p 0.125 4090p -0.125 4260p -0.125 4290p 0.125 4560p 0.125
++ 4590p -0.125 4660p -0.125 4690p 0.125 4760p 0.125 4790p -0.125 4860p -0.125 4890p 0.125
++ 4960p 0.125 4990p -0.125 5160p -0.125 5190p 0.125 5660p 0.125 5690p -0.125 5760p -0.125
++ 5790p 0.125 5860p 0.125 5890p -0.125 6260p -0.125 6290p 0.125 6560p 0.125 6590p -0.125
++ 6860p -0.125 6890p 0.125 6960p 0.125 6990p -0.125 7160p -0.125 7190p 0.125 7260p 0.125
++ 7290p -0.125 7460p -0.125 7490p 0.125 7660p 0.125 7690p -0.125 7760p -0.125 7790p 0.125
++ 7960p 0.125 7990p -0.125 8060p -0.125 8090p 0.125 8160p 0.125 8190p -0.125 8260p -0.125
++ 8290p 0.125 8460p 0.125 8490p -0.125 8560p -0.125 8590p 0.125 8960p 0.125 8990p -0.125
++ 9060p -0.125 9090p 0.125 9260p 0.125 9290p -0.125 9560p -0.125 9590p 0.125 9760p 0.125
++ 9790p -0.125 9860p -0.125 9890p 0.125 9960p 0.125 9990p -0.125 10160p -0.125 10190p 0.125
++ 10260p 0.125 10290p -0.125 10360p -0.125 10390p 0.125 10660p 0.125 10690p -0.125 10760p -0.125
++ 10790p 0.125 11060p 0.125 11090p -0.125 11260p -0.125 11290p 0.125 11460p 0.125 11490p -0.125
++ 11660p -0.125 11690p 0.125 11760p 0.125 11790p -0.125 11860p -0.125 11890p 0.125 11960p 0.125
++ 11990p -0.125 12060p -0.125 12090p 0.125 12160p 0.125 12190p -0.125 12260p -0.125 12290p 0.125
++ 12960p 0.125 12990p -0.125 13560p -0.125 13590p 0.125 13660p 0.125 13690p -0.125 14160p -0.125
++ 14190p 0.125 14360p 0.125 14390p -0.125 14760p -0.125 14790p 0.125 14860p 0.125 14890p -0.125
++ 14960p -0.125 14990p 0.125 15060p 0.125 15090p -0.125 15360p -0.125 15390p 0.125 15760p 0.125
++ 15790p -0.125 15960p -0.125 15990p 0.125 16060p 0.125 16090p -0.125)
 VRXN rxs_n rxcm PWL(
-+ 0p 0.125 300p 0.125 330p 0.125 900p 0.125 930p -0.125 1000p -0.125 1030p 0.125 1500p 0.125
-+ 1530p -0.125 1700p -0.125 1730p 0.125 2100p 0.125 2130p -0.125 2200p -0.125 2230p 0.125
-+ 2300p 0.125 2330p -0.125 2400p -0.125 2430p 0.125 2700p 0.125 2730p -0.125 3100p -0.125
-+ 3130p 0.125 3300p 0.125 3330p -0.125 3400p -0.125 3430p 0.125 3700p 0.125 3730p -0.125
-+ 3800p -0.125 3830p 0.125 3900p 0.125 3930p -0.125 4100p -0.125 4130p 0.125 4300p 0.125
-+ 4330p -0.125 4600p -0.125 4630p 0.125 4700p 0.125 4730p -0.125 4800p -0.125 4830p 0.125
-+ 4900p 0.125 4930p -0.125 5000p -0.125 5030p 0.125 5200p 0.125 5230p -0.125 5700p -0.125
-+ 5730p 0.125 5800p 0.125 5830p -0.125 5900p -0.125 5930p 0.125 6300p 0.125 6330p -0.125
-+ 6600p -0.125 6630p 0.125 6900p 0.125 6930p -0.125 7000p -0.125 7030p 0.125 7200p 0.125
-+ 7230p -0.125 7300p -0.125 7330p 0.125 7500p 0.125 7530p -0.125 7700p -0.125 7730p 0.125
-+ 7800p 0.125 7830p -0.125 8000p -0.125 8030p 0.125 8100p 0.125 8130p -0.125 8200p -0.125
-+ 8230p 0.125 8300p 0.125 8330p -0.125 8500p -0.125 8530p 0.125 8600p 0.125 8630p -0.125
-+ 9000p -0.125 9030p 0.125 9100p 0.125 9130p -0.125 9300p -0.125 9330p 0.125 9600p 0.125
-+ 9630p -0.125 9800p -0.125 9830p 0.125 9900p 0.125 9930p -0.125 10000p -0.125 10030p 0.125
-+ 10200p 0.125 10230p -0.125 10300p -0.125 10330p 0.125 10400p 0.125 10430p -0.125 10700p -0.125
-+ 10730p 0.125 10800p 0.125 10830p -0.125 11100p -0.125 11130p 0.125 11300p 0.125 11330p -0.125
-+ 11500p -0.125 11530p 0.125 11700p 0.125 11730p -0.125 11800p -0.125 11830p 0.125 11900p 0.125
-+ 11930p -0.125 12000p -0.125 12030p 0.125 12100p 0.125 12130p -0.125 12200p -0.125 12230p 0.125
-+ 12300p 0.125 12330p -0.125 13000p -0.125 13030p 0.125 13600p 0.125 13630p -0.125 13700p -0.125
-+ 13730p 0.125 14200p 0.125 14230p -0.125 14400p -0.125 14430p 0.125 14800p 0.125 14830p -0.125
-+ 14900p -0.125 14930p 0.125 15000p 0.125 15030p -0.125 15100p -0.125 15130p 0.125 15400p 0.125
-+ 15430p -0.125 15800p -0.125 15830p 0.125 16000p 0.125 16030p -0.125 16100p -0.125 16130p 0.125)
++ 0p 0.125 860p 0.125 890p -0.125 960p -0.125 990p 0.125 1460p 0.125 1490p -0.125 1660p -0.125
++ 1690p 0.125 2060p 0.125 2090p -0.125 2160p -0.125 2190p 0.125 2260p 0.125 2290p -0.125
++ 2360p -0.125 2390p 0.125 2660p 0.125 2690p -0.125 3060p -0.125 3090p 0.125 3260p 0.125
++ 3290p -0.125 3360p -0.125 3390p 0.125 3660p 0.125 3690p -0.125 3760p -0.125 3790p 0.125
++ 3860p 0.125 3890p -0.125 4060p -0.125 4090p 0.125 4260p 0.125 4290p -0.125 4560p -0.125
++ 4590p 0.125 4660p 0.125 4690p -0.125 4760p -0.125 4790p 0.125 4860p 0.125 4890p -0.125
++ 4960p -0.125 4990p 0.125 5160p 0.125 5190p -0.125 5660p -0.125 5690p 0.125 5760p 0.125
++ 5790p -0.125 5860p -0.125 5890p 0.125 6260p 0.125 6290p -0.125 6560p -0.125 6590p 0.125
++ 6860p 0.125 6890p -0.125 6960p -0.125 6990p 0.125 7160p 0.125 7190p -0.125 7260p -0.125
++ 7290p 0.125 7460p 0.125 7490p -0.125 7660p -0.125 7690p 0.125 7760p 0.125 7790p -0.125
++ 7960p -0.125 7990p 0.125 8060p 0.125 8090p -0.125 8160p -0.125 8190p 0.125 8260p 0.125
++ 8290p -0.125 8460p -0.125 8490p 0.125 8560p 0.125 8590p -0.125 8960p -0.125 8990p 0.125
++ 9060p 0.125 9090p -0.125 9260p -0.125 9290p 0.125 9560p 0.125 9590p -0.125 9760p -0.125
++ 9790p 0.125 9860p 0.125 9890p -0.125 9960p -0.125 9990p 0.125 10160p 0.125 10190p -0.125
++ 10260p -0.125 10290p 0.125 10360p 0.125 10390p -0.125 10660p -0.125 10690p 0.125 10760p 0.125
++ 10790p -0.125 11060p -0.125 11090p 0.125 11260p 0.125 11290p -0.125 11460p -0.125 11490p 0.125
++ 11660p 0.125 11690p -0.125 11760p -0.125 11790p 0.125 11860p 0.125 11890p -0.125 11960p -0.125
++ 11990p 0.125 12060p 0.125 12090p -0.125 12160p -0.125 12190p 0.125 12260p 0.125 12290p -0.125
++ 12960p -0.125 12990p 0.125 13560p 0.125 13590p -0.125 13660p -0.125 13690p 0.125 14160p 0.125
++ 14190p -0.125 14360p -0.125 14390p 0.125 14760p 0.125 14790p -0.125 14860p -0.125 14890p 0.125
++ 14960p 0.125 14990p -0.125 15060p -0.125 15090p 0.125 15360p 0.125 15390p -0.125 15760p -0.125
++ 15790p 0.125 15960p 0.125 15990p -0.125 16060p -0.125 16090p 0.125)
 RRXP rxs_p rxp 50
 RRXN rxs_n rxn 50
 
@@ -110,14 +112,15 @@ XSE1 rxp rxn eckn eckp e1p e1n t4 t0 t0 t0 t0 vbn vcc vdd vss sampler
 
 * 2.5 GHz phases, then C1 at 1.25 GHz from I2
 XDIV1 dckp dckn i2p i2n q2p q2n i2ckp i2ckn q2ckp q2ckn vbn vcc vss div2
-* C1's followers drive 22 clock pairs, the unused quadrature copy only a bleed
-XDIV2 i2ckp i2ckn c1p c1n c1qp c1qn c1ckp c1ckn c1qckp c1qckn vbn vcc vss div2 ni=20 nq=1
+* C1's followers drive twelve clock pairs, the unused quadrature copy only a bleed
+XDIV2 i2ckp i2ckn c1p c1n c1qp c1qn c1ckp c1ckn c1qckp c1qckn vbn vcc vss div2 ni=10 nq=1
+XRT c1p c1n q2ckp q2ckn c1sp c1sn c1sckp c1sckn vbn vcc vss retime
 
-* demultiplexers: D0 on I2, D1 on Q2, both second levels on C1
+* demultiplexers: D0 on I2 then C1, D1 on Q2 then C1S
 XDM0 d0p d0n i2ckp i2ckn c1ckp c1ckn o00p o00n o01p o01n o02p o02n o03p o03n vbn vcc vss demux14
-XDM1 d1p d1n q2ckp q2ckn c1ckp c1ckn o10p o10n o11p o11n o12p o12n o13p o13n vbn vcc vss demux14
+XDM1 d1p d1n q2ckp q2ckn c1sckp c1sckn o10p o10n o11p o11n o12p o12n o13p o13n vbn vcc vss demux14
 
-XEF e0p e0n e1p e1n c1p c1n c1ckp c1ckn q2ckp q2ckn f0p f0n f1p f1n vbn vcc vss edge_flop
+XEF e0p e0n e1p e1n c1ckp c1ckn c1sckp c1sckn f0p f0n f1p f1n vbn vcc vss edge_flop
 
 * cml2cmos inputs and their wire, estimated at 30 fF a side
 CO00P o00p vss 30f
@@ -148,9 +151,15 @@ CC1N c1n vss 30f
 
 .control
 set num_threads=1
+
+* keep only the nets the margins need, so that the loop below runs in seconds
+save v(d0p) v(d0n) v(d1p) v(d1n) v(e0p) v(e0n) v(e1p) v(e1n) v(i2ckp) v(i2ckn) v(q2ckp) v(q2ckn) v(c1ckp) v(c1ckn) v(c1p) v(c1n) v(c1sckp) v(c1sckn) v(c1sp) v(c1sn) v(xdm0.ap) v(xdm0.an) v(xdm0.bp) v(xdm0.bn) v(xdm1.ap) v(xdm1.an)
+save v(xdm1.bp) v(xdm1.bn) v(o00p) v(o00n) v(o01p) v(o01n) v(o02p) v(o02n) v(o03p) v(o03n) v(o10p) v(o10n) v(o11p) v(o11n) v(o12p) v(o12n) v(o13p) v(o13n) v(f0p) v(f0n) v(f1p) v(f1n)
 tran 1p 16n 0 2p
 linearize
 let n = length(time)
+
+* margins count from 3 ns, once both dividers run
 let kstart = 3000
 
 * data at the latch inputs, and each latch's own CKP minus CKN, which captures as it falls
@@ -165,17 +174,17 @@ let c_d1chain = v(q2ckp) - v(q2ckn)
 let d_e0flop = v(e0p) - v(e0n)
 let c_e0flop = v(c1ckn) - v(c1ckp)
 let d_e1flop = v(e1p) - v(e1n)
-let c_e1flop = v(xef.sckn) - v(xef.sckp)
+let c_e1flop = v(c1sckn) - v(c1sckp)
 let d_d0even = v(xdm0.bp) - v(xdm0.bn)
 let c_d0even = v(c1ckn) - v(c1ckp)
 let d_d0odd = v(xdm0.ap) - v(xdm0.an)
 let c_d0odd = v(c1ckp) - v(c1ckn)
 let d_d1even = v(xdm1.bp) - v(xdm1.bn)
-let c_d1even = v(c1ckn) - v(c1ckp)
+let c_d1even = v(c1sckn) - v(c1sckp)
 let d_d1odd = v(xdm1.ap) - v(xdm1.an)
-let c_d1odd = v(c1ckp) - v(c1ckn)
+let c_d1odd = v(c1sckp) - v(c1sckn)
 
-* 1.25 Gb/s outputs against the falling edge of C1, the middle of their bit
+* 1.25 Gb/s outputs against the falling edge of their own second-level clock, the middle of their bit
 let d_o00 = v(o00p) - v(o00n)
 let d_o01 = v(o01p) - v(o01n)
 let d_o02 = v(o02p) - v(o02n)
@@ -186,8 +195,11 @@ let d_o12 = v(o12p) - v(o12n)
 let d_o13 = v(o13p) - v(o13n)
 let d_f0 = v(f0p) - v(f0n)
 let d_f1 = v(f1p) - v(f1n)
-foreach name o00 o01 o02 o03 o10 o11 o12 o13 f0 f1
+foreach name o00 o01 o02 o03 f0
   let c_$name = v(c1p) - v(c1n)
+end
+foreach name o10 o11 o12 o13 f1
+  let c_$name = v(c1sp) - v(c1sn)
 end
 
 * worst setup and hold of each interface, in ps
@@ -199,32 +211,105 @@ foreach name d0flop d0chain d1flop d1chain e0flop e1flop d0even d0odd d1even d1o
   let smin = 1
   let hmin = 1
   let k = kstart
-  while k < n - 1
-    if dd[k] * dd[k+1] < 0
+  while k lt n - 1
+    if dd[k] * dd[k+1] lt 0
       let tx = time[k] + (time[k+1] - time[k]) * dd[k] / (dd[k] - dd[k+1])
-      if tcap > 0
-        if tx - tcap < hmin
+      if tcap gt 0
+        if tx - tcap lt hmin
           let hmin = tx - tcap
         end
         let tcap = -1
       end
       let tlast = tx
     end
-    if cc[k] > 0 & cc[k+1] <= 0
-      let tx = time[k] + (time[k+1] - time[k]) * cc[k] / (cc[k] - cc[k+1])
-      if tlast > 0
-        if tx - tlast < smin
-          let smin = tx - tlast
+    if cc[k] gt 0
+      if cc[k+1] le 0
+        let tx = time[k] + (time[k+1] - time[k]) * cc[k] / (cc[k] - cc[k+1])
+        if tlast gt 0
+          if tx - tlast lt smin
+            let smin = tx - tlast
+          end
         end
+        let tcap = tx
       end
-      let tcap = tx
     end
     let k = k + 1
   end
-  let sx = smin * 1e12
-  let hx = hmin * 1e12
-  echo "$name setup $&sx hold $&hx"
+  let s_$name = smin * 1e12
+  let h_$name = hmin * 1e12
 end
+
+* data samplers into the first demux12 at 5 Gb/s
+let worst = 1e6
+foreach name d0flop d0chain d1flop d1chain
+  let worst = s_$name lt worst ? s_$name : worst
+end
+echo "sampler_demux12_setup_ps = $&worst"
+let worst = 1e6
+foreach name d0flop d0chain d1flop d1chain
+  let worst = h_$name lt worst ? h_$name : worst
+end
+echo "sampler_demux12_hold_ps = $&worst"
+
+* E0 into its flop on C1
+let worst = 1e6
+foreach name e0flop
+  let worst = s_$name lt worst ? s_$name : worst
+end
+echo "edge_c1_setup_ps = $&worst"
+let worst = 1e6
+foreach name e0flop
+  let worst = h_$name lt worst ? h_$name : worst
+end
+echo "edge_c1_hold_ps = $&worst"
+
+* E1 into its flop on C1S
+let worst = 1e6
+foreach name e1flop
+  let worst = s_$name lt worst ? s_$name : worst
+end
+echo "edge_c1s_setup_ps = $&worst"
+let worst = 1e6
+foreach name e1flop
+  let worst = h_$name lt worst ? h_$name : worst
+end
+echo "edge_c1s_hold_ps = $&worst"
+
+* first demux12 into the second level at 2.5 Gb/s
+let worst = 1e6
+foreach name d0even d0odd d1even d1odd
+  let worst = s_$name lt worst ? s_$name : worst
+end
+echo "demux12_second_setup_ps = $&worst"
+let worst = 1e6
+foreach name d0even d0odd d1even d1odd
+  let worst = h_$name lt worst ? h_$name : worst
+end
+echo "demux12_second_hold_ps = $&worst"
+
+* demux14 outputs against the falling edge of C1
+let worst = 1e6
+foreach name o00 o01 o02 o03 o10 o11 o12 o13
+  let worst = s_$name lt worst ? s_$name : worst
+end
+echo "demux14_out_setup_ps = $&worst"
+let worst = 1e6
+foreach name o00 o01 o02 o03 o10 o11 o12 o13
+  let worst = h_$name lt worst ? h_$name : worst
+end
+echo "demux14_out_hold_ps = $&worst"
+
+* edge flop outputs against the falling edge of C1
+let worst = 1e6
+foreach name f0 f1
+  let worst = s_$name lt worst ? s_$name : worst
+end
+echo "edge_out_setup_ps = $&worst"
+let worst = 1e6
+foreach name f0 f1
+  let worst = h_$name lt worst ? h_$name : worst
+end
+echo "edge_out_hold_ps = $&worst"
 .endc
 
 .end

@@ -72,43 +72,43 @@ let clock_in_cm = mean((cp + cn) / 2)
 let clock_in_swing = vecmax(cp) - vecmin(cp)
 let follower_out_cm = mean((fp + fn) / 2)
 let follower_out_swing = vecmax(fp) - vecmin(fp)
-let tail_drain_min = vecmin(mtail) < vecmin(stail) ? vecmin(mtail) : vecmin(stail)
+let tail_drain_min = vecmin(mtail) lt vecmin(stail) ? vecmin(mtail) : vecmin(stail)
 let tail_drain_mean = mean(mtail)
 
 * master: QDP collects on IN from base DP, QDN on IP from DN; slave: on QN from IP, on QP from IN
 let data_vce = vecmax(mn - med)
-let data_vce = vecmax(mp - med) > data_vce ? vecmax(mp - med) : data_vce
-let data_vce = vecmax(dp - sed) > data_vce ? vecmax(dp - sed) : data_vce
-let data_vce = vecmax(dn - sed) > data_vce ? vecmax(dn - sed) : data_vce
+let data_vce = vecmax(mp - med) gt data_vce ? vecmax(mp - med) : data_vce
+let data_vce = vecmax(dp - sed) gt data_vce ? vecmax(dp - sed) : data_vce
+let data_vce = vecmax(dn - sed) gt data_vce ? vecmax(dn - sed) : data_vce
 let data_vbc = vecmax(dp - mn)
-let data_vbc = vecmax(dn - mp) > data_vbc ? vecmax(dn - mp) : data_vbc
-let data_vbc = vecmax(mp - dp) > data_vbc ? vecmax(mp - dp) : data_vbc
-let data_vbc = vecmax(mn - dn) > data_vbc ? vecmax(mn - dn) : data_vbc
+let data_vbc = vecmax(dn - mp) gt data_vbc ? vecmax(dn - mp) : data_vbc
+let data_vbc = vecmax(mp - dp) gt data_vbc ? vecmax(mp - dp) : data_vbc
+let data_vbc = vecmax(mn - dn) gt data_vbc ? vecmax(mn - dn) : data_vbc
 
 * hold pairs cross-couple each latch's own outputs
 let hold_vce = vecmax(mn - meh)
-let hold_vce = vecmax(mp - meh) > hold_vce ? vecmax(mp - meh) : hold_vce
-let hold_vce = vecmax(dp - seh) > hold_vce ? vecmax(dp - seh) : hold_vce
-let hold_vce = vecmax(dn - seh) > hold_vce ? vecmax(dn - seh) : hold_vce
+let hold_vce = vecmax(mp - meh) gt hold_vce ? vecmax(mp - meh) : hold_vce
+let hold_vce = vecmax(dp - seh) gt hold_vce ? vecmax(dp - seh) : hold_vce
+let hold_vce = vecmax(dn - seh) gt hold_vce ? vecmax(dn - seh) : hold_vce
 let hold_vbc = vecmax(mp - mn)
-let hold_vbc = vecmax(dp - dn) > hold_vbc ? vecmax(dp - dn) : hold_vbc
+let hold_vbc = vecmax(dp - dn) gt hold_vbc ? vecmax(dp - dn) : hold_vbc
 
 * clock pairs: the master takes CKN on its data side
 let clock_vce = vecmax(med - mtail)
-let clock_vce = vecmax(meh - mtail) > clock_vce ? vecmax(meh - mtail) : clock_vce
-let clock_vce = vecmax(sed - stail) > clock_vce ? vecmax(sed - stail) : clock_vce
-let clock_vce = vecmax(seh - stail) > clock_vce ? vecmax(seh - stail) : clock_vce
+let clock_vce = vecmax(meh - mtail) gt clock_vce ? vecmax(meh - mtail) : clock_vce
+let clock_vce = vecmax(sed - stail) gt clock_vce ? vecmax(sed - stail) : clock_vce
+let clock_vce = vecmax(seh - stail) gt clock_vce ? vecmax(seh - stail) : clock_vce
 let clock_vbc = vecmax(cn - med)
-let clock_vbc = vecmax(cp - meh) > clock_vbc ? vecmax(cp - meh) : clock_vbc
-let clock_vbc = vecmax(cp - sed) > clock_vbc ? vecmax(cp - sed) : clock_vbc
-let clock_vbc = vecmax(cn - seh) > clock_vbc ? vecmax(cn - seh) : clock_vbc
+let clock_vbc = vecmax(cp - meh) gt clock_vbc ? vecmax(cp - meh) : clock_vbc
+let clock_vbc = vecmax(cp - sed) gt clock_vbc ? vecmax(cp - sed) : clock_vbc
+let clock_vbc = vecmax(cn - seh) gt clock_vbc ? vecmax(cn - seh) : clock_vbc
 
 * followers of the divider, collector on VCC
-let follower_vce = vecmax(supply - fp) > vecmax(supply - fn) ? vecmax(supply - fp) : vecmax(supply - fn)
-let follower_vbc = vecmax(mp - supply) > vecmax(mn - supply) ? vecmax(mp - supply) : vecmax(mn - supply)
+let follower_vce = vecmax(supply - fp) gt vecmax(supply - fn) ? vecmax(supply - fp) : vecmax(supply - fn)
+let follower_vbc = vecmax(mp - supply) gt vecmax(mn - supply) ? vecmax(mp - supply) : vecmax(mn - supply)
 
 * tail NMOS, drain to source
-let tail_vds = vecmax(mtail) > vecmax(stail) ? vecmax(mtail) : vecmax(stail)
+let tail_vds = vecmax(mtail) gt vecmax(stail) ? vecmax(mtail) : vecmax(stail)
 
 echo "data_in_cm_v = $&data_in_cm"
 echo "data_in_swing_v = $&data_in_swing"

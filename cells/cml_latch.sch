@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {param.sym} -400 -560 0 0 {name=s1 value="ntail=10 rload=\{2400/ntail\}"}
-T {ntail: unit tails of 100 uA, rload: load in ohm. The defaults give 1 mA and 250 mV single-ended.} -400 -620 0 0 0.25 0.25 {}
+T {ntail counts unit tails of 100 uA and rload is the load in ohm. The defaults give 1 mA and about 250 mV single-ended.} -400 -620 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -480 0 0 {name=p1 lab=DP}
 C {ipin.sym} -400 -450 0 0 {name=p2 lab=DN}
 C {ipin.sym} -400 -420 0 0 {name=p3 lab=CKP}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 380 -330 0 1 {name=l30 sig_type=std_logic lab=QP}
 C {lab_pin.sym} 340 -300 0 0 {name=l31 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 380 -270 0 1 {name=l32 sig_type=std_logic lab=ED}
 C {lab_pin.sym} 380 -300 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {data pair: two instances a side, because the kit draws mismatch once per instance} 0 -360 0 0 0.15 0.15 {}
+T {data pair, two instances a side, because the kit draws mismatch once per instance} 0 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 560 -300 0 0 {name=QHP1
 model=npn13G2
 spiceprefix=X
@@ -113,7 +113,7 @@ C {lab_pin.sym} 940 -330 0 1 {name=l46 sig_type=std_logic lab=QP}
 C {lab_pin.sym} 900 -300 0 0 {name=l47 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 940 -270 0 1 {name=l48 sig_type=std_logic lab=EH}
 C {lab_pin.sym} 940 -300 0 1 {name=l49 sig_type=std_logic lab=VSS}
-T {hold pair: cross-coupled, same size as the data pair} 560 -360 0 0 0.15 0.15 {}
+T {hold pair, same size as the data pair so that it regenerates as fast as it tracks} 560 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 180 -160 0 0 {name=QCP
 model=npn13G2
 spiceprefix=X
@@ -122,7 +122,7 @@ C {lab_pin.sym} 200 -190 0 1 {name=l50 sig_type=std_logic lab=ED}
 C {lab_pin.sym} 160 -160 0 0 {name=l51 sig_type=std_logic lab=CKP}
 C {lab_pin.sym} 200 -130 0 1 {name=l52 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 200 -160 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {one emitter carries the whole tail} 220 -120 0 0 0.15 0.15 {}
+T {Nx=1 carries tails up to 1.5 mA} 220 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 740 -160 0 0 {name=QCN
 model=npn13G2
 spiceprefix=X

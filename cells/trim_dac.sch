@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Codes above 15 pull current from OUTP, codes below 16 from OUTN. One step is about 20 uA.} -600 -700 0 0 0.25 0.25 {}
+T {Codes above 15 pull current from OUTP, codes below 16 from OUTN. One step is about 23 uA, 1.3 mV at the sampler input with a 1 mA master at 27 C.} -600 -700 0 0 0.25 0.25 {}
 C {opin.sym} -600 -640 0 0 {name=p1 lab=OUTP}
 C {opin.sym} -600 -610 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} -600 -580 0 0 {name=p3 lab=T4}
@@ -65,6 +65,7 @@ C {lab_pin.sym} 120 -630 0 1 {name=l20 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 80 -600 0 0 {name=l21 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 120 -570 0 1 {name=l22 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 120 -600 0 1 {name=l23 sig_type=std_logic lab=VSS}
+T {Nx=1, at most 0.35 mA} 140 -560 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 100 -480 0 0 {name=QLP
 model=npn13G2
 spiceprefix=X
@@ -112,6 +113,7 @@ C {lab_pin.sym} 920 -570 0 1 {name=l40 sig_type=std_logic lab=T4B}
 C {lab_pin.sym} 880 -600 0 0 {name=l41 sig_type=std_logic lab=T4}
 C {lab_pin.sym} 920 -630 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -600 0 1 {name=l43 sig_type=std_logic lab=VDD}
+T {small inverter, the code is static} 940 -560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -480 0 0 {name=MIN4
 l=0.13u
 w=0.5u
@@ -301,7 +303,6 @@ C {lab_pin.sym} 320 -330 0 1 {name=l108 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 280 -300 0 0 {name=l109 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 320 -270 0 1 {name=l110 sig_type=std_logic lab=H1N}
 C {lab_pin.sym} 320 -300 0 1 {name=l111 sig_type=std_logic lab=VSS}
-T {two in series give half a step} 340 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MHBN
 l=0.5u
 w=1u
@@ -335,7 +336,7 @@ C {lab_pin.sym} 720 -330 0 1 {name=l120 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 680 -300 0 0 {name=l121 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 -270 0 1 {name=l122 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} 720 -300 0 1 {name=l123 sig_type=std_logic lab=VSS}
-T {1 steps} 740 -260 0 0 0.15 0.15 {}
+T {1 step} 740 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MGP0
 l=0.13u
 w=2u

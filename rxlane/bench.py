@@ -25,11 +25,17 @@ CLOCK_PERIOD = 200e-12
 CLOCK_EDGE = 30e-12
 CLOCK_SWING = 0.2
 CLOCK_START = 100e-12
+VDD_RAMP_START = 100e-12
+VDD_RAMP = 400e-12
 CHANNEL_DELAY_MAX = 4e-9
-SETTLE_WORDS = 3
+SETTLE_WORDS = 2
 WORD_PERIOD = 4e-9
 
-COMPOSITES = ["sampler", "div2", "demux12", "demux14", "edge_flop", "demux15", "rx_lane", "channel"]
+SWAP_ORDER = [
+    "bias", "rx_pad", "rx_term", "ctle1", "ctle2", "ck_inbuf", "pi", "clk_buf",
+    "cml_latch", "trim_dac", "cml2cmos", "cmos_dff", "div5",
+]
+COMPOSITES = ["sampler", "div2", "retime", "demux12", "demux14", "edge_flop", "demux15", "rx_lane", "channel"]
 
 
 def lane_ports():
@@ -40,7 +46,7 @@ def lane_ports():
         ports += [f"{interpolator}_TH{bit}" for bit in range(15)]
         ports += [f"{interpolator}_POLI", f"{interpolator}_POLQ"]
     ports += [f"D{bit}" for bit in range(40)] + [f"E{bit}" for bit in range(10)]
-    return ports + ["CLK250", "VCC", "VDD", "VSS"]
+    return ports + ["CLK250", "VCC", "VDD", "0"]
 
 
 def read_codes(corner):
@@ -75,7 +81,7 @@ def driver_pwl(bits, sign):
 
 
 def control_sources(codes, vdd):
-    """DC sources for every static control pin of the lane."""
+    """Sources for every static control pin of the lane, rising with VDD."""
     levels = {"CTLE0": codes["ctle"] & 1, "CTLE1": (codes["ctle"] >> 1) & 1, "CAL": 0}
     for sampler in ("D0", "D1", "E0", "E1"):
         code = codes[f"trim_{sampler.lower()}"]
@@ -87,7 +93,11 @@ def control_sources(codes, vdd):
             levels[f"{interpolator}_TH{bit}"] = value
         levels[f"{interpolator}_POLI"] = polarity_i
         levels[f"{interpolator}_POLQ"] = polarity_q
-    return [f"v{name.lower()} {name} 0 {vdd * value:g}" for name, value in levels.items()]
+    return [f"v{name.lower()} {name} 0 {vdd_ramp(vdd * value)}" for name, value in levels.items()]
+
+
+def vdd_ramp(volts):
+    return f"pwl(0 0 {VDD_RAMP_START:g} 0 {VDD_RAMP_START + VDD_RAMP:g} {volts:g})"
 
 
 def clock_sources(vcc):
@@ -115,9 +125,9 @@ def clock_sources(vcc):
     return lines
 
 
-def lane_deck(codes, vcc, vdd, raw):
-    bits = prbs7(BITS_SENT)
-    stop = T_FIRST + BITS_SENT * UNIT_INTERVAL + CHANNEL_DELAY_MAX
+def lane_deck(codes, vcc, vdd, raw, count, netlist=None):
+    bits = prbs7(count)
+    stop = T_FIRST + count * UNIT_INTERVAL + CHANNEL_DELAY_MAX
     ports = lane_ports()
     probes = ["v(xlane.sp)", "v(xlane.sn)", "v(CLK250)", "i(vvcc)", "i(vvdd)"]
     probes += [f"v(D{bit})" for bit in range(40)]
@@ -125,14 +135,16 @@ def lane_deck(codes, vcc, vdd, raw):
     lines = [
         "* receiver lane, PRBS7 through pads and channel",
         f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
     ]
     lines += [f".include {ROOT / 'spice' / name}.spice" for name in COMPOSITES]
     lines += [
         "",
         "* supplies",
+        "* VDD and the CMOS controls start at zero and rise in the first nanosecond, because the",
+        "* hundred bistable CMOS flops of the back end have no operating point that ngspice finds.",
         f"vvcc VCC 0 {vcc:g}",
-        f"vvdd VDD 0 {vdd:g}",
+        f"vvdd VDD 0 {vdd_ramp(vdd)}",
         "",
         "* far-end driver, 50 ohm per side and 200 fF pad",
         f"vtxp TXP_SRC 0 pwl({driver_pwl(bits, 1)})",
@@ -151,11 +163,19 @@ def lane_deck(codes, vcc, vdd, raw):
         "",
         "xlane " + " ".join(ports) + " rx_lane",
         "",
+        "* The default 1 pA current tolerance took about ten Newton iterations a time point",
+        "* around the pads' ESD diodes. At 100 pA it takes under three, five times faster.",
+        ".option abstol=1e-10",
+        "",
+
         ".control",
         "set num_threads=1",
         "set filetype=binary",
         "save " + " ".join(probes),
-        f"tran 1p {stop:.4e} 0 5p",
+        "* The transient's own operating point fails from a cold start, but it converges",
+        "* when a plain operating point has been solved first and leaves its solution behind.",
+        "op",
+        f"tran 1p {stop:.4e} 0 10p",
         f"write {raw} " + " ".join(probes),
         ".endc",
         ".end",
@@ -163,59 +183,134 @@ def lane_deck(codes, vcc, vdd, raw):
     return "\n".join(lines) + "\n", bits, stop
 
 
-def run_ngspice(deck, folder):
-    log = folder / (deck.stem + ".log")
-    result = subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=folder, stdout=open(log, "w"), stderr=subprocess.STDOUT
-    )
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines() if "error" in line.lower() and "errors" not in line.lower()]
-    if result.returncode != 0 or failed or "simulation(s) aborted" in text:
+def start_ngspice(folder, codes, vcc, vdd, count, netlist=None):
+    """Write the lane deck into folder and start ngspice on it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text, bits, stop = lane_deck(codes, vcc, vdd, folder / "lane.raw", count, netlist)
+    (folder / "lane.sp").write_text(text)
+    log = open(folder / "lane.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return process, bits, stop
+
+
+def check_ngspice(process, folder):
+    """Wait for ngspice and stop the bench when it failed."""
+    returncode = process.wait()
+    text = (folder / "lane.log").read_text(errors="replace")
+    failed = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if returncode != 0 or failed or "simulation(s) aborted" in text:
         tail = "\n".join(failed[:5] or text.splitlines()[-10:])
-        raise SystemExit(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
-    return text
+        raise SystemExit(f"ngspice failed in {folder} (exit {returncode}):\n{tail}")
 
 
-def lane(folder, corner, vcc, vdd):
-    codes = read_codes(corner)
-    order = read_bit_order()
-    raw = folder / "lane.raw"
-    text, bits, stop = lane_deck(codes, vcc, vdd, raw)
-    deck = folder / "lane.sp"
-    deck.write_text(text)
-    run_ngspice(deck, folder)
-
-    plot = read_raw(raw)
+def measure_lane(folder, bits, stop, vcc, vdd):
+    plot = read_raw(folder / "lane.raw")
     time = plot["time"]
     if time[-1] < 0.99 * stop:
         raise SystemExit(f"the transient stopped at {time[-1]:g} s of {stop:g} s")
+    figures = {}
 
     # comparison
     first_word = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
     outputs = [plot[f"v(d{bit})"] for bit in range(40)]
     words = compare.sample_words(time, plot["v(clk250)"], outputs, vdd, first_word, stop)
-    errors, compared, _ = compare.count_errors(compare.serialise(words, order), bits[:127])
+    errors, compared, _ = compare.count_errors(compare.serialise(words, read_bit_order()), bits[:127])
+    figures["errors"] = errors
+    figures["bits"] = compared
+
+    # energy over the compared words
+    supplies = [(vcc, -plot["i(vvcc)"]), (vdd, -plot["i(vvdd)"])]
+    figures["energy_pj_per_bit"] = measure.energy_per_bit(time, supplies, BIT_RATE, first_word, stop) * 1e12
 
     # sampler input
     sampler = plot["v(xlane.sp)"] - plot["v(xlane.sn)"]
     eye, delay = measure.eye_height(time, sampler, bits, UNIT_INTERVAL, T_FIRST, CHANNEL_DELAY_MAX)
-    mean = measure.mean_level(time, sampler, T_FIRST + delay, 127 * UNIT_INTERVAL)
+    figures["eye_mv"] = eye * 1e3
+    figures["sampler_mean_mv"] = measure.mean_level(time, sampler, T_FIRST + delay, 127 * UNIT_INTERVAL) * 1e3
+    figures["bits_simulated"] = len(bits)
+    return figures
 
-    # energy over the compared words
-    supplies = [(vcc, -plot["i(vvcc)"]), (vdd, -plot["i(vvdd)"])]
-    energy = measure.energy_per_bit(time, supplies, BIT_RATE, first_word, stop)
 
-    print(f"errors = {errors}")
-    print(f"bits = {compared}")
-    print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
-    print(f"eye_mv = {eye * 1e3:.2f}")
-    print(f"sampler_mean_mv = {mean * 1e3:.3f}")
-    print(f"bits_simulated = {BITS_SENT}")
+def lane(folder, corner, vcc, vdd):
+    codes = read_codes(corner)
+    process, bits, stop = start_ngspice(folder, codes, vcc, vdd, BITS_SENT)
+    check_ngspice(process, folder)
+    for name, value in measure_lane(folder, bits, stop, vcc, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_parallel(jobs, vcc, vdd, count):
+    """Run lane decks, at most one a core at a time, and return their figures by key."""
+    limit = max(1, min(len(jobs), os.cpu_count() or 1))
+    waiting, running, figures = list(jobs), [], {}
+    while waiting or running:
+        while waiting and len(running) < limit:
+            key, subfolder, codes, netlist = waiting.pop(0)
+            running.append((key, subfolder, *start_ngspice(subfolder, codes, vcc, vdd, count, netlist)))
+        key, subfolder, process, bits, stop = running.pop(0)
+        check_ngspice(process, subfolder)
+        figures[key] = measure_lane(subfolder, bits, stop, vcc, vdd)
+    return figures
+
+
+def scan(folder, corner, vcc, vdd, phases, count):
+    """Lane runs at several rotator codes, one ngspice thread each."""
+    codes = read_codes(corner)
+    jobs = [(code, folder / f"phase{code:02d}", dict(codes, phase=code), None) for code in phases]
+    for code, figures in sorted(run_parallel(jobs, vcc, vdd, count).items()):
+        print(f"errors_phase{code:02d} = {figures['errors']}")
+        print(f"bits_phase{code:02d} = {figures['bits']}")
+
+
+def subcircuits(text):
+    """Split a netlist into {name: text of its .subckt block} and the lines outside them."""
+    blocks, outside, name = {}, [], None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            name = words[1].lower()
+            blocks[name] = [line]
+        elif name is not None:
+            blocks[name].append(line)
+            if keyword == ".ends":
+                name = None
+        else:
+            outside.append(line)
+    if name is not None:
+        raise SystemExit(f"subcircuit {name} has no .ends")
+    return {key: "\n".join(value) for key, value in blocks.items()}, outside
+
+
+def bringup(folder, corner, vcc, vdd, count):
+    """The lane on behavioural leaves, then each leaf swapped for its transistors in turn."""
+    codes = read_codes(corner)
+    transistors, outside = subcircuits(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    behavioural, _ = subcircuits((ROOT / "benches" / "behavioural" / "leaves.spice").read_text())
+    missing = [name for name in SWAP_ORDER if name not in transistors or name not in behavioural]
+    if missing:
+        raise SystemExit(f"no transistor or behavioural view of {', '.join(missing)}")
+
+    jobs = []
+    for step in range(len(SWAP_ORDER) + 1):
+        swapped = SWAP_ORDER[:step]
+        views = [transistors[name] for name in swapped]
+        views += [text for name, text in behavioural.items() if name not in swapped]
+        subfolder = folder / f"step{step:02d}"
+        subfolder.mkdir(parents=True, exist_ok=True)
+        netlist = subfolder / "cells.spice"
+        netlist.write_text("\n".join(outside + views) + "\n")
+        jobs.append((step, subfolder, codes, netlist))
+    for step, figures in sorted(run_parallel(jobs, vcc, vdd, count).items()):
+        print(f"errors_step{step:02d} = {figures['errors']}")
+        print(f"bits_step{step:02d} = {figures['bits']}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("bench", choices=["lane", "scan", "bringup"])
+    parser.add_argument("--phases", default="0,8,16,24,32,40,48,56", help="rotator codes of a scan")
+    parser.add_argument("--bits", type=int, default=250, help="bits sent in each scan run")
     arguments = parser.parse_args(argv)
 
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -224,6 +319,11 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     if arguments.bench == "lane":
         lane(folder, corner, vcc, vdd)
+    elif arguments.bench == "bringup":
+        bringup(folder, corner, vcc, vdd, arguments.bits)
+    else:
+        phases = [int(code) for code in arguments.phases.split(",")]
+        scan(folder, corner, vcc, vdd, phases, arguments.bits)
 
 
 if __name__ == "__main__":

@@ -37,10 +37,14 @@ xsampe1 SP SN ECKN ECKP T1P T1N TRIM_E1_4 TRIM_E1_3 TRIM_E1_2 TRIM_E1_1 TRIM_E1_
 
 * dividers, I2 and Q2 at 2.5 GHz, C1 at 1.25 GHz
 xdivide2 DCKP DCKN I2P I2N Q2P Q2N I2CKP I2CKN Q2CKP Q2CKN VBN VCC VSS div2
-xdivide4 I2CKP I2CKN C1P C1N C1QP C1QN C1CKP C1CKN C1QCKP C1QCKN VBN VCC VSS div2 nq=1
+* C1's followers drive twelve clock pairs, the unused quadrature copy only a bleed
+xdivide4 I2CKP I2CKN C1P C1N C1QP C1QN C1CKP C1CKN C1QCKP C1QCKN VBN VCC VSS div2 ni=10 nq=1
+
+* C1S, C1 retimed on Q2
+xretime C1P C1N Q2CKP Q2CKN C1SP C1SN C1SCKP C1SCKN VBN VCC VSS retime
 
 * edge flops, E1 on C1S
-xedge T0P T0N T1P T1N C1P C1N C1CKP C1CKN Q2CKP Q2CKN F0P F0N F1P F1N VBN VCC VSS edge_flop
+xedge T0P T0N T1P T1N C1CKP C1CKN C1SCKP C1SCKN F0P F0N F1P F1N VBN VCC VSS edge_flop
 
 * data demultiplexers, D1 a quarter of the 2.5 GHz period later
 xdemuxd0 S0P S0N I2CKP I2CKN C1CKP C1CKN A0P A0N A1P A1N A2P A2N A3P A3N VBN VCC VSS demux14
@@ -73,5 +77,39 @@ xdemuxb2 B2 CK125 LOAD D30 D31 D32 D33 D34 VDD VSS demux15
 xdemuxb3 B3 CK125 LOAD D35 D36 D37 D38 D39 VDD VSS demux15
 xdemuxf0 F0 CK125 LOAD E0 E1 E2 E3 E4 VDD VSS demux15
 xdemuxf1 F1 CK125 LOAD E5 E6 E7 E8 E9 VDD VSS demux15
+
+* wire estimates from the floorplan sketch, 0.2 fF/um
+cwiresp SP VSS 60f
+cwiresn SN VSS 60f
+cwiredckp DCKP VSS 50f
+cwiredckn DCKN VSS 50f
+cwireeckp ECKP VSS 30f
+cwireeckn ECKN VSS 30f
+cwirec1p C1CKP VSS 30f
+cwirec1n C1CKN VSS 30f
+cwirec1sp C1SCKP VSS 30f
+cwirec1sn C1SCKN VSS 30f
+cwireck125 CK125 VSS 150f
+cwireload LOAD VSS 60f
+cwirea0p A0P VSS 30f
+cwirea0n A0N VSS 30f
+cwirea1p A1P VSS 30f
+cwirea1n A1N VSS 30f
+cwirea2p A2P VSS 30f
+cwirea2n A2N VSS 30f
+cwirea3p A3P VSS 30f
+cwirea3n A3N VSS 30f
+cwireb0p B0P VSS 30f
+cwireb0n B0N VSS 30f
+cwireb1p B1P VSS 30f
+cwireb1n B1N VSS 30f
+cwireb2p B2P VSS 30f
+cwireb2n B2N VSS 30f
+cwireb3p B3P VSS 30f
+cwireb3n B3N VSS 30f
+cwiref0p F0P VSS 30f
+cwiref0n F0N VSS 30f
+cwiref1p F1P VSS 30f
+cwiref1n F1N VSS 30f
 
 .ends rx_lane

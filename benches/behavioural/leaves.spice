@@ -44,7 +44,7 @@ xstage INP INN OUTP OUTN PEAK VDD VSS VCC ctle_stage
 .ends ctle2
 
 * latch state x tracks the data while CKP is above CKN and regenerates otherwise
-.subckt cml_latch DP DN CKP CKN QP QN VBN VCC VSS itail=1m rload=250
+.subckt cml_latch DP DN CKP CKN QP QN VBN VCC VSS ntail=10 rload=240
 cdp DP VSS 8f
 cdn DN VSS 8f
 cckp CKP VSS 8f

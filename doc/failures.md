@@ -49,3 +49,19 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **clk_buf came close to two limits at the high supplies.** The follower sink drain sat at 1.315 V at fast with a 450 ohm drop resistor, and the first stage's VCE reached 1.54 V at slow. A 600 ohm drop resistor and a 125 ohm common load resistor bring them to 1.273 V and 1.44 V.
 
 **A follower with its NMOS sink straight on the emitter breaks the lv limit.** The emitter of a clock follower sits near 1.5 V and up to 1.8 V at slow with VCC 2.625 V, above the 1.32 V an sg13_lv drain may see. Every follower now has an rppd drop resistor between its emitter and its sink.
+
+## cml_latch, trim_dac and the CML composites
+
+**Latch parameters fell off the subcircuit line.** xschem 3.4.7 with top_is_subckt takes subcircuit parameters only from a symbol beside the schematic, so a template in the schematic's own block was lost. A `param.sym` instance at the top of the schematic writes `ntail` and `rload` as `.param` defaults in the body, which an instance value overrides in ngspice.
+
+**trim_dac lost its operating point when the code changed side.** The idle cascode's emitter floated with no current and the transient stopped with "timestep too small". An equal half-step bleed on both sides keeps both cascodes conducting.
+
+**One trim cascode could not meet both voltage limits.** With VBE spanning 0.6 to 0.95 V over temperature, no single base voltage keeps VCE under 1.6 V and the lv drain under 1.32 V together. Two stacked npn13G2 with bases at 0.8 and 0.56 of VCC share the voltage.
+
+**A narrow half-step device did not track the tail.** A w=0.4u half-step cell gave 8.9 uA at tt but 7.3 uA at slow_cold against the 100 uA unit, because of the narrow-width effect. Cells of w=1u l=0.5u, two in series for the half step, hold a ratio of 0.48 at every corner.
+
+**`>` and `<` in ngspice `let` lines are redirections.** They gave "RHS invalid" in the margin scripts, which now use `gt` and `lt`.
+
+**The margin loop walked the whole plot.** Measuring margins over a plot with thousands of saved vectors took more than ten minutes. The dividers bench saves only the nets it measures and finishes in about 80 s of post-processing.
+
+**The first divider pattern sampled on the data edges.** The pattern's start put the data clock on the transitions. The bits now start 260 ps in, so the data clock samples mid-bit and the edge clock samples the crossings.

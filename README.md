@@ -1,0 +1,46 @@
+# 10 Gb/s NRZ receiver lane on IHP SG13G2
+
+This is the receiver half of a serial lane for chip-to-chip links across a board. It takes 10 Gb/s NRZ from a pad pair, equalises the roughly 40 cm of FR-4 in front of it, samples at half rate with a phase-rotator clock and hands 250 Mb/s CMOS bits to the logic. The fast path is npn13G2 current-mode logic on VCC = 2.5 V. Bias, trims, the last demultiplexing and the logic are sg13_lv CMOS on VDD = 1.2 V. Every block of the data path is a transistor-level schematic on the kit's devices.
+
+```
+RXP/RXN -> rx_pad -> rx_term -> ctle1 -> ctle2 -+-> sampler D0 (DCK)  -> demux14 -> 4 x cml2cmos -> 4 x demux15 -> D[19:0]
+                                                 +-> sampler D1 (DCKB) -> demux14 -> 4 x cml2cmos -> 4 x demux15 -> D[39:20]
+                                                 +-> sampler E0 (ECK)  -> edge flop (C1)  -> cml2cmos -> demux15 -> E[4:0]
+                                                 +-> sampler E1 (ECKB) -> edge flop (C1S) -> cml2cmos -> demux15 -> E[9:5]
+CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) -> div2 (C1) -> cml2cmos -> div5 -> CLK250
+                                -> pi (edge) -> clk_buf -> ECK          Q2 latch -> C1S
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do all the set-up on a fresh machine. The first runs the main job, the lane at the typical corner with PRBS7 through the channel. The second runs everything CI runs: it netlists every schematic, runs the unit tests, runs the whole sign-off and prints the open items.
+
+```
+make lane
+make check
+```
+
+Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf and pytest) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`.
+
+## Where things are
+
+| Folder | What it holds |
+|---|---|
+| cells/ | the leaf cells as xschem schematics, netlisted into build/netlist by `make netlist` |
+| spice/ | the composites written by hand (sampler, div2, retime, demux12, demux14, edge_flop, demux15), the lane top rx_lane, and the generated channel |
+| channel/ | the channel generator, which fits the stripline and writes spice/channel.spice |
+| benches/ | ngspice decks of the block benches, the behavioural stand-ins used to bring the lane up, and the lane's code table |
+| rxlane/ | the lane bench, PRBS generators, the comparison and the waveform measurements |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| doc/ | the datasheet, block interfaces, floorplan sketch, design review and design failures |
+| tests/ | unit tests of the measurements, the comparison and the channel |
+
+## Status
+
+This is the first lane: every block is a first cut, closed at the typical corner only. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
