@@ -18,13 +18,13 @@ The plan was reviewed by engineers who had no part in it, with only the specific
      - blocker
      - Every data pair is driven collector to base at collector level. Followers only shift clocks down by one VBE.
      - Level table of cml_latch from bench ``levels`` at slow_cold and fast.
-     - STATUS_1
+     - done: at slow_cold the tail drain keeps 0.34 V and the clock pair's VCE is 1.26 V at most; at fast the data pair's VCE is 0.91 V and the clock pair's 1.22 V
    * - 2
      - Both edge flops on one 1.25 GHz phase put one of them within 50 ps of a transition, and the Alexander pairing drifts with corner.
      - blocker
      - E1's flop runs on C1S, which is C1 retimed by one cml_latch on Q2.
      - Edge-flop margins from bench ``dividers`` at tt.
-     - STATUS_2
+     - done at tt: 80 ps setup and 119 ps hold on C1, 70 and 129 ps on C1S; slow corners not run yet
    * - 3
      - The 100 nF coupling capacitors reach the operating point charged to the first bit, so every level is offset and half the ones read wrong.
      - blocker
@@ -54,13 +54,13 @@ The plan was reviewed by engineers who had no part in it, with only the specific
      - major
      - Shift on the rising edge, load on the falling edge with a one-hot enable from div5.
      - Shift-to-load margins from bench ``demux15`` at tt.
-     - STATUS_7
+     - done: 400 ps setup and 373 ps hold at tt, 382 and 382 ps at slow
    * - 8
      - A CML-level clock squares up the bipolar interpolating pairs and makes mid-quadrant steps of 20 to 32 ps.
      - blocker
      - ck_inbuf feeds the pi a near-sinusoidal clock of about 2 VT peak, proportional to absolute temperature. clk_buf restores the swing.
      - Rotator-alone sweep of all 64 codes from bench ``rotator`` at tt.
-     - STATUS_8
+     - done: INL 1.01, 0.94 and 0.98 degrees and largest step 3.30, 3.31 and 3.31 ps at tt, slow and slow_cold (schematic)
    * - 9
      - No locked corner puts wcs bipolars and -40 C together with the highest VCC.
      - major
@@ -77,14 +77,14 @@ The plan was reviewed by engineers who had no part in it, with only the specific
      - Offset trim starts while VTERM is still charging the two 100 nF coupling capacitors (time constant about 0.4 ms), so the trim misses ctle1's loads and tails.
      - major
      - The sequencer waits at least 3 ms from REFCLK for VTERM before trim.
-     - STATUS_11_COVER
-     - STATUS_11
+     - Bench ``term_powerup`` at tt: the pads reach within 50 mV of VTERM 1.50 ms after power-up. The sequencer rule waits on the logic.
+     - case holds; logic not built yet
    * - 12
      - The sense of the TRIM, PID_TH and PID_POL bits is not tied to the circuit, so the trim loop could run with positive feedback.
      - major
      - The port table defines every control bit's sense. The model will take the trim slope and the phase table from transistor sweeps driven by the logic's encoding.
      - Port table in the datasheet. Rotator sweep driven by the code table of ``rxlane.phase``.
-     - STATUS_12
+     - sense defined; model not built yet
    * - 13
      - Rows that must hold with the extracted interpolator are measured on its schematic.
      - major
@@ -95,5 +95,5 @@ The plan was reviewed by engineers who had no part in it, with only the specific
      - The CAL steering switches of ctle1 see about 1.6 V with CAL off at VCC 2.625 V and 105 C.
      - major
      - Tail currents are steered by npn13G2 pairs, so no lv MOS drain touches ctle1's emitters.
-     - STATUS_14_COVER
-     - STATUS_14
+     - Bench ``frontend`` at every corner with VCC 2.625 V and VDD 1.26 V and CAL low: lv devices see 0.96 V at most. CAL high was run at nominal supplies only. The stress bench with CAL on and off is not built yet.
+     - fixed in ctle1; stress run open

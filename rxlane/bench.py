@@ -129,7 +129,7 @@ def lane_deck(codes, vcc, vdd, raw, count, netlist=None):
     bits = prbs7(count)
     stop = T_FIRST + count * UNIT_INTERVAL + CHANNEL_DELAY_MAX
     ports = lane_ports()
-    probes = ["v(xlane.sp)", "v(xlane.sn)", "v(CLK250)", "i(vvcc)", "i(vvdd)"]
+    probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.dckp)", "v(xlane.dckn)", "v(CLK250)", "i(vvcc)", "i(vvdd)"]
     probes += [f"v(D{bit})" for bit in range(40)]
 
     lines = [
@@ -165,7 +165,8 @@ def lane_deck(codes, vcc, vdd, raw, count, netlist=None):
         "",
         "* The default 1 pA current tolerance took about ten Newton iterations a time point",
         "* around the pads' ESD diodes. At 100 pA it takes under three, five times faster.",
-        ".option abstol=1e-10",
+        "* Gear integration, because trapezoidal steps collapsed at the first data edges.",
+        ".option abstol=1e-10 reltol=2e-3 method=gear",
         "",
 
         ".control",

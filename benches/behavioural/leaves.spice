@@ -50,7 +50,7 @@ cdn DN VSS 8f
 cckp CKP VSS 8f
 cckn CKN VSS 8f
 bstate VSS x i = 1m * (0.5 * (1 + tanh((v(CKP) - v(CKN)) / 0.03)) * tanh(v(DP, DN) / 0.04)
-+ + (0.5 - 0.5 * tanh((v(CKP) - v(CKN)) / 0.03)) * tanh(2 * v(x)) - v(x))
++ + (0.5 - 0.5 * tanh((v(CKP) - v(CKN)) / 0.03)) * tanh(1.5 * v(x)) - v(x))
 cstate x VSS 10f
 bp qp0 VSS v = v(VCC) - 0.125 + 0.125 * v(x)
 bn qn0 VSS v = v(VCC) - 0.125 - 0.125 * v(x)
@@ -106,10 +106,10 @@ cout OUT VSS 20f
 * master follows D while CK is low, slave follows the master while CK is high
 .subckt cmos_dff D CK Q VDD VSS
 bmaster VSS m i = 1m * ((0.5 - 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * (2 * v(D) / v(VDD) - 1)
-+ + (0.5 + 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * tanh(2 * v(m)) - v(m))
++ + (0.5 + 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * tanh(1.5 * v(m)) - v(m))
 cmaster m VSS 20f
 bslave VSS s i = 1m * ((0.5 + 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * tanh(2 * v(m))
-+ + (0.5 - 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * tanh(2 * v(s)) - v(s))
++ + (0.5 - 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * tanh(1.5 * v(s)) - v(s))
 cslave s VSS 20f
 bq q0 VSS v = v(VDD) * 0.5 * (1 + tanh(3 * v(s)))
 rq q0 Q 200

@@ -65,3 +65,13 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **The margin loop walked the whole plot.** Measuring margins over a plot with thousands of saved vectors took more than ten minutes. The dividers bench saves only the nets it measures and finishes in about 80 s of post-processing.
 
 **The first divider pattern sampled on the data edges.** The pattern's start put the data clock on the transitions. The bits now start 260 ps in, so the data clock samples mid-bit and the edge clock samples the crossings.
+
+## Lane deck
+
+**The whole lane floated.** The first lane deck tied the top cell's VSS port to a net named VSS that nothing grounded, so every node sat near VCC, the samplers never switched and the run looked fast. The lane's ground port is now node 0.
+
+**The pads' ESD diodes cost ten Newton iterations a time point.** With ngspice's default current tolerance of 1 pA, the lane took about ten iterations a time point around the diodes' picoampere currents. At 100 pA it takes 2.5, five times faster, and nothing in the lane is measured below microamperes.
+
+**The lane had no operating point that ngspice could find.** Gmin and source stepping failed once the hundred bistable CMOS flops of the back end were in the deck, while the CML part alone converged. VDD and the CMOS controls now rest at zero through the operating point and rise in the first nanosecond, which is also the usual power-up order. The transient's own operating point still failed from a cold start, and a plain `op` run first leaves a solution from which it converges.
+
+**Behavioural latches had no slope at the clock's midpoint.** The stand-in latch weighted its regeneration term by half when the clock sat at its midpoint, and with a gain of 2 the state node's conductance vanished, so the operating point met a singular matrix. A regeneration gain of 1.5 keeps a slope there and still holds the state.
