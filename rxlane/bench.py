@@ -46,7 +46,7 @@ def lane_ports():
         ports += [f"{interpolator}_TH{bit}" for bit in range(15)]
         ports += [f"{interpolator}_POLI", f"{interpolator}_POLQ"]
     ports += [f"D{bit}" for bit in range(40)] + [f"E{bit}" for bit in range(10)]
-    return ports + ["CLK250", "VCC", "VDD", "0"]
+    return ports + ["CLK250", "VCC_LANE", "VDD_LANE", "0"]
 
 
 def read_codes(corner):
@@ -141,10 +141,12 @@ def lane_deck(codes, vcc, vdd, raw, count, netlist=None):
     lines += [
         "",
         "* supplies",
+        "* The supply nodes must not be named vcc or vdd: below an OSDI device ngspice reads",
+        "* such a node as the corner parameter of that name and leaves it unconnected.",
         "* VDD and the CMOS controls start at zero and rise in the first nanosecond, because the",
         "* hundred bistable CMOS flops of the back end have no operating point that ngspice finds.",
-        f"vvcc VCC 0 {vcc:g}",
-        f"vvdd VDD 0 {vdd_ramp(vdd)}",
+        f"vvcc VCC_LANE 0 {vcc:g}",
+        f"vvdd VDD_LANE 0 {vdd_ramp(vdd)}",
         "",
         "* far-end driver, 50 ohm per side and 200 fF pad",
         f"vtxp TXP_SRC 0 pwl({driver_pwl(bits, 1)})",
@@ -165,8 +167,9 @@ def lane_deck(codes, vcc, vdd, raw, count, netlist=None):
         "",
         "* The default 1 pA current tolerance took about ten Newton iterations a time point",
         "* around the pads' ESD diodes. At 100 pA it takes under three, five times faster.",
-        "* Gear integration, because trapezoidal steps collapsed at the first data edges.",
-        ".option abstol=1e-10 reltol=2e-3 method=gear",
+        "* Gear integration and a 5 ps largest step, because with 10 ps steps the Newton",
+        "* iterations of some npn13G2 collapsed the time step at random instants.",
+        ".option abstol=1e-10 method=gear",
         "",
 
         ".control",
@@ -176,7 +179,7 @@ def lane_deck(codes, vcc, vdd, raw, count, netlist=None):
         "* The transient's own operating point fails from a cold start, but it converges",
         "* when a plain operating point has been solved first and leaves its solution behind.",
         "op",
-        f"tran 1p {stop:.4e} 0 10p",
+        f"tran 1p {stop:.4e} 0 5p",
         f"write {raw} " + " ".join(probes),
         ".endc",
         ".end",
