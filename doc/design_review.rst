@@ -30,7 +30,7 @@ The plan was reviewed by engineers who had no part in it, with only the specific
      - blocker
      - The far-end driver rests at zero differential through the operating point.
      - Mean sampler input over the first 127 bits, printed by bench ``lane``.
-     - STATUS_3
+     - run made: -8.1 mV over the first 100 bits at tt, against -8.6 mV expected from the pattern; the run stopped at 14.9 ns, so the bench has not printed it yet
    * - 4
      - A CAL twin pair in ctle2 trims an offset the data never sees and leaves ctle1's offset untrimmed.
      - major
@@ -72,7 +72,7 @@ The plan was reviewed by engineers who had no part in it, with only the specific
      - minor
      - Followers only in clock distribution.
      - Energy per bit from bench ``lane`` at tt.
-     - STATUS_10
+     - run made: 22.5 pJ/bit at tt from 5 ns to 14.9 ns, where the run stopped; not yet printed by the bench
    * - 11
      - Offset trim starts while VTERM is still charging the two 100 nF coupling capacitors (time constant about 0.4 ms), so the trim misses ctle1's loads and tails.
      - major

@@ -13,7 +13,19 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-RESULTS_TABLE
+Every figure here comes from the schematic; nothing is drawn yet. The runs are `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the datasheet (doc/datasheet.md) gives the full tables.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PRBS7 errors, typical corner | 0 in the 40 bits compared; the run stops at 14.9 ns of 52.5 ns on an ngspice time-step failure, so the row is open | 0 in at least 254 | lane, tt |
+| energy per bit | 22.5 pJ/bit from the partial run, not yet printed by the bench | 24 pJ/bit | lane, tt |
+| eye height at the sampler input, no rail noise | 547 mV | (60 mV at slow with rail noise) | lane, tt |
+| rotator INL | 1.01, 0.94 and 0.98 deg | 16 deg | rotator, tt, slow, slow_cold |
+| largest rotator step | 3.30, 3.31 and 3.31 ps | 7 ps | rotator, tt, slow, slow_cold |
+| CTLE peaking, codes 0 to 3 | 4.0 to 12.1 dB | | frontend, tt |
+| channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
+
+The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off.
 
 ## Using it
 

@@ -46,7 +46,17 @@ for j from 0 to 4. The same table, one row a bit, is `doc/bit_order.csv`, which 
 
 ## Lane at the typical corner
 
-LANE_SECTION
+The lane deck (`signoff sim signoff/lane.toml lane --corner tt`, every block on transistors from its schematic) drives 470 bits of PRBS7 from the far-end driver through the channel and the pads, with the committed codes of `benches/lane_codes.csv` (phase 0, CTLE code 3, every trim at 16). At phase 0 the data clock's rising edges fall 9 ps ahead of the centre of the eye at the sampler input, which we read off the same run.
+
+The run stops at 14.9 ns of its 52.5 ns on an ngspice time-step failure in the bias cell (see the design failures), so the bench prints no figure and the PRBS and energy rows stay open. What the run did deliver before it stopped:
+
+| Figure | Value | Note |
+|---|---|---|
+| bits compared | 40, with no error | the one whole word after the pipeline filled, at 14.3 ns |
+| eye height at the sampler input | 547 mV | over the 108 bits before the stop, no rail noise |
+| mean sampler input, first 100 bits | -8.1 mV | PRBS7's first 100 bits hold 49 ones, which gives -8.6 mV from a clean 0.86 Vppd eye, so the coupling capacitors carry no offset |
+| VCC and VDD current | 87.5 mA and 4.9 mA | from 5 ns to the stop |
+| energy | 22.5 pJ/bit | from VCC and VDD, clock-source terminations included, logic excluded |
 
 ## Channel
 
