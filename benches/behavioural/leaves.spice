@@ -1,5 +1,4 @@
-* Behavioural stand-ins for the lane's leaf cells, same ports as the schematics
-* They serve the bring-up of the lane deck only and never stand in a signed-off run.
+* Behavioural stand-ins for the leaf cells, for bringing up the lane deck
 
 .subckt rx_pad PAD VCC VSS
 cpad PAD VSS 200f
