@@ -7,8 +7,6 @@ import pathlib
 import subprocess
 import sys
 
-import numpy as np
-
 from rxlane import compare, measure, phase
 from rxlane.prbs import prbs7
 from rxlane.rawfile import read_raw

@@ -55,4 +55,4 @@ The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`. W
 
 ## Status
 
-This is the first lane: every block is a first cut, closed at the typical corner only. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane. Every block is a first cut, simulated at the typical corner, and the whole lane does not yet run through its 470 bits because ngspice stops on the npn13G2 self-heating nodes (doc/failures.md). The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
