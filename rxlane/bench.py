@@ -210,6 +210,7 @@ def measure_lane(folder, bits, stop, vcc, vdd):
     time = plot["time"]
     if time[-1] < 0.99 * stop:
         raise SystemExit(f"the transient stopped at {time[-1]:g} s of {stop:g} s")
+    stop = time[-1]
     figures = {}
 
     # comparison

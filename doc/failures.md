@@ -78,4 +78,6 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **Supply nodes named vcc and vdd came apart.** In the lane deck the top-level supply nodes were named VCC and VDD, the same as the corner parameters `vcc` and `vdd`. Below every OSDI device (the kit's MOS and rppd models) ngspice read those node names as the parameters and wrote them as `{vdd}` and `{vcc}`, so every rppd load and CMOS gate hung on a floating node while the npn13G2 collectors stayed on the real supply. VDD drew no current at all, which gave it away. The deck's supply nodes are now VCC_LANE and VDD_LANE.
 
-**Lane transients stop on "timestep too small".** With a 10 ps largest step, runs stopped on one npn13G2 or another at times from 0.35 to 7 ns, trapezoidal or Gear alike. Gear integration with a 5 ps largest step runs further, but with the supplies connected the phase-scan runs still stopped within the first 4 ns at seven of eight codes, in ctle1's input pair, its steering device or the bias cell's start-up device, and the typical lane run stopped at 14.9 ns in the bias cell's diode Q1. Every device named is one of a group of identical npn13G2 instances in parallel on the same nodes, each with its own self-heating node, or sits next to one; stepping VDD up through a chain of operating points instead of a ramp did not converge. In a scratch copy of the lane deck with self-heating turned off on every npn13G2 (`selft=0` on each instance), phases 0 and 8 both ran to 17 ns without a stop, the word at 14.3 ns matched PRBS7 with no error, and the energy came out at 22.4 pJ/bit. The stops therefore come from the kit model's self-heating nodes. The lane bench still simulates the kit's default, with self-heating on, so the PRBS rows stay open until the lane runs through with it.
+**Lane transients stop on "timestep too small".** With a 10 ps largest step, runs stopped on one npn13G2 or another at times from 0.35 to 7 ns, trapezoidal or Gear alike. Gear integration with a 5 ps largest step runs further, but with the supplies connected the phase-scan runs still stopped within the first 4 ns at seven of eight codes, in ctle1's input pair, its steering device or the bias cell's start-up device, and the typical lane run stopped at 14.9 ns in the bias cell's diode Q1. Every device named is one of a group of identical npn13G2 instances in parallel on the same nodes, each with its own self-heating node, or sits next to one; stepping VDD up through a chain of operating points instead of a ramp did not converge. In a scratch copy of the lane deck with self-heating turned off on every npn13G2 (`selft=0` on each instance), phases 0 and 8 both ran to 17 ns without a stop, the word at 14.3 ns matched PRBS7 with no error, and the energy came out at 22.4 pJ/bit. The same scratch copy ran the whole 52.5 ns at phase 0 and compared 400 bits with no error, with 22.1 pJ/bit, a 544 mV eye and a 2.5 mV mean over the first 127 bits. The stops therefore come from the kit model's self-heating nodes. The lane bench still simulates the kit's default, with self-heating on, so the PRBS rows stay open until the lane runs through with it.
+
+**The lane bench refused its own last instant.** The energy window ran to the requested stop time, which lies a rounding error past the last point of the record, so the measurement rejected a complete run. The window now ends at the record's last point.
