@@ -2,12 +2,12 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEMRC := cells/xschemrc
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all setup netlist channel test lane check signoff pending clean
+.PHONY: all setup netlist channel test lane scan bringup heating check signoff pending clean
 
 all: netlist
 
@@ -18,7 +18,7 @@ setup:
 # leaf netlists
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch
+build/netlist/%.spice: cells/%.sch cells/symbols/npn13G2.sym
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) $<
@@ -34,6 +34,16 @@ test: setup netlist
 # typical lane run, the main job
 lane: setup netlist
 	signoff sim signoff/lane.toml lane --corner tt
+
+# sweeps too long for CI, at the typical corner
+scan: setup netlist
+	signoff sim benches/sweeps.toml phase_scan --corner tt
+
+bringup: setup netlist
+	signoff sim benches/sweeps.toml bringup --corner tt
+
+heating: setup netlist
+	signoff sim benches/sweeps.toml heating --corner tt
 
 signoff: setup netlist
 	signoff run signoff/lane.toml

@@ -21,8 +21,8 @@ VDCKP dckc_p vss PULSE({vcc} {vcc-0.25} 0 30p 30p 70p 200p)
 VDCKN dckc_n vss PULSE({vcc-0.25} {vcc} 0 30p 30p 70p 200p)
 RDCKP dckc_p dckb_p 50
 RDCKN dckc_n dckb_n 50
-XQDCKP vcc dckb_p dckp vss npn13G2 Nx=1
-XQDCKN vcc dckb_n dckn vss npn13G2 Nx=1
+XQDCKP vcc dckb_p dckp vss npn13G2 Nx=1 selft=0
+XQDCKN vcc dckb_n dckn vss npn13G2 Nx=1 selft=0
 XMDCKP dckp vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
 XMDCKN dckn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
 
@@ -31,8 +31,8 @@ VECKP eckc_p vss PULSE({vcc} {vcc-0.25} 50p 30p 30p 70p 200p)
 VECKN eckc_n vss PULSE({vcc-0.25} {vcc} 50p 30p 30p 70p 200p)
 RECKP eckc_p eckb_p 50
 RECKN eckc_n eckb_n 50
-XQECKP vcc eckb_p eckp vss npn13G2 Nx=1
-XQECKN vcc eckb_n eckn vss npn13G2 Nx=1
+XQECKP vcc eckb_p eckp vss npn13G2 Nx=1 selft=0
+XQECKN vcc eckb_n eckn vss npn13G2 Nx=1 selft=0
 XMECKP eckp vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
 XMECKN eckn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
 

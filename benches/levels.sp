@@ -16,8 +16,8 @@ VCKP ckc_p vss PULSE({vcc} {vcc-0.25} 0 30p 30p 70p 200p)
 VCKN ckc_n vss PULSE({vcc-0.25} {vcc} 0 30p 30p 70p 200p)
 RCKP ckc_p ckb_p 50
 RCKN ckc_n ckb_n 50
-XQCKP vcc ckb_p ckp vss npn13G2 Nx=1
-XQCKN vcc ckb_n ckn vss npn13G2 Nx=1
+XQCKP vcc ckb_p ckp vss npn13G2 Nx=1 selft=0
+XQCKN vcc ckb_n ckn vss npn13G2 Nx=1 selft=0
 XMCKP ckp vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
 XMCKN ckn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
 CWCKP ckp vss 20f

@@ -61,7 +61,7 @@ m=1
 C {lab_pin.sym} 320 -300 0 1 {name=l13 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 320 -240 0 1 {name=l14 sig_type=std_logic lab=collector}
 T {about 4 kohm, keeps Q2 and Q3 near VCE 1.3 V at fast} 260 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 100 -160 0 0 {name=Q1[3:0]
+C {symbols/npn13G2.sym} 100 -160 0 0 {name=Q1[3:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -71,7 +71,7 @@ C {lab_pin.sym} 80 -160 0 0 {name=l16 sig_type=std_logic lab=base}
 C {lab_pin.sym} 120 -130 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -160 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {four unit instances, 12.5 uA each} 40 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 -160 0 0 {name=Q2[31:0]
+C {symbols/npn13G2.sym} 300 -160 0 0 {name=Q2[31:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -140,7 +140,7 @@ C {lab_pin.sym} 980 -160 0 0 {name=l34 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1020 -130 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 -160 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {unit tail, holds the start node low once VBN is up} 940 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 -160 0 0 {name=Q3
+C {symbols/npn13G2.sym} 1200 -160 0 0 {name=Q3
 model=npn13G2
 spiceprefix=X
 Nx=1

@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 260 -30 0 0 {name=l3 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=INN}
 T {50 ohm, 4 um wide for the 4 mA peak} 220 45 0 0 0.16 0.16 {}
 T {limiting pair with low-pass load} 0 110 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1
+C {symbols/npn13G2.sym} 0 200 0 0 {name=Q1
 Nx=1
 model=npn13G2
 spiceprefix=X
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {switches fully on 400 mVppd} -40 245 0 0 0.16 0.16 {}
-C {sg13g2_pr/npn13G2.sym} 260 200 0 0 {name=Q2
+C {symbols/npn13G2.sym} 260 200 0 0 {name=Q2
 Nx=1
 model=npn13G2
 spiceprefix=X
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 280 430 2 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 400 2 0 {name=l30 sig_type=std_logic lab=VSS}
 T {1000 uA} 220 445 0 0 0.16 0.16 {}
 T {emitter followers to the interpolator level} 0 510 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q3
+C {symbols/npn13G2.sym} 0 600 0 0 {name=Q3
 Nx=1
 model=npn13G2
 spiceprefix=X
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l32 sig_type=std_logic lab=YP}
 C {devices/lab_pin.sym} 20 630 2 0 {name=l33 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 20 600 2 0 {name=l34 sig_type=std_logic lab=VSS}
 T {one VBE down, and buffers the pairs' changing input load} -40 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/npn13G2.sym} 260 600 0 0 {name=Q4
+C {symbols/npn13G2.sym} 260 600 0 0 {name=Q4
 Nx=1
 model=npn13G2
 spiceprefix=X

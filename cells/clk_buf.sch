@@ -12,7 +12,7 @@ C {devices/ipin.sym} -300 -490 0 0 {name=p4 lab=VBN}
 C {devices/iopin.sym} -300 -460 0 0 {name=p5 lab=VCC}
 C {devices/iopin.sym} -300 -430 0 0 {name=p6 lab=VSS}
 T {first limiting stage} 0 -90 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1
+C {symbols/npn13G2.sym} 0 0 0 0 {name=Q1
 Nx=1
 model=npn13G2
 spiceprefix=X
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=E1}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
 T {input at the pi output level} -40 45 0 0 0.16 0.16 {}
-C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2
+C {symbols/npn13G2.sym} 260 0 0 0 {name=Q2
 Nx=1
 model=npn13G2
 spiceprefix=X
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1580 30 2 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 0 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {800 uA} 1520 45 0 0 0.16 0.16 {}
 T {second limiting stage} 0 110 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q3
+C {symbols/npn13G2.sym} 0 200 0 0 {name=Q3
 Nx=1
 model=npn13G2
 spiceprefix=X
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l23 sig_type=std_logic lab=E2}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {driven collector to base} -40 245 0 0 0.16 0.16 {}
-C {sg13g2_pr/npn13G2.sym} 260 200 0 0 {name=Q4
+C {symbols/npn13G2.sym} 260 200 0 0 {name=Q4
 Nx=1
 model=npn13G2
 spiceprefix=X
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1320 230 2 0 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 200 2 0 {name=l38 sig_type=std_logic lab=VSS}
 T {1200 uA} 1260 245 0 0 0.16 0.16 {}
 T {followers to the clock level, about 100 fF a side on the data clock and 70 fF on the edge clock} 0 310 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q5
+C {symbols/npn13G2.sym} 0 400 0 0 {name=Q5
 Nx=1
 model=npn13G2
 spiceprefix=X
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l40 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 20 430 2 0 {name=l41 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l42 sig_type=std_logic lab=VSS}
 T {drives the latch clock pairs} -40 445 0 0 0.16 0.16 {}
-C {sg13g2_pr/npn13G2.sym} 260 400 0 0 {name=Q6
+C {symbols/npn13G2.sym} 260 400 0 0 {name=Q6
 Nx=1
 model=npn13G2
 spiceprefix=X

@@ -16,7 +16,7 @@ T {The followers and dividers bring the pair down to 0.6 of collector level minu
 T {so no lv device sees more than VDD. Two mirrored amplifiers with crossed inputs and a cross-coupled} -400 -490 0 0 0.2 0.2 {}
 T {inverter pair keep the duty cycle of the 1.25 GHz clock near 50%.} -400 -460 0 0 0.2 0.2 {}
 T {level shift} -40 -390 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=Q1
+C {symbols/npn13G2.sym} 0 -300 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -25,7 +25,7 @@ C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {follower, 120 uA through the divider} 45 -345 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 260 -300 0 0 {name=Q2
+C {symbols/npn13G2.sym} 260 -300 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
 Nx=1}

@@ -48,7 +48,7 @@ value=5f}
 C {lab_pin.sym} 520 -470 0 0 {name=l16 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 520 -410 0 0 {name=l17 sig_type=std_logic lab=VSS}
 T {wire estimate} 560 -400 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=QDP1
+C {symbols/npn13G2.sym} 0 -300 0 0 {name=QDP1
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l18 sig_type=std_logic lab=QN}
 C {lab_pin.sym} -20 -300 0 0 {name=l19 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 20 -270 0 1 {name=l20 sig_type=std_logic lab=ED}
 C {lab_pin.sym} 20 -300 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 120 -300 0 0 {name=QDP2
+C {symbols/npn13G2.sym} 120 -300 0 0 {name=QDP2
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 140 -330 0 1 {name=l22 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 100 -300 0 0 {name=l23 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 140 -270 0 1 {name=l24 sig_type=std_logic lab=ED}
 C {lab_pin.sym} 140 -300 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 240 -300 0 0 {name=QDN1
+C {symbols/npn13G2.sym} 240 -300 0 0 {name=QDN1
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 260 -330 0 1 {name=l26 sig_type=std_logic lab=QP}
 C {lab_pin.sym} 220 -300 0 0 {name=l27 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 260 -270 0 1 {name=l28 sig_type=std_logic lab=ED}
 C {lab_pin.sym} 260 -300 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 360 -300 0 0 {name=QDN2
+C {symbols/npn13G2.sym} 360 -300 0 0 {name=QDN2
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 340 -300 0 0 {name=l31 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 380 -270 0 1 {name=l32 sig_type=std_logic lab=ED}
 C {lab_pin.sym} 380 -300 0 1 {name=l33 sig_type=std_logic lab=VSS}
 T {data pair, two instances a side, because the kit draws mismatch once per instance} 0 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 560 -300 0 0 {name=QHP1
+C {symbols/npn13G2.sym} 560 -300 0 0 {name=QHP1
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 580 -330 0 1 {name=l34 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 540 -300 0 0 {name=l35 sig_type=std_logic lab=QP}
 C {lab_pin.sym} 580 -270 0 1 {name=l36 sig_type=std_logic lab=EH}
 C {lab_pin.sym} 580 -300 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 680 -300 0 0 {name=QHP2
+C {symbols/npn13G2.sym} 680 -300 0 0 {name=QHP2
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 700 -330 0 1 {name=l38 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 660 -300 0 0 {name=l39 sig_type=std_logic lab=QP}
 C {lab_pin.sym} 700 -270 0 1 {name=l40 sig_type=std_logic lab=EH}
 C {lab_pin.sym} 700 -300 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 800 -300 0 0 {name=QHN1
+C {symbols/npn13G2.sym} 800 -300 0 0 {name=QHN1
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=l42 sig_type=std_logic lab=QP}
 C {lab_pin.sym} 780 -300 0 0 {name=l43 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 820 -270 0 1 {name=l44 sig_type=std_logic lab=EH}
 C {lab_pin.sym} 820 -300 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 920 -300 0 0 {name=QHN2
+C {symbols/npn13G2.sym} 920 -300 0 0 {name=QHN2
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 900 -300 0 0 {name=l47 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 940 -270 0 1 {name=l48 sig_type=std_logic lab=EH}
 C {lab_pin.sym} 940 -300 0 1 {name=l49 sig_type=std_logic lab=VSS}
 T {hold pair, same size as the data pair so that it regenerates as fast as it tracks} 560 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 180 -160 0 0 {name=QCP
+C {symbols/npn13G2.sym} 180 -160 0 0 {name=QCP
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 160 -160 0 0 {name=l51 sig_type=std_logic lab=CKP}
 C {lab_pin.sym} 200 -130 0 1 {name=l52 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 200 -160 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {Nx=1 carries tails up to 1.5 mA} 220 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 740 -160 0 0 {name=QCN
+C {symbols/npn13G2.sym} 740 -160 0 0 {name=QCN
 model=npn13G2
 spiceprefix=X
 Nx=1}

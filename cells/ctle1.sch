@@ -22,43 +22,43 @@ T {267 ohm, 0.4 V drop sets the input level of ctle2} -40 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=RLN w=2u l=1.79u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -630 0 0 {name=l3 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 200 -570 0 0 {name=l4 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=QINPA model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 0 -400 0 0 {name=QINPA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -430 2 0 {name=l5 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 -370 2 0 {name=l7 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 20 -400 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {one of four, one mismatch draw each} -40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 -400 0 0 {name=QINPB model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 200 -400 0 0 {name=QINPB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -430 2 0 {name=l9 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 180 -400 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 220 -370 2 0 {name=l11 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 220 -400 2 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 -400 0 0 {name=QINPC model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 400 -400 0 0 {name=QINPC model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -430 2 0 {name=l13 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 380 -400 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 420 -370 2 0 {name=l15 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 420 -400 2 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 -400 0 0 {name=QINPD model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 600 -400 0 0 {name=QINPD model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -430 2 0 {name=l17 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 580 -400 0 0 {name=l18 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 620 -370 2 0 {name=l19 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 620 -400 2 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=QINNA model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 0 -200 0 0 {name=QINNA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -230 2 0 {name=l21 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 20 -170 2 0 {name=l23 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 -200 2 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 -200 0 0 {name=QINNB model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 200 -200 0 0 {name=QINNB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -230 2 0 {name=l25 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 180 -200 0 0 {name=l26 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 -170 2 0 {name=l27 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 220 -200 2 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 -200 0 0 {name=QINNC model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 400 -200 0 0 {name=QINNC model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -230 2 0 {name=l29 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 380 -200 0 0 {name=l30 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 -170 2 0 {name=l31 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 420 -200 2 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 -200 0 0 {name=QINND model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 600 -200 0 0 {name=QINND model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -230 2 0 {name=l33 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 -200 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 620 -170 2 0 {name=l35 sig_type=std_logic lab=EN}
@@ -92,43 +92,43 @@ C {lab_pin.sym} 820 170 2 0 {name=l51 sig_type=std_logic lab=SWN}
 C {lab_pin.sym} 780 200 0 0 {name=l52 sig_type=std_logic lab=PEAK}
 C {lab_pin.sym} 820 230 2 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 200 2 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QTWPA model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 0 400 0 0 {name=QTWPA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 370 2 0 {name=l55 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 400 0 0 {name=l56 sig_type=std_logic lab=VTERM}
 C {lab_pin.sym} 20 430 2 0 {name=l57 sig_type=std_logic lab=ETP}
 C {lab_pin.sym} 20 400 2 0 {name=l58 sig_type=std_logic lab=VSS}
 T {twin pair, bases on VTERM} -40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=QTWPB model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 200 400 0 0 {name=QTWPB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 370 2 0 {name=l59 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 180 400 0 0 {name=l60 sig_type=std_logic lab=VTERM}
 C {lab_pin.sym} 220 430 2 0 {name=l61 sig_type=std_logic lab=ETP}
 C {lab_pin.sym} 220 400 2 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 400 0 0 {name=QTWPC model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 400 400 0 0 {name=QTWPC model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 370 2 0 {name=l63 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 380 400 0 0 {name=l64 sig_type=std_logic lab=VTERM}
 C {lab_pin.sym} 420 430 2 0 {name=l65 sig_type=std_logic lab=ETP}
 C {lab_pin.sym} 420 400 2 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=QTWPD model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 600 400 0 0 {name=QTWPD model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 370 2 0 {name=l67 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 580 400 0 0 {name=l68 sig_type=std_logic lab=VTERM}
 C {lab_pin.sym} 620 430 2 0 {name=l69 sig_type=std_logic lab=ETP}
 C {lab_pin.sym} 620 400 2 0 {name=l70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QTWNA model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 0 600 0 0 {name=QTWNA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 570 2 0 {name=l71 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -20 600 0 0 {name=l72 sig_type=std_logic lab=VTERM}
 C {lab_pin.sym} 20 630 2 0 {name=l73 sig_type=std_logic lab=ETN}
 C {lab_pin.sym} 20 600 2 0 {name=l74 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 600 0 0 {name=QTWNB model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 200 600 0 0 {name=QTWNB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 570 2 0 {name=l75 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 180 600 0 0 {name=l76 sig_type=std_logic lab=VTERM}
 C {lab_pin.sym} 220 630 2 0 {name=l77 sig_type=std_logic lab=ETN}
 C {lab_pin.sym} 220 600 2 0 {name=l78 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=QTWNC model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 400 600 0 0 {name=QTWNC model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 570 2 0 {name=l79 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 380 600 0 0 {name=l80 sig_type=std_logic lab=VTERM}
 C {lab_pin.sym} 420 630 2 0 {name=l81 sig_type=std_logic lab=ETN}
 C {lab_pin.sym} 420 600 2 0 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=QTWND model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 600 600 0 0 {name=QTWND model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 570 2 0 {name=l83 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 600 0 0 {name=l84 sig_type=std_logic lab=VTERM}
 C {lab_pin.sym} 620 630 2 0 {name=l85 sig_type=std_logic lab=ETN}
@@ -137,24 +137,24 @@ C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RETW w=2u l=3.59u model=rppd body=VSS spi
 C {lab_pin.sym} 0 770 0 0 {name=l87 sig_type=std_logic lab=ETP}
 C {lab_pin.sym} 0 830 0 0 {name=l88 sig_type=std_logic lab=ETN}
 T {copy of RE} -40 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=QSMP model=npn13G2 spiceprefix=X Nx=2}
+C {symbols/npn13G2.sym} 0 1000 0 0 {name=QSMP model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 970 2 0 {name=l89 sig_type=std_logic lab=EP}
 C {lab_pin.sym} -20 1000 0 0 {name=l90 sig_type=std_logic lab=MAINSEL}
 C {lab_pin.sym} 20 1030 2 0 {name=l91 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 20 1000 2 0 {name=l92 sig_type=std_logic lab=VSS}
 T {steers the tail to the main pair} -40 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 1000 0 0 {name=QSTP model=npn13G2 spiceprefix=X Nx=2}
+C {symbols/npn13G2.sym} 200 1000 0 0 {name=QSTP model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 970 2 0 {name=l93 sig_type=std_logic lab=ETP}
 C {lab_pin.sym} 180 1000 0 0 {name=l94 sig_type=std_logic lab=TWINSEL}
 C {lab_pin.sym} 220 1030 2 0 {name=l95 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 220 1000 2 0 {name=l96 sig_type=std_logic lab=VSS}
 T {steers the tail to the twin pair} 160 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 1000 0 0 {name=QSMN model=npn13G2 spiceprefix=X Nx=2}
+C {symbols/npn13G2.sym} 400 1000 0 0 {name=QSMN model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 420 970 2 0 {name=l97 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 380 1000 0 0 {name=l98 sig_type=std_logic lab=MAINSEL}
 C {lab_pin.sym} 420 1030 2 0 {name=l99 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 420 1000 2 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 1000 0 0 {name=QSTN model=npn13G2 spiceprefix=X Nx=2}
+C {symbols/npn13G2.sym} 600 1000 0 0 {name=QSTN model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 620 970 2 0 {name=l101 sig_type=std_logic lab=ETN}
 C {lab_pin.sym} 580 1000 0 0 {name=l102 sig_type=std_logic lab=TWINSEL}
 C {lab_pin.sym} 620 1030 2 0 {name=l103 sig_type=std_logic lab=TN}

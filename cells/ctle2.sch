@@ -20,43 +20,43 @@ T {170 ohm, outputs 0.3 V below VCC into 120 fF} -40 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=RLN w=2u l=1.04u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -630 0 0 {name=l3 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 200 -570 0 0 {name=l4 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=QINPA model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 0 -400 0 0 {name=QINPA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -430 2 0 {name=l5 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 -370 2 0 {name=l7 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 20 -400 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {one of four, one mismatch draw each} -40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 -400 0 0 {name=QINPB model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 200 -400 0 0 {name=QINPB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -430 2 0 {name=l9 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 180 -400 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 220 -370 2 0 {name=l11 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 220 -400 2 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 -400 0 0 {name=QINPC model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 400 -400 0 0 {name=QINPC model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -430 2 0 {name=l13 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 380 -400 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 420 -370 2 0 {name=l15 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 420 -400 2 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 -400 0 0 {name=QINPD model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 600 -400 0 0 {name=QINPD model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -430 2 0 {name=l17 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 580 -400 0 0 {name=l18 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 620 -370 2 0 {name=l19 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 620 -400 2 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=QINNA model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 0 -200 0 0 {name=QINNA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -230 2 0 {name=l21 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 20 -170 2 0 {name=l23 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 -200 2 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 -200 0 0 {name=QINNB model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 200 -200 0 0 {name=QINNB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -230 2 0 {name=l25 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 180 -200 0 0 {name=l26 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 -170 2 0 {name=l27 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 220 -200 2 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 -200 0 0 {name=QINNC model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 400 -200 0 0 {name=QINNC model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -230 2 0 {name=l29 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 380 -200 0 0 {name=l30 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 -170 2 0 {name=l31 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 420 -200 2 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 -200 0 0 {name=QINND model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn13G2.sym} 600 -200 0 0 {name=QINND model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -230 2 0 {name=l33 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 -200 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 620 -170 2 0 {name=l35 sig_type=std_logic lab=EN}

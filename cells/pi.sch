@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1040 -30 0 0 {name=l9 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1040 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {wire estimate to clk_buf} 1000 45 0 0 0.16 0.16 {}
 T {interpolating pairs, two instances a side} 0 110 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QIP1
+C {symbols/npn13G2.sym} 0 200 0 0 {name=QIP1
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l12 sig_type=std_logic lab=IP}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l13 sig_type=std_logic lab=EI}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l14 sig_type=std_logic lab=VSS}
 T {Nx=4 keeps RE times IC well under VT, so the weight stays proportional to the tail} -40 245 0 0 0.16 0.16 {}
-C {sg13g2_pr/npn13G2.sym} 260 200 0 0 {name=QIP2
+C {symbols/npn13G2.sym} 260 200 0 0 {name=QIP2
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 280 170 2 0 {name=l15 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l16 sig_type=std_logic lab=IP}
 C {devices/lab_pin.sym} 280 230 2 0 {name=l17 sig_type=std_logic lab=EI}
 C {devices/lab_pin.sym} 280 200 2 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 520 200 0 0 {name=QIN1
+C {symbols/npn13G2.sym} 520 200 0 0 {name=QIN1
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 540 170 2 0 {name=l19 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l20 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 540 230 2 0 {name=l21 sig_type=std_logic lab=EI}
 C {devices/lab_pin.sym} 540 200 2 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 780 200 0 0 {name=QIN2
+C {symbols/npn13G2.sym} 780 200 0 0 {name=QIN2
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 800 170 2 0 {name=l23 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l24 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 800 230 2 0 {name=l25 sig_type=std_logic lab=EI}
 C {devices/lab_pin.sym} 800 200 2 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1040 200 0 0 {name=QIXP1
+C {symbols/npn13G2.sym} 1040 200 0 0 {name=QIXP1
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 1060 170 2 0 {name=l27 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l28 sig_type=std_logic lab=IP}
 C {devices/lab_pin.sym} 1060 230 2 0 {name=l29 sig_type=std_logic lab=EIX}
 C {devices/lab_pin.sym} 1060 200 2 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1300 200 0 0 {name=QIXP2
+C {symbols/npn13G2.sym} 1300 200 0 0 {name=QIXP2
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 1320 170 2 0 {name=l31 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l32 sig_type=std_logic lab=IP}
 C {devices/lab_pin.sym} 1320 230 2 0 {name=l33 sig_type=std_logic lab=EIX}
 C {devices/lab_pin.sym} 1320 200 2 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1560 200 0 0 {name=QIXN1
+C {symbols/npn13G2.sym} 1560 200 0 0 {name=QIXN1
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1580 170 2 0 {name=l35 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1540 200 0 0 {name=l36 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1580 230 2 0 {name=l37 sig_type=std_logic lab=EIX}
 C {devices/lab_pin.sym} 1580 200 2 0 {name=l38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1820 200 0 0 {name=QIXN2
+C {symbols/npn13G2.sym} 1820 200 0 0 {name=QIXN2
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1840 170 2 0 {name=l39 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1800 200 0 0 {name=l40 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1840 230 2 0 {name=l41 sig_type=std_logic lab=EIX}
 C {devices/lab_pin.sym} 1840 200 2 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2080 200 0 0 {name=QQP1
+C {symbols/npn13G2.sym} 2080 200 0 0 {name=QQP1
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 2100 170 2 0 {name=l43 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 2060 200 0 0 {name=l44 sig_type=std_logic lab=QP}
 C {devices/lab_pin.sym} 2100 230 2 0 {name=l45 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 2100 200 2 0 {name=l46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2340 200 0 0 {name=QQP2
+C {symbols/npn13G2.sym} 2340 200 0 0 {name=QQP2
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 2360 170 2 0 {name=l47 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 2320 200 0 0 {name=l48 sig_type=std_logic lab=QP}
 C {devices/lab_pin.sym} 2360 230 2 0 {name=l49 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 2360 200 2 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QQN1
+C {symbols/npn13G2.sym} 0 400 0 0 {name=QQN1
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 20 370 2 0 {name=l51 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l52 sig_type=std_logic lab=QN}
 C {devices/lab_pin.sym} 20 430 2 0 {name=l53 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 260 400 0 0 {name=QQN2
+C {symbols/npn13G2.sym} 260 400 0 0 {name=QQN2
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 280 370 2 0 {name=l55 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 240 400 0 0 {name=l56 sig_type=std_logic lab=QN}
 C {devices/lab_pin.sym} 280 430 2 0 {name=l57 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 280 400 2 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 520 400 0 0 {name=QQXP1
+C {symbols/npn13G2.sym} 520 400 0 0 {name=QQXP1
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 540 370 2 0 {name=l59 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l60 sig_type=std_logic lab=QP}
 C {devices/lab_pin.sym} 540 430 2 0 {name=l61 sig_type=std_logic lab=EQX}
 C {devices/lab_pin.sym} 540 400 2 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 780 400 0 0 {name=QQXP2
+C {symbols/npn13G2.sym} 780 400 0 0 {name=QQXP2
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 800 370 2 0 {name=l63 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l64 sig_type=std_logic lab=QP}
 C {devices/lab_pin.sym} 800 430 2 0 {name=l65 sig_type=std_logic lab=EQX}
 C {devices/lab_pin.sym} 800 400 2 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1040 400 0 0 {name=QQXN1
+C {symbols/npn13G2.sym} 1040 400 0 0 {name=QQXN1
 Nx=4
 model=npn13G2
 spiceprefix=X
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 1060 370 2 0 {name=l67 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l68 sig_type=std_logic lab=QN}
 C {devices/lab_pin.sym} 1060 430 2 0 {name=l69 sig_type=std_logic lab=EQX}
 C {devices/lab_pin.sym} 1060 400 2 0 {name=l70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1300 400 0 0 {name=QQXN2
+C {symbols/npn13G2.sym} 1300 400 0 0 {name=QQXN2
 Nx=4
 model=npn13G2
 spiceprefix=X

@@ -57,7 +57,7 @@ C {lab_pin.sym} -160 -510 0 0 {name=l18 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} -160 -450 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {holds VB1 against collector swing} -120 -440 0 0 0.15 0.15 {}
 T {VB1 at 0.8 VCC and VB2 at 0.56 VCC split the collector level over two HBTs, so neither sees VCE above 1.5 V and EP, EN stay under 1.2 V} -300 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 100 -600 0 0 {name=QUP
+C {symbols/npn13G2.sym} 100 -600 0 0 {name=QUP
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 80 -600 0 0 {name=l21 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 120 -570 0 1 {name=l22 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 120 -600 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {Nx=1, at most 0.35 mA} 140 -560 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 100 -480 0 0 {name=QLP
+C {symbols/npn13G2.sym} 100 -480 0 0 {name=QLP
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 120 -510 0 1 {name=l24 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 80 -480 0 0 {name=l25 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 120 -450 0 1 {name=l26 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 120 -480 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 -600 0 0 {name=QUN
+C {symbols/npn13G2.sym} 400 -600 0 0 {name=QUN
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 420 -630 0 1 {name=l28 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 380 -600 0 0 {name=l29 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 420 -570 0 1 {name=l30 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 420 -600 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 -480 0 0 {name=QLN
+C {symbols/npn13G2.sym} 400 -480 0 0 {name=QLN
 model=npn13G2
 spiceprefix=X
 Nx=1}

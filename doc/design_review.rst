@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by engineers who had no part in it, with only the specification and the plan in hand. They worked concrete cases through it and reported the faults they could show. Findings 1 to 10 come from the first review, and findings 11 to 14 from a second reading of the plan. Each row says how the design answers the case and which run covers it. A run named here is one that was actually made, and the status says whether that run has been made yet.
+Reviewers who had no part in the plan, with only the specification and the plan in hand, worked concrete cases through it and reported the faults they could show. Findings 1 to 10 come from the first review, and findings 11 to 14 from a second reading of the plan. Findings L1 to L9 come from a reading of the first lane (its netlists, benches, lane deck, documents and CI, with short runs on a scratch copy), and C1 to C4 from a further reading of the plan as changed for them. Each row says how the design answers the case and which run covers it. A run named here is one that was actually made, and the status says whether that run has been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,81 @@ The plan was reviewed by engineers who had no part in it, with only the specific
      - Tail currents are steered by npn13G2 pairs, so no lv MOS drain touches ctle1's emitters.
      - Bench ``frontend`` at every corner with VCC 2.625 V and VDD 1.26 V and CAL low: lv devices see 0.96 V at most. CAL high was run at nominal supplies only. The stress bench with CAL on and off is not built yet.
      - fixed in ctle1; stress run open
+   * - L1
+     - With the kit's default self-heating every npn13G2 instance gets a thermal node, and groups of identical instances in parallel stop the lane's transient with "timestep too small" (14.9 ns, bias cell Q1).
+     - blocker
+     - Every npn13G2 carries selft=0 and every device runs at the corner's junction temperature. The rise that the kit's thermal resistance would give is stated once in the datasheet.
+     - Bench ``lane`` at tt prints ``npn_self_heating`` and the PRBS rows. Bench ``heating`` (``make heating``) gives the rise per block.
+     - done at tt, see the datasheet; other corners wait for their codes
+   * - L2
+     - The transistor lane costs about 70 CPU minutes a corner at 470 bits, far above the plan's budget, so CI cannot hold near 30 minutes.
+     - blocker
+     - The lane deck's cost becomes a design item, aimed at 12 CPU minutes a corner (back end device count first, step control second).
+     - ``cpu_s_per_bit`` printed by bench ``lane``.
+     - figure printed at tt; cost not reduced yet
+   * - L3
+     - Every block bench runs on an ideal 100 uA bias, while the bias cell gives 70 to 113 uA over the corners.
+     - major
+     - Each block bench instantiates the bias cell with its lane load.
+     - Block rows at every corner.
+     - not yet
+   * - L4
+     - Follower drop resistors carry the PTAT bias current, so a div2 sink sits at the edge of saturation at slow and a clk_buf sink reaches 1.34 V at fast with VCC 2.625 V.
+     - major
+     - Follower sinks and every rppd drop that sets a level need no PTAT drop.
+     - Stress rows and block rows.
+     - not yet
+   * - L5
+     - Lane figures in the documents came from runs that no committed command makes, and this page said the plan was reviewed by engineers.
+     - major
+     - Every figure names a committed command. This page says only what was done.
+     - Reading of the documents.
+     - lane figures now come from bench ``lane``; the rest not yet
+   * - L6
+     - Wire loads are missing on I2CK and Q2CK, on the sampler outputs to the demux row, on CTP and CTN, and VBN has no wire resistance.
+     - major
+     - The floorplan's wire table covers every net that leaves a block, and the deck is loaded from it.
+     - Lane and block rows at the slow corners.
+     - not yet
+   * - L7
+     - No block bench has a row, so a divider that drops bits still ends in SIGNOFF OPEN.
+     - major
+     - The plan's margins become the project's own rows, and their measurements move into rxlane with tests.
+     - The project's rows in the sign-off configuration.
+     - not yet; only the self-heating rows exist
+   * - L8
+     - The bias bench loads VBN with 148 tails against about 790 in the lane, and one VBN voltage spans 600 um of ground drop.
+     - major
+     - Bias distributed as currents with a local mirror in each top-level block.
+     - Bias bench rows.
+     - not yet
+   * - L9
+     - Benches stand in for neighbours with levels the lane does not have, and no bench decides a 60 mVppd eye.
+     - major
+     - The front-end bench carries four clocked samplers, and a sampler bench decides 60 mVppd at ctle2's common mode.
+     - Sampler rows at the slow corners.
+     - not yet
+   * - C1
+     - selft=0 written on a kit symbol's instance never reaches the netlist, and extraction writes npn13G2 with nx only, so the drawn pi would bring back the parallel groups behind L1.
+     - blocker
+     - The project's own npn13G2 symbol writes selft=0 and keeps the kit's LVS format. A bench on an extracted netlist sets selft=0 on its own copy. Every bench prints the count of npn13G2 instances without it, held at zero.
+     - Rows ``self_heating_*`` on every bench of the sign-off configuration.
+     - done for the schematics; no extracted netlist exists yet
+   * - C2
+     - The whole run needs 337 to 568 CPU minutes against a plan of about 200.
+     - blocker
+     - A budget for each bench, the rotator stepped in one transient, a short stress transient, and each bench printing its CPU time.
+     - Each bench's CPU figure.
+     - not yet; only bench ``lane`` prints its CPU time
+   * - C3
+     - A 100 uA reference in each leaf instance would fail the 24 pJ/bit row.
+     - major
+     - One local reference of 10 to 20 uA for each top-level block, each repair checked against the energy row.
+     - Energy row.
+     - not yet
+   * - C4
+     - Stress figures taken at the operating point with an ideal bias miss 0.4 V of ctle2's tail drain under signal.
+     - major
+     - Device voltages are the largest over a transient with signal on the bias cell.
+     - Stress rows.
+     - not yet

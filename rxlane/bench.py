@@ -4,10 +4,11 @@ import argparse
 import csv
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
-from rxlane import compare, measure, phase
+from rxlane import compare, heating, measure, netlist, phase
 from rxlane.prbs import prbs7
 from rxlane.rawfile import read_raw
 
@@ -28,6 +29,8 @@ VDD_RAMP = 400e-12
 CHANNEL_DELAY_MAX = 4e-9
 SETTLE_WORDS = 2
 WORD_PERIOD = 4e-9
+HEATING_STOP = 3e-9
+HEATING_WINDOW = 1e-9
 
 SWAP_ORDER = [
     "bias", "rx_pad", "rx_term", "ctle1", "ctle2", "ck_inbuf", "pi", "clk_buf",
@@ -123,17 +126,19 @@ def clock_sources(vcc):
     return lines
 
 
-def lane_deck(codes, vcc, vdd, raw, count, netlist=None):
+def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, after=()):
+    """Deck text, bits sent and stop time; probes and lines run after the transient may be given."""
     bits = prbs7(count)
-    stop = T_FIRST + count * UNIT_INTERVAL + CHANNEL_DELAY_MAX
+    stop = stop or T_FIRST + count * UNIT_INTERVAL + CHANNEL_DELAY_MAX
     ports = lane_ports()
-    probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.dckp)", "v(xlane.dckn)", "v(CLK250)", "i(vvcc)", "i(vvdd)"]
-    probes += [f"v(D{bit})" for bit in range(40)]
+    if probes is None:
+        probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.dckp)", "v(xlane.dckn)", "v(CLK250)", "i(vvcc)", "i(vvdd)"]
+        probes += [f"v(D{bit})" for bit in range(40)]
 
     lines = [
         "* receiver lane, PRBS7 through pads and channel",
         f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
+        f".include {cells or os.environ['SIGNOFF_NETLIST']}",
     ]
     lines += [f".include {ROOT / 'spice' / name}.spice" for name in COMPOSITES]
     lines += [
@@ -179,16 +184,17 @@ def lane_deck(codes, vcc, vdd, raw, count, netlist=None):
         "op",
         f"tran 1p {stop:.4e} 0 5p",
         f"write {raw} " + " ".join(probes),
+        *after,
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", bits, stop
 
 
-def start_ngspice(folder, codes, vcc, vdd, count, netlist=None):
+def start_ngspice(folder, codes, vcc, vdd, count, cells=None):
     """Write the lane deck into folder and start ngspice on it."""
     folder.mkdir(parents=True, exist_ok=True)
-    text, bits, stop = lane_deck(codes, vcc, vdd, folder / "lane.raw", count, netlist)
+    text, bits, stop = lane_deck(codes, vcc, vdd, folder / "lane.raw", count, cells)
     (folder / "lane.sp").write_text(text)
     log = open(folder / "lane.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -234,35 +240,78 @@ def measure_lane(folder, bits, stop, vcc, vdd):
     return figures
 
 
+def self_heating_figures(cells):
+    """npn13G2 instances in the cells and composites, and how many lack selft=0."""
+    composites = [ROOT / "spice" / f"{name}.spice" for name in COMPOSITES]
+    try:
+        _, in_cells = netlist.self_heating_count([cells])
+        heated, total = netlist.self_heating_count([cells] + composites)
+    except netlist.NetlistError as error:
+        raise SystemExit(str(error)) from None
+    if in_cells == 0:
+        raise SystemExit(f"no npn13G2 instance in {cells}")
+    return {"npn_instances": total, "npn_self_heating": heated}
+
+
+def children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def lane(folder, corner, vcc, vdd):
+    figures = self_heating_figures(os.environ["SIGNOFF_NETLIST"])
     codes = read_codes(corner)
     process, bits, stop = start_ngspice(folder, codes, vcc, vdd, BITS_SENT)
     check_ngspice(process, folder)
-    for name, value in measure_lane(folder, bits, stop, vcc, vdd).items():
+    cpu = children_cpu_seconds()
+    figures.update(measure_lane(folder, bits, stop, vcc, vdd))
+    figures["cpu_s"] = cpu
+    figures["cpu_s_per_bit"] = cpu / len(bits)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 def run_parallel(jobs, vcc, vdd, count):
-    """Run lane decks, at most one a core at a time, and return their figures by key."""
+    """Run lane decks, at most one a core at a time, and return their figures by key.
+
+    A run that fails is reported and gets None, so the runs that finished still print.
+    """
     limit = max(1, min(len(jobs), os.cpu_count() or 1))
     waiting, running, figures = list(jobs), [], {}
     while waiting or running:
         while waiting and len(running) < limit:
-            key, subfolder, codes, netlist = waiting.pop(0)
-            running.append((key, subfolder, *start_ngspice(subfolder, codes, vcc, vdd, count, netlist)))
+            key, subfolder, codes, netlist_path = waiting.pop(0)
+            running.append((key, subfolder, *start_ngspice(subfolder, codes, vcc, vdd, count, netlist_path)))
         key, subfolder, process, bits, stop = running.pop(0)
-        check_ngspice(process, subfolder)
-        figures[key] = measure_lane(subfolder, bits, stop, vcc, vdd)
+        try:
+            check_ngspice(process, subfolder)
+            figures[key] = measure_lane(subfolder, bits, stop, vcc, vdd)
+        except SystemExit as failure:
+            print(f"run {key} failed: {failure}", file=sys.stderr)
+            figures[key] = None
     return figures
+
+
+def print_runs(figures, label):
+    """Print each finished run's errors and bits, then fail if any run failed."""
+    failed = []
+    for key, values in sorted(figures.items()):
+        if values is None:
+            failed.append(key)
+            continue
+        print(f"errors_{label}{key:02d} = {values['errors']}")
+        print(f"bits_{label}{key:02d} = {values['bits']}")
+    if failed:
+        raise SystemExit(f"{len(failed)} of {len(figures)} runs failed: {label} " + ", ".join(map(str, failed)))
 
 
 def scan(folder, corner, vcc, vdd, phases, count):
     """Lane runs at several rotator codes, one ngspice thread each."""
+    for name, value in self_heating_figures(os.environ["SIGNOFF_NETLIST"]).items():
+        print(f"{name} = {value}")
     codes = read_codes(corner)
     jobs = [(code, folder / f"phase{code:02d}", dict(codes, phase=code), None) for code in phases]
-    for code, figures in sorted(run_parallel(jobs, vcc, vdd, count).items()):
-        print(f"errors_phase{code:02d} = {figures['errors']}")
-        print(f"bits_phase{code:02d} = {figures['bits']}")
+    print_runs(run_parallel(jobs, vcc, vdd, count), "phase")
 
 
 def subcircuits(text):
@@ -287,6 +336,8 @@ def subcircuits(text):
 
 def bringup(folder, corner, vcc, vdd, count):
     """The lane on behavioural leaves, then each leaf swapped for its transistors in turn."""
+    for name, value in self_heating_figures(os.environ["SIGNOFF_NETLIST"]).items():
+        print(f"{name} = {value}")
     codes = read_codes(corner)
     transistors, outside = subcircuits(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     behavioural, _ = subcircuits((ROOT / "benches" / "behavioural" / "leaves.spice").read_text())
@@ -301,17 +352,59 @@ def bringup(folder, corner, vcc, vdd, count):
         views += [text for name, text in behavioural.items() if name not in swapped]
         subfolder = folder / f"step{step:02d}"
         subfolder.mkdir(parents=True, exist_ok=True)
-        netlist = subfolder / "cells.spice"
-        netlist.write_text("\n".join(outside + views) + "\n")
-        jobs.append((step, subfolder, codes, netlist))
-    for step, figures in sorted(run_parallel(jobs, vcc, vdd, count).items()):
-        print(f"errors_step{step:02d} = {figures['errors']}")
-        print(f"bits_step{step:02d} = {figures['bits']}")
+        cells = subfolder / "cells.spice"
+        cells.write_text("\n".join(outside + views) + "\n")
+        jobs.append((step, subfolder, codes, cells))
+    print_runs(run_parallel(jobs, vcc, vdd, count), "step")
+
+
+def heating_rise(folder, corner, vcc, vdd):
+    """Self-heating rise of every npn13G2 in the running lane, from its power and the kit's rth.
+
+    Power is averaged over the last five clock periods of a short run. ngspice cannot
+    save a device below a bracketed instance name (the bias cell's arrays), so those
+    static devices are read with show at the end of the run.
+    """
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    for name, value in self_heating_figures(cells).items():
+        print(f"{name} = {value}")
+    texts = [cells.read_text()] + [(ROOT / "spice" / f"{name}.spice").read_text() for name in COMPOSITES]
+    try:
+        devices = [(f"xlane.{path}", nx, block) for path, nx, block in netlist.npn_devices(texts, "rx_lane")]
+    except netlist.NetlistError as error:
+        raise SystemExit(str(error)) from None
+    saved = [path for path, _, _ in devices if "[" not in path]
+    shown = [path for path, _, _ in devices if "[" in path]
+    after = []
+    for path in shown:
+        after += [f"echo heat {path}", f"show q.{path}.qnpn13g2 : p"]
+
+    folder.mkdir(parents=True, exist_ok=True)
+    probes = [f"@q.{path}.qnpn13g2[p]" for path in saved]
+    text, _, stop = lane_deck(read_codes(corner), vcc, vdd, folder / "lane.raw", 10,
+                              stop=HEATING_STOP, probes=probes, after=after)
+    (folder / "lane.sp").write_text(text)
+    with open(folder / "lane.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    check_ngspice(process, folder)
+
+    try:
+        plot = read_raw(folder / "lane.raw")
+        powers = {path: heating.mean_power(plot["time"], plot[f"@q.{path}.qnpn13g2[p]"],
+                                           stop - HEATING_WINDOW, stop) for path in saved}
+        powers.update(heating.shown_powers((folder / "lane.log").read_text(errors="replace"), shown))
+        rises = heating.block_rises(devices, powers)
+    except (KeyError, heating.HeatingError) as error:
+        raise SystemExit(f"self-heating measurement failed: {error}") from None
+    print(f"rise_max_k = {max(rise for rise, _ in rises.values()):.3g}")
+    for block, (rise, path) in sorted(rises.items()):
+        print(f"rise_{block}_k = {rise:.3g}")
+        print(f"# {block}: {path}", file=sys.stderr)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["lane", "scan", "bringup"])
+    parser.add_argument("bench", choices=["lane", "scan", "bringup", "heating"])
     parser.add_argument("--phases", default="0,8,16,24,32,40,48,56", help="rotator codes of a scan")
     parser.add_argument("--bits", type=int, default=250, help="bits sent in each scan run")
     arguments = parser.parse_args(argv)
@@ -322,6 +415,8 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     if arguments.bench == "lane":
         lane(folder, corner, vcc, vdd)
+    elif arguments.bench == "heating":
+        heating_rise(folder, corner, vcc, vdd)
     elif arguments.bench == "bringup":
         bringup(folder, corner, vcc, vdd, arguments.bits)
     else:

@@ -8,8 +8,8 @@
 xlatch C1P C1N Q2CKN Q2CKP C1SP C1SN VBN VCC VSS cml_latch
 
 * clock-level copies for twelve clock pairs at 1.25 GHz
-xqp VCC C1SP C1SCKP VSS npn13G2 Nx=1
-xqn VCC C1SN C1SCKN VSS npn13G2 Nx=1
+xqp VCC C1SP C1SCKP VSS npn13G2 Nx=1 selft=0
+xqn VCC C1SN C1SCKN VSS npn13G2 Nx=1 selft=0
 * 1 kohm keeps the sink drains near 0.5 V, and under 1.32 V at VCC 2.625 V
 xrp C1SCKP SINKP VSS rppd w=2e-6 l=7.445e-6 m=1 b=0
 xrn C1SCKN SINKN VSS rppd w=2e-6 l=7.445e-6 m=1 b=0

@@ -59,3 +59,15 @@ def test_subcircuit_split_keeps_blocks_and_refuses_an_open_one():
     assert outside == ["* between"]
     with pytest.raises(SystemExit):
         bench.subcircuits(".subckt a x\nr1 x 0 1\n")
+
+
+def test_runs_print_in_code_order_and_a_failed_run_fails_the_bench(capsys):
+    figures = {8: {"errors": 3, "bits": 80}, 0: {"errors": 0, "bits": 120}}
+    bench.print_runs(figures, "phase")
+    assert capsys.readouterr().out.splitlines() == [
+        "errors_phase00 = 0", "bits_phase00 = 120", "errors_phase08 = 3", "bits_phase08 = 80",
+    ]
+    for failed, kept in ((0, "errors_phase08 = 3"), (8, "errors_phase00 = 0")):
+        with pytest.raises(SystemExit):
+            bench.print_runs({**figures, failed: None}, "phase")
+        assert kept in capsys.readouterr().out

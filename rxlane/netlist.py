@@ -1,0 +1,163 @@
+"""npn13G2 instances in SPICE netlists, and how many keep the kit's self-heating on."""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+# The kit's bipolar subcircuits all default to selft=1.
+NPN_SUBCIRCUIT = re.compile(r"^npn13g2[lv]?(_5t)?$", re.IGNORECASE)
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    """Lines with their continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split("$ ")[0].rstrip()
+        stripped = line.lstrip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def _instance(line):
+    """(name, subcircuit, {parameter: text}) of an X line."""
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    positional = [word for word in words[1:] if "=" not in word]
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            parameters[key.lower()] = value
+    return words[0], positional[-1] if positional else "", parameters
+
+
+def npn_devices(texts, top):
+    """(path, Nx, block) of every npn13G2 below the subcircuit named top.
+
+    Paths are instance names joined as ngspice joins them, and block is the
+    subcircuit of the path's first instance.
+
+    texts hold the .subckt definitions. An instance of a subcircuit not defined there
+    (a kit device) ends the walk on that branch.
+    """
+    bodies, name = {}, None
+    for text in texts:
+        for line in logical_lines(text):
+            keyword = line.split()[0].lower()
+            if keyword == ".subckt":
+                name = line.split()[1].lower()
+                bodies[name] = []
+            elif keyword == ".ends":
+                name = None
+            elif name is not None and line[0] in "xX":
+                bodies[name].append(_instance(line))
+    if top.lower() not in bodies:
+        raise NetlistError(f"no subcircuit {top}")
+
+    found, waiting = [], [("", top.lower(), None)]
+    while waiting:
+        path, cell, block = waiting.pop(0)
+        for instance, subcircuit, parameters in bodies[cell]:
+            here = f"{path}.{instance}".lstrip(".").lower()
+            if NPN_SUBCIRCUIT.match(subcircuit):
+                try:
+                    found.append((here, float(parameters.get("nx", "1")), block or top.lower()))
+                except ValueError:
+                    raise NetlistError(f"{here}: Nx={parameters['nx']} is not a number") from None
+            elif subcircuit.lower() in bodies:
+                waiting.append((here, subcircuit.lower(), block or subcircuit.lower()))
+    return found
+
+
+def npn_instances(text):
+    """(instance, selft) for each subcircuit instance of an npn13G2, selft None when not given."""
+    found = []
+    for line in logical_lines(text):
+        if line[0] not in "xX":
+            continue
+        name, subcircuit, parameters = _instance(line)
+        if not NPN_SUBCIRCUIT.match(subcircuit):
+            continue
+        selft = None
+        if "selft" in parameters:
+            try:
+                selft = float(parameters["selft"])
+            except ValueError:
+                raise NetlistError(f"{name}: selft={parameters['selft']} is not a number") from None
+        found.append((name, selft))
+    return found
+
+
+def deck_files(deck, root=None):
+    """The deck and every file it reaches through .include, in reading order.
+
+    $ROOT in a path is the project's folder, and a relative path is taken from
+    the including file's folder. .lib lines name the kit's model files and are
+    not followed.
+    """
+    root = pathlib.Path(root or os.environ.get("ROOT") or pathlib.Path(__file__).resolve().parent.parent)
+    files, waiting = [], [pathlib.Path(deck)]
+    while waiting:
+        path = waiting.pop(0)
+        if path in files:
+            continue
+        if not path.is_file():
+            raise NetlistError(f"{path} does not exist")
+        files.append(path)
+        for line in logical_lines(path.read_text(errors="replace")):
+            words = line.split()
+            if words[0].lower() not in (".include", ".inc") or len(words) < 2:
+                continue
+            name = words[1].strip("'\"").replace("$ROOT", str(root))
+            included = pathlib.Path(name)
+            waiting.append(included if included.is_absolute() else path.parent / included)
+    return files
+
+
+def self_heating_count(paths):
+    """Number of npn13G2 instances without selft=0 over the files, and the number read."""
+    total, heated = 0, 0
+    for path in paths:
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise NetlistError(f"{path} does not exist")
+        for _, selft in npn_instances(path.read_text(errors="replace")):
+            total += 1
+            heated += selft != 0
+    return heated, total
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", nargs="?", help="default: run.sp in $SIGNOFF_DIR")
+    arguments = parser.parse_args(argv)
+    deck = arguments.deck
+    if deck is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            print("rxlane.netlist: give a deck or set SIGNOFF_DIR", file=sys.stderr)
+            return 1
+        deck = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.sp"
+    try:
+        heated, total = self_heating_count(deck_files(deck))
+    except NetlistError as error:
+        print(f"rxlane.netlist: {error}", file=sys.stderr)
+        return 1
+    print(f"npn_instances = {total}")
+    print(f"npn_self_heating = {heated}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
