@@ -9,7 +9,7 @@ XMBN VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 
 * 5 GHz I and Q, 400 mVppd behind 50 ohm a side, 30 ps 10-90 edges, Q 50 ps after I
 * Each source rests at its midpoint through the operating point and starts with a half edge, so every
-* pair starts balanced and the npn13G2 self-heating starts near its running average.
+* pair starts balanced.
 .param per=200p edge=37.5p width={per/2 - edge} mid={vcc - 0.2}
 .param tdi=100p tdq={tdi + per/4}
 .csparam tref={tdi}

@@ -105,8 +105,7 @@ def clock_sources(vcc):
     """5 GHz I and Q, 400 mVppd from 50 ohm per side, Q a quarter period late.
 
     Each side rests at its midpoint through the operating point and starts with
-    half an edge, because a clock parked at one level leaves the npn13G2 pairs
-    unequally self-heated, and that settles over tens of nanoseconds.
+    half an edge, so every clock pair starts balanced.
     """
     high, low = vcc, vcc - 2 * CLOCK_SWING
     middle = (high + low) / 2
@@ -235,6 +234,10 @@ def measure_lane(folder, bits, stop, vcc, vdd):
     sampler = plot["v(xlane.sp)"] - plot["v(xlane.sn)"]
     eye, delay = measure.eye_height(time, sampler, bits, UNIT_INTERVAL, T_FIRST, CHANNEL_DELAY_MAX)
     figures["eye_mv"] = eye * 1e3
+    centre = measure.eye_centre(time, sampler, bits, UNIT_INTERVAL, T_FIRST, CHANNEL_DELAY_MAX)
+    clock = plot["v(xlane.dckp)"] - plot["v(xlane.dckn)"]
+    offset = measure.clock_offset(time, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL)
+    figures["clock_offset_ps"] = offset * 1e12
     figures["sampler_mean_mv"] = measure.mean_level(time, sampler, T_FIRST + delay, 127 * UNIT_INTERVAL) * 1e3
     figures["bits_simulated"] = len(bits)
     return figures

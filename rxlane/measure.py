@@ -19,8 +19,8 @@ def _inputs(time, signal):
     return time, signal
 
 
-def eye_height(time, signal, bits, unit_interval, t_first, max_delay, skip=8, steps=32):
-    """Largest vertical opening over sampling delay, and the delay that gives it.
+def eye_openings(time, signal, bits, unit_interval, t_first, max_delay, skip=8, steps=32):
+    """Vertical opening at each trial sampling delay, NaN where too few bits fall inside the record.
 
     Bit k is launched at t_first + k * unit_interval. For each trial delay on a
     grid of unit_interval / steps up to max_delay, the signal is sampled at
@@ -35,8 +35,9 @@ def eye_height(time, signal, bits, unit_interval, t_first, max_delay, skip=8, st
     if not np.all((bits == 0) | (bits == 1)):
         raise MeasureError("bits must be 0 or 1")
 
-    best = (-np.inf, None)
-    for delay in np.arange(0.0, max_delay, unit_interval / steps):
+    delays = np.arange(0.0, max_delay, unit_interval / steps)
+    openings = np.full(delays.shape, np.nan)
+    for index, delay in enumerate(delays):
         instants = t_first + np.arange(bits.size) * unit_interval + delay
         inside = (instants >= time[0]) & (instants <= time[-1])
         inside[:skip] = False
@@ -45,12 +46,52 @@ def eye_height(time, signal, bits, unit_interval, t_first, max_delay, skip=8, st
         if np.count_nonzero(ones) < 8 or np.count_nonzero(zeros) < 8:
             continue
         samples = np.interp(instants, time, signal)
-        opening = samples[ones].min() - samples[zeros].max()
-        if opening > best[0]:
-            best = (opening, delay)
-    if best[1] is None:
+        openings[index] = samples[ones].min() - samples[zeros].max()
+    if np.all(np.isnan(openings)):
         raise MeasureError("no trial delay left enough bits inside the record")
-    return best
+    return delays, openings
+
+
+def eye_height(time, signal, bits, unit_interval, t_first, max_delay, skip=8, steps=32):
+    """Largest vertical opening over sampling delay, and the delay that gives it."""
+    delays, openings = eye_openings(time, signal, bits, unit_interval, t_first, max_delay, skip, steps)
+    best = int(np.nanargmax(openings))
+    return float(openings[best]), float(delays[best])
+
+
+def eye_centre(time, signal, bits, unit_interval, t_first, max_delay, skip=8, steps=32):
+    """Middle of the open window, at zero threshold, that holds the largest opening."""
+    delays, openings = eye_openings(time, signal, bits, unit_interval, t_first, max_delay, skip, steps)
+    best = int(np.nanargmax(openings))
+    if not openings[best] > 0:
+        raise MeasureError("the eye is closed")
+    first = last = best
+    while first > 0 and openings[first - 1] > 0:
+        first -= 1
+    while last < len(delays) - 1 and openings[last + 1] > 0:
+        last += 1
+    return float(delays[first] + delays[last]) / 2
+
+
+def clock_offset(time, clock, t_from, t_to, t_first, centre, unit_interval):
+    """Mean time of a half-rate clock's crossings after the nearest eye centre, both edges.
+
+    The eye centres lie at t_first + centre + k * unit_interval. Offsets wrap into
+    half a unit interval either side and are averaged on the circle, so a clock
+    that sits at the boundary does not average to zero. Positive means late.
+    """
+    time, clock = _inputs(time, clock)
+    window = (time >= t_from) & (time <= t_to)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"window {t_from:g} to {t_to:g} s holds no record")
+    time, clock = time[window], clock[window]
+    changes = np.nonzero(np.signbit(clock[:-1]) != np.signbit(clock[1:]))[0]
+    if changes.size < 4:
+        raise MeasureError(f"the clock crosses zero {changes.size} times in the window")
+    before, after = clock[changes], clock[changes + 1]
+    crossings = time[changes] + (time[changes + 1] - time[changes]) * before / (before - after)
+    angles = 2 * np.pi * (crossings - t_first - centre) / unit_interval
+    return float(np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) * unit_interval)
 
 
 def mean_level(time, signal, t_from, duration):

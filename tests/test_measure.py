@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxlane.measure import MeasureError, energy_per_bit, eye_height, mean_level
+from rxlane.measure import MeasureError, clock_offset, energy_per_bit, eye_centre, eye_height, mean_level
 from rxlane.prbs import prbs7
 
 UI = 100e-12
@@ -87,3 +87,38 @@ def test_energy_per_bit_adds_both_supplies():
     assert energy == pytest.approx((2.5 * 0.080 + 1.2 * 0.004) / 10e9, rel=1e-6)
     with pytest.raises(MeasureError):
         energy_per_bit(time, [], 10e9, 1e-9, 9e-9)
+
+
+def test_eye_centre_is_the_middle_of_the_open_window():
+    bits = prbs7(200)
+    time, signal = nrz(bits, 0.1, 1e-9, 2.73e-9)
+    # straight 20 ps edges cross zero 10 ps into each bit, so the window is 10 to 110 ps
+    assert eye_centre(time, signal, bits, UI, 1e-9, 5e-9) == pytest.approx(2.73e-9 + 60e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        eye_centre(time, -signal, bits, UI, 1e-9, 5e-9)
+
+
+def half_rate_clock(t_first, centre, offset, stop=20e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    return time, 0.25 * np.sin(np.pi * (time - t_first - centre - offset) / UI)
+
+
+@pytest.mark.parametrize("offset", [7e-12, -7e-12, 21e-12, 48e-12, -48e-12])
+def test_clock_offset_from_both_edges_keeps_its_sign(offset):
+    time, clock = half_rate_clock(1e-9, 2.79e-9, offset)
+    measured = clock_offset(time, clock, 5e-9, 15e-9, 1e-9, 2.79e-9, UI)
+    assert measured == pytest.approx(offset, abs=0.2e-12)
+    inverted = clock_offset(time, -clock, 5e-9, 15e-9, 1e-9, 2.79e-9, UI)
+    assert inverted == pytest.approx(offset, abs=0.2e-12)
+
+
+def test_clock_offset_refuses_a_dead_or_garbled_clock():
+    time, clock = half_rate_clock(1e-9, 2.79e-9, 0.0)
+    with pytest.raises(MeasureError):
+        clock_offset(time, np.full_like(time, 0.1), 5e-9, 15e-9, 1e-9, 2.79e-9, UI)
+    with pytest.raises(MeasureError):
+        clock_offset(time, clock, 25e-9, 30e-9, 1e-9, 2.79e-9, UI)
+    garbled = clock.copy()
+    garbled[7000] = np.nan
+    with pytest.raises(MeasureError):
+        clock_offset(time, garbled, 5e-9, 15e-9, 1e-9, 2.79e-9, UI)

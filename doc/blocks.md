@@ -48,6 +48,10 @@ Port order is the order of the subcircuit line. P and N are the two sides of a d
 
 A latch is transparent while CKP is above CKN. Composites are sampler, div2, demux12, demux14 and demux15, each in `spice/NAME.spice`, and the lane top `rx_lane` in `spice/rx_lane.spice`.
 
+## npn13G2 self-heating
+
+Every npn13G2 in the schematics is placed from our own symbol, `cells/symbols/npn13G2.sym`, which netlists the device with `selft=0` and keeps the kit's LVS format. `cells/xschemrc` puts that symbol on xschem's path after the kit's settings. Hand-written SPICE writes `selft=0` on each npn13G2 line too. With the kit's default every instance gets a thermal node of its own, and groups of identical instances in parallel stop the lane's transient with "timestep too small". So every junction runs at the corner's temperature, which is the junction temperature the specification gives, and the datasheet states the rise that the kit's thermal resistance would add. Every bench prints `npn_instances` and `npn_self_heating`, the count of npn13G2 instances without `selft=0`, and the sign-off configuration holds that count at zero.
+
 ## Wire loads
 
 Wire loads are estimated parasitics from the floorplan sketch in the datasheet, drawn in the schematics as plain capacitors labelled as wire estimates, in the same way as the 200 fF pad. Every designed resistor and capacitor is the kit's (rppd, cmim). MOS junction areas come from the kit's model, which computes them from w and ng when none are given.

@@ -58,9 +58,30 @@ The run stops at 14.9 ns of its 52.5 ns on an ngspice time-step failure in the b
 | VCC and VDD current | 87.5 mA and 4.9 mA | from 5 ns to the stop |
 | energy | 22.5 pJ/bit | from VCC and VDD, clock-source terminations included, logic excluded |
 
+## Self-heating
+
+The benches simulate every npn13G2 with `selft=0`, so each junction sits at the corner's temperature. The kit's thermal resistance, 3.26 K/mW times (4/Nx)^0.9, would add the rise below. It comes from each device's power averaged over the last five clock periods of a 3 ns run of the whole lane at tt (`make heating`, bench `heating`, schematic), and the table gives the hottest device of each block.
+
+| Block | Hottest device | Rise |
+|---|---|---|
+| clk_buf | follower, Nx=1 | 13.3 K |
+| div2 | clock follower, Nx=1 | 12.3 K |
+| retime | clock follower, Nx=1 | 12.2 K |
+| edge_flop | clock pair, Nx=1 | 7.2 K |
+| demux14 | clock pair, Nx=1 | 7.1 K |
+| ck_inbuf | follower, Nx=1 | 6.1 K |
+| ctle1 | steering device, Nx=1 | 6.1 K |
+| sampler | slave clock pair, Nx=1 | 6.0 K |
+| ctle2 | input device, Nx=1 | 5.2 K |
+| pi | interpolating pair, Nx=4 | 2.8 K |
+| cml2cmos | input pair, Nx=1 | 1.3 K |
+| bias | reference device, Nx=1 | 0.1 K |
+
+The followers of clk_buf and the dividers are the hottest, so at the slow corner their junctions would reach about 118 C, which no run covers.
+
 ## Channel
 
-The channel is our own model of 40 cm of FR-4 stripline, a scikit-rf RLGC line with skin-effect and dielectric loss, vector-fitted at order 19 with its 2483 ps time of flight taken out and an ideal delay line behind the fit. `make channel` regenerates `spice/channel.spice` and `doc/channel_loss.png`, and `tests/test_channel.py` checks the fitted channel's pulse in ngspice against an FFT of the model's S21 (peak within 0.01%, same peak time).
+The channel is our own model of 40 cm of FR-4 stripline, a scikit-rf RLGC line with skin-effect and dielectric loss, vector-fitted at order 19 with its 2483 ps time of flight taken out and an ideal delay line behind the fit. `make channel` regenerates `spice/channel.spice` and `doc/channel_loss.png`, and `tests/test_channel.py` checks the fitted channel's pulse in ngspice against an FFT of the model's S21. The test holds the peak within 5%, its time within 10 ps, and the rms difference around the peak within 2% of it.
 
 | Frequency | 1 GHz | 2.5 GHz | 5 GHz | 10 GHz |
 |---|---|---|---|---|
@@ -68,75 +89,83 @@ The channel is our own model of 40 cm of FR-4 stripline, a scikit-rf RLGC line w
 
 ![channel loss](channel_loss.png)
 
-## Front end
+## Block benches
 
-From `signoff sim signoff/lane.toml frontend` at each corner, schematic. Peaking is the gain at 5 GHz over the gain at 10 MHz, both referred to the pad, with 120 fF a side of sampler and wire load.
+Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER`, schematic, with every npn13G2 at `selft=0`. Each bench also prints `npn_self_heating`, which was 0 in every run.
 
-| Figure | tt | slow | slow_cold | fast |
-|---|---|---|---|---|
-| low-frequency gain | 0.22 dB | -0.41 dB | 0.52 dB | 0.81 dB |
-| peaking, codes 0, 1, 2, 3 | 4.0, 8.0, 8.2, 12.1 dB | 5.0, 8.8, 8.5, 12.4 dB | 5.0, 9.1, 9.2, 13.3 dB | 3.1, 6.8, 7.3, 11.0 dB |
-| 1 dB compression at the input, 100 MHz | 1420 mVppd | 1488 mVppd | 1374 mVppd | 1364 mVppd |
-| VTERM | 1.992 V | 1.878 V | 1.893 V | 2.096 V |
-| ctle2 output common mode | 2.191 V | 2.057 V | 2.060 V | 2.325 V |
-| VCC current, pads to ctle2 | 7.00 mA | 6.67 mA | 6.56 mA | 7.34 mA |
+### Front end
 
-With VCC at 2.625 V and VDD at 1.26 V the largest npn13G2 VCE is 1.39 V during an 800 mVppd input and no lv device sees more than 0.96 V. `signoff sim signoff/lane.toml term_powerup` shows the pads settling within 50 mV of VTERM 1.50 ms after power-up at tt, so offset trim must wait for that.
-
-## Rotator
-
-From `signoff sim signoff/lane.toml rotator`, the rotator alone (two ck_inbuf, one pi, one clk_buf with 100 fF a side) over all 64 codes, schematic. INL is against the best straight line of 3.125 ps a code.
-
-| Figure | tt | slow | slow_cold | limit |
-|---|---|---|---|---|
-| INL | 1.01 deg | 0.94 deg | 0.98 deg | 16 deg |
-| largest step | 3.30 ps | 3.31 ps | 3.31 ps | 7 ps |
-| smallest step | 2.77 ps | 2.80 ps | 2.87 ps | |
-| output swing, least over codes | 541 mVppd | 543 mVppd | 555 mVppd | |
-| duty cycle | 49.95 to 50.05% | 49.94 to 50.06% | 49.94 to 50.07% | |
-
-These rows are held by the specification with the extracted interpolator, which does not exist yet.
-
-## CML latch levels
-
-From `signoff sim signoff/lane.toml levels` (a div2 toggling at 5 GHz into a second div2), schematic. Swings include overshoot.
-
-| Figure | slow_cold | fast |
-|---|---|---|
-| data input common mode, swing | 2.253 V, 0.300 V | 2.508 V, 0.293 V |
-| clock input common mode, swing | 1.247 V, 0.246 V | 1.541 V, 0.248 V |
-| follower output common mode | 1.319 V | 1.595 V |
-| tail drain, lowest | 0.341 V | 0.650 V |
-| data pair VCE, VBC at most | 0.932 V, 0.244 V | 0.909 V, 0.235 V |
-| hold pair VCE, VBC at most | 0.926 V, 0.256 V | 0.908 V, 0.251 V |
-| clock pair VCE at most | 1.264 V | 1.224 V |
-| follower VCE at most | 1.206 V | 1.183 V |
-
-## Timing margins
-
-Setup and hold, from `signoff sim signoff/lane.toml dividers` (PRBS7 into four samplers, both dividers, C1S, both demux14 and the edge flops) and `signoff sim signoff/lane.toml demux15`, schematic.
-
-| Interface | tt | needed at the slow corners |
-|---|---|---|
-| sampler to demux12 | 103 ps, 95 ps | 40 ps each |
-| edge sampler to edge flop on C1 | 80 ps, 119 ps | 40 ps each |
-| edge sampler to edge flop on C1S | 70 ps, 129 ps | 40 ps each |
-| demux12 first to second level | 203 ps, 188 ps | |
-| demux14 outputs against the middle of their bit | 368 ps, 428 ps | 150 ps each at cml2cmos |
-| demux15 shift to load register | 400 ps, 373 ps (slow: 382 ps, 382 ps) | 300 ps each |
-| Q outputs to CLK250 | 1883 ps, 2096 ps (slow: 1853 ps, 2118 ps) | 1.5 ns each |
-
-The dividers bench has been run at tt only.
-
-## Bias
-
-From `signoff sim signoff/lane.toml bias`, one unit tail (w=4u l=0.5u) with its drain at 0.5 V on the bias line, schematic.
+Bench `frontend` runs pads, termination and both CTLE stages. Peaking is the gain at 5 GHz over the gain at 10 MHz, both referred to the pad, with 120 fF a side of sampler and wire load.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| unit tail current | 99.9 uA | 112.7 uA | 70.0 uA | 87.0 uA |
-| VBN | 0.554 V | 0.636 V | 0.565 V | 0.488 V |
-| start-up from a 1 us supply ramp | 633 ns | 747 ns | 625 ns | 535 ns |
+| low-frequency gain | 0.29 dB | -0.35 dB | 0.59 dB | 0.90 dB |
+| peaking, codes 0, 1, 2, 3 | 4.0, 7.9, 8.1, 12.1 dB | 5.0, 8.8, 8.5, 12.3 dB | 5.0, 9.1, 9.2, 13.3 dB | 3.0, 6.7, 7.2, 10.9 dB |
+| 1 dB compression at the input, 100 MHz | 1416 mVppd | 1484 mVppd | 1371 mVppd | 1361 mVppd |
+| VTERM | 1.992 V | 1.879 V | 1.893 V | 2.096 V |
+| ctle2 output common mode | 2.192 V | 2.057 V | 2.060 V | 2.325 V |
+| VCC current, pads to ctle2 | 6.99 mA | 6.66 mA | 6.56 mA | 7.34 mA |
+| largest npn13G2 VCE, 800 mVppd input | 1.31 V | 1.23 V | 1.38 V | 1.40 V |
+| largest lv device voltage | 0.84 V | 0.74 V | 0.64 V | 0.96 V |
+
+The fast corner runs VCC at 2.625 V and VDD at 1.26 V, so its column is the high-supply case for this bench. Bench `term_powerup` shows the pads settling within 50 mV of VTERM 1.50 ms after power-up at tt, so offset trim must wait for that.
+
+### Rotator
+
+Bench `rotator` runs the rotator alone (two ck_inbuf, one pi, one clk_buf with 100 fF a side) over all 64 codes. INL is against the best straight line of 3.125 ps a code.
+
+| Figure | tt | slow | slow_cold | fast | limit |
+|---|---|---|---|---|---|
+| INL | 1.05 deg | 0.87 deg | 1.01 deg | 3.79 deg | 16 deg |
+| largest step | 3.31 ps | 3.31 ps | 3.32 ps | 4.13 ps | 7 ps |
+| smallest step | 2.75 ps | 2.79 ps | 2.85 ps | 2.29 ps | |
+| output swing, least over codes | 541 mVppd | 544 mVppd | 555 mVppd | 529 mVppd | |
+| duty cycle | 50.0% | 50.0% | 50.0% | 50.0% | |
+| VCC current | 12.0 mA | 11.5 mA | 11.3 mA | 12.6 mA | |
+
+The specification holds INL and step with the extracted interpolator at the slow corners, and that interpolator does not exist yet.
+
+### CML latch levels
+
+Bench `levels` runs a div2 toggling at 5 GHz into a second div2. Swings include overshoot.
+
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| data input common mode, swing | 2.377 V, 0.301 V | 2.244 V, 0.308 V | 2.254 V, 0.299 V | 2.509 V, 0.293 V |
+| clock input common mode, swing | 1.420 V, 0.248 V | 1.331 V, 0.247 V | 1.225 V, 0.246 V | 1.519 V, 0.248 V |
+| follower output common mode | 1.495 V | 1.412 V | 1.312 V | 1.586 V |
+| tail drain, lowest | 0.571 V | 0.537 V | 0.316 V | 0.623 V |
+| data pair VCE, VBC at most | 0.868 V, 0.244 V | 0.811 V, 0.255 V | 0.931 V, 0.241 V | 0.907 V, 0.233 V |
+| hold pair VCE, VBC at most | 0.865 V, 0.255 V | 0.810 V, 0.264 V | 0.926 V, 0.254 V | 0.908 V, 0.250 V |
+| clock pair VCE at most | 1.237 V | 1.209 V | 1.289 V | 1.250 V |
+| follower VCE at most | 1.156 V | 1.113 V | 1.211 V | 1.190 V |
+
+### Timing margins
+
+Setup and hold from bench `dividers` (PRBS7 into four samplers, both dividers, C1S, both demux14 and the edge flops) and bench `demux15`.
+
+| Interface | tt | slow | slow_cold | fast | needed at the slow corners |
+|---|---|---|---|---|---|
+| sampler to demux12 | 104, 96 ps | 105, 94 ps | 104, 95 ps | 103, 97 ps | 40 ps each |
+| edge sampler to edge flop on C1 | 79, 121 ps | 88, 112 ps | 82, 117 ps | 72, 128 ps | 40 ps each |
+| edge sampler to edge flop on C1S | 70, 129 ps | 76, 123 ps | 72, 127 ps | 65, 135 ps | 40 ps each |
+| demux12 first to second level | 203, 188 ps | 204, 185 ps | 203, 187 ps | 202, 191 ps | |
+| demux14 outputs against the middle of their bit | 368, 428 ps | 360, 435 ps | 366, 430 ps | 376, 422 ps | 150 ps each at cml2cmos |
+| edge-flop outputs against the middle of their bit | 378, 419 ps | 373, 424 ps | 376, 421 ps | 384, 414 ps | 150 ps each at cml2cmos |
+| demux15 shift to load register | 401, 373 ps | 382, 382 ps | 361, 402 ps | 410, 372 ps | 300 ps each |
+| Q outputs to CLK250 | 1883, 2096 ps | 1853, 2117 ps | 1870, 2098 ps | 1906, 2080 ps | 1.5 ns each |
+
+Bench `demux15` also sends 125 bits through the converters, div5 and demux15 at each corner with no error.
+
+### Bias
+
+Bench `bias` runs the bias cell with one unit tail (w=4u l=0.5u) at 0.5 V drain on the bias line.
+
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| unit tail current | 100.1 uA | 112.9 uA | 70.2 uA | 87.2 uA |
+| VBN | 0.555 V | 0.636 V | 0.566 V | 0.488 V |
+| start-up from a 1 us supply ramp | 633 ns | 747 ns | 625 ns | 537 ns |
 | VCC current of the cell | 0.54 mA | 0.61 mA | 0.39 mA | 0.47 mA |
 
 The current is VT ln 8 over an rppd resistor, so it follows absolute temperature and the resistor's corner, and a CML swing of current times an rppd load follows VT alone.

@@ -66,6 +66,14 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The first divider pattern sampled on the data edges.** The pattern's start put the data clock on the transitions. The bits now start 260 ps in, so the data clock samples mid-bit and the edge clock samples the crossings.
 
+## Netlisting
+
+**selft=0 on a kit symbol's instance never reached the netlist.** The kit's npn13G2 symbol writes only Nx, so an attribute added on the instance is dropped. Our own symbol in `cells/symbols/` writes `selft=0` in its simulation format and keeps the kit's LVS format, and every schematic places it.
+
+**The kit's xschem settings followed the shell's PDK variable.** The machine's environment named another kit in PDK, so the kit's settings file stopped half-way when sourced from ours, and every instance of our symbol netlisted as missing. `cells/xschemrc` sets PDK to ihp-sg13g2 before it sources the kit's settings.
+
+**Followers written by hand kept the kit's default.** The symbol covers the schematics only, and the followers in div2 and retime, and those in the levels and dividers decks, still had self-heating on. The count that every bench prints found them, and each line now carries `selft=0`.
+
 ## Lane deck
 
 **The whole lane floated.** The first lane deck tied the top cell's VSS port to a net named VSS that nothing grounded, so every node sat near VCC, the samplers never switched and the run looked fast. The lane's ground port is now node 0.
@@ -78,6 +86,6 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **Supply nodes named vcc and vdd came apart.** In the lane deck the top-level supply nodes were named VCC and VDD, the same as the corner parameters `vcc` and `vdd`. Below every OSDI device (the kit's MOS and rppd models) ngspice read those node names as the parameters and wrote them as `{vdd}` and `{vcc}`, so every rppd load and CMOS gate hung on a floating node while the npn13G2 collectors stayed on the real supply. VDD drew no current at all, which gave it away. The deck's supply nodes are now VCC_LANE and VDD_LANE.
 
-**Lane transients stop on "timestep too small".** With a 10 ps largest step, runs stopped on one npn13G2 or another at times from 0.35 to 7 ns, trapezoidal or Gear alike. Gear integration with a 5 ps largest step runs further, but with the supplies connected the phase-scan runs still stopped within the first 4 ns at seven of eight codes, in ctle1's input pair, its steering device or the bias cell's start-up device, and the typical lane run stopped at 14.9 ns in the bias cell's diode Q1. Every device named is one of a group of identical npn13G2 instances in parallel on the same nodes, each with its own self-heating node, or sits next to one; stepping VDD up through a chain of operating points instead of a ramp did not converge. In a scratch copy of the lane deck with self-heating turned off on every npn13G2 (`selft=0` on each instance), phases 0 and 8 both ran to 17 ns without a stop, the word at 14.3 ns matched PRBS7 with no error, and the energy came out at 22.4 pJ/bit. The same scratch copy ran the whole 52.5 ns at phase 0 and compared 400 bits with no error, with 22.1 pJ/bit, a 544 mV eye and a 2.5 mV mean over the first 127 bits. The stops therefore come from the kit model's self-heating nodes. The lane bench still simulates the kit's default, with self-heating on, so the PRBS rows stay open until the lane runs through with it.
+**Lane transients stop on "timestep too small".** With a 10 ps largest step, runs stopped on one npn13G2 or another at times from 0.35 to 7 ns, trapezoidal or Gear alike. Gear integration with a 5 ps largest step runs further, but with the supplies connected the phase-scan runs still stopped within the first 4 ns at seven of eight codes, in ctle1's input pair, its steering device or the bias cell's start-up device, and the typical lane run stopped at 14.9 ns in the bias cell's diode Q1. Every device named is one of a group of identical npn13G2 instances in parallel on the same nodes, each with its own self-heating node, or sits next to one; stepping VDD up through a chain of operating points instead of a ramp did not converge. In a scratch copy of the lane deck with self-heating turned off on every npn13G2 (`selft=0` on each instance), phases 0 and 8 both ran to 17 ns without a stop, the word at 14.3 ns matched PRBS7 with no error, and the energy came out at 22.4 pJ/bit. The same scratch copy ran the whole 52.5 ns at phase 0 and compared 400 bits with no error, with 22.1 pJ/bit, a 544 mV eye and a 2.5 mV mean over the first 127 bits. The stops therefore come from the kit model's self-heating nodes. Every npn13G2 now carries `selft=0`, which is also what the kit's maintainers suggest for the same failure ("Transient simulation converges on one computer but not on another", IHP-Open-PDK issue tracker), and the datasheet states the rise that the thermal resistance would add.
 
 **The lane bench refused its own last instant.** The energy window ran to the requested stop time, which lies a rounding error past the last point of the record, so the measurement rejected a complete run. The window now ends at the record's last point.
