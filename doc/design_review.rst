@@ -18,19 +18,19 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - Every data pair is driven collector to base at collector level. Followers only shift clocks down by one VBE.
      - Level table of cml_latch from bench ``levels`` at slow_cold and fast.
-     - done: at slow_cold the tail drain keeps 0.34 V and the clock pair's VCE is 1.26 V at most; at fast the data pair's VCE is 0.91 V and the clock pair's 1.22 V
+     - done: at slow_cold the tail drain keeps 0.32 V and the clock pair's VCE is 1.29 V at most; at fast the data pair's VCE is 0.91 V and the clock pair's 1.25 V
    * - 2
      - Both edge flops on one 1.25 GHz phase put one of them within 50 ps of a transition, and the Alexander pairing drifts with corner.
      - blocker
      - E1's flop runs on C1S, which is C1 retimed by one cml_latch on Q2.
-     - Edge-flop margins from bench ``dividers`` at tt.
-     - done at tt: 80 ps setup and 119 ps hold on C1, 70 and 129 ps on C1S; slow corners not run yet
+     - Edge-flop margins from bench ``dividers`` at every corner.
+     - done: at least 72 ps setup and 112 ps hold on C1, 65 and 123 ps on C1S, over the four corners
    * - 3
      - The 100 nF coupling capacitors reach the operating point charged to the first bit, so every level is offset and half the ones read wrong.
      - blocker
      - The far-end driver rests at zero differential through the operating point.
      - Mean sampler input over the first 127 bits, printed by bench ``lane``.
-     - run made: -8.1 mV over the first 100 bits at tt, against -8.6 mV expected from the pattern; the run stopped at 14.9 ns, so the bench has not printed it yet
+     - done at tt: 2.5 mV over the first 127 bits, against about +3.4 mV expected from the pattern, and 0 errors in 400 bits
    * - 4
      - A CAL twin pair in ctle2 trims an offset the data never sees and leaves ctle1's offset untrimmed.
      - major
@@ -53,14 +53,14 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - demux15 loads on the edge that shifts it, so bits are doubled or dropped with corner.
      - major
      - Shift on the rising edge, load on the falling edge with a one-hot enable from div5.
-     - Shift-to-load margins from bench ``demux15`` at tt.
-     - done: 400 ps setup and 373 ps hold at tt, 382 and 382 ps at slow
+     - Shift-to-load margins from bench ``demux15`` at every corner.
+     - done: at least 361 ps setup and 372 ps hold over the four corners
    * - 8
      - A CML-level clock squares up the bipolar interpolating pairs and makes mid-quadrant steps of 20 to 32 ps.
      - blocker
      - ck_inbuf feeds the pi a near-sinusoidal clock of about 2 VT peak, proportional to absolute temperature. clk_buf restores the swing.
-     - Rotator-alone sweep of all 64 codes from bench ``rotator`` at tt.
-     - done: INL 1.01, 0.94 and 0.98 degrees and largest step 3.30, 3.31 and 3.31 ps at tt, slow and slow_cold (schematic)
+     - Rotator-alone sweep of all 64 codes from bench ``rotator`` at every corner.
+     - done: INL 1.05, 0.87 and 1.01 degrees and largest step 3.31, 3.31 and 3.32 ps at tt, slow and slow_cold (schematic)
    * - 9
      - No locked corner puts wcs bipolars and -40 C together with the highest VCC.
      - major
@@ -72,7 +72,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - minor
      - Followers only in clock distribution.
      - Energy per bit from bench ``lane`` at tt.
-     - run made: 22.5 pJ/bit at tt from 5 ns to 14.9 ns, where the run stopped; not yet printed by the bench
+     - done at tt: 22.1 pJ/bit over the compared words
    * - 11
      - Offset trim starts while VTERM is still charging the two 100 nF coupling capacitors (time constant about 0.4 ms), so the trim misses ctle1's loads and tails.
      - major
@@ -102,13 +102,13 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - Every npn13G2 carries selft=0 and every device runs at the corner's junction temperature. The rise that the kit's thermal resistance would give is stated once in the datasheet.
      - Bench ``lane`` at tt prints ``npn_self_heating`` and the PRBS rows. Bench ``heating`` (``make heating``) gives the rise per block.
-     - done at tt, see the datasheet; other corners wait for their codes
+     - done at tt: 0 errors in 400 bits; the largest rise left out is 13.3 K, in a clk_buf follower; other corners wait for their codes
    * - L2
      - The transistor lane costs about 70 CPU minutes a corner at 470 bits, far above the plan's budget, so CI cannot hold near 30 minutes.
      - blocker
      - The lane deck's cost becomes a design item, aimed at 12 CPU minutes a corner (back end device count first, step control second).
      - ``cpu_s_per_bit`` printed by bench ``lane``.
-     - figure printed at tt; cost not reduced yet
+     - figure printed: 8.7 CPU s a simulated bit at tt, 68 CPU minutes; cost not reduced yet
    * - L3
      - Every block bench runs on an ideal 100 uA bias, while the bias cell gives 70 to 113 uA over the corners.
      - major
@@ -156,7 +156,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - The project's own npn13G2 symbol writes selft=0 and keeps the kit's LVS format. A bench on an extracted netlist sets selft=0 on its own copy. Every bench prints the count of npn13G2 instances without it, held at zero.
      - Rows ``self_heating_*`` on every bench of the sign-off configuration.
-     - done for the schematics; no extracted netlist exists yet
+     - done for the schematics: every bench printed a count of 0 at every corner it ran; no extracted netlist exists yet
    * - C2
      - The whole run needs 337 to 568 CPU minutes against a plan of about 200.
      - blocker

@@ -117,7 +117,7 @@ cq Q VSS 5f
 
 * three-flop counter 000 001 011 110 100, self-starting
 .subckt div5 CK CLK250 LOAD VDD VSS
-bnext next VSS v = v(VDD) * (1 - max(v(q1), v(q2)) / v(VDD))
+bnext next VSS v = v(VDD) - max(v(q1), v(q2))
 x0 next CK q0 VDD VSS cmos_dff
 x1 q0 CK q1 VDD VSS cmos_dff
 x2 q1 CK q2 VDD VSS cmos_dff

@@ -13,16 +13,18 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-Every figure here comes from the schematic; nothing is drawn yet. The runs are `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the datasheet (doc/datasheet.md) gives the full tables.
+Every figure here comes from the schematic, with every npn13G2 at `selft=0`; nothing is drawn yet. The runs are `signoff sim signoff/lane.toml BENCH --corner CORNER` unless a make target is named, and the datasheet (doc/datasheet.md) gives the full tables.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors, typical corner | 0 in the 40 bits compared; the run stops at 14.9 ns of 52.5 ns on an ngspice time-step failure, so the row is open | 0 in at least 254 | lane, tt |
-| energy per bit | 22.5 pJ/bit from the partial run, not yet printed by the bench | 24 pJ/bit | lane, tt |
-| eye height at the sampler input, no rail noise | 547 mV | (60 mV at slow with rail noise) | lane, tt |
-| rotator INL | 1.01, 0.94 and 0.98 deg | 16 deg | rotator, tt, slow, slow_cold |
-| largest rotator step | 3.30, 3.31 and 3.31 ps | 7 ps | rotator, tt, slow, slow_cold |
+| PRBS7 errors, typical corner | 0 in 400 bits compared, 470 simulated | 0 in at least 254 | lane, tt |
+| energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, tt |
+| eye height at the sampler input, no rail noise | 544 mV | (60 mV at slow with rail noise) | lane, tt |
+| CPU time of the lane deck | 8.7 s a simulated bit, 68 minutes | | lane, tt |
+| rotator INL | 1.05, 0.87 and 1.01 deg | 16 deg | rotator, tt, slow, slow_cold |
+| largest rotator step | 3.31, 3.31 and 3.32 ps | 7 ps | rotator, tt, slow, slow_cold |
 | CTLE peaking, codes 0 to 3 | 4.0 to 12.1 dB | | frontend, tt |
+| largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt) |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
 
 The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off.
@@ -38,21 +40,21 @@ make check
 
 Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf and pytest) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`.
+The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, which takes a little over an hour. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. Sweeps too long for CI live in `benches/sweeps.toml` and run at tt from make: `make scan` (the lane at eight phase codes), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out).
 
 ## Where things are
 
 | Folder | What it holds |
 |---|---|
-| cells/ | the leaf cells as xschem schematics, netlisted into build/netlist by `make netlist` |
+| cells/ | the leaf cells as xschem schematics, netlisted into build/netlist by `make netlist`, with our npn13G2 symbol and the xschem settings that find it |
 | spice/ | the composites written by hand (sampler, div2, retime, demux12, demux14, edge_flop, demux15), the lane top rx_lane, and the generated channel |
 | channel/ | the channel generator, which fits the stripline and writes spice/channel.spice |
-| benches/ | ngspice decks of the block benches, the behavioural stand-ins used to bring the lane up, and the lane's code table |
-| rxlane/ | the lane bench, PRBS generators, the comparison and the waveform measurements |
+| benches/ | ngspice decks of the block benches, the behavioural stand-ins used to bring the lane up, the lane's code table and the sweeps' configuration |
+| rxlane/ | the lane bench, PRBS generators, the comparison, the waveform measurements and the npn13G2 netlist checks |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the datasheet, block interfaces, floorplan sketch, design review and design failures |
 | tests/ | unit tests of the measurements, the comparison and the channel |
 
 ## Status
 
-This is the first lane. Every block is a first cut, simulated at the typical corner, and the whole lane does not yet run through its 470 bits because ngspice stops on the npn13G2 self-heating nodes (doc/failures.md). The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane. Every block is a first cut, and the whole lane carries PRBS7 through the channel at the typical corner with no error. The other corners wait for codes from the logic, which is not built yet. The lane deck costs about 68 CPU minutes at tt, so a whole CI run takes over an hour on 8 cores; bringing that cost down is the next design item. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

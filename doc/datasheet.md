@@ -46,17 +46,21 @@ for j from 0 to 4. The same table, one row a bit, is `doc/bit_order.csv`, which 
 
 ## Lane at the typical corner
 
-The lane deck (`signoff sim signoff/lane.toml lane --corner tt`, every block on transistors from its schematic) drives 470 bits of PRBS7 from the far-end driver through the channel and the pads, with the committed codes of `benches/lane_codes.csv` (phase 0, CTLE code 3, every trim at 16). At phase 0 the data clock's rising edges fall 9 ps ahead of the centre of the eye at the sampler input, which we read off the same run.
-
-The run stops at 14.9 ns of its 52.5 ns on an ngspice time-step failure in the bias cell (see the design failures), so the bench prints no figure and the PRBS and energy rows stay open. What the run did deliver before it stopped:
+The lane deck (`signoff sim signoff/lane.toml lane --corner tt`, every block on transistors from its schematic, every npn13G2 at `selft=0`) drives 470 bits of PRBS7 from the far-end driver through the channel and the pads, with the committed codes of `benches/lane_codes.csv` (phase 0, CTLE code 3, every trim at 16). The comparison starts two words after the pipeline has filled, 13.5 ns into the run.
 
 | Figure | Value | Note |
 |---|---|---|
-| bits compared | 40, with no error | the one whole word after the pipeline filled, at 14.3 ns |
-| eye height at the sampler input | 547 mV | over the 108 bits before the stop, no rail noise |
-| mean sampler input, first 100 bits | -8.1 mV | PRBS7's first 100 bits hold 49 ones, which gives -8.6 mV from a clean 0.86 Vppd eye, so the coupling capacitors carry no offset |
-| VCC and VDD current | 87.5 mA and 4.9 mA | from 5 ns to the stop |
-| energy | 22.5 pJ/bit | from VCC and VDD, clock-source terminations included, logic excluded |
+| bits compared | 400, with no error | ten 40-bit words |
+| eye height at the sampler input | 544 mV | no rail noise |
+| mean sampler input, first 127 bits | 2.5 mV | PRBS7 holds one more one than zeros in 127 bits, which gives about +3.4 mV from a clean 0.86 Vppd eye, so the coupling capacitors carry no offset |
+| energy | 22.1 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
+| CPU time | 4069 s, 8.7 s a simulated bit | one ngspice thread |
+
+The CPU time is about seven times what the plan allows for a corner, and it is the reason the other corners wait (see the open items).
+
+### Phase scan
+
+`make scan` runs the lane deck at eight phase codes (0, 8, ... 56) with 160 bits each at tt. Every code decoded its 80 compared bits without error, so at tt the scan finds no edge of the eye to centre on, and code 0 stays in the table until the logic finds the codes on the model. The lane bench prints `clock_offset_ps`, the data clock's crossings against the centre of the eye at the sampler input.
 
 ## Self-heating
 

@@ -82,6 +82,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The lane had no operating point that ngspice could find.** Gmin and source stepping failed once the hundred bistable CMOS flops of the back end were in the deck, while the CML part alone converged. VDD and the CMOS controls now rest at zero through the operating point and rise in the first nanosecond, which is also the usual power-up order. The transient's own operating point still failed from a cold start, and a plain `op` run first leaves a solution from which it converges.
 
+**The behavioural div5 divided by VDD.** The stand-in wrote its feedback as VDD times (1 - max(q1, q2) / VDD), which is 0/0 while VDD rests at zero through the operating point. Around behavioural flops it ran, but in the bring-up step with transistor flops inside it the transient stopped on "timestep too small" at 100 ps, the instant VDD starts to rise, and ngspice named the bias cell's Q1. Written as VDD - max(q1, q2), the same deck runs through that instant.
+
 **Behavioural latches had no slope at the clock's midpoint.** The stand-in latch weighted its regeneration term by half when the clock sat at its midpoint, and with a gain of 2 the state node's conductance vanished, so the operating point met a singular matrix. A regeneration gain of 1.5 keeps a slope there and still holds the state.
 
 **Supply nodes named vcc and vdd came apart.** In the lane deck the top-level supply nodes were named VCC and VDD, the same as the corner parameters `vcc` and `vdd`. Below every OSDI device (the kit's MOS and rppd models) ngspice read those node names as the parameters and wrote them as `{vdd}` and `{vcc}`, so every rppd load and CMOS gate hung on a floating node while the npn13G2 collectors stayed on the real supply. VDD drew no current at all, which gave it away. The deck's supply nodes are now VCC_LANE and VDD_LANE.
