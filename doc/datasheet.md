@@ -53,14 +53,15 @@ The lane deck (`signoff sim signoff/lane.toml lane --corner tt`, every block on 
 | bits compared | 400, with no error | ten 40-bit words |
 | eye height at the sampler input | 544 mV | no rail noise |
 | mean sampler input, first 127 bits | 2.5 mV | PRBS7 holds one more one than zeros in 127 bits, which gives about +3.4 mV from a clean 0.86 Vppd eye, so the coupling capacitors carry no offset |
+| data clock against the eye centre | -22.8 ps | DCK's crossings against the middle of the open window at the sampler input, negative when early; the samplers' own delay from that crossing to their decision is not measured yet |
 | energy | 22.1 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
 | CPU time | 4069 s, 8.7 s a simulated bit | one ngspice thread |
 
-The CPU time is about seven times what the plan allows for a corner, and it is the reason the other corners wait (see the open items).
+The CPU time is between five and six times what the plan allows for a corner, so a whole CI run takes over an hour (see the open items).
 
 ### Phase scan
 
-`make scan` runs the lane deck at eight phase codes (0, 8, ... 56) with 160 bits each at tt. Every code decoded its 80 compared bits without error, so at tt the scan finds no edge of the eye to centre on, and code 0 stays in the table until the logic finds the codes on the model. The lane bench prints `clock_offset_ps`, the data clock's crossings against the centre of the eye at the sampler input.
+`make scan` runs the lane deck at eight phase codes (0, 8, ... 56) with 160 bits each at tt. Every code decoded its 80 compared bits without error, so at tt the scan finds no edge of the eye to centre on, and code 0 stays in the table until the logic finds the codes on the model.
 
 ## Self-heating
 
