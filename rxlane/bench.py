@@ -283,8 +283,8 @@ def run_parallel(jobs, vcc, vdd, count):
     waiting, running, figures = list(jobs), [], {}
     while waiting or running:
         while waiting and len(running) < limit:
-            key, subfolder, codes, netlist_path = waiting.pop(0)
-            running.append((key, subfolder, *start_ngspice(subfolder, codes, vcc, vdd, count, netlist_path)))
+            key, subfolder, codes, cells = waiting.pop(0)
+            running.append((key, subfolder, *start_ngspice(subfolder, codes, vcc, vdd, count, cells)))
         key, subfolder, process, bits, stop = running.pop(0)
         try:
             check_ngspice(process, subfolder)

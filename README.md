@@ -53,7 +53,7 @@ The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, w
 | rxlane/ | the lane bench, PRBS generators, the comparison, the waveform measurements and the npn13G2 netlist checks |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the datasheet, block interfaces, floorplan sketch, design review and design failures |
-| tests/ | unit tests of the measurements, the comparison and the channel |
+| tests/ | unit tests of the measurements, the comparison, the netlist checks and the channel, with their inputs in tests/cases/ |
 
 ## Status
 
