@@ -63,6 +63,24 @@ The CPU time is between five and six times what the plan allows for a corner, so
 
 `make scan` runs the lane deck at eight phase codes (0, 8, ... 56) with 160 bits each at tt. Every code decoded its 80 compared bits without error, so at tt the scan finds no edge of the eye to centre on, and code 0 stays in the table until the logic finds the codes on the model.
 
+### Bring-up
+
+`make bringup` runs the lane deck with 150 bits at tt, first on behavioural stand-ins of every leaf (`benches/behavioural/leaves.spice`), then with the leaves swapped for their transistors one at a time in the order below, each step keeping the swaps before it.
+
+| Step | Leaf on transistors from this step | Result |
+|---|---|---|
+| 0 | none | 80 bits, no error |
+| 1 to 6 | bias, rx_pad, rx_term, ctle1, ctle2, ck_inbuf | 80 bits each, no error |
+| 7 | pi | 40 bits, no error |
+| 8 | clk_buf | 80 bits, no error |
+| 9 | cml_latch | 40 bits, no error |
+| 10 | trim_dac | stopped at 4.05 ns on "timestep too small" |
+| 11 | cml2cmos | no operating point |
+| 12 | cmos_dff | 80 bits, no error |
+| 13 | div5, so the whole lane | 80 bits, no error |
+
+Steps 7 and 9 compare one word fewer, because the word boundary falls later in the record. The two failed steps are described in the design failures.
+
 ## Self-heating
 
 The benches simulate every npn13G2 with `selft=0`, so each junction sits at the corner's temperature. The kit's thermal resistance, 3.26 K/mW times (4/Nx)^0.9, would add the rise below. It comes from each device's power averaged over the last five clock periods of a 3 ns run of the whole lane at tt (`make heating`, bench `heating`, schematic), and the table gives the hottest device of each block.

@@ -82,7 +82,7 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The lane had no operating point that ngspice could find.** Gmin and source stepping failed once the hundred bistable CMOS flops of the back end were in the deck, while the CML part alone converged. VDD and the CMOS controls now rest at zero through the operating point and rise in the first nanosecond, which is also the usual power-up order. The transient's own operating point still failed from a cold start, and a plain `op` run first leaves a solution from which it converges.
 
-**The behavioural div5 divided by VDD.** The stand-in wrote its feedback as VDD times (1 - max(q1, q2) / VDD), which is 0/0 while VDD rests at zero through the operating point. Around behavioural flops it ran, but in the bring-up step with transistor flops inside it the transient stopped on "timestep too small" at 100 ps, the instant VDD starts to rise, and ngspice named the bias cell's Q1. Written as VDD - max(q1, q2), the same deck runs through that instant.
+**Two bring-up steps stop, and we have not found why.** `make bringup` at tt runs the lane on behavioural leaves and then swaps one leaf at a time for its transistors. The behavioural lane and the steps up to cml_latch on transistors (steps 0 to 9), and the last two steps (cmos_dff, then div5 and with it the whole lane on transistors), decode PRBS7 with no error. With trim_dac swapped in (step 10) the transient stopped at 4.05 ns on "timestep too small", and with cml2cmos swapped in as well (step 11) ngspice found no operating point. In an earlier run of the same bench step 10 ran through, and step 12 stopped at 100 ps, the instant VDD starts to rise. Between the two runs only the stand-in div5's feedback changed, from VDD times (1 - max(q1, q2) / VDD), which is 0/0 while VDD rests at zero, to the equal VDD - max(q1, q2), so these failures move with changes that should not matter. ngspice names one of the bias cell's reference devices each time, which sit in groups of 4 and 32 identical instances in parallel. The stand-ins only serve the bring-up, and the lane on transistors, which the PRBS rows judge, runs through.
 
 **Behavioural latches had no slope at the clock's midpoint.** The stand-in latch weighted its regeneration term by half when the clock sat at its midpoint, and with a gain of 2 the state node's conductance vanished, so the operating point met a singular matrix. A regeneration gain of 1.5 keeps a slope there and still holds the state.
 
