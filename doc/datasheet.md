@@ -79,7 +79,7 @@ The CPU time is between five and six times what the plan allows for a corner, so
 | 12 | cmos_dff | 80 bits, no error |
 | 13 | div5, so the whole lane | 80 bits, no error |
 
-Steps 7 and 9 compare one word fewer, because the word boundary falls later in the record. The two failed steps are described in the design failures.
+Steps 7 and 9 fit one whole word fewer into the compared window. The two failed steps are described in the design failures.
 
 ## Self-heating
 
