@@ -190,10 +190,10 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
     return "\n".join(lines) + "\n", bits, stop
 
 
-def start_ngspice(folder, codes, vcc, vdd, count, cells=None):
-    """Write the lane deck into folder and start ngspice on it."""
+def start_ngspice(folder, codes, vcc, vdd, count, cells=None, **options):
+    """Write the lane deck into folder and start ngspice on it; options go to lane_deck."""
     folder.mkdir(parents=True, exist_ok=True)
-    text, bits, stop = lane_deck(codes, vcc, vdd, folder / "lane.raw", count, cells)
+    text, bits, stop = lane_deck(codes, vcc, vdd, folder / "lane.raw", count, cells, **options)
     (folder / "lane.sp").write_text(text)
     log = open(folder / "lane.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -256,6 +256,11 @@ def self_heating_figures(cells):
     return {"npn_instances": total, "npn_self_heating": heated}
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def children_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -270,8 +275,7 @@ def lane(folder, corner, vcc, vdd):
     figures.update(measure_lane(folder, bits, stop, vcc, vdd))
     figures["cpu_s"] = cpu
     figures["cpu_s_per_bit"] = cpu / len(bits)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 def run_parallel(jobs, vcc, vdd, count):
@@ -310,8 +314,7 @@ def print_runs(figures, label):
 
 def scan(folder, corner, vcc, vdd, phases, count):
     """Lane runs at several rotator codes, one ngspice thread each."""
-    for name, value in self_heating_figures(os.environ["SIGNOFF_NETLIST"]).items():
-        print(f"{name} = {value}")
+    print_figures(self_heating_figures(os.environ["SIGNOFF_NETLIST"]))
     codes = read_codes(corner)
     jobs = [(code, folder / f"phase{code:02d}", dict(codes, phase=code), None) for code in phases]
     print_runs(run_parallel(jobs, vcc, vdd, count), "phase")
@@ -339,8 +342,7 @@ def subcircuits(text):
 
 def bringup(folder, corner, vcc, vdd, count):
     """The lane on behavioural leaves, then each leaf swapped for its transistors in turn."""
-    for name, value in self_heating_figures(os.environ["SIGNOFF_NETLIST"]).items():
-        print(f"{name} = {value}")
+    print_figures(self_heating_figures(os.environ["SIGNOFF_NETLIST"]))
     codes = read_codes(corner)
     transistors, outside = subcircuits(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     behavioural, _ = subcircuits((ROOT / "benches" / "behavioural" / "leaves.spice").read_text())
@@ -369,8 +371,7 @@ def heating_rise(folder, corner, vcc, vdd):
     static devices are read with show at the end of the run.
     """
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    for name, value in self_heating_figures(cells).items():
-        print(f"{name} = {value}")
+    print_figures(self_heating_figures(cells))
     texts = [cells.read_text()] + [(ROOT / "spice" / f"{name}.spice").read_text() for name in COMPOSITES]
     try:
         devices = [(f"xlane.{path}", nx, block) for path, nx, block in netlist.npn_devices(texts, "rx_lane")]
@@ -382,13 +383,9 @@ def heating_rise(folder, corner, vcc, vdd):
     for path in shown:
         after += [f"echo heat {path}", f"show q.{path}.qnpn13g2 : p"]
 
-    folder.mkdir(parents=True, exist_ok=True)
     probes = [f"@q.{path}.qnpn13g2[p]" for path in saved]
-    text, _, stop = lane_deck(read_codes(corner), vcc, vdd, folder / "lane.raw", 10,
-                              stop=HEATING_STOP, probes=probes, after=after)
-    (folder / "lane.sp").write_text(text)
-    with open(folder / "lane.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    process, _, stop = start_ngspice(folder, read_codes(corner), vcc, vdd, 10,
+                                     stop=HEATING_STOP, probes=probes, after=after)
     check_ngspice(process, folder)
 
     try:

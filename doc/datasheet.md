@@ -61,11 +61,11 @@ The CPU time is between five and six times what the plan allows for a corner, so
 
 ### Phase scan
 
-`make scan` runs the lane deck at eight phase codes (0, 8, ... 56) with 160 bits each at tt. Every code decoded its 80 compared bits without error, so at tt the scan finds no edge of the eye to centre on, and code 0 stays in the table until the logic finds the codes on the model.
+`make scan` runs the lane deck (schematic) at eight phase codes (0, 8, ... 56) with 160 bits each at tt. Every code decoded its 80 compared bits without error, so at tt the scan finds no edge of the eye to centre on, and code 0 stays in the table until the logic finds the codes on the model.
 
 ### Bring-up
 
-`make bringup` runs the lane deck with 150 bits at tt, first on behavioural stand-ins of every leaf (`benches/behavioural/leaves.spice`), then with the leaves swapped for their transistors one at a time in the order below, each step keeping the swaps before it.
+`make bringup` runs the lane deck (schematic) with 150 bits at tt, first on behavioural stand-ins of every leaf (`benches/behavioural/leaves.spice`), then with the leaves swapped for their transistors one at a time in the order below, each step keeping the swaps before it.
 
 | Step | Leaf on transistors from this step | Result |
 |---|---|---|
