@@ -57,3 +57,6 @@ pending:
 
 clean:
 	rm -rf build
+
+# the link model's channel as a Touchstone file
+include model/channel.mk

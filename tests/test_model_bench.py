@@ -1,0 +1,95 @@
+"""Model bench: the parameter set it builds, its self-heating count, its failures and the committed corners."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import bench
+from model import params as parameters
+from model.rotator import Sweep
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+SELF_HEATING = REPOSITORY / "tests" / "cases" / "self_heating"
+CORNERS = ("tt", "slow", "slow_cold", "fast")
+
+
+def pulse():
+    return np.interp(np.arange(8001), [900, 1000, 1100], [0.0, 0.3, 0.0])
+
+
+def sweep():
+    delays = 92.0 + 3.125 * np.arange(64)
+    delays[10] += 0.5
+    return Sweep(delays_ps=delays, steps_ps=np.full(64, 3.125), inl_deg=0.45, step_max_ps=3.625,
+                 step_min_ps=2.625, spread_ps=0.1, slope_v_per_ps=0.02)
+
+
+def test_parameter_set_takes_the_runs_and_adds_the_jitters_in_quadrature(tmp_path):
+    result = bench.parameter_set("slow", "python3 -m model.bench --corner slow --out FOLDER", pulse(), sweep(),
+                                 0.4, 1.234, 2.375, 1.14)
+    assert result.rj_ps_rms == pytest.approx(0.5, abs=1e-4)
+    assert result.noise_mv_rms == pytest.approx(1.234)
+    assert result.phase_table_ps[0] == 0
+    assert result.phase_table_ps[10] == pytest.approx(10 * 3.125 + 0.5)
+    assert result.phase_table_ps[63] == pytest.approx(63 * 3.125)
+    assert result.offsets_mv == {"d0": 0.0, "d1": 0.0, "e0": 0.0, "e1": 0.0}
+    assert "0.4 ps rms of the rotator" in result.notes["rj_ps_rms"]
+    assert "1 MHz to 100 GHz" in result.notes["noise_mv_rms"]
+    assert "VCC 2.375 V" in result.notes["corner"]
+
+    parameters.save(result, tmp_path / "set.json")
+    first = (tmp_path / "set.json").read_text().splitlines()[0]
+    assert first == '{"generated_by": "python3 -m model.bench --corner slow --out FOLDER",'
+    assert parameters.load(tmp_path / "set.json").corner == "slow"
+
+
+def test_self_heating_counts_each_file_once_over_the_three_decks(tmp_path):
+    cells, composite = SELF_HEATING / "cells.spice", SELF_HEATING / "composite.spice"
+    (tmp_path / "pulse.sp").write_text(f"* pulse\n.include {cells}\n.end\n")
+    (tmp_path / "rotator.sp").write_text(f"* rotator\n.include {cells}\n.include {composite}\n.end\n")
+    (tmp_path / "noise.sp").write_text(f"* noise\n.include {cells}\n.end\n")
+    assert bench.self_heating(tmp_path) == (2, 5)
+
+
+def test_self_heating_fails_without_a_deck_or_a_device(tmp_path):
+    with pytest.raises(SystemExit):
+        bench.self_heating(tmp_path)
+    for name in ("pulse", "rotator", "noise"):
+        (tmp_path / f"{name}.sp").write_text("* no devices\n.end\n")
+    with pytest.raises(SystemExit, match="no npn13G2"):
+        bench.self_heating(tmp_path)
+
+
+def test_measurement_fails_on_missing_or_garbled_raw_files(tmp_path):
+    with pytest.raises(SystemExit):
+        bench.measure(tmp_path)
+    for name in ("pulse.raw", "rotator.raw", "rotator_noise.raw", "noise.raw"):
+        (tmp_path / name).write_bytes(b"Title: cut\nNo. Variables: 2\n")
+    with pytest.raises(SystemExit):
+        bench.measure(tmp_path)
+
+
+def test_bench_needs_a_corner_and_a_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        bench.main([])
+    with pytest.raises(SystemExit):
+        bench.main(["--corner", "nocorner", "--out", "unused"])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_corner_comes_from_the_model_bench(corner):
+    path = REPOSITORY / "model" / "corners" / f"{corner}.json"
+    first = path.read_text().splitlines()[0]
+    assert first == f'{{"generated_by": "python3 -m model.bench --corner {corner} --out FOLDER --write-corner",'
+    result = parameters.load(path)
+    assert result.corner == corner
+    table = np.array(result.phase_table_ps)
+    assert table[0] == 0 and np.all(np.diff(table) > 0) and table[63] < 200
+    assert result.rj_ps_rms > bench.CLOCK_SOURCE_RJ_PS
+    assert result.notes["corner"].startswith(f"{corner} at VCC ")
+    for key in ("noise_mv_rms", "phase_table_ps", "pulse"):
+        assert re.search(rf" at {corner}\b", result.notes[key])

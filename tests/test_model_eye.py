@@ -1,0 +1,200 @@
+"""Statistical eye against pulses whose eyes are known."""
+
+import itertools
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from model import eye as stat
+from model import params as parameters
+
+UI = 100
+
+
+def pulse_through(values, cursor_index):
+    """Pulse on the 1 ps grid through the given values one UI apart, straight lines between them."""
+    values = np.concatenate([[0.0, 0.0], values, [0.0, 0.0]])
+    knots = (np.arange(len(values)) + 3) * UI
+    volts = np.interp(np.arange(knots[-1] + 3 * UI), knots, values)
+    assert int(np.argmax(volts)) == knots[cursor_index + 2]
+    return volts
+
+
+def enumerated_log10_ber(volts, noise_mv, instant_ps, offset_mv=0.0):
+    """BER at one instant by listing every pattern of the taps, the reference for the eye."""
+    peak = int(np.argmax(volts))
+    index = peak + int(round(instant_ps))
+    taps = np.array([volts[index + UI * k] for k in range(-8, 9) if k and 0 <= index + UI * k < len(volts)])
+    taps = taps[taps != 0]
+    patterns = np.array(list(itertools.product([-1, 1], repeat=len(taps))))
+    levels = volts[index] + patterns @ taps
+    sigma, offset = noise_mv * 1e-3, offset_mv * 1e-3
+    ones = norm.cdf((-offset - levels) / sigma).mean()
+    zeros = norm.cdf((offset - levels) / sigma).mean()
+    return np.log10(max(0.5 * (ones + zeros), 1e-300))
+
+
+def test_single_tap_margin_is_cursor_less_tap_less_noise_term():
+    # the worst pattern comes half the time, so the noise term is Q(2e-12) sigmas
+    for noise in (1.0, 2.0):
+        for tap in (0.02, -0.02):
+            result = stat.statistical_eye(pulse_through([0.1, tap], 0), noise, instant_ps=0)
+            expected = 100 - 20 - noise * norm.isf(2e-12)
+            assert result.margin_mv == pytest.approx(expected, abs=0.01)
+
+
+def test_offset_comes_off_the_margin_whatever_its_sign():
+    volts = pulse_through([0.1, 0.02], 0)
+    clean = stat.statistical_eye(volts, 1.0, instant_ps=0).margin_mv
+    for offset in (3.0, -3.0):
+        assert stat.statistical_eye(volts, 1.0, offset, instant_ps=0).margin_mv == pytest.approx(clean - 3.0,
+                                                                                              abs=0.01)
+
+
+def test_doubling_the_pulse_doubles_the_noise_free_margin():
+    volts = pulse_through([0.01, 0.1, 0.03, -0.015, 0.005], 1)
+    single = stat.statistical_eye(volts, 0.0, instant_ps=0).margin_mv
+    double = stat.statistical_eye(2 * volts, 0.0, instant_ps=0).margin_mv
+
+    # four taps, so the worst pattern comes once in 16 and sets the noise-free margin
+    assert single == pytest.approx(100 - 10 - 30 - 15 - 5, abs=0.05)
+    assert double == pytest.approx(2 * single, abs=0.1)
+
+
+def test_bathtub_matches_every_pattern_listed():
+    volts = pulse_through([0.03, 0.1, 0.02], 1)
+    result = stat.statistical_eye(volts, 1.0, 2.0)
+    for instant in (-45, -30, -20, 0, 20, 30, 40):
+        expected = enumerated_log10_ber(volts, 1.0, instant, 2.0)
+        assert result.log10_ber_at(instant) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pre_cursor_of_either_sign_against_every_pattern(sign):
+    volts = pulse_through([sign * 0.03, 0.1], 1)
+    result = stat.statistical_eye(volts, 1.0)
+    for instant in (-40, -30, -20, 20, 30, 40):
+        expected = enumerated_log10_ber(volts, 1.0, instant)
+        assert result.log10_ber_at(instant) == pytest.approx(expected, abs=0.01)
+
+
+def test_pre_cursor_sign_mirrors_the_eye_but_not_its_height():
+    rising_pulse = pulse_through([0.03, 0.1], 1)
+    falling_pulse = pulse_through([-0.03, 0.1], 1)
+
+    # at the cursor both signs give taps of +-30 mV, the same distribution, but not beside it
+    rising = stat.statistical_eye(rising_pulse, 1.0, instant_ps=0).margin_mv
+    falling = stat.statistical_eye(falling_pulse, 1.0, instant_ps=0).margin_mv
+    assert rising == pytest.approx(falling, abs=0.01)
+    rising = stat.statistical_eye(rising_pulse, 1.0, instant_ps=-20).margin_mv
+    falling = stat.statistical_eye(falling_pulse, 1.0, instant_ps=-20).margin_mv
+    assert rising - falling > 10
+
+    # Nearly noise-free, a rising pre-cursor keeps the eye open to -50 ps and closes it
+    # at +35 ps, where the cursor's fall meets the next bit's pre-cursor, and a falling
+    # one mirrors that: an 85 ps opening centred at -7.5 ps or +7.5 ps.
+    rising = stat.statistical_eye(rising_pulse, 0.01)
+    falling = stat.statistical_eye(falling_pulse, 0.01)
+    for result, centre in ((rising, -7.5), (falling, 7.5)):
+        assert result.opening_ps == pytest.approx(85.0, abs=0.3)
+        assert result.centre_ps == pytest.approx(centre, abs=0.2)
+
+
+def test_sinusoidal_jitter_and_dither_take_their_width_off_the_opening():
+    volts = pulse_through([0.1, 0.02], 0)
+    clean = stat.statistical_eye(volts, 0.1)
+    for options in ({"sj_ps_pp": 10.0}, {"dither_ps_pp": 10.0}):
+        jittered = stat.statistical_eye(volts, 0.1, **options)
+        assert clean.opening_ps - jittered.opening_ps == pytest.approx(10.0, abs=0.3)
+    both = stat.statistical_eye(volts, 0.1, dither_ps_pp=6.0, sj_ps_pp=14.0)
+    assert clean.opening_ps - both.opening_ps == pytest.approx(20.0, abs=0.4)
+
+
+def test_jitter_kernel_has_the_variance_of_each_law():
+    def variance(kernel):
+        offsets = (np.arange(len(kernel)) - len(kernel) // 2) * stat.FINE_PS
+        assert np.sum(kernel) == pytest.approx(1.0)
+        assert np.dot(kernel, offsets) == pytest.approx(0.0, abs=1e-9)
+        return np.dot(kernel, offsets**2)
+
+    grid = stat.FINE_PS**2 / 12
+    assert variance(stat.jitter_kernel(1.5, 0, 0)) == pytest.approx(1.5**2 + grid, rel=0.01)
+    assert variance(stat.jitter_kernel(0, 12.0, 0)) == pytest.approx(12.0**2 / 12 + grid, rel=0.01)
+    assert variance(stat.jitter_kernel(0, 0, 12.0)) == pytest.approx(12.0**2 / 8 + grid, rel=0.01)
+    assert variance(stat.jitter_kernel(1.5, 12.0, 12.0)) == pytest.approx(
+        1.5**2 + 12.0**2 / 12 + 12.0**2 / 8 + 3 * grid, rel=0.01)
+
+
+def test_many_small_taps_give_the_margin_of_a_finer_grid(monkeypatch):
+    taps = np.random.default_rng(5).uniform(-0.004, 0.004, 40)
+    volts = pulse_through(np.concatenate([[0.1], taps]), 0)
+    coarse = stat.statistical_eye(volts, 1.0, instant_ps=0).margin_mv
+    monkeypatch.setattr(stat, "BINS_PER_SIGMA", 64)
+    fine = stat.statistical_eye(volts, 1.0, instant_ps=0).margin_mv
+    assert coarse == pytest.approx(fine, abs=0.05)
+
+
+def test_random_jitter_takes_about_seven_sigmas_a_side():
+    volts = pulse_through([0.1, 0.02], 0)
+    clean = stat.statistical_eye(volts, 0.1)
+    for sigma in (0.5, 1.0):
+        loss = clean.opening_ps - stat.statistical_eye(volts, 0.1, rj_ps_rms=sigma).opening_ps
+        assert 2 * 6.5 * sigma < loss < 2 * 7.3 * sigma
+
+
+def test_closed_eye_gives_no_opening_and_a_negative_margin():
+    result = stat.statistical_eye(pulse_through([0.1, 0.06, 0.06], 0), 1.0)
+    assert result.opening_ps == 0
+    assert result.margin_mv < -10
+    assert result.log10_ber > -12
+
+
+def test_negative_noise_or_jitter_is_refused():
+    volts = pulse_through([0.1], 0)
+    with pytest.raises(ValueError):
+        stat.statistical_eye(volts, -1.0)
+    with pytest.raises(ValueError):
+        stat.statistical_eye(volts, 1.0, rj_ps_rms=-0.5)
+
+
+def test_trim_leaves_at_most_half_a_step_inside_its_range():
+    assert stat.trimmed_offset(0.0, 1.3) == pytest.approx(-0.65)
+    assert stat.trimmed_offset(5.0, 1.3) == pytest.approx(5.0 - 3.5 * 1.3)
+    assert stat.trimmed_offset(-5.0, 1.3) == pytest.approx(-5.0 + 3.5 * 1.3)
+    assert stat.trimmed_offset(30.0, 1.3) == pytest.approx(30.0 - 15.5 * 1.3)
+    assert stat.trimmed_offset(-30.0, 1.3) == pytest.approx(-30.0 + 15.5 * 1.3)
+
+
+def corner_file(folder, offsets, name="corner.json"):
+    corner = parameters.Params(generated_by="tests/test_model_eye.py", corner="tt",
+                               pulse_volts=pulse_through([0.1, 0.02], 0), offsets_mv=offsets)
+    path = folder / name
+    parameters.save(corner, path)
+    return path
+
+
+def printed(capsys):
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        figures[name] = float(value)
+    return figures
+
+
+def test_command_prints_the_worse_data_sampler_in_either_order(tmp_path, capsys):
+    for offsets in ({"d0": 30.0, "d1": 1.0, "e0": 0.0, "e1": 0.0}, {"d0": 1.0, "d1": 30.0, "e0": 0.0, "e1": 0.0}):
+        path = corner_file(tmp_path, offsets)
+        assert stat.main([str(path), "--plot", str(tmp_path / "bathtub.png")]) == 0
+        figures = printed(capsys)
+        assert {"margin_mv", "opening_ps", "log10_ber", "noise_mv_rms", "rj_ps_rms"} <= set(figures)
+        assert figures["offset_mv"] == pytest.approx(30.0 - 15.5 * 1.3, abs=1e-4)
+        expected = stat.statistical_eye(pulse_through([0.1, 0.02], 0), 1.0, 30.0 - 15.5 * 1.3, 0.5)
+        assert figures["margin_mv"] == pytest.approx(expected.margin_mv, abs=1e-3)
+        assert (tmp_path / "bathtub.png").stat().st_size > 1000
+
+
+def test_command_fails_on_a_missing_parameter_set(tmp_path):
+    with pytest.raises(SystemExit):
+        stat.main([str(tmp_path / "absent.json")])
