@@ -1,6 +1,7 @@
 """npn13G2 instances in SPICE netlists, and how many keep the kit's self-heating on."""
 
 import argparse
+import collections
 import os
 import pathlib
 import re
@@ -8,6 +9,14 @@ import sys
 
 # The kit's bipolar subcircuits all default to selft=1.
 NPN_SUBCIRCUIT = re.compile(r"^npn13g2[lv]?(_5t)?$", re.IGNORECASE)
+
+# ngspice takes both names as the ground node
+GROUND = ("0", "gnd")
+
+# two-terminal elements that the device walk reads
+TWO_TERMINAL_ELEMENTS = "rclvi"
+
+Device = collections.namedtuple("Device", "path model nets block cell")
 
 
 class NetlistError(ValueError):
@@ -33,7 +42,7 @@ def logical_lines(text):
 
 def _instance(line):
     """(name, subcircuit, {parameter: text}) of an X line."""
-    words = re.sub(r"\s*=\s*", "=", line).split()
+    words = words_of(line)
     positional = [word for word in words[1:] if "=" not in word]
     parameters = {}
     for word in words[1:]:
@@ -79,6 +88,120 @@ def npn_devices(texts, top):
             elif subcircuit.lower() in bodies:
                 waiting.append((here, subcircuit.lower(), block or subcircuit.lower()))
     return found
+
+
+def words_of(line):
+    """Words of a logical line, keeping braces and quotes whole and joining name = value."""
+    words, current, depth, quote = [], "", 0, ""
+    for character in line:
+        if quote:
+            quote = "" if character == quote else quote
+        elif character in "'\"":
+            quote = character
+        elif character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+        if character.isspace() and not depth and not quote:
+            if current:
+                words.append(current)
+            current = ""
+        else:
+            current += character
+    if depth or quote:
+        raise NetlistError(f"unbalanced braces or quotes in: {line}")
+    if current:
+        words.append(current)
+
+    joined = []
+    for word in words:
+        if joined and (word.startswith("=") or joined[-1].endswith("=")):
+            joined[-1] += word
+        else:
+            joined.append(word)
+    return joined
+
+
+def subcircuit_bodies(texts):
+    """{name: (ports, element lines as words)} of every .subckt in the texts, names in lower case."""
+    bodies = {}
+    for text in texts:
+        name = None
+        for line in logical_lines(text):
+            words = words_of(line)
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                if len(words) < 2:
+                    raise NetlistError(".subckt without a name")
+                if name is not None:
+                    raise NetlistError(f"subcircuit {words[1]} opens inside {name}")
+                name = words[1].lower()
+                if name in bodies:
+                    raise NetlistError(f"subcircuit {name} is defined twice")
+                ports = []
+                for word in words[2:]:
+                    if "=" in word or word.lower() == "params:":
+                        break
+                    ports.append(word.lower())
+                bodies[name] = (ports, [])
+            elif keyword == ".ends":
+                if name is None:
+                    raise NetlistError(".ends outside a subcircuit")
+                name = None
+            elif keyword == ".global":
+                raise NetlistError("the device walk does not follow .global nodes")
+            elif name is not None and not keyword.startswith("."):
+                bodies[name][1].append(words)
+        if name is not None:
+            raise NetlistError(f"subcircuit {name} has no .ends")
+    return bodies
+
+
+def device_instances(texts, top, instance, nets):
+    """Yield every device below the subcircuit top, instanced as instance on the given nets.
+
+    A device is an instance of a subcircuit not defined in the texts (a kit device) or a
+    two-terminal element. Each comes as a Device with its path and its nets named as ngspice
+    names them, in lower case, its model, the block (the subcircuit of the path's first
+    instance below top, or top itself) and the cell whose definition holds it.
+    """
+    bodies = subcircuit_bodies(texts)
+    top = top.lower()
+    if top not in bodies:
+        raise NetlistError(f"no subcircuit {top}")
+    ports = bodies[top][0]
+    if len(nets) != len(ports):
+        raise NetlistError(f"{instance}: {len(nets)} nets for the {len(ports)} ports of {top}")
+
+    waiting = [(instance.lower(), top, dict(zip(ports, (net.lower() for net in nets))), None)]
+    while waiting:
+        path, cell, mapping, block = waiting.pop(0)
+
+        def full(net):
+            net = net.lower()
+            return "0" if net in GROUND else mapping.get(net, f"{path}.{net}")
+
+        for words in bodies[cell][1]:
+            here = f"{path}.{words[0].lower()}"
+            letter = words[0][0].lower()
+            if letter == "x":
+                positional = [word for word in words[1:] if "=" not in word]
+                if not positional:
+                    raise NetlistError(f"{here} names no subcircuit")
+                nodes, subcircuit = positional[:-1], positional[-1].lower()
+                if subcircuit in bodies:
+                    inner = bodies[subcircuit][0]
+                    if len(nodes) != len(inner):
+                        raise NetlistError(f"{here}: {len(nodes)} nets for the {len(inner)} ports of {subcircuit}")
+                    waiting.append((here, subcircuit, dict(zip(inner, map(full, nodes))), block or subcircuit))
+                else:
+                    yield Device(here, subcircuit, tuple(map(full, nodes)), block or top, cell)
+            elif letter in TWO_TERMINAL_ELEMENTS:
+                if len(words) < 3:
+                    raise NetlistError(f"{here} has fewer than two nets")
+                yield Device(here, letter, (full(words[1]), full(words[2])), block or top, cell)
+            else:
+                raise NetlistError(f"{here}: the device walk does not read {words[0][0].upper()} elements")
 
 
 def npn_instances(text):

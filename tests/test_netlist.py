@@ -72,3 +72,11 @@ def test_walks_the_hierarchy_with_nx_and_block():
     assert "xf.xd" not in found
     with pytest.raises(netlist.NetlistError):
         netlist.npn_devices(texts, "absent")
+
+
+def test_parameter_expressions_with_spaces_stay_whole():
+    heated = netlist.npn_instances("xq c b e 0 npn13G2 Nx={2 * 1} selft=1")
+    cooled = netlist.npn_instances("xq c b e 0 npn13G2 Nx = {2 * 1} selft = 0")
+    assert [name for name, _ in heated] == ["xq"]
+    assert [name for name, _ in cooled] == ["xq"]
+    assert heated[0][1] != cooled[0][1]
