@@ -4,10 +4,12 @@ demux15 bench, 1.25 GHz clock and PRBS7 at 1.25 Gb/s through two cml2cmos
 * supplies, one source a block for the currents
 VCCCK vcc_ck 0 {vcc}
 VCCDATA vcc_data 0 {vcc}
-VDDCK vdd_ck 0 {vdd}
-VDDDATA vdd_data 0 {vdd}
-VDDDIV vdd_div 0 {vdd}
-VDDDMX vdd_dmx 0 {vdd}
+* The CMOS supplies rise in the first nanosecond, as in the lane, because the
+* dynamic shift flops leave floating nodes that give no operating point.
+VDDCK vdd_ck 0 pwl(0 0 100p 0 500p {vdd})
+VDDDATA vdd_data 0 pwl(0 0 100p 0 500p {vdd})
+VDDDIV vdd_div 0 pwl(0 0 100p 0 500p {vdd})
+VDDDMX vdd_dmx 0 pwl(0 0 100p 0 500p {vdd})
 VDDBIAS vdd_bias 0 {vdd}
 
 * tail bias, 100 uA into a unit NMOS
@@ -105,7 +107,7 @@ linearize
 
 let step = 1p
 let n = length(time)
-let vmid = v(vdd_dmx)[0] / 2
+let vmid = v(vdd_dmx)[n - 1] / 2
 let vcc = v(vcc_ck)[0]
 let tstart = 10n
 let ui = 800p

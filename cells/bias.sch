@@ -61,26 +61,28 @@ m=1
 C {lab_pin.sym} 320 -300 0 1 {name=l13 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 320 -240 0 1 {name=l14 sig_type=std_logic lab=collector}
 T {about 4 kohm, keeps Q2 and Q3 near VCE 1.3 V at fast} 260 -220 0 0 0.2 0.2 {}
-C {symbols/npn13G2.sym} 100 -160 0 0 {name=Q1[3:0]
+C {symbols/npn13G2.sym} 100 -160 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
 Nx=1
+m=4
 }
 C {lab_pin.sym} 120 -190 0 1 {name=l15 sig_type=std_logic lab=base}
 C {lab_pin.sym} 80 -160 0 0 {name=l16 sig_type=std_logic lab=base}
 C {lab_pin.sym} 120 -130 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -160 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {four unit instances, 12.5 uA each} 40 -110 0 0 0.2 0.2 {}
-C {symbols/npn13G2.sym} 300 -160 0 0 {name=Q2[31:0]
+T {four units on one instance, 12.5 uA each} 40 -110 0 0 0.2 0.2 {}
+C {symbols/npn13G2.sym} 300 -160 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
 Nx=1
+m=32
 }
 C {lab_pin.sym} 320 -190 0 1 {name=l19 sig_type=std_logic lab=collector}
 C {lab_pin.sym} 280 -160 0 0 {name=l20 sig_type=std_logic lab=base}
 C {lab_pin.sym} 320 -130 0 1 {name=l21 sig_type=std_logic lab=emitter}
 C {lab_pin.sym} 320 -160 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {32 unit instances, ratio 8 to Q1} 240 -110 0 0 0.2 0.2 {}
+T {32 units on one instance, ratio 8 to Q1} 240 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 -50 0 0 {name=R1
 w=1e-6
 l=3.98e-6

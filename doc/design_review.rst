@@ -65,8 +65,8 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - No locked corner puts wcs bipolars and -40 C together with the highest VCC.
      - major
      - The stress bench runs every corner at VDD 1.26 V and VCC 2.625 V.
-     - Stress bench (not built yet).
-     - not yet
+     - Bench ``stress`` at every corner, VCC 2.625 V and VDD 1.26 V.
+     - done: largest VCE 1.562 V (fast); the lv limit is missed in the CMOS back end, see C4
    * - 10
      - Followers on every latch would take the lane to 24 pJ/bit.
      - minor
@@ -77,8 +77,8 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - Offset trim starts while VTERM is still charging the two 100 nF coupling capacitors (time constant about 0.4 ms), so the trim misses ctle1's loads and tails.
      - major
      - The sequencer waits at least 3 ms from REFCLK for VTERM before trim.
-     - Bench ``term_powerup`` at tt: the pads reach within 50 mV of VTERM 1.50 ms after power-up. The sequencer rule waits on the logic.
-     - case holds; logic not built yet
+     - Bench ``term_powerup`` at tt: the pads reach within 50 mV of VTERM 1.50 ms after power-up. The sequencer waits 3.2 ms on REFCLK, checked by bench ``logic_bench``.
+     - done
    * - 12
      - The sense of the TRIM, PID_TH and PID_POL bits is not tied to the circuit, so the trim loop could run with positive feedback.
      - major
@@ -95,8 +95,8 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - The CAL steering switches of ctle1 see about 1.6 V with CAL off at VCC 2.625 V and 105 C.
      - major
      - Tail currents are steered by npn13G2 pairs, so no lv MOS drain touches ctle1's emitters.
-     - Bench ``frontend`` at every corner with VCC 2.625 V and VDD 1.26 V and CAL low: lv devices see 0.96 V at most. CAL high was run at nominal supplies only. The stress bench with CAL on and off is not built yet.
-     - fixed in ctle1; stress run open
+     - Bench ``frontend`` at every corner with VCC 2.625 V and VDD 1.26 V and CAL low: lv devices see 0.96 V at most. Bench ``stress`` runs CAL on and off at every corner.
+     - fixed for the steering; the stress run finds a few of ctle1's lv devices among those over 1.32 V, see C4
    * - L1
      - With the kit's default self-heating every npn13G2 instance gets a thermal node, and groups of identical instances in parallel stop the lane's transient with "timestep too small" (14.9 ns, bias cell Q1).
      - blocker
@@ -108,7 +108,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - The lane deck's cost becomes a design item, aimed at 12 CPU minutes a corner (back end device count first, step control second).
      - ``cpu_s_per_bit`` printed by bench ``lane``.
-     - figure printed: 8.7 CPU s a simulated bit at tt, 68 CPU minutes; cost not reduced yet
+     - reduced, not met: 4.6 CPU s a simulated bit at tt, 27.8 CPU minutes for 360 bits (was 68 for 470), from leaner demux15 flops, sinusoidal clock sources and a run cut to the 254 compared bits and their fill
    * - L3
      - Every block bench runs on an ideal 100 uA bias, while the bias cell gives 70 to 113 uA over the corners.
      - major
@@ -126,7 +126,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Every figure names a committed command. This page says only what was done.
      - Reading of the documents.
-     - lane figures now come from bench ``lane``; the rest not yet
+     - lane figures come from bench ``lane``; the model bench's rotator sweep takes its phase table from ``rxlane.phase``, while bench ``rotator`` still keeps its own copy
    * - L6
      - Wire loads are missing on I2CK and Q2CK, on the sampler outputs to the demux row, on CTP and CTN, and VBN has no wire resistance.
      - major
@@ -138,7 +138,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - The plan's margins become the project's own rows, and their measurements move into rxlane with tests.
      - The project's rows in the sign-off configuration.
-     - not yet; only the self-heating rows exist
+     - begun: the lane's edge table and demux15 shift margins are rows at tt, besides the self-heating rows; block bench margins are not rows yet
    * - L8
      - The bias bench loads VBN with 148 tails against about 790 in the lane, and one VBN voltage spans 600 um of ground drop.
      - major
@@ -162,7 +162,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - A budget for each bench, the rotator stepped in one transient, a short stress transient, and each bench printing its CPU time.
      - Each bench's CPU figure.
-     - not yet; only bench ``lane`` prints its CPU time
+     - begun: benches ``lane``, ``stress``, ``model`` and ``logic_bench`` print their CPU time, and the model bench steps the rotator through its codes in one transient; the lane deck is still over budget (L2), and stress takes 400 to 480 CPU s a corner against 2 minutes
    * - C3
      - A 100 uA reference in each leaf instance would fail the 24 pJ/bit row.
      - major
@@ -174,4 +174,4 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Device voltages are the largest over a transient with signal on the bias cell.
      - Stress rows.
-     - not yet
+     - done: bench ``stress`` takes the largest values over a transient with 800 mVppd at the pads on the bias cell. It finds 1.47 to 1.52 V across lv devices of demux15, div5, cml2cmos and ctle2, open

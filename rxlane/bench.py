@@ -16,12 +16,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 UNIT_INTERVAL = 100e-12
 BIT_RATE = 1 / UNIT_INTERVAL
-BITS_SENT = 470
+# 254 compared bits need seven words after the 13.5 ns of pipeline fill, so the run stops at 41.5 ns
+BITS_SENT = 360
 T_FIRST = 1.5e-9
 DRIVER_OPEN_VOLTS = 0.4
 DRIVER_EDGE = 20e-12
 CLOCK_PERIOD = 200e-12
-CLOCK_EDGE = 30e-12
 CLOCK_SWING = 0.2
 CLOCK_START = 100e-12
 VDD_RAMP_START = 100e-12
@@ -34,8 +34,10 @@ HEATING_WINDOW = 1e-9
 
 SWAP_ORDER = [
     "bias", "rx_pad", "rx_term", "ctle1", "ctle2", "ck_inbuf", "pi", "clk_buf",
-    "cml_latch", "trim_dac", "cml2cmos", "cmos_dff", "div5",
+    "cml_latch", "trim_dac", "cml2cmos", "shift_dff", "load_dff", "div5",
 ]
+# converter outputs, each into the demux15 of the same suffix
+SHIFT_INPUTS = ["a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3", "f0", "f1"]
 COMPOSITES = ["sampler", "div2", "retime", "demux12", "demux14", "edge_flop", "demux15", "rx_lane", "channel"]
 
 
@@ -68,6 +70,15 @@ def read_bit_order():
     return order
 
 
+def read_edge_order():
+    """For each edge pin E0 to E9, the data bit of the word after which it samples."""
+    with open(ROOT / "doc" / "edge_order.csv", newline="") as handle:
+        rows = {row["output"]: int(row["after_bit"]) for row in csv.DictReader(handle)}
+    if sorted(rows) != sorted(f"E{pin}" for pin in range(10)):
+        raise SystemExit("doc/edge_order.csv does not name each of E0 to E9 once")
+    return [rows[f"E{pin}"] for pin in range(10)]
+
+
 def driver_pwl(bits, sign):
     """Open-circuit voltage of one side of the far-end driver, at rest until T_FIRST."""
     points = [(0.0, 0.0), (T_FIRST - DRIVER_EDGE, 0.0)]
@@ -79,6 +90,20 @@ def driver_pwl(bits, sign):
             points += [(start, level), (start + DRIVER_EDGE, target)]
             level = target
     return " ".join(f"{time:.4e} {volts:.3f}" for time, volts in points)
+
+
+def far_end_driver(positive, negative):
+    """Deck lines of the far-end driver, from its two PWL voltages, and the channel to the pads."""
+    return [
+        "* far-end driver, 50 ohm per side and 200 fF pad",
+        f"vtxp TXP_SRC 0 pwl({positive})",
+        f"vtxn TXN_SRC 0 pwl({negative})",
+        "rtxp TXP_SRC TXP 50",
+        "rtxn TXN_SRC TXN 50",
+        "ctxp TXP 0 200f",
+        "ctxn TXN 0 200f",
+        "xchannel TXP TXN RXP RXN channel",
+    ]
 
 
 def control_sources(codes, vdd):
@@ -104,23 +129,18 @@ def vdd_ramp(volts):
 def clock_sources(vcc):
     """5 GHz I and Q, 400 mVppd from 50 ohm per side, Q a quarter period late.
 
-    Each side rests at its midpoint through the operating point and starts with
-    half an edge, so every clock pair starts balanced.
+    The sources are sinusoidal, because a piecewise-linear clock puts a breakpoint at every
+    corner of its edges, and ngspice then took a third more time points in the lane deck.
+    ck_inbuf filters its input to a near-sinusoidal clock either way. Each side rests at
+    its midpoint through the operating point and starts at zero phase, so every clock pair
+    starts balanced.
     """
-    high, low = vcc, vcc - 2 * CLOCK_SWING
-    middle = (high + low) / 2
-    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    middle = vcc - CLOCK_SWING
     lines = []
     for name, start in (("CKI", CLOCK_START), ("CKQ", CLOCK_START + CLOCK_PERIOD / 4)):
-        for side, first, second in (("P", high, low), ("N", low, high)):
-            begin = start + CLOCK_EDGE / 2
-            points = [
-                (0.0, middle), (start, middle), (begin, first), (begin + width, first),
-                (begin + width + CLOCK_EDGE, second), (begin + 2 * width + CLOCK_EDGE, second),
-                (begin + CLOCK_PERIOD, first),
-            ]
-            text = " ".join(f"{time:.4e} {volts:.4f}" for time, volts in points)
-            lines.append(f"v{name.lower()}{side.lower()} {name}{side}_SRC 0 pwl({text}) r={begin:.4e}")
+        for side, sign in (("P", 1), ("N", -1)):
+            lines.append(f"v{name.lower()}{side.lower()} {name}{side}_SRC 0 "
+                         f"sin({middle:.4f} {sign * CLOCK_SWING:g} {1 / CLOCK_PERIOD:g} {start:.4e} 0 0)")
             lines.append(f"r{name.lower()}{side.lower()} {name}{side}_SRC {name}{side} 50")
     return lines
 
@@ -132,7 +152,9 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
     ports = lane_ports()
     if probes is None:
         probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.dckp)", "v(xlane.dckn)", "v(CLK250)", "i(vvcc)", "i(vvdd)"]
-        probes += [f"v(D{bit})" for bit in range(40)]
+        probes += [f"v(D{bit})" for bit in range(40)] + [f"v(E{bit})" for bit in range(10)]
+        for stream in SHIFT_INPUTS:
+            probes += [f"v(xlane.{stream})", f"v(xlane.xdemux{stream}.ckd2)"]
 
     lines = [
         "* receiver lane, PRBS7 through pads and channel",
@@ -150,14 +172,7 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         f"vvcc VCC_LANE 0 {vcc:g}",
         f"vvdd VDD_LANE 0 {vdd_ramp(vdd)}",
         "",
-        "* far-end driver, 50 ohm per side and 200 fF pad",
-        f"vtxp TXP_SRC 0 pwl({driver_pwl(bits, 1)})",
-        f"vtxn TXN_SRC 0 pwl({driver_pwl(bits, -1)})",
-        "rtxp TXP_SRC TXP 50",
-        "rtxn TXN_SRC TXN 50",
-        "ctxp TXP 0 200f",
-        "ctxn TXN 0 200f",
-        "xchannel TXP TXN RXP RXN channel",
+        *far_end_driver(driver_pwl(bits, 1), driver_pwl(bits, -1)),
         "",
         "* clock source",
         *clock_sources(vcc),
@@ -222,9 +237,16 @@ def measure_lane(folder, bits, stop, vcc, vdd):
     first_word = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
     outputs = [plot[f"v(d{bit})"] for bit in range(40)]
     words = compare.sample_words(time, plot["v(clk250)"], outputs, vdd, first_word, stop)
-    errors, compared, _ = compare.count_errors(compare.serialise(words, read_bit_order()), bits[:127])
+    received = compare.serialise(words, read_bit_order())
+    errors, compared, _ = compare.count_errors(received, bits[:127])
     figures["errors"] = errors
     figures["bits"] = compared
+
+    # edge samples against the edge table
+    edges = compare.sample_words(time, plot["v(clk250)"], [plot[f"v(e{pin})"] for pin in range(10)], vdd, first_word, stop)
+    mismatches, checked = compare.edge_mismatches(received.reshape(words.shape[0], -1), edges, read_edge_order())
+    figures["edge_mismatches"] = mismatches
+    figures["edge_checked"] = checked
 
     # energy over the compared words
     supplies = [(vcc, -plot["i(vvcc)"]), (vdd, -plot["i(vvdd)"])]
@@ -239,6 +261,12 @@ def measure_lane(folder, bits, stop, vcc, vdd):
     offset = measure.clock_offset(time, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL)
     figures["clock_offset_ps"] = offset * 1e12
     figures["sampler_mean_mv"] = measure.mean_level(time, sampler, T_FIRST + delay, 127 * UNIT_INTERVAL) * 1e3
+
+    # converter outputs against each demux15's shift clock
+    margins = [measure.capture_margins(time, plot[f"v(xlane.xdemux{stream}.ckd2)"], [plot[f"v(xlane.{stream})"]],
+                                       vdd / 2, first_word, stop) for stream in SHIFT_INPUTS]
+    figures["shift_setup_ps"] = min(setup for setup, _ in margins) * 1e12
+    figures["shift_hold_ps"] = min(hold for _, hold in margins) * 1e12
     figures["bits_simulated"] = len(bits)
     return figures
 

@@ -81,3 +81,37 @@ def count_errors(received, pattern):
         if best is None or errors < best[0]:
             best = (errors, shift)
     return best[0], int(received.size), best[1]
+
+
+def edge_mismatches(data, edges, after_bits):
+    """Edge samples that disagree with their two data neighbours where those two are equal.
+
+    data holds the time-ordered data bits of each word (one row a word), edges the edge
+    samples of each word by pin, and after_bits[n] the data bit after which pin n samples,
+    counted from the word's first bit, so that a value past the word's last bit lies in the
+    next word. An edge sample between equal bits must equal them whatever the clock phase,
+    so a mismatch there means the table places the edge wrongly. Edges whose right
+    neighbour lies past the record are left out. Returns (mismatches, checked).
+    """
+    data = np.asarray(data)
+    edges = np.asarray(edges)
+    if data.ndim != 2 or edges.ndim != 2 or data.shape[0] != edges.shape[0] or data.shape[0] == 0:
+        raise CompareError("data and edge samples must hold the same number of words")
+    if edges.shape[1] != len(after_bits):
+        raise CompareError(f"{edges.shape[1]} edge pins against {len(after_bits)} table rows")
+    width = data.shape[1]
+    if any(not 0 <= bit < 2 * width - 1 for bit in after_bits):
+        raise CompareError(f"an edge lies after a bit outside 0 to {2 * width - 2}")
+    stream = data.reshape(-1)
+    mismatches = checked = 0
+    for pin, bit in enumerate(after_bits):
+        before = np.arange(data.shape[0]) * width + bit
+        keep = before + 1 < stream.size
+        left, right = stream[before[keep]], stream[before[keep] + 1]
+        samples = edges[keep, pin]
+        quiet = (left == right) & (left >= 0)
+        checked += int(np.count_nonzero(quiet))
+        mismatches += int(np.count_nonzero(quiet & (samples != left)))
+    if checked == 0:
+        raise CompareError("no edge sample lies between two equal bits")
+    return mismatches, checked

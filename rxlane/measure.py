@@ -1,4 +1,4 @@
-"""Measurements on the lane's waveforms: eye height, mean level and energy per bit."""
+"""Measurements on the lane's waveforms."""
 
 import numpy as np
 
@@ -112,3 +112,39 @@ def energy_per_bit(time, supplies, bit_rate, t_from, t_to):
     for volts, current in supplies:
         power += volts * mean_level(time, current, t_from, t_to - t_from)
     return power / bit_rate
+
+
+def crossings(time, signal, threshold, direction=0):
+    """Times where the signal crosses threshold, interpolated: rising (1), falling (-1) or both (0)."""
+    time, signal = _inputs(time, signal)
+    above = signal > threshold
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
+    before, after = signal[index], signal[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * (threshold - before) / (after - before)
+
+
+def capture_margins(time, clock, data, threshold, t_from, t_to):
+    """Smallest setup and hold of a flop capturing on the clock's rising edge, in seconds.
+
+    Setup runs from a data transition to the next rising clock edge and hold from the
+    rising edge before it. Every data waveform is checked against the one clock, and a
+    transition counts when it lies in the window with a clock edge on either side.
+    """
+    edges = crossings(time, clock, threshold, 1)
+    edges = edges[(edges >= t_from) & (edges <= t_to)]
+    if edges.size < 2:
+        raise MeasureError(f"the clock rises {edges.size} times between {t_from:g} and {t_to:g} s")
+    setup, hold = np.inf, np.inf
+    for values in data:
+        changes = crossings(time, values, threshold)
+        changes = changes[(changes > edges[0]) & (changes < edges[-1])]
+        if changes.size == 0:
+            continue
+        following = np.searchsorted(edges, changes)
+        setup = min(setup, float(np.min(edges[following] - changes)))
+        hold = min(hold, float(np.min(changes - edges[following - 1])))
+    if not np.isfinite(setup):
+        raise MeasureError("no data transition lies between two clock edges")
+    return setup, hold

@@ -2,20 +2,21 @@
 
 .subckt demux15 DIN CK LOAD Q0 Q1 Q2 Q3 Q4 VDD VSS
 
-* shift register, S4 holds the oldest bit
-XS0 DIN CK S0 VDD VSS cmos_dff
-XS1 S0 CK S1 VDD VSS cmos_dff
-XS2 S1 CK S2 VDD VSS cmos_dff
-XS3 S2 CK S3 VDD VSS cmos_dff
-XS4 S3 CK S4 VDD VSS cmos_dff
-
-* clock delay
-* CK is delayed by two inverters, which stand in for the clock to Q of the shift flops,
+* shift clock pair, shared by the five shift flops
+* The same two inverters delay the load clock, standing in for the shift flops' clock to Q,
 * so the load edge lands near the middle of the shift register's output window at every corner.
-XMC1N CKD1 CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMC1P CKD1 CK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMC2N CKD2 CKD1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMC2P CKD2 CKD1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMC1N CKD1 CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMC1P CKD1 CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMC2N CKD2 CKD1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMC2P CKD2 CKD1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+
+* shift register, S4 holds the oldest bit
+* Dynamic flops are enough here because every bit moves on within one clock period.
+XS0 DIN CKD2 CKD1 S0 VDD VSS shift_dff
+XS1 S0 CKD2 CKD1 S1 VDD VSS shift_dff
+XS2 S1 CKD2 CKD1 S2 VDD VSS shift_dff
+XS3 S2 CKD2 CKD1 S3 VDD VSS shift_dff
+XS4 S3 CKD2 CKD1 S4 VDD VSS shift_dff
 
 * enable latch, transparent while CKD2 is high
 XMLAN LOAD CKD2 LATCH VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -33,11 +34,15 @@ XMGN2 LCK ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMGP1 GATE CKD2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 XMGP2 LCK ENB GATE VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 
-* load register, Qk takes bit k in arrival order
-XL0 S4 LCK Q0 VDD VSS cmos_dff
-XL1 S3 LCK Q1 VDD VSS cmos_dff
-XL2 S2 LCK Q2 VDD VSS cmos_dff
-XL3 S1 LCK Q3 VDD VSS cmos_dff
-XL4 S0 LCK Q4 VDD VSS cmos_dff
+* load clock complement
+XMLCN LCKB LCK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMLCP LCKB LCK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+
+* load register, Qk takes bit k in arrival order and holds it for the whole word
+XL0 S4 LCK LCKB Q0 VDD VSS load_dff
+XL1 S3 LCK LCKB Q1 VDD VSS load_dff
+XL2 S2 LCK LCKB Q2 VDD VSS load_dff
+XL3 S1 LCK LCKB Q3 VDD VSS load_dff
+XL4 S0 LCK LCKB Q4 VDD VSS load_dff
 
 .ends

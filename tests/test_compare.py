@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxlane.compare import CompareError, count_errors, sample_words, serialise
+from rxlane.compare import CompareError, count_errors, edge_mismatches, sample_words, serialise
 from rxlane.prbs import prbs7
 
 PATTERN = prbs7(127)
@@ -87,3 +87,56 @@ def test_mid_level_is_undecided_and_garbled_input_fails():
         sample_words(time, clock, [data], 1.2, 50e-9, 60e-9)
     with pytest.raises(CompareError):
         sample_words(time, clock, [data[:-1]], 1.2, 0.0, 40e-9)
+
+
+def edge_samples(stream, width, after_bits, seed=1):
+    """Edges of an ideal detector: between equal bits their value, at a transition either bit at random."""
+    rng = np.random.default_rng(seed)
+    words = len(stream) // width - 1
+    edges = np.empty((words, len(after_bits)), dtype=np.int8)
+    for pin, bit in enumerate(after_bits):
+        for word in range(words):
+            k = word * width + bit
+            edges[word, pin] = stream[k + rng.integers(2)]
+    return stream[: words * width].reshape(words, width), edges
+
+
+def test_edges_in_their_table_place_agree():
+    stream = np.tile(PATTERN, 3)[:400]
+    after = [0, 8, 16, 1, 9, 17]
+    for seed in (1, 2):
+        data, edges = edge_samples(stream, 40, after, seed)
+        mismatches, checked = edge_mismatches(data, edges, after)
+        assert mismatches == 0
+        assert checked > 20
+
+
+def test_edges_one_bit_off_their_table_place_disagree():
+    stream = np.tile(PATTERN, 3)[:400]
+    true_after = [0, 8, 16, 24, 32]
+    data, edges = edge_samples(stream, 40, true_after)
+    for table in ([1, 9, 17, 25, 33], [39, 7, 15, 23, 31]):
+        mismatches, checked = edge_mismatches(data, edges, table)
+        assert mismatches > checked // 8
+
+
+def test_edge_check_fails_on_bad_input():
+    stream = np.tile(PATTERN, 3)[:400]
+    data, edges = edge_samples(stream, 40, [0, 8])
+    with pytest.raises(CompareError):
+        edge_mismatches(data, edges, [0])
+    with pytest.raises(CompareError):
+        edge_mismatches(data, edges[:-1], [0, 8])
+    with pytest.raises(CompareError):
+        edge_mismatches(data, edges, [0, 79])
+
+
+def test_edges_after_the_next_words_first_bits_count():
+    stream = np.tile(PATTERN, 7)[:800]
+    after = [8, 40, 9, 41]
+    data, edges = edge_samples(stream, 40, after)
+    mismatches, checked = edge_mismatches(data, edges, after)
+    assert mismatches == 0
+    assert checked > 10
+    mismatches, checked = edge_mismatches(data, edges, [8, 39, 9, 41])
+    assert mismatches > 0

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from rxlane.measure import MeasureError, clock_offset, energy_per_bit, eye_centre, eye_height, mean_level
+from rxlane.measure import (
+    MeasureError, capture_margins, clock_offset, energy_per_bit, eye_centre, eye_height, mean_level,
+)
 from rxlane.prbs import prbs7
 
 UI = 100e-12
@@ -122,3 +124,44 @@ def test_clock_offset_refuses_a_dead_or_garbled_clock():
     garbled[7000] = np.nan
     with pytest.raises(MeasureError):
         clock_offset(time, garbled, 5e-9, 15e-9, 1e-9, 2.79e-9, UI)
+
+
+def square(period, delay, stop, step=1e-12, high=1.2):
+    time = np.arange(0, stop, step)
+    return time, np.where(((time - delay) % period) < period / 2, high, 0.0)
+
+
+def test_capture_margins_of_a_known_offset():
+    time, clock = square(800e-12, 100e-12, 10e-9)
+    data = np.where(((time - 350e-12) % 1600e-12) < 800e-12, 1.2, 0.0)
+    setup, hold = capture_margins(time, clock, [data], 0.6, 1e-9, 9e-9)
+    assert setup == pytest.approx(550e-12, abs=2e-12)
+    assert hold == pytest.approx(250e-12, abs=2e-12)
+
+
+def test_capture_margins_take_the_worst_input_in_either_order():
+    time, clock = square(800e-12, 100e-12, 10e-9)
+    early = np.where(((time - 200e-12) % 1600e-12) < 800e-12, 1.2, 0.0)
+    late = np.where(((time - 800e-12) % 1600e-12) < 800e-12, 1.2, 0.0)
+    for order in ([early, late], [late, early]):
+        setup, hold = capture_margins(time, clock, order, 0.6, 1e-9, 9e-9)
+        assert setup == pytest.approx(100e-12, abs=2e-12)
+        assert hold == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_capture_margins_use_the_rising_edge():
+    time, clock = square(800e-12, 100e-12, 10e-9)
+    data = np.where(((time - 350e-12) % 1600e-12) < 800e-12, 1.2, 0.0)
+    setup, hold = capture_margins(time, 1.2 - clock, [data], 0.6, 1e-9, 9e-9)
+    assert setup == pytest.approx(150e-12, abs=2e-12)
+    assert hold == pytest.approx(650e-12, abs=2e-12)
+
+
+def test_capture_margins_fail_without_transitions_or_clock():
+    time, clock = square(800e-12, 100e-12, 10e-9)
+    with pytest.raises(MeasureError):
+        capture_margins(time, clock, [np.zeros_like(time)], 0.6, 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        capture_margins(time, np.zeros_like(time), [clock], 0.6, 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        capture_margins(time, clock, [clock[:-5]], 0.6, 1e-9, 9e-9)

@@ -103,7 +103,7 @@ cout OUT VSS 20f
 .ends cml2cmos
 
 * master follows D while CK is low, slave follows the master while CK is high
-.subckt cmos_dff D CK Q VDD VSS
+.subckt behavioural_dff D CK Q VDD VSS
 bmaster VSS m i = 1m * ((0.5 - 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * (2 * v(D) / v(VDD) - 1)
 + + (0.5 + 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * tanh(1.5 * v(m)) - v(m))
 cmaster m VSS 20f
@@ -113,14 +113,23 @@ cslave s VSS 20f
 bq q0 VSS v = v(VDD) * 0.5 * (1 + tanh(3 * v(s)))
 rq q0 Q 200
 cq Q VSS 5f
-.ends cmos_dff
+.ends behavioural_dff
+
+* the lane's flops take a clock pair, whose complement the stand-ins ignore
+.subckt shift_dff D CK CKB Q VDD VSS
+x0 D CK Q VDD VSS behavioural_dff
+.ends shift_dff
+
+.subckt load_dff D CK CKB Q VDD VSS
+x0 D CK Q VDD VSS behavioural_dff
+.ends load_dff
 
 * three-flop counter 000 001 011 110 100, self-starting
 .subckt div5 CK CLK250 LOAD VDD VSS
 bnext next VSS v = v(VDD) - max(v(q1), v(q2))
-x0 next CK q0 VDD VSS cmos_dff
-x1 q0 CK q1 VDD VSS cmos_dff
-x2 q1 CK q2 VDD VSS cmos_dff
+x0 next CK q0 VDD VSS behavioural_dff
+x1 q0 CK q1 VDD VSS behavioural_dff
+x2 q1 CK q2 VDD VSS behavioural_dff
 bload load0 VSS v = v(VDD) * 0.5 * (1 + tanh((v(q0) - v(q1) - v(VDD) / 2) / 0.05))
 bclock clock0 VSS v = v(VDD) * 0.5 * (1 + tanh((v(VDD) / 2 - v(q0) - v(q1)) / 0.05))
 rload load0 LOAD 200

@@ -13,14 +13,18 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-Every figure here comes from the schematic, with every npn13G2 at `selft=0`; nothing is drawn yet. The runs are `signoff sim signoff/lane.toml BENCH --corner CORNER` unless a make target is named, and the datasheet (doc/datasheet.md) gives the full tables.
+Every figure here comes from the schematic, with every npn13G2 at `selft=0`, or from the logic in Icarus; nothing is drawn yet. The runs are `signoff sim signoff/lane.toml BENCH --corner CORNER` unless a make target is named, and the datasheet (doc/datasheet.md) gives the full tables.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors, typical corner | 0 in 400 bits compared, 470 simulated | 0 in at least 254 | lane, tt |
-| energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, tt |
-| eye height at the sampler input, no rail noise | 544 mV | (60 mV at slow with rail noise) | lane, tt |
-| CPU time of the lane deck | 8.7 s a simulated bit, 68 minutes | | lane, tt |
+| PRBS7 errors, typical corner | 0 in 280 bits compared, 360 simulated | 0 in at least 254 | lane, tt |
+| energy per bit | 22.0 pJ/bit | 24 pJ/bit | lane, tt |
+| eye height at the sampler input, no rail noise | 543 mV | (60 mV at slow with rail noise) | lane, tt |
+| CPU time of the lane deck | 4.6 s a simulated bit, 28 minutes | (12 minutes planned, 25 at most) | lane, tt |
+| largest npn13G2 VCE at VCC 2.625 V | 1.490, 1.443, 1.560 and 1.562 V | 1.6 V | stress, tt, slow, slow_cold, fast |
+| largest voltage across an sg13_lv device at VDD 1.26 V | 1.484, 1.469, 1.522 and 1.491 V | 1.32 V, not met | stress, four corners |
+| logic bench, failed cases | 0 of 10 | 0 of at least 8 | logic_bench |
+| output bits unknown after reset | 0 of 91 | 0 of at least 64 | logic_reset |
 | rotator INL | 1.05, 0.87 and 1.01 deg | 16 deg | rotator, tt, slow, slow_cold |
 | largest rotator step | 3.31, 3.31 and 3.32 ps | 7 ps | rotator, tt, slow, slow_cold |
 | CTLE peaking, codes 0 to 3 | 4.0 to 12.1 dB | | frontend, tt |
@@ -38,9 +42,9 @@ make lane
 make check
 ```
 
-Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf and pytest) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; and the IHP SG13G2 kit under `$PDK_ROOT`.
+Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf, pytest and cocotb) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Icarus Verilog 13; and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, which takes a little over an hour. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. Sweeps too long for CI live in `benches/sweeps.toml` and run at tt from make: `make scan` (the lane at eight phase codes), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out).
+The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, which takes about half an hour. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. Sweeps too long for CI live in `benches/sweeps.toml` and run at tt from make: `make scan` (the lane at eight phase codes), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out).
 
 ## Where things are
 
@@ -49,12 +53,14 @@ The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, w
 | cells/ | the leaf cells as xschem schematics, netlisted into build/netlist by `make netlist`, with our npn13G2 symbol and the xschem settings that find it |
 | spice/ | the composites written by hand (sampler, div2, retime, demux12, demux14, edge_flop, demux15), the lane top rx_lane, and the generated channel |
 | channel/ | the channel generator, which fits the stripline and writes spice/channel.spice |
-| benches/ | ngspice decks of the block benches, the behavioural stand-ins used to bring the lane up, the lane's code table and the sweeps' configuration |
-| rxlane/ | the lane bench, PRBS generators, the comparison, the waveform measurements and the npn13G2 netlist checks |
+| benches/ | ngspice decks of the block benches, the logic's cocotb bench, the behavioural stand-ins used to bring the lane up, the lane's code table and the sweeps' configuration |
+| rxlane/ | the lane and stress benches, the logic's bench runner, PRBS generators, the comparison, the waveform measurements and the netlist checks |
+| model/ | the link model: the statistical eye from pulse responses, the word source the logic bench runs on, and the model bench that measures a corner's blocks for it |
+| rtl/ | the logic behind the lane in SystemVerilog, with the generator of its bit and edge wiring |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the datasheet, block interfaces, floorplan sketch, design review and design failures |
-| tests/ | unit tests of the measurements, the comparison, the netlist checks and the channel, with their inputs in tests/cases/ |
+| doc/ | the datasheet, the logic's description, block interfaces, floorplan sketch, design review, design failures, and the bit and edge tables |
+| tests/ | unit tests of the measurements, the comparison, the netlist checks, the channel, the model and the logic's runner, with their inputs in tests/cases/ |
 
 ## Status
 
-This is the first lane. Every block is a first cut, and the whole lane carries PRBS7 through the channel at the typical corner with no error. The other corners wait for codes from the logic, which is not built yet. The lane deck costs about 68 CPU minutes at tt, so a whole CI run takes over an hour on 8 cores; bringing that cost down is the next design item. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane. Every block is a first cut, and the whole lane carries PRBS7 through the channel at the typical corner with no error. The logic is built and trains the lane on the link model at the typical corner in its own bench, but the lane bench does not yet run that training, so the other corners still wait for their codes. The lane deck now costs about 28 CPU minutes at tt, still above the 12 the plan allows. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end at every corner. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

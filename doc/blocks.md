@@ -42,15 +42,16 @@ Port order is the order of the subcircuit line. P and N are the two sides of a d
 | pi | IP IN QP QN TH0 ... TH14 POLI POLQ OUTP OUTN VBN VCC VDD VSS |
 | clk_buf | INP INN OUTP OUTN VBN VCC VSS |
 | cml2cmos | INP INN OUT VBN VCC VDD VSS |
-| cmos_dff | D CK Q VDD VSS |
+| shift_dff | D CK CKB Q VDD VSS |
+| load_dff | D CK CKB Q VDD VSS |
 | div5 | CK CLK250 LOAD VDD VSS |
 | bias | VBN VCC VDD VSS |
 
-A latch is transparent while CKP is above CKN. Composites are sampler, div2, demux12, demux14 and demux15, each in `spice/NAME.spice`, and the lane top `rx_lane` in `spice/rx_lane.spice`.
+A latch is transparent while CKP is above CKN. The CMOS flops take their clock and its complement from the demux15 that holds them, and capture on the rising edge of CK. shift_dff is dynamic and holds a bit for at most half of an 800 ps period, and load_dff has a dynamic master and a static slave, because its output must hold for a whole 4 ns word. Composites are sampler, div2, demux12, demux14 and demux15, each in `spice/NAME.spice`, and the lane top `rx_lane` in `spice/rx_lane.spice`.
 
 ## npn13G2 self-heating
 
-Every npn13G2 in the schematics is placed from our own symbol, `cells/symbols/npn13G2.sym`, which netlists the device with `selft=0` and keeps the kit's LVS format. `cells/xschemrc` puts that symbol on xschem's path after the kit's settings. Hand-written SPICE writes `selft=0` on each npn13G2 line too. With the kit's default every instance gets a thermal node of its own, and groups of identical instances in parallel stop the lane's transient with "timestep too small". So every junction runs at the corner's temperature, which is the junction temperature the specification gives, and the datasheet states the rise that the kit's thermal resistance would add. Every bench prints `npn_instances` and `npn_self_heating`, the count of npn13G2 instances without `selft=0`, and the sign-off configuration holds that count at zero.
+Every npn13G2 in the schematics is placed from our own symbol, `cells/symbols/npn13G2.sym`, which netlists the device with `selft=0` and keeps the kit's LVS format. `cells/xschemrc` puts that symbol on xschem's path after the kit's settings. Hand-written SPICE writes `selft=0` on each npn13G2 line too. With the kit's default every instance gets a thermal node of its own, and groups of identical instances in parallel stop the lane's transient with "timestep too small". So every junction runs at the corner's temperature, which is the junction temperature the specification gives, and the datasheet states the rise that the kit's thermal resistance would add. Our symbol also passes the instance multiplier `m`. The bias cell's two reference groups (4 and 32 units) are one instance each with `m=4` and `m=32`, because groups of identical instances in parallel on the same nodes also stopped the transient with self-heating off. In a mismatch run such an instance draws once for the whole group, which overstates the group's spread. Every bench prints `npn_instances` and `npn_self_heating`, the count of npn13G2 instances without `selft=0`, and the sign-off configuration holds that count at zero.
 
 ## Wire loads
 

@@ -42,22 +42,24 @@ The bit and edge order at D and E is fixed by the divider chain. D0's sampler ta
 |---|---|---|---|---|---|---|---|---|
 | pin, k = 8j + (k mod 8) | D[j] | D[20+j] | D[5+j] | D[25+j] | D[10+j] | D[30+j] | D[15+j] | D[35+j] |
 
-for j from 0 to 4. The same table, one row a bit, is `doc/bit_order.csv`, which the lane bench reads and which the logic and the model will read. E[4:0] are E0's samples and E[9:5] E1's, each in arrival order.
+for j from 0 to 4. The same table, one row a bit, is `doc/bit_order.csv`, which the lane bench, the logic and the model read. E[4:0] are E0's samples and E[9:5] E1's, each in arrival order. E[j] holds the transition after bit 8j + 8 and E[5 + j] the one after bit 8j + 9, so E[4] and E[9] sample after bits 0 and 1 of the next word. `doc/edge_order.csv` lists this, and the lane bench checks it against the edge samples it sees.
 
 ## Lane at the typical corner
 
-The lane deck (`signoff sim signoff/lane.toml lane --corner tt`, every block on transistors from its schematic, every npn13G2 at `selft=0`) drives 470 bits of PRBS7 from the far-end driver through the channel and the pads, with the committed codes of `benches/lane_codes.csv` (phase 0, CTLE code 3, every trim at 16). The comparison starts two words after the pipeline has filled, 13.5 ns into the run.
+The lane deck (`signoff sim signoff/lane.toml lane --corner tt`, every block on transistors from its schematic, every npn13G2 at `selft=0`) drives 360 bits of PRBS7 from the far-end driver through the channel and the pads, with the committed codes of `benches/lane_codes.csv` (phase 0, CTLE code 3, every trim at 16). The 5 GHz clock sources are sinusoidal. The comparison starts two words after the pipeline has filled, 13.5 ns into the run, and the run stops at 41.5 ns, which leaves room for seven words wherever CLK250's edges fall.
 
 | Figure | Value | Note |
 |---|---|---|
-| bits compared | 400, with no error | ten 40-bit words |
-| eye height at the sampler input | 544 mV | no rail noise |
+| bits compared | 280, with no error | seven 40-bit words |
+| edge samples against the edge table | 0 of 33 differ | samples between two equal bits, which must equal them at any clock phase |
+| eye height at the sampler input | 543 mV | no rail noise |
 | mean sampler input, first 127 bits | 2.5 mV | PRBS7 holds one more one than zeros in 127 bits, which gives about +3.4 mV from a clean 0.86 Vppd eye, so the coupling capacitors carry no offset |
-| data clock against the eye centre | -22.8 ps | DCK's crossings against the middle of the open window at the sampler input, negative when early; the samplers' own delay from that crossing to their decision is not measured yet |
-| energy | 22.1 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
-| CPU time | 4069 s, 8.7 s a simulated bit | one ngspice thread |
+| data clock against the eye centre | -24.4 ps | DCK's crossings against the middle of the open window at the sampler input, negative when early; the samplers' own delay from that crossing to their decision is not measured yet |
+| demux15 shift flops, setup and hold | 451 ps, 215 ps | converter outputs against each demux15's shift clock, the worst of the ten |
+| energy | 22.0 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
+| CPU time | 1668 s, 4.6 s a simulated bit | one ngspice thread |
 
-The CPU time is between five and six times what the plan allows for a corner, so a whole CI run takes over an hour (see the open items).
+The CPU time is down from 4069 s for 470 bits with the first lane's back end and clock sources, but it is still above the 12 CPU minutes the plan allows for a corner and its 25 at most (see the open items). The edge figure was read from this run's waveforms with the edge table as it now stands. The run itself checked the table as it stood before, which placed every edge eight bits early and gave 21 differences in 33.
 
 ### Phase scan
 
@@ -79,7 +81,7 @@ The CPU time is between five and six times what the plan allows for a corner, so
 | 12 | cmos_dff | 80 bits, no error |
 | 13 | div5, so the whole lane | 80 bits, no error |
 
-Steps 7 and 9 fit one whole word fewer into the compared window. The two failed steps are described in the design failures.
+Steps 7 and 9 fit one whole word fewer into the compared window. The two failed steps are described in the design failures. This run was made before the back end's flops became shift_dff and load_dff and before the bias cell's reference groups became single instances, and it has not been repeated since.
 
 ## Self-heating
 
@@ -148,6 +150,8 @@ Bench `rotator` runs the rotator alone (two ck_inbuf, one pi, one clk_buf with 1
 
 The specification holds INL and step with the extracted interpolator at the slow corners, and that interpolator does not exist yet.
 
+The model bench (below) steps the same circuit through its 64 codes in one transient and gives INL 1.03, 0.93, 1.02 and 3.76 deg and largest steps 3.32, 3.32, 3.33 and 4.11 ps at tt, slow, slow_cold and fast. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
+
 ### CML latch levels
 
 Bench `levels` runs a div2 toggling at 5 GHz into a second div2. Swings include overshoot.
@@ -175,8 +179,8 @@ Setup and hold from bench `dividers` (PRBS7 into four samplers, both dividers, C
 | demux12 first to second level | 203, 188 ps | 204, 185 ps | 203, 187 ps | 202, 191 ps | |
 | demux14 outputs against the middle of their bit | 368, 428 ps | 360, 435 ps | 366, 430 ps | 376, 422 ps | 150 ps each at cml2cmos |
 | edge-flop outputs against the middle of their bit | 378, 419 ps | 373, 424 ps | 376, 421 ps | 384, 414 ps | 150 ps each at cml2cmos |
-| demux15 shift to load register | 401, 373 ps | 382, 382 ps | 361, 402 ps | 410, 372 ps | 300 ps each |
-| Q outputs to CLK250 | 1883, 2096 ps | 1853, 2117 ps | 1870, 2098 ps | 1906, 2080 ps | 1.5 ns each |
+| demux15 shift to load register | 406, 375 ps | 390, 383 ps | 368, 406 ps | 412, 372 ps | 300 ps each |
+| Q outputs to CLK250 | 1890, 2059 ps | 1866, 2063 ps | 1885, 2040 ps | 1911, 2053 ps | 1.5 ns each |
 
 Bench `demux15` also sends 125 bits through the converters, div5 and demux15 at each corner with no error.
 
@@ -192,3 +196,59 @@ Bench `bias` runs the bias cell with one unit tail (w=4u l=0.5u) at 0.5 V drain 
 | VCC current of the cell | 0.54 mA | 0.61 mA | 0.39 mA | 0.47 mA |
 
 The current is VT ln 8 over an rppd resistor, so it follows absolute temperature and the resistor's corner, and a CML swing of current times an rppd load follows VT alone.
+
+## Link model
+
+The link model (`model/`) describes the lane by one pulse response at the sampler input and builds a statistical eye from it over all bit patterns, with Gaussian input noise, random jitter and, where asked, CDR dither and sinusoidal jitter. The model bench (`signoff sim signoff/lane.toml model --corner CORNER`) takes each corner's pulse from a transistor run of the pads, termination and both CTLE stages through the channel, the phase table and the rotator's jitter from the one-transient rotator sweep, and the noise from `.noise` of the front end. The committed sets `model/corners/CORNER.json` come from the same bench run outside signoff with `--write-corner`. Every rate is an estimate under the noise and jitter in the table.
+
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| pulse peak at the sampler input | 349 mV | 363 mV | 421 mV | 322 mV |
+| input noise assumed, from .noise | 1.53 mV rms | 1.50 mV rms | 1.52 mV rms | 1.51 mV rms |
+| random jitter assumed, clock source and rotator | 0.86 ps rms | 0.83 ps rms | 1.03 ps rms | 1.11 ps rms |
+| vertical margin at 1e-12, at the eye centre | 225 mV | 224 mV | 250 mV | 203 mV |
+| horizontal opening at 1e-12 | 74.5 ps | 72.5 ps | 70.8 ps | 74.1 ps |
+| CPU time of the bench | 161 s | 162 s | 173 s | 184 s |
+
+The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The sampler offsets are taken as zero until a mismatch run exists, and the figures above carry no CDR dither. The lane's own transistor run is not compared with the model yet.
+
+## Device stress
+
+Bench `stress` (`signoff sim signoff/lane.toml stress --corner CORNER`, schematic) runs the whole lane at VCC 2.625 V and VDD 1.26 V at each corner, with the far-end driver's 800 mVppd PRBS7 straight at the pads and no channel, CAL high for the first 32 bits and low for the next 32, and the codes of the typical corner. It takes the largest value over the run from the first bit to 7.9 ns, for every device of the lane.
+
+| Figure | tt | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| largest npn13G2 VCE | 1.490 V | 1.443 V | 1.560 V | 1.562 V | 1.6 V |
+| largest voltage across an sg13_lv device | 1.484 V | 1.469 V | 1.522 V | 1.491 V | 1.32 V |
+| CPU time | 474 s | 397 s | 407 s | 482 s | |
+
+The VCE figure is set by ctle1's input pair at tt, slow_cold and fast and by a clk_buf input device at slow. The lv limit is missed at every corner, and it stays open. The worst device is in demux15's load clock gate, where the node between the two stacked PMOS has no path to either rail while both are off, and the clock kicks it about 0.25 V above VDD every cycle. The dynamic nodes of shift_dff swing up to 0.19 V below ground for the same reason, and div5, cml2cmos and ctle2's peaking switches overshoot the rails by enough to reach 1.34 to 1.40 V. With VDD at 1.26 V the limit leaves 60 mV for any overshoot, so the CMOS back end needs gentler edges or no floating stack nodes.
+
+## Logic
+
+The logic behind the lane (`rtl/`, SystemVerilog, top `lane_logic`) captures D and E on CLK250, widens them to an 80-bit word at 125 MHz, trims the four samplers' offsets under CAL, runs a second-order bang-bang CDR on the rotator codes and checks PRBS7 or PRBS31, all under a bring-up sequencer with a time-out on every step. Its design is described in Lane logic, the logic's own document.
+
+| Bench | Figure | Value | Limit |
+|---|---|---|---|
+| `logic_bench` (cocotb and Icarus around the link model's typical corner) | failed cases | 0 of 10 | 0, with at least 8 cases |
+| `logic_reset` (Icarus, every flop unknown at time zero) | output bits unknown after reset | 0 of 91 | 0, with at least 64 checked |
+| `logic_bench`, case `cdr_latency` | sampler to rotator pins | 4.0 and 3.5 words | 4 words |
+
+The runs are `signoff sim signoff/lane.toml logic_bench` and `logic_reset` (3.5 and 0.04 CPU minutes). The stock OpenROAD flow has not been run on the logic yet.
+
+### Registers
+
+APB on REFCLK, 8-bit word addresses, no wait states. An address outside the map answers PSLVERR, and writes to read-only registers are ignored. Status from the word domain crosses into REFCLK, so a read can be up to about 100 ns old.
+
+| Address | Name | Access | Reset value | Meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | RW | 0x0000_0030 | bit 0 RESTART (write 1, reads 0), bit 1 PATTERN (1 for PRBS31), bit 2 LOOPBACK, bit 3 INSERT_ERROR (write 1, reads 0), bits 5:4 CTLE |
+| 0x04 | STATUS | RO | 0x0000_0000 | bits 3:0 sequencer state, bit 4 CLOCK_OK, bit 5 LOCK, bit 6 TRIM_DONE, bit 7 TRIM_FAIL |
+| 0x08 | PRBS_ERRORS | RO, write clears | 0x0000_0000 | bits 15:0 errors since the last clear, saturating at 65535 |
+| 0x0C | TRIM | RO | 0x1010_1010 | trim codes, D0 in bits 4:0, D1 in 12:8, E0 in 20:16, E1 in 28:24 |
+| 0x10 | PHASE | RO | 0x0000_0000 | bits 5:0 data phase code |
+| 0x14 | INTEGRAL | RO | 0x0000_0000 | CDR integral, signed, in 1/65536 code a word |
+| 0x18 | CDR_GAIN | RW | 0x0080_009A | bits 8:0 KP in 1/256 code, bits 23:16 KI in 1/65536 code |
+| 0x1C | CLOCK_COUNT | RO | 0x0000_0000 | CLK250 rising edges in the last 640 ns window |
+
+The sequencer's states, read in STATUS bits 3:0, are 0 WAIT_VTERM (3.2 ms on REFCLK), 1 TRIM, 2 ACQUIRE, 3 CHECK, 4 DONE, and the failures 8 FAIL_CLOCK, 9 FAIL_TRIM, 10 FAIL_LOCK and 11 FAIL_PRBS.

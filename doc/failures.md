@@ -36,6 +36,12 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **A fine time step made the demux15 bench ten times slower.** `tran 1p 113n` limited ngspice's step to about 1 ps. A 10 ps maximum step with interpolated output brought a corner down to 2.5 CPU minutes.
 
+**The back end held two thirds of the lane's CPU time.** With static flops of 20 devices, each with its own clock inverters, the ten demux15 held about 2,200 of the lane deck's 2,980 sg13_lv devices, and every one of them is evaluated at every time point. The shift register now uses shift_dff, a dynamic flop of 8 devices, on one clock pair for all five, because every bit moves on within one 800 ps period. The load register uses load_dff, with a dynamic master that holds only while the load clock is high and a static slave of 12 devices in all. A demux15 holds 118 devices instead of 220, and an 8 ns window of the lane deck at tt took 463 CPU s instead of 637.
+
+**Dynamic shift flops left the demux15 bench without an operating point.** Between its closed gates a dynamic flop's storage node has no DC path, and at slow_cold and fast gmin and source stepping failed. The bench's CMOS supplies now rise in the first nanosecond, as they do in the lane.
+
+**A leaner data converter moved the shift flops' sampling point.** One amplifier and two inverters would have cut a data converter from 26 devices to 9. Its output came about 100 ps earlier than the balanced converter's, which also clocks the shift register, so at slow the demux15 bench's data changed only 50 to 80 ps before the capturing edge and the load register's setup fell from 390 to 336 ps. Clock and data keep the same converter, so their delays track. The bench's alignment of data and clock is its own and not the lane's, so the lane bench measures the shift flops' setup and hold at the converter outputs itself (`shift_setup_ps`, `shift_hold_ps`).
+
 ## ck_inbuf, pi and clk_buf
 
 **A clock parked at one level skewed the interpolator.** The clock sources sat at one level through the operating point, so npn13G2 self-heating left the pair devices unequally warm, and the pi output showed 41.8% duty and a -30 mV offset that drifted for tens of nanoseconds. The clock sources of every bench now rest at their midpoint through the operating point and start with half an edge, and the duty is 50.0% within 0.07%.
@@ -89,5 +95,9 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **Supply nodes named vcc and vdd came apart.** In the lane deck the top-level supply nodes were named VCC and VDD, the same as the corner parameters `vcc` and `vdd`. Below every OSDI device (the kit's MOS and rppd models) ngspice read those node names as the parameters and wrote them as `{vdd}` and `{vcc}`, so every rppd load and CMOS gate hung on a floating node while the npn13G2 collectors stayed on the real supply. VDD drew no current at all, which gave it away. The deck's supply nodes are now VCC_LANE and VDD_LANE.
 
 **Lane transients stop on "timestep too small".** With a 10 ps largest step, runs stopped on one npn13G2 or another at times from 0.35 to 7 ns, trapezoidal or Gear alike. Gear integration with a 5 ps largest step runs further, but with the supplies connected the phase-scan runs still stopped within the first 4 ns at seven of eight codes, in ctle1's input pair, its steering device or the bias cell's start-up device, and the typical lane run stopped at 14.9 ns in the bias cell's diode Q1. Every device named is one of a group of identical npn13G2 instances in parallel on the same nodes, each with its own self-heating node, or sits next to one; stepping VDD up through a chain of operating points instead of a ramp did not converge. In a scratch copy of the lane deck with self-heating turned off on every npn13G2 (`selft=0` on each instance), phases 0 and 8 both ran to 17 ns without a stop, the word at 14.3 ns matched PRBS7 with no error, and the energy came out at 22.4 pJ/bit. The same scratch copy ran the whole 52.5 ns at phase 0 and compared 400 bits with no error, with 22.1 pJ/bit, a 544 mV eye and a 2.5 mV mean over the first 127 bits. The stops therefore come from the kit model's self-heating nodes. Every npn13G2 now carries `selft=0`, which is also what the kit's maintainers suggest for the same failure ("Transient simulation converges on one computer but not on another", IHP-Open-PDK issue tracker), and the datasheet states the rise that the thermal resistance would add.
+
+**A 10 ps largest step still stops in the bias cell.** With `selft=0` on every npn13G2, 8 ns windows of the lane deck with a 10 or 20 ps largest step stopped on "timestep too small" between 1.7 and 6.4 ns in the bias cell's reference groups Q1 and Q2. With each group made one instance with a multiplier, the stop moved to the bias cell's start-up device Q3 at 3.1 ns. The run that got furthest also took more CPU time a nanosecond than the 5 ps step, so the lane keeps 5 ps. We have not found what in the bias cell the larger step trips on.
+
+**The clock sources' corners set the time step.** Each piecewise-linear clock source puts a breakpoint at every corner of its edges, and the four of them at 5 GHz gave ngspice a breakpoint every 12 ps or so, after each of which it restarts with a short step. An 8 ns window of the lane deck took 2,636 time points and 11,405 Newton iterations. With sinusoidal clock sources of the same amplitude it took 1,680 and 8,572, and a quarter less CPU time. ck_inbuf filters its input to a near-sinusoidal clock either way.
 
 **The lane bench refused its own last instant.** The energy window ran to the requested stop time, which lies a rounding error past the last point of the record, so the measurement rejected a complete run. The window now ends at the record's last point.
