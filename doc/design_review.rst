@@ -108,7 +108,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - The lane deck's cost becomes a design item, aimed at 12 CPU minutes a corner (back end device count first, step control second).
      - ``cpu_s_per_bit`` printed by bench ``lane``.
-     - reduced, not met: 4.6 CPU s a simulated bit at tt, 27.8 CPU minutes for 360 bits (was 68 for 470), from leaner demux15 flops, sinusoidal clock sources and a run cut to the 254 compared bits and their fill
+     - reduced, not met: 4.4 CPU s a simulated bit at tt, 26 CPU minutes for 360 bits in CI (was 68 for 470), from leaner demux15 flops, sinusoidal clock sources and a run cut to the 254 compared bits and their fill
    * - L3
      - Every block bench runs on an ideal 100 uA bias, while the bias cell gives 70 to 113 uA over the corners.
      - major

@@ -20,7 +20,7 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, or 
 | PRBS7 errors, typical corner | 0 in 280 bits compared, 360 simulated | 0 in at least 254 | lane, tt |
 | energy per bit | 22.0 pJ/bit | 24 pJ/bit | lane, tt |
 | eye height at the sampler input, no rail noise | 543 mV | (60 mV at slow with rail noise) | lane, tt |
-| CPU time of the lane deck | 4.6 s a simulated bit, 28 minutes | (12 minutes planned, 25 at most) | lane, tt |
+| CPU time of the lane deck | 4.4 s a simulated bit, 26 minutes | (12 minutes planned, 25 at most) | lane, tt |
 | largest npn13G2 VCE at VCC 2.625 V | 1.490, 1.443, 1.560 and 1.562 V | 1.6 V | stress, tt, slow, slow_cold, fast |
 | largest voltage across an sg13_lv device at VDD 1.26 V | 1.484, 1.469, 1.522 and 1.491 V | 1.32 V, not met | stress, four corners |
 | logic bench, failed cases | 0 of 10 | 0 of at least 8 | logic_bench |
@@ -63,4 +63,4 @@ The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, w
 
 ## Status
 
-This is the first lane. Every block is a first cut, and the whole lane carries PRBS7 through the channel at the typical corner with no error. The logic is built and trains the lane on the link model at the typical corner in its own bench, but the lane bench does not yet run that training, so the other corners still wait for their codes. The lane deck now costs about 28 CPU minutes at tt, still above the 12 the plan allows. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end at every corner. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane. Every block is a first cut, and the whole lane carries PRBS7 through the channel at the typical corner with no error. The logic is built and trains the lane on the link model at the typical corner in its own bench, but the lane bench does not yet run that training, so the other corners still wait for their codes. The lane deck now costs about 26 CPU minutes at tt, still above the 12 the plan allows, and a whole CI run takes about 33 minutes on 8 cores. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end at every corner. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

@@ -57,9 +57,9 @@ The lane deck (`signoff sim signoff/lane.toml lane --corner tt`, every block on 
 | data clock against the eye centre | -24.4 ps | DCK's crossings against the middle of the open window at the sampler input, negative when early; the samplers' own delay from that crossing to their decision is not measured yet |
 | demux15 shift flops, setup and hold | 451 ps, 215 ps | converter outputs against each demux15's shift clock, the worst of the ten |
 | energy | 22.0 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
-| CPU time | 1668 s, 4.6 s a simulated bit | one ngspice thread |
+| CPU time | 1570 s, 4.4 s a simulated bit | one ngspice thread |
 
-The CPU time is down from 4069 s for 470 bits with the first lane's back end and clock sources, but it is still above the 12 CPU minutes the plan allows for a corner and its 25 at most (see the open items). The edge figure was read from this run's waveforms with the edge table as it now stands. The run itself checked the table as it stood before, which placed every edge eight bits early and gave 21 differences in 33.
+These figures come from the lane bench as CI ran it, on a clean clone. An earlier run of the same deck on a busier machine gave the same figures in 1668 CPU s, and it checked the edge table as it stood before, which placed every edge eight bits early and gave 21 differences in 33. The CPU time is down from 4069 s for 470 bits with the first lane's back end and clock sources, but it is still above the 12 CPU minutes the plan allows for a corner and its 25 at most (see the open items).
 
 ### Phase scan
 
