@@ -101,6 +101,7 @@ def pulse_deck(header, cells, raw):
         "xmbias VBN VBN 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1",
         "",
         *far_end_driver(bit_pwl(1), bit_pwl(-1)),
+        "xchannel TXP TXN RXP RXN channel",
         "",
         *front_end(),
         "",

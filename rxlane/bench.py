@@ -93,7 +93,7 @@ def driver_pwl(bits, sign):
 
 
 def far_end_driver(positive, negative):
-    """Deck lines of the far-end driver, from its two PWL voltages, and the channel to the pads."""
+    """Deck lines of the far-end driver on TXP and TXN, from its two PWL voltages."""
     return [
         "* far-end driver, 50 ohm per side and 200 fF pad",
         f"vtxp TXP_SRC 0 pwl({positive})",
@@ -102,7 +102,6 @@ def far_end_driver(positive, negative):
         "rtxn TXN_SRC TXN 50",
         "ctxp TXP 0 200f",
         "ctxn TXN 0 200f",
-        "xchannel TXP TXN RXP RXN channel",
     ]
 
 
@@ -173,6 +172,7 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         f"vvdd VDD_LANE 0 {vdd_ramp(vdd)}",
         "",
         *far_end_driver(driver_pwl(bits, 1), driver_pwl(bits, -1)),
+        "xchannel TXP TXN RXP RXN channel",
         "",
         "* clock source",
         *clock_sources(vcc),

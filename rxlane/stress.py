@@ -24,7 +24,6 @@ CODES_CORNER = "tt"
 BITS_SENT = 64
 CAL_EDGE = 50e-12
 COUPLING = "100n"
-DRIVER_PAD = "200f"
 
 # The window opens with the first bit, 1 ns after VDD and 1.4 ns after the clocks have started.
 # VBN is still settling from the VDD ramp throughout, 4 to 12 mV above its operating point at every
@@ -168,13 +167,8 @@ def stress_deck(codes, vcc, vdd, cells, nodes, raw):
         f"vvcc VCC_LANE 0 {vcc:g}",
         f"vvdd VDD_LANE 0 {bench.vdd_ramp(vdd)}",
         "",
-        "* far-end driver, 50 ohm per side and 200 fF pad, through the board's coupling capacitors",
-        f"vtxp TXP_SRC 0 pwl({bench.driver_pwl(bits, 1)})",
-        f"vtxn TXN_SRC 0 pwl({bench.driver_pwl(bits, -1)})",
-        "rtxp TXP_SRC TXP 50",
-        "rtxn TXN_SRC TXN 50",
-        f"ctxp TXP 0 {DRIVER_PAD}",
-        f"ctxn TXN 0 {DRIVER_PAD}",
+        *bench.far_end_driver(bench.driver_pwl(bits, 1), bench.driver_pwl(bits, -1)),
+        "* the board's coupling capacitors in place of the channel",
         f"ccouplep TXP RXP {COUPLING}",
         f"ccouplen TXN RXN {COUPLING}",
         "",

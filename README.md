@@ -23,8 +23,8 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, or 
 | CPU time of the lane deck | 4.4 s a simulated bit, 26 minutes | (12 minutes planned, 25 at most) | lane, tt |
 | largest npn13G2 VCE at VCC 2.625 V | 1.490, 1.443, 1.560 and 1.562 V | 1.6 V | stress, tt, slow, slow_cold, fast |
 | largest voltage across an sg13_lv device at VDD 1.26 V | 1.484, 1.469, 1.522 and 1.491 V | 1.32 V, not met | stress, four corners |
-| logic bench, failed cases | 0 of 10 | 0 of at least 8 | logic_bench |
-| output bits unknown after reset | 0 of 91 | 0 of at least 64 | logic_reset |
+| logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench |
+| output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset |
 | rotator INL | 1.05, 0.87 and 1.01 deg | 16 deg | rotator, tt, slow, slow_cold |
 | largest rotator step | 3.31, 3.31 and 3.32 ps | 7 ps | rotator, tt, slow, slow_cold |
 | CTLE peaking, codes 0 to 3 | 4.0 to 12.1 dB | | frontend, tt |

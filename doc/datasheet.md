@@ -1,6 +1,6 @@
 # Receiver lane datasheet
 
-The lane receives 10 Gb/s NRZ on RXP and RXN and delivers it as forty 250 Mb/s CMOS bits on D[39:0], with ten edge samples on E[9:0] and the word clock CLK250. The logic widens this to an 80-bit word at 125 MHz. Every figure below names the run that made it and comes from the schematic (no block is drawn yet).
+The lane receives 10 Gb/s NRZ on RXP and RXN and delivers it as forty 250 Mb/s CMOS bits on D[39:0], with ten edge samples on E[9:0] and the word clock CLK250. The logic widens this to an 80-bit word at 125 MHz. Every figure below names the run that made it. Circuit figures come from the schematic (no block is drawn yet), the Link model section's figures come from the model built on schematic runs, and the Logic section's from logic simulation in Icarus.
 
 ## Ports
 
@@ -150,7 +150,7 @@ Bench `rotator` runs the rotator alone (two ck_inbuf, one pi, one clk_buf with 1
 
 The specification holds INL and step with the extracted interpolator at the slow corners, and that interpolator does not exist yet.
 
-The model bench (below) steps the same circuit through its 64 codes in one transient and gives INL 1.03, 0.93, 1.02 and 3.76 deg and largest steps 3.32, 3.32, 3.33 and 4.11 ps at tt, slow, slow_cold and fast. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
+The model bench (below) steps the same circuit (schematic) through its 64 codes in one transient and gives INL 1.03, 0.93, 1.02 and 3.76 deg and largest steps 3.32, 3.32, 3.33 and 4.11 ps at tt, slow, slow_cold and fast. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
 
 ### CML latch levels
 
@@ -199,7 +199,7 @@ The current is VT ln 8 over an rppd resistor, so it follows absolute temperature
 
 ## Link model
 
-The link model (`model/`) describes the lane by one pulse response at the sampler input and builds a statistical eye from it over all bit patterns, with Gaussian input noise, random jitter and, where asked, CDR dither and sinusoidal jitter. The model bench (`signoff sim signoff/lane.toml model --corner CORNER`) takes each corner's pulse from a transistor run of the pads, termination and both CTLE stages through the channel, the phase table and the rotator's jitter from the one-transient rotator sweep, and the noise from `.noise` of the front end. The committed sets `model/corners/CORNER.json` come from the same bench run outside signoff with `--write-corner`. Every rate is an estimate under the noise and jitter in the table.
+The link model (`model/`) describes the lane by one pulse response at the sampler input and builds a statistical eye from it over all bit patterns, with Gaussian input noise, random jitter and, where asked, CDR dither and sinusoidal jitter. The model bench (`signoff sim signoff/lane.toml model --corner CORNER`) takes each corner's pulse from a transistor run of the pads, termination and both CTLE stages through the channel, the phase table and the rotator's jitter from the one-transient rotator sweep, and the noise from `.noise` of the front end. The committed sets `model/corners/CORNER.json` come from the same bench run outside signoff with `--write-corner`. The pulse, noise and phase table come from schematic runs, and the margin, opening and BER are the model's. Every rate is an estimate under the noise and jitter in the table.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
@@ -234,7 +234,7 @@ The logic behind the lane (`rtl/`, SystemVerilog, top `lane_logic`) captures D a
 | `logic_reset` (Icarus, every flop unknown at time zero) | output bits unknown after reset | 0 of 91 | 0, with at least 64 checked |
 | `logic_bench`, case `cdr_latency` | sampler to rotator pins | 4.0 and 3.5 words | 4 words |
 
-The runs are `signoff sim signoff/lane.toml logic_bench` and `logic_reset` (3.5 and 0.04 CPU minutes). The stock OpenROAD flow has not been run on the logic yet.
+The runs are `signoff sim signoff/lane.toml logic_bench` and `logic_reset` (3.5 and 0.04 CPU minutes), logic simulation in Icarus with the lane stood in for by the link model's word source. The stock OpenROAD flow has not been run on the logic yet.
 
 ### Registers
 

@@ -42,6 +42,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **A leaner data converter moved the shift flops' sampling point.** One amplifier and two inverters would have cut a data converter from 26 devices to 9. Its output came about 100 ps earlier than the balanced converter's, which also clocks the shift register, so at slow the demux15 bench's data changed only 50 to 80 ps before the capturing edge and the load register's setup fell from 390 to 336 ps. Clock and data keep the same converter, so their delays track. The bench's alignment of data and clock is its own and not the lane's, so the lane bench measures the shift flops' setup and hold at the converter outputs itself (`shift_setup_ps`, `shift_hold_ps`).
 
+**The lv limit is missed all through the CMOS back end at the high supply.** The stress bench finds 1.47 to 1.52 V across sg13_lv devices at every corner with VDD at 1.26 V, which leaves 60 mV for any overshoot. The worst is demux15's load clock gate, whose node between two stacked PMOS has no path to a rail while both are off, so the clock kicks it about 0.25 V above VDD. The dynamic nodes of shift_dff swing up to 0.19 V below ground, and div5, cml2cmos and ctle2's peaking switches overshoot to 1.34 to 1.40 V. Gentler edges and a gate without a floating stack node are the fixes, and the row stays open until they are made.
+
 ## ck_inbuf, pi and clk_buf
 
 **A clock parked at one level skewed the interpolator.** The clock sources sat at one level through the operating point, so npn13G2 self-heating left the pair devices unequally warm, and the pi output showed 41.8% duty and a -30 mV offset that drifted for tens of nanoseconds. The clock sources of every bench now rest at their midpoint through the operating point and start with half an edge, and the duty is 50.0% within 0.07%.
@@ -55,6 +57,10 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **clk_buf came close to two limits at the high supplies.** The follower sink drain sat at 1.315 V at fast with a 450 ohm drop resistor, and the first stage's VCE reached 1.54 V at slow. A 600 ohm drop resistor and a 125 ohm common load resistor bring them to 1.273 V and 1.44 V.
 
 **A follower with its NMOS sink straight on the emitter breaks the lv limit.** The emitter of a clock follower sits near 1.5 V and up to 1.8 V at slow with VCC 2.625 V, above the 1.32 V an sg13_lv drain may see. Every follower now has an rppd drop resistor between its emitter and its sink.
+
+**Polarity flips in pi settle slowly.** In the model bench's one-transient sweep, DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond after codes 16, 32 and 48 flip a polarity bit, while a DAC cell step settles within 0.8 ns. The sweep holds those codes 2.6 ns. The likely cause, not checked, is the 160 um polarity switches driven through small inverters. In the lane, a CDR step across a quadrant edge would misplace the sampling instant for about ten bits.
+
+**The first rotator sweeps at slow found three crossings in a code's window.** The measurement took every rising crossing of DCK in a code's window and failed at slow and slow_cold. It now takes the last two rising differential crossings before the next code, and a code whose two crossings lie more than 1 ps apart fails as unsettled.
 
 ## cml_latch, trim_dac and the CML composites
 
@@ -99,5 +105,9 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **A 10 ps largest step still stops in the bias cell.** With `selft=0` on every npn13G2, 8 ns windows of the lane deck with a 10 or 20 ps largest step stopped on "timestep too small" between 1.7 and 6.4 ns in the bias cell's reference groups Q1 and Q2. With each group made one instance with a multiplier, the stop moved to the bias cell's start-up device Q3 at 3.1 ns. The run that got furthest also took more CPU time a nanosecond than the 5 ps step, so the lane keeps 5 ps. We have not found what in the bias cell the larger step trips on.
 
 **The clock sources' corners set the time step.** Each piecewise-linear clock source puts a breakpoint at every corner of its edges, and the four of them at 5 GHz gave ngspice a breakpoint every 12 ps or so, after each of which it restarts with a short step. An 8 ns window of the lane deck took 2,636 time points and 11,405 Newton iterations. With sinusoidal clock sources of the same amplitude it took 1,680 and 8,572, and a quarter less CPU time. ck_inbuf filters its input to a near-sinusoidal clock either way.
+
+**The edge table placed every edge eight bits early.** The first edge table put E[j] after bit 8j and E[5 + j] after bit 8j + 1, read off the divider chain without a run. The lane bench now checks edge samples that lie between two equal data bits, which must equal them at any clock phase, and 21 of 33 disagreed at tt. The edge flops hand their samples on one 1.25 GHz period later than we had assumed, so E[j] holds the transition after bit 8j + 8 and E[5 + j] the one after 8j + 9, and E[4] and E[9] sample after the next word's first bits. With that table none of the 33 disagree. The logic gives those two edges of each 80-bit word no vote, because waiting for their neighbours would add a word of CDR latency.
+
+**The stress deck stopped without a path to ground on some nodes.** The whole-lane deck at VCC 2.625 V stopped on "timestep too small" at 3.15 ns at tt, also with ITL4 raised to 100. Nodes left floating are the likely cause, such as ctle1's main emitters while CAL is high and the dynamic nodes of the back end. The stress deck puts 10 Gohm from every node to ground (`rshunt`), and over the 1.5 to 3.14 ns that both decks ran, the largest figures agreed within 0.3 mV.
 
 **The lane bench refused its own last instant.** The energy window ran to the requested stop time, which lies a rounding error past the last point of the record, so the measurement rejected a complete run. The window now ends at the record's last point.
