@@ -23,41 +23,12 @@ cwire vbn 0 0.5p
 
 .control
 set num_threads=1
+set filetype=binary
 
-* start-up from the ramp
+* start-up from the ramp, measured by rxlane.blocks from this file
+save vbn xbias.start xbias.collector xbias.emitter xbias.base vtail#branch vlow#branch vcc_ramp#branch vdd_ramp#branch
 tran 2n 6u
-let itail = -i(vtail)
-let last = length(itail) - 1
-let final = itail[last]
-let target = 0.95 * final
-let k = 0
-while itail[k] < target
-  let k = k + 1
-end
-let startup_ns = time[k] * 1e9
-
-* settled state
-let itail_ua = final * 1e6
-let itail_low_ua = -i(vlow)[last] * 1e6
-let vbn_v = v(vbn)[last]
-let icc_ua = -i(vcc_ramp)[last] * 1e6
-let idd_ua = -i(vdd_ramp)[last] * 1e6
-
-* device voltages over the whole run
-let lv_vmax_v = max(vecmax(v(vbn)), vecmax(v(xbias.start)))
-let lv_vmax_v = max(lv_vmax_v, vecmax(abs(v(xbias.start) - v(vbn))))
-let hbt_vce_max_v = vecmax(v(xbias.collector) - v(xbias.emitter))
-let hbt_vce_max_v = max(hbt_vce_max_v, vecmax(v(xbias.collector)))
-let hbt_vce_max_v = max(hbt_vce_max_v, vecmax(v(xbias.base)))
-
-echo itail_ua = $&itail_ua
-echo itail_low_ua = $&itail_low_ua
-echo vbn_v = $&vbn_v
-echo icc_ua = $&icc_ua
-echo idd_ua = $&idd_ua
-echo startup_ns = $&startup_ns
-echo lv_vmax_v = $&lv_vmax_v
-echo hbt_vce_max_v = $&hbt_vce_max_v
+write bias.raw
 
 * tail current across the VCC range
 * Reset first, because a dc sweep straight after the tran settles the

@@ -101,217 +101,12 @@ CQ4 q4 0 10f
 
 .control
 set num_threads=1
-save ck xdmx.lck xdmx.ckd2 load clk250 ckin_p ckin_n xdmx.s0 xdmx.s1 xdmx.s2 xdmx.s3 xdmx.s4 q0 q1 q2 q3 q4 data_source_p vdd_dmx vcc_ck vccck#branch vccdata#branch vddck#branch vdddata#branch vdddiv#branch vdddmx#branch
+set filetype=binary
+save ck din xdmx.dind xdmx.lck xdmx.ckd2 load clk250 ckin_p ckin_n xdmx.s0 xdmx.s1 xdmx.s2 xdmx.s3 xdmx.s4 q0 q1 q2 q3 q4 data_source_p vdd_dmx vcc_ck vccck#branch vccdata#branch vddck#branch vdddata#branch vdddiv#branch vdddmx#branch
 tran 1p 113n 0 10p
-linearize
 
-let step = 1p
-let n = length(time)
-let vmid = v(vdd_dmx)[n - 1] / 2
-let vcc = v(vcc_ck)[0]
-let tstart = 10n
-let ui = 800p
-let t0 = 1n
-
-* logic levels as 0 and 1
-let bck = v(ck) gt vmid
-let bckl = v(xdmx.lck) gt vmid
-let bckd = v(xdmx.ckd2) gt vmid
-let bload = v(load) gt vmid
-let bclk = v(clk250) gt vmid
-let bin = (v(ckin_p) - v(ckin_n)) gt 0
-let bm0 = v(xdmx.s0) gt vmid
-let bm1 = v(xdmx.s1) gt vmid
-let bm2 = v(xdmx.s2) gt vmid
-let bm3 = v(xdmx.s3) gt vmid
-let bm4 = v(xdmx.s4) gt vmid
-let bq0 = v(q0) gt vmid
-let bq1 = v(q1) gt vmid
-let bq2 = v(q2) gt vmid
-let bq3 = v(q3) gt vmid
-let bq4 = v(q4) gt vmid
-
-* edges between sample i and i+1
-let edge_ck = bck[1,n-1] - bck[0,n-2]
-let edge_ckl = bckl[1,n-1] - bckl[0,n-2]
-let edge_clk = bclk[1,n-1] - bclk[0,n-2]
-let edge_ckd = bckd[1,n-1] - bckd[0,n-2]
-let edge_load = abs(bload[1,n-1] - bload[0,n-2])
-let edge_in = bin[1,n-1] - bin[0,n-2]
-let edge_m = abs(bm0[1,n-1] - bm0[0,n-2]) + abs(bm1[1,n-1] - bm1[0,n-2]) + abs(bm2[1,n-1] - bm2[0,n-2]) + abs(bm3[1,n-1] - bm3[0,n-2]) + abs(bm4[1,n-1] - bm4[0,n-2])
-let edge_q = abs(bq0[1,n-1] - bq0[0,n-2]) + abs(bq1[1,n-1] - bq1[0,n-2]) + abs(bq2[1,n-1] - bq2[0,n-2]) + abs(bq3[1,n-1] - bq3[0,n-2]) + abs(bq4[1,n-1] - bq4[0,n-2])
-let events = abs(edge_ck) + edge_ckl + edge_clk + edge_in + edge_m + edge_q + abs(edge_ckd) + edge_load
-
-* received words, sampled on each rising CLK250
-let words = vector(40)
-let word_time = vector(40)
-let nwords = 0
-
-let load_setup = 1
-let load_hold = 1
-let clk_setup = 1
-let clk_hold = 1
-let load_hold_open = 0
-let clk_hold_open = 0
-let enable_setup = 1
-let enable_hold = 1
-let enable_hold_open = 0
-let last_load = 0
-let last_close = 0
-let last_m = 0
-let last_q = 0
-let last_cap = 0
-let last_clk = 0
-let last_in = 0
-let last_rise = 0
-let delay_sum = 0
-let delay_count = 0
-let high_sum = 0
-let period_sum = 0
-let last_ck_rise = 0
-let last_ck_fall = 0
-
-let i = 0
-while i < n - 1
-  if events[i] > 0
-    let t = time[i + 1]
-    if t > tstart
-      if edge_m[i] > 0
-        if load_hold_open > 0
-          let load_hold = min(load_hold, t - last_cap)
-          let load_hold_open = 0
-        end
-        let last_m = t
-      end
-      if edge_q[i] > 0
-        if clk_hold_open > 0
-          let clk_hold = min(clk_hold, t - last_clk)
-          let clk_hold_open = 0
-        end
-        let last_q = t
-      end
-      if edge_load[i] > 0
-        if enable_hold_open > 0
-          let enable_hold = min(enable_hold, t - last_close)
-          let enable_hold_open = 0
-        end
-        let last_load = t
-      end
-      if edge_ckd[i] < 0
-        let enable_setup = min(enable_setup, t - last_load)
-        let last_close = t
-        let enable_hold_open = 1
-      end
-      if edge_ckl[i] > 0
-        let load_setup = min(load_setup, t - last_m)
-        let last_cap = t
-        let load_hold_open = 1
-      end
-      if edge_clk[i] > 0
-        let clk_setup = min(clk_setup, t - last_q)
-        let last_clk = t
-        let clk_hold_open = 1
-        let words[nwords] = bq0[i + 1] + 2 * bq1[i + 1] + 4 * bq2[i + 1] + 8 * bq3[i + 1] + 16 * bq4[i + 1]
-        let word_time[nwords] = t
-        let nwords = nwords + 1
-      end
-      if edge_in[i] > 0
-        let last_in = t
-      end
-      if edge_ck[i] > 0
-        if last_in > 0
-          let delay_sum = delay_sum + t - last_in
-          let delay_count = delay_count + 1
-        end
-        if last_ck_fall > last_ck_rise
-          if last_ck_rise > 0
-            let high_sum = high_sum + last_ck_fall - last_ck_rise
-            let period_sum = period_sum + t - last_ck_rise
-          end
-        end
-        let last_ck_rise = t
-      end
-      if edge_ck[i] < 0
-        let last_ck_fall = t
-      end
-    end
-  end
-  let i = i + 1
-end
-
-* sent bits from the ideal source at each bit centre
-let nbits = 140
-let sent = vector(nbits)
-let j = 0
-while j < nbits
-  let k = floor((t0 + (j + 0.5) * ui) / step)
-  let sent[j] = v(data_source_p)[k] gt (vcc - 0.125)
-  let j = j + 1
-end
-
-* word w, bit b holds sent bit base + 5 w + b for the latency that fits best
-let best_errors = 1000
-let best_offset = 0
-let offset = -14
-while offset < -4
-  let errors = 0
-  let w = 1
-  while w < nwords
-    let base = floor((word_time[w] - t0) / ui) + offset
-    let b = 0
-    let word = words[w]
-    while b < 5
-      let bit = word - 2 * floor(word / 2)
-      let word = floor(word / 2)
-      let position = base + b
-      if position >= 0
-        if position < nbits
-          let errors = errors + abs(bit - sent[position])
-        end
-      end
-      let b = b + 1
-    end
-    let w = w + 1
-  end
-  if errors < best_errors
-    let best_errors = errors
-    let best_offset = offset
-  end
-  let offset = offset + 1
-end
-
-let bits_checked = 5 * (nwords - 1)
-let load_setup_ps = load_setup / 1p
-let load_hold_ps = load_hold / 1p
-let enable_setup_ps = enable_setup / 1p
-let enable_hold_ps = enable_hold / 1p
-let clk250_setup_ps = clk_setup / 1p
-let clk250_hold_ps = clk_hold / 1p
-let ck_duty_pct = 100 * high_sum / period_sum
-let ck_delay_ps = delay_sum / delay_count / 1p
-
-* average supply currents after start-up
-let a = floor(tstart / step)
-let vcc_ma = -1000 * mean(i(vccck)[a,n-1]) - 1000 * mean(i(vccdata)[a,n-1])
-let vdd_converters_ma = -1000 * mean(i(vddck)[a,n-1]) - 1000 * mean(i(vdddata)[a,n-1])
-let vdd_div5_ma = -1000 * mean(i(vdddiv)[a,n-1])
-let vdd_demux15_ma = -1000 * mean(i(vdddmx)[a,n-1])
-
-echo "errors = $&best_errors"
-echo "bits = $&bits_checked"
-echo "latency_offset = $&best_offset"
-echo "load_setup_ps = $&load_setup_ps"
-echo "load_hold_ps = $&load_hold_ps"
-echo "enable_setup_ps = $&enable_setup_ps"
-echo "enable_hold_ps = $&enable_hold_ps"
-echo "clk250_setup_ps = $&clk250_setup_ps"
-echo "clk250_hold_ps = $&clk250_hold_ps"
-echo "ck_duty_pct = $&ck_duty_pct"
-echo "ck_delay_ps = $&ck_delay_ps"
-echo "vcc_ma = $&vcc_ma"
-echo "vdd_converters_ma = $&vdd_converters_ma"
-echo "vdd_div5_ma = $&vdd_div5_ma"
-echo "vdd_demux15_ma = $&vdd_demux15_ma"
+* bits, margins and currents are measured by rxlane.blocks from this file
+write demux15.raw
 .endc
 
 .end

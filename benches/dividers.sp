@@ -151,165 +151,16 @@ CC1N c1n vss 30f
 
 .control
 set num_threads=1
+set filetype=binary
 
-* keep only the nets the margins need, so that the loop below runs in seconds
+* keep only the nets that the margins and the bit check need
 save v(d0p) v(d0n) v(d1p) v(d1n) v(e0p) v(e0n) v(e1p) v(e1n) v(i2ckp) v(i2ckn) v(q2ckp) v(q2ckn) v(c1ckp) v(c1ckn) v(c1p) v(c1n) v(c1sckp) v(c1sckn) v(c1sp) v(c1sn) v(xdm0.ap) v(xdm0.an) v(xdm0.bp) v(xdm0.bn) v(xdm1.ap) v(xdm1.an)
 save v(xdm1.bp) v(xdm1.bn) v(o00p) v(o00n) v(o01p) v(o01n) v(o02p) v(o02n) v(o03p) v(o03n) v(o10p) v(o10n) v(o11p) v(o11n) v(o12p) v(o12n) v(o13p) v(o13n) v(f0p) v(f0n) v(f1p) v(f1n)
+save v(dckp) v(dckn) v(rxs_p) v(rxs_n)
 tran 1p 16n 0 2p
-linearize
-let n = length(time)
 
-* margins count from 3 ns, once both dividers run
-let kstart = 3000
-
-* data at the latch inputs, and each latch's own CKP minus CKN, which captures as it falls
-let d_d0flop = v(d0p) - v(d0n)
-let c_d0flop = v(i2ckn) - v(i2ckp)
-let d_d0chain = v(d0p) - v(d0n)
-let c_d0chain = v(i2ckp) - v(i2ckn)
-let d_d1flop = v(d1p) - v(d1n)
-let c_d1flop = v(q2ckn) - v(q2ckp)
-let d_d1chain = v(d1p) - v(d1n)
-let c_d1chain = v(q2ckp) - v(q2ckn)
-let d_e0flop = v(e0p) - v(e0n)
-let c_e0flop = v(c1ckn) - v(c1ckp)
-let d_e1flop = v(e1p) - v(e1n)
-let c_e1flop = v(c1sckn) - v(c1sckp)
-let d_d0even = v(xdm0.bp) - v(xdm0.bn)
-let c_d0even = v(c1ckn) - v(c1ckp)
-let d_d0odd = v(xdm0.ap) - v(xdm0.an)
-let c_d0odd = v(c1ckp) - v(c1ckn)
-let d_d1even = v(xdm1.bp) - v(xdm1.bn)
-let c_d1even = v(c1sckn) - v(c1sckp)
-let d_d1odd = v(xdm1.ap) - v(xdm1.an)
-let c_d1odd = v(c1sckp) - v(c1sckn)
-
-* 1.25 Gb/s outputs against the falling edge of their own second-level clock, the middle of their bit
-let d_o00 = v(o00p) - v(o00n)
-let d_o01 = v(o01p) - v(o01n)
-let d_o02 = v(o02p) - v(o02n)
-let d_o03 = v(o03p) - v(o03n)
-let d_o10 = v(o10p) - v(o10n)
-let d_o11 = v(o11p) - v(o11n)
-let d_o12 = v(o12p) - v(o12n)
-let d_o13 = v(o13p) - v(o13n)
-let d_f0 = v(f0p) - v(f0n)
-let d_f1 = v(f1p) - v(f1n)
-foreach name o00 o01 o02 o03 f0
-  let c_$name = v(c1p) - v(c1n)
-end
-foreach name o10 o11 o12 o13 f1
-  let c_$name = v(c1sp) - v(c1sn)
-end
-
-* worst setup and hold of each interface, in ps
-foreach name d0flop d0chain d1flop d1chain e0flop e1flop d0even d0odd d1even d1odd o00 o01 o02 o03 o10 o11 o12 o13 f0 f1
-  let dd = d_$name
-  let cc = c_$name
-  let tlast = -1
-  let tcap = -1
-  let smin = 1
-  let hmin = 1
-  let k = kstart
-  while k lt n - 1
-    if dd[k] * dd[k+1] lt 0
-      let tx = time[k] + (time[k+1] - time[k]) * dd[k] / (dd[k] - dd[k+1])
-      if tcap gt 0
-        if tx - tcap lt hmin
-          let hmin = tx - tcap
-        end
-        let tcap = -1
-      end
-      let tlast = tx
-    end
-    if cc[k] gt 0
-      if cc[k+1] le 0
-        let tx = time[k] + (time[k+1] - time[k]) * cc[k] / (cc[k] - cc[k+1])
-        if tlast gt 0
-          if tx - tlast lt smin
-            let smin = tx - tlast
-          end
-        end
-        let tcap = tx
-      end
-    end
-    let k = k + 1
-  end
-  let s_$name = smin * 1e12
-  let h_$name = hmin * 1e12
-end
-
-* data samplers into the first demux12 at 5 Gb/s
-let worst = 1e6
-foreach name d0flop d0chain d1flop d1chain
-  let worst = s_$name lt worst ? s_$name : worst
-end
-echo "sampler_demux12_setup_ps = $&worst"
-let worst = 1e6
-foreach name d0flop d0chain d1flop d1chain
-  let worst = h_$name lt worst ? h_$name : worst
-end
-echo "sampler_demux12_hold_ps = $&worst"
-
-* E0 into its flop on C1
-let worst = 1e6
-foreach name e0flop
-  let worst = s_$name lt worst ? s_$name : worst
-end
-echo "edge_c1_setup_ps = $&worst"
-let worst = 1e6
-foreach name e0flop
-  let worst = h_$name lt worst ? h_$name : worst
-end
-echo "edge_c1_hold_ps = $&worst"
-
-* E1 into its flop on C1S
-let worst = 1e6
-foreach name e1flop
-  let worst = s_$name lt worst ? s_$name : worst
-end
-echo "edge_c1s_setup_ps = $&worst"
-let worst = 1e6
-foreach name e1flop
-  let worst = h_$name lt worst ? h_$name : worst
-end
-echo "edge_c1s_hold_ps = $&worst"
-
-* first demux12 into the second level at 2.5 Gb/s
-let worst = 1e6
-foreach name d0even d0odd d1even d1odd
-  let worst = s_$name lt worst ? s_$name : worst
-end
-echo "demux12_second_setup_ps = $&worst"
-let worst = 1e6
-foreach name d0even d0odd d1even d1odd
-  let worst = h_$name lt worst ? h_$name : worst
-end
-echo "demux12_second_hold_ps = $&worst"
-
-* demux14 outputs against the falling edge of C1
-let worst = 1e6
-foreach name o00 o01 o02 o03 o10 o11 o12 o13
-  let worst = s_$name lt worst ? s_$name : worst
-end
-echo "demux14_out_setup_ps = $&worst"
-let worst = 1e6
-foreach name o00 o01 o02 o03 o10 o11 o12 o13
-  let worst = h_$name lt worst ? h_$name : worst
-end
-echo "demux14_out_hold_ps = $&worst"
-
-* edge flop outputs against the falling edge of C1
-let worst = 1e6
-foreach name f0 f1
-  let worst = s_$name lt worst ? s_$name : worst
-end
-echo "edge_out_setup_ps = $&worst"
-let worst = 1e6
-foreach name f0 f1
-  let worst = h_$name lt worst ? h_$name : worst
-end
-echo "edge_out_hold_ps = $&worst"
+* margins, divider periods and bits are measured by rxlane.blocks from this file
+write dividers.raw
 .endc
 
 .end

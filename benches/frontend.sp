@@ -1,10 +1,17 @@
-* front end: pads, termination and both CTLE stages
+* front end: pads, termination and both CTLE stages into the four samplers
+.include $ROOT/spice/sampler.spice
 
-.param code0=0 code1=0 calbit=0 amp=0.1
+.param code0=0 code1=0 calbit=0 amp=0.1 held=0
 
 * supplies
-VCC vcc 0 {vcc}
-VDD vdd 0 {vdd}
+* The supply nodes are not named vcc or vdd: below an OSDI device ngspice reads such a node
+* as the corner parameter of that name and leaves it unconnected.
+VCC vcc_bench 0 {vcc}
+VDD vdd_bench 0 {vdd}
+
+* clock buffers and samplers on their own sources, so that the currents below stay those of the front end
+VCCSAMPLERS vcc_samplers 0 {vcc}
+VDDSAMPLERS vdd_samplers 0 {vdd}
 
 * tail bias from a unit NMOS until the bias cell joins this bench
 VBIAS vddbias 0 {vdd}
@@ -25,15 +32,45 @@ VPEAK0 peak0 0 {code0*vdd}
 VPEAK1 peak1 0 {code1*vdd}
 VCAL cal 0 {calbit*vdd}
 
-XPADP rxp vcc 0 rx_pad
-XPADN rxn vcc 0 rx_pad
-XTERM rxp rxn vterm vcc 0 rx_term
-XCTLE1 rxp rxn midp midn peak0 cal vterm vbn vcc vdd 0 ctle1
-XCTLE2 midp midn outp outn peak1 vbn vcc vdd 0 ctle2
+XPADP rxp vcc_bench 0 rx_pad
+XPADN rxn vcc_bench 0 rx_pad
+XTERM rxp rxn vterm vcc_bench 0 rx_term
+XCTLE1 rxp rxn midp midn peak0 cal vterm vbn vcc_bench vdd_bench 0 ctle1
+XCTLE2 midp midn outp outn peak1 vbn vcc_bench vdd_bench 0 ctle2
 
-* four samplers and the bus wire
-CLOADP outp 0 120f
-CLOADN outn 0 120f
+* 5 GHz data and edge clocks as the interpolators deliver them, 490 mVppd about VCC - 0.61 V
+* behind 100 ohm, into the two clock buffers
+* Each starts at its peak, so that through the operating point and the AC runs the data and
+* edge clocks are high: the masters of D1 and E1 track and those of D0 and E0 hold, as at any
+* instant between clock edges. held=1 keeps them there.
+VDPIP dpip_src 0 sin({vcc-0.61+held*0.122} {(1-held)*0.122} 5g 0 0 90)
+VDPIN dpin_src 0 sin({vcc-0.61-held*0.122} {-(1-held)*0.122} 5g 0 0 90)
+VEPIP epip_src 0 sin({vcc-0.61+held*0.122} {(1-held)*0.122} 5g 50p 0 90)
+VEPIN epin_src 0 sin({vcc-0.61-held*0.122} {-(1-held)*0.122} 5g 50p 0 90)
+RDPIP dpip_src dpip 100
+RDPIN dpin_src dpin 100
+REPIP epip_src epip 100
+REPIN epin_src epin 100
+XBUFDATA dpip dpin dckp dckn vbn vcc_samplers 0 clk_buf
+XBUFEDGE epip epin eckp eckn vbn vcc_samplers 0 clk_buf
+CWIREDCKP dckp 0 50f
+CWIREDCKN dckn 0 50f
+CWIREECKP eckp 0 30f
+CWIREECKN eckn 0 30f
+
+* four samplers at trim code 16 on the bus wire, D1 and E1 on the inverted clocks
+XSAMPD0 outp outn dckp dckn s0p s0n vdd_samplers 0 0 0 0 vbn vcc_samplers vdd_samplers 0 sampler
+XSAMPD1 outp outn dckn dckp s1p s1n vdd_samplers 0 0 0 0 vbn vcc_samplers vdd_samplers 0 sampler
+XSAMPE0 outp outn eckp eckn t0p t0n vdd_samplers 0 0 0 0 vbn vcc_samplers vdd_samplers 0 sampler
+XSAMPE1 outp outn eckn eckp t1p t1n vdd_samplers 0 0 0 0 vbn vcc_samplers vdd_samplers 0 sampler
+CWIRESP outp 0 60f
+CWIRESN outn 0 60f
+
+* The latches that hold while the clocks are high start from one state, because their balanced
+* state also solves the operating point, and from it the transients at slow stopped on
+* "timestep too small" within 50 ps.
+.nodeset v(xsampd0.mp)={vcc} v(xsampd0.mn)={vcc-0.3} v(xsampe0.mp)={vcc} v(xsampe0.mn)={vcc-0.3}
+.nodeset v(s1p)={vcc} v(s1n)={vcc-0.3} v(t1p)={vcc} v(t1n)={vcc-0.3}
 
 .option noinit
 
@@ -113,7 +150,11 @@ let cal_gain_lf_db = db((v(outp)-v(outn))/(v(rxp)-v(rxn)))
 print cal_gain_lf_db
 
 * large signal at 100 MHz, PEAK code 0
+* The clocks are held high here, because at 100 MHz the samplers load ctle2 as a capacitance.
+* Clocked at 5 GHz, the first of the six 30 ns runs took about 130 CPU s to reach 7.7 ns and then
+* stopped on "timestep too small".
 alterparam calbit=0
+alterparam held=1
 set index = 0
 foreach level 0.1 0.4 0.8 1.2 1.6 2.0
   alterparam amp=$level

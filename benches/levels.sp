@@ -37,98 +37,16 @@ CWQN qckn vss 60f
 
 .control
 set num_threads=1
+set filetype=binary
+
+* ports, latch internals and follower sinks of the divider under test
+save qp qn ip in ckp ckn ickp ickn qckp qckn vcc
+save xdut.xmaster.ed xdut.xmaster.eh xdut.xmaster.tail xdut.xslave.ed xdut.xslave.eh xdut.xslave.tail
+save xdut.sinkip xdut.sinkin xdut.sinkqp xdut.sinkqn
 tran 1p 6n 0 2p
-linearize
-let k0 = 2000
-let k1 = length(time) - 1
 
-* data inputs of the master are the slave outputs, and the other way round
-let dp = v(qn)[k0,k1]
-let dn = v(qp)[k0,k1]
-let mp = v(ip)[k0,k1]
-let mn = v(in)[k0,k1]
-let cp = v(ckp)[k0,k1]
-let cn = v(ckn)[k0,k1]
-let fp = v(ickp)[k0,k1]
-let fn = v(ickn)[k0,k1]
-let supply = v(vcc)[k0,k1]
-
-* master latch internals
-let med = v(xdut.xmaster.ed)[k0,k1]
-let meh = v(xdut.xmaster.eh)[k0,k1]
-let mtail = v(xdut.xmaster.tail)[k0,k1]
-
-* slave latch internals
-let sed = v(xdut.xslave.ed)[k0,k1]
-let seh = v(xdut.xslave.eh)[k0,k1]
-let stail = v(xdut.xslave.tail)[k0,k1]
-
-* levels at the ports
-let data_in_cm = mean((dp + dn) / 2)
-let data_in_swing = vecmax(dp) - vecmin(dp)
-let out_cm = mean((mp + mn) / 2)
-let out_swing = vecmax(mp) - vecmin(mp)
-let clock_in_cm = mean((cp + cn) / 2)
-let clock_in_swing = vecmax(cp) - vecmin(cp)
-let follower_out_cm = mean((fp + fn) / 2)
-let follower_out_swing = vecmax(fp) - vecmin(fp)
-let tail_drain_min = vecmin(mtail) lt vecmin(stail) ? vecmin(mtail) : vecmin(stail)
-let tail_drain_mean = mean(mtail)
-
-* master: QDP collects on IN from base DP, QDN on IP from DN; slave: on QN from IP, on QP from IN
-let data_vce = vecmax(mn - med)
-let data_vce = vecmax(mp - med) gt data_vce ? vecmax(mp - med) : data_vce
-let data_vce = vecmax(dp - sed) gt data_vce ? vecmax(dp - sed) : data_vce
-let data_vce = vecmax(dn - sed) gt data_vce ? vecmax(dn - sed) : data_vce
-let data_vbc = vecmax(dp - mn)
-let data_vbc = vecmax(dn - mp) gt data_vbc ? vecmax(dn - mp) : data_vbc
-let data_vbc = vecmax(mp - dp) gt data_vbc ? vecmax(mp - dp) : data_vbc
-let data_vbc = vecmax(mn - dn) gt data_vbc ? vecmax(mn - dn) : data_vbc
-
-* hold pairs cross-couple each latch's own outputs
-let hold_vce = vecmax(mn - meh)
-let hold_vce = vecmax(mp - meh) gt hold_vce ? vecmax(mp - meh) : hold_vce
-let hold_vce = vecmax(dp - seh) gt hold_vce ? vecmax(dp - seh) : hold_vce
-let hold_vce = vecmax(dn - seh) gt hold_vce ? vecmax(dn - seh) : hold_vce
-let hold_vbc = vecmax(mp - mn)
-let hold_vbc = vecmax(dp - dn) gt hold_vbc ? vecmax(dp - dn) : hold_vbc
-
-* clock pairs: the master takes CKN on its data side
-let clock_vce = vecmax(med - mtail)
-let clock_vce = vecmax(meh - mtail) gt clock_vce ? vecmax(meh - mtail) : clock_vce
-let clock_vce = vecmax(sed - stail) gt clock_vce ? vecmax(sed - stail) : clock_vce
-let clock_vce = vecmax(seh - stail) gt clock_vce ? vecmax(seh - stail) : clock_vce
-let clock_vbc = vecmax(cn - med)
-let clock_vbc = vecmax(cp - meh) gt clock_vbc ? vecmax(cp - meh) : clock_vbc
-let clock_vbc = vecmax(cp - sed) gt clock_vbc ? vecmax(cp - sed) : clock_vbc
-let clock_vbc = vecmax(cn - seh) gt clock_vbc ? vecmax(cn - seh) : clock_vbc
-
-* followers of the divider, collector on VCC
-let follower_vce = vecmax(supply - fp) gt vecmax(supply - fn) ? vecmax(supply - fp) : vecmax(supply - fn)
-let follower_vbc = vecmax(mp - supply) gt vecmax(mn - supply) ? vecmax(mp - supply) : vecmax(mn - supply)
-
-* tail NMOS, drain to source
-let tail_vds = vecmax(mtail) gt vecmax(stail) ? vecmax(mtail) : vecmax(stail)
-
-echo "data_in_cm_v = $&data_in_cm"
-echo "data_in_swing_v = $&data_in_swing"
-echo "out_cm_v = $&out_cm"
-echo "out_swing_v = $&out_swing"
-echo "clock_in_cm_v = $&clock_in_cm"
-echo "clock_in_swing_v = $&clock_in_swing"
-echo "follower_out_cm_v = $&follower_out_cm"
-echo "follower_out_swing_v = $&follower_out_swing"
-echo "tail_drain_min_v = $&tail_drain_min"
-echo "tail_drain_mean_v = $&tail_drain_mean"
-echo "tail_vds_max_v = $&tail_vds"
-echo "data_pair_vce_max_v = $&data_vce"
-echo "data_pair_vbc_max_v = $&data_vbc"
-echo "hold_pair_vce_max_v = $&hold_vce"
-echo "hold_pair_vbc_max_v = $&hold_vbc"
-echo "clock_pair_vce_max_v = $&clock_vce"
-echo "clock_pair_vbc_max_v = $&clock_vbc"
-echo "follower_vce_max_v = $&follower_vce"
-echo "follower_vbc_max_v = $&follower_vbc"
+* levels, device voltages and headroom are measured by rxlane.blocks from this file
+write levels.raw
 .endc
 
 .end

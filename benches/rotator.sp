@@ -115,47 +115,14 @@ while p < codes
   let core = -i(vvcc) - i(vsip) - i(vsin) - i(vsqp) - i(vsqn)
   let supply[p] = mean(core*(time gt start))/mean(time gt start)
   destroy all
+
+  * one line a code for rxlane.blocks, which unwraps the delays and finds INL and steps
+  let delay_ps = delay[p]*1e12
+  let duty_pct = duty[p]
+  let swing_mv = swing[p]*1e3
+  let vcc_ma = supply[p]*1e3
+  echo "code $&p delay_ps $&delay_ps duty_pct $&duty_pct swing_mv $&swing_mv vcc_ma $&vcc_ma"
   let p = p + 1
 end
-
-* unwrap the delays along the ideal 3.125 ps per code
-let lsb = per/codes
-let unwrapped = delay
-let p = 1
-while p < codes
-  let turns = floor((unwrapped[p-1] + lsb + per/2 - delay[p])/per)
-  let unwrapped[p] = delay[p] + turns*per
-  let p = p + 1
-end
-let step = vector(codes)
-let p = 0
-while p < codes - 1
-  let step[p] = unwrapped[p+1] - unwrapped[p]
-  let p = p + 1
-end
-let step[codes-1] = unwrapped[0] + per - unwrapped[codes-1]
-
-* INL against a line of fixed slope 3.125 ps a code, offset for the least peak error
-let deviation = unwrapped - lsb*vector(codes)
-let inl = 360*(vecmax(deviation) - vecmin(deviation))/2/per
-
-let delay_ps = unwrapped*1e12
-let step_ps = step*1e12
-let swing_mv = swing*1e3
-print delay_ps step_ps duty swing_mv
-
-let step_max = vecmax(step)*1e12
-let step_min = vecmin(step)*1e12
-let duty_min = vecmin(duty)
-let duty_max = vecmax(duty)
-let swing_min = vecmin(swing)*1e3
-let current = mean(supply)*1e3
-echo "inl_deg = $&inl"
-echo "step_max_ps = $&step_max"
-echo "step_min_ps = $&step_min"
-echo "swing_mvppd = $&swing_min"
-echo "duty_min_pct = $&duty_min"
-echo "duty_max_pct = $&duty_max"
-echo "vcc_ma = $&current"
 .endc
 .end

@@ -41,14 +41,14 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - A CDR latency of 10 words makes the bang-bang loop dither over 59 ps, and a combinational phase decode can glitch through a far code.
      - major
      - Latency held to 4 words. Rotator pins come straight from flip-flops, and one control bit changes a step.
-     - Logic bench and model (not built yet). The single-bit step is built into the pi's code table.
-     - not yet
+     - Bench ``logic_bench``, case cdr_latency, and the model's jitter sweep in bench ``model``. The single-bit step is built into the pi's code table, and the logic bench checks it every word.
+     - done: 4.0 and 3.5 words from sampler to rotator pins (Icarus, with the lane's 2 words assumed); 0.6 UIpp of 2 MHz jitter held at every corner (model)
    * - 6
      - The sequencer's time-outs run on the lane clock they are meant to check, so a missing 5 GHz clock hangs the logic.
      - major
      - A REFCLK domain holds the registers and a CLK250 watchdog.
-     - Logic bench (not built yet).
-     - not yet
+     - Bench ``logic_bench``, cases clock_never_starts and clock_stops_after_lock.
+     - done: both end in FAIL_CLOCK with the registers answering (Icarus)
    * - 7
      - demux15 loads on the edge that shifts it, so bits are doubled or dropped with corner.
      - major
@@ -83,8 +83,8 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - The sense of the TRIM, PID_TH and PID_POL bits is not tied to the circuit, so the trim loop could run with positive feedback.
      - major
      - The port table defines every control bit's sense. The model will take the trim slope and the phase table from transistor sweeps driven by the logic's encoding.
-     - Port table in the datasheet. Rotator sweep driven by the code table of ``rxlane.phase``.
-     - sense defined; model not built yet
+     - Port table in the datasheet. Rotator sweep driven by the code table of ``rxlane.phase``. Bench ``lane`` runs the codes the logic trained on the model at every corner.
+     - done: the logic trains on each corner's model, and the lane decodes PRBS7 with its codes at every corner (schematic)
    * - 13
      - Rows that must hold with the extracted interpolator are measured on its schematic.
      - major
@@ -102,13 +102,13 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - Every npn13G2 carries selft=0 and every device runs at the corner's junction temperature. The rise that the kit's thermal resistance would give is stated once in the datasheet.
      - Bench ``lane`` at tt prints ``npn_self_heating`` and the PRBS rows. Bench ``heating`` (``make heating``) gives the rise per block.
-     - done at tt: 0 errors in 400 bits; the largest rise left out is 13.3 K, in a clk_buf follower; other corners wait for their codes
+     - done: 0 errors in 280 bits at each of the four corners with the trained codes; the largest rise left out is 13.3 K, in a clk_buf follower
    * - L2
      - The transistor lane costs about 70 CPU minutes a corner at 470 bits, far above the plan's budget, so CI cannot hold near 30 minutes.
      - blocker
      - The lane deck's cost becomes a design item, aimed at 12 CPU minutes a corner (back end device count first, step control second).
      - ``cpu_s_per_bit`` printed by bench ``lane``.
-     - reduced, not met: 4.4 CPU s a simulated bit at tt, 26 CPU minutes for 360 bits in CI (was 68 for 470), from leaner demux15 flops, sinusoidal clock sources and a run cut to the 254 compared bits and their fill
+     - reduced, not met: 4.4 CPU s a simulated bit at tt, 26 CPU minutes for 360 bits in CI (was 68 for 470), from leaner demux15 flops, sinusoidal clock sources and a run cut to the 254 compared bits and their fill; 27 to 35 CPU minutes a corner on a shared machine, with about 3 more for the model steps
    * - L3
      - Every block bench runs on an ideal 100 uA bias, while the bias cell gives 70 to 113 uA over the corners.
      - major
@@ -126,7 +126,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Every figure names a committed command. This page says only what was done.
      - Reading of the documents.
-     - lane figures come from bench ``lane``; the model bench's rotator sweep takes its phase table from ``rxlane.phase``, while bench ``rotator`` still keeps its own copy
+     - lane figures come from bench ``lane``; the model bench's rotator sweep takes its phase table from ``rxlane.phase``, while bench ``rotator`` still keeps its own copy in ngspice
    * - L6
      - Wire loads are missing on I2CK and Q2CK, on the sampler outputs to the demux row, on CTP and CTN, and VBN has no wire resistance.
      - major
@@ -138,7 +138,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - The plan's margins become the project's own rows, and their measurements move into rxlane with tests.
      - The project's rows in the sign-off configuration.
-     - begun: the lane's edge table and demux15 shift margins are rows at tt, besides the self-heating rows; block bench margins are not rows yet
+     - done on the ideal bias: 30 rows on benches ``levels``, ``dividers``, ``demux15``, ``bias`` and ``rotator``, whose worst-of picks, counts and unwrap moved into ``rxlane.blocks`` with tests, and the lane's edge table and shift margins at every corner. The div2 follower sinks miss their 0.3 V at slow and slow_cold (0.297 and 0.245 V), open
    * - L8
      - The bias bench loads VBN with 148 tails against about 790 in the lane, and one VBN voltage spans 600 um of ground drop.
      - major
@@ -149,8 +149,8 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - Benches stand in for neighbours with levels the lane does not have, and no bench decides a 60 mVppd eye.
      - major
      - The front-end bench carries four clocked samplers, and a sampler bench decides 60 mVppd at ctle2's common mode.
-     - Sampler rows at the slow corners.
-     - not yet
+     - Bench ``sampler`` at every corner, and bench ``frontend`` with the samplers as ctle2's load.
+     - done: no wrong decision of 106 to 114 at the four corners, slowest clock-to-Q 12.5 to 20.3 ps; ctle2's peaking falls by about 0.4 dB under the real load
    * - C1
      - selft=0 written on a kit symbol's instance never reaches the netlist, and extraction writes npn13G2 with nx only, so the drawn pi would bring back the parallel groups behind L1.
      - blocker
@@ -162,7 +162,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - A budget for each bench, the rotator stepped in one transient, a short stress transient, and each bench printing its CPU time.
      - Each bench's CPU figure.
-     - begun: benches ``lane``, ``stress``, ``model`` and ``logic_bench`` print their CPU time, and the model bench steps the rotator through its codes in one transient; the lane deck is still over budget (L2), and stress takes 400 to 480 CPU s a corner against 2 minutes
+     - begun: benches ``lane``, ``stress``, ``model`` and ``logic_bench`` print their CPU time, and the model bench steps the rotator through its codes in one transient; the block decks do not print theirs, the lane deck is still over budget (L2), and stress takes 400 to 480 CPU s a corner against 2 minutes
    * - C3
      - A 100 uA reference in each leaf instance would fail the 24 pJ/bit row.
      - major

@@ -1,6 +1,7 @@
 """Model bench: the corner's parameter set from transistor runs of the blocks, then its eye."""
 
 import argparse
+import json
 import os
 import resource
 import shutil
@@ -9,15 +10,17 @@ from pathlib import Path
 
 import numpy as np
 
-from model import extract, noise, rotator
+from model import extract, noise, rotator, training
 from model import params as parameters
 from model.eye import statistical_eye, trimmed_offset
 from rxlane import netlist
+from rxlane.bench import CLOCK_START, T_FIRST
 from rxlane.rawfile import RawError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = extract.LEAVES + ("ck_inbuf", "pi", "clk_buf")
 CLOCK_SOURCE_RJ_PS = 0.3
+UNIT_INTERVAL_PS = 100.0
 
 
 def cpu_seconds():
@@ -72,8 +75,8 @@ def self_heating(folder):
 
 
 def measure(folder):
-    """Pulse, rotator sweep, rotator jitter and sampler noise from the runs' raw files."""
-    volts = extract.pulse_from_raw(folder / "pulse.raw")
+    """Pulse and its delay, rotator sweep, rotator jitter and sampler noise from the runs' raw files."""
+    volts, delay = extract.pulse_from_raw(folder / "pulse.raw")
     try:
         plot = read_raw(folder / "rotator.raw")
         sweep = rotator.measure(plot["time"], plot["v(dckp)"] - plot["v(dckn)"])
@@ -82,10 +85,21 @@ def measure(folder):
         noise_mv = noise.sampler_noise_mv(folder / "noise.raw")
     except (OSError, RawError, KeyError, rotator.RotatorError, noise.NoiseError) as error:
         raise SystemExit(f"model bench measurement failed: {error}") from None
-    return volts, sweep, jitter, noise_mv
+    return volts, delay, sweep, jitter, noise_mv
 
 
-def parameter_set(corner, command, volts, sweep, jitter, noise_mv, vcc, vdd):
+def code0_from_peak_ps(delay, sweep):
+    """Where code 0 samples a bit, from its pulse peak, wrapped into half a unit interval either side.
+
+    The lane deck launches bit k at T_FIRST + k UI, and the pulse run finds its peak delay
+    later at the samplers. Its clock crosses zero at CLOCK_START, and the sweep finds DCK
+    crossing code 0's delay later. The data samplers take DCK's and DCKB's rising crossings.
+    """
+    instant = CLOCK_START * 1e12 + sweep.delays_ps[0] - (T_FIRST + delay) * 1e12
+    return float((instant + UNIT_INTERVAL_PS / 2) % UNIT_INTERVAL_PS - UNIT_INTERVAL_PS / 2)
+
+
+def parameter_set(corner, command, volts, delay, sweep, jitter, noise_mv, vcc, vdd):
     band = f"{noise.BAND[0] / 1e6:g} MHz to {noise.BAND[1] / 1e9:g} GHz"
     rj = float(np.hypot(CLOCK_SOURCE_RJ_PS, jitter))
     notes = {
@@ -108,6 +122,9 @@ def parameter_set(corner, command, volts, sweep, jitter, noise_mv, vcc, vdd):
         "phase_table_ps": f"rotator sweep at {corner}: two ck_inbuf, pi and clk_buf with 100 fF a side on DCK, "
                           "the 64 codes stepped in one transient, each code's delay being the mean lag of DCK's "
                           "last two rising crossings before the next code, less that of code 0",
+        "code0_from_peak_ps": f"the pulse run's peak {1e12 * delay:.1f} ps after the bit's launch and the sweep's "
+                              f"code 0 crossing {sweep.delays_ps[0]:.1f} ps after the clock source's, placed as "
+                              "the lane deck times its bits and clocks, taking the sample at DCK's crossing",
     })
     return parameters.Params(
         generated_by=command,
@@ -117,8 +134,32 @@ def parameter_set(corner, command, volts, sweep, jitter, noise_mv, vcc, vdd):
         noise_mv_rms=round(noise_mv, 4),
         rj_ps_rms=round(rj, 4),
         phase_table_ps=[round(value, 4) for value in sweep.table_ps],
+        code0_from_peak_ps=round(code0_from_peak_ps(delay, sweep), 3),
         notes=notes,
     )
+
+
+def build(folder, corner, command, vcc, vdd):
+    """The corner's blocks on transistors, measured into a parameter set saved in folder."""
+    folder = simulate(folder, corner)
+    heated, total = self_heating(folder)
+    volts, delay, sweep, jitter, noise_mv = measure(folder)
+    result = parameter_set(corner, command, volts, delay, sweep, jitter, noise_mv, vcc, vdd)
+    parameters.save(result, folder / "params.json")
+    return folder, result, sweep, jitter, {"npn_instances": total, "npn_self_heating": heated}
+
+
+def train(folder, result, cases=training.CASES):
+    """The logic's training cases on the set in folder; their figures, jitter tables and the codes found."""
+    try:
+        results = training.simulate(folder / "params.json", folder / "training", cases)
+        found, tables = training.figures(result, results)
+        codes = training.codes(results["train"]) if found["trained"] else None
+    except training.TrainingError as error:
+        raise SystemExit(str(error)) from None
+    if codes is not None:
+        (folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
+    return found, tables, codes
 
 
 def main(argv=None):
@@ -134,22 +175,18 @@ def main(argv=None):
     corner = arguments.corner
     vcc, vdd = supplies(corner)
 
-    folder = simulate(arguments.out, corner)
-    heated, total = self_heating(folder)
-    volts, sweep, jitter, noise_mv = measure(folder)
-
     # the run folder does not change the result, so it is not written into the set
     command = f"python3 -m model.bench --corner {corner} --out FOLDER"
     if arguments.write_corner:
         command += " --write-corner"
-    result = parameter_set(corner, command, volts, sweep, jitter, noise_mv, vcc, vdd)
-    parameters.save(result, folder / "params.json")
+    folder, result, sweep, jitter, heating = build(arguments.out, corner, command, vcc, vdd)
     if arguments.write_corner:
         shutil.copyfile(folder / "params.json", ROOT / "model" / "corners" / f"{corner}.json")
 
     # the data sampler left with the larger offset after trim sets the eye
     residuals = [trimmed_offset(result.offsets_mv[name], result.trim_step_mv) for name in ("d0", "d1")]
     eye = statistical_eye(result.pulse_volts, result.noise_mv_rms, max(residuals, key=abs), result.rj_ps_rms)
+    trained, tables, _ = train(folder, result)
 
     figures = {
         "pi_inl_deg": sweep.inl_deg,
@@ -158,16 +195,20 @@ def main(argv=None):
         "pi_rj_ps_rms": jitter,
         "rj_ps_rms": result.rj_ps_rms,
         "noise_mv_rms": result.noise_mv_rms,
-        "pulse_peak_mv": 1e3 * float(np.max(volts)),
+        "pulse_peak_mv": 1e3 * float(np.max(result.pulse_volts)),
+        "code0_from_peak_ps": result.code0_from_peak_ps,
         "margin_mv": eye.margin_mv,
         "opening_ps": eye.opening_ps,
         "log10_ber": eye.log10_ber,
-        "npn_instances": total,
-        "npn_self_heating": heated,
+        **trained,
+        **heating,
         "cpu_s": cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for figure, table in tables.items():
+        for uipp, value, good in table:
+            print(f"# {figure}: {uipp:g} UIpp, log10 BER {value:.3g}, {'held' if good else 'lost'}", file=sys.stderr)
     return 0
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from model import params as parameters
-from model.pulse import from_waveform
+from model.pulse import from_waveform, peak_delay
 from rxlane.bench import DRIVER_EDGE, DRIVER_OPEN_VOLTS, T_FIRST, UNIT_INTERVAL, far_end_driver
 from rxlane.rawfile import RawError, read_raw
 
@@ -171,6 +171,7 @@ def finish(process, folder, name):
 
 
 def pulse_from_raw(raw):
+    """The pulse on the 1 ps grid, and the time from the bit's launch to its peak in seconds."""
     try:
         plot = read_raw(raw)
         time, output = plot["time"], plot["v(outp)"] - plot["v(outn)"]
@@ -178,7 +179,7 @@ def pulse_from_raw(raw):
         raise SystemExit(f"{raw}: {error}") from None
     if time[-1] < 0.99 * STOP:
         raise SystemExit(f"the transient stopped at {time[-1]:g} s of {STOP:g} s")
-    return from_waveform(time, output, T_FIRST, T_FIRST + CHANNEL_DELAY)
+    return from_waveform(time, output, T_FIRST, T_FIRST + CHANNEL_DELAY), peak_delay(time, output, T_FIRST)
 
 
 def start_pulse(folder, header, cells):
@@ -191,7 +192,7 @@ def run_pulse(folder, corner):
     """Write and run the deck in folder with one ngspice thread; return the pulse on the 1 ps grid."""
     folder, header, cells = prepare(folder, corner)
     finish(start_pulse(folder, header, cells), folder, "pulse")
-    return pulse_from_raw(folder / "pulse.raw")
+    return pulse_from_raw(folder / "pulse.raw")[0]
 
 
 def cpu_seconds():

@@ -276,6 +276,20 @@ def statistical_eye(volts, noise_mv_rms, offset_mv=0.0, rj_ps_rms=0.0, dither_ps
     )
 
 
+def superposed(volts, bits, indices, instant_ps):
+    """Signal at instant_ps from the pulse peak of each bit in indices, for NRZ bits from rest.
+
+    Each bit sent adds the pulse, a zero with its sign turned, on the 1 ps grid of volts.
+    """
+    volts = np.asarray(volts, dtype=float)
+    signs = 2.0 * np.asarray(bits, dtype=float) - 1
+    indices = np.asarray(indices, dtype=int)
+    position = (int(np.argmax(volts)) + instant_ps
+                + (indices[:, None] - np.arange(len(signs))[None, :]) * UNIT_INTERVAL_PS / STEP_PS)
+    values = np.interp(position, np.arange(len(volts)), volts, left=0.0, right=0.0)
+    return values @ signs
+
+
 def trimmed_offset(offset_mv, trim_step_mv):
     """Offset left once the trim code nearest to cancelling it is set (offset binary, 0 to 31)."""
     code = int(np.clip(np.floor(offset_mv / trim_step_mv + 16), 0, 31))

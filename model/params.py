@@ -18,6 +18,7 @@ NOISE_MV_RMS = 1.0
 RJ_PS_RMS = 0.5
 PHASE_STEP_PS = 3.125
 LANE_LATENCY_WORDS = 2
+CODE0_FROM_PEAK_PS = 0.0
 ASSUMPTIONS = {
     "offsets_mv": "zero, because no mismatch run of the samplers exists yet",
     "trim_step_mv": "about 1.3 mV a code at 27 C, the trim DAC's figure in the datasheet's port table, "
@@ -26,10 +27,12 @@ ASSUMPTIONS = {
     "rj_ps_rms": "assumed 0.5 ps rms until the rotator sweep and the clock source give it",
     "phase_table_ps": "ideal, 3.125 ps a code, until the rotator sweep gives it",
     "lane_latency_words": "assumed 2 words from sampler to pins until a run of the transistor demux gives it",
+    "code0_from_peak_ps": "the data sample of code 0 taken at the pulse peak, until the pulse run and the "
+                          "rotator sweep place it",
 }
 
 KEYS = ("generated_by", "corner", "notes", "pulse_step_ps", "pulse_volts", "offsets_mv", "trim_step_mv",
-        "noise_mv_rms", "rj_ps_rms", "phase_table_ps", "lane_latency_words")
+        "noise_mv_rms", "rj_ps_rms", "phase_table_ps", "code0_from_peak_ps", "lane_latency_words")
 
 
 class ParamsError(ValueError):
@@ -46,6 +49,7 @@ class Params:
     noise_mv_rms: float = NOISE_MV_RMS
     rj_ps_rms: float = RJ_PS_RMS
     phase_table_ps: list = field(default_factory=lambda: [PHASE_STEP_PS * code for code in range(PHASE_CODES)])
+    code0_from_peak_ps: float = CODE0_FROM_PEAK_PS
     lane_latency_words: int = LANE_LATENCY_WORDS
     notes: dict = field(default_factory=dict)
     pulse_step_ps: float = PULSE_STEP_PS
@@ -66,6 +70,7 @@ class Params:
             "noise_mv_rms": self.noise_mv_rms,
             "rj_ps_rms": self.rj_ps_rms,
             "phase_table_ps": [float(value) for value in self.phase_table_ps],
+            "code0_from_peak_ps": self.code0_from_peak_ps,
             "lane_latency_words": self.lane_latency_words,
         }
 
@@ -123,6 +128,10 @@ def validate(data):
         raise ParamsError(f"phase_table_ps must hold {PHASE_CODES} entries")
     for code, value in enumerate(table):
         _number(value, f"phase_table_ps[{code}]")
+    _number(data["code0_from_peak_ps"], "code0_from_peak_ps")
+    if not -UNIT_INTERVAL_PS / 2 <= data["code0_from_peak_ps"] < UNIT_INTERVAL_PS / 2:
+        raise ParamsError(f"code0_from_peak_ps must lie within half a unit interval of the peak, "
+                          f"not {data['code0_from_peak_ps']!r}")
     latency = data["lane_latency_words"]
     if isinstance(latency, bool) or not isinstance(latency, int) or latency < 0:
         raise ParamsError(f"lane_latency_words must be a whole number of words, not {latency!r}")

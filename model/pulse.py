@@ -70,6 +70,18 @@ def from_waveform(time, volts, launch, rest_until, before=BEFORE_PEAK, after=AFT
     return around_peak(np.interp(grid, time, volts) - baseline, before, after)
 
 
+def peak_delay(time, volts, launch):
+    """Time from launch to the waveform's highest point after it, on the 1 ps grid, in seconds."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("the waveform's time must rise")
+    grid = np.arange(launch, time[-1], STEP)
+    if len(grid) < 2:
+        raise ValueError("the waveform ends before the launch")
+    return int(np.argmax(np.interp(grid, time, volts))) * STEP
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Parameter set from the pulse of a Touchstone channel alone")
     parser.add_argument("channel", help="Touchstone file, .s2p differential or .s4p single-ended")

@@ -5,15 +5,12 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.noise import BAND, POINTS_PER_DECADE, NoiseError, integrated_rms
+from rxlane.bench import CLOCK_START
+from rxlane.bench import CLOCK_SWING as CLOCK_AMPLITUDE
 from rxlane.phase import CELLS, CODES, control_bits
 
 PERIOD = 200e-12
 
-# clock source of the rotator bench: 400 mVppd from 50 ohm a side, 37.5 ps ramps (30 ps
-# from 10 to 90%), Q a quarter period after I, both resting at their midpoint until CLOCK_START
-CLOCK_START = 100e-12
-CLOCK_RAMP = 37.5e-12
-CLOCK_SWING = 0.4
 
 # Code 0 settles from power-up as long as in the rotator bench. A step that flips a polarity
 # bit settles far slower than one that moves a DAC cell, so it is held for POLARITY_HOLD and
@@ -84,19 +81,9 @@ def control_pwl(levels):
     return " ".join(f"{time} {{{level}*vdd}}" for time, level in points)
 
 
-def clock_pwl(start, rising_first):
-    """One side of a clock, resting at its midpoint through the operating point."""
-    high, low, middle = "{vcc}", f"{{vcc - {CLOCK_SWING:g}}}", f"{{vcc - {CLOCK_SWING / 2:g}}}"
-    first, second = (high, low) if rising_first else (low, high)
-    width = PERIOD / 2 - CLOCK_RAMP
-    begin = start + CLOCK_RAMP / 2
-    points = [
-        (0.0, middle), (start, middle), (begin, first), (begin + width, first),
-        (begin + width + CLOCK_RAMP, second), (begin + 2 * width + CLOCK_RAMP, second),
-        (begin + PERIOD, first),
-    ]
-    text = " ".join(f"{time:.4e} {volts}" for time, volts in points)
-    return f"pwl({text}) r={begin:.4e}"
+def clock_sine(start, sign):
+    """One side of the lane deck's clock, from its midpoint at start, rising first for a positive sign."""
+    return (f"sin({{vcc - {CLOCK_AMPLITUDE:g}}} {sign * CLOCK_AMPLITUDE:g} {1 / PERIOD:g} {start:.4e} 0 0)")
 
 
 def deck(header, cells, raw, noise_raw):
@@ -115,10 +102,10 @@ def deck(header, cells, raw, noise_raw):
         "",
         "* 5 GHz I and Q from 50 ohm a side. The source resistors are noiseless because the",
         "* clock source's own jitter is stated apart from the rotator's.",
-        f"vsip SIP 0 {clock_pwl(CLOCK_START, True)} ac 1",
-        f"vsin SIN 0 {clock_pwl(CLOCK_START, False)}",
-        f"vsqp SQP 0 {clock_pwl(CLOCK_START + PERIOD / 4, True)}",
-        f"vsqn SQN 0 {clock_pwl(CLOCK_START + PERIOD / 4, False)}",
+        f"vsip SIP 0 {clock_sine(CLOCK_START, 1)} ac 1",
+        f"vsin SIN 0 {clock_sine(CLOCK_START, -1)}",
+        f"vsqp SQP 0 {clock_sine(CLOCK_START + PERIOD / 4, 1)}",
+        f"vsqn SQN 0 {clock_sine(CLOCK_START + PERIOD / 4, -1)}",
         *(f"rs{name} S{name.upper()} CK{name.upper()} 50 noisy=0" for name in ("ip", "in", "qp", "qn")),
         "",
         "xini CKIP CKIN IP IN VBN VCC_CK 0 ck_inbuf",

@@ -53,23 +53,27 @@ class WordSource:
     change of phase or trim shows at the pins that many words after the call that made it.
     """
 
-    def __init__(self, params, seed=1, pattern="prbs7", ppm=0.0, sj_uipp=0.0, sj_hz=2e6, start_phase_ps=0.0):
+    def __init__(self, params, seed=1, pattern="prbs7", ppm=0.0, sj_uipp=0.0, sj_hz=2e6, start_phase_ps=0.0,
+                 sj_uipp_max=None):
         self._params = params
         self._rng = np.random.default_rng(seed)
         self._pattern = PatternStream(pattern)
         self._data_period = UNIT_INTERVAL_PS / (1 + ppm * 1e-6)
-        self._sj_amplitude = 0.5 * sj_uipp * UNIT_INTERVAL_PS
+        self._sj_before = self._sj_after = 0.5 * sj_uipp * UNIT_INTERVAL_PS
+        self._sj_switch = 0
+        self._sj_bound = 0.5 * max(sj_uipp, sj_uipp_max or 0.0) * UNIT_INTERVAL_PS
         self._sj_radians_per_ps = 2 * np.pi * sj_hz * 1e-12
-        self._start = float(start_phase_ps)
+        self._start = params.code0_from_peak_ps + float(start_phase_ps)
+        self._record = None
 
         # pulse and its slope on the 1 ps grid, padded, and the bits that one sample can see
         pulse = np.asarray(params.pulse_volts, dtype=float)
         self._peak = int(np.argmax(pulse))
         self._last_sample = len(pulse) - 1
-        span = self._last_sample + 2 * self._sj_amplitude
+        span = self._last_sample + 2 * self._sj_bound
         self._window = np.arange(int(np.ceil(span / self._data_period)) + 1)
         self._window_ps = self._window * self._data_period
-        self._padding = int(np.ceil(2 * self._data_period + 2 * self._sj_amplitude)) + 1
+        self._padding = int(np.ceil(2 * self._data_period + 2 * self._sj_bound)) + 1
         self._padded = np.concatenate([np.zeros(self._padding), pulse, np.zeros(self._padding + 1)])
         self._slope = np.append(np.diff(self._padded), 0.0)
         self._table = np.asarray(params.phase_table_ps, dtype=float)
@@ -87,6 +91,50 @@ class WordSource:
         self._word = 0
         self._code = None
         self._pipeline = deque([(0, 0)] * params.lane_latency_words)
+
+    def set_sinusoidal_jitter(self, uipp):
+        """Change the sinusoidal jitter's amplitude from the first bit at or after its next zero.
+
+        The bits from there on take the new amplitude, so no bit's arrival jumps by more
+        than the sine moves in one bit.
+        """
+        if not 0 <= uipp * 0.5 * UNIT_INTERVAL_PS <= self._sj_bound:
+            raise ValueError(f"sinusoidal jitter of {uipp} UIpp is outside 0 to the source's largest, "
+                             f"{2 * self._sj_bound / UNIT_INTERVAL_PS:g} UIpp")
+        first = self._word * WORD_BITS
+        self._sj_before = self._amplitude(np.array([first]))[0]
+        self._sj_after = 0.5 * uipp * UNIT_INTERVAL_PS
+        self._sj_switch = first
+        if self._sj_radians_per_ps:
+            half_period = np.pi / self._sj_radians_per_ps
+            zero = np.ceil(first * self._data_period / half_period) * half_period
+            self._sj_switch = int(np.ceil(zero / self._data_period - 1e-9))
+
+    @property
+    def sj_uipp(self):
+        """Sinusoidal jitter of the next word's first bit, in UIpp."""
+        return 2 * self._amplitude(np.array([self._word * WORD_BITS]))[0] / UNIT_INTERVAL_PS
+
+    def _amplitude(self, bits):
+        return np.where(bits >= self._sj_switch, self._sj_after, self._sj_before)
+
+    def start_recording(self):
+        """Keep, from the next word on, each data sample's instant from its bit's pulse peak."""
+        self._record = []
+
+    def recording(self):
+        """Recorded instants, one row a word and one column a data bit, in ps; recording stops."""
+        if self._record is None:
+            raise RuntimeError("the source was not recording")
+        rows, self._record = self._record, None
+        return np.array(rows, dtype=float).reshape(-1, WORD_BITS)
+
+    def _arrival(self, bits):
+        """Time of each bit's pulse peak, in the frame of the sampling instants."""
+        arrival = bits * self._data_period
+        if self._sj_before or self._sj_after:
+            arrival = arrival + self._amplitude(bits) * np.sin(self._sj_radians_per_ps * arrival)
+        return arrival
 
     def _delays(self, phase):
         """Data and edge clock delays in ps, with the code unwrapped across the 200 ps period."""
@@ -108,7 +156,7 @@ class WordSource:
         sides, so every position in the window reads it without a mask.
         """
         period = self._data_period
-        first = np.ceil((times + (self._peak - self._last_sample - self._sj_amplitude)) / period).astype(np.int64)
+        first = np.ceil((times + (self._peak - self._last_sample - self._sj_bound)) / period).astype(np.int64)
         lowest = int(first.min())
         symbols = np.ascontiguousarray(self._pattern.symbols(lowest, int(first.max()) + len(self._window) - 1))
         width = len(self._window)
@@ -116,9 +164,8 @@ class WordSource:
                              strides=(symbols.itemsize, symbols.itemsize))
         symbols = windows[first - lowest]
 
-        if self._sj_amplitude:
-            arrival = (first[:, None] + self._window) * period
-            arrival += self._sj_amplitude * np.sin(self._sj_radians_per_ps * arrival)
+        if self._sj_before or self._sj_after:
+            arrival = self._arrival(first[:, None] + self._window)
             position = (times + (self._peak + self._padding))[:, None] - arrival
         else:
             position = (times + (self._peak + self._padding) - first * period)[:, None] - self._window_ps
@@ -137,11 +184,15 @@ class WordSource:
         if not all(0 <= code < TRIM_CODES for code in codes):
             raise ValueError(f"trim codes must lie in 0 to {TRIM_CODES - 1}, not {trims}")
 
+        word_start = self._word * WORD_BITS * UNIT_INTERVAL_PS + self._start
         data_delay, edge_delay = self._delays(phase)
         jitter = self._rng.standard_normal(len(self._position)) * self._params.rj_ps_rms
         noise = self._rng.standard_normal(len(self._position)) * self._params.noise_mv_rms * 1e-3
-        times = (self._word * WORD_BITS * UNIT_INTERVAL_PS + self._start + self._position
-                 + np.where(self._edge, edge_delay, data_delay) + jitter)
+        instants = word_start + self._position + np.where(self._edge, edge_delay, data_delay)
+        times = instants + jitter
+        if self._record is not None:
+            bits = self._word * WORD_BITS + np.arange(WORD_BITS)
+            self._record.append(instants[:WORD_BITS] - self._arrival(bits))
 
         # CAL steers ctle1 to its twin pair, so the samplers see no signal
         signal = np.zeros(len(times)) if cal else self.received(times)

@@ -8,6 +8,8 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
+
 from rxlane import compare, heating, measure, netlist, phase
 from rxlane.prbs import prbs7
 from rxlane.rawfile import read_raw
@@ -31,14 +33,20 @@ SETTLE_WORDS = 2
 WORD_PERIOD = 4e-9
 HEATING_STOP = 3e-9
 HEATING_WINDOW = 1e-9
+# the pulse starts 1 ns before its peak, so the last bits sent miss the precursors of bits never sent
+PRECURSOR_BITS = 10
 
 SWAP_ORDER = [
     "bias", "rx_pad", "rx_term", "ctle1", "ctle2", "ck_inbuf", "pi", "clk_buf",
     "cml_latch", "trim_dac", "cml2cmos", "shift_dff", "load_dff", "div5",
 ]
-# converter outputs, each into the demux15 of the same suffix
+# the demux15 fed by each converter output, named by its suffix
 SHIFT_INPUTS = ["a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3", "f0", "f1"]
 COMPOSITES = ["sampler", "div2", "retime", "demux12", "demux14", "edge_flop", "demux15", "rx_lane", "channel"]
+
+# The sweeps and the stress run take phase 0, CTLE code 3 and every trim in the middle, because
+# the lane bench alone needs the codes that the logic trains.
+MIDDLE_CODES = {"phase": 0, "ctle": 3, "trim_d0": 16, "trim_d1": 16, "trim_e0": 16, "trim_e1": 16}
 
 
 def lane_ports():
@@ -50,14 +58,6 @@ def lane_ports():
         ports += [f"{interpolator}_POLI", f"{interpolator}_POLQ"]
     ports += [f"D{bit}" for bit in range(40)] + [f"E{bit}" for bit in range(10)]
     return ports + ["CLK250", "VCC_LANE", "VDD_LANE", "0"]
-
-
-def read_codes(corner):
-    with open(ROOT / "benches" / "lane_codes.csv", newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row["corner"] == corner:
-                return {key: int(value) for key, value in row.items() if key != "corner"}
-    raise SystemExit(f"benches/lane_codes.csv has no codes for corner {corner}")
 
 
 def read_bit_order():
@@ -153,7 +153,7 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.dckp)", "v(xlane.dckn)", "v(CLK250)", "i(vvcc)", "i(vvdd)"]
         probes += [f"v(D{bit})" for bit in range(40)] + [f"v(E{bit})" for bit in range(10)]
         for stream in SHIFT_INPUTS:
-            probes += [f"v(xlane.{stream})", f"v(xlane.xdemux{stream}.ckd2)"]
+            probes += [f"v(xlane.xdemux{stream}.dind)", f"v(xlane.xdemux{stream}.ckd2)"]
 
     lines = [
         "* receiver lane, PRBS7 through pads and channel",
@@ -262,13 +262,17 @@ def measure_lane(folder, bits, stop, vcc, vdd):
     figures["clock_offset_ps"] = offset * 1e12
     figures["sampler_mean_mv"] = measure.mean_level(time, sampler, T_FIRST + delay, 127 * UNIT_INTERVAL) * 1e3
 
-    # converter outputs against each demux15's shift clock
-    margins = [measure.capture_margins(time, plot[f"v(xlane.xdemux{stream}.ckd2)"], [plot[f"v(xlane.{stream})"]],
+    # each demux15's delayed data against its shift clock
+    margins = [measure.capture_margins(time, plot[f"v(xlane.xdemux{stream}.ckd2)"],
+                                       [plot[f"v(xlane.xdemux{stream}.dind)"]],
                                        vdd / 2, first_word, stop) for stream in SHIFT_INPUTS]
     figures["shift_setup_ps"] = min(setup for setup, _ in margins) * 1e12
     figures["shift_hold_ps"] = min(hold for _, hold in margins) * 1e12
     figures["bits_simulated"] = len(bits)
-    return figures
+
+    # the sampler input at every crossing of the data clock
+    samples = measure.clock_samples(time, sampler, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL)
+    return figures, samples
 
 
 def self_heating_figures(cells):
@@ -294,13 +298,56 @@ def children_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def train(folder, corner, vcc, vdd):
+    """The corner's model from its blocks on transistors, and the logic trained on it; the set and codes.
+
+    The lane's own netlist serves the model's decks, so both see the same cells.
+    """
+    from model import bench as model_bench
+
+    command = f"python3 -m rxlane.bench lane, model steps at {corner}"
+    model_folder, params, _, _, _ = model_bench.build(folder / "model", corner, command, vcc, vdd)
+    found, _, codes = model_bench.train(model_folder, params, cases=("train",))
+    if codes is None:
+        print_figures({"trained": 0})
+        raise SystemExit(f"the logic did not train the lane on the model at {corner}, so no deck runs")
+    return params, codes, found
+
+
+def model_agreement(params, codes, bits, samples):
+    """The model's margin at the trained code's instant on the samples' bits, and its error in percent."""
+    from model.eye import superposed
+
+    bit_indices, values = samples
+    kept = bit_indices < len(bits) - PRECURSOR_BITS
+    margin = measure.sampled_margin(bits, bit_indices[kept], values[kept])
+    instant = params.code0_from_peak_ps + params.phase_table_ps[codes["phase"]]
+    instant = (instant + 50.0) % 100.0 - 50.0
+    sent = np.unique(bit_indices[kept & (bit_indices >= 0)])
+    modelled = superposed(params.pulse_volts, bits, sent, instant)
+    model_margin = float(np.min((2.0 * np.asarray(bits)[sent] - 1) * modelled))
+    return {
+        "sampled_margin_mv": margin * 1e3,
+        "model_margin_mv": model_margin * 1e3,
+        "model_instant_ps": instant,
+        "model_error_pct": 100 * abs(model_margin - margin) / abs(margin),
+    }
+
+
 def lane(folder, corner, vcc, vdd):
     figures = self_heating_figures(os.environ["SIGNOFF_NETLIST"])
-    codes = read_codes(corner)
+    params, codes, found = train(folder, corner, vcc, vdd)
+    figures.update({name: found[name] for name in ("trained", "train_log10_ber")})
+    figures.update({f"code_{name}": value for name, value in codes.items()})
+    cpu_model = children_cpu_seconds()
+
     process, bits, stop = start_ngspice(folder, codes, vcc, vdd, BITS_SENT)
     check_ngspice(process, folder)
-    cpu = children_cpu_seconds()
-    figures.update(measure_lane(folder, bits, stop, vcc, vdd))
+    cpu = children_cpu_seconds() - cpu_model
+    lane_figures, samples = measure_lane(folder, bits, stop, vcc, vdd)
+    figures.update(lane_figures)
+    figures.update(model_agreement(params, codes, bits, samples))
+    figures["cpu_s_model"] = cpu_model
     figures["cpu_s"] = cpu
     figures["cpu_s_per_bit"] = cpu / len(bits)
     print_figures(figures)
@@ -320,7 +367,7 @@ def run_parallel(jobs, vcc, vdd, count):
         key, subfolder, process, bits, stop = running.pop(0)
         try:
             check_ngspice(process, subfolder)
-            figures[key] = measure_lane(subfolder, bits, stop, vcc, vdd)
+            figures[key] = measure_lane(subfolder, bits, stop, vcc, vdd)[0]
         except SystemExit as failure:
             print(f"run {key} failed: {failure}", file=sys.stderr)
             figures[key] = None
@@ -343,7 +390,7 @@ def print_runs(figures, label):
 def scan(folder, corner, vcc, vdd, phases, count):
     """Lane runs at several rotator codes, one ngspice thread each."""
     print_figures(self_heating_figures(os.environ["SIGNOFF_NETLIST"]))
-    codes = read_codes(corner)
+    codes = MIDDLE_CODES
     jobs = [(code, folder / f"phase{code:02d}", dict(codes, phase=code), None) for code in phases]
     print_runs(run_parallel(jobs, vcc, vdd, count), "phase")
 
@@ -371,7 +418,7 @@ def subcircuits(text):
 def bringup(folder, corner, vcc, vdd, count):
     """The lane on behavioural leaves, then each leaf swapped for its transistors in turn."""
     print_figures(self_heating_figures(os.environ["SIGNOFF_NETLIST"]))
-    codes = read_codes(corner)
+    codes = MIDDLE_CODES
     transistors, outside = subcircuits(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     behavioural, _ = subcircuits((ROOT / "benches" / "behavioural" / "leaves.spice").read_text())
     missing = [name for name in SWAP_ORDER if name not in transistors or name not in behavioural]
@@ -412,7 +459,7 @@ def heating_rise(folder, corner, vcc, vdd):
         after += [f"echo heat {path}", f"show q.{path}.qnpn13g2 : p"]
 
     probes = [f"@q.{path}.qnpn13g2[p]" for path in saved]
-    process, _, stop = start_ngspice(folder, read_codes(corner), vcc, vdd, 10,
+    process, _, stop = start_ngspice(folder, MIDDLE_CODES, vcc, vdd, 10,
                                      stop=HEATING_STOP, probes=probes, after=after)
     check_ngspice(process, folder)
 

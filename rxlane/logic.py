@@ -67,8 +67,8 @@ def read_results(path):
     return cases, failed
 
 
-def simulate(test_module, folder):
-    """Build the RTL and run one cocotb module in Icarus; return the results file."""
+def simulate(test_module, folder, testcase=None, extra_env=None):
+    """Build the RTL and run one cocotb module, or some of its cases, in Icarus; return the results file."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError:
@@ -93,7 +93,7 @@ def simulate(test_module, folder):
     # The runner exits when the simulator does, and a missing results file then says so.
     try:
         runner.test(hdl_toplevel=TOP, test_module=test_module, build_dir=build, test_dir=folder,
-                    results_xml=str(results), seed=SEED)
+                    results_xml=str(results), seed=SEED, testcase=testcase, extra_env=extra_env or {})
     except SystemExit as error:
         print(f"simulator ended with {error.code}", file=sys.stderr)
     return results

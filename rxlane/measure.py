@@ -148,3 +148,32 @@ def capture_margins(time, clock, data, threshold, t_from, t_to):
     if not np.isfinite(setup):
         raise MeasureError("no data transition lies between two clock edges")
     return setup, hold
+
+
+def clock_samples(time, signal, clock, t_from, t_to, t_first, centre, unit_interval):
+    """The signal at each zero crossing of a half-rate clock in the window, and the bit each one samples.
+
+    Bit k's eye centre lies at t_first + centre + k * unit_interval, and a crossing of either
+    direction samples the bit whose centre lies nearest.
+    """
+    time, signal = _inputs(time, signal)
+    _, clock = _inputs(time, clock)
+    instants = crossings(time, clock, 0.0)
+    instants = instants[(instants >= t_from) & (instants <= t_to)]
+    if instants.size < 2:
+        raise MeasureError(f"the clock crosses zero {instants.size} times between {t_from:g} and {t_to:g} s")
+    bits = np.rint((instants - t_first - centre) / unit_interval).astype(int)
+    return bits, np.interp(instants, time, signal)
+
+
+def sampled_margin(bits_sent, bits, values):
+    """Smallest sample on the side of its bit, over the sampled bits that were sent."""
+    bits_sent = np.asarray(bits_sent)
+    bits, values = np.asarray(bits), np.asarray(values, dtype=float)
+    if bits.shape != values.shape:
+        raise MeasureError("bit indices and samples differ in length")
+    sent = (bits >= 0) & (bits < bits_sent.size)
+    if not np.any(sent):
+        raise MeasureError("no sample falls on a bit that was sent")
+    signs = 2.0 * bits_sent[bits[sent]] - 1
+    return float(np.min(signs * values[sent]))

@@ -17,9 +17,6 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 NPN_TERMINALS = ("c", "b", "e", "bn")
 MOS_TERMINALS = ("d", "g", "s", "b")
 
-# Every corner runs with the typical corner's codes, because the code table holds no other row yet.
-CODES_CORNER = "tt"
-
 # 64 bits let the load register load once and bring bits taken with CAL off into the shift registers.
 BITS_SENT = 64
 CAL_EDGE = 50e-12
@@ -218,7 +215,7 @@ def stress(folder, vcc, vdd):
 
     folder.mkdir(parents=True, exist_ok=True)
     raw = folder / "lane.raw"
-    (folder / "lane.sp").write_text(stress_deck(bench.read_codes(CODES_CORNER), vcc, vdd, cells, nodes, raw))
+    (folder / "lane.sp").write_text(stress_deck(bench.MIDDLE_CODES, vcc, vdd, cells, nodes, raw))
     with open(folder / "lane.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     bench.check_ngspice(process, folder)

@@ -10,9 +10,18 @@ XMC1P CKD1 CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMC2N CKD2 CKD1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMC2P CKD2 CKD1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
+* data delay
+* Two slow inverters hold DIN back by about 130 ps at tt, 145 ps at slow_cold and 100 ps at
+* fast, so that it tracks the shift clock through CKD1 and CKD2. Without them the lane gave the
+* shift flops 111 ps of hold at slow_cold against the 150 ps needed, and over 390 ps of setup.
+XMDAN DINB DIN VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1
+XMDAP DINB DIN VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1
+XMDBN DIND DINB VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1
+XMDBP DIND DINB VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1
+
 * shift register, S4 holds the oldest bit
 * Dynamic flops are enough here because every bit moves on within one clock period.
-XS0 DIN CKD2 CKD1 S0 VDD VSS shift_dff
+XS0 DIND CKD2 CKD1 S0 VDD VSS shift_dff
 XS1 S0 CKD2 CKD1 S1 VDD VSS shift_dff
 XS2 S1 CKD2 CKD1 S2 VDD VSS shift_dff
 XS3 S2 CKD2 CKD1 S3 VDD VSS shift_dff

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from rxlane import bench, phase
+from rxlane.measure import MeasureError
 from rxlane.prbs import prbs7
 
 
@@ -71,3 +72,43 @@ def test_runs_print_in_code_order_and_a_failed_run_fails_the_bench(capsys):
         with pytest.raises(SystemExit):
             bench.print_runs({**figures, failed: None}, "phase")
         assert kept in capsys.readouterr().out
+
+
+def agreement_set(code0_ps):
+    from model import params as parameters
+    volts = np.interp(np.arange(2001), [900, 1000, 1100], [0.0, 0.3, 0.0])
+    return parameters.Params(generated_by="tests/test_bench.py", corner="tt", pulse_volts=volts,
+                             offsets_mv={name: 0.0 for name in parameters.SAMPLERS}, code0_from_peak_ps=code0_ps)
+
+
+def test_model_agreement_reads_the_model_where_the_trained_code_samples():
+    from model.eye import superposed
+    bits = prbs7(60)
+    params = agreement_set(-20.0)
+    codes = dict(bench.MIDDLE_CODES, phase=4)
+    indices = np.arange(5, 60)
+
+    # samples equal to the model's 7.5 ps after the peak, code 0 at -20 ps and four codes of 3.125 ps
+    exact = superposed(params.pulse_volts, bits, indices, -7.5)
+    figures = bench.model_agreement(params, codes, bits, (indices, exact))
+    assert figures["model_instant_ps"] == pytest.approx(-7.5)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    # 277.5 mV of cursor less 22.5 mV from a bit before of the other sign; the bit after is out of reach
+    assert figures["sampled_margin_mv"] == pytest.approx(255.0)
+    assert figures["model_margin_mv"] == pytest.approx(255.0)
+
+    # transistors twice the model: the model is 50% low; half of it: 100% high
+    assert bench.model_agreement(params, codes, bits, (indices, 2 * exact))["model_error_pct"] == pytest.approx(50)
+    assert bench.model_agreement(params, codes, bits, (indices, exact / 2))["model_error_pct"] == pytest.approx(100)
+
+    # the last bits sent lack their precursors in the model, so they are left out
+    cut = indices < 60 - bench.PRECURSOR_BITS
+    garbled = exact.copy()
+    garbled[~cut] = -1.0
+    assert bench.model_agreement(params, codes, bits, (indices, garbled))["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_agreement_fails_with_no_sample_on_a_sent_bit():
+    bits = prbs7(60)
+    with pytest.raises(MeasureError):
+        bench.model_agreement(agreement_set(0.0), bench.MIDDLE_CODES, bits, (np.array([70, 80]), np.array([0.1, 0.1])))

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from rxlane.measure import (
-    MeasureError, capture_margins, clock_offset, energy_per_bit, eye_centre, eye_height, mean_level,
+    MeasureError, capture_margins, clock_offset, clock_samples, energy_per_bit, eye_centre, eye_height, mean_level,
+    sampled_margin,
 )
 from rxlane.prbs import prbs7
 
@@ -165,3 +166,39 @@ def test_capture_margins_fail_without_transitions_or_clock():
         capture_margins(time, np.zeros_like(time), [clock], 0.6, 1e-9, 9e-9)
     with pytest.raises(MeasureError):
         capture_margins(time, clock, [clock[:-5]], 0.6, 1e-9, 9e-9)
+
+
+def test_clock_samples_take_each_crossing_and_name_its_bit():
+    # a ramp read at the clock's crossings 20 ps after each eye centre, bits from 1 ns, centres 2.79 ns later
+    time, clock = half_rate_clock(1e-9, 2.79e-9, 20e-12)
+    bits, values = clock_samples(time, time * 1e9, clock, 5e-9, 15e-9, 1e-9, 2.79e-9, UI)
+    assert np.all(np.diff(bits) == 1)
+    instants = 1e-9 + 2.79e-9 + bits * UI + 20e-12
+    assert np.allclose(values, instants * 1e9, atol=1e-3)
+    assert bits[0] == 12
+
+    # a clock 40 ps early still names the bit ahead of it
+    time, clock = half_rate_clock(1e-9, 2.79e-9, -40e-12)
+    early, _ = clock_samples(time, time, clock, 5e-9, 15e-9, 1e-9, 2.79e-9, UI)
+    assert early[0] == 13
+
+
+def test_clock_samples_fail_on_a_dead_clock_or_a_short_signal():
+    time, clock = half_rate_clock(1e-9, 2.79e-9, 0.0)
+    with pytest.raises(MeasureError):
+        clock_samples(time, time, np.full_like(time, 0.1), 5e-9, 15e-9, 1e-9, 2.79e-9, UI)
+    with pytest.raises(MeasureError):
+        clock_samples(time, time[:-5], clock, 5e-9, 15e-9, 1e-9, 2.79e-9, UI)
+
+
+def test_sampled_margin_takes_the_worst_bit_on_its_own_side():
+    sent = [1, 0, 1, 1]
+    assert sampled_margin(sent, [0, 1, 2, 3], [0.30, -0.20, 0.25, 0.40]) == pytest.approx(0.20)
+    assert sampled_margin(sent, [3, 2, 1, 0], [0.40, 0.25, -0.20, 0.30]) == pytest.approx(0.20)
+
+    # a one sampled below zero is a negative margin, and bits not sent are left out
+    assert sampled_margin(sent, [0, 1, 7, -1], [-0.05, -0.20, -9.0, -9.0]) == pytest.approx(-0.05)
+    with pytest.raises(MeasureError):
+        sampled_margin(sent, [5, 6], [0.1, 0.1])
+    with pytest.raises(MeasureError):
+        sampled_margin(sent, [0, 1], [0.1])

@@ -27,8 +27,8 @@ def sweep():
 
 
 def test_parameter_set_takes_the_runs_and_adds_the_jitters_in_quadrature(tmp_path):
-    result = bench.parameter_set("slow", "python3 -m model.bench --corner slow --out FOLDER", pulse(), sweep(),
-                                 0.4, 1.234, 2.375, 1.14)
+    result = bench.parameter_set("slow", "python3 -m model.bench --corner slow --out FOLDER", pulse(), 2.7e-9,
+                                 sweep(), 0.4, 1.234, 2.375, 1.14)
     assert result.rj_ps_rms == pytest.approx(0.5, abs=1e-4)
     assert result.noise_mv_rms == pytest.approx(1.234)
     assert result.phase_table_ps[0] == 0
@@ -38,11 +38,21 @@ def test_parameter_set_takes_the_runs_and_adds_the_jitters_in_quadrature(tmp_pat
     assert "0.4 ps rms of the rotator" in result.notes["rj_ps_rms"]
     assert "1 MHz to 100 GHz" in result.notes["noise_mv_rms"]
     assert "VCC 2.375 V" in result.notes["corner"]
+    assert result.code0_from_peak_ps == pytest.approx(-8.0)
 
     parameters.save(result, tmp_path / "set.json")
     first = (tmp_path / "set.json").read_text().splitlines()[0]
     assert first == '{"generated_by": "python3 -m model.bench --corner slow --out FOLDER",'
     assert parameters.load(tmp_path / "set.json").corner == "slow"
+
+
+def test_code_0_is_placed_from_the_lane_decks_launch_and_clock_start():
+    # clock at 100 ps, DCK 92 ps later, bits from 1500 ps and their peak 2700 ps later: 8 ps before a peak
+    assert bench.code0_from_peak_ps(2.7e-9, sweep()) == pytest.approx(-8.0)
+    assert bench.code0_from_peak_ps(2.75e-9, sweep()) == pytest.approx(42.0)
+    later = sweep()
+    later.delays_ps = later.delays_ps + 60.0
+    assert bench.code0_from_peak_ps(2.7e-9, later) == pytest.approx(-48.0)
 
 
 def test_self_heating_counts_each_file_once_over_the_three_decks(tmp_path):

@@ -7,7 +7,7 @@ import pytest
 
 from model import extract
 from model import params as parameters
-from model.pulse import from_waveform
+from model.pulse import from_waveform, peak_delay
 from rxlane import bench
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -61,6 +61,17 @@ def test_waveform_becomes_a_pulse_on_the_picosecond_grid():
     assert volts.max() == pytest.approx(0.3, rel=1e-6)
     assert volts[950] == pytest.approx(0.15, abs=1e-6)
     assert abs(volts[:800]).max() < 1e-9
+
+
+def test_peak_delay_counts_from_the_launch():
+    time = np.linspace(0, 12e-9, 12001)
+    shape = np.interp(time, [4.1e-9, 4.2e-9, 4.3e-9], [0.0, 0.3, 0.0], left=0, right=0)
+    assert peak_delay(time, shape, 1.5e-9) == pytest.approx(2.7e-9, abs=1e-13)
+    assert peak_delay(time, shape, 0.5e-9) == pytest.approx(3.7e-9, abs=1e-13)
+    with pytest.raises(ValueError):
+        peak_delay(time, shape, 13e-9)
+    with pytest.raises(ValueError):
+        peak_delay(time[::-1], shape, 1.5e-9)
 
 
 def test_waveform_without_rest_or_order_is_refused():

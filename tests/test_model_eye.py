@@ -198,3 +198,18 @@ def test_command_prints_the_worse_data_sampler_in_either_order(tmp_path, capsys)
 def test_command_fails_on_a_missing_parameter_set(tmp_path):
     with pytest.raises(SystemExit):
         stat.main([str(tmp_path / "absent.json")])
+
+
+def test_superposed_bits_add_their_signed_pulses():
+    # a pulse 0.3 at its peak, 0.1 one bit later and -0.05 one bit before
+    volts = np.zeros(600)
+    volts[[200, 300, 100]] = [0.3, 0.1, -0.05]
+    bits = [1, 0, 0, 1]
+    values = stat.superposed(volts, bits, [0, 1, 2, 3], 0.0)
+    expected = [0.3 + 0.05, -0.3 + 0.1 + 0.05, -0.3 - 0.1 - 0.05, 0.3 - 0.1]
+    assert np.allclose(values, expected)
+
+    # halfway to the next bit the pulse is read between its grid points
+    half = stat.superposed(volts, [1], [0], 50.0)
+    assert half[0] == pytest.approx(0.0)
+    assert stat.superposed(volts, [1], [0], 100.0)[0] == pytest.approx(0.1)

@@ -25,12 +25,13 @@ def edge_after_bit():
         return {int(row["output"][1:]): int(row["after_bit"]) for row in csv.DictReader(handle)}
 
 
-def ideal_set(noise=0.0, latency=2, offsets=None):
+def ideal_set(noise=0.0, latency=2, offsets=None, code0=0.0):
     """A triangle two UI wide: no ISI at the bit centres, half of each neighbour at a transition."""
     volts = np.interp(np.arange(400), [100, 200, 300], [0.0, 0.2, 0.0])
     return parameters.Params(generated_by="tests/test_model_wordsource.py", corner="tt", pulse_volts=volts,
                              offsets_mv=offsets or {name: 0.0 for name in parameters.SAMPLERS},
-                             noise_mv_rms=noise, rj_ps_rms=0.0, lane_latency_words=latency)
+                             noise_mv_rms=noise, rj_ps_rms=0.0, lane_latency_words=latency,
+                             code0_from_peak_ps=code0)
 
 
 def data_bits(d_pins):
@@ -255,3 +256,55 @@ def test_typical_corner_runs_clean_at_its_best_phase():
     received = [bit for _ in range(40) for bit in data_bits(source.word(0, MIDDLE)[0])]
     sent = list(np.tile(prbs7(127), 13)[:len(received) - 80])
     assert received[80:] == sent
+
+
+def test_recorded_instants_place_code_0_and_the_phase_table():
+    # code 0 at 20 ps before the peak, code 4 12.5 ps later
+    source = WordSource(ideal_set(latency=0, code0=-20.0))
+    source.word(0, MIDDLE)
+    source.start_recording()
+    source.word(4, MIDDLE)
+    source.word(0, MIDDLE)
+    instants = source.recording()
+    assert instants.shape == (2, 40)
+    assert np.allclose(instants[0], -7.5) and np.allclose(instants[1], -20.0)
+    with pytest.raises(RuntimeError):
+        source.recording()
+
+
+def test_code_0_placement_and_start_phase_add():
+    early = WordSource(ideal_set(latency=0, code0=-30.0), start_phase_ps=-15.0)
+    early.start_recording()
+    early.word(0, MIDDLE)
+    assert np.allclose(early.recording(), -45.0)
+
+
+@pytest.mark.parametrize("ppm, slope", [(5000.0, 100 - 100 / 1.005), (-5000.0, 100 - 100 / 0.995)])
+def test_recorded_instants_drift_with_the_far_ends_frequency(ppm, slope):
+    source = WordSource(ideal_set(latency=0), ppm=ppm)
+    source.start_recording()
+    source.word(0, MIDDLE)
+    instants = source.recording()[0]
+    assert np.allclose(np.diff(instants), slope)
+    assert (instants[-1] > 0) == (ppm > 0)
+
+
+def test_new_jitter_amplitude_waits_for_a_zero_of_the_sine():
+    # a 24 ns period has zeros every 12 ns, three words apart
+    hertz = 1 / 24e-9
+    source = WordSource(ideal_set(latency=0, code0=-10.0), sj_hz=hertz, sj_uipp_max=0.5)
+    source.word(0, MIDDLE)
+    source.set_sinusoidal_jitter(0.4)
+    source.start_recording()
+    for _ in range(5):
+        source.word(0, MIDDLE)
+    instants = source.recording()
+    assert np.allclose(instants[:2], -10.0) and source.sj_uipp == pytest.approx(0.4)
+    bits = 40 * np.arange(3, 6)[:, None] + np.arange(40)
+    expected = -10.0 - 20.0 * np.sin(2 * np.pi * hertz * 1e-12 * 100.0 * bits)
+    assert np.allclose(instants[2:], expected)
+
+    with pytest.raises(ValueError):
+        source.set_sinusoidal_jitter(0.6)
+    with pytest.raises(ValueError):
+        source.set_sinusoidal_jitter(-0.1)

@@ -126,6 +126,7 @@ class Lane:
         self.words = 0
         self.codes = []
         self.cal_words = 0
+        self.calibrated_trims = None
         self.faults = []
         self.flips = {}
         self.task = None
@@ -178,6 +179,8 @@ class Lane:
             cal = bool(pins[4])
             trims = dict(zip(("d0", "d1", "e0", "e1"), pins[5:9]))
             self.codes.append(code)
+            if self.cal_words and not cal and self.calibrated_trims is None:
+                self.calibrated_trims = trims
             self.cal_words += cal
             if self.source is None:
                 data, edges = self.constant

@@ -1,0 +1,492 @@
+"""Margins, levels and device voltages of the block benches, read from each run's output."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from model.rotator import inl_degrees, steps, unwrap
+from rxlane.measure import MeasureError, capture_margins, crossings
+from rxlane.rawfile import RawError, read_raw
+
+HALF_RATE_PERIOD = 200e-12
+UNIT_INTERVAL = 100e-12
+
+
+class BlockError(ValueError):
+    pass
+
+
+def wave(plots, name):
+    """One vector of a raw file's plot, by its ngspice name."""
+    if name not in plots:
+        raise BlockError(f"the run wrote no vector {name}")
+    values = np.asarray(plots[name], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise BlockError(f"{name} holds values that are not finite")
+    return values
+
+
+def record(plots):
+    """The plot's time, checked to increase."""
+    time = wave(plots, "time")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise BlockError("time is missing or does not increase")
+    return time
+
+
+def largest(figures):
+    """Largest of named figures, with the name that sets it."""
+    if not figures:
+        raise BlockError("no figures to pick from")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BlockError(f"{name} is not a finite number")
+    name = max(figures, key=figures.get)
+    return float(figures[name]), name
+
+
+def smallest(figures):
+    """Smallest of named figures, with the name that sets it."""
+    value, name = largest({key: -value for key, value in figures.items()})
+    return -value, name
+
+
+def time_average(time, signal, t_from):
+    """Mean of the signal over time from t_from to the end of the record."""
+    inside = time >= t_from
+    if np.count_nonzero(inside) < 2:
+        raise BlockError(f"the record holds nothing after {t_from:g} s")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+# Levels: a div2 toggling at 5 GHz, taken once it runs
+LEVELS_START = 2e-9
+
+
+def levels(plots):
+    time = record(plots)
+    inside = time >= LEVELS_START
+
+    def v(node):
+        return wave(plots, f"v({node})")[inside]
+
+    # the master's data inputs are the slave's outputs, and the other way round
+    dp, dn, mp, mn = v("qn"), v("qp"), v("ip"), v("in")
+    cp, cn = v("ckp"), v("ckn")
+    ip, in_ = v("ickp"), v("ickn")
+    qp, qn = v("qckp"), v("qckn")
+    supply = v("vcc")
+    med, meh, mtail = v("xdut.xmaster.ed"), v("xdut.xmaster.eh"), v("xdut.xmaster.tail")
+    sed, seh, stail = v("xdut.xslave.ed"), v("xdut.xslave.eh"), v("xdut.xslave.tail")
+    sinks = {name: v(f"xdut.{name}") for name in ("sinkip", "sinkin", "sinkqp", "sinkqn")}
+    time = time[inside]
+
+    def mean(signal):
+        return time_average(time, signal, time[0])
+
+    figures = {
+        "data_in_cm_v": mean((dp + dn) / 2),
+        "data_in_swing_v": float(dp.max() - dp.min()),
+        "out_cm_v": mean((mp + mn) / 2),
+        "out_swing_v": float(mp.max() - mp.min()),
+        "clock_in_cm_v": mean((cp + cn) / 2),
+        "clock_in_swing_v": float(cp.max() - cp.min()),
+        "follower_out_cm_v": mean((ip + in_) / 2),
+        "follower_out_swing_v": float(ip.max() - ip.min()),
+    }
+
+    # tails and follower sinks: headroom and lv drain voltage
+    figures["tail_drain_min_v"] = smallest({"master": mtail.min(), "slave": stail.min()})[0]
+    figures["tail_drain_mean_v"] = mean(mtail)
+    figures["tail_vds_max_v"] = largest({"master": mtail.max(), "slave": stail.max()})[0]
+    figures["sink_drain_min_v"] = smallest({name: node.min() for name, node in sinks.items()})[0]
+    figures["sink_drain_max_v"] = largest({name: node.max() for name, node in sinks.items()})[0]
+    figures["lv_vds_max_v"] = max(figures["tail_vds_max_v"], figures["sink_drain_max_v"])
+
+    # master: QDP collects on IN from base DP, QDN on IP from DN; slave: on QN from IP, on QP from IN
+    data_vce = {"master p": mn - med, "master n": mp - med, "slave p": dp - sed, "slave n": dn - sed}
+    data_vbc = {"master p": dp - mn, "master n": dn - mp, "slave p": mp - dp, "slave n": mn - dn}
+
+    # hold pairs cross-couple each latch's own outputs
+    hold_vce = {"master p": mn - meh, "master n": mp - meh, "slave p": dp - seh, "slave n": dn - seh}
+    hold_vbc = {"master p": mp - mn, "master n": mn - mp, "slave p": dn - dp, "slave n": dp - dn}
+
+    # clock pairs: the master takes CKN on its data side
+    clock_vce = {"master d": med - mtail, "master h": meh - mtail, "slave d": sed - stail, "slave h": seh - stail}
+    clock_vbc = {"master d": cn - med, "master h": cp - meh, "slave d": cp - sed, "slave h": cn - seh}
+
+    # followers on both phases, collector on VCC
+    follower_vce = {"ip": supply - ip, "in": supply - in_, "qp": supply - qp, "qn": supply - qn}
+    follower_vbc = {"ip": mp - supply, "in": mn - supply, "qp": dn - supply, "qn": dp - supply}
+
+    for name, group in (("data_pair_vce", data_vce), ("data_pair_vbc", data_vbc), ("hold_pair_vce", hold_vce),
+                        ("hold_pair_vbc", hold_vbc), ("clock_pair_vce", clock_vce), ("clock_pair_vbc", clock_vbc),
+                        ("follower_vce", follower_vce), ("follower_vbc", follower_vbc)):
+        figures[f"{name}_max_v"] = largest({key: float(values.max()) for key, values in group.items()})[0]
+    figures["hbt_vce_max_v"] = largest({name: figures[f"{name}_max_v"] for name in
+                                        ("data_pair_vce", "hold_pair_vce", "clock_pair_vce", "follower_vce")})[0]
+    return figures
+
+
+# Dividers: PRBS7 into four samplers, both dividers, C1S, both demux14 and the edge flops
+DIVIDERS_START = 3e-9
+
+# Each path: the latch's data pair, and the pair whose difference rises as the latch captures.
+PATHS = {
+    "d0flop": ("d0", ("i2ckp", "i2ckn")),
+    "d0chain": ("d0", ("i2ckn", "i2ckp")),
+    "d1flop": ("d1", ("q2ckp", "q2ckn")),
+    "d1chain": ("d1", ("q2ckn", "q2ckp")),
+    "e0flop": ("e0", ("c1ckp", "c1ckn")),
+    "e1flop": ("e1", ("c1sckp", "c1sckn")),
+    "d0even": ("xdm0.b", ("c1ckp", "c1ckn")),
+    "d0odd": ("xdm0.a", ("c1ckn", "c1ckp")),
+    "d1even": ("xdm1.b", ("c1sckp", "c1sckn")),
+    "d1odd": ("xdm1.a", ("c1sckn", "c1sckp")),
+}
+
+# 1.25 Gb/s outputs against the falling edge of their own second-level clock, the middle of their bit
+OUTPUTS = {f"o0{k}": ("c1n", "c1p") for k in range(4)} | {f"o1{k}": ("c1sn", "c1sp") for k in range(4)}
+EDGE_OUTPUTS = {"f0": ("c1n", "c1p"), "f1": ("c1sn", "c1sp")}
+
+INTERFACES = {
+    "sampler_demux12": ("d0flop", "d0chain", "d1flop", "d1chain"),
+    "edge_c1": ("e0flop",),
+    "edge_c1s": ("e1flop",),
+    "demux12_second": ("d0even", "d0odd", "d1even", "d1odd"),
+    "demux14_out": tuple(OUTPUTS),
+    "edge_out": tuple(EDGE_OUTPUTS),
+}
+
+# divided clocks and their ratio to the data clock
+DIVIDED = {"i2ck": 2, "q2ck": 2, "c1ck": 4, "c1sck": 4, "c1": 4, "c1s": 4}
+
+
+def pair(plots, name):
+    """Difference of the nets NAMEp and NAMEn."""
+    return wave(plots, f"v({name}p)") - wave(plots, f"v({name}n)")
+
+
+def margins(time, data, capture, t_from, t_to):
+    """Setup and hold in seconds of a latch whose capture signal rises through zero as it closes."""
+    try:
+        return capture_margins(time, capture, [data], 0.0, t_from, t_to)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
+
+
+def divider_errors(time, reference, divided, ratio, t_from):
+    """Periods of a divided clock that are not ratio reference periods, and periods missing.
+
+    A period counts as wrong when it is off by more than a quarter of a reference period,
+    so a swallowed or an extra edge is one error or more, and a clock that stops counts
+    every period it misses.
+    """
+    edges = crossings(time, reference, 0.0, 1)
+    edges = edges[edges >= t_from]
+    if edges.size < 2 * ratio + 1:
+        raise BlockError(f"the reference clock rises {edges.size} times after {t_from:g} s")
+    period = float(np.median(np.diff(edges)))
+    divided_edges = crossings(time, divided, 0.0, 1)
+    divided_edges = divided_edges[(divided_edges >= edges[0]) & (divided_edges <= edges[-1])]
+    periods = np.diff(divided_edges)
+    wrong = int(np.count_nonzero(np.abs(periods - ratio * period) > period / 4))
+    expected = math.floor((edges[-1] - edges[0]) / (ratio * period))
+    return wrong + max(0, expected - 1 - periods.size)
+
+
+def sent_bits(time, source, unit_interval=UNIT_INTERVAL):
+    """Bits of an NRZ source and the time of each bit's centre, from its own crossings."""
+    changes = crossings(time, source, 0.0)
+    if changes.size < 8:
+        raise BlockError(f"the source changes {changes.size} times")
+    phase = float(np.angle(np.mean(np.exp(2j * np.pi * changes / unit_interval))))
+    first = (phase / (2 * np.pi)) * unit_interval % unit_interval + unit_interval / 2
+    centres = np.arange(first, time[-1], unit_interval)
+    return (np.interp(centres, time, source) > 0).astype(int), centres
+
+
+def stream_errors(samples, sample_times, bits, centres, latencies):
+    """Errors of a demultiplexed output against the sent bits at its best latency, bits compared, and that latency.
+
+    Sample m is taken as the bit latency bits before the one whose centre is nearest
+    to its sample time.
+    """
+    nearest = np.rint((np.asarray(sample_times) - centres[0]) / (centres[1] - centres[0])).astype(int)
+    best = None
+    for latency in latencies:
+        index = nearest - latency
+        valid = (index >= 0) & (index < bits.size)
+        if np.count_nonzero(valid) < 8:
+            continue
+        errors = int(np.count_nonzero(samples[valid] != bits[index[valid]]))
+        if best is None or errors < best[0]:
+            best = (errors, int(np.count_nonzero(valid)), latency)
+    if best is None:
+        raise BlockError("no latency leaves eight samples against the sent bits")
+    return best
+
+
+def dividers(plots):
+    time = record(plots)
+    t_from, t_to = DIVIDERS_START, time[-1]
+    figures = {}
+
+    # setup and hold of every path, in ps
+    setup, hold = {}, {}
+    for path, (data, (rising, falling)) in PATHS.items():
+        capture = wave(plots, f"v({rising})") - wave(plots, f"v({falling})")
+        setup[path], hold[path] = margins(time, pair(plots, data), capture, t_from, t_to)
+    for output, (rising, falling) in (OUTPUTS | EDGE_OUTPUTS).items():
+        capture = wave(plots, f"v({rising})") - wave(plots, f"v({falling})")
+        setup[output], hold[output] = margins(time, pair(plots, output), capture, t_from, t_to)
+    for interface, paths in INTERFACES.items():
+        figures[f"{interface}_setup_ps"] = smallest({path: setup[path] for path in paths})[0] * 1e12
+        figures[f"{interface}_hold_ps"] = smallest({path: hold[path] for path in paths})[0] * 1e12
+
+    # every divided clock against the data clock
+    dck = pair(plots, "dck")
+    figures["divider_errors"] = sum(divider_errors(time, dck, pair(plots, clock), ratio, t_from)
+                                    for clock, ratio in DIVIDED.items())
+
+    # demux14 outputs against the sent PRBS7, each at its best latency
+    bits, centres = sent_bits(time, wave(plots, "v(rxs_p)") - wave(plots, "v(rxs_n)"))
+    errors, compared, phases = 0, 0, set()
+    for output, (rising, falling) in OUTPUTS.items():
+        capture = wave(plots, f"v({rising})") - wave(plots, f"v({falling})")
+        edges = crossings(time, capture, 0.0, 1)
+        edges = edges[edges >= t_from]
+        samples = (np.interp(edges, time, pair(plots, output)) > 0).astype(int)
+        wrong, count, latency = stream_errors(samples, edges, bits, centres, range(0, 64))
+        errors += wrong
+        compared += count
+        nearest = int(np.rint((edges[0] - centres[0]) / UNIT_INTERVAL))
+        phases.add((nearest - latency) % 8)
+    figures["demux14_errors"] = errors
+    figures["demux14_bits"] = compared
+    figures["demux14_streams"] = len(phases)
+    return figures
+
+
+# demux15: converters, div5 and demux15 on a 1.25 GHz clock with PRBS7 at 1.25 Gb/s
+DEMUX15_START = 10e-9
+DEMUX15_BIT = 800e-12
+DEMUX15_FIRST_BIT = 1e-9
+DEMUX15_BITS = 140
+DEMUX15_LATENCIES = range(-14, -4)
+
+
+def edge_times(time, signal, threshold, direction, t_from):
+    found = crossings(time, signal, threshold, direction)
+    return found[found > t_from]
+
+
+def word_errors(word_times, words, bits, first_bit, bit_time, offsets):
+    """Errors at the best latency of five-bit words against the sent bits, the bits compared and that latency.
+
+    Bit b of the word taken at time t holds sent bit floor((t - first_bit) / bit_time) + offset + b.
+    The first word is left out, as it may still hold bits from before the record.
+    """
+    best = None
+    for offset in offsets:
+        errors = compared = 0
+        for word_time, word in zip(word_times[1:], words[1:]):
+            base = math.floor((word_time - first_bit) / bit_time) + offset
+            for b, bit in enumerate(word):
+                if 0 <= base + b < len(bits):
+                    errors += int(bit != bits[base + b])
+                    compared += 1
+        if best is None or errors < best[0]:
+            best = (errors, compared, offset)
+    if best is None or best[1] == 0:
+        raise BlockError("no word lies against the sent bits")
+    return best
+
+
+def demux15(plots):
+    time = record(plots)
+    vdd = wave(plots, "v(vdd_dmx)")
+    middle = vdd[-1] / 2
+    vcc = wave(plots, "v(vcc_ck)")[0]
+    t_from, t_to = DEMUX15_START, time[-1]
+    figures = {}
+
+    def v(node):
+        return wave(plots, f"v({node})")
+
+    shift = [v(f"xdmx.s{k}") for k in range(5)]
+    outputs = [v(f"q{k}") for k in range(5)]
+
+    # received words on each rising CLK250
+    word_times = edge_times(time, v("clk250"), middle, 1, t_from)
+    if word_times.size < 3:
+        raise BlockError(f"CLK250 rises {word_times.size} times after {t_from:g} s")
+    words = [[int(np.interp(t, time, q) > middle) for q in outputs] for t in word_times]
+
+    # sent bits at each bit centre of the ideal source
+    centres = DEMUX15_FIRST_BIT + (np.arange(DEMUX15_BITS) + 0.5) * DEMUX15_BIT
+    bits = (np.interp(centres, time, v("data_source_p")) > vcc - 0.125).astype(int)
+    errors, compared, offset = word_errors(word_times, words, bits, DEMUX15_FIRST_BIT, DEMUX15_BIT, DEMUX15_LATENCIES)
+    figures["errors"] = errors
+    figures["bits"] = compared
+    figures["latency_offset"] = offset
+
+    # margins, in ps
+    try:
+        shift_margins = capture_margins(time, v("xdmx.ckd2"), [v("xdmx.dind")], middle, t_from, t_to)
+        load_margins = capture_margins(time, v("xdmx.lck"), shift, middle, t_from, t_to)
+        enable_margins = capture_margins(time, 2 * middle - v("xdmx.ckd2"), [v("load")], middle, t_from, t_to)
+        clk250_margins = capture_margins(time, v("clk250"), outputs, middle, t_from, t_to)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
+    for name, (setup, hold) in (("shift", shift_margins), ("load", load_margins), ("enable", enable_margins),
+                                ("clk250", clk250_margins)):
+        figures[f"{name}_setup_ps"] = setup * 1e12
+        figures[f"{name}_hold_ps"] = hold * 1e12
+
+    # converted clock: duty cycle and delay from the CML input
+    ck = v("ck")
+    rises = edge_times(time, ck, middle, 1, t_from)
+    falls = edge_times(time, ck, middle, -1, t_from)
+    if rises.size < 3 or falls.size < 2:
+        raise BlockError("the converted clock does not run")
+    highs = [falls[falls > start][0] - start for start in rises[:-1] if np.any(falls > start)]
+    figures["ck_duty_pct"] = 100 * float(np.mean(highs) / np.mean(np.diff(rises)))
+    inputs = edge_times(time, v("ckin_p") - v("ckin_n"), 0.0, 1, 0.0)
+    delays = [start - inputs[inputs < start][-1] for start in rises if np.any(inputs < start)]
+    figures["ck_delay_ps"] = float(np.mean(delays)) * 1e12
+
+    # average supply currents after start-up
+    def drawn_ma(*sources):
+        return -1e3 * sum(time_average(time, wave(plots, f"i({source})"), t_from) for source in sources)
+
+    figures["vcc_ma"] = drawn_ma("vccck", "vccdata")
+    figures["vdd_converters_ma"] = drawn_ma("vddck", "vdddata")
+    figures["vdd_div5_ma"] = drawn_ma("vdddiv")
+    figures["vdd_demux15_ma"] = drawn_ma("vdddmx")
+    return figures
+
+
+# Bias: the cell started from a 1 us supply ramp, with its unit tails on VBN
+STARTUP_FRACTION = 0.95
+
+
+def bias(plots):
+    time = record(plots)
+    tail = -wave(plots, "i(vtail)")
+    final = tail[-1]
+    if not final > 0:
+        raise BlockError(f"the unit tail ends at {final:g} A")
+    reached = np.flatnonzero(tail >= STARTUP_FRACTION * final)
+    vbn, start = wave(plots, "v(vbn)"), wave(plots, "v(xbias.start)")
+    collector, base, emitter = wave(plots, "v(xbias.collector)"), wave(plots, "v(xbias.base)"), wave(plots, "v(xbias.emitter)")
+    return {
+        "itail_ua": final * 1e6,
+        "itail_low_ua": -wave(plots, "i(vlow)")[-1] * 1e6,
+        "vbn_v": vbn[-1],
+        "icc_ua": -wave(plots, "i(vcc_ramp)")[-1] * 1e6,
+        "idd_ua": -wave(plots, "i(vdd_ramp)")[-1] * 1e6,
+        "startup_ns": time[reached[0]] * 1e9,
+
+        # MN1 and the start-up device MN2 are the lv devices; Q1 is diode-connected, Q3 emits to VSS
+        "lv_vmax_v": largest({"mn1 drain": vbn.max(), "mn2 drain": start.max(),
+                              "mn2 gate to drain": np.abs(start - vbn).max()})[0],
+        "hbt_vce_max_v": largest({"q1": base.max(), "q2": (collector - emitter).max(), "q3": collector.max()})[0],
+    }
+
+
+# Rotator: one line a code, printed by the deck
+CODE_LINE = re.compile(r"code (\S+) delay_ps (\S+) duty_pct (\S+) swing_mv (\S+) vcc_ma (\S+)\s*$")
+ROTATOR_CODES = 64
+
+
+def rotator_codes(text):
+    """(delay ps, duty %, swing mV, VCC mA) of every code, from the lines the deck prints."""
+    table = {}
+    for line in text.splitlines():
+        if not line.startswith("code "):
+            continue
+        match = CODE_LINE.match(line)
+        if not match:
+            raise BlockError(f"unread code line: {line.strip()}")
+        try:
+            code, *values = (float(word) for word in match.groups())
+        except ValueError:
+            raise BlockError(f"unread code line: {line.strip()}") from None
+        if code != int(code) or not 0 <= code < ROTATOR_CODES or int(code) in table:
+            raise BlockError(f"code {match[1]} is out of range or given twice")
+        if not all(math.isfinite(value) for value in values):
+            raise BlockError(f"code {int(code)} has a value that is not finite")
+        table[int(code)] = values
+    missing = sorted(set(range(ROTATOR_CODES)) - set(table))
+    if missing:
+        raise BlockError(f"{len(missing)} codes have no line, the first {missing[0]}")
+    return np.array([table[code] for code in range(ROTATOR_CODES)])
+
+
+def rotator(text):
+    table = rotator_codes(text)
+    delays = table[:, 0] * 1e-12
+    if np.any((delays < 0) | (delays >= HALF_RATE_PERIOD)):
+        raise BlockError("a code's delay lies outside one half-rate period")
+    unwrapped = unwrap(delays, HALF_RATE_PERIOD)
+    step = steps(unwrapped, HALF_RATE_PERIOD)
+    return {
+        "inl_deg": float(inl_degrees(unwrapped, HALF_RATE_PERIOD)),
+        "step_max_ps": float(step.max() * 1e12),
+        "step_min_ps": float(step.min() * 1e12),
+        "swing_mvppd": float(table[:, 2].min()),
+        "duty_min_pct": float(table[:, 1].min()),
+        "duty_max_pct": float(table[:, 1].max()),
+        "vcc_ma": float(table[:, 3].mean()),
+    }
+
+
+BENCHES = {
+    "levels": ("levels.raw", levels),
+    "dividers": ("dividers.raw", dividers),
+    "demux15": ("demux15.raw", demux15),
+    "bias": ("bias.raw", bias),
+    "rotator": ("run.log", rotator),
+}
+
+
+def figures_of(bench, folder):
+    name, measure = BENCHES[bench]
+    path = pathlib.Path(folder) / name
+    if not path.is_file():
+        raise BlockError(f"{path} does not exist")
+    if name.endswith(".raw"):
+        try:
+            return measure(read_raw(path))
+        except RawError as error:
+            raise BlockError(str(error)) from None
+    return measure(path.read_text(errors="replace"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", help="default: $SIGNOFF_DIR")
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("rxlane.blocks: give the run's folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 1
+    try:
+        figures = figures_of(arguments.bench, folder)
+    except (BlockError, MeasureError) as error:
+        print(f"rxlane.blocks {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value + 0.0:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,17 +17,22 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, or 
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors, typical corner | 0 in 280 bits compared, 360 simulated | 0 in at least 254 | lane, tt |
+| PRBS7 errors, with the codes the logic trained on the model | 0 in 280 bits compared at each of tt, slow, slow_cold and fast, 360 simulated | 0 in at least 254 | lane, four corners |
+| sampling margin, model against transistors | 5.7, 1.3, 6.8 and 2.5% | 20% | lane, four corners |
 | energy per bit | 22.0 pJ/bit | 24 pJ/bit | lane, tt |
-| eye height at the sampler input, no rail noise | 543 mV | (60 mV at slow with rail noise) | lane, tt |
-| CPU time of the lane deck | 4.4 s a simulated bit, 26 minutes | (12 minutes planned, 25 at most) | lane, tt |
+| eye height at the sampler input, no rail noise | 545 mV | (60 mV at slow with rail noise) | lane, tt |
+| CPU time of the lane deck | 1635 to 2114 s a corner, 4.5 to 5.9 s a simulated bit, on a shared machine | (12 minutes planned, 25 at most) | lane, four corners |
+| trained on the model | at every corner | | model, four corners |
+| estimated BER at plus and minus 200 ppm | below 1e-300 | 1e-12 | model, four corners |
+| sinusoidal jitter tolerated at 2 MHz, with and without +100 ppm | 0.6 UIpp | 0.3 UIpp | model, four corners |
 | largest npn13G2 VCE at VCC 2.625 V | 1.490, 1.443, 1.560 and 1.562 V | 1.6 V | stress, tt, slow, slow_cold, fast |
 | largest voltage across an sg13_lv device at VDD 1.26 V | 1.484, 1.469, 1.522 and 1.491 V | 1.32 V, not met | stress, four corners |
 | logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench |
 | output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset |
-| rotator INL | 1.05, 0.87 and 1.01 deg | 16 deg | rotator, tt, slow, slow_cold |
-| largest rotator step | 3.31, 3.31 and 3.32 ps | 7 ps | rotator, tt, slow, slow_cold |
-| CTLE peaking, codes 0 to 3 | 4.0 to 12.1 dB | | frontend, tt |
+| rotator INL, in the model bench's sweep | 1.37, 0.79 and 0.83 deg | 16 deg | model, tt, slow, slow_cold |
+| largest rotator step, in the model bench's sweep | 3.41, 3.26 and 3.28 ps | 7 ps | model, tt, slow, slow_cold |
+| sampler decisions on a 60 mVppd input at ctle2's common mode | none wrong of 106 to 114 | | sampler, four corners |
+| CTLE peaking, codes 0 to 3, loaded by the four samplers | 3.6 to 11.7 dB | | frontend, tt |
 | largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt) |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
 
@@ -35,7 +40,7 @@ The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the lane at the typical corner with PRBS7 through the channel. The second runs everything CI runs: it netlists every schematic, runs the unit tests, runs the whole sign-off and prints the open items.
+Two commands do all the set-up on a fresh machine. The first runs the main job, the lane at the typical corner: the link model built from the blocks, the logic's training on it, and PRBS7 through the channel with the codes it found. The second runs everything CI runs: it netlists every schematic, runs the unit tests, runs the whole sign-off and prints the open items.
 
 ```
 make lane

@@ -44,26 +44,29 @@ The bit and edge order at D and E is fixed by the divider chain. D0's sampler ta
 
 for j from 0 to 4. The same table, one row a bit, is `doc/bit_order.csv`, which the lane bench, the logic and the model read. E[4:0] are E0's samples and E[9:5] E1's, each in arrival order. E[j] holds the transition after bit 8j + 8 and E[5 + j] the one after bit 8j + 9, so E[4] and E[9] sample after bits 0 and 1 of the next word. `doc/edge_order.csv` lists this, and the lane bench checks it against the edge samples it sees.
 
-## Lane at the typical corner
+## Lane at every corner
 
-The lane deck (`signoff sim signoff/lane.toml lane --corner tt`, every block on transistors from its schematic, every npn13G2 at `selft=0`) drives 360 bits of PRBS7 from the far-end driver through the channel and the pads, with the committed codes of `benches/lane_codes.csv` (phase 0, CTLE code 3, every trim at 16). The 5 GHz clock sources are sinusoidal. The comparison starts two words after the pipeline has filled, 13.5 ns into the run, and the run stops at 41.5 ns, which leaves room for seven words wherever CLK250's edges fall.
+The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one command per corner. It first builds the corner's link model from its blocks on transistors and lets the logic train on it in Icarus (Link model, below), then runs the whole lane deck with the codes the logic found. The deck has every block on transistors from its schematic and every npn13G2 at `selft=0`. It drives 360 bits of PRBS7 from the far-end driver through the channel and the pads, with sinusoidal 5 GHz clock sources. The comparison starts two words after the pipeline has filled, 13.5 ns into the run, and the run stops at 41.5 ns, which leaves room for seven words wherever CLK250's edges fall.
 
-| Figure | Value | Note |
-|---|---|---|
-| bits compared | 280, with no error | seven 40-bit words |
-| edge samples against the edge table | 0 of 33 differ | samples between two equal bits, which must equal them at any clock phase |
-| eye height at the sampler input | 543 mV | no rail noise |
-| mean sampler input, first 127 bits | 2.5 mV | PRBS7 holds one more one than zeros in 127 bits, which gives about +3.4 mV from a clean 0.86 Vppd eye, so the coupling capacitors carry no offset |
-| data clock against the eye centre | -24.4 ps | DCK's crossings against the middle of the open window at the sampler input, negative when early; the samplers' own delay from that crossing to their decision is not measured yet |
-| demux15 shift flops, setup and hold | 451 ps, 215 ps | converter outputs against each demux15's shift clock, the worst of the ten |
-| energy | 22.0 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
-| CPU time | 1570 s, 4.4 s a simulated bit | one ngspice thread |
+| Figure | tt | slow | slow_cold | fast | Note |
+|---|---|---|---|---|---|
+| codes from the logic: phase, CTLE, trims | 10, 3, 16 | 7, 3, 16 | 8, 3, 16 | 12, 3, 16 | every trim at 16, the phase averaged over the last 64 words |
+| bits compared, errors | 280, 0 | 280, 0 | 280, 0 | 280, 0 | seven 40-bit words |
+| edge samples against the edge table, differing | 0 of 38 | 0 of 33 | 0 of 37 | 0 of 30 | samples between two equal bits, which must equal them at any clock phase |
+| eye height at the sampler input | 545 mV | 570 mV | 575 mV | 479 mV | no rail noise |
+| data clock against the eye centre | +7.9 ps | +7.4 ps | +9.5 ps | +4.6 ps | DCK's crossings against the middle of the open window at the sampler input, positive when late |
+| sampling margin, transistors | 251 mV | 268 mV | 272 mV | 236 mV | the smallest sampler input at DCK's crossings, on the side of its bit |
+| sampling margin, model | 265 mV | 265 mV | 290 mV | 242 mV | the corner's pulse superposed for the same bits at the trained code's instant |
+| model against transistors | 5.7% | 1.3% | 6.8% | 2.5% | at most 20% |
+| demux15 shift flops, setup and hold | 452 ps, 215 ps | 543 ps, 132 ps | 560 ps, 111 ps | 391 ps, 272 ps | converter outputs against each demux15's shift clock, before the data delay below |
+| energy | 22.0 pJ/bit | 22.3 pJ/bit | 15.0 pJ/bit | 21.5 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
+| CPU time, model steps and deck | 176 s, 1861 s | 173 s, 1635 s | 188 s, 1987 s | 196 s, 2114 s | one ngspice thread, with the four corners and other runs sharing 8 cores |
 
-These figures come from the lane bench as CI ran it, on a clean clone. An earlier run of the same deck on a busier machine gave the same figures in 1668 CPU s, and it checked the edge table as it stood before, which placed every edge eight bits early and gave 21 differences in 33. The CPU time is down from 4069 s for 470 bits with the first lane's back end and clock sources, but it is still above the 12 CPU minutes the plan allows for a corner and its 25 at most (see the open items).
+These figures come from `signoff sim` runs of the lane bench at the four corners, made together on a busy machine. The energy row of the specification holds at tt alone. The samplers' own delay from DCK's crossing to their decision is not in the model's instant, and the model and the transistors still agree within 7%. The demux15 shift flops had 111 ps of hold at slow_cold against the 150 ps the timing table asks, because the shift clock passes two more CMOS stages than the data. demux15 now holds its data back through two slow inverters (DIND), and the lane bench measures the flops' margins at DIND. A lane run at slow_cold with that delay is quoted in Design failures, and the CI run gives the rest.
 
 ### Phase scan
 
-`make scan` runs the lane deck (schematic) at eight phase codes (0, 8, ... 56) with 160 bits each at tt. Every code decoded its 80 compared bits without error, so at tt the scan finds no edge of the eye to centre on, and code 0 stays in the table until the logic finds the codes on the model.
+`make scan` runs the lane deck (schematic) at eight phase codes (0, 8, ... 56) with 160 bits each at tt, middle trims and CTLE code 3. Every code decoded its 80 compared bits without error, so at tt the scan finds no edge of the eye to centre on. This scan was made before demux15 took its data delay.
 
 ### Bring-up
 
@@ -199,18 +202,24 @@ The current is VT ln 8 over an rppd resistor, so it follows absolute temperature
 
 ## Link model
 
-The link model (`model/`) describes the lane by one pulse response at the sampler input and builds a statistical eye from it over all bit patterns, with Gaussian input noise, random jitter and, where asked, CDR dither and sinusoidal jitter. The model bench (`signoff sim signoff/lane.toml model --corner CORNER`) takes each corner's pulse from a transistor run of the pads, termination and both CTLE stages through the channel, the phase table and the rotator's jitter from the one-transient rotator sweep, and the noise from `.noise` of the front end. The committed sets `model/corners/CORNER.json` come from the same bench run outside signoff with `--write-corner`. The pulse, noise and phase table come from schematic runs, and the margin, opening and BER are the model's. Every rate is an estimate under the noise and jitter in the table.
+The link model (`model/`) describes the lane by one pulse response at the sampler input and builds a statistical eye from it over all bit patterns, with Gaussian input noise, random jitter and, where asked, CDR dither and sinusoidal jitter. The model bench (`signoff sim signoff/lane.toml model --corner CORNER`) takes each corner's pulse from a transistor run of the pads, termination and both CTLE stages through the channel, the phase table and the rotator's jitter from the one-transient rotator sweep, the noise from `.noise` of the front end, and the place of code 0 from the pulse's delay and the sweep's. The logic then trains on that model in Icarus, holds lock at plus and minus 200 ppm, and rides sinusoidal jitter at 2 MHz. The committed sets `model/corners/CORNER.json` come from the same steps run outside signoff with `--write-corner`. The pulse, noise and phase table come from schematic runs, and the margin, opening and BER are the model's. Every rate is an estimate under the noise and jitter in the table.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
 | pulse peak at the sampler input | 349 mV | 363 mV | 421 mV | 322 mV |
 | input noise assumed, from .noise | 1.53 mV rms | 1.50 mV rms | 1.52 mV rms | 1.51 mV rms |
-| random jitter assumed, clock source and rotator | 0.86 ps rms | 0.83 ps rms | 1.03 ps rms | 1.11 ps rms |
+| random jitter assumed, clock source and rotator | 0.87 ps rms | 0.85 ps rms | 1.04 ps rms | 1.15 ps rms |
+| rotator INL, largest step (schematic) | 1.37 deg, 3.41 ps | 0.79 deg, 3.26 ps | 0.83 deg, 3.28 ps | 3.99 deg, 4.17 ps |
+| code 0's sample from the pulse peak | -34.9 ps | -27.5 ps | -29.7 ps | -45.5 ps |
 | vertical margin at 1e-12, at the eye centre | 225 mV | 224 mV | 250 mV | 203 mV |
-| horizontal opening at 1e-12 | 74.5 ps | 72.5 ps | 70.8 ps | 74.1 ps |
-| CPU time of the bench | 161 s | 162 s | 173 s | 184 s |
+| horizontal opening at 1e-12 | 74.4 ps | 72.2 ps | 70.6 ps | 73.7 ps |
+| trained, phase code | 1, 10 | 1, 7 | 1, 8 | 1, 12 |
+| estimated BER at +200 and -200 ppm, the worse | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 |
+| sinusoidal jitter tolerated at 2 MHz, 1e-12 | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
+| the same with the far end at +100 ppm | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
+| CPU time of the bench | 316 s | 294 s | 320 s | 330 s |
 
-The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The sampler offsets are taken as zero until a mismatch run exists, and the figures above carry no CDR dither. The lane's own transistor run is not compared with the model yet.
+The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The sampler offsets are taken as zero until a mismatch run exists, the trim step (1.3 mV) and the lane latency (2 words) are stated assumptions, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
 
 ## Device stress
 

@@ -44,6 +44,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The lv limit is missed all through the CMOS back end at the high supply.** The stress bench finds 1.47 to 1.52 V across sg13_lv devices at every corner with VDD at 1.26 V, which leaves 60 mV for any overshoot. The worst is demux15's load clock gate, whose node between two stacked PMOS has no path to a rail while both are off, so the clock kicks it about 0.25 V above VDD. The dynamic nodes of shift_dff swing up to 0.19 V below ground, and div5, cml2cmos and ctle2's peaking switches overshoot to 1.34 to 1.40 V. Gentler edges and a gate without a floating stack node are the fixes, and the row stays open until they are made.
 
+**The shift flops lost their hold at the slow corners.** With the trained codes the lane bench gave demux15's shift flops 215 ps of hold at tt but 132 ps at slow and 111 ps at slow_cold, against the 150 ps of the timing table, while setup stayed above 390 ps. The shift clock reaches the flops through the one clock converter, its net to ten demux15 and two inverters, and the data through its own converter alone, so the clock falls further behind at slow. The demux15 bench did not show it, because its data and clock keep their own alignment. Each demux15 now delays its data through two inverters of 0.3 um length, about 130 ps at tt and 145 ps at slow_cold, and the lane bench measures the margins at the delayed input.
+
 ## ck_inbuf, pi and clk_buf
 
 **A clock parked at one level skewed the interpolator.** The clock sources sat at one level through the operating point, so npn13G2 self-heating left the pair devices unequally warm, and the pi output showed 41.8% duty and a -30 mV offset that drifted for tens of nanoseconds. The clock sources of every bench now rest at their midpoint through the operating point and start with half an edge, and the duty is 50.0% within 0.07%.
@@ -78,6 +80,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The first divider pattern sampled on the data edges.** The pattern's start put the data clock on the transitions. The bits now start 260 ps in, so the data clock samples mid-bit and the edge clock samples the crossings.
 
+**The rotator sweep ran on other clocks than the lane.** The model bench stepped the rotator on PWL clocks with 37.5 ps ramps, while the lane deck's sources are sinusoidal, so the phase table and the place of code 0 came from a clock the lane never sees. The sweep now uses the lane deck's sources, and its INL at tt moved from 1.03 to 1.37 deg.
+
 ## Netlisting
 
 **selft=0 on a kit symbol's instance never reached the netlist.** The kit's npn13G2 symbol writes only Nx, so an attribute added on the instance is dropped. Our own symbol in `cells/symbols/` writes `selft=0` in its simulation format and keeps the kit's LVS format, and every schematic places it.
@@ -111,3 +115,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **The stress deck stopped without a path to ground on some nodes.** The whole-lane deck at VCC 2.625 V stopped on "timestep too small" at 3.15 ns at tt, also with ITL4 raised to 100. Nodes left floating are the likely cause, such as ctle1's main emitters while CAL is high and the dynamic nodes of the back end. The stress deck puts 10 Gohm from every node to ground (`rshunt`), and over the 1.5 to 3.14 ns that both decks ran, the largest figures agreed within 0.3 mV.
 
 **The lane bench refused its own last instant.** The energy window ran to the requested stop time, which lies a rounding error past the last point of the record, so the measurement rejected a complete run. The window now ends at the record's last point.
+
+## Link model
+
+**A change of jitter amplitude made the data jump.** The word source first applied a new sinusoidal jitter amplitude at the first word after the sine's zero, up to 4 ns late, which at a 24 ns jitter period moved every bit of that word by 17 ps. Its test caught it. The new amplitude now starts at the first bit after the zero, so at 2 MHz and 2 UIpp no bit moves by more than 0.13 ps.
+

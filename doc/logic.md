@@ -110,6 +110,8 @@ The bench drives CLK250 at 4 ns and REFCLK at 9.998 ns, so REFCLK's edges walk a
 
 The last run printed `failures = 0`, `cases = 10` and `cpu_s = 167.0`. The two ppm cases take about 30 s each and the typical case 41 s, since it runs CLK250 through the whole 3.2 ms wait.
 
+The model bench and the lane bench run a third module, `benches/logic/test_training.py`, on each corner's model rather than the committed typical one. Its cases bring the lane up, hold it at plus and minus 200 ppm, and sweep sinusoidal jitter at 2 MHz, and they hand the instants the lane sampled to the link model, which turns them into the estimated BER of each case (Link model, Training). The train case also gives the codes the lane deck runs with, the trims when CAL falls and the phase code averaged over the last 64 words.
+
 The reset test starts at time zero with every flop unknown, first checks that it can see those unknowns on the outputs, then holds RESET_N low for 200 ns with both clocks running and the lane inputs at zero, and releases it for another 400 ns. Each of the 91 output bits is one case, and a bit fails if it is X or Z at the end of reset or 400 ns later. The last run printed `unknown_bits = 0` and `checked_bits = 91` in 1.9 CPU seconds.
 
 Yosys (`read_slang rtl/*.sv --top lane_logic; synth -top lane_logic`) maps the logic to 4964 generic cells, 999 of them flip-flops. The stock OpenROAD flow has not been run on it yet, so there is no slack or routing figure.
