@@ -68,4 +68,4 @@ The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, w
 
 ## Status
 
-This is the first lane. Every block is a first cut, and the whole lane carries PRBS7 through the channel at the typical corner with no error. The logic is built and trains the lane on the link model at the typical corner in its own bench, but the lane bench does not yet run that training, so the other corners still wait for their codes. The lane deck now costs about 26 CPU minutes at tt, still above the 12 the plan allows, and a whole CI run takes about 33 minutes on 8 cores. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end at every corner. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane. Every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found, with no error in 280 bits. The model agrees with the transistors on the sampling margin within 7%. The lane deck costs 27 to 35 CPU minutes a corner, above the 12 the plan allows and the 25 it allows at most. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end, the div2 follower sinks lose their headroom at the slow corners, and nothing is drawn yet. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

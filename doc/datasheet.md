@@ -62,7 +62,7 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one com
 | energy | 22.0 pJ/bit | 22.3 pJ/bit | 15.0 pJ/bit | 21.5 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
 | CPU time, model steps and deck | 176 s, 1861 s | 173 s, 1635 s | 188 s, 1987 s | 196 s, 2114 s | one ngspice thread, with the four corners and other runs sharing 8 cores |
 
-These figures come from `signoff sim` runs of the lane bench at the four corners, made together on a busy machine. The energy row of the specification holds at tt alone. The samplers' own delay from DCK's crossing to their decision is not in the model's instant, and the model and the transistors still agree within 7%. The demux15 shift flops had 111 ps of hold at slow_cold against the 150 ps the timing table asks, because the shift clock passes two more CMOS stages than the data. demux15 now holds its data back through two slow inverters (DIND), and the lane bench measures the flops' margins at DIND. A lane run at slow_cold with that delay is quoted in Design failures, and the CI run gives the rest.
+These figures come from `signoff sim` runs of the lane bench at the four corners, made together on a busy machine. The energy row of the specification holds at tt alone. The samplers' own delay from DCK's crossing to their decision is not in the model's instant, and the model and the transistors still agree within 7%. The demux15 shift flops had 111 ps of hold at slow_cold against the 150 ps the timing table asks, because the shift clock passes two more CMOS stages than the data. demux15 now holds its data back through two slow inverters (DIND), and the lane bench measures the flops' margins at DIND. Rerun with that delay at slow_cold, the lane gave the flops 416 ps of setup and 229 ps of hold at DIND, with its other figures unchanged.
 
 ### Phase scan
 
@@ -119,11 +119,11 @@ The channel is our own model of 40 cm of FR-4 stripline, a scikit-rf RLGC line w
 
 ## Block benches
 
-Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER`, schematic, with every npn13G2 at `selft=0`. Each bench also prints `npn_self_heating`, which was 0 in every run.
+Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER`, schematic, with every npn13G2 at `selft=0`. Each bench also prints `npn_self_heating`, which was 0 in every run. The benches run on an ideal 100 uA bias, except bench `sampler`, which runs on the bias cell. The plan's margins among these figures are the project's own rows in the sign-off configuration, and `rxlane/blocks.py` measures them from each run's waveforms.
 
 ### Front end
 
-Bench `frontend` runs pads, termination and both CTLE stages. Peaking is the gain at 5 GHz over the gain at 10 MHz, both referred to the pad, with 120 fF a side of sampler and wire load.
+Bench `frontend` runs pads, termination and both CTLE stages, loaded by the four samplers on 60 fF a side of bus wire. Peaking is the gain at 5 GHz over the gain at 10 MHz, both referred to the pad. The table was taken with 120 fF a side standing in for the samplers. With the samplers in place, tt gives 0.23 dB of low-frequency gain and 3.6, 7.6, 7.8 and 11.7 dB of peaking, and slow gives -0.49 dB and 4.6, 8.4, 8.1 and 11.9 dB, with the common mode, currents and compression within 0.1 dB or 1 mV of the table.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
@@ -153,7 +153,7 @@ Bench `rotator` runs the rotator alone (two ck_inbuf, one pi, one clk_buf with 1
 
 The specification holds INL and step with the extracted interpolator at the slow corners, and that interpolator does not exist yet.
 
-The model bench (below) steps the same circuit (schematic) through its 64 codes in one transient and gives INL 1.03, 0.93, 1.02 and 3.76 deg and largest steps 3.32, 3.32, 3.33 and 4.11 ps at tt, slow, slow_cold and fast. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
+The model bench (below) steps the same circuit (schematic) through its 64 codes in one transient on the lane's sinusoidal clocks and gives INL 1.37, 0.79, 0.83 and 3.99 deg and largest steps 3.41, 3.26, 3.28 and 4.17 ps at tt, slow, slow_cold and fast. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
 
 ### CML latch levels
 
@@ -168,7 +168,10 @@ Bench `levels` runs a div2 toggling at 5 GHz into a second div2. Swings include 
 | data pair VCE, VBC at most | 0.868 V, 0.244 V | 0.811 V, 0.255 V | 0.931 V, 0.241 V | 0.907 V, 0.233 V |
 | hold pair VCE, VBC at most | 0.865 V, 0.255 V | 0.810 V, 0.264 V | 0.926 V, 0.254 V | 0.908 V, 0.250 V |
 | clock pair VCE at most | 1.237 V | 1.209 V | 1.289 V | 1.250 V |
-| follower VCE at most | 1.156 V | 1.113 V | 1.211 V | 1.190 V |
+| follower VCE at most, I and Q followers | 1.158 V | | | |
+| follower sink drain, lowest | 0.416 V | 0.297 V | 0.245 V | 0.557 V |
+
+The follower sinks need 0.3 V, which they miss at slow and slow_cold (Block interfaces, Signal levels, and the open items).
 
 ### Timing margins
 
@@ -182,10 +185,11 @@ Setup and hold from bench `dividers` (PRBS7 into four samplers, both dividers, C
 | demux12 first to second level | 203, 188 ps | 204, 185 ps | 203, 187 ps | 202, 191 ps | |
 | demux14 outputs against the middle of their bit | 368, 428 ps | 360, 435 ps | 366, 430 ps | 376, 422 ps | 150 ps each at cml2cmos |
 | edge-flop outputs against the middle of their bit | 378, 419 ps | 373, 424 ps | 376, 421 ps | 384, 414 ps | 150 ps each at cml2cmos |
+| demux15 data to shift flops, before the data delay | 528, 253 ps | 605, 182 ps | 604, 185 ps | 477, 303 ps | 150 ps each |
 | demux15 shift to load register | 406, 375 ps | 390, 383 ps | 368, 406 ps | 412, 372 ps | 300 ps each |
 | Q outputs to CLK250 | 1890, 2059 ps | 1866, 2063 ps | 1885, 2040 ps | 1911, 2053 ps | 1.5 ns each |
 
-Bench `demux15` also sends 125 bits through the converters, div5 and demux15 at each corner with no error.
+Bench `demux15` also sends 125 bits through the converters, div5 and demux15 at each corner with no error. With demux15's data delay in place the shift flops get 476 ps of setup and 302 ps of hold at slow_cold, measured at DIND; the other corners have not been rerun in this bench. The bench's alignment of data and clock is its own, and the lane bench measures the same margins in the lane (Lane at every corner).
 
 ### Bias
 

@@ -44,7 +44,7 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The lv limit is missed all through the CMOS back end at the high supply.** The stress bench finds 1.47 to 1.52 V across sg13_lv devices at every corner with VDD at 1.26 V, which leaves 60 mV for any overshoot. The worst is demux15's load clock gate, whose node between two stacked PMOS has no path to a rail while both are off, so the clock kicks it about 0.25 V above VDD. The dynamic nodes of shift_dff swing up to 0.19 V below ground, and div5, cml2cmos and ctle2's peaking switches overshoot to 1.34 to 1.40 V. Gentler edges and a gate without a floating stack node are the fixes, and the row stays open until they are made.
 
-**The shift flops lost their hold at the slow corners.** With the trained codes the lane bench gave demux15's shift flops 215 ps of hold at tt but 132 ps at slow and 111 ps at slow_cold, against the 150 ps of the timing table, while setup stayed above 390 ps. The shift clock reaches the flops through the one clock converter, its net to ten demux15 and two inverters, and the data through its own converter alone, so the clock falls further behind at slow. The demux15 bench did not show it, because its data and clock keep their own alignment. Each demux15 now delays its data through two inverters of 0.3 um length, about 130 ps at tt and 145 ps at slow_cold, and the lane bench measures the margins at the delayed input.
+**The shift flops lost their hold at the slow corners.** With the trained codes the lane bench gave demux15's shift flops 215 ps of hold at tt but 132 ps at slow and 111 ps at slow_cold, against the 150 ps of the timing table, while setup stayed above 390 ps. The shift clock reaches the flops through the one clock converter, its net to ten demux15 and two inverters, and the data through its own converter alone, so the clock falls further behind at slow. The demux15 bench did not show it, because its data and clock keep their own alignment. Each demux15 now delays its data through two inverters of 0.3 um length, about 130 ps at tt and 145 ps at slow_cold, and the lane bench measures the margins at the delayed input. Rerun at slow_cold (`signoff sim signoff/lane.toml lane --corner slow_cold`), the lane gave 416 ps of setup and 229 ps of hold, with no error in 280 bits.
 
 ## ck_inbuf, pi and clk_buf
 
