@@ -169,9 +169,9 @@ Bench `levels` runs a div2 toggling at 5 GHz into a second div2. Swings include 
 | hold pair VCE, VBC at most | 0.865 V, 0.255 V | 0.810 V, 0.264 V | 0.926 V, 0.254 V | 0.908 V, 0.250 V |
 | clock pair VCE at most | 1.237 V | 1.209 V | 1.289 V | 1.250 V |
 | follower VCE at most, I and Q followers | 1.158 V | | | |
-| follower sink drain, lowest | 0.416 V | 0.297 V | 0.245 V | 0.557 V |
+| follower sink drain, lowest | 0.649 V | 0.521 V | 0.458 V | 0.782 V |
 
-The follower sinks need 0.3 V, which they miss at slow and slow_cold (Block interfaces, Signal levels, and the open items).
+The follower sinks need 0.3 V. With the first 1 V drop resistors they reached only 0.297 V at slow and 0.245 V at slow_cold, and the drop is now 0.7 V. The sink drain row comes from the run after that change, and the other rows from the run before it, which the change does not touch.
 
 ### Timing margins
 

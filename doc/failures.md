@@ -82,6 +82,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The rotator sweep ran on other clocks than the lane.** The model bench stepped the rotator on PWL clocks with 37.5 ps ramps, while the lane deck's sources are sinusoidal, so the phase table and the place of code 0 came from a clock the lane never sees. The sweep now uses the lane deck's sources, and its INL at tt moved from 1.03 to 1.37 deg.
 
+**The div2 follower sinks ran out of headroom at the slow corners.** Each follower's sink hangs below a drop resistor that carries the PTAT tail current, and 1 V of drop at tt left the sink drain at 0.297 V at slow and 0.245 V at slow_cold in bench levels, under the 0.3 V a sink needs. The follower's highest level at VCC 2.625 V asks for at least 0.45 V of drop to keep the sink under 1.32 V, so the drop is now 0.7 V, and the sinks sit at 0.46 to 0.78 V over the four corners.
+
 ## Netlisting
 
 **selft=0 on a kit symbol's instance never reached the netlist.** The kit's npn13G2 symbol writes only Nx, so an attribute added on the instance is dropped. Our own symbol in `cells/symbols/` writes `selft=0` in its simulation format and keeps the kit's LVS format, and every schematic places it.
