@@ -134,6 +134,15 @@ def figures(params, results):
     return found, tables
 
 
+def report(found, tables):
+    """Figures on stdout, one a line, and each jitter step on stderr."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    for figure, table in tables.items():
+        for uipp, value, good in table:
+            print(f"# {figure}: {uipp:g} UIpp, log10 BER {value:.3g}, {'held' if good else 'lost'}", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="parameter set of the corner")
@@ -146,11 +155,7 @@ def main(argv=None):
         found, tables = figures(params, results)
     except TrainingError as error:
         raise SystemExit(str(error)) from None
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    for figure, table in tables.items():
-        for uipp, value, good in table:
-            print(f"# {figure}: {uipp:g} UIpp, log10 BER {value:.3g}, {'held' if good else 'lost'}", file=sys.stderr)
+    report(found, tables)
     return 0
 
 
