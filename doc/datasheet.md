@@ -128,15 +128,15 @@ Bench `frontend` runs pads, termination and both CTLE stages, loaded by the four
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
 | low-frequency gain | 0.29 dB | -0.35 dB | 0.59 dB | 0.90 dB |
-| peaking, codes 0, 1, 2, 3 | 4.0, 7.9, 8.1, 12.1 dB | 5.0, 8.8, 8.5, 12.3 dB | 5.0, 9.1, 9.2, 13.3 dB | 3.0, 6.7, 7.2, 10.9 dB |
-| 1 dB compression at the input, 100 MHz | 1416 mVppd | 1484 mVppd | 1371 mVppd | 1361 mVppd |
+| peaking, codes 0, 1, 2, 3 | 4.0, 7.9, 8.1, 12.0 dB | 5.0, 8.8, 9.0, 12.9 dB | 4.9, 9.1, 9.4, 13.5 dB | 3.0, 6.7, 6.7, 10.4 dB |
+| 1 dB compression at the input, 100 MHz | 1409 mVppd | 1476 mVppd | 1364 mVppd | 1356 mVppd |
 | VTERM | 1.992 V | 1.879 V | 1.893 V | 2.096 V |
-| ctle2 output common mode | 2.192 V | 2.057 V | 2.060 V | 2.325 V |
-| VCC current, pads to ctle2 | 6.99 mA | 6.66 mA | 6.56 mA | 7.34 mA |
+| ctle2 output common mode | 2.193 V | 2.058 V | 2.062 V | 2.326 V |
+| VCC current, pads to ctle2 | 6.98 mA | 6.65 mA | 6.54 mA | 7.32 mA |
 | largest npn13G2 VCE, 800 mVppd input | 1.31 V | 1.23 V | 1.38 V | 1.40 V |
-| largest lv device voltage | 0.84 V | 0.74 V | 0.64 V | 0.96 V |
+| largest lv device voltage | 0.82 V | 0.71 V | 0.64 V | 0.93 V |
 
-The fast corner runs VCC at 2.625 V and VDD at 1.26 V, so its column is the high-supply case for this bench. Bench `term_powerup` shows the pads settling within 50 mV of VTERM 1.50 ms after power-up at tt, so offset trim must wait for that.
+The fast corner runs VCC at 2.625 V and VDD at 1.26 V, so its column is the high-supply case for this bench. ctle2's peaking switches are 25 um wide, so that the peaking current keeps their drains within 60 mV of VSS, and its MIMs were shrunk to hold the peaking at tt. The narrower switches before gave 8.5 and 12.3 dB for codes 2 and 3 at slow and 7.2 and 10.9 dB at fast, so the peaking now varies less over the corners. Bench `term_powerup` shows the pads settling within 50 mV of VTERM 1.50 ms after power-up at tt, so offset trim must wait for that.
 
 ### Rotator
 
@@ -186,8 +186,8 @@ Setup and hold from bench `dividers` (PRBS7 into four samplers, both dividers, C
 | demux14 outputs against the middle of their bit | 368, 428 ps | 360, 435 ps | 366, 430 ps | 376, 422 ps | 150 ps each at cml2cmos |
 | edge-flop outputs against the middle of their bit | 378, 419 ps | 373, 424 ps | 376, 421 ps | 384, 414 ps | 150 ps each at cml2cmos |
 | demux15 data to shift flops, before the data delay | 528, 253 ps | 605, 182 ps | 604, 185 ps | 477, 303 ps | 150 ps each |
-| demux15 shift to load register | 406, 375 ps | 390, 383 ps | 368, 406 ps | 412, 372 ps | 300 ps each |
-| Q outputs to CLK250 | 1890, 2059 ps | 1866, 2063 ps | 1885, 2040 ps | 1911, 2053 ps | 1.5 ns each |
+| demux15 shift to load register | 406, 375 ps | 387, 390 ps | 363, 414 ps | 408, 378 ps | 300 ps each |
+| Q outputs to CLK250 | 1911, 2041 ps | 1907, 2029 ps | 1919, 2014 ps | 1930, 2036 ps | 1.5 ns each |
 
 Bench `demux15` also sends 125 bits through the converters, div5 and demux15 at each corner with no error. With demux15's data delay in place the shift flops get 476 ps of setup and 302 ps of hold at slow_cold, measured at DIND; the other corners have not been rerun in this bench. The bench's alignment of data and clock is its own, and the lane bench measures the same margins in the lane (Lane at every corner).
 
@@ -231,11 +231,13 @@ Bench `stress` (`signoff sim signoff/lane.toml stress --corner CORNER`, schemati
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| largest npn13G2 VCE | 1.490 V | 1.443 V | 1.560 V | 1.562 V | 1.6 V |
-| largest voltage across an sg13_lv device | 1.484 V | 1.469 V | 1.522 V | 1.491 V | 1.32 V |
-| CPU time | 474 s | 397 s | 407 s | 482 s | |
+| largest npn13G2 VCE | 1.504 V | 1.443 V | 1.558 V | 1.561 V | 1.6 V |
+| largest voltage across an sg13_lv device | 1.351 V | 1.350 V | 1.396 V | 1.352 V | 1.32 V |
+| CPU time | 360 s | 470 s | 434 s | 495 s | |
 
-The VCE figure is set by ctle1's input pair at tt, slow_cold and fast and by a clk_buf input device at slow. The lv limit is missed at every corner, and it stays open. The worst device is in demux15's load clock gate, where the node between the two stacked PMOS has no path to either rail while both are off, and the clock kicks it about 0.25 V above VDD every cycle. The dynamic nodes of shift_dff swing up to 0.19 V below ground for the same reason, and div5, cml2cmos and ctle2's peaking switches overshoot the rails by enough to reach 1.34 to 1.40 V. With VDD at 1.26 V the limit leaves 60 mV for any overshoot, so the CMOS back end needs gentler edges or no floating stack nodes.
+The VCE figure is set by ctle1's input pair at tt, slow_cold and fast and by a clk_buf input device at slow. The lv limit is still missed at every corner, and it stays open. With VDD at 1.26 V it leaves 60 mV for any overshoot, and the worst device is now the master gate of a load_dff, whose drain and gate sit on two nodes that each overshoot a rail at the same instant. Its drain is a shift flop's output, carried 40 to 65 mV above VDD through the output inverter's gate to drain capacitance, and its gate is LCKB, carried 50 to 70 mV below ground by LCK's falling edge. Next come div5's keeper and clock phase nodes, with 1.32 to 1.35 V, and slow_cold is the worst corner for all of them.
+
+The back end has no floating stack node any more. demux15's load clock PMOS takes its source from the enable latch's own inverter, and the complementary clock phases of demux15 and div5 cross within about 10 ps of each other, through an always-on transmission gate in the leading phase, so the clock feedthrough of one phase no longer reaches a dynamic node alone. The dynamic nodes of shift_dff and load_dff now stay within 50 mV of the rails, where they reached 0.18 V. cml2cmos reaches 1.30 to 1.31 V and ctle2 1.30 to 1.32 V (1.3197 V at slow, its switches). ctle1's peaking switches (1.326 V at slow) and its CAL inverter (1.335 V at slow_cold) are also over the limit, with the same causes as ctle2's switches and the back end's fast edges.
 
 ## Logic
 

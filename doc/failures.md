@@ -122,3 +122,16 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **A change of jitter amplitude made the data jump.** The word source first applied a new sinusoidal jitter amplitude at the first word after the sine's zero, up to 4 ns late, which at a 24 ns jitter period moved every bit of that word by 17 ps. Its test caught it. The new amplitude now starts at the first bit after the zero, so at 2 MHz and 2 UIpp no bit moves by more than 0.13 ps.
 
+## Device voltage at the high supply
+
+**Reordering the load clock gate's stack only moved the kick.** With the enable PMOS on top, the node between the two PMOS was held while the gate was open, but ENB rose while the clock PMOS was already off and kicked the node 0.24 V above VDD once a word. The clock PMOS now takes its source from ENF, the enable latch's own inverter output, widened to 0.5/1.5 um to carry LCK's current, so the gate has no stack node and one device fewer.
+
+**The shift flops' dynamic nodes took one clock phase's feedthrough alone.** CKD1 led CKD2 by a whole inverter, 38 ps at fast, so at each clock edge one gate of a transmission pair moved while the other stood still, and M and S left the rails by up to 0.18 V. CKD1 now passes an always-on transmission gate that brings the two phases within about 10 ps of each other. The master gate is minimum, the slave NMOS, which turns off last while S holds a zero, is 0.25 um, and larger inverters behind M and S add gate capacitance. div5's four flops got the same delay gate and narrower gates, and load_dff a minimum master gate and a larger master inverter.
+
+**The slower shift flops moved the load register's window.** The changes above delay the shift flops' outputs by about 25 ps at tt, and the load register's setup fell to 377 ps while its hold rose to 406 ps. The load clock's PMOS now sets the rise of LCK, and at 0.85 um it puts the window back at 406 and 375 ps at tt. The shift flops slowed more than LCK at the other corners, so there the setup is 3 to 5 ps short of what it was and the hold 6 to 8 ps longer (387 and 390 ps at slow, 363 and 414 ps at slow_cold, 408 and 378 ps at fast).
+
+**Delaying the load clock to meet its complement made load_dff worse.** A transmission gate in LCK's path, as for CKD1, gave LCK a slow edge against a sharp LCKB, and load_dff's master node went 0.10 V below ground. LCK drives the load flops straight from the gate.
+
+**Fast edges into light loads overshot the rails.** Inverters that drive little more than a transmission gate, such as div5's second clock phases and cml2cmos's output stage on a data line, passed their input's edge on through the gate to drain capacitance and overshot by 50 to 100 mV. Smaller predrivers give gentler edges. div5's clock inverters went from 0.5/1 um to 0.3/0.6 and 0.2/0.4 um, and cml2cmos's last predriver from 2.5/5 um to 0.75/1.5 um, which adds about 35 ps to the converter at tt for clock and data alike. The same recipe does not work everywhere. Smaller master inverters in div5 and load_dff, or larger keeper inverters in div5, made their own outputs overshoot more.
+
+**ctle2's peaking current pulled its switches' drains below ground.** With code 3 and 800 mVppd at the pads, the current through the switched MIM dropped about 0.1 V across the 10 um switch, and the switch's 1.26 V gate saw up to 1.38 V to its drain. Switches of 25 um move the drain about half as far. The MIMs shrank (the switched ones from 341 to 281 fF, the fixed ones from 139 to 130 fF), so the peaking stays within 0.5% of what it was at every code at tt. The stiffer network lets the emitters swing 15 mV higher, so each tail's drop resistor grew from 1.5 to 1.6 um to keep the tail drain under 1.32 V. The switch's own resistance was part of the response, though. At slow the peaking of codes 2 and 3 rose by 0.5 dB, and at tt the lane's eye fell from 543 to 511 mV and the model's pulse peak from 349 to 337 mV. A narrower switch behind a series rppd would keep the old resistance and still hold the drain near VSS, and it has not been tried yet. ctle1 has the same switch.
