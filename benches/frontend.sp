@@ -156,10 +156,18 @@ print cal_gain_lf_db
 alterparam calbit=0
 alterparam held=1
 set index = 0
+set short = 0
 foreach level 0.1 0.4 0.8 1.2 1.6 2.0
   alterparam amp=$level
   reset
   tran 20p 30n
+
+  * a run that stopped early is counted, so that its figures never pass unseen
+  let reached = vecmax(time)
+  if reached < 29.9e-9
+    let more = $short + 1
+    set short = $&more
+  end
   let t1 = vecmin(v(xctle1.tp))
   let t2 = vecmin(v(xctle2.tp))
   let tail = (t1+t2-abs(t1-t2))/2
@@ -217,7 +225,8 @@ while k < 6
 end
 let tail_800mv_v = $tail_2
 let vce_800mv_v = $vce_2
-print compression_800mv_db p1db_mvppd tail_800mv_v vce_800mv_v
+let compression_short_runs = $short
+print compression_800mv_db p1db_mvppd tail_800mv_v vce_800mv_v compression_short_runs
 .endc
 
 .end

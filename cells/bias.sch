@@ -95,6 +95,15 @@ m=1
 C {lab_pin.sym} 320 -80 0 1 {name=l23 sig_type=std_logic lab=emitter}
 C {lab_pin.sym} 320 -20 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {VT ln 8 / 50 uA, set for 100 uA per unit tail at 27 C} 260 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 440 -50 0 0 {name=C2
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 440 -80 0 1 {name=l50 sig_type=std_logic lab=emitter}
+C {lab_pin.sym} 440 -20 0 1 {name=l51 sig_type=std_logic lab=VSS}
+T {about 150 fF on the emitter node, without which the lane's transient stopped in Q2 at tt} 380 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=MN1
 l=0.5u
 w=4u

@@ -344,7 +344,7 @@ C {lab_pin.sym} 280 1140 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {taper} 305 1095 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1140 0 0 {name=M21
 l=0.13u
-w=0.75u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -354,10 +354,10 @@ C {lab_pin.sym} 540 1110 0 1 {name=l97 sig_type=std_logic lab=V}
 C {lab_pin.sym} 500 1140 0 0 {name=l98 sig_type=std_logic lab=W}
 C {lab_pin.sym} 540 1170 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1140 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {small, a slow edge on V keeps OUT from overshooting the rails} 565 1095 0 0 0.15 0.15 {}
+T {taper} 565 1095 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1140 0 0 {name=M22
 l=0.13u
-w=1.5u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -65,36 +65,36 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RE w=2u l=1.89u model=rppd body=VSS spicepr
 C {lab_pin.sym} 0 -30 0 0 {name=l37 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 0 30 0 0 {name=l38 sig_type=std_logic lab=EN}
 T {280 ohm, unity gain into the sampler bus} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CFIXP model=cap_cmim w=9.2u l=9.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CFIXP model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l39 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 200 30 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {130 fF, half of the code 0 peaking with the switches' off capacitance} 160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CFIXN model=cap_cmim w=9.2u l=9.2u m=1 spiceprefix=X}
+T {139 fF, half of the code 0 peaking} 160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CFIXN model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l41 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 400 30 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CPKP model=cap_cmim w=13.6u l=13.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CPKP model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l43 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 600 30 0 0 {name=l44 sig_type=std_logic lab=SWP}
-T {281 fF, about 4 dB more at 5 GHz with the wide switches} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CPKN model=cap_cmim w=13.6u l=13.6u m=1 spiceprefix=X}
+T {341 fF, about 4 dB more at 5 GHz} 560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CPKN model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l45 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 800 30 0 0 {name=l46 sig_type=std_logic lab=SWN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MPKP l=0.13u w=25u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MPKP l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 2 0 {name=l47 sig_type=std_logic lab=SWP}
 C {lab_pin.sym} 580 200 0 0 {name=l48 sig_type=std_logic lab=PEAK}
 C {lab_pin.sym} 620 230 2 0 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 200 2 0 {name=l50 sig_type=std_logic lab=VSS}
-T {source at VSS so a 1.2 V gate turns it on, wide so the peaking current pulls its drain at most 60 mV below VSS} 560 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MPKN l=0.13u w=25u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {source at VSS so a 1.2 V gate turns it on} 560 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MPKN l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 2 0 {name=l51 sig_type=std_logic lab=SWN}
 C {lab_pin.sym} 780 200 0 0 {name=l52 sig_type=std_logic lab=PEAK}
 C {lab_pin.sym} 820 230 2 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 200 2 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RDROPP w=2u l=1.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RDROPP w=2u l=1.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l55 sig_type=std_logic lab=EP}
 C {lab_pin.sym} 0 430 0 0 {name=l56 sig_type=std_logic lab=TP}
-T {drops about 0.43 V, keeps the tail drain under 1.32 V while the emitters swing} -40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RDROPN w=2u l=1.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {drops 0.4 V, keeps the tail drain under 1.32 V} -40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RDROPN w=2u l=1.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l57 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 200 430 0 0 {name=l58 sig_type=std_logic lab=TN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTAILP l=0.5u w=4u ng=1 m=17 model=sg13_lv_nmos spiceprefix=X}

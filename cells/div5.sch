@@ -16,85 +16,59 @@ T {steady at its enable latch. CLK250 rises three clocks after the state that pr
 T {state flop Q0, D0 = nor(Q1, Q2)} -40 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MA1
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=ACKE}
+C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=ACKN}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {clock inverter, one gate load on CK, small for a gentle edge} 45 -345 0 0 0.15 0.15 {}
+T {clock inverter, one gate load on CK} 45 -345 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=MA2
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 280 -270 0 1 {name=l5 sig_type=std_logic lab=ACKE}
+C {lab_pin.sym} 280 -270 0 1 {name=l5 sig_type=std_logic lab=ACKN}
 C {lab_pin.sym} 240 -300 0 0 {name=l6 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 280 -330 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -300 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {pmos twice the nmos for a centred trip} 305 -345 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -300 0 0 {name=MA3
 l=0.13u
-w=0.2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 540 -330 0 1 {name=l9 sig_type=std_logic lab=ACKP}
-C {lab_pin.sym} 500 -300 0 0 {name=l10 sig_type=std_logic lab=ACKE}
+C {lab_pin.sym} 500 -300 0 0 {name=l10 sig_type=std_logic lab=ACKN}
 C {lab_pin.sym} 540 -270 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {second clock phase, small so its edge stays gentle} 565 -345 0 0 0.15 0.15 {}
+T {second clock phase} 565 -345 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -300 0 0 {name=MA4
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 800 -270 0 1 {name=l13 sig_type=std_logic lab=ACKP}
-C {lab_pin.sym} 760 -300 0 0 {name=l14 sig_type=std_logic lab=ACKE}
+C {lab_pin.sym} 760 -300 0 0 {name=l14 sig_type=std_logic lab=ACKN}
 C {lab_pin.sym} 800 -330 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 -300 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {second clock phase} 825 -345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -300 0 0 {name=MADN
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 -330 0 1 {name=l389 sig_type=std_logic lab=ACKE}
-C {lab_pin.sym} 1020 -300 0 0 {name=l390 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 -270 0 1 {name=l391 sig_type=std_logic lab=ACKN}
-C {lab_pin.sym} 1060 -300 0 1 {name=l392 sig_type=std_logic lab=VSS}
-T {delay gate, holds ACKN back to cross with ACKP} 1085 -345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=MADP
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 -270 0 1 {name=l393 sig_type=std_logic lab=ACKE}
-C {lab_pin.sym} 1280 -300 0 0 {name=l394 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 -330 0 1 {name=l395 sig_type=std_logic lab=ACKN}
-C {lab_pin.sym} 1320 -300 0 1 {name=l396 sig_type=std_logic lab=VDD}
-T {delay gate} 1345 -345 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MA5
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -104,10 +78,10 @@ C {lab_pin.sym} 20 -150 0 1 {name=l17 sig_type=std_logic lab=D0}
 C {lab_pin.sym} -20 -120 0 0 {name=l18 sig_type=std_logic lab=ACKN}
 C {lab_pin.sym} 20 -90 0 1 {name=l19 sig_type=std_logic lab=AM}
 C {lab_pin.sym} 20 -120 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {master input gate, open while CK is low, narrow against clock feedthrough} 45 -165 0 0 0.15 0.15 {}
+T {master input gate, open while CK is low} 45 -165 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -120 0 0 {name=MA6
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -198,7 +172,7 @@ C {lab_pin.sym} 800 60 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {keeper gate} 825 15 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MA13
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -208,10 +182,10 @@ C {lab_pin.sym} 20 210 0 1 {name=l49 sig_type=std_logic lab=AMB}
 C {lab_pin.sym} -20 240 0 0 {name=l50 sig_type=std_logic lab=ACKP}
 C {lab_pin.sym} 20 270 0 1 {name=l51 sig_type=std_logic lab=AS}
 C {lab_pin.sym} 20 240 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {slave input gate, open while CK is high, narrow against clock feedthrough} 45 195 0 0 0.15 0.15 {}
+T {slave input gate, open while CK is high} 45 195 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 240 0 0 {name=MA14
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -303,85 +277,59 @@ T {slave keeper gate} 825 375 0 0 0.15 0.15 {}
 T {state flop Q1} -40 510 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MB1
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 570 0 1 {name=l81 sig_type=std_logic lab=BCKE}
+C {lab_pin.sym} 20 570 0 1 {name=l81 sig_type=std_logic lab=BCKN}
 C {lab_pin.sym} -20 600 0 0 {name=l82 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 20 630 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {clock inverter, one gate load on CK, small for a gentle edge} 45 555 0 0 0.15 0.15 {}
+T {clock inverter, one gate load on CK} 45 555 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 600 0 0 {name=MB2
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 280 630 0 1 {name=l85 sig_type=std_logic lab=BCKE}
+C {lab_pin.sym} 280 630 0 1 {name=l85 sig_type=std_logic lab=BCKN}
 C {lab_pin.sym} 240 600 0 0 {name=l86 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 280 570 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 600 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {pmos twice the nmos for a centred trip} 305 555 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MB3
 l=0.13u
-w=0.2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 540 570 0 1 {name=l89 sig_type=std_logic lab=BCKP}
-C {lab_pin.sym} 500 600 0 0 {name=l90 sig_type=std_logic lab=BCKE}
+C {lab_pin.sym} 500 600 0 0 {name=l90 sig_type=std_logic lab=BCKN}
 C {lab_pin.sym} 540 630 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 600 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {second clock phase, small so its edge stays gentle} 565 555 0 0 0.15 0.15 {}
+T {second clock phase} 565 555 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 600 0 0 {name=MB4
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 800 630 0 1 {name=l93 sig_type=std_logic lab=BCKP}
-C {lab_pin.sym} 760 600 0 0 {name=l94 sig_type=std_logic lab=BCKE}
+C {lab_pin.sym} 760 600 0 0 {name=l94 sig_type=std_logic lab=BCKN}
 C {lab_pin.sym} 800 570 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 600 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {second clock phase} 825 555 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=MBDN
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 570 0 1 {name=l397 sig_type=std_logic lab=BCKE}
-C {lab_pin.sym} 1020 600 0 0 {name=l398 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 630 0 1 {name=l399 sig_type=std_logic lab=BCKN}
-C {lab_pin.sym} 1060 600 0 1 {name=l400 sig_type=std_logic lab=VSS}
-T {delay gate, holds BCKN back to cross with BCKP} 1085 555 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 600 0 0 {name=MBDP
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 630 0 1 {name=l401 sig_type=std_logic lab=BCKE}
-C {lab_pin.sym} 1280 600 0 0 {name=l402 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 570 0 1 {name=l403 sig_type=std_logic lab=BCKN}
-C {lab_pin.sym} 1320 600 0 1 {name=l404 sig_type=std_logic lab=VDD}
-T {delay gate} 1345 555 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MB5
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -391,10 +339,10 @@ C {lab_pin.sym} 20 750 0 1 {name=l97 sig_type=std_logic lab=Q0}
 C {lab_pin.sym} -20 780 0 0 {name=l98 sig_type=std_logic lab=BCKN}
 C {lab_pin.sym} 20 810 0 1 {name=l99 sig_type=std_logic lab=BM}
 C {lab_pin.sym} 20 780 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {master input gate, open while CK is low, narrow against clock feedthrough} 45 735 0 0 0.15 0.15 {}
+T {master input gate, open while CK is low} 45 735 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 780 0 0 {name=MB6
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -485,7 +433,7 @@ C {lab_pin.sym} 800 960 0 1 {name=l128 sig_type=std_logic lab=VDD}
 T {keeper gate} 825 915 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1140 0 0 {name=MB13
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -495,10 +443,10 @@ C {lab_pin.sym} 20 1110 0 1 {name=l129 sig_type=std_logic lab=BMB}
 C {lab_pin.sym} -20 1140 0 0 {name=l130 sig_type=std_logic lab=BCKP}
 C {lab_pin.sym} 20 1170 0 1 {name=l131 sig_type=std_logic lab=BS}
 C {lab_pin.sym} 20 1140 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {slave input gate, open while CK is high, narrow against clock feedthrough} 45 1095 0 0 0.15 0.15 {}
+T {slave input gate, open while CK is high} 45 1095 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1140 0 0 {name=MB14
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -590,85 +538,59 @@ T {slave keeper gate} 825 1275 0 0 0.15 0.15 {}
 T {state flop Q2} -40 1410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MC1
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1470 0 1 {name=l161 sig_type=std_logic lab=CCKE}
+C {lab_pin.sym} 20 1470 0 1 {name=l161 sig_type=std_logic lab=CCKN}
 C {lab_pin.sym} -20 1500 0 0 {name=l162 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 20 1530 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {clock inverter, one gate load on CK, small for a gentle edge} 45 1455 0 0 0.15 0.15 {}
+T {clock inverter, one gate load on CK} 45 1455 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1500 0 0 {name=MC2
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 280 1530 0 1 {name=l165 sig_type=std_logic lab=CCKE}
+C {lab_pin.sym} 280 1530 0 1 {name=l165 sig_type=std_logic lab=CCKN}
 C {lab_pin.sym} 240 1500 0 0 {name=l166 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 280 1470 0 1 {name=l167 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 1500 0 1 {name=l168 sig_type=std_logic lab=VDD}
 T {pmos twice the nmos for a centred trip} 305 1455 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1500 0 0 {name=MC3
 l=0.13u
-w=0.2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 540 1470 0 1 {name=l169 sig_type=std_logic lab=CCKP}
-C {lab_pin.sym} 500 1500 0 0 {name=l170 sig_type=std_logic lab=CCKE}
+C {lab_pin.sym} 500 1500 0 0 {name=l170 sig_type=std_logic lab=CCKN}
 C {lab_pin.sym} 540 1530 0 1 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1500 0 1 {name=l172 sig_type=std_logic lab=VSS}
-T {second clock phase, small so its edge stays gentle} 565 1455 0 0 0.15 0.15 {}
+T {second clock phase} 565 1455 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1500 0 0 {name=MC4
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 800 1530 0 1 {name=l173 sig_type=std_logic lab=CCKP}
-C {lab_pin.sym} 760 1500 0 0 {name=l174 sig_type=std_logic lab=CCKE}
+C {lab_pin.sym} 760 1500 0 0 {name=l174 sig_type=std_logic lab=CCKN}
 C {lab_pin.sym} 800 1470 0 1 {name=l175 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 1500 0 1 {name=l176 sig_type=std_logic lab=VDD}
 T {second clock phase} 825 1455 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1500 0 0 {name=MCDN
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 1470 0 1 {name=l405 sig_type=std_logic lab=CCKE}
-C {lab_pin.sym} 1020 1500 0 0 {name=l406 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 1530 0 1 {name=l407 sig_type=std_logic lab=CCKN}
-C {lab_pin.sym} 1060 1500 0 1 {name=l408 sig_type=std_logic lab=VSS}
-T {delay gate, holds CCKN back to cross with CCKP} 1085 1455 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1500 0 0 {name=MCDP
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 1530 0 1 {name=l409 sig_type=std_logic lab=CCKE}
-C {lab_pin.sym} 1280 1500 0 0 {name=l410 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 1470 0 1 {name=l411 sig_type=std_logic lab=CCKN}
-C {lab_pin.sym} 1320 1500 0 1 {name=l412 sig_type=std_logic lab=VDD}
-T {delay gate} 1345 1455 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MC5
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -678,10 +600,10 @@ C {lab_pin.sym} 20 1650 0 1 {name=l177 sig_type=std_logic lab=Q1}
 C {lab_pin.sym} -20 1680 0 0 {name=l178 sig_type=std_logic lab=CCKN}
 C {lab_pin.sym} 20 1710 0 1 {name=l179 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 20 1680 0 1 {name=l180 sig_type=std_logic lab=VSS}
-T {master input gate, open while CK is low, narrow against clock feedthrough} 45 1635 0 0 0.15 0.15 {}
+T {master input gate, open while CK is low} 45 1635 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1680 0 0 {name=MC6
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -772,7 +694,7 @@ C {lab_pin.sym} 800 1860 0 1 {name=l208 sig_type=std_logic lab=VDD}
 T {keeper gate} 825 1815 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2040 0 0 {name=MC13
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -782,10 +704,10 @@ C {lab_pin.sym} 20 2010 0 1 {name=l209 sig_type=std_logic lab=CMB}
 C {lab_pin.sym} -20 2040 0 0 {name=l210 sig_type=std_logic lab=CCKP}
 C {lab_pin.sym} 20 2070 0 1 {name=l211 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 20 2040 0 1 {name=l212 sig_type=std_logic lab=VSS}
-T {slave input gate, open while CK is high, narrow against clock feedthrough} 45 1995 0 0 0.15 0.15 {}
+T {slave input gate, open while CK is high} 45 1995 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2040 0 0 {name=MC14
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -982,7 +904,7 @@ T {series pmos} 825 2535 0 0 0.15 0.15 {}
 T {load flop on the falling edge} -40 2670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2760 0 0 {name=MN5
 l=0.13u
-w=0.15u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -992,10 +914,10 @@ C {lab_pin.sym} 20 2730 0 1 {name=l273 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} -20 2760 0 0 {name=l274 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 20 2790 0 1 {name=l275 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2760 0 1 {name=l276 sig_type=std_logic lab=VSS}
-T {CK inverter for the load flop, minimum for a gentle edge} 45 2715 0 0 0.15 0.15 {}
+T {CK inverter for the load flop} 45 2715 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2760 0 0 {name=MP5
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1008,85 +930,59 @@ C {lab_pin.sym} 280 2760 0 1 {name=l280 sig_type=std_logic lab=VDD}
 T {CK inverter} 305 2715 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 2760 0 0 {name=MD1
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 540 2730 0 1 {name=l281 sig_type=std_logic lab=DCKE}
+C {lab_pin.sym} 540 2730 0 1 {name=l281 sig_type=std_logic lab=DCKN}
 C {lab_pin.sym} 500 2760 0 0 {name=l282 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 540 2790 0 1 {name=l283 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 2760 0 1 {name=l284 sig_type=std_logic lab=VSS}
-T {clock inverter, one gate load on CK, small for a gentle edge} 565 2715 0 0 0.15 0.15 {}
+T {clock inverter, one gate load on CK} 565 2715 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 2760 0 0 {name=MD2
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 800 2790 0 1 {name=l285 sig_type=std_logic lab=DCKE}
+C {lab_pin.sym} 800 2790 0 1 {name=l285 sig_type=std_logic lab=DCKN}
 C {lab_pin.sym} 760 2760 0 0 {name=l286 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 800 2730 0 1 {name=l287 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 2760 0 1 {name=l288 sig_type=std_logic lab=VDD}
 T {pmos twice the nmos for a centred trip} 825 2715 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2940 0 0 {name=MD3
 l=0.13u
-w=0.2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 2910 0 1 {name=l289 sig_type=std_logic lab=DCKP}
-C {lab_pin.sym} -20 2940 0 0 {name=l290 sig_type=std_logic lab=DCKE}
+C {lab_pin.sym} -20 2940 0 0 {name=l290 sig_type=std_logic lab=DCKN}
 C {lab_pin.sym} 20 2970 0 1 {name=l291 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2940 0 1 {name=l292 sig_type=std_logic lab=VSS}
-T {second clock phase, small so its edge stays gentle} 45 2895 0 0 0.15 0.15 {}
+T {second clock phase} 45 2895 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2940 0 0 {name=MD4
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 280 2970 0 1 {name=l293 sig_type=std_logic lab=DCKP}
-C {lab_pin.sym} 240 2940 0 0 {name=l294 sig_type=std_logic lab=DCKE}
+C {lab_pin.sym} 240 2940 0 0 {name=l294 sig_type=std_logic lab=DCKN}
 C {lab_pin.sym} 280 2910 0 1 {name=l295 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 2940 0 1 {name=l296 sig_type=std_logic lab=VDD}
 T {second clock phase} 305 2895 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2940 0 0 {name=MDDN
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 2910 0 1 {name=l413 sig_type=std_logic lab=DCKE}
-C {lab_pin.sym} 1020 2940 0 0 {name=l414 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 2970 0 1 {name=l415 sig_type=std_logic lab=DCKN}
-C {lab_pin.sym} 1060 2940 0 1 {name=l416 sig_type=std_logic lab=VSS}
-T {delay gate, holds DCKN back to cross with DCKP} 1085 2895 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2940 0 0 {name=MDDP
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 2970 0 1 {name=l417 sig_type=std_logic lab=DCKE}
-C {lab_pin.sym} 1280 2940 0 0 {name=l418 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 2910 0 1 {name=l419 sig_type=std_logic lab=DCKN}
-C {lab_pin.sym} 1320 2940 0 1 {name=l420 sig_type=std_logic lab=VDD}
-T {delay gate} 1345 2895 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 2940 0 0 {name=MD5
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1096,10 +992,10 @@ C {lab_pin.sym} 540 2910 0 1 {name=l297 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 500 2940 0 0 {name=l298 sig_type=std_logic lab=DCKN}
 C {lab_pin.sym} 540 2970 0 1 {name=l299 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 540 2940 0 1 {name=l300 sig_type=std_logic lab=VSS}
-T {master input gate, open while CK is low, narrow against clock feedthrough} 565 2895 0 0 0.15 0.15 {}
+T {master input gate, open while CK is low} 565 2895 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 2940 0 0 {name=MD6
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1190,7 +1086,7 @@ C {lab_pin.sym} 280 3300 0 1 {name=l328 sig_type=std_logic lab=VDD}
 T {keeper gate} 305 3255 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 3300 0 0 {name=MD13
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1200,10 +1096,10 @@ C {lab_pin.sym} 540 3270 0 1 {name=l329 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 500 3300 0 0 {name=l330 sig_type=std_logic lab=DCKP}
 C {lab_pin.sym} 540 3330 0 1 {name=l331 sig_type=std_logic lab=DS}
 C {lab_pin.sym} 540 3300 0 1 {name=l332 sig_type=std_logic lab=VSS}
-T {slave input gate, open while CK is high, narrow against clock feedthrough} 565 3255 0 0 0.15 0.15 {}
+T {slave input gate, open while CK is high} 565 3255 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 3300 0 0 {name=MD14
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -5,15 +5,10 @@
 * shift clock pair, shared by the five shift flops
 * The same two inverters delay the load clock, standing in for the shift flops' clock to Q,
 * so the load edge lands near the middle of the shift register's output window at every corner.
-* CKD1 goes through an always-on transmission gate so that it crosses CKD2 within about 10 ps.
-* With the full inverter delay between them, the flops' dynamic nodes took the feedthrough of
-* one phase alone and left the rails by up to 0.18 V.
-XMC1N CKD1E CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMC1P CKD1E CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMC2N CKD2 CKD1E VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMC2P CKD2 CKD1E VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMCDN CKD1E VDD CKD1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMCDP CKD1E VSS CKD1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMC1N CKD1 CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMC1P CKD1 CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMC2N CKD2 CKD1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMC2P CKD2 CKD1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * data delay
 * Two slow inverters hold DIN back by about 130 ps at tt, 145 ps at slow_cold and 100 ps at
@@ -33,24 +28,20 @@ XS3 S2 CKD2 CKD1 S3 VDD VSS shift_dff
 XS4 S3 CKD2 CKD1 S4 VDD VSS shift_dff
 
 * enable latch, transparent while CKD2 is high
-* The inverter to ENB is small so that ENB's edges stay gentle, because ENF follows them closely.
 XMLAN LOAD CKD2 LATCH VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMLAP LOAD CKD1 LATCH VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMLIN ENB LATCH VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-XMLIP ENB LATCH VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMLFN ENF ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMLFP ENF ENB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMLIN ENB LATCH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMLIP ENB LATCH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMLFN ENF ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMLFP ENF ENB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMLHN ENF CKD1 LATCH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMLHP ENF CKD2 LATCH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 
 * load clock, rises at the falling edge of CKD2 while the latched LOAD is high
-* The clock PMOS takes its source from ENF, the latched LOAD, so no node of the gate is left
-* floating. A stack of two PMOS held a node between them that the clock kicked 0.25 V above VDD
-* every cycle while the gate was off.
-* XMGP sets the rise of LCK, and with it the load register's setup and hold.
 XMGN1 LCK CKD2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMGN2 LCK ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMGP LCK CKD2 ENF VDD sg13_lv_pmos w=0.85u l=0.13u ng=1 m=1
+XMGP1 GATE CKD2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XMGP2 LCK ENB GATE VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 
 * load clock complement
 XMLCN LCKB LCK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1

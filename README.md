@@ -25,14 +25,15 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, or 
 | trained on the model | at every corner | | model, four corners |
 | estimated BER at plus and minus 200 ppm | below 1e-300 | 1e-12 | model, four corners |
 | sinusoidal jitter tolerated at 2 MHz, with and without +100 ppm | 0.6 UIpp | 0.3 UIpp | model, four corners |
-| largest npn13G2 VCE at VCC 2.625 V | 1.490, 1.443, 1.560 and 1.562 V | 1.6 V | stress, tt, slow, slow_cold, fast |
-| largest voltage across an sg13_lv device at VDD 1.26 V | 1.484, 1.469, 1.522 and 1.491 V | 1.32 V, not met | stress, four corners |
+| largest npn13G2 VCE at VCC 2.625 V | 1.490, 1.443, 1.560 and 1.562 V | 1.6 V | stress, tt, slow, slow_cold, fast, before demux15's data delay |
+| largest voltage across an sg13_lv device at VDD 1.26 V | 1.484, 1.469, 1.522 and 1.491 V | 1.32 V, not met | stress, four corners, before demux15's data delay |
 | logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench |
 | output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset |
 | rotator INL, in the model bench's sweep | 1.37, 0.79 and 0.83 deg | 16 deg | model, tt, slow, slow_cold |
 | largest rotator step, in the model bench's sweep | 3.41, 3.26 and 3.28 ps | 7 ps | model, tt, slow, slow_cold |
 | sampler decisions on a 60 mVppd input at ctle2's common mode | none wrong of 106 to 114 | | sampler, four corners |
 | CTLE peaking, codes 0 to 3, loaded by the four samplers | 3.6 to 11.7 dB | | frontend, tt |
+| blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds where it ran | | block benches and model, outside CI |
 | largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt) |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
 

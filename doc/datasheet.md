@@ -128,15 +128,15 @@ Bench `frontend` runs pads, termination and both CTLE stages, loaded by the four
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
 | low-frequency gain | 0.29 dB | -0.35 dB | 0.59 dB | 0.90 dB |
-| peaking, codes 0, 1, 2, 3 | 4.0, 7.9, 8.1, 12.0 dB | 5.0, 8.8, 9.0, 12.9 dB | 4.9, 9.1, 9.4, 13.5 dB | 3.0, 6.7, 6.7, 10.4 dB |
-| 1 dB compression at the input, 100 MHz | 1409 mVppd | 1476 mVppd | 1364 mVppd | 1356 mVppd |
+| peaking, codes 0, 1, 2, 3 | 4.0, 7.9, 8.1, 12.1 dB | 5.0, 8.8, 8.5, 12.3 dB | 5.0, 9.1, 9.2, 13.3 dB | 3.0, 6.7, 7.2, 10.9 dB |
+| 1 dB compression at the input, 100 MHz | 1416 mVppd | 1484 mVppd | 1371 mVppd | 1361 mVppd |
 | VTERM | 1.992 V | 1.879 V | 1.893 V | 2.096 V |
-| ctle2 output common mode | 2.193 V | 2.058 V | 2.062 V | 2.326 V |
-| VCC current, pads to ctle2 | 6.98 mA | 6.65 mA | 6.54 mA | 7.32 mA |
+| ctle2 output common mode | 2.192 V | 2.057 V | 2.060 V | 2.325 V |
+| VCC current, pads to ctle2 | 6.99 mA | 6.66 mA | 6.56 mA | 7.34 mA |
 | largest npn13G2 VCE, 800 mVppd input | 1.31 V | 1.23 V | 1.38 V | 1.40 V |
-| largest lv device voltage | 0.82 V | 0.71 V | 0.64 V | 0.93 V |
+| largest lv device voltage | 0.84 V | 0.74 V | 0.64 V | 0.96 V |
 
-The fast corner runs VCC at 2.625 V and VDD at 1.26 V, so its column is the high-supply case for this bench. ctle2's peaking switches are 25 um wide, so that the peaking current keeps their drains within 60 mV of VSS, and its MIMs were shrunk to hold the peaking at tt. The narrower switches before gave 8.5 and 12.3 dB for codes 2 and 3 at slow and 7.2 and 10.9 dB at fast, so the peaking now varies less over the corners. Bench `term_powerup` shows the pads settling within 50 mV of VTERM 1.50 ms after power-up at tt, so offset trim must wait for that.
+The fast corner runs VCC at 2.625 V and VDD at 1.26 V, so its column is the high-supply case for this bench. Bench `term_powerup` shows the pads settling within 50 mV of VTERM 1.50 ms after power-up at tt, so offset trim must wait for that.
 
 ### Rotator
 
@@ -186,8 +186,8 @@ Setup and hold from bench `dividers` (PRBS7 into four samplers, both dividers, C
 | demux14 outputs against the middle of their bit | 368, 428 ps | 360, 435 ps | 366, 430 ps | 376, 422 ps | 150 ps each at cml2cmos |
 | edge-flop outputs against the middle of their bit | 378, 419 ps | 373, 424 ps | 376, 421 ps | 384, 414 ps | 150 ps each at cml2cmos |
 | demux15 data to shift flops, before the data delay | 528, 253 ps | 605, 182 ps | 604, 185 ps | 477, 303 ps | 150 ps each |
-| demux15 shift to load register | 406, 375 ps | 387, 390 ps | 363, 414 ps | 408, 378 ps | 300 ps each |
-| Q outputs to CLK250 | 1911, 2041 ps | 1907, 2029 ps | 1919, 2014 ps | 1930, 2036 ps | 1.5 ns each |
+| demux15 shift to load register | 406, 375 ps | 390, 383 ps | 368, 406 ps | 412, 372 ps | 300 ps each |
+| Q outputs to CLK250 | 1890, 2059 ps | 1866, 2063 ps | 1885, 2040 ps | 1911, 2053 ps | 1.5 ns each |
 
 Bench `demux15` also sends 125 bits through the converters, div5 and demux15 at each corner with no error. With demux15's data delay in place the shift flops get 476 ps of setup and 302 ps of hold at slow_cold, measured at DIND; the other corners have not been rerun in this bench. The bench's alignment of data and clock is its own, and the lane bench measures the same margins in the lane (Lane at every corner).
 
@@ -203,6 +203,76 @@ Bench `bias` runs the bias cell with one unit tail (w=4u l=0.5u) at 0.5 V drain 
 | VCC current of the cell | 0.54 mA | 0.61 mA | 0.39 mA | 0.47 mA |
 
 The current is VT ln 8 over an rppd resistor, so it follows absolute temperature and the resistor's corner, and a CML swing of current times an rppd load follows VT alone.
+
+## Crossed corners
+
+The four locked corners pair fast MOS with best-case passives, the high supplies and -40 C, and slow MOS with worst-case passives and the low supplies. The specification's supply and temperature ranges also allow the five crossings below, so we ran each block's shortest bench once at each of them, outside CI, with `signoff sim` on a configuration that holds the same benches and these corners (schematic, every npn13G2 at `selft=0`). The lane, stress and offset benches were not run at the crossings.
+
+| Crossing | MOS | HBT, R, C | VDD | VCC | Temperature |
+|---|---|---|---|---|---|
+| ff_hot_low | ff | bcs | 1.14 V | 2.375 V | 105 C |
+| ss_cold_high | ss | wcs | 1.26 V | 2.625 V | -40 C |
+| ss_bcs | ss | bcs | 1.14 V | 2.375 V | 105 C |
+| ff_wcs | ff | wcs | 1.26 V | 2.625 V | -40 C |
+| tt_hot_low | tt | typ | 1.14 V | 2.375 V | 105 C |
+
+The table gives each figure at the five crossings, its range over tt, slow, slow_cold and fast, and what the plan asks. The locked ranges are those quoted in the sections above, except for four benches that changed since those tables were taken or have none. Bench `frontend` now loads ctle2 with the four samplers, so its range comes from that bench at tt (quoted above), slow and fast. Bench `sampler` has no table yet, demux15 now holds its data back through DIND, and the div2 followers of bench `levels` now drop 0.7 V, so the ranges of these three come from runs of the same benches at the locked corners made alongside the crossings (sampler at tt and slow only).
+
+| Bench, figure | ff_hot_low | ss_cold_high | ss_bcs | ff_wcs | tt_hot_low | Locked corners | Needed |
+|---|---|---|---|---|---|---|---|
+| rotator, INL | 1.27 deg | 0.92 deg | 1.23 deg | 0.95 deg | 0.76 deg | 0.87 to 3.79 deg | 16 deg at most |
+| rotator, largest step | 3.41 ps | 3.31 ps | 3.41 ps | 3.31 ps | 3.26 ps | 3.31 to 4.13 ps | 7 ps at most |
+| rotator, output swing, least over codes | 494 mVppd | 584 mVppd | 481 mVppd | 601 mVppd | 522 mVppd | 529 to 555 mVppd | |
+| model, sweep INL and largest step | 1.68 deg, 3.49 ps | 0.93 deg, 3.31 ps | 1.66 deg, 3.49 ps | 0.89 deg, 3.30 ps | 1.06 deg, 3.33 ps | 0.79 to 3.99 deg, 3.26 to 4.17 ps | 16 deg, 7 ps |
+| model, pulse peak at the sampler input | 276 mV | 431 mV | 273 mV | 435 mV | 320 mV | 322 to 421 mV | |
+| model, vertical margin at 1e-12 | 185 mV | 250 mV | 186 mV | 252 mV | 215 mV | 203 to 250 mV | |
+| model, horizontal opening at 1e-12 | 76.3 ps | 70.6 ps | 76.2 ps | 70.4 ps | 74.6 ps | 70.6 to 74.4 ps | |
+| model, trained, phase code | 1, 13 | 1, 7 | 1, 13 | 1, 7 | 1, 10 | 1, codes 7 to 12 | 1 |
+| model, estimated BER at +200 and -200 ppm | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | 1e-12 at most |
+| model, jitter tolerated at 2 MHz | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.3 UIpp |
+| model, log10 of the estimated BER at 0.6 UIpp | -49.2 | -15.8 | -41.8 | -18.6 | -29.8 | -15.7 to -28.1 | |
+| sampler, wrong decisions | 0 of 106 | 0 of 114 | 0 of 106 | 0 of 114 | 0 of 106 | 0 of 106 and 0 of 114 | 0, at least 100 checked |
+| sampler, slowest clock to Q | 13.7 ps | 17.5 ps | 13.7 ps | 17.5 ps | 16.5 ps | 15.5 and 20.3 ps | |
+| dividers, sampler to demux12 | 104, 96 ps | 104, 95 ps | 104, 96 ps | 104, 96 ps | no operating point | 103 to 105 ps, 94 to 97 ps | 40 ps each |
+| dividers, edge sampler to edge flop on C1 | 77, 123 ps | 82, 118 ps | 77, 122 ps | 81, 118 ps | no operating point | 72 to 88 ps, 112 to 128 ps | 40 ps each |
+| dividers, edge sampler to edge flop on C1S | 68, 131 ps | 72, 128 ps | 69, 131 ps | 72, 128 ps | no operating point | 65 to 76 ps, 123 to 135 ps | 40 ps each |
+| dividers, demux14 outputs against the middle of their bit | 370, 426 ps | 366, 430 ps | 370, 426 ps | 366, 430 ps | no operating point | 360 to 376 ps, 422 to 435 ps | 150 ps each |
+| dividers, edge-flop outputs against the middle of their bit | 380, 417 ps | 376, 420 ps | 380, 417 ps | 377, 420 ps | no operating point | 373 to 384 ps, 414 to 424 ps | 150 ps each |
+| dividers, divider and demux14 errors | 0, 0 of 128 | 0, 0 of 128 | 0, 0 of 128 | 0, 0 of 128 | no operating point | | 0 |
+| demux15, data to shift flops at DIND | 380, 374 ps | 430, 337 ps | 441, 318 ps | 390, 374 ps | 408, 349 ps | 392 to 476 ps, 302 to 371 ps | 150 ps each |
+| demux15, shift to load register | 420, 358 ps | 398, 381 ps | 392, 380 ps | 412, 373 ps | 408, 369 ps | 368 to 412 ps, 372 to 406 ps | 300 ps each |
+| demux15, Q outputs to CLK250 | 1887, 2071 ps | 1890, 2052 ps | 1865, 2066 ps | 1913, 2051 ps | 1878, 2068 ps | 1867 to 1912 ps, 2040 to 2063 ps | 1.5 ns each |
+| demux15, bit errors | 0 of 125 | 0 of 125 | 0 of 125 | 0 of 125 | 0 of 125 | 0 of 125 | 0 |
+| levels, data input common mode, swing | 2.261 V, 0.279 V | 2.494 V, 0.317 V | 2.263 V, 0.274 V | 2.490 V, 0.323 V | 2.252 V, 0.295 V | 2.245 to 2.509 V, 0.293 to 0.307 V | |
+| levels, clock input common mode, swing | 1.378 V, 0.249 V | 1.471 V, 0.246 V | 1.381 V, 0.249 V | 1.466 V, 0.246 V | 1.356 V, 0.248 V | 1.225 to 1.519 V, 0.246 to 0.248 V | |
+| levels, tail drain, lowest | 0.608 V | 0.557 V | 0.612 V | 0.551 V | 0.574 V | 0.316 to 0.623 V | |
+| levels, follower sink drain, lowest and highest | 0.669 V, 0.871 V | 0.642 V, 0.863 V | 0.691 V, 0.889 V | 0.615 V, 0.840 V | 0.593 V, 0.803 V | 0.458 to 0.782 V, 0.657 to 0.990 V | 0.3 V, 1.32 V |
+| levels, data pair VCE, VBC at most | 0.786 V, 0.227 V | 0.932 V, 0.261 V | 0.784 V, 0.221 V | 0.933 V, 0.268 V | 0.797 V, 0.242 V | 0.811 to 0.931 V, 0.233 to 0.254 V | 1.6 V VCE |
+| levels, hold pair VCE, VBC at most | 0.786 V, 0.236 V | 0.928 V, 0.272 V | 0.785 V, 0.231 V | 0.929 V, 0.279 V | 0.797 V, 0.250 V | 0.810 to 0.926 V, 0.250 to 0.263 V | 1.6 V VCE |
+| levels, clock pair and follower VCE at most | 1.170 V, 1.066 V | 1.296 V, 1.242 V | 1.168 V, 1.059 V | 1.300 V, 1.251 V | 1.190 V, 1.094 V | 1.209 to 1.289 V, 1.121 to 1.219 V | 1.6 V |
+| frontend, low-frequency gain | -0.20 dB | 0.52 dB | -0.25 dB | 0.57 dB | -0.32 dB | -0.49 to 0.88 dB | |
+| frontend, peaking at codes 0 and 3 | 2.9, 10.1 dB | 4.3, 13.1 dB | 3.0, 9.9 dB | 4.3, 13.2 dB | 3.8, 11.2 dB | 2.7 to 4.6 dB, 10.6 to 11.9 dB | about 4 and 12 dB |
+| frontend, VTERM and ctle2 output common mode | 1.894 V, 2.090 V | 2.092 V, 2.294 V | 1.894 V, 2.096 V | 2.092 V, 2.285 V | 1.888 V, 2.072 V | 1.878 to 2.096 V, 2.056 to 2.325 V | |
+| frontend, VCC current, pads to ctle2 | 7.09 mA | 6.91 mA | 6.93 mA | 7.10 mA | 6.89 mA | 6.56 to 7.34 mA | |
+| frontend, compression at 800 mVppd, 100 MHz | 0.16 dB (a) | 0.06 dB | 0.18 dB | 0.06 dB | 0.12 dB (a) | 0.06 and 0.13 dB (slow, fast) | under 1 dB |
+| frontend, 1 dB compression at the input, 100 MHz | 1403 mVppd (a) | 1456 mVppd | 1.2 to 1.6 Vppd (a) | 1492 mVppd | 1462 mVppd (a) | 1360 to 1530 mVppd (fast, slow) | above 800 mVppd |
+| frontend, largest npn13G2 VCE at 800 mVppd | 1.21 V (a) | 1.39 V | 1.22 V | 1.40 V | 1.21 V (a) | 1.23 to 1.40 V | 1.6 V |
+| bias, unit tail current | 139.1 uA | 70.3 uA | 135.7 uA | 72.9 uA | 124.9 uA | 70.2 to 112.9 uA | |
+| bias, VBN | 0.571 V | 0.566 V | 0.674 V | 0.469 V | 0.602 V | 0.488 to 0.636 V | |
+| bias, start-up from a 1 us ramp | 721 ns | 567 ns | 777 ns | 521 ns | 733 ns | 537 to 747 ns | |
+| bias, VCC current of the cell | 0.74 mA | 0.39 mA | 0.74 mA | 0.39 mA | 0.67 mA | 0.39 to 0.61 mA | |
+
+(a) From the bench's 100 MHz runs repeated alone with a 1 ps first time step and a 20 ps largest step, because the bench's own runs stopped (below).
+
+Every figure that the plan bounds holds at every crossing where it was measured, and the model trains at all five.
+
+The front end's large-signal runs do not finish reliably at the three hot crossings. At ff_hot_low, ss_bcs and tt_hot_low the bench's 30 ns runs at 100 MHz stopped on "timestep too small" in ctle1's input device (xqinpa) within the first 70 ps, at 0.8, 1.2 and 1.6 Vppd for ff_hot_low, 0.4 and 1.2 Vppd for ss_bcs, and every amplitude but 2.0 Vppd for tt_hot_low. The bench then printed a compression point and a VCE from the runs that stopped, so its figures there must not be read. It now counts the runs that stop early as `compression_short_runs`, which a project row holds at zero. The stop moves with the amplitude and the first time step. Repeated with a 1 ps first step, ff_hot_low and tt_hot_low finished every amplitude up to 1.6 Vppd but stopped at 2.0 Vppd, and ss_bcs finished 1.2 and 1.6 Vppd but stopped at 0.1, 0.4, 0.8 and 2.0 Vppd. With Gear integration in place of the default the runs at 0.8 and 1.2 Vppd also stopped within 50 ps. In every run that finishes, ctle1's tail, gain and VCE are normal, so we read this as ngspice failing to start the transient at these corners and not as ctle1 losing headroom, but we have not found why the hot corners without worst-case passives and HBTs do it while slow does not. The same deck runs to the end at slow, fast, ss_cold_high and ff_wcs. The ss_bcs 1 dB point lies between 1.2 and 1.6 Vppd, where its runs finished, and is about 1.38 Vppd if the 10 MHz gain stands in for the unfinished 100 mVppd run.
+
+Bench `dividers` found no operating point at tt_hot_low. Dynamic and true gmin stepping and source stepping all failed, and the transient's own operating point stopped on "timestep too small" in the bench's data-clock follower (XQDCKP), with the bias line and the clocks at NaN. Bench `levels` solves the same div2 at that crossing, and we have not found the cause, so the margins of the divider chain, the edge flops and demux14 at tt_hot_low are unknown. The same bench holds every margin at the other four crossings.
+
+The hot crossings with best-case passives sit outside the locked ranges without missing a bound. Their pulse peaks (276 and 273 mV) and vertical margins (185 and 186 mV) are the lowest we have seen, 14% and 9% under fast, and they come with the lowest code 3 peaking (10.1 and 9.9 dB against 10.6 dB at fast) and a low-frequency gain about 1.1 dB under fast's. The rotator's output swing falls to 481 mVppd at ss_bcs against 529 mVppd at fast. The cold crossings on the high supplies give the latches their largest swing (0.323 V) and forward base-collector voltage (0.279 V on the hold pair, against 0.263 V at slow).
+
+The bias cell gives 139 uA a unit tail at ff_hot_low, 23% over slow, because VT ln 8 over an rppd resistor is largest when hot on best-case resistors, and 70 uA at the cold wcs crossings. Only bench `sampler` runs on the bias cell. The other benches, the model's front end among them, keep their ideal 100 uA, so apart from the samplers no block has run at the bias cell's currents of the crossings.
 
 ## Link model
 
@@ -231,13 +301,13 @@ Bench `stress` (`signoff sim signoff/lane.toml stress --corner CORNER`, schemati
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| largest npn13G2 VCE | 1.504 V | 1.443 V | 1.558 V | 1.561 V | 1.6 V |
-| largest voltage across an sg13_lv device | 1.351 V | 1.350 V | 1.396 V | 1.352 V | 1.32 V |
-| CPU time | 360 s | 470 s | 434 s | 495 s | |
+| largest npn13G2 VCE | 1.490 V | 1.443 V | 1.560 V | 1.562 V | 1.6 V |
+| largest voltage across an sg13_lv device | 1.484 V | 1.469 V | 1.522 V | 1.491 V | 1.32 V |
+| CPU time | 474 s | 397 s | 407 s | 482 s | |
 
-The VCE figure is set by ctle1's input pair at tt, slow_cold and fast and by a clk_buf input device at slow. The lv limit is still missed at every corner, and it stays open. With VDD at 1.26 V it leaves 60 mV for any overshoot, and the worst device is now the master gate of a load_dff, whose drain and gate sit on two nodes that each overshoot a rail at the same instant. Its drain is a shift flop's output, carried 40 to 65 mV above VDD through the output inverter's gate to drain capacitance, and its gate is LCKB, carried 50 to 70 mV below ground by LCK's falling edge. Next come div5's keeper and clock phase nodes, with 1.32 to 1.35 V, and slow_cold is the worst corner for all of them.
+These runs were made before demux15 took its data delay. The delay's second inverter holds DIND only weakly, and a later stress run found the flops' clock edges pulling DIND 0.15 to 0.19 V below ground, which puts up to 1.46 V across the first shift flop's input PMOS.
 
-The back end has no floating stack node any more. demux15's load clock PMOS takes its source from the enable latch's own inverter, and the complementary clock phases of demux15 and div5 cross within about 10 ps of each other, through an always-on transmission gate in the leading phase, so the clock feedthrough of one phase no longer reaches a dynamic node alone. The dynamic nodes of shift_dff and load_dff now stay within 50 mV of the rails, where they reached 0.18 V. cml2cmos reaches 1.30 to 1.31 V and ctle2 1.30 to 1.32 V (1.3197 V at slow, its switches). ctle1's peaking switches (1.326 V at slow) and its CAL inverter (1.335 V at slow_cold) are also over the limit, with the same causes as ctle2's switches and the back end's fast edges.
+The VCE figure is set by ctle1's input pair at tt, slow_cold and fast and by a clk_buf input device at slow. The lv limit is missed at every corner, and it stays open. The worst device is in demux15's load clock gate, where the node between the two stacked PMOS has no path to either rail while both are off, and the clock kicks it about 0.25 V above VDD every cycle. The dynamic nodes of shift_dff swing up to 0.19 V below ground for the same reason, and div5, cml2cmos and ctle2's peaking switches overshoot the rails by enough to reach 1.34 to 1.40 V. With VDD at 1.26 V the limit leaves 60 mV for any overshoot, so the CMOS back end needs gentler edges or no floating stack nodes.
 
 ## Logic
 

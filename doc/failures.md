@@ -10,6 +10,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **Bracketed instance names break ngspice probes.** Instance arrays such as `Q2[31:0]` netlist to names like `XQ2[31]`, and ngspice's expression parser fails on inner nodes below them. Benches probe plain net names only.
 
+**The lane's transient stopped in the bias cell after unrelated changes.** With a repair of the back end's device voltages and div2's shorter drop resistors, the lane at tt stopped at 10.4 ns on "timestep too small" in Q2, the bias cell's group of 32, although neither change touches the cell. Short runs to 12 ns passed with the old drop resistors, with 150 fF on the cell's base node, and with 150 fF on Q2's emitter node, so the stop comes from how ngspice meets the cell's fast internal nodes rather than from one change. The emitter node now carries 150 fF of MIM, which leaves the bias bench's figures as they were.
+
 ## ctle1 and ctle2
 
 **Code 0 rolled off instead of peaking.** With only the switched MIM fitted, code 0 gave 1.7 dB of loss at 5 GHz, because the two output poles take more than the emitter parasitics give back. A fixed MIM on every emitter (152 and 139 fF) with the switched MIM at 152 and 341 fF now gives 4.0 dB and 12.1 dB at tt.
@@ -45,6 +47,10 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **The lv limit is missed all through the CMOS back end at the high supply.** The stress bench finds 1.47 to 1.52 V across sg13_lv devices at every corner with VDD at 1.26 V, which leaves 60 mV for any overshoot. The worst is demux15's load clock gate, whose node between two stacked PMOS has no path to a rail while both are off, so the clock kicks it about 0.25 V above VDD. The dynamic nodes of shift_dff swing up to 0.19 V below ground, and div5, cml2cmos and ctle2's peaking switches overshoot to 1.34 to 1.40 V. Gentler edges and a gate without a floating stack node are the fixes, and the row stays open until they are made.
 
 **The shift flops lost their hold at the slow corners.** With the trained codes the lane bench gave demux15's shift flops 215 ps of hold at tt but 132 ps at slow and 111 ps at slow_cold, against the 150 ps of the timing table, while setup stayed above 390 ps. The shift clock reaches the flops through the one clock converter, its net to ten demux15 and two inverters, and the data through its own converter alone, so the clock falls further behind at slow. The demux15 bench did not show it, because its data and clock keep their own alignment. Each demux15 now delays its data through two inverters of 0.3 um length, about 130 ps at tt and 145 ps at slow_cold, and the lane bench measures the margins at the delayed input. Rerun at slow_cold (`signoff sim signoff/lane.toml lane --corner slow_cold`), the lane gave 416 ps of setup and 229 ps of hold, with no error in 280 bits.
+
+**The slow data delay left DIND open to the flops' clock edges.** The stress bench found DIND pulled 0.16 V below ground, because the second slow inverter holds it only weakly against the shift flops' transmission gates, and in those runs the flops' input PMOS saw up to 1.46 V. Moving the delay into a long first inverter and driving DIND with an ordinary one made it worse, because the ordinary inverter's gate-to-drain capacitance then kicked the weakly held middle node to 1.61 V. A delay that holds every node firmly, an ordinary inverter into a small capacitor, is the next try.
+
+**A repair of the back end's device voltages broke the lane at slow_cold.** Taking the floating stack node out of demux15's load clock gate, bringing the clock phases of demux15 and div5 within about 10 ps of each other, gentler predrivers in cml2cmos and div5, and wider peaking switches in ctle2 brought the stress bench's worst lv device from 1.47 to 1.52 V down to 1.35 to 1.40 V, and the lane at tt still decoded without error. With demux15's data delay and div2's shorter drop resistors added, the lane at slow_cold then gave 107 errors in 280 bits and 12 edge samples against the table, with a sound sampler margin of 260 mV, so the back end lost bits there. The repair is not in the lane until the cause is found.
 
 ## ck_inbuf, pi and clk_buf
 
@@ -122,16 +128,3 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **A change of jitter amplitude made the data jump.** The word source first applied a new sinusoidal jitter amplitude at the first word after the sine's zero, up to 4 ns late, which at a 24 ns jitter period moved every bit of that word by 17 ps. Its test caught it. The new amplitude now starts at the first bit after the zero, so at 2 MHz and 2 UIpp no bit moves by more than 0.13 ps.
 
-## Device voltage at the high supply
-
-**Reordering the load clock gate's stack only moved the kick.** With the enable PMOS on top, the node between the two PMOS was held while the gate was open, but ENB rose while the clock PMOS was already off and kicked the node 0.24 V above VDD once a word. The clock PMOS now takes its source from ENF, the enable latch's own inverter output, widened to 0.5/1.5 um to carry LCK's current, so the gate has no stack node and one device fewer.
-
-**The shift flops' dynamic nodes took one clock phase's feedthrough alone.** CKD1 led CKD2 by a whole inverter, 38 ps at fast, so at each clock edge one gate of a transmission pair moved while the other stood still, and M and S left the rails by up to 0.18 V. CKD1 now passes an always-on transmission gate that brings the two phases within about 10 ps of each other. The master gate is minimum, the slave NMOS, which turns off last while S holds a zero, is 0.25 um, and larger inverters behind M and S add gate capacitance. div5's four flops got the same delay gate and narrower gates, and load_dff a minimum master gate and a larger master inverter.
-
-**The slower shift flops moved the load register's window.** The changes above delay the shift flops' outputs by about 25 ps at tt, and the load register's setup fell to 377 ps while its hold rose to 406 ps. The load clock's PMOS now sets the rise of LCK, and at 0.85 um it puts the window back at 406 and 375 ps at tt. The shift flops slowed more than LCK at the other corners, so there the setup is 3 to 5 ps short of what it was and the hold 6 to 8 ps longer (387 and 390 ps at slow, 363 and 414 ps at slow_cold, 408 and 378 ps at fast).
-
-**Delaying the load clock to meet its complement made load_dff worse.** A transmission gate in LCK's path, as for CKD1, gave LCK a slow edge against a sharp LCKB, and load_dff's master node went 0.10 V below ground. LCK drives the load flops straight from the gate.
-
-**Fast edges into light loads overshot the rails.** Inverters that drive little more than a transmission gate, such as div5's second clock phases and cml2cmos's output stage on a data line, passed their input's edge on through the gate to drain capacitance and overshot by 50 to 100 mV. Smaller predrivers give gentler edges. div5's clock inverters went from 0.5/1 um to 0.3/0.6 and 0.2/0.4 um, and cml2cmos's last predriver from 2.5/5 um to 0.75/1.5 um, which adds about 35 ps to the converter at tt for clock and data alike. The same recipe does not work everywhere. Smaller master inverters in div5 and load_dff, or larger keeper inverters in div5, made their own outputs overshoot more.
-
-**ctle2's peaking current pulled its switches' drains below ground.** With code 3 and 800 mVppd at the pads, the current through the switched MIM dropped about 0.1 V across the 10 um switch, and the switch's 1.26 V gate saw up to 1.38 V to its drain. Switches of 25 um move the drain about half as far. The MIMs shrank (the switched ones from 341 to 281 fF, the fixed ones from 139 to 130 fF), so the peaking stays within 0.5% of what it was at every code at tt. The stiffer network lets the emitters swing 15 mV higher, so each tail's drop resistor grew from 1.5 to 1.6 um to keep the tail drain under 1.32 V. The switch's own resistance was part of the response, though. At slow the peaking of codes 2 and 3 rose by 0.5 dB, and at tt the lane's eye fell from 543 to 511 mV and the model's pulse peak from 349 to 337 mV. A narrower switch behind a series rppd would keep the old resistance and still hold the drain near VSS, and it has not been tried yet. ctle1 has the same switch.
