@@ -328,7 +328,7 @@ def test_command_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert blocks.main(["levels"]) == 1
     assert blocks.main(["levels", str(tmp_path)]) == 1
-    (tmp_path / "levels.raw").write_bytes((CASES / "garbled.raw").read_bytes())
+    (tmp_path / "levels.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
     assert blocks.main(["levels", str(tmp_path)]) == 1
     write_raw(tmp_path / "levels.raw", {"time": np.arange(0, 6e-9, 1e-12), "v(qp)": np.zeros(6000)})
     assert blocks.main(["levels", str(tmp_path)]) == 1
