@@ -120,7 +120,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Follower sinks and every rppd drop that sets a level need no PTAT drop.
      - Stress rows and block rows.
-     - begun: div2's drop is 0.7 V instead of 1 V, which keeps its sinks at 0.46 V or more at every corner (bench ``levels``); the other followers and rppd drops still carry the PTAT current, open
+     - begun: div2's drop is 0.7 V instead of 1 V, which keeps its sinks at 0.46 V or more at every corner (bench ``levels``), but bench ``dividers`` then finds no operating point at tt; the other followers and rppd drops still carry the PTAT current, open
    * - L5
      - Lane figures in the documents came from runs that no committed command makes, and this page said the plan was reviewed by engineers.
      - major

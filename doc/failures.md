@@ -90,6 +90,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The div2 follower sinks ran out of headroom at the slow corners.** Each follower's sink hangs below a drop resistor that carries the PTAT tail current, and 1 V of drop at tt left the sink drain at 0.297 V at slow and 0.245 V at slow_cold in bench levels, under the 0.3 V a sink needs. The follower's highest level at VCC 2.625 V asks for at least 0.45 V of drop to keep the sink under 1.32 V, so the drop is now 0.7 V, and the sinks sit at 0.46 to 0.78 V over the four corners.
 
+**The dividers bench lost its operating point at tt with div2's shorter drop.** After div2's follower drop was cut from 1 V to 0.7 V, bench dividers at tt stopped on "timestep too small" in its own data-clock follower while solving the operating point, although the lane and bench levels solve the same div2 there, and the bench still runs at slow, slow_cold and fast. With the 1 V drop the deck solves. The cause is not found, and the bench's rows at tt are open.
+
 ## Netlisting
 
 **selft=0 on a kit symbol's instance never reached the netlist.** The kit's npn13G2 symbol writes only Nx, so an attribute added on the instance is dropped. Our own symbol in `cells/symbols/` writes `selft=0` in its simulation format and keeps the kit's LVS format, and every schematic places it.
