@@ -324,8 +324,7 @@ def model_agreement(params, codes, bits, samples):
     instant = params.code0_from_peak_ps + params.phase_table_ps[codes["phase"]]
     instant = (instant + 50.0) % 100.0 - 50.0
     sent = np.unique(bit_indices[kept & (bit_indices >= 0)])
-    modelled = superposed(params.pulse_volts, bits, sent, instant)
-    model_margin = float(np.min((2.0 * np.asarray(bits)[sent] - 1) * modelled))
+    model_margin = measure.sampled_margin(bits, sent, superposed(params.pulse_volts, bits, sent, instant))
     return {
         "sampled_margin_mv": margin * 1e3,
         "model_margin_mv": model_margin * 1e3,

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from model.rotator import inl_degrees, steps, unwrap
-from rxlane.measure import MeasureError, capture_margins, crossings
+from rxlane.measure import MeasureError, capture_margins, crossings, mean_level
 from rxlane.rawfile import RawError, read_raw
 
 HALF_RATE_PERIOD = 200e-12
@@ -58,10 +58,10 @@ def smallest(figures):
 
 def time_average(time, signal, t_from):
     """Mean of the signal over time from t_from to the end of the record."""
-    inside = time >= t_from
-    if np.count_nonzero(inside) < 2:
-        raise BlockError(f"the record holds nothing after {t_from:g} s")
-    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    try:
+        return mean_level(time, signal, t_from, time[-1] - t_from)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
 
 
 # Levels: a div2 toggling at 5 GHz, taken once it runs

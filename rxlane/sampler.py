@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from rxlane import measure, netlist
+from rxlane import measure
 from rxlane.rawfile import read_raw
 
 # clock pair and output pair of each sampler, each capturing on the rising edge of its clock pair
@@ -121,15 +121,12 @@ def main():
         return 1
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
-        heated, total = netlist.self_heating_count(netlist.deck_files(folder / "run.sp"))
         result = figures(read_raw(folder / "sampler.raw"))
     except (OSError, ValueError, KeyError) as error:
         print(f"rxlane.sampler: {error}", file=sys.stderr)
         return 1
     if "sampler_clock_to_q_ps" not in result:
         print("rxlane.sampler: an output did not turn each way, so clock-to-Q is not printed", file=sys.stderr)
-    print(f"npn_instances = {total}")
-    print(f"npn_self_heating = {heated}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -147,20 +147,16 @@ def test_missing_nets_fail():
 
 
 def test_post_script_prints_the_figures(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "run.sp", tmp_path / "run.sp")
     write_raw(tmp_path / "sampler.raw", record())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(sampler, "START", KNOWN["start_ns"] * 1e-9)
     assert sampler.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed["npn_instances"] == "2"
-    assert printed["npn_self_heating"] == "0"
     assert printed["sampler_wrong"] == "0"
     assert float(printed["sampler_clock_to_q_ps"]) == pytest.approx(25, abs=0.5)
 
 
 def test_post_script_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "run.sp", tmp_path / "run.sp")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert sampler.main() == 1
     shutil.copy(CASES / "garbled_record.txt", tmp_path / "sampler.raw")

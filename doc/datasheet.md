@@ -62,7 +62,7 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one com
 | energy | 22.0 pJ/bit | 22.3 pJ/bit | 15.0 pJ/bit | 21.5 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
 | CPU time, model steps and deck | 176 s, 1861 s | 173 s, 1635 s | 188 s, 1987 s | 196 s, 2114 s | one ngspice thread, with the four corners and other runs sharing 8 cores |
 
-These figures come from `signoff sim` runs of the lane bench at the four corners, made together on a busy machine. The energy row of the specification holds at tt alone. The samplers' own delay from DCK's crossing to their decision is not in the model's instant, and the model and the transistors still agree within 7%. The demux15 shift flops had 111 ps of hold at slow_cold against the 150 ps the timing table asks, because the shift clock passes two more CMOS stages than the data. demux15 now holds its data back through two slow inverters (DIND), and the lane bench measures the flops' margins at DIND. Rerun with that delay at slow_cold, the lane gave the flops 416 ps of setup and 229 ps of hold at DIND, with its other figures unchanged.
+These figures come from `signoff sim` runs of the lane bench at the four corners (schematic), made together on a busy machine before demux15's data delay. The energy row of the specification holds at tt alone. The samplers' own delay from DCK's crossing to their decision is not in the model's instant, and the model and the transistors still agree within 7%. The demux15 shift flops had 111 ps of hold at slow_cold against the 150 ps the timing table asks, because the shift clock passes two more CMOS stages than the data. demux15 now holds its data back through two slow inverters (DIND), and the lane bench measures the flops' margins at DIND. Rerun with that delay at slow_cold, the lane gave the flops 416 ps of setup and 229 ps of hold at DIND, with its other figures unchanged. In the CI run on a clean clone with that delay and the bias cell's 150 fF (schematic), every corner again decoded its 280 bits with no error and no edge mismatch, with the same phase codes, model errors of 5.6, 1.3, 6.8 and 2.5%, shift setup and hold of 321 and 309 ps at tt, 366 and 270 ps at slow, 417 and 229 ps at slow_cold and 295 and 341 ps at fast, and 1876, 1766, 2210 and 2158 CPU s for the decks.
 
 ### Phase scan
 
