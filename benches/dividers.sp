@@ -23,8 +23,11 @@ RDCKP dckc_p dckb_p 50
 RDCKN dckc_n dckb_n 50
 XQDCKP vcc dckb_p dckp vss npn13G2 Nx=1 selft=0
 XQDCKN vcc dckb_n dckn vss npn13G2 Nx=1 selft=0
-XMDCKP dckp vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
-XMDCKN dckn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
+* 0.7 V drop at 2 mA, as in div2, so the sink drains stay under 1.32 V
+XRDCKP dckp sdckp vss rppd w=2e-6 l={(350 - 35)*2.006e-6/260} m=1 b=0
+XRDCKN dckn sdckn vss rppd w=2e-6 l={(350 - 35)*2.006e-6/260} m=1 b=0
+XMDCKP sdckp vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
+XMDCKN sdckn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
 
 * edge clock, a quarter period later
 VECKP eckc_p vss PULSE({vcc} {vcc-0.25} 50p 30p 30p 70p 200p)
@@ -33,8 +36,10 @@ RECKP eckc_p eckb_p 50
 RECKN eckc_n eckb_n 50
 XQECKP vcc eckb_p eckp vss npn13G2 Nx=1 selft=0
 XQECKN vcc eckb_n eckn vss npn13G2 Nx=1 selft=0
-XMECKP eckp vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
-XMECKN eckn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
+XRECKP eckp seckp vss rppd w=2e-6 l={(350 - 35)*2.006e-6/260} m=1 b=0
+XRECKN eckn seckn vss rppd w=2e-6 l={(350 - 35)*2.006e-6/260} m=1 b=0
+XMECKP seckp vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
+XMECKN seckn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=20
 
 * clock wire estimates, 20 fF a side
 CWDCKP dckp vss 20f
@@ -145,9 +150,6 @@ CF1P f1p vss 30f
 CF1N f1n vss 30f
 CC1P c1p vss 30f
 CC1N c1n vss 30f
-
-* start both dividers off balance
-.ic v(i2p)={vcc} v(i2n)={vcc-0.25} v(c1p)={vcc} v(c1n)={vcc-0.25}
 
 .control
 set num_threads=1

@@ -90,7 +90,7 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The div2 follower sinks ran out of headroom at the slow corners.** Each follower's sink hangs below a drop resistor that carries the PTAT tail current, and 1 V of drop at tt left the sink drain at 0.297 V at slow and 0.245 V at slow_cold in bench levels, under the 0.3 V a sink needs. The follower's highest level at VCC 2.625 V asks for at least 0.45 V of drop to keep the sink under 1.32 V, so the drop is now 0.7 V, and the sinks sit at 0.46 to 0.78 V over the four corners.
 
-**The dividers bench lost its operating point at tt with div2's shorter drop.** After div2's follower drop was cut from 1 V to 0.7 V, bench dividers at tt stopped on "timestep too small" in its own data-clock follower while solving the operating point, although the lane and bench levels solve the same div2 there, and the bench still runs at slow, slow_cold and fast. With the 1 V drop the deck solves. The cause is not found, and the bench's rows at tt are open.
+**The dividers bench lost its operating point at tt with div2's shorter drop.** After div2's follower drop was cut from 1 V to 0.7 V, bench dividers at tt stopped on "timestep too small" in its own data-clock follower while solving the operating point, and at the crossed corner tt_hot_low it found none at all, although the lane and bench levels solve the same div2. Two things in the bench did it. Its `.ic` pinned both dividers off balance, which the lane never does, and its stand-in clock followers had their lv sinks straight on the emitters at about 1.54 V. A plain operating point of the same deck converged. The `.ic` is gone, because the bit order does not depend on the state the dividers wake in, and each stand-in follower now has a 0.7 V drop resistor as in div2. The bench runs at tt and tt_hot_low again, with every margin within 3 ps of the figures taken with the 1 V drop.
 
 ## Netlisting
 
