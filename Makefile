@@ -7,7 +7,7 @@ XSCHEMRC := cells/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all setup netlist channel test lane scan bringup heating check signoff pending clean
+.PHONY: all setup netlist channel test lane scan bringup heating crossed check signoff pending clean
 
 all: netlist
 
@@ -44,6 +44,18 @@ bringup: setup netlist
 
 heating: setup netlist
 	signoff sim benches/sweeps.toml heating --corner tt
+
+# block benches at the crossings of the supply and temperature ranges
+CROSSINGS := ff_hot_low ss_cold_high ss_bcs ff_wcs tt_hot_low
+CROSSED_BENCHES := levels dividers demux15 rotator frontend sampler bias model
+
+# A bench that fails at one crossing is reported and the sweep goes on to the rest.
+crossed: setup netlist
+	@failed=""; for corner in $(CROSSINGS); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner \
+	    || failed="$$failed $$bench.$$corner"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "failed at the crossings:$$failed"; exit 1; fi
 
 signoff: setup netlist
 	signoff run signoff/lane.toml
