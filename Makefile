@@ -7,7 +7,7 @@ XSCHEMRC := cells/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all setup netlist channel test lane scan bringup heating check signoff pending clean
+.PHONY: all setup netlist gds channel test lane scan bringup heating check signoff pending clean
 
 all: netlist
 
@@ -23,6 +23,20 @@ build/netlist/%.spice: cells/%.sch cells/symbols/npn13G2.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# drawn interpolator: its GDS from the kit's PCells, the netlist that lvs compares it with, and its picture
+PYTHON_EXE ?= python3
+
+gds: build/gds/pi.gds build/lvs/pi.spice
+
+build/gds/pi.gds: layout/pi.py
+	$(PYTHON_EXE) layout/pi.py
+
+build/lvs/pi.spice: build/netlist/pi.spice layout/lvs_netlist.py
+	$(PYTHON) layout/lvs_netlist.py $< $@
+
+doc/pi_layout.png: build/gds/pi.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 # channel model, regenerated from its fit
 channel:
