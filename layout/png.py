@@ -15,7 +15,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
-    parser.add_argument("--width", type=int, default=1200)
+    parser.add_argument("--width", type=int, default=800)
     arguments = parser.parse_args(argv)
     if not arguments.gds.is_file():
         print(f"png: {arguments.gds} does not exist", file=sys.stderr)
@@ -26,6 +26,7 @@ def main(argv=None):
     view.load_layer_props(str(LAYERS))
     view.max_hier()
     view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
     view.set_config("background-color", "#ffffff")
     box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
     height = round(arguments.width * box.height() / box.width())
