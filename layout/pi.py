@@ -14,7 +14,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "gds" / "pi.gds"
 
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 METALS = [M1, M2, M3]
 CUTS = {M1: V1, M2: V2}
@@ -40,10 +40,11 @@ LOAD_Y, COMMON_Y = 61.1, 64.4
 EDGE = 63.0
 
 # DAC columns left to right. The thermometer cells alternate about the two fixed half cells,
-# so the centroid of the cells on I stays at the array's centre at every code.
+# so the cells steered to Q at any code keep their centroid near the array's centre.
 COLUMN = 4.0
 COLUMNS = (["POLI", "MBEIX", "MBEI", "DUMMY"] + [f"C{k}" for k in range(13, 0, -2)] + ["FI", "FQ"]
            + [f"C{k}" for k in range(0, 15, 2)] + ["DUMMY", "MBEQ", "MBEQX", "POLQ"])
+# tail widths of the 15 cells and every other size as in the schematic
 SOURCE_WIDTH = [9.08, 8.66, 8.23, 7.88, 7.63, 7.46, 7.38, 7.34, 7.38, 7.46, 7.63, 7.88, 8.23, 8.66, 9.08]
 
 # npn slots from the centre outward; each kind's two devices share a centroid
@@ -175,9 +176,8 @@ def inverter(cx, lane_in, lane_out):
     via(M1, lane_out, 3.2)
 
 
-def source(cx, width, ng, gate_to_line=True):
+def source(cx, width, length, ng):
     """A tail source or bleeder under the VBN line, source strips down to the VSS rail."""
-    length = 2.0 if width == 1.0 else 0.5
     device = Mos("nmos", width, length, ng, cx + 0.8, SOURCE_TOP - width / ng)
     device.gate_bar()
     device.tie(device.strips[0::2], (VSS_RAIL[1] - 0.3, VSS_RAIL[1]))
@@ -187,7 +187,7 @@ def source(cx, width, ng, gate_to_line=True):
 def dac_column(cx, k):
     """Cell k: tail source, the switch to Q (on TH) and to I (on its inverse), and the inverter."""
     lane_th, lane_thb = cx + 0.15, cx + 3.35
-    tail = source(cx, SOURCE_WIDTH[k], 2)
+    tail = source(cx, SOURCE_WIDTH[k], 0.5, 2)
     to_q = Mos("nmos", 6, 0.13, 1, cx + 0.8, SWITCH_Y)
     to_i = Mos("nmos", 6, 0.13, 1, cx + 2.0, SWITCH_Y)
     gate = to_q.gate_bar(left=lane_th - 0.155)
@@ -234,7 +234,7 @@ def dac():
         if name.startswith("C"):
             dac_column(cx, int(name[1:]))
         elif name in ("FI", "FQ"):
-            half = source(cx, 4.0, 1)
+            half = source(cx, 4.0, 0.5, 1)
             riser(half.strips[1], half.drains([half.strips[1]]), NI_BUS if name == "FI" else NQ_BUS)
         elif name == "DUMMY":
             dummy = Mos("nmos", SOURCE_WIDTH[0], 0.5, 2, cx + 0.8, SOURCE_TOP - SOURCE_WIDTH[0] / 2)
@@ -242,7 +242,7 @@ def dac():
             dummy.tie(dummy.strips, (VSS_RAIL[1] - 0.3, VSS_RAIL[1]))
             box(M1, cx + 0.3, VSS_RAIL[1], cx + 0.55, SOURCE_TOP + 0.47)
         elif name.startswith("MBE"):
-            bleeder = source(cx, 1.0, 1)
+            bleeder = source(cx, 1.0, 2.0, 1)
             bus = {"MBEI": E_BUS, "MBEIX": EX_BUS, "MBEQ": E_BUS, "MBEQX": EX_BUS}[name]
             x = bleeder.strips[1]
             drain = bleeder.drains([x])
