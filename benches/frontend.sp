@@ -160,7 +160,9 @@ set short = 0
 foreach level 0.1 0.4 0.8 1.2 1.6 2.0
   alterparam amp=$level
   reset
-  tran 20p 30n
+  * A 5 ps largest step, because with ngspice's own 20 ps the runs at the hot crossings of the
+  * supply and temperature ranges stopped on "timestep too small" in ctle1's input device.
+  tran 20p 30n 0 5p
 
   * a run that stopped early is counted, so that its figures never pass unseen
   let reached = vecmax(time)

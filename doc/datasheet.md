@@ -180,16 +180,16 @@ Setup and hold from bench `dividers` (PRBS7 into four samplers, both dividers, C
 | Interface | tt | slow | slow_cold | fast | needed at the slow corners |
 |---|---|---|---|---|---|
 | sampler to demux12 | 104, 96 ps | 105, 94 ps | 104, 95 ps | 103, 97 ps | 40 ps each |
-| edge sampler to edge flop on C1 | 79, 121 ps | 88, 112 ps | 82, 117 ps | 72, 128 ps | 40 ps each |
-| edge sampler to edge flop on C1S | 70, 129 ps | 76, 123 ps | 72, 127 ps | 65, 135 ps | 40 ps each |
+| edge sampler to edge flop on C1 | 79, 121 ps | 88, 112 ps | 82, 118 ps | 72, 128 ps | 40 ps each |
+| edge sampler to edge flop on C1S | 70, 130 ps | 76, 123 ps | 72, 127 ps | 65, 135 ps | 40 ps each |
 | demux12 first to second level | 203, 188 ps | 204, 185 ps | 203, 187 ps | 202, 191 ps | |
 | demux14 outputs against the middle of their bit | 368, 428 ps | 360, 435 ps | 366, 430 ps | 376, 422 ps | 150 ps each at cml2cmos |
-| edge-flop outputs against the middle of their bit | 378, 419 ps | 373, 424 ps | 376, 421 ps | 384, 414 ps | 150 ps each at cml2cmos |
+| edge-flop outputs against the middle of their bit | 378, 419 ps | 372, 424 ps | 376, 421 ps | 384, 414 ps | 150 ps each at cml2cmos |
 | demux15 data to shift flops, before the data delay | 528, 253 ps | 605, 182 ps | 604, 185 ps | 477, 303 ps | 150 ps each |
 | demux15 shift to load register | 406, 375 ps | 390, 383 ps | 368, 406 ps | 412, 372 ps | 300 ps each |
 | Q outputs to CLK250 | 1890, 2059 ps | 1866, 2063 ps | 1885, 2040 ps | 1911, 2053 ps | 1.5 ns each |
 
-The dividers rows come from the bench with div2's first 1 V drop. With the 0.7 V drop the bench finds no operating point at tt (Design failures), and the CI run found the rows still held at slow, slow_cold and fast. Bench `demux15` also sends 125 bits through the converters, div5 and demux15 at each corner with no error. With demux15's data delay in place the shift flops get 476 ps of setup and 302 ps of hold at slow_cold, measured at DIND; the other corners have not been rerun in this bench. The bench's alignment of data and clock is its own, and the lane bench measures the same margins in the lane (Lane at every corner).
+The dividers rows come from the bench with div2's 0.7 V drop, stand-in clock followers with drop resistors of their own and no `.ic`, run at each corner. Every margin lies within 1 ps of the bench's figures with the first 1 V drop, and the divider chain and demux14 send their 128 bits with no error at every corner. Bench `demux15` also sends 125 bits through the converters, div5 and demux15 at each corner with no error. With demux15's data delay in place the shift flops get 476 ps of setup and 302 ps of hold at slow_cold, measured at DIND; the other corners have not been rerun in this bench. The bench's alignment of data and clock is its own, and the lane bench measures the same margins in the lane (Lane at every corner).
 
 ### Bias
 
@@ -206,7 +206,7 @@ The current is VT ln 8 over an rppd resistor, so it follows absolute temperature
 
 ## Crossed corners
 
-The four locked corners pair fast MOS with best-case passives, the high supplies and -40 C, and slow MOS with worst-case passives and the low supplies. The specification's supply and temperature ranges also allow the five crossings below, so we ran each block's shortest bench once at each of them, outside CI, with `signoff sim` on a configuration that holds the same benches and these corners (schematic, every npn13G2 at `selft=0`). The lane, stress and offset benches were not run at the crossings.
+The four locked corners pair fast MOS with best-case passives, the high supplies and -40 C, and slow MOS with worst-case passives and the low supplies. The specification's supply and temperature ranges also allow the five crossings below, so we ran each block's shortest bench once at each of them, outside CI, with `signoff sim` on `benches/crossed.toml`, which holds the same benches and these corners (schematic, every npn13G2 at `selft=0`). `make crossed` runs the whole set. The lane, stress and offset benches were not run at the crossings.
 
 | Crossing | MOS | HBT, R, C | VDD | VCC | Temperature |
 |---|---|---|---|---|---|
@@ -233,12 +233,12 @@ The table gives each figure at the five crossings, its range over tt, slow, slow
 | model, log10 of the estimated BER at 0.6 UIpp | -49.2 | -15.8 | -41.8 | -18.6 | -29.8 | -15.7 to -28.1 | |
 | sampler, wrong decisions | 0 of 106 | 0 of 114 | 0 of 106 | 0 of 114 | 0 of 106 | 0 of 106 and 0 of 114 | 0, at least 100 checked |
 | sampler, slowest clock to Q | 13.7 ps | 17.5 ps | 13.7 ps | 17.5 ps | 16.5 ps | 15.5 and 20.3 ps | |
-| dividers, sampler to demux12 | 104, 96 ps | 104, 95 ps | 104, 96 ps | 104, 96 ps | no operating point | 103 to 105 ps, 94 to 97 ps | 40 ps each |
-| dividers, edge sampler to edge flop on C1 | 77, 123 ps | 82, 118 ps | 77, 122 ps | 81, 118 ps | no operating point | 72 to 88 ps, 112 to 128 ps | 40 ps each |
-| dividers, edge sampler to edge flop on C1S | 68, 131 ps | 72, 128 ps | 69, 131 ps | 72, 128 ps | no operating point | 65 to 76 ps, 123 to 135 ps | 40 ps each |
-| dividers, demux14 outputs against the middle of their bit | 370, 426 ps | 366, 430 ps | 370, 426 ps | 366, 430 ps | no operating point | 360 to 376 ps, 422 to 435 ps | 150 ps each |
-| dividers, edge-flop outputs against the middle of their bit | 380, 417 ps | 376, 420 ps | 380, 417 ps | 377, 420 ps | no operating point | 373 to 384 ps, 414 to 424 ps | 150 ps each |
-| dividers, divider and demux14 errors | 0, 0 of 128 | 0, 0 of 128 | 0, 0 of 128 | 0, 0 of 128 | no operating point | | 0 |
+| dividers, sampler to demux12 | 104, 96 ps | 104, 95 ps | 104, 96 ps | 104, 96 ps | 104, 95 ps | 103 to 105 ps, 94 to 97 ps | 40 ps each |
+| dividers, edge sampler to edge flop on C1 | 77, 123 ps | 82, 118 ps | 77, 122 ps | 81, 118 ps | 82, 118 ps | 72 to 88 ps, 112 to 128 ps | 40 ps each |
+| dividers, edge sampler to edge flop on C1S | 68, 131 ps | 72, 128 ps | 69, 131 ps | 72, 128 ps | 72, 127 ps | 65 to 76 ps, 123 to 135 ps | 40 ps each |
+| dividers, demux14 outputs against the middle of their bit | 370, 426 ps | 366, 430 ps | 370, 426 ps | 366, 430 ps | 365, 430 ps | 360 to 376 ps, 422 to 435 ps | 150 ps each |
+| dividers, edge-flop outputs against the middle of their bit | 380, 417 ps | 376, 420 ps | 380, 417 ps | 377, 420 ps | 376, 420 ps | 373 to 384 ps, 414 to 424 ps | 150 ps each |
+| dividers, divider and demux14 errors | 0, 0 of 128 | 0, 0 of 128 | 0, 0 of 128 | 0, 0 of 128 | 0, 0 of 128 | | 0 |
 | demux15, data to shift flops at DIND | 380, 374 ps | 430, 337 ps | 441, 318 ps | 390, 374 ps | 408, 349 ps | 392 to 476 ps, 302 to 371 ps | 150 ps each |
 | demux15, shift to load register | 420, 358 ps | 398, 381 ps | 392, 380 ps | 412, 373 ps | 408, 369 ps | 368 to 412 ps, 372 to 406 ps | 300 ps each |
 | demux15, Q outputs to CLK250 | 1887, 2071 ps | 1890, 2052 ps | 1865, 2066 ps | 1913, 2051 ps | 1878, 2068 ps | 1867 to 1912 ps, 2040 to 2063 ps | 1.5 ns each |
@@ -254,21 +254,19 @@ The table gives each figure at the five crossings, its range over tt, slow, slow
 | frontend, peaking at codes 0 and 3 | 2.9, 10.1 dB | 4.3, 13.1 dB | 3.0, 9.9 dB | 4.3, 13.2 dB | 3.8, 11.2 dB | 2.7 to 4.6 dB, 10.6 to 11.9 dB | about 4 and 12 dB |
 | frontend, VTERM and ctle2 output common mode | 1.894 V, 2.090 V | 2.092 V, 2.294 V | 1.894 V, 2.096 V | 2.092 V, 2.285 V | 1.888 V, 2.072 V | 1.878 to 2.096 V, 2.056 to 2.325 V | |
 | frontend, VCC current, pads to ctle2 | 7.09 mA | 6.91 mA | 6.93 mA | 7.10 mA | 6.89 mA | 6.56 to 7.34 mA | |
-| frontend, compression at 800 mVppd, 100 MHz | 0.16 dB (a) | 0.06 dB | 0.18 dB | 0.06 dB | 0.12 dB (a) | 0.06 and 0.13 dB (slow, fast) | under 1 dB |
-| frontend, 1 dB compression at the input, 100 MHz | 1403 mVppd (a) | 1456 mVppd | 1.2 to 1.6 Vppd (a) | 1492 mVppd | 1462 mVppd (a) | 1360 to 1530 mVppd (fast, slow) | above 800 mVppd |
-| frontend, largest npn13G2 VCE at 800 mVppd | 1.21 V (a) | 1.39 V | 1.22 V | 1.40 V | 1.21 V (a) | 1.23 to 1.40 V | 1.6 V |
+| frontend, compression at 800 mVppd, 100 MHz | 0.16 dB | 0.06 dB | 0.18 dB | 0.06 dB | 0.12 dB | 0.06 and 0.13 dB (slow, fast) | under 1 dB |
+| frontend, 1 dB compression at the input, 100 MHz | 1403 mVppd | 1456 mVppd | 1375 mVppd | 1492 mVppd | 1461 mVppd | 1360 to 1530 mVppd (fast, slow) | above 800 mVppd |
+| frontend, largest npn13G2 VCE at 800 mVppd | 1.21 V | 1.39 V | 1.22 V | 1.40 V | 1.21 V | 1.23 to 1.40 V | 1.6 V |
 | bias, unit tail current | 139.1 uA | 70.3 uA | 135.7 uA | 72.9 uA | 124.9 uA | 70.2 to 112.9 uA | |
 | bias, VBN | 0.571 V | 0.566 V | 0.674 V | 0.469 V | 0.602 V | 0.488 to 0.636 V | |
 | bias, start-up from a 1 us ramp | 721 ns | 567 ns | 777 ns | 521 ns | 733 ns | 537 to 747 ns | |
 | bias, VCC current of the cell | 0.74 mA | 0.39 mA | 0.74 mA | 0.39 mA | 0.67 mA | 0.39 to 0.61 mA | |
 
-(a) From the bench's 100 MHz runs repeated alone with a 1 ps first time step and a 20 ps largest step, because the bench's own runs stopped (below).
+The dividers column of tt_hot_low and the frontend's large-signal rows of ff_hot_low, ss_bcs and tt_hot_low come from later runs than the rest of the table, after the two repairs described below.
 
-Every figure that the plan bounds holds at every crossing where it was measured, and the model trains at all five.
+Every figure that the plan bounds holds at every crossing, and the model trains at all five.
 
-The front end's large-signal runs do not finish reliably at the three hot crossings. At ff_hot_low, ss_bcs and tt_hot_low the bench's 30 ns runs at 100 MHz stopped on "timestep too small" in ctle1's input device (xqinpa) within the first 70 ps, at 0.8, 1.2 and 1.6 Vppd for ff_hot_low, 0.4 and 1.2 Vppd for ss_bcs, and every amplitude but 2.0 Vppd for tt_hot_low. The bench then printed a compression point and a VCE from the runs that stopped, so its figures there must not be read. It now counts the runs that stop early as `compression_short_runs`, which a project row holds at zero. The stop moves with the amplitude and the first time step. Repeated with a 1 ps first step, ff_hot_low and tt_hot_low finished every amplitude up to 1.6 Vppd but stopped at 2.0 Vppd, and ss_bcs finished 1.2 and 1.6 Vppd but stopped at 0.1, 0.4, 0.8 and 2.0 Vppd. With Gear integration in place of the default the runs at 0.8 and 1.2 Vppd also stopped within 50 ps. In every run that finishes, ctle1's tail, gain and VCE are normal, so we read this as ngspice failing to start the transient at these corners and not as ctle1 losing headroom, but we have not found why the hot corners without worst-case passives and HBTs do it while slow does not. The same deck runs to the end at slow, fast, ss_cold_high and ff_wcs. The ss_bcs 1 dB point lies between 1.2 and 1.6 Vppd, where its runs finished, and is about 1.38 Vppd if the 10 MHz gain stands in for the unfinished 100 mVppd run.
-
-Bench `dividers` found no operating point at tt_hot_low. Dynamic and true gmin stepping and source stepping all failed, and the transient's own operating point stopped on "timestep too small" in the bench's data-clock follower (XQDCKP), with the bias line and the clocks at NaN. Bench `levels` solves the same div2 at that crossing, and we have not found the cause, so the margins of the divider chain, the edge flops and demux14 at tt_hot_low are unknown. The same bench holds every margin at the other four crossings.
+Two benches first failed at the hot crossings, and both are mended. The front end's 30 ns runs at 100 MHz stopped on "timestep too small" in ctle1's input device (xqinpa) within the first 70 ps at ff_hot_low, ss_bcs and tt_hot_low, at some amplitudes and not others, while ctle1's tail, gain and VCE were normal in every run that finished. The stops came with ngspice's own largest step of 20 ps. With the largest step held to 5 ps every amplitude finishes at the three crossings and at tt, and `compression_short_runs` is 0 in each, but we have not found what in the input device's model at 105 C made the longer steps fail. At tt the 5 ps step gives 0.11 dB of compression at 800 mVppd and the 1 dB point at 1426 mVppd. Bench `dividers` found no operating point at tt_hot_low, and none at tt either once div2's follower drop was cut to 0.7 V. Its own `.ic` and its stand-in clock followers, whose sinks sat on the emitters, caused it (Design failures). Without the `.ic` and with drop resistors on those followers it runs at tt_hot_low with every margin held and no bit lost.
 
 The hot crossings with best-case passives sit outside the locked ranges without missing a bound. Their pulse peaks (276 and 273 mV) and vertical margins (185 and 186 mV) are the lowest we have seen, 14% and 9% under fast, and they come with the lowest code 3 peaking (10.1 and 9.9 dB against 10.6 dB at fast) and a low-frequency gain about 1.1 dB under fast's. The rotator's output swing falls to 481 mVppd at ss_bcs against 529 mVppd at fast. The cold crossings on the high supplies give the latches their largest swing (0.323 V) and forward base-collector voltage (0.279 V on the hold pair, against 0.263 V at slow).
 

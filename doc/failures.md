@@ -20,6 +20,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **ctle2's tail drain sat too high.** Its emitters sit one VBE below ctle1's output level, which put the tail drain near 1.46 V at 105 C and VCC 2.625 V. A 230 ohm rppd in series with each tail drops 0.4 V, so the drain is 0.95 V at the high supply and 0.64 V at slow_cold.
 
+**The large-signal runs stopped at the hot crossings.** At ff_hot_low, ss_bcs and tt_hot_low the front-end bench's 30 ns runs at 100 MHz stopped on "timestep too small" in ctle1's input device within the first 70 ps, at some amplitudes only, with ngspice's own largest step of 20 ps. A 1 ps first step or Gear integration moved the stops to other amplitudes. The runs now hold the largest step to 5 ps, and every amplitude finishes at those crossings and at tt. What in the device's model at 105 C made the longer steps fail is not found.
+
 **ngspice read negative numbers in a list as subtractions.** `compose ... values` with negative entries gave a compression of -4.08 dB instead of -0.15 dB. The frontend deck fills its vector one element at a time.
 
 ## Channel model
@@ -69,6 +71,12 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **Polarity flips in pi settle slowly.** In the model bench's one-transient sweep, DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond after codes 16, 32 and 48 flip a polarity bit, while a DAC cell step settles within 0.8 ns. The sweep holds those codes 2.6 ns. The likely cause, not checked, is the 160 um polarity switches driven through small inverters. In the lane, a CDR step across a quadrant edge would misplace the sampling instant for about ten bits.
 
 **The first rotator sweeps at slow found three crossings in a code's window.** The measurement took every rising crossing of DCK in a code's window and failed at slow and slow_cold. It now takes the last two rising differential crossings before the next code, and a code whose two crossings lie more than 1 ps apart fails as unsettled.
+
+## pi layout
+
+**A DAC dummy with its gate on the bias line was taken for a device.** The dummies at the ends of the DAC row first had their gates on VBN, with drain and source on VSS, and lvs counted each as an extra transistor because a dummy is dropped only when it is shorted. The dummies' gates now sit on VSS, and VBN crosses over them in Metal3.
+
+**The first drawn rows broke spacing rules where blocks met.** The rppd heads of the load and the common resistor sat 0.2 um apart (pSD.b, EXTB.b), the VBN line 0.19 um from the switches' source bar (M1.e), a via landed off the grid at a mid height (V1.a), and the Metal2 pads of the VBN bridge were under the minimum area (M2.d). The common resistor and the source bar moved, via centres are snapped to the grid, and the pads grew. Risers of the polarity switches that would land on an npn13G2 emitter drop are left out, because the drop already joins that net.
 
 ## cml_latch, trim_dac and the CML composites
 
