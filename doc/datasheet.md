@@ -155,6 +155,29 @@ The specification holds INL and step with the extracted interpolator at the slow
 
 The model bench (below) steps the same circuit (schematic) through its 64 codes in one transient on the lane's sinusoidal clocks and gives INL 1.37, 0.79, 0.83 and 3.99 deg and largest steps 3.41, 3.26, 3.28 and 4.17 ps at tt, slow, slow_cold and fast. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
 
+### Drawn interpolator
+
+pi is drawn (`layout/pi.py`, run by `make gds`, from the kit's PCells with its wires drawn by the script) and signed off on its own by `signoff run signoff/pi.toml`, which CI runs before the lane. The DAC row runs cells 13, 11, ... 1, the two fixed half-size sources, then cells 0, 2, ... 14, with a dummy at each end, so that the odd and even cells share a centre. The 16 interpolating devices stand upright above the polarity switches, mirrored about the output axis, and each half runs P1 N1 XP1 XN1 XN2 XP2 N2 P2 outward so that each pair shares a centroid. The rppd loads sit at the centre on top. IP and IN enter from the left edge and QP and QN from the right, on Metal3 and at the same length.
+
+![pi layout](pi_layout.png)
+
+| Figure | Value |
+|---|---|
+| area | 9126 um2, about 128 by 71 um |
+| drc errors in the kit's deck, lvs | 0, match |
+| wiring capacitance (pex, capacitance only) | 516 fF |
+| OUTP and OUTN, each to everything | 31.9 and 32.0 fF, of which 11.3 fF between the two |
+
+The bench `rotator` of that configuration sets `selft=0` on its own copy of the extracted netlist, drives it from the schematic ck_inbuf pair through 50 ohm sources and loads it with clk_buf, and steps the 64 codes in one transient as the model bench does. Figures from `signoff sim signoff/pi.toml rotator --corner CORNER`, with `--schematic` for the schematic column.
+
+| Corner | largest step, extracted and schematic | INL, extracted and schematic | CPU s, extracted |
+|---|---|---|---|
+| tt | 3.40, 3.43 ps | 1.29, 1.41 deg | 212 s |
+| slow | 3.26, 3.26 ps | 0.80, 0.78 deg | 229 s |
+| slow_cold | 3.28, 3.30 ps | 0.80, 0.89 deg | 233 s |
+
+The locked row pi_step_extracted (7 ps at slow and slow_cold) is met. The lane, model and stress benches still simulate pi's schematic with 15 fF of estimated wire load on each output, because the lane's configuration does not take the layout yet. A planted layout slip, every DAC cell's steering drains sent to the wrong buses (`tests/faults/pi_layout_dac_buses.patch`), is caught by lvs in signoff's fault check.
+
 ### CML latch levels
 
 Bench `levels` runs a div2 toggling at 5 GHz into a second div2. Swings include overshoot.
