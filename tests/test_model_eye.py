@@ -213,3 +213,41 @@ def test_superposed_bits_add_their_signed_pulses():
     half = stat.superposed(volts, [1], [0], 50.0)
     assert half[0] == pytest.approx(0.0)
     assert stat.superposed(volts, [1], [0], 100.0)[0] == pytest.approx(0.1)
+
+
+def long_tail_pulse():
+    """A pulse 200 mV at its peak, 20 mV one bit before, 60 mV one bit after and 4 mV for 15 bits more.
+
+    Its peak lies three bits from the start and its tail 17 bits beyond, as a real pulse starts
+    shortly before its peak and rings on long after it.
+    """
+    millivolts = [0, 20, 200, 60] + [4] * 15 + [0]
+    knots = 300 + (np.arange(len(millivolts)) - 2) * UI
+    return np.interp(np.arange(knots[-1] + 1), knots, np.array(millivolts) * 1e-3)
+
+
+def test_long_tail_after_a_short_precursor_counts_in_full():
+    volts = long_tail_pulse()
+
+    # At the peak the worst pattern takes every tap away: 200 - 20 - 60 - 15 x 4 = 60 mV.
+    assert stat.statistical_eye(volts, 0.0, instant_ps=0).margin_mv == pytest.approx(60.0, abs=0.05)
+
+    # 20 ps late a tap is 0.8 of its own knot and 0.2 of the next: cursor 0.8 x 200 + 0.2 x 60 = 172,
+    # taps 0.2 x 20 = 4, 0.8 x 20 + 0.2 x 200 = 56, 0.8 x 60 + 0.2 x 4 = 48.8, 14 x 4 and
+    # 0.8 x 4 = 3.2, so 172 - 168 = 4 mV.
+    assert stat.statistical_eye(volts, 0.0, instant_ps=20).margin_mv == pytest.approx(4.0, abs=0.05)
+
+    # 20 ps early: cursor 0.8 x 200 + 0.2 x 20 = 164, taps 0.8 x 20 = 16, 0.8 x 60 + 0.2 x 200 = 88,
+    # 0.8 x 4 + 0.2 x 60 = 15.2, 14 x 4 and 0.2 x 4 = 0.8, so 164 - 176 = -12 mV.
+    assert stat.statistical_eye(volts, 0.0, instant_ps=-20).margin_mv == pytest.approx(-12.0, abs=0.05)
+
+
+@pytest.mark.parametrize("offset_mv, fraction", [(70.0, 16 / 2**17), (78.0, 121 / 2**17)])
+def test_long_tail_distribution_below_the_worst_case(offset_mv, fraction):
+    # A zero is read wrong when the one-sided sample falls below the offset. Below 70 mV the
+    # precursor and first tap must both subtract (1 in 4), and the 15 tail taps sum to at most
+    # -52 mV, that is 14 or 15 of them negative, 1 + 15 patterns of 2^15. Below 78 mV up to 13
+    # of them may be positive, 1 + 15 + 105 patterns. A one is never read wrong, so the BER is
+    # half of that.
+    result = stat.statistical_eye(long_tail_pulse(), 0.0, offset_mv, instant_ps=0)
+    assert result.log10_ber_at(0) == pytest.approx(np.log10(0.5 * fraction), abs=0.01)
