@@ -1,3 +1,5 @@
+import itertools
+import json
 import pathlib
 
 import numpy as np
@@ -209,3 +211,34 @@ def test_deck_drives_the_pads_and_releases_cal_halfway(monkeypatch):
     tran = next(line for line in lines if line.startswith("tran "))
     assert float(tran.split()[3]) == pytest.approx(stress.WINDOW_START)
     assert float(tran.split()[2]) == pytest.approx(bench.T_FIRST + stress.BITS_SENT * bench.UNIT_INTERVAL)
+
+
+def excursion_cases():
+    return json.loads((CASES / "excursions.json").read_text())
+
+
+@pytest.mark.parametrize("name", sorted(excursion_cases()))
+def test_known_excursions(name):
+    case = excursion_cases()[name]
+    labels = stress.NPN_TERMINALS if case["model"] == "npn13G2" else stress.MOS_TERMINALS
+    device = netlist.Device("xdut", case["model"], tuple(f"n_{label}" for label in labels), "case", "case")
+    waves = waves_of(**{f"n_{label}": np.interp(TIME * 1e9, *np.transpose(points))
+                        for label, points in case["nets_ns_volts"].items()})
+
+    worst = stress.device_worsts([device], waves, 0.0)[0]
+    assert worst.volts == pytest.approx(case["volts"], abs=1e-9)
+    assert worst.time == pytest.approx(case["time_ns"] * 1e-9, abs=1e-12)
+    assert [(label, volts) for label, _, volts in worst.terminals] == [
+        (label, pytest.approx(volts, abs=1e-9)) for label, volts in case["terminals"]]
+
+
+@pytest.mark.parametrize("high, low", list(itertools.permutations(range(4), 2)))
+def test_every_pair_of_mos_terminals_in_either_sign(high, low):
+    # all four terminals at 0.6 V but two, 1.3 V and -0.1 V at 2 ns, so that one pair alone sees 1.4 V
+    nets = [f"n{index}" for index in range(4)]
+    levels = {net: np.full(TIME.shape, 0.6) for net in nets}
+    levels[nets[high]] = 0.6 + pulse(0.7, 2e-9)
+    levels[nets[low]] = 0.6 - pulse(0.7, 2e-9)
+    worst = stress.device_worsts([mos("xm", *nets)], waves_of(**levels), 0.0)[0]
+    assert worst.volts == pytest.approx(1.4)
+    assert [label for label, _, _ in worst.terminals] == [stress.MOS_TERMINALS[high], stress.MOS_TERMINALS[low]]
