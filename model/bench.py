@@ -12,7 +12,7 @@ import numpy as np
 
 from model import extract, noise, rotator, training
 from model import params as parameters
-from model.eye import statistical_eye, trimmed_offset
+from model.eye import statistical_eye, worse_data_offset
 from rxlane import netlist
 from rxlane.bench import CLOCK_START, T_FIRST
 from rxlane.rawfile import RawError, read_raw
@@ -183,9 +183,8 @@ def main(argv=None):
     if arguments.write_corner:
         shutil.copyfile(folder / "params.json", ROOT / "model" / "corners" / f"{corner}.json")
 
-    # the data sampler left with the larger offset after trim sets the eye
-    residuals = [trimmed_offset(result.offsets_mv[name], result.trim_step_mv) for name in ("d0", "d1")]
-    eye = statistical_eye(result.pulse_volts, result.noise_mv_rms, max(residuals, key=abs), result.rj_ps_rms)
+    offset = worse_data_offset(result.offsets_mv, result.trim_step_mv)
+    eye = statistical_eye(result.pulse_volts, result.noise_mv_rms, offset, result.rj_ps_rms)
     trained, tables, _ = train(folder, result)
 
     figures = {

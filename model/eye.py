@@ -296,6 +296,12 @@ def trimmed_offset(offset_mv, trim_step_mv):
     return offset_mv - (code - 15.5) * trim_step_mv
 
 
+def worse_data_offset(offsets_mv, trim_step_mv):
+    """Offset of the data sampler, d0 or d1, left with the larger magnitude once trimmed to its nearest code."""
+    residuals = [trimmed_offset(offsets_mv[name], trim_step_mv) for name in ("d0", "d1")]
+    return max(residuals, key=abs)
+
+
 def plot_bathtub(eye, path, title):
     import matplotlib
 
@@ -337,11 +343,8 @@ def main(argv=None):
     except parameters.ParamsError as error:
         raise SystemExit(str(error)) from None
 
-    # the data sampler left with the larger offset after trim sets the eye
-    residuals = [trimmed_offset(corner.offsets_mv[name], corner.trim_step_mv) for name in ("d0", "d1")]
-    offset = max(residuals, key=abs)
-
-    eye = statistical_eye(corner.pulse_volts, corner.noise_mv_rms, offset, corner.rj_ps_rms,
+    eye = statistical_eye(corner.pulse_volts, corner.noise_mv_rms,
+                          worse_data_offset(corner.offsets_mv, corner.trim_step_mv), corner.rj_ps_rms,
                           arguments.dither_ps, arguments.sj_ps)
     for name, value in eye.figures().items():
         print(f"{name} = {value:.6g}")

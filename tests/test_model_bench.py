@@ -8,6 +8,7 @@ import pytest
 
 from model import bench
 from model import params as parameters
+from model.eye import statistical_eye
 from model.rotator import Sweep
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -103,3 +104,28 @@ def test_committed_corner_comes_from_the_model_bench(corner):
     assert result.notes["corner"].startswith(f"{corner} at VCC ")
     for key in ("noise_mv_rms", "phase_table_ps", "pulse"):
         assert re.search(rf" at {corner}\b", result.notes[key])
+
+
+OFFSET_ORDERS = [{"d0": -30.0, "d1": 5.0}, {"d0": 5.0, "d1": -30.0}]
+
+
+@pytest.mark.parametrize("offsets", OFFSET_ORDERS)
+def test_worse_data_offset_is_the_larger_magnitude_in_either_order(offsets):
+    # -30 mV keeps -30 + 15.5 x 1.3 = -9.85 mV at the end of the trim range, 5 mV keeps 5 - 3.5 x 1.3 = 0.45 mV
+    assert bench.worse_data_offset(dict(offsets, e0=40.0, e1=-40.0), 1.3) == pytest.approx(-9.85)
+
+
+@pytest.mark.parametrize("offsets", OFFSET_ORDERS)
+def test_bench_eye_takes_the_worse_data_sampler_in_either_order(offsets, tmp_path, monkeypatch, capsys):
+    result = parameters.Params(generated_by="tests/test_model_bench.py", corner="tt", pulse_volts=pulse(),
+                               offsets_mv=dict(offsets, e0=0.0, e1=0.0), noise_mv_rms=1.0, rj_ps_rms=0.5)
+    monkeypatch.setattr(bench, "build", lambda *arguments: (tmp_path, result, sweep(), 0.4, {}))
+    monkeypatch.setattr(bench, "train", lambda *arguments: ({}, {}, None))
+    monkeypatch.setenv("SIGNOFF_VCC", "2.5")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
+
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = statistical_eye(pulse(), 1.0, -9.85, 0.5).margin_mv
+    assert float(printed["margin_mv"]) == pytest.approx(expected, abs=1e-3)
+    assert float(printed["margin_mv"]) < statistical_eye(pulse(), 1.0, 0.45, 0.5).margin_mv - 9

@@ -106,3 +106,27 @@ def test_missing_or_garbled_case_results_fail(tmp_path):
         training.read_case(tmp_path, "train")
     (tmp_path / "train.json").write_text(json.dumps(DONE))
     assert training.read_case(tmp_path, "train")["arrays"]["instants"].shape == (1, 40)
+
+
+@pytest.mark.parametrize("names", [("d0", "d1"), ("d1", "d0")])
+def test_eye_takes_the_data_sampler_left_with_the_larger_offset_in_either_order(names):
+    # with 1.3 mV steps, 2 mV at code 16 leaves 1.35 mV, -6 mV at code 12 leaves -1.45 mV and
+    # -1 mV at code 14 leaves 0.95 mV
+    params = triangle_set()
+    params.offsets_mv.update({names[0]: 2.0, names[1]: -6.0, "e0": 20.0, "e1": -20.0})
+    trims = {names[0]: 16, names[1]: 12, "e0": 16, "e1": 16}
+    assert training.eye_for(params, trims).offset_mv == pytest.approx(-1.45)
+    params.offsets_mv[names[1]] = -1.0
+    trims[names[1]] = 14
+    assert training.eye_for(params, trims).offset_mv == pytest.approx(1.35)
+
+
+@pytest.mark.parametrize("failed", ["track_plus_200_ppm", "track_minus_200_ppm"])
+def test_either_failed_ppm_case_sets_the_ppm_figure(failed):
+    results = {name: dict(DONE, arrays={"instants": np.zeros((2, 40))})
+               for name in ("train", "track_plus_200_ppm", "track_minus_200_ppm")}
+    results["train"].update(phase=5, trims={name: 16 for name in parameters.SAMPLERS})
+    results[failed]["prbs_errors"] = 2
+    found, _ = training.figures(triangle_set(), results)
+    assert found["ppm_log10_ber"] == training.FAILED_LOG10_BER
+    assert min(found["ppm_plus_log10_ber"], found["ppm_minus_log10_ber"]) < -12
