@@ -470,6 +470,11 @@ def heating_rise(folder, corner, vcc, vdd):
         rises = heating.block_rises(devices, powers)
     except (KeyError, heating.HeatingError) as error:
         raise SystemExit(f"self-heating measurement failed: {error}") from None
+    print_rises(rises)
+
+
+def print_rises(rises):
+    """The largest rise, then each block's with the device that sets it."""
     print(f"rise_max_k = {max(rise for rise, _ in rises.values()):.3g}")
     for block, (rise, path) in sorted(rises.items()):
         print(f"rise_{block}_k = {rise:.3g}")

@@ -103,6 +103,19 @@ def test_levels_take_the_lowest_tail_and_sink(tails, sinks):
     assert figures["lv_vds_max_v"] == pytest.approx(0.60)
 
 
+@pytest.mark.parametrize("tails, sinks, expected", [((0.72, 0.50), (0.45, 0.41, 0.52, 0.60), 0.72),
+                                                    ((0.60, 0.50), (0.45, 0.71, 0.52, 0.60), 0.71)])
+def test_lv_drain_voltage_is_the_higher_of_tails_and_sinks(tails, sinks, expected):
+    assert blocks.levels(levels_plot(tails, sinks))["lv_vds_max_v"] == pytest.approx(expected)
+
+
+def test_clock_pair_sets_the_hbt_figure_when_its_tail_sinks():
+    # the slave's tail at 50 mV puts 1.55 - 0.05 V on its hold side's clock pair, above the followers' 1.34 V
+    figures = blocks.levels(levels_plot(tails=(0.60, 0.05)))
+    assert figures["clock_pair_vce_max_v"] == pytest.approx(1.50, abs=1e-3)
+    assert figures["hbt_vce_max_v"] == pytest.approx(1.50, abs=1e-3)
+
+
 def test_levels_refuse_a_missing_node():
     plots = levels_plot()
     del plots["v(xdut.sinkqn)"]

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from rxlane import heating
+from rxlane import bench, heating
 
 CASES = pathlib.Path(__file__).parent / "cases" / "heating"
 
@@ -52,3 +52,14 @@ def test_block_rise_is_the_largest_in_either_order():
         heating.block_rises(devices, {"a.q1": 1e-3})
     with pytest.raises(heating.HeatingError):
         heating.block_rises([], powers)
+
+
+@pytest.mark.parametrize("rises", [{"pair": (7.5, "a.q2"), "follower": (3.1, "b.q1")},
+                                   {"follower": (3.1, "b.q1"), "pair": (7.5, "a.q2")},
+                                   {"pair": (3.1, "a.q2"), "follower": (7.5, "b.q1")}])
+def test_lane_prints_the_largest_rise_in_either_order(rises, capsys):
+    bench.print_rises(rises)
+    printed = capsys.readouterr()
+    assert printed.out.splitlines()[0] == "rise_max_k = 7.5"
+    assert f"rise_pair_k = {rises['pair'][0]:.3g}" in printed.out.splitlines()
+    assert "# pair: a.q2" in printed.err

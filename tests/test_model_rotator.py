@@ -178,3 +178,29 @@ def test_polarity_flips_get_the_long_hold():
     assert holds[0] == pytest.approx(rotator.FIRST_HOLD)
     assert [code for code in range(1, 64) if holds[code] == pytest.approx(rotator.POLARITY_HOLD)] == [16, 32, 48]
     assert all(stop - start == pytest.approx(2.5 * rotator.PERIOD) for start, stop in rotator.windows())
+
+
+@pytest.mark.parametrize("first, second", [(10, 50), (50, 10)])
+def test_slowest_crossing_sets_the_slope_in_either_order(first, second):
+    # a 300 mV sine over 200 ps rises 2 pi 0.3 / 200 V/ps through zero, and two codes are slower
+    time, dck = waveform(ideal())
+    for code, peak in ((first, 0.2), (second, 0.25)):
+        start, stop = rotator.windows()[code]
+        inside = (time > start) & (time <= stop)
+        dck[inside] *= peak / 0.3
+    result = rotator.measure(time, dck)
+    assert result.slope_v_per_ps == pytest.approx(2 * np.pi * 0.2 / 200, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(10, 50), (50, 10)])
+def test_largest_spread_within_a_code_in_either_order(first, second):
+    # the last crossing of a code comes late by the given ps, so its two crossings lag that far apart
+    time, dck = waveform(ideal())
+    for code, late in ((first, 0.6), (second, 0.3)):
+        start, stop = rotator.windows()[code]
+        crossings, _ = rotator.rising_crossings(time, dck, start, stop)
+        moved = (time > crossings[-1] - rotator.PERIOD / 4) & (time <= stop)
+        delay = ideal()[code] * 1e-12 + late * 1e-12
+        dck[moved] = 0.3 * np.sin(2 * np.pi * (time[moved] - rotator.CLOCK_START - delay) / rotator.PERIOD)
+    result = rotator.measure(time, dck)
+    assert result.spread_ps == pytest.approx(0.6, abs=0.01)

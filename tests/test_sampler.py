@@ -164,3 +164,22 @@ def test_post_script_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch,
     assert "sampler_wrong" not in capsys.readouterr().out
     monkeypatch.delenv("SIGNOFF_DIR")
     assert sampler.main() == 1
+
+
+@pytest.mark.parametrize("amplitudes", [(0.13, 0.14), (0.14, 0.13)])
+def test_smaller_clock_swing_is_picked_in_either_order(amplitudes):
+    case = dict(KNOWN, data_clock_amplitude_v=amplitudes[0], edge_clock_amplitude_v=amplitudes[1])
+    assert figures(record(case))["clock_swing_v"] == pytest.approx(0.26, abs=1e-3)
+
+
+@pytest.mark.parametrize("scales", [(0.6, 0.8), (0.8, 0.6)])
+def test_smallest_input_at_a_checked_edge_in_either_order(scales):
+    # d1 samples at 3.10 ns and e0 at 3.05 ns, both settled since the change at 2.88 ns; the
+    # 30 mV input is scaled down around each, so the smaller scale sets the figure
+    waves = record()
+    time = waves["time"]
+    for centre, scale in zip((3.10e-9, 3.05e-9), scales):
+        near = np.abs(time - centre) < 20e-12
+        for net in ("v(sp)", "v(sn)"):
+            waves[net][near] = KNOWN["input_cm_v"] + scale * (waves[net][near] - KNOWN["input_cm_v"])
+    assert figures(waves)["sampler_input_mv"] == pytest.approx(30 * min(scales), abs=0.01)
