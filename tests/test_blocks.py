@@ -314,6 +314,19 @@ def test_a_rotator_that_turns_backwards_fails_both_rows():
     assert figures["inl_deg"] > 16
 
 
+@pytest.mark.parametrize("low, high", [(5, 50), (50, 5)])
+def test_rotator_duty_and_swing_extremes_in_either_order(low, high):
+    duty = np.full(64, 50.0)
+    duty[[low, high]] = [47.5, 53.0]
+    swing = np.full(64, 540.0)
+    swing[[high, low]] = [505.0, 560.0]
+    lines = "\n".join(f"code {code} delay_ps {(150 + 3.125 * code) % 200:.6g} duty_pct {duty[code]:g} "
+                      f"swing_mv {swing[code]:g} vcc_ma 12" for code in range(64))
+    figures = blocks.rotator(lines)
+    assert (figures["duty_min_pct"], figures["duty_max_pct"]) == (pytest.approx(47.5), pytest.approx(53.0))
+    assert figures["swing_mvppd"] == pytest.approx(505.0)
+
+
 def test_rotator_code_lines_that_are_garbled_or_missing_fail():
     with pytest.raises(BlockError, match="unread"):
         blocks.rotator((CASES / "rotator_garbled.log").read_text())
