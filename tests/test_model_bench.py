@@ -106,17 +106,9 @@ def test_committed_corner_comes_from_the_model_bench(corner):
         assert re.search(rf" at {corner}\b", result.notes[key])
 
 
-OFFSET_ORDERS = [{"d0": -30.0, "d1": 5.0}, {"d0": 5.0, "d1": -30.0}]
-
-
-@pytest.mark.parametrize("offsets", OFFSET_ORDERS)
-def test_worse_data_offset_is_the_larger_magnitude_in_either_order(offsets):
-    # -30 mV keeps -30 + 15.5 x 1.3 = -9.85 mV at the end of the trim range, 5 mV keeps 5 - 3.5 x 1.3 = 0.45 mV
-    assert bench.worse_data_offset(dict(offsets, e0=40.0, e1=-40.0), 1.3) == pytest.approx(-9.85)
-
-
-@pytest.mark.parametrize("offsets", OFFSET_ORDERS)
+@pytest.mark.parametrize("offsets", [{"d0": -30.0, "d1": 5.0}, {"d0": 5.0, "d1": -30.0}])
 def test_bench_eye_takes_the_worse_data_sampler_in_either_order(offsets, tmp_path, monkeypatch, capsys):
+    # -30 mV keeps -30 + 15.5 x 1.3 = -9.85 mV at the end of the trim range, 5 mV keeps 0.45 mV
     result = parameters.Params(generated_by="tests/test_model_bench.py", corner="tt", pulse_volts=pulse(),
                                offsets_mv=dict(offsets, e0=0.0, e1=0.0), noise_mv_rms=1.0, rj_ps_rms=0.5)
     monkeypatch.setattr(bench, "build", lambda *arguments: (tmp_path, result, sweep(), 0.4, {}))

@@ -166,6 +166,12 @@ def test_trim_leaves_at_most_half_a_step_inside_its_range():
     assert stat.trimmed_offset(-30.0, 1.3) == pytest.approx(-30.0 + 15.5 * 1.3)
 
 
+@pytest.mark.parametrize("offsets", [{"d0": -30.0, "d1": 5.0}, {"d0": 5.0, "d1": -30.0}])
+def test_worse_data_offset_is_the_larger_magnitude_in_either_order(offsets):
+    # -30 mV keeps -30 + 15.5 x 1.3 = -9.85 mV at the end of the trim range, 5 mV keeps 5 - 3.5 x 1.3 = 0.45 mV
+    assert stat.worse_data_offset(dict(offsets, e0=40.0, e1=-40.0), 1.3) == pytest.approx(-9.85)
+
+
 def corner_file(folder, offsets, name="corner.json"):
     corner = parameters.Params(generated_by="tests/test_model_eye.py", corner="tt",
                                pulse_volts=pulse_through([0.1, 0.02], 0), offsets_mv=offsets)
