@@ -39,6 +39,8 @@ CURRENT_STEP_PS = 13000.0
 # CLK250 rises at 2 ns + 4k ns, and the lane's words change halfway between its rising edges
 WORD_EDGES_PS = [14000.0, 18000.0]
 WORD_FIRST_BIT = 50
+
+# planted faults, each as word and bit or word and edge pin
 FLIPPED_BIT = (0, 5)
 UNDECIDED_BIT = (1, 17)
 WRONG_EDGE = (0, 3)
