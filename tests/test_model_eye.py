@@ -247,6 +247,15 @@ def test_long_tail_after_a_short_precursor_counts_in_full():
     # 0.8 x 4 + 0.2 x 60 = 15.2, 14 x 4 and 0.2 x 4 = 0.8, so 164 - 176 = -12 mV.
     assert stat.statistical_eye(volts, 0.0, instant_ps=-20).margin_mv == pytest.approx(-12.0, abs=0.05)
 
+    # The same sums t ps from the peak give 60 - 2.8 t mV after it and 60 + 3.6 t mV before it,
+    # so the eye is open from -16.7 to 21.4 ps around a centre at 2.4 ps. The bathtub's 1 ps
+    # grid may move each end by up to 1 ps, and without noise the margin between two grid
+    # instants lies between their worst cases.
+    result = stat.statistical_eye(volts, 0.0)
+    assert result.centre_ps == pytest.approx(2.38, abs=0.6)
+    earlier, later = np.floor(result.centre_ps), np.floor(result.centre_ps) + 1
+    assert 60 - 2.8 * later - 0.05 < result.margin_mv < 60 - 2.8 * earlier + 0.05
+
 
 @pytest.mark.parametrize("offset_mv, fraction", [(70.0, 16 / 2**17), (78.0, 121 / 2**17)])
 def test_long_tail_distribution_below_the_worst_case(offset_mv, fraction):
