@@ -61,7 +61,7 @@ def test_another_polynomial_of_the_same_length_gives_other_bits():
     assert not np.array_equal(prbs(31, 3, 192), typed(PRBS31_BITS))
 
 
-BENCH = """
+GENERATOR_BENCH = """
 module bench #(parameter LONG = 0);
     logic clock = 0, reset_n = 1;
     logic [79:0] word;
@@ -117,7 +117,7 @@ def simulate(folder, bench, modules, long):
 
 
 def generator_words(folder, long):
-    output = simulate(folder, BENCH, ["prbs_generator"], long)
+    output = simulate(folder, GENERATOR_BENCH, ["prbs_generator"], long)
     words = [line for line in output.splitlines() if len(line) == 80]
     assert len(words) == 2 and all(set(word) <= {"0", "1"} for word in words), output
     return typed(" ".join(words))
