@@ -103,6 +103,19 @@ def test_levels_take_the_lowest_tail_and_sink(tails, sinks):
     assert figures["lv_vds_max_v"] == pytest.approx(0.60)
 
 
+@pytest.mark.parametrize("tails, sinks, expected", [((0.72, 0.50), (0.45, 0.41, 0.52, 0.60), 0.72),
+                                                    ((0.60, 0.50), (0.45, 0.71, 0.52, 0.60), 0.71)])
+def test_lv_drain_voltage_is_the_higher_of_tails_and_sinks(tails, sinks, expected):
+    assert blocks.levels(levels_plot(tails, sinks))["lv_vds_max_v"] == pytest.approx(expected)
+
+
+def test_clock_pair_sets_the_hbt_figure_when_its_tail_sinks():
+    # the slave's tail at 50 mV puts 1.55 - 0.05 V on its hold side's clock pair, above the followers' 1.34 V
+    figures = blocks.levels(levels_plot(tails=(0.60, 0.05)))
+    assert figures["clock_pair_vce_max_v"] == pytest.approx(1.50, abs=1e-3)
+    assert figures["hbt_vce_max_v"] == pytest.approx(1.50, abs=1e-3)
+
+
 def test_levels_refuse_a_missing_node():
     plots = levels_plot()
     del plots["v(xdut.sinkqn)"]
@@ -299,6 +312,19 @@ def test_a_rotator_that_turns_backwards_fails_both_rows():
     figures = blocks.rotator(code_lines(150 - 3.125 * np.arange(64)))
     assert figures["step_min_ps"] == pytest.approx(-3.125, abs=1e-3)
     assert figures["inl_deg"] > 16
+
+
+@pytest.mark.parametrize("low, high", [(5, 50), (50, 5)])
+def test_rotator_duty_and_swing_extremes_in_either_order(low, high):
+    duty = np.full(64, 50.0)
+    duty[[low, high]] = [47.5, 53.0]
+    swing = np.full(64, 540.0)
+    swing[[high, low]] = [505.0, 560.0]
+    lines = "\n".join(f"code {code} delay_ps {(150 + 3.125 * code) % 200:.6g} duty_pct {duty[code]:g} "
+                      f"swing_mv {swing[code]:g} vcc_ma 12" for code in range(64))
+    figures = blocks.rotator(lines)
+    assert (figures["duty_min_pct"], figures["duty_max_pct"]) == (pytest.approx(47.5), pytest.approx(53.0))
+    assert figures["swing_mvppd"] == pytest.approx(505.0)
 
 
 def test_rotator_code_lines_that_are_garbled_or_missing_fail():
