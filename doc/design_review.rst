@@ -1,7 +1,7 @@
 Design review
 =============
 
-Reviewers who had no part in the plan, with only the specification and the plan in hand, worked concrete cases through it and reported the faults they could show. Findings 1 to 10 come from the first review, and findings 11 to 14 from a second reading of the plan. Findings L1 to L9 come from a reading of the first lane (its netlists, benches, lane deck, documents and CI, with short runs on a scratch copy), and C1 to C4 from a further reading of the plan as changed for them. Each row says how the design answers the case and which run covers it. A run named here is one that was actually made, and the status says whether that run has been made yet.
+Reviewers who had no part in the plan, with only the specification and the plan in hand, worked concrete cases through it and reported the faults they could show. Findings 1 to 10 come from the first review, and findings 11 to 14 from a second reading of the plan. Findings L1 to L9 come from a reading of the first lane (its netlists, benches, lane deck, documents and CI, with short runs on a scratch copy), and C1 to C4 from a further reading of the plan as changed for them. Findings R1 to R8 come from a reading of the lane with its logic, link model and four corners: the RTL, the model and its decks, the benches, the open items and the documents, with a clean-clone CI run, short block decks on a scratch copy, a statistical eye written apart from ours, and slips planted in a scratch copy to see whether the unit tests fail. Each row says how the design answers the case and which run covers it. A run named here is one that was actually made, and the status says whether that run has been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,8 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - Rows that must hold with the extracted interpolator are measured on its schematic.
      - major
      - Once pi is drawn, CI extracts it before the benches that use it and fails when that netlist is missing.
-     - Not built yet, listed as open.
-     - not yet
+     - The interpolator's own configuration extracts the drawn pi and runs the rotator on it at slow and slow_cold (row pi_step_extracted).
+     - begun: pi is drawn and its largest step on the extracted netlist is 3.26 and 3.28 ps at slow and slow_cold; the lane and model benches still simulate its schematic, open
    * - 14
      - The CAL steering switches of ctle1 see about 1.6 V with CAL off at VCC 2.625 V and 105 C.
      - major
@@ -156,7 +156,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - The project's own npn13G2 symbol writes selft=0 and keeps the kit's LVS format. A bench on an extracted netlist sets selft=0 on its own copy. Every bench prints the count of npn13G2 instances without it, held at zero.
      - Rows ``self_heating_*`` on every bench of the sign-off configuration.
-     - done for the schematics: every bench printed a count of 0 at every corner it ran; no extracted netlist exists yet
+     - done: every bench printed a count of 0 at every corner it ran. The one extracted netlist, pi's, is simulated by bench ``rotator`` of the interpolator's own configuration, which sets selft=0 on its copy and printed 0 at tt, slow and slow_cold
    * - C2
      - The whole run needs 337 to 568 CPU minutes against a plan of about 200.
      - blocker
