@@ -72,11 +72,15 @@ def periodic_wave(volts, step, bits=BITS, unit_interval=UNIT_INTERVAL):
 
 
 def openings(wave, samples, bits=BITS):
-    """Vertical opening of a periodic wave at each grid delay within a bit after each bit's start."""
-    index = np.arange(bits.size)[:, None] * samples + np.arange(samples)[None, :]
+    """Vertical opening of a periodic wave at each grid delay from half a bit before to half a bit after each bit's place.
+
+    Returns the delays in grid steps and the openings.
+    """
+    delays = np.arange(samples) - samples // 2
+    index = np.arange(bits.size)[:, None] * samples + delays[None, :]
     values = wave[np.mod(index, wave.size)]
     ones, zeros = values[bits == 1], values[bits == 0]
-    return ones.min(axis=0) - zeros.max(axis=0)
+    return delays, ones.min(axis=0) - zeros.max(axis=0)
 
 
 def eye_wave(volts, step, eye=EYE_VOLTS, bits=BITS, unit_interval=UNIT_INTERVAL):
@@ -86,11 +90,11 @@ def eye_wave(volts, step, eye=EYE_VOLTS, bits=BITS, unit_interval=UNIT_INTERVAL)
     wave's first sample is bit 0's best instant.
     """
     wave, samples = periodic_wave(volts, step, bits, unit_interval)
-    found = openings(wave, samples, bits)
-    shift = int(np.argmax(found))
-    if not found[shift] > 0:
+    delays, found = openings(wave, samples, bits)
+    best = int(np.argmax(found))
+    if not found[best] > 0:
         raise SamplerError("the pulse gives a closed eye")
-    return np.roll(wave, -shift) * eye / found[shift]
+    return np.roll(wave, -delays[best]) * eye / found[best]
 
 
 def thin(time, wave, tolerance=TOLERANCE):

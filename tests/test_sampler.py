@@ -201,6 +201,12 @@ def test_smallest_clearance_is_picked_in_either_order():
         assert sampler.figures(record(case))["edge_clearance_ps"] == pytest.approx(7, abs=0.1)
 
 
+def test_smallest_clock_swing_is_picked_in_either_order():
+    for data, edge in ((0.1, 0.13), (0.13, 0.1)):
+        case = dict(KNOWN, data_clock_amplitude_v=data, edge_clock_amplitude_v=edge)
+        assert sampler.figures(record(case))["clock_swing_v"] == pytest.approx(0.2, abs=1e-3)
+
+
 def test_an_output_that_never_turns_leaves_no_clock_to_q():
     result = sampler.figures(record(stuck=("d1",)))
     assert 0 < result["sampler_wrong"] < 64
@@ -255,14 +261,20 @@ def triangle(time, width):
 
 def test_eye_wave_of_a_pulse_with_one_pre_and_one_postcursor():
     # Cursors of 1, 0.25 after and -0.1 before on 50 ps triangles: the eye is 2 x (1 - 0.35) at the
-    # peak, so each bit's instant carries (s_k + 0.25 s_k-1 - 0.1 s_k+1) x 0.06 / 1.3.
+    # cursor, so each bit's instant carries (s_k + 0.25 s_k-1 - 0.1 s_k+1) x 0.06 / 1.3. Two narrow
+    # spikes 30 ps later, one in the cursor and one in the postcursor, move the pulse's peak there
+    # but open the eye only to 2 x (1.4 - 1.04).
     time = np.arange(-1000, 1001) * 1e-12
     pulse = triangle(time, 50e-12) + 0.25 * triangle(time - UI, 50e-12) - 0.1 * triangle(time + UI, 50e-12)
+    pulse += triangle(time - 30e-12, 5e-12) + 0.9 * triangle(time - UI - 30e-12, 5e-12)
+    assert time[np.argmax(pulse)] == pytest.approx(30e-12)
     wave = sampler.eye_wave(pulse, 1e-12)
     symbols = 2.0 * sampler.BITS - 1
     expected = (symbols + 0.25 * np.roll(symbols, 1) - 0.1 * np.roll(symbols, -1)) * 0.06 / 1.3
     assert wave[::100] == pytest.approx(expected, abs=1e-9)
-    assert sampler.openings(wave, 100).max() == pytest.approx(0.06, abs=1e-9)
+    delays, found = sampler.openings(wave, 100)
+    assert delays[np.argmax(found)] == 0
+    assert found.max() == pytest.approx(0.06, abs=1e-9)
 
 
 def test_thinned_wave_stays_within_tolerance():
@@ -296,3 +308,10 @@ def test_the_deck_drives_a_60_mv_prbs7_eye_with_bit_k_at_k_bits():
     instants = np.interp(bits * UI, time, plus - minus)
     assert np.array_equal(instants > 0, sampler.sent(bits) == 1)
     assert instants[instants > 0].min() - instants[instants < 0].max() == pytest.approx(0.06, abs=1e-4)
+
+    # no other instant opens the eye wider
+    bits = bits[1:-1]
+    for delay in np.arange(-50, 50) * 1e-12:
+        samples = np.interp(bits * UI + delay, time, plus - minus)
+        ones = sampler.sent(bits) == 1
+        assert samples[ones].min() - samples[~ones].max() < 0.06 + 1e-4
