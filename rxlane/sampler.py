@@ -31,11 +31,14 @@ BITS = prbs7(127)
 EYE_VOLTS = 0.06
 PULSE_SET = ROOT / "model" / "corners" / "tt.json"
 
-# clocks, rotator and dividers are running by then, and every decision after it is compared
-START = 1.0e-9
+# Clocks, rotator and dividers are running by then, and every decision after it is compared. It lies
+# 20 ps clear of the nearest DCK and ECK crossings, so every corner compares the same decisions.
+START = 1.02e-9
 
-# stimulus written into the deck
+# the compared run stops once the last of 127 data and 127 edge decisions has its next clock edge
 STOP = 13.92e-9
+
+# the deck's PWL sources
 TOLERANCE = 50e-6
 POINTS_PER_LINE = 6
 
