@@ -150,7 +150,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - The front-end bench carries four clocked samplers, and a sampler bench decides 60 mVppd at ctle2's common mode.
      - Bench ``sampler`` at every corner, and bench ``frontend`` with the samplers as ctle2's load.
-     - done: no wrong decision of 106 to 114 at the four corners, slowest clock-to-Q 12.5 to 20.3 ps; ctle2's peaking falls by about 0.4 dB under the real load
+     - done: bench ``sampler`` compares every one of 254 decisions on a 60 mVppd PRBS7 eye and finds none wrong at the four corners, slowest clock-to-Q 13.5 to 25.6 ps (R2); ctle2's peaking falls by about 0.4 dB under the real load
    * - C1
      - selft=0 written on a kit symbol's instance never reaches the netlist, and extraction writes npn13G2 with nx only, so the drawn pi would bring back the parallel groups behind L1.
      - blocker

@@ -31,7 +31,7 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, or 
 | output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset |
 | rotator INL, in the model bench's sweep | 1.37, 0.79 and 0.83 deg | 16 deg | model, tt, slow, slow_cold |
 | largest rotator step, in the model bench's sweep | 3.41, 3.26 and 3.28 ps | 7 ps | model, tt, slow, slow_cold |
-| sampler decisions on a 60 mVppd input at ctle2's common mode | none wrong of 106 to 114 | | sampler, four corners |
+| sampler decisions on a 60 mVppd PRBS7 eye at ctle2's common mode | none wrong of 254 at each corner | | sampler, four corners |
 | CTLE peaking, codes 0 to 3, loaded by the four samplers | 3.6 to 11.7 dB | | frontend, tt |
 | blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds where it ran | | block benches and model, outside CI |
 | largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt) |

@@ -196,6 +196,21 @@ Bench `levels` runs a div2 toggling at 5 GHz into a second div2. Swings include 
 
 The follower sinks need 0.3 V. With the first 1 V drop resistors they reached only 0.297 V at slow and 0.245 V at slow_cold, and the drop is now 0.7 V. The sink drain row comes from the run after that change, and the other rows from the run before it, which the change does not touch.
 
+### Samplers
+
+Bench `sampler` runs pads, termination and both CTLE stages on the bias cell with the four samplers clocked through the two ck_inbuf, the rotator at codes 0 and 16 and both clk_buf. Two PWL sources in series with ctle2's outputs carry 10 Gb/s PRBS7 built from the typical corner's pulse (`model/corners/tt.json`) and scaled so that its eye is 60 mVppd at its best instant, the same waveform at every corner (`python3 -m rxlane.sampler --sources` writes it). A first run of 1.2 ns measures where DCK crosses, and the clock sources are then delayed so that DCK crosses at each bit's best instant. From 1.02 ns on, every decision counts: the 127 bits of one PRBS7 period from D0 and D1, each against the bit sent, and the 127 bit boundaries from E0 and E1, each against the bit on its side of the crossing where the neighbours differ (64 transitions) and against the bit itself where they are equal.
+
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| decisions compared, wrong | 254, 0 | 254, 0 | 254, 0 | 254, 0 |
+| slowest clock to Q | 18.0 ps | 25.6 ps | 21.4 ps | 13.5 ps |
+| eye at the sampler pins | 50.8 mV | 45.1 mV | 50.1 mV | 56.0 mV |
+| smallest data sample on its bit's side | 20.2 mV | 18.3 mV | 18.9 mV | 21.5 mV |
+| ECK's clearance from the crossing it samples, least | 15.8 ps | 15.1 ps | 17.9 ps | 15.6 ps |
+| CPU time | 517 s | 509 s | 659 s | 566 s |
+
+The eye at the sampler pins is smaller than the source's 60 mV, because ctle2's output resistance with the samplers' load filters the source once more, so the samplers decide a smaller eye than the row asks. The same filtering delays the pin waveform by 13 to 15 ps, which places DCK that much early against the best instant at the pins and gives each edge decision a single right answer.
+
 ### Timing margins
 
 Setup and hold from bench `dividers` (PRBS7 into four samplers, both dividers, C1S, both demux14 and the edge flops) and bench `demux15`.
@@ -254,8 +269,8 @@ The table gives each figure at the five crossings, its range over tt, slow, slow
 | model, estimated BER at +200 and -200 ppm | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | 1e-12 at most |
 | model, jitter tolerated at 2 MHz | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.3 UIpp |
 | model, log10 of the estimated BER at 0.6 UIpp | -49.2 | -15.8 | -41.8 | -18.6 | -29.8 | -15.7 to -28.1 | |
-| sampler, wrong decisions | 0 of 106 | 0 of 114 | 0 of 106 | 0 of 114 | 0 of 106 | 0 of 106 and 0 of 114 | 0, at least 100 checked |
-| sampler, slowest clock to Q | 13.7 ps | 17.5 ps | 13.7 ps | 17.5 ps | 16.5 ps | 15.5 and 20.3 ps | |
+| sampler, wrong decisions on settled steps (earlier bench) | 0 of 106 | 0 of 114 | 0 of 106 | 0 of 114 | 0 of 106 | 0 of 106 and 0 of 114 | 0 |
+| sampler, slowest clock to Q (earlier bench) | 13.7 ps | 17.5 ps | 13.7 ps | 17.5 ps | 16.5 ps | 15.5 and 20.3 ps | |
 | dividers, sampler to demux12 | 104, 96 ps | 104, 95 ps | 104, 96 ps | 104, 96 ps | 104, 95 ps | 103 to 105 ps, 94 to 97 ps | 40 ps each |
 | dividers, edge sampler to edge flop on C1 | 77, 123 ps | 82, 118 ps | 77, 122 ps | 81, 118 ps | 82, 118 ps | 72 to 88 ps, 112 to 128 ps | 40 ps each |
 | dividers, edge sampler to edge flop on C1S | 68, 131 ps | 72, 128 ps | 69, 131 ps | 72, 128 ps | 72, 127 ps | 65 to 76 ps, 123 to 135 ps | 40 ps each |
@@ -285,7 +300,7 @@ The table gives each figure at the five crossings, its range over tt, slow, slow
 | bias, start-up from a 1 us ramp | 721 ns | 567 ns | 777 ns | 521 ns | 733 ns | 537 to 747 ns | |
 | bias, VCC current of the cell | 0.74 mA | 0.39 mA | 0.74 mA | 0.39 mA | 0.67 mA | 0.39 to 0.61 mA | |
 
-The dividers column of tt_hot_low and the frontend's large-signal rows of ff_hot_low, ss_bcs and tt_hot_low come from later runs than the rest of the table, after the two repairs described below.
+The sampler rows come from the bench as it was before it took PRBS7 (Samplers, above), which judged only decisions on a settled 60 mVppd step, and the PRBS7 bench has not been run at the crossings. The dividers column of tt_hot_low and the frontend's large-signal rows of ff_hot_low, ss_bcs and tt_hot_low come from later runs than the rest of the table, after the two repairs described below.
 
 Every figure that the plan bounds holds at every crossing, and the model trains at all five.
 

@@ -24,6 +24,14 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **ngspice read negative numbers in a list as subtractions.** `compose ... values` with negative entries gave a compression of -4.08 dB instead of -0.15 dB. The frontend deck fills its vector one element at a time.
 
+## Samplers
+
+**The sampler bench's first PRBS7 eye opened to 61.6 mV.** The search for each bit's best instant looked only after the pulse's peak, while the typical pulse's best instant lies 10 ps before it. The search now covers half a bit either side, and a test scans the deck's eye at every instant.
+
+**A fixed stimulus left the edge samplers inside the crossings at some corners.** DCK's phase in bench sampler moves by 31 ps over the corners. A first run of 1.2 ns now measures DCK's crossing, and the clock sources are delayed so that DCK crosses at each bit's best instant.
+
+**The decision count changed with the corner.** The first settling time of 1 ns fell exactly on a DCK crossing, so fast counted 255 decisions and the others 254. The comparison now starts at 1.02 ns, 20 ps clear of every clock crossing.
+
 ## Channel model
 
 **The vector fit stalled when too much delay was taken out.** Removing the phase delay at 40 GHz (2547 ps) left an S21 error near 5e-3 whatever the order, up to 4 dB at 20 GHz, because the remainder was no longer causal. We take out only the time of flight at infinite frequency (2483 ps), and the fit error fell to about 5e-5 at order 19.
