@@ -14,7 +14,7 @@ from model import extract, noise, rotator, training
 from model import params as parameters
 from model.eye import statistical_eye, trimmed_offset
 from rxlane import netlist
-from rxlane.bench import CLOCK_START, T_FIRST
+from rxlane.stimulus import CLOCK_START, T_FIRST
 from rxlane.rawfile import RawError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]

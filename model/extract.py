@@ -12,7 +12,7 @@ import numpy as np
 
 from model import params as parameters
 from model.pulse import from_waveform, peak_delay
-from rxlane.bench import DRIVER_EDGE, DRIVER_OPEN_VOLTS, T_FIRST, UNIT_INTERVAL, far_end_driver
+from rxlane.stimulus import DRIVER_EDGE, DRIVER_OPEN_VOLTS, T_FIRST, UNIT_INTERVAL, far_end_driver
 from rxlane.rawfile import RawError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,7 +72,7 @@ def corner_header(corner):
 
 
 def bit_pwl(sign):
-    """One side of the far-end driver sending one isolated +1 bit from rest, as rxlane.bench drives it."""
+    """One side of the far-end driver sending one isolated +1 bit from rest, as the lane deck drives it."""
     level = sign * DRIVER_OPEN_VOLTS
     points = [
         (0.0, 0.0),

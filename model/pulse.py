@@ -7,7 +7,7 @@ import numpy as np
 
 from model import params as parameters
 from model.touchstone import ChannelError, interpolate_sdd21, read_sdd21
-from rxlane.bench import DRIVER_EDGE, DRIVER_OPEN_VOLTS, UNIT_INTERVAL
+from rxlane.stimulus import DRIVER_EDGE, DRIVER_OPEN_VOLTS, UNIT_INTERVAL
 
 STEP = 1e-12
 WINDOW = 2**15

@@ -5,8 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.noise import BAND, POINTS_PER_DECADE, NoiseError, integrated_rms
-from rxlane.bench import CLOCK_START
-from rxlane.bench import CLOCK_SWING as CLOCK_AMPLITUDE
+from rxlane.stimulus import CLOCK_START
+from rxlane.stimulus import CLOCK_SWING as CLOCK_AMPLITUDE
 from rxlane.phase import CELLS, CODES, control_bits
 
 PERIOD = 200e-12

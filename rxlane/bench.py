@@ -10,27 +10,21 @@ import sys
 
 import numpy as np
 
-from rxlane import compare, heating, measure, netlist, phase
+from rxlane import compare, heating, measure, netlist
 from rxlane.prbs import prbs7
 from rxlane.rawfile import read_raw
+from rxlane.stimulus import (BIT_RATE, T_FIRST, UNIT_INTERVAL, WORD_PERIOD, clock_sources, control_sources,
+                             driver_pwl, far_end_driver, vdd_ramp)
+
+# the stress bench builds its deck from these, read through this module
+from rxlane.stimulus import VDD_RAMP, VDD_RAMP_START  # noqa: F401
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-UNIT_INTERVAL = 100e-12
-BIT_RATE = 1 / UNIT_INTERVAL
 # 254 compared bits need seven words after the 13.5 ns of pipeline fill, so the run stops at 41.5 ns
 BITS_SENT = 360
-T_FIRST = 1.5e-9
-DRIVER_OPEN_VOLTS = 0.4
-DRIVER_EDGE = 20e-12
-CLOCK_PERIOD = 200e-12
-CLOCK_SWING = 0.2
-CLOCK_START = 100e-12
-VDD_RAMP_START = 100e-12
-VDD_RAMP = 400e-12
 CHANNEL_DELAY_MAX = 4e-9
 SETTLE_WORDS = 2
-WORD_PERIOD = 4e-9
 HEATING_STOP = 3e-9
 HEATING_WINDOW = 1e-9
 # the pulse starts 1 ns before its peak, so the last bits sent miss the precursors of bits never sent
@@ -77,71 +71,6 @@ def read_edge_order():
     if sorted(rows) != sorted(f"E{pin}" for pin in range(10)):
         raise SystemExit("doc/edge_order.csv does not name each of E0 to E9 once")
     return [rows[f"E{pin}"] for pin in range(10)]
-
-
-def driver_pwl(bits, sign):
-    """Open-circuit voltage of one side of the far-end driver, at rest until T_FIRST."""
-    points = [(0.0, 0.0), (T_FIRST - DRIVER_EDGE, 0.0)]
-    level = 0.0
-    for k, bit in enumerate(bits):
-        target = sign * DRIVER_OPEN_VOLTS * (1 if bit else -1)
-        start = T_FIRST + k * UNIT_INTERVAL - DRIVER_EDGE / 2
-        if target != level:
-            points += [(start, level), (start + DRIVER_EDGE, target)]
-            level = target
-    return " ".join(f"{time:.4e} {volts:.3f}" for time, volts in points)
-
-
-def far_end_driver(positive, negative):
-    """Deck lines of the far-end driver on TXP and TXN, from its two PWL voltages."""
-    return [
-        "* far-end driver, 50 ohm per side and 200 fF pad",
-        f"vtxp TXP_SRC 0 pwl({positive})",
-        f"vtxn TXN_SRC 0 pwl({negative})",
-        "rtxp TXP_SRC TXP 50",
-        "rtxn TXN_SRC TXN 50",
-        "ctxp TXP 0 200f",
-        "ctxn TXN 0 200f",
-    ]
-
-
-def control_sources(codes, vdd):
-    """Sources for every static control pin of the lane, rising with VDD."""
-    levels = {"CTLE0": codes["ctle"] & 1, "CTLE1": (codes["ctle"] >> 1) & 1, "CAL": 0}
-    for sampler in ("D0", "D1", "E0", "E1"):
-        code = codes[f"trim_{sampler.lower()}"]
-        for bit in range(5):
-            levels[f"TRIM_{sampler}_{bit}"] = (code >> bit) & 1
-    for interpolator, code in (("PID", codes["phase"]), ("PIE", (codes["phase"] + 16) % 64)):
-        thermometer, polarity_i, polarity_q = phase.control_bits(code)
-        for bit, value in enumerate(thermometer):
-            levels[f"{interpolator}_TH{bit}"] = value
-        levels[f"{interpolator}_POLI"] = polarity_i
-        levels[f"{interpolator}_POLQ"] = polarity_q
-    return [f"v{name.lower()} {name} 0 {vdd_ramp(vdd * value)}" for name, value in levels.items()]
-
-
-def vdd_ramp(volts):
-    return f"pwl(0 0 {VDD_RAMP_START:g} 0 {VDD_RAMP_START + VDD_RAMP:g} {volts:g})"
-
-
-def clock_sources(vcc):
-    """5 GHz I and Q, 400 mVppd from 50 ohm per side, Q a quarter period late.
-
-    The sources are sinusoidal, because a piecewise-linear clock puts a breakpoint at every
-    corner of its edges, and ngspice then took a third more time points in the lane deck.
-    ck_inbuf filters its input to a near-sinusoidal clock either way. Each side rests at
-    its midpoint through the operating point and starts at zero phase, so every clock pair
-    starts balanced.
-    """
-    middle = vcc - CLOCK_SWING
-    lines = []
-    for name, start in (("CKI", CLOCK_START), ("CKQ", CLOCK_START + CLOCK_PERIOD / 4)):
-        for side, sign in (("P", 1), ("N", -1)):
-            lines.append(f"v{name.lower()}{side.lower()} {name}{side}_SRC 0 "
-                         f"sin({middle:.4f} {sign * CLOCK_SWING:g} {1 / CLOCK_PERIOD:g} {start:.4e} 0 0)")
-            lines.append(f"r{name.lower()}{side.lower()} {name}{side}_SRC {name}{side} 50")
-    return lines
 
 
 def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, after=()):

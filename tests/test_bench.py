@@ -6,33 +6,6 @@ from rxlane.measure import MeasureError
 from rxlane.prbs import prbs7
 
 
-def pwl_points(text):
-    values = [float(word) for word in text.split()]
-    return np.array(values[0::2]), np.array(values[1::2])
-
-
-def test_driver_rests_at_zero_then_sends_the_bits():
-    bits = prbs7(40)
-    for sign in (1, -1):
-        time, volts = pwl_points(bench.driver_pwl(bits, sign))
-        assert np.all(volts[time < bench.T_FIRST - bench.DRIVER_EDGE] == 0)
-        centres = bench.T_FIRST + (np.arange(40) + 0.5) * bench.UNIT_INTERVAL
-        level = np.interp(centres, time, volts)
-        expected = sign * bench.DRIVER_OPEN_VOLTS * np.where(bits == 1, 1, -1)
-        assert np.allclose(level, expected)
-
-
-def test_edge_code_is_sixteen_ahead_and_controls_follow_vdd():
-    codes = {"phase": 60, "ctle": 2, "trim_d0": 16, "trim_d1": 1, "trim_e0": 15, "trim_e1": 30}
-    lines = {line.split()[1]: line for line in bench.control_sources(codes, 1.2)}
-    edge_bits, edge_i, edge_q = phase.control_bits(12)
-    for bit, value in enumerate(edge_bits):
-        assert lines[f"PIE_TH{bit}"].endswith(f"{1.2 * value:g})")
-    assert lines["CTLE0"].endswith(" 0)") and lines["CTLE1"].endswith(" 1.2)")
-    assert lines["TRIM_D1_0"].endswith(" 1.2)") and lines["TRIM_D1_4"].endswith(" 0)")
-    assert lines["TRIM_D0_4"].endswith(" 1.2)") and lines["TRIM_D0_0"].endswith(" 0)")
-
-
 def test_each_phase_step_moves_one_control_bit():
     def flat(code):
         thermometer, polarity_i, polarity_q = phase.control_bits(code)

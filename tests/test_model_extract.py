@@ -8,7 +8,7 @@ import pytest
 from model import extract
 from model import params as parameters
 from model.pulse import from_waveform, peak_delay
-from rxlane import bench
+from rxlane import stimulus
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 
@@ -33,14 +33,14 @@ def test_header_follows_the_corner_table():
 def test_driver_sends_one_bit_as_the_lane_bench_does():
     for sign in (1, -1):
         time, volts = pwl_points(extract.bit_pwl(sign))
-        lane_time, lane_volts = pwl_points(bench.driver_pwl([1], sign))
+        lane_time, lane_volts = pwl_points(stimulus.driver_pwl([1], sign))
 
         # same rising edge as the lane bench's first bit, then back to rest one UI later
         assert np.interp(lane_time, time, volts) == pytest.approx(lane_volts)
-        middle = bench.T_FIRST + bench.UNIT_INTERVAL / 2
-        assert np.interp(middle, time, volts) == pytest.approx(sign * bench.DRIVER_OPEN_VOLTS)
-        assert np.interp(bench.T_FIRST + bench.UNIT_INTERVAL + bench.DRIVER_EDGE, time, volts) == 0
-        assert time[-1] - time[1] == pytest.approx(bench.UNIT_INTERVAL + bench.DRIVER_EDGE)
+        middle = stimulus.T_FIRST + stimulus.UNIT_INTERVAL / 2
+        assert np.interp(middle, time, volts) == pytest.approx(sign * stimulus.DRIVER_OPEN_VOLTS)
+        assert np.interp(stimulus.T_FIRST + stimulus.UNIT_INTERVAL + stimulus.DRIVER_EDGE, time, volts) == 0
+        assert time[-1] - time[1] == pytest.approx(stimulus.UNIT_INTERVAL + stimulus.DRIVER_EDGE)
 
 
 def test_deck_runs_one_thread_with_code_three_and_sampler_loads(tmp_path):

@@ -1,0 +1,93 @@
+"""Far-end driver, clock source, static codes and timing shared by the lane deck and the model's decks."""
+
+from rxlane import phase
+
+UNIT_INTERVAL = 100e-12
+BIT_RATE = 1 / UNIT_INTERVAL
+T_FIRST = 1.5e-9
+DRIVER_OPEN_VOLTS = 0.4
+DRIVER_EDGE = 20e-12
+CLOCK_PERIOD = 200e-12
+CLOCK_SWING = 0.2
+CLOCK_START = 100e-12
+VDD_RAMP_START = 100e-12
+VDD_RAMP = 400e-12
+WORD_PERIOD = 4e-9
+EDGE_CODE_OFFSET = 16
+
+
+def driver_pwl(bits, sign):
+    """Open-circuit voltage of one side of the far-end driver, at rest until T_FIRST."""
+    points = [(0.0, 0.0), (T_FIRST - DRIVER_EDGE, 0.0)]
+    level = 0.0
+    for k, bit in enumerate(bits):
+        target = sign * DRIVER_OPEN_VOLTS * (1 if bit else -1)
+        start = T_FIRST + k * UNIT_INTERVAL - DRIVER_EDGE / 2
+        if target != level:
+            points += [(start, level), (start + DRIVER_EDGE, target)]
+            level = target
+    return " ".join(f"{time:.4e} {volts:.3f}" for time, volts in points)
+
+
+def far_end_driver(positive, negative):
+    """Deck lines of the far-end driver on TXP and TXN, from its two PWL voltages."""
+    return [
+        "* far-end driver, 50 ohm per side and 200 fF pad",
+        f"vtxp TXP_SRC 0 pwl({positive})",
+        f"vtxn TXN_SRC 0 pwl({negative})",
+        "rtxp TXP_SRC TXP 50",
+        "rtxn TXN_SRC TXN 50",
+        "ctxp TXP 0 200f",
+        "ctxn TXN 0 200f",
+    ]
+
+
+def vdd_ramp(volts):
+    return f"pwl(0 0 {VDD_RAMP_START:g} 0 {VDD_RAMP_START + VDD_RAMP:g} {volts:g})"
+
+
+def control_levels(codes):
+    """Level, 0 or 1, of every static control pin of the lane for the codes given."""
+    levels = {"CTLE0": codes["ctle"] & 1, "CTLE1": (codes["ctle"] >> 1) & 1, "CAL": 0}
+    for sampler in ("D0", "D1", "E0", "E1"):
+        code = codes[f"trim_{sampler.lower()}"]
+        for bit in range(5):
+            levels[f"TRIM_{sampler}_{bit}"] = (code >> bit) & 1
+    for interpolator, code in (("PID", codes["phase"]), ("PIE", (codes["phase"] + EDGE_CODE_OFFSET) % 64)):
+        thermometer, polarity_i, polarity_q = phase.control_bits(code)
+        for bit, value in enumerate(thermometer):
+            levels[f"{interpolator}_TH{bit}"] = value
+        levels[f"{interpolator}_POLI"] = polarity_i
+        levels[f"{interpolator}_POLQ"] = polarity_q
+    return levels
+
+
+def control_sources(codes, vdd, ramp=True):
+    """Sources for every static control pin of the lane, rising with VDD unless ramp is false."""
+    if ramp:
+        return [f"v{name.lower()} {name} 0 {vdd_ramp(vdd * value)}" for name, value in control_levels(codes).items()]
+    return [f"v{name.lower()} {name} 0 {vdd * value:g}" for name, value in control_levels(codes).items()]
+
+
+def clock_sources(vcc, quiet=False):
+    """5 GHz I and Q, 400 mVppd from 50 ohm per side, Q a quarter period late.
+
+    The sources are sinusoidal, because a piecewise-linear clock puts a breakpoint at every
+    corner of its edges, and ngspice then took a third more time points in the lane deck.
+    ck_inbuf filters its input to a near-sinusoidal clock either way. Each side rests at
+    its midpoint through the operating point and starts at zero phase, so every clock pair
+    starts balanced. A quiet source has noiseless resistors and an ac input on CKIP, for a
+    .noise run that counts the source's own jitter apart.
+    """
+    middle = vcc - CLOCK_SWING
+    lines = []
+    for name, start in (("CKI", CLOCK_START), ("CKQ", CLOCK_START + CLOCK_PERIOD / 4)):
+        for side, sign in (("P", 1), ("N", -1)):
+            source = (f"v{name.lower()}{side.lower()} {name}{side}_SRC 0 "
+                      f"sin({middle:.4f} {sign * CLOCK_SWING:g} {1 / CLOCK_PERIOD:g} {start:.4e} 0 0)")
+            resistor = f"r{name.lower()}{side.lower()} {name}{side}_SRC {name}{side} 50"
+            if quiet:
+                source += " ac 1" if name + side == "CKIP" else ""
+                resistor += " noisy=0"
+            lines += [source, resistor]
+    return lines

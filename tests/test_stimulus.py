@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+
+from rxlane import phase, stimulus
+from rxlane.prbs import prbs7
+
+
+def pwl_points(text):
+    values = [float(word) for word in text.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_driver_rests_at_zero_then_sends_the_bits():
+    bits = prbs7(40)
+    for sign in (1, -1):
+        time, volts = pwl_points(stimulus.driver_pwl(bits, sign))
+        assert np.all(volts[time < stimulus.T_FIRST - stimulus.DRIVER_EDGE] == 0)
+        centres = stimulus.T_FIRST + (np.arange(40) + 0.5) * stimulus.UNIT_INTERVAL
+        level = np.interp(centres, time, volts)
+        expected = sign * stimulus.DRIVER_OPEN_VOLTS * np.where(bits == 1, 1, -1)
+        assert np.allclose(level, expected)
+
+
+def test_edge_code_is_sixteen_ahead_and_controls_follow_vdd():
+    codes = {"phase": 60, "ctle": 2, "trim_d0": 16, "trim_d1": 1, "trim_e0": 15, "trim_e1": 30}
+    lines = {line.split()[1]: line for line in stimulus.control_sources(codes, 1.2)}
+    edge_bits, edge_i, edge_q = phase.control_bits(12)
+    for bit, value in enumerate(edge_bits):
+        assert lines[f"PIE_TH{bit}"].endswith(f"{1.2 * value:g})")
+    assert lines["CTLE0"].endswith(" 0)") and lines["CTLE1"].endswith(" 1.2)")
+    assert lines["TRIM_D1_0"].endswith(" 1.2)") and lines["TRIM_D1_4"].endswith(" 0)")
+    assert lines["TRIM_D0_4"].endswith(" 1.2)") and lines["TRIM_D0_0"].endswith(" 0)")
+
+
+def test_static_controls_hold_their_level_from_the_start():
+    codes = {"phase": 17, "ctle": 1, "trim_d0": 16, "trim_d1": 16, "trim_e0": 16, "trim_e1": 16}
+    lines = {line.split()[1]: line.split()[3] for line in stimulus.control_sources(codes, 1.14, ramp=False)}
+    assert lines["CTLE0"] == "1.14" and lines["CTLE1"] == "0"
+    assert lines["PID_POLI"] == "1.14" and lines["PID_TH0"] == "0" and lines["PID_TH1"] == "1.14"
+    assert lines["TRIM_E1_4"] == "1.14" and lines["TRIM_E1_3"] == "0"
+
+
+def test_quiet_clock_has_noiseless_resistors_and_one_ac_input():
+    loud = stimulus.clock_sources(2.5)
+    quiet = stimulus.clock_sources(2.5, quiet=True)
+    assert [line.split()[:3] for line in loud] == [line.split()[:3] for line in quiet]
+    assert not any("noisy" in line or " ac " in line for line in loud)
+    assert [line for line in quiet if " ac " in line] == [quiet[0]] and quiet[0].startswith("vckip ")
+    assert all(line.endswith("noisy=0") for line in quiet if line.startswith("r"))
+
+    # Q a quarter period after I, each side starting at its midpoint
+    starts = {line.split()[0]: float(line.split()[6]) for line in loud if line.startswith("v")}
+    assert starts["vckqp"] - starts["vckip"] == pytest.approx(stimulus.CLOCK_PERIOD / 4)
+    assert loud[0].split()[3] == "sin(2.3000"
