@@ -6,19 +6,19 @@ import os
 import resource
 import shutil
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from model import extract, noise, rotator, training
+from model import aperture, extract, noise, rotator, training
 from model import params as parameters
 from model.eye import statistical_eye, trimmed_offset
 from rxlane import netlist
-from rxlane.stimulus import CLOCK_START, T_FIRST
 from rxlane.rawfile import RawError, read_raw
+from rxlane.stimulus import CLOCK_PERIOD, CLOCK_START, T_FIRST
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = extract.LEAVES + ("ck_inbuf", "pi", "clk_buf")
 CLOCK_SOURCE_RJ_PS = 0.3
 UNIT_INTERVAL_PS = 100.0
 
@@ -31,26 +31,19 @@ def cpu_seconds():
     return total
 
 
-def supplies(corner):
-    """VCC and VDD of the corner, from signoff when it runs the bench."""
-    if "SIGNOFF_VCC" in os.environ and "SIGNOFF_VDD" in os.environ:
-        return float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"])
-    row = extract.corner_row(corner)
-    return float(row["params"]["vcc"]), float(row["vdd"])
-
-
-def simulate(folder, corner):
+def simulate(folder, corner, vcc, vdd):
     """Run the pulse, rotator and noise decks, two ngspice processes at most at a time."""
-    folder, header, cells = extract.prepare(folder, corner, LEAVES)
-    for name in ("pulse.raw", "rotator.raw", "rotator_noise.raw", "noise.raw"):
-        (folder / name).unlink(missing_ok=True)
+    folder, header, cells = extract.prepare(folder, corner)
+    for name in (*extract.PULSE_RUNS, "rotator", "rotator_noise", "noise"):
+        (folder / f"{name}.raw").unlink(missing_ok=True)
 
-    # the rotator sweep takes longest, so it starts first and the other two follow in turn
+    # the rotator sweep takes longest, so it starts first and the others follow in turn
     sweep = extract.start(folder, "rotator", rotator.deck(header, cells, folder / "rotator.raw",
-                                                         folder / "rotator_noise.raw"))
+                                                         folder / "rotator_noise.raw", vcc, vdd))
     try:
-        extract.finish(extract.start_pulse(folder, header, cells), folder, "pulse")
-        extract.finish(extract.start(folder, "noise", noise.deck(header, cells, folder / "noise.raw")),
+        for name in extract.PULSE_RUNS:
+            extract.finish(extract.start_pulse(folder, header, cells, vcc, vdd, name), folder, name)
+        extract.finish(extract.start(folder, "noise", noise.deck(header, cells, folder / "noise.raw", vcc, vdd)),
                        folder, "noise")
     except SystemExit:
         sweep.kill()
@@ -61,11 +54,11 @@ def simulate(folder, corner):
 
 
 def self_heating(folder):
-    """npn13G2 instances without selft=0 in every file that the three decks read."""
+    """npn13G2 instances without selft=0 in every file that the model's decks read."""
     files = []
     try:
-        for deck in ("pulse.sp", "rotator.sp", "noise.sp"):
-            files += [path for path in netlist.deck_files(folder / deck) if path not in files]
+        for deck in (*extract.PULSE_RUNS, "rotator", "noise"):
+            files += [path for path in netlist.deck_files(folder / f"{deck}.sp") if path not in files]
         heated, total = netlist.self_heating_count(files)
     except netlist.NetlistError as error:
         raise SystemExit(str(error)) from None
@@ -75,56 +68,71 @@ def self_heating(folder):
 
 
 def measure(folder):
-    """Pulse and its delay, rotator sweep, rotator jitter and sampler noise from the runs' raw files."""
-    volts, delay = extract.pulse_from_raw(folder / "pulse.raw")
+    """Pulse and its delay, rotator sweep, aperture, rotator jitter and sampler noise from the runs' raw files."""
+    volts, delay = extract.pulse_from_raw([folder / f"{name}.raw" for name in extract.PULSE_RUNS])
     try:
         plot = read_raw(folder / "rotator.raw")
-        sweep = rotator.measure(plot["time"], plot["v(dckp)"] - plot["v(dckn)"])
+        time, clock = plot["time"], plot["v(dckp)"] - plot["v(dckn)"]
+        sweep = rotator.measure(time, clock)
+        pairs = [(clock, plot["v(s0p)"] - plot["v(s0n)"]), (-clock, plot["v(s1p)"] - plot["v(s1n)"])]
+        delay_s, width_s, unexplained = aperture.aperture(time, plot["v(sp)"] - plot["v(sn)"], pairs,
+                                                          rotator.FIRST_HOLD, CLOCK_PERIOD)
         frequency, density = noise.read_spectrum(folder / "rotator_noise.raw")
         jitter = rotator.jitter_ps_rms(frequency, density, sweep.slope_v_per_ps)
         noise_mv = noise.sampler_noise_mv(folder / "noise.raw")
-    except (OSError, RawError, KeyError, rotator.RotatorError, noise.NoiseError) as error:
+    except (OSError, RawError, KeyError, rotator.RotatorError, aperture.ApertureError, noise.NoiseError) as error:
         raise SystemExit(f"model bench measurement failed: {error}") from None
-    return volts, delay, sweep, jitter, noise_mv
+    placement = {"peak_delay_ps": delay * 1e12, "aperture_ps": delay_s * 1e12,
+                 "aperture_range_ps": width_s * 1e12, "aperture_unexplained": unexplained}
+    return volts, placement, sweep, jitter, noise_mv
 
 
-def code0_from_peak_ps(delay, sweep):
+def code0_from_peak_ps(placement, sweep):
     """Where code 0 samples a bit, from its pulse peak, wrapped into half a unit interval either side.
 
     The lane deck launches bit k at T_FIRST + k UI, and the pulse run finds its peak delay
     later at the samplers. Its clock crosses zero at CLOCK_START, and the sweep finds DCK
-    crossing code 0's delay later. The data samplers take DCK's and DCKB's rising crossings.
+    crossing code 0's delay later. The data samplers take DCK's and DCKB's rising crossings
+    and see their input the aperture delay after them.
     """
-    instant = CLOCK_START * 1e12 + sweep.delays_ps[0] - (T_FIRST + delay) * 1e12
+    instant = (CLOCK_START * 1e12 + sweep.delays_ps[0] + placement["aperture_ps"]
+               - T_FIRST * 1e12 - placement["peak_delay_ps"])
     return float((instant + UNIT_INTERVAL_PS / 2) % UNIT_INTERVAL_PS - UNIT_INTERVAL_PS / 2)
 
 
-def parameter_set(corner, command, volts, delay, sweep, jitter, noise_mv, vcc, vdd):
+def parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, vcc, vdd):
     band = f"{noise.BAND[0] / 1e6:g} MHz to {noise.BAND[1] / 1e9:g} GHz"
     rj = float(np.hypot(CLOCK_SOURCE_RJ_PS, jitter))
+    wiring = ("the lane deck's own lines for the bias cell, rx_pad, rx_term, ctle1, ctle2, both ck_inbuf, "
+              "both pi (the edge one 16 codes ahead), both clk_buf, the four samplers, the first div2 and "
+              "the wire estimates on the sampler input, DCK and ECK")
     notes = {
-        "corner": f"{corner} at VCC {vcc:g} V and VDD {vdd:g} V, tails biased from a unit NMOS on 100 uA",
-        "pulse": f"transistor run at {corner} of one 800 mVppd bit through spice/channel.spice, "
-                 f"rx_pad, rx_term, ctle1 and ctle2 at CTLE code {extract.CTLE_CODE}, differential at "
-                 "ctle2's output, loaded by 120 fF a side in place of the samplers and the bus wire, "
-                 "kept from 1 ns before to 7 ns after its peak",
+        "corner": f"{corner} at VCC {vcc:g} V and VDD {vdd:g} V, tails biased from the bias cell",
+        "wiring": f"every deck holds {wiring}",
+        "pulse": extract.pulse_note(corner),
         **parameters.ASSUMPTIONS,
     }
     notes.update({
-        "noise_mv_rms": f".noise at {corner} of rx_pad, rx_term, ctle1 and ctle2 at CTLE code "
-                        f"{extract.CTLE_CODE}, fed through 100 nF from 50 ohm a side for the matched line, "
-                        f"differential output noise of ctle2 under 120 fF a side, integrated from {band}",
+        "noise_mv_rms": f".noise at {corner} of the same lines at rest, the clock held where D0 and D1 and E0 and "
+                        f"E1 sit in opposite phases, CTLE code {extract.CTLE_CODE}, the pads fed through 100 nF "
+                        "from 50 ohm a side for the matched line, differential noise at the sampler input, "
+                        f"integrated from {band}",
         "rj_ps_rms": f"{CLOCK_SOURCE_RJ_PS:g} ps rms of the clock source and {jitter:.3g} ps rms of the "
                      "rotator, added as independent sources. The rotator's is the differential noise at DCK "
                      f"at the balanced operating point, integrated from {band}, over the slowest slope of "
                      "DCK at its crossings in the sweep. Every pair sits at balance in that operating point, "
                      "so the estimate errs high",
-        "phase_table_ps": f"rotator sweep at {corner}: two ck_inbuf, pi and clk_buf with 100 fF a side on DCK, "
-                          "the 64 codes stepped in one transient, each code's delay being the mean lag of DCK's "
+        "phase_table_ps": f"rotator sweep at {corner} with both interpolators stepped together, "
+                          "the 64 codes in one transient, each code's delay being the mean lag of DCK's "
                           "last two rising crossings before the next code, less that of code 0",
-        "code0_from_peak_ps": f"the pulse run's peak {1e12 * delay:.1f} ps after the bit's launch and the sweep's "
-                              f"code 0 crossing {sweep.delays_ps[0]:.1f} ps after the clock source's, placed as "
-                              "the lane deck times its bits and clocks, taking the sample at DCK's crossing",
+        "code0_from_peak_ps": f"the pulse run's peak {placement['peak_delay_ps']:.1f} ps after the bit's launch, "
+                              f"the sweep's code 0 crossing {sweep.delays_ps[0]:.1f} ps after the clock source's "
+                              f"and the data samplers' aperture delay of {placement['aperture_ps']:.2f} ps, "
+                              "placed as the lane deck times its bits and clocks",
+        "aperture_ps": f"the data samplers' decisions in the rotator sweep against the sign of their input, a "
+                       f"{rotator.TONE_HZ / 1e9:g} GHz tone on the line, best matched "
+                       f"{placement['aperture_ps']:.2f} ps after DCK's crossing, within "
+                       f"{placement['aperture_range_ps']:.2f} ps",
     })
     return parameters.Params(
         generated_by=command,
@@ -134,19 +142,38 @@ def parameter_set(corner, command, volts, delay, sweep, jitter, noise_mv, vcc, v
         noise_mv_rms=round(noise_mv, 4),
         rj_ps_rms=round(rj, 4),
         phase_table_ps=[round(value, 4) for value in sweep.table_ps],
-        code0_from_peak_ps=round(code0_from_peak_ps(delay, sweep), 3),
+        code0_from_peak_ps=round(code0_from_peak_ps(placement, sweep), 3),
         notes=notes,
     )
 
 
+@dataclass
+class Built:
+    folder: Path
+    params: parameters.Params
+    sweep: rotator.Sweep
+    jitter_ps_rms: float
+    placement: dict
+    heating: dict
+
+    def dck_instant_ps(self, code):
+        """Where the model takes DCK's crossing for a code, from its bit's pulse peak.
+
+        That is the model's sampling instant less the samplers' aperture delay, within half a
+        unit interval either side.
+        """
+        instant = self.params.code0_from_peak_ps + self.params.phase_table_ps[code] - self.placement["aperture_ps"]
+        return float((instant + UNIT_INTERVAL_PS / 2) % UNIT_INTERVAL_PS - UNIT_INTERVAL_PS / 2)
+
+
 def build(folder, corner, command, vcc, vdd):
     """The corner's blocks on transistors, measured into a parameter set saved in folder."""
-    folder = simulate(folder, corner)
+    folder = simulate(folder, corner, vcc, vdd)
     heated, total = self_heating(folder)
-    volts, delay, sweep, jitter, noise_mv = measure(folder)
-    result = parameter_set(corner, command, volts, delay, sweep, jitter, noise_mv, vcc, vdd)
+    volts, placement, sweep, jitter, noise_mv = measure(folder)
+    result = parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, vcc, vdd)
     parameters.save(result, folder / "params.json")
-    return folder, result, sweep, jitter, {"npn_instances": total, "npn_self_heating": heated}
+    return Built(folder, result, sweep, jitter, placement, {"npn_instances": total, "npn_self_heating": heated})
 
 
 def train(folder, result, cases=training.CASES):
@@ -173,13 +200,14 @@ def main(argv=None):
     if not arguments.corner or not arguments.out:
         parser.error("give --corner and --out, or run under signoff")
     corner = arguments.corner
-    vcc, vdd = supplies(corner)
+    vcc, vdd = extract.supplies(corner)
 
     # the run folder does not change the result, so it is not written into the set
     command = f"python3 -m model.bench --corner {corner} --out FOLDER"
     if arguments.write_corner:
         command += " --write-corner"
-    folder, result, sweep, jitter, heating = build(arguments.out, corner, command, vcc, vdd)
+    built = build(arguments.out, corner, command, vcc, vdd)
+    folder, result, sweep = built.folder, built.params, built.sweep
     if arguments.write_corner:
         shutil.copyfile(folder / "params.json", ROOT / "model" / "corners" / f"{corner}.json")
 
@@ -192,16 +220,19 @@ def main(argv=None):
         "pi_inl_deg": sweep.inl_deg,
         "pi_step_max_ps": sweep.step_max_ps,
         "pi_step_min_ps": sweep.step_min_ps,
-        "pi_rj_ps_rms": jitter,
+        "pi_rj_ps_rms": built.jitter_ps_rms,
         "rj_ps_rms": result.rj_ps_rms,
         "noise_mv_rms": result.noise_mv_rms,
         "pulse_peak_mv": 1e3 * float(np.max(result.pulse_volts)),
         "code0_from_peak_ps": result.code0_from_peak_ps,
+        "pulse_delay_ps": built.placement["peak_delay_ps"],
+        "aperture_ps": built.placement["aperture_ps"],
+        "aperture_range_ps": built.placement["aperture_range_ps"],
         "margin_mv": eye.margin_mv,
         "opening_ps": eye.opening_ps,
         "log10_ber": eye.log10_ber,
         **trained,
-        **heating,
+        **built.heating,
         "cpu_s": cpu_seconds(),
     }
     for name, value in figures.items():

@@ -10,36 +10,30 @@ from pathlib import Path
 
 import numpy as np
 
+from model import decks
 from model import params as parameters
-from model.pulse import from_waveform, peak_delay
-from rxlane.stimulus import DRIVER_EDGE, DRIVER_OPEN_VOLTS, T_FIRST, UNIT_INTERVAL, far_end_driver
+from model.pulse import STEP, from_waveform, peak_delay
 from rxlane.rawfile import RawError, read_raw
+from rxlane.prbs import prbs7
+from rxlane.stimulus import DRIVER_EDGE, DRIVER_OPEN_VOLTS, T_FIRST, UNIT_INTERVAL, clock_sources, control_sources, \
+    driver_pwl, far_end_driver
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ("rx_pad", "rx_term", "ctle1", "ctle2")
+LEAVES = ("bias", "rx_pad", "rx_term", "ctle1", "ctle2", "ck_inbuf", "pi", "clk_buf", "cml_latch", "trim_dac")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-CTLE_CODE = 3
+CTLE_CODE = decks.STATIC_CODES["ctle"]
 CHANNEL_DELAY = 2.4e-9
 STOP = T_FIRST + 12e-9
+MAX_STEP = 5e-12
 
+# The clocked samplers kick ctle2's output by a few millivolts with every decision. Alone on the
+# line, the bit's tail would set those decisions and leave their kicks in the pulse. So the bit is
+# sent first in PRBS7, whose bits hold every other decision, and again with its sign flipped, and
+# half the difference of the two runs is the bit's own response.
+PATTERN_BITS = int(round((STOP - T_FIRST) / UNIT_INTERVAL))
+PULSE_RUNS = {"pulse": 1, "pulse_flipped": 0}
 
-
-def front_end():
-    """Deck lines of the pads, the termination and both CTLE stages at CTLE_CODE, with CAL low."""
-    peak = CTLE_CODE & 1, (CTLE_CODE >> 1) & 1
-    return [
-        f"* CTLE code {CTLE_CODE}, CAL low",
-        f"vpeak0 PEAK0 0 {{{peak[0]}*vdd}}",
-        f"vpeak1 PEAK1 0 {{{peak[1]}*vdd}}",
-        "vcal CAL 0 0",
-        "",
-        "xpadp RXP VCC_FE 0 rx_pad",
-        "xpadn RXN VCC_FE 0 rx_pad",
-        "xterm RXP RXN VTERM VCC_FE 0 rx_term",
-        "xctle1 RXP RXN MIDP MIDN PEAK0 CAL VTERM VBN VCC_FE VDD_FE 0 ctle1",
-        "xctle2 MIDP MIDN OUTP OUTN PEAK1 VBN VCC_FE VDD_FE 0 ctle2",
-    ]
 
 def corner_row(corner):
     """The corner's row of signoff/lane.limits.toml."""
@@ -48,6 +42,14 @@ def corner_row(corner):
     if not rows:
         raise SystemExit(f"signoff/lane.limits.toml has no corner {corner}")
     return rows[0]
+
+
+def supplies(corner):
+    """VCC and VDD of the corner, from signoff when it runs the bench."""
+    if "SIGNOFF_VCC" in os.environ and "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"])
+    row = corner_row(corner)
+    return float(row["params"]["vcc"]), float(row["vdd"])
 
 
 def corner_header(corner):
@@ -71,54 +73,41 @@ def corner_header(corner):
     ]) + "\n"
 
 
-def bit_pwl(sign):
-    """One side of the far-end driver sending one isolated +1 bit from rest, as the lane deck drives it."""
-    level = sign * DRIVER_OPEN_VOLTS
-    points = [
-        (0.0, 0.0),
-        (T_FIRST - DRIVER_EDGE / 2, 0.0),
-        (T_FIRST + DRIVER_EDGE / 2, level),
-        (T_FIRST + UNIT_INTERVAL - DRIVER_EDGE / 2, level),
-        (T_FIRST + UNIT_INTERVAL + DRIVER_EDGE / 2, 0.0),
-    ]
-    return " ".join(f"{time:.4e} {volts:.3f}" for time, volts in points)
+def pattern(first):
+    """The bits of a pulse run: PRBS7 with its first bit given."""
+    bits = prbs7(PATTERN_BITS)
+    bits[0] = first
+    return bits
 
 
-def pulse_deck(header, cells, raw):
+def pulse_deck(header, cells, raw, vcc, vdd, first=1):
+    bits = pattern(first)
     lines = [
-        "* front-end pulse: one bit through the channel, pads, termination and both CTLE stages",
-        f".include {header}",
-        *(f".include {cell}" for cell in cells),
+        f"* front-end pulse: PRBS7 with a first bit of {first} through the channel into the lane's front end "
+        "and its clocked samplers",
+        *decks.lane_lines(header, cells),
         f".include {ROOT / 'spice' / 'channel.spice'}",
         "",
-        "* supplies, not named vcc or vdd because those are the corner's parameters",
-        "vvcc VCC_FE 0 {vcc}",
-        "vvdd VDD_FE 0 {vdd}",
+        *decks.supplies(),
         "",
-        "* tail bias from a unit NMOS, as in benches/frontend.sp",
-        "vbias VDD_BIAS 0 {vdd}",
-        "ibias VDD_BIAS VBN 100u",
-        "xmbias VBN VBN 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1",
-        "",
-        *far_end_driver(bit_pwl(1), bit_pwl(-1)),
+        *far_end_driver(driver_pwl(bits, 1), driver_pwl(bits, -1)),
         "xchannel TXP TXN RXP RXN channel",
         "",
-        *front_end(),
+        "* clock source",
+        *clock_sources(vcc),
         "",
-        "* The four samplers and the bus wire are stood in for by 120 fF a side, as in the",
-        "* front-end bench, so the pulse leaves out the samplers' own input currents.",
-        "cloadp OUTP 0 120f",
-        "cloadn OUTN 0 120f",
+        f"* CTLE code {CTLE_CODE}, CAL low, phase code 0 and middle trims",
+        *control_sources(decks.STATIC_CODES, vdd, ramp=False),
         "",
         ".option abstol=1e-10 method=gear",
         "",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "save v(outp) v(outn)",
+        "save v(sp) v(sn)",
         "op",
-        f"tran 1p {STOP:.4e} 0 2p",
-        f"write {raw} v(outp) v(outn)",
+        f"tran 1p {STOP:.4e} 0 {MAX_STEP * 1e12:g}p",
+        f"write {raw} v(sp) v(sn)",
         ".endc",
         ".end",
     ]
@@ -170,29 +159,49 @@ def finish(process, folder, name):
         raise SystemExit(f"ngspice failed on {name}.sp in {folder} (exit {code}):\n{tail}")
 
 
-def pulse_from_raw(raw):
-    """The pulse on the 1 ps grid, and the time from the bit's launch to its peak in seconds."""
-    try:
-        plot = read_raw(raw)
-        time, output = plot["time"], plot["v(outp)"] - plot["v(outn)"]
-    except (OSError, RawError, KeyError) as error:
-        raise SystemExit(f"{raw}: {error}") from None
-    if time[-1] < 0.99 * STOP:
-        raise SystemExit(f"the transient stopped at {time[-1]:g} s of {STOP:g} s")
-    return from_waveform(time, output, T_FIRST, T_FIRST + CHANNEL_DELAY), peak_delay(time, output, T_FIRST)
+def pulse_from_raw(raws):
+    """The pulse on the 1 ps grid and the time from the bit's launch to its peak in seconds.
+
+    raws holds the run with the first bit one and the run with it zero, in that order.
+    """
+    grid = None
+    outputs = []
+    for raw in raws:
+        try:
+            plot = read_raw(raw)
+            time, output = plot["time"], plot["v(sp)"] - plot["v(sn)"]
+        except (OSError, RawError, KeyError) as error:
+            raise SystemExit(f"{raw}: {error}") from None
+        if time[-1] < 0.99 * STOP:
+            raise SystemExit(f"{raw}: the transient stopped at {time[-1]:g} s of {STOP:g} s")
+        if grid is None:
+            grid = np.arange(T_FIRST, time[-1], STEP)
+        outputs.append(np.interp(grid, time, output))
+    response = (outputs[0] - outputs[1]) / 2
+    return from_waveform(grid, response, T_FIRST, T_FIRST + CHANNEL_DELAY), peak_delay(grid, response, T_FIRST)
 
 
-def start_pulse(folder, header, cells):
-    raw = folder / "pulse.raw"
+def start_pulse(folder, header, cells, vcc, vdd, name):
+    raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    return start(folder, "pulse", pulse_deck(header, cells, raw))
+    return start(folder, name, pulse_deck(header, cells, raw, vcc, vdd, PULSE_RUNS[name]))
 
 
 def run_pulse(folder, corner):
-    """Write and run the deck in folder with one ngspice thread; return the pulse on the 1 ps grid."""
+    """Write and run the decks in folder with one ngspice thread each; return the pulse on the 1 ps grid."""
     folder, header, cells = prepare(folder, corner)
-    finish(start_pulse(folder, header, cells), folder, "pulse")
-    return pulse_from_raw(folder / "pulse.raw")[0]
+    vcc, vdd = supplies(corner)
+    runs = [start_pulse(folder, header, cells, vcc, vdd, name) for name in PULSE_RUNS]
+    for process, name in zip(runs, PULSE_RUNS):
+        finish(process, folder, name)
+    return pulse_from_raw([folder / f"{name}.raw" for name in PULSE_RUNS])[0]
+
+
+def pulse_note(corner):
+    return (f"two transistor runs at {corner} of 800 mVppd PRBS7 through spice/channel.spice into the lane's "
+            f"front end at CTLE code {CTLE_CODE}, the first bit flipped in the second, with the four samplers "
+            "clocked at phase code 0; half the difference of the two at the sampler input, kept from 1 ns "
+            "before to 7 ns after its peak")
 
 
 def cpu_seconds():
@@ -218,13 +227,7 @@ def main(argv=None):
         corner=arguments.corner,
         pulse_volts=volts,
         offsets_mv={name: 0.0 for name in parameters.SAMPLERS},
-        notes={
-            "pulse": f"transistor run at {arguments.corner} of one 800 mVppd bit through spice/channel.spice, "
-                     f"rx_pad, rx_term, ctle1 and ctle2 at CTLE code {CTLE_CODE}, differential at ctle2's output, "
-                     "loaded by 120 fF a side in place of the samplers and the bus wire, "
-                     "kept from 1 ns before to 7 ns after its peak",
-            **parameters.ASSUMPTIONS,
-        },
+        notes={"pulse": pulse_note(arguments.corner), **parameters.ASSUMPTIONS},
     )
     if arguments.params:
         parameters.save(result, arguments.params)

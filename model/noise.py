@@ -2,8 +2,9 @@
 
 import numpy as np
 
-from model.extract import front_end
+from model import decks
 from rxlane.rawfile import RawError, read_raw
+from rxlane.stimulus import clock_sources, control_sources
 
 # A sample takes in all of the noise at the sampler input, folded down, so the band runs
 # to 100 GHz, far past ctle2's roll-off. Below 1 MHz the spectrum adds nothing measurable.
@@ -50,35 +51,36 @@ def integrated_rms(frequency, density, low, high):
     return float(np.sqrt(total))
 
 
-def deck(header, cells, raw):
-    lines = [
-        "* front-end noise at ctle2's output: pads, termination and both CTLE stages",
-        f".include {header}",
-        *(f".include {cell}" for cell in cells),
-        "",
-        "* supplies, not named vcc or vdd because those are the corner's parameters",
-        "vvcc VCC_FE 0 {vcc}",
-        "vvdd VDD_FE 0 {vdd}",
-        "",
-        "* tail bias from a unit NMOS, as in the front-end bench",
-        "vbias VDD_BIAS 0 {vdd}",
-        "ibias VDD_BIAS VBN 100u",
-        "xmbias VBN VBN 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1",
-        "",
-        "* The matched line is 50 ohm a side at the pads, and it brings the thermal noise of",
-        "* 50 ohm, so the channel's fitted network, whose resistors are not physical, stays out.",
-        "vsrcp SRCP 0 dc 0 ac 0.5",
+def line_source(value="dc 0 ac 0.5"):
+    """The matched line at the pads, 50 ohm a side through the board's 100 nF, the positive side's value given."""
+    return [
+        f"vsrcp SRCP 0 {value}",
         "esrcn SRCN 0 SRCP 0 -1",
         "rsrcp SRCP LINEP 50",
         "rsrcn SRCN LINEN 50",
         "ccouplep LINEP RXP 100n",
         "ccouplen LINEN RXN 100n",
+    ]
+
+
+def deck(header, cells, raw, vcc, vdd):
+    lines = [
+        "* front-end noise at the sampler input: the lane's front end, its clocked samplers at rest",
+        *decks.lane_lines(header, cells),
         "",
-        *front_end(),
+        *decks.supplies(),
         "",
-        "* samplers and bus wire, as in the pulse run",
-        "cloadp OUTP 0 120f",
-        "cloadn OUTN 0 120f",
+        "* The matched line is 50 ohm a side at the pads, and it brings the thermal noise of",
+        "* 50 ohm, so the channel's fitted network, whose resistors are not physical, stays out.",
+        *line_source(),
+        "",
+        "* The clock is held where I and Q both stand at 0.71 of their peak, so D0 and D1, and E0",
+        "* and E1, sit in opposite phases as a running clock leaves them. At balance every latch",
+        "* would amplify with its own positive feedback, which no running clock allows for long.",
+        *clock_sources(vcc, held=True),
+        "",
+        f"* CTLE code {decks.STATIC_CODES['ctle']}, CAL low, phase code 0 and middle trims",
+        *control_sources(decks.STATIC_CODES, vdd, ramp=False),
         "",
         "* KLU breaks .noise",
         ".option sparse",
@@ -87,7 +89,7 @@ def deck(header, cells, raw):
         "set num_threads=1",
         "set filetype=binary",
         "op",
-        f"noise v(outp,outn) vsrcp dec {POINTS_PER_DECADE} {BAND[0]:g} {BAND[1]:g}",
+        f"noise v(sp,sn) vsrcp dec {POINTS_PER_DECADE} {BAND[0]:g} {BAND[1]:g}",
         "setplot noise1",
         f"write {raw} onoise_spectrum",
         ".endc",

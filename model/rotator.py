@@ -4,10 +4,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.noise import BAND, POINTS_PER_DECADE, NoiseError, integrated_rms
-from rxlane.stimulus import CLOCK_START
-from rxlane.stimulus import CLOCK_SWING as CLOCK_AMPLITUDE
+from model import decks
+from model.noise import BAND, POINTS_PER_DECADE, NoiseError, integrated_rms, line_source
 from rxlane.phase import CELLS, CODES, control_bits
+from rxlane.stimulus import CLOCK_START, EDGE_CODE_OFFSET, clock_sources, control_sources
 
 PERIOD = 200e-12
 
@@ -27,6 +27,11 @@ MAX_STEP = 2e-12
 
 # a code whose last crossings lie further apart than this had not settled
 SPREAD_LIMIT = 1e-12
+
+# The line sends a tone 20 MHz above the clock, so its zero crossings slide 0.8 ps a period
+# past DCK's and, with the codes' own steps, pass the data samplers' instants many times.
+TONE_HZ = 5.02e9
+TONE_VOLTS = 0.1
 
 
 class RotatorError(ValueError):
@@ -58,15 +63,15 @@ def windows():
     return [(end - (WINDOW_PERIODS + 0.5) * PERIOD, end) for end in ends]
 
 
-def pins():
-    return [f"TH{cell}" for cell in range(CELLS)] + ["POLI", "POLQ"]
+def pins(interpolator=""):
+    return [f"{interpolator}TH{cell}" for cell in range(CELLS)] + [f"{interpolator}POLI", f"{interpolator}POLQ"]
 
 
-def pin_levels():
-    """Level (0 or 1) of each of the 17 control pins for each code."""
+def pin_levels(offset=0):
+    """Level (0 or 1) of each of the 17 control pins for each code, the interpolator running offset codes ahead."""
     levels = []
     for code in range(CODES):
-        thermometer, polarity_i, polarity_q = control_bits(code)
+        thermometer, polarity_i, polarity_q = control_bits((code + offset) % CODES)
         levels.append(thermometer + [polarity_i, polarity_q])
     return np.array(levels).T
 
@@ -81,45 +86,42 @@ def control_pwl(levels):
     return " ".join(f"{time} {{{level}*vdd}}" for time, level in points)
 
 
-def clock_sine(start, sign):
-    """One side of the lane deck's clock, from its midpoint at start, rising first for a positive sign."""
-    return (f"sin({{vcc - {CLOCK_AMPLITUDE:g}}} {sign * CLOCK_AMPLITUDE:g} {1 / PERIOD:g} {start:.4e} 0 0)")
+def phase_sources():
+    """Both interpolators' pins stepped through the codes, the edge one EDGE_CODE_OFFSET codes ahead."""
+    lines = []
+    for interpolator, offset in (("PID_", 0), ("PIE_", EDGE_CODE_OFFSET)):
+        lines += [f"v{pin.lower()} {pin} 0 pwl({control_pwl(levels)})"
+                  for pin, levels in zip(pins(interpolator), pin_levels(offset))]
+    return lines
 
 
-def deck(header, cells, raw, noise_raw):
+def static_sources(vdd):
+    """CTLE, CAL and trim pins at the sweeps' codes."""
+    return [line for line in control_sources(decks.STATIC_CODES, vdd, ramp=False)
+            if not line.split()[1].startswith(("PID_", "PIE_"))]
+
+
+def deck(header, cells, raw, noise_raw, vcc, vdd):
+    probes = "v(dckp) v(dckn) v(sp) v(sn) v(s0p) v(s0n) v(s1p) v(s1n)"
     lines = [
-        "* rotator through its 64 phase codes in one transient",
-        f".include {header}",
-        *(f".include {cell}" for cell in cells),
+        "* rotator through its 64 phase codes in one transient, wired and loaded as in the lane",
+        *decks.lane_lines(header, cells),
         "",
-        "* supplies, not named vcc or vdd because those are the corner's parameters",
-        "vvcc VCC_CK 0 {vcc}",
-        "vvdd VDD_CK 0 {vdd}",
+        *decks.supplies(),
         "",
-        "* tail bias from a unit NMOS, as in the rotator bench",
-        "ibias VDD_CK VBN 100u",
-        "xmbias VBN VBN 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1",
+        "* The clock source's resistors are noiseless because its own jitter is stated apart",
+        "* from the rotator's.",
+        *clock_sources(vcc, quiet=True),
         "",
-        "* 5 GHz I and Q from 50 ohm a side. The source resistors are noiseless because the",
-        "* clock source's own jitter is stated apart from the rotator's.",
-        f"vsip SIP 0 {clock_sine(CLOCK_START, 1)} ac 1",
-        f"vsin SIN 0 {clock_sine(CLOCK_START, -1)}",
-        f"vsqp SQP 0 {clock_sine(CLOCK_START + PERIOD / 4, 1)}",
-        f"vsqn SQN 0 {clock_sine(CLOCK_START + PERIOD / 4, -1)}",
-        *(f"rs{name} S{name.upper()} CK{name.upper()} 50 noisy=0" for name in ("ip", "in", "qp", "qn")),
+        f"* a {TONE_HZ / 1e9:g} GHz tone on the matched line, for the data samplers' aperture",
+        *line_source(f"sin(0 {TONE_VOLTS:g} {TONE_HZ:g} 0 0 0)"),
         "",
-        "xini CKIP CKIN IP IN VBN VCC_CK 0 ck_inbuf",
-        "xinq CKQP CKQN QP QN VBN VCC_CK 0 ck_inbuf",
-        "xpi IP IN QP QN " + " ".join(pins()) + " PIP PIN VBN VCC_CK VDD_CK 0 pi",
-        "xbuf PIP PIN DCKP DCKN VBN VCC_CK 0 clk_buf",
-        "",
-        "* data clock load: four latch clock pairs of two samplers, two of the first divider, and wire",
-        "cloadp DCKP 0 100f",
-        "cloadn DCKN 0 100f",
+        f"* CTLE code {decks.STATIC_CODES['ctle']}, CAL low and middle trims",
+        *static_sources(vdd),
         "",
         f"* phase code pins, code 0 for {FIRST_HOLD * 1e9:g} ns, then {HOLD * 1e9:g} ns a code "
         f"and {POLARITY_HOLD * 1e9:g} ns after a polarity flip",
-        *(f"v{pin.lower()} {pin} 0 pwl({control_pwl(levels)})" for pin, levels in zip(pins(), pin_levels())),
+        *phase_sources(),
         "",
         "* KLU breaks .noise, so the sparse solver runs both analyses",
         ".option sparse",
@@ -128,12 +130,12 @@ def deck(header, cells, raw, noise_raw):
         "set num_threads=1",
         "set filetype=binary",
         "op",
-        f"noise v(dckp,dckn) vsip dec {POINTS_PER_DECADE} {BAND[0]:g} {BAND[1]:g}",
+        f"noise v(dckp,dckn) vckip dec {POINTS_PER_DECADE} {BAND[0]:g} {BAND[1]:g}",
         "setplot noise1",
         f"write {noise_raw} onoise_spectrum",
-        "save v(dckp) v(dckn)",
+        f"save {probes}",
         f"tran {MAX_STEP / 2:.4e} {stop_time():.4e} 0 {MAX_STEP:.4e}",
-        f"write {raw} v(dckp) v(dckn)",
+        f"write {raw} {probes}",
         ".endc",
         ".end",
     ]

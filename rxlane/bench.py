@@ -154,7 +154,7 @@ def check_ngspice(process, folder):
         raise SystemExit(f"ngspice failed in {folder} (exit {returncode}):\n{tail}")
 
 
-def measure_lane(folder, bits, stop, vcc, vdd):
+def measure_lane(folder, bits, stop, vcc, vdd, aperture=0.0):
     plot = read_raw(folder / "lane.raw")
     time = plot["time"]
     if time[-1] < 0.99 * stop:
@@ -199,8 +199,8 @@ def measure_lane(folder, bits, stop, vcc, vdd):
     figures["shift_hold_ps"] = min(hold for _, hold in margins) * 1e12
     figures["bits_simulated"] = len(bits)
 
-    # the sampler input at every crossing of the data clock
-    samples = measure.clock_samples(time, sampler, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL)
+    # the sampler input an aperture delay after every crossing of the data clock
+    samples = measure.clock_samples(time, sampler, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL, aperture)
     return figures, samples
 
 
@@ -228,19 +228,19 @@ def children_cpu_seconds():
 
 
 def train(folder, corner, vcc, vdd):
-    """The corner's model from its blocks on transistors, and the logic trained on it; the set and codes.
+    """The corner's model from its blocks on transistors, and the logic trained on it; the model and codes.
 
     The lane's own netlist serves the model's decks, so both see the same cells.
     """
     from model import bench as model_bench
 
     command = f"python3 -m rxlane.bench lane, model steps at {corner}"
-    model_folder, params, _, _, _ = model_bench.build(folder / "model", corner, command, vcc, vdd)
-    found, _, codes = model_bench.train(model_folder, params, cases=("train",))
+    built = model_bench.build(folder / "model", corner, command, vcc, vdd)
+    found, _, codes = model_bench.train(built.folder, built.params, cases=("train",))
     if codes is None:
         print_figures({"trained": 0})
         raise SystemExit(f"the logic did not train the lane on the model at {corner}, so no deck runs")
-    return params, codes, found
+    return built, codes, found
 
 
 def model_agreement(params, codes, bits, samples):
@@ -262,19 +262,61 @@ def model_agreement(params, codes, bits, samples):
     }
 
 
+def placement_figures(folder, bits, stop, vdd, placement, dck_instant_ps, latency_words):
+    """DCK against the model's crossing for the trained code, and the latency from sampler input to D pins.
+
+    The model's crossing is its sampling instant less the samplers' aperture delay, from the
+    pulse peak of each bit, which the pulse run puts peak_delay_ps after the bit's launch. The
+    lane's latency is the mean over the compared bits, from each bit's eye centre at the sampler
+    input to the change of the D pins that carries it. The word source hands a word to the pins
+    latency_words words after the word in which it was sampled, so its mean over a word's bits
+    is latency_words.
+    """
+    plot = read_raw(folder / "lane.raw")
+    time = plot["time"]
+    first_word = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
+    clock = plot["v(xlane.dckp)"] - plot["v(xlane.dckn)"]
+    model_centre = (placement["peak_delay_ps"] + dck_instant_ps) * 1e-12
+    offset = measure.clock_offset(time, clock, first_word, stop, T_FIRST, model_centre, UNIT_INTERVAL)
+
+    # the compared words, where their D pins changed, and the bit each received bit was
+    sampler = plot["v(xlane.sp)"] - plot["v(xlane.sn)"]
+    centre = measure.eye_centre(time, sampler, bits, UNIT_INTERVAL, T_FIRST, CHANNEL_DELAY_MAX)
+    outputs = [plot[f"v(d{bit})"] for bit in range(40)]
+    words = compare.sample_words(time, plot["v(clk250)"], outputs, vdd, first_word, stop)
+    _, _, shift = compare.count_errors(compare.serialise(words, read_bit_order()), bits[:127])
+    edges = compare.rising_edges(time, plot["v(clk250)"], vdd / 2)
+    edges = edges[(edges >= first_word) & (edges <= stop)]
+    changes = measure.change_times(time, outputs, vdd / 2, edges, WORD_PERIOD)
+    latency = measure.carried_latency(changes, shift, 40, 127, T_FIRST, centre, UNIT_INTERVAL)
+    lane_words = float(np.mean(latency)) / WORD_PERIOD
+    return {
+        "dck_against_model_ps": offset * 1e12,
+        "latency_words": lane_words,
+        "model_latency_words": latency_words,
+        "latency_against_model_words": lane_words - latency_words,
+    }
+
+
 def lane(folder, corner, vcc, vdd):
     figures = self_heating_figures(os.environ["SIGNOFF_NETLIST"])
-    params, codes, found = train(folder, corner, vcc, vdd)
+    built, codes, found = train(folder, corner, vcc, vdd)
     figures.update({name: found[name] for name in ("trained", "train_log10_ber")})
     figures.update({f"code_{name}": value for name, value in codes.items()})
+    figures["aperture_ps"] = built.placement["aperture_ps"]
     cpu_model = children_cpu_seconds()
 
     process, bits, stop = start_ngspice(folder, codes, vcc, vdd, BITS_SENT)
     check_ngspice(process, folder)
     cpu = children_cpu_seconds() - cpu_model
-    lane_figures, samples = measure_lane(folder, bits, stop, vcc, vdd)
+    lane_figures, samples = measure_lane(folder, bits, stop, vcc, vdd, built.placement["aperture_ps"] * 1e-12)
     figures.update(lane_figures)
-    figures.update(model_agreement(params, codes, bits, samples))
+    figures.update(model_agreement(built.params, codes, bits, samples))
+    try:
+        figures.update(placement_figures(folder, bits, stop, vdd, built.placement,
+                                         built.dck_instant_ps(codes["phase"]), built.params.lane_latency_words))
+    except (KeyError, measure.MeasureError, compare.CompareError) as error:
+        raise SystemExit(f"lane timing measurement failed: {error}") from None
     figures["cpu_s_model"] = cpu_model
     figures["cpu_s"] = cpu
     figures["cpu_s_per_bit"] = cpu / len(bits)

@@ -150,15 +150,15 @@ def capture_margins(time, clock, data, threshold, t_from, t_to):
     return setup, hold
 
 
-def clock_samples(time, signal, clock, t_from, t_to, t_first, centre, unit_interval):
-    """The signal at each zero crossing of a half-rate clock in the window, and the bit each one samples.
+def clock_samples(time, signal, clock, t_from, t_to, t_first, centre, unit_interval, delay=0.0):
+    """The signal a delay after each zero crossing of a half-rate clock in the window, and the bit each one samples.
 
     Bit k's eye centre lies at t_first + centre + k * unit_interval, and a crossing of either
-    direction samples the bit whose centre lies nearest.
+    direction samples the bit whose centre lies nearest to the crossing plus the delay.
     """
     time, signal = _inputs(time, signal)
     _, clock = _inputs(time, clock)
-    instants = crossings(time, clock, 0.0)
+    instants = crossings(time, clock, 0.0) + delay
     instants = instants[(instants >= t_from) & (instants <= t_to)]
     if instants.size < 2:
         raise MeasureError(f"the clock crosses zero {instants.size} times between {t_from:g} and {t_to:g} s")
@@ -177,3 +177,42 @@ def sampled_margin(bits_sent, bits, values):
         raise MeasureError("no sample falls on a bit that was sent")
     signs = 2.0 * bits_sent[bits[sent]] - 1
     return float(np.min(signs * values[sent]))
+
+
+def change_times(time, outputs, threshold, edges, window):
+    """For each sampling edge, the median time at which the outputs crossed threshold in the window before it."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise MeasureError("no sampling edge given")
+    if not outputs:
+        raise MeasureError("no outputs given")
+    changes = np.concatenate([crossings(time, values, threshold) for values in outputs])
+    times = []
+    for edge in edges:
+        inside = changes[(changes > edge - window) & (changes <= edge)]
+        if inside.size == 0:
+            raise MeasureError(f"no output changed in the {window:g} s before the edge at {edge:g} s")
+        times.append(float(np.median(inside)))
+    return np.array(times)
+
+
+def carried_latency(changes, shift, width, period, t_first, centre, unit_interval):
+    """Time from each bit at the sampler input to the output change that carried it, one row a word.
+
+    Received bit j of word w was sent as bit k = w * width + j + shift, modulo the pattern's
+    period, and bit k's eye centre lies at t_first + centre + k * unit_interval. Of the bits
+    sent with that position in the pattern, the latest one before the word's change is taken,
+    so a latency must be shorter than one period of the pattern.
+    """
+    changes = np.asarray(changes, dtype=float)
+    if changes.ndim != 1 or changes.size == 0 or not np.all(np.isfinite(changes)):
+        raise MeasureError("the change times are missing or not finite")
+    if width < 1 or period < 1:
+        raise MeasureError(f"a word of {width} bits in a pattern of {period} bits")
+    position = (np.arange(changes.size)[:, None] * width + np.arange(width)[None, :] + shift) % period
+    first = t_first + centre + position * unit_interval
+    span = period * unit_interval
+    turns = np.floor((changes[:, None] - first) / span)
+    if np.any(turns < 0):
+        raise MeasureError("an output changed before its bit reached the sampler input")
+    return changes[:, None] - (first + turns * span)

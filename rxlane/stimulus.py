@@ -1,5 +1,7 @@
 """Far-end driver, clock source, static codes and timing shared by the lane deck and the model's decks."""
 
+import math
+
 from rxlane import phase
 
 UNIT_INTERVAL = 100e-12
@@ -69,7 +71,7 @@ def control_sources(codes, vdd, ramp=True):
     return [f"v{name.lower()} {name} 0 {vdd * value:g}" for name, value in control_levels(codes).items()]
 
 
-def clock_sources(vcc, quiet=False):
+def clock_sources(vcc, quiet=False, held=False):
     """5 GHz I and Q, 400 mVppd from 50 ohm per side, Q a quarter period late.
 
     The sources are sinusoidal, because a piecewise-linear clock puts a breakpoint at every
@@ -77,14 +79,21 @@ def clock_sources(vcc, quiet=False):
     ck_inbuf filters its input to a near-sinusoidal clock either way. Each side rests at
     its midpoint through the operating point and starts at zero phase, so every clock pair
     starts balanced. A quiet source has noiseless resistors and an ac input on CKIP, for a
-    .noise run that counts the source's own jitter apart.
+    .noise run that counts the source's own jitter apart. A held source stays at the level
+    the clock has three eighths of a period after it starts, where I and Q both sit at 0.71
+    of their peak, so every clock pair behind it is switched to one side.
     """
     middle = vcc - CLOCK_SWING
     lines = []
     for name, start in (("CKI", CLOCK_START), ("CKQ", CLOCK_START + CLOCK_PERIOD / 4)):
         for side, sign in (("P", 1), ("N", -1)):
-            source = (f"v{name.lower()}{side.lower()} {name}{side}_SRC 0 "
-                      f"sin({middle:.4f} {sign * CLOCK_SWING:g} {1 / CLOCK_PERIOD:g} {start:.4e} 0 0)")
+            if held:
+                level = middle + sign * CLOCK_SWING * math.sin(2 * math.pi * (CLOCK_START + 0.375 * CLOCK_PERIOD - start)
+                                                                / CLOCK_PERIOD)
+                source = f"v{name.lower()}{side.lower()} {name}{side}_SRC 0 {level:.4f}"
+            else:
+                source = (f"v{name.lower()}{side.lower()} {name}{side}_SRC 0 "
+                          f"sin({middle:.4f} {sign * CLOCK_SWING:g} {1 / CLOCK_PERIOD:g} {start:.4e} 0 0)")
             resistor = f"r{name.lower()}{side.lower()} {name}{side}_SRC {name}{side} 50"
             if quiet:
                 source += " ac 1" if name + side == "CKIP" else ""

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -85,3 +87,71 @@ def test_model_agreement_fails_with_no_sample_on_a_sent_bit():
     bits = prbs7(60)
     with pytest.raises(MeasureError):
         bench.model_agreement(agreement_set(0.0), bench.MIDDLE_CODES, bits, (np.array([70, 80]), np.array([0.1, 0.1])))
+
+
+def small_lane(clock_late_ps, first_latency=6e-9, first_bit=50, vdd=1.2):
+    """A synthetic lane record: the sampler input, DCK, CLK250 and the D pins a known time after the bits."""
+    step, stop = 2e-12, 41.5e-9
+    time = np.arange(0.0, stop, step)
+    bits = prbs7(bench.BITS_SENT)
+
+    # NRZ at the sampler input 2.6 ns after launch, so each eye centre lies 2.65 ns after its bit's launch
+    index = np.floor((time - bench.T_FIRST - 2.6e-9) / bench.UNIT_INTERVAL).astype(int)
+    sent = np.where((index >= 0) & (index < bits.size), bits[np.clip(index, 0, bits.size - 1)], 0)
+    sampler = np.where(index >= 0, 0.2 * (2.0 * sent - 1), 0.0)
+
+    # DCK crossing clock_late_ps after 2.64 ns past each launch, both edges
+    dck = np.sin(np.pi * (time - bench.T_FIRST - 2.64e-9 - clock_late_ps * 1e-12) / bench.UNIT_INTERVAL)
+
+    # word w carries bits first_bit + 40 w on; its first bit waits first_latency after its eye centre
+    order = bench.read_bit_order()
+    changes = bench.T_FIRST + 2.65e-9 + (first_bit + 40 * np.arange(8)) * bench.UNIT_INTERVAL + first_latency
+    word = np.searchsorted(changes, time, side="right") - 1
+    plot = {"time": time, "v(xlane.sp)": sampler / 2, "v(xlane.sn)": -sampler / 2,
+            "v(xlane.dckp)": dck / 2, "v(xlane.dckn)": -dck / 2}
+    for slot, pin in enumerate(order):
+        carried = bits[first_bit + 40 * np.clip(word, 0, None) + slot]
+        plot[f"v(d{pin})"] = np.where(word >= 0, vdd * carried, 0.0)
+    phase_in_word = np.mod(time - changes[0] - 2e-9, bench.WORD_PERIOD)
+    plot["v(clk250)"] = np.where(phase_in_word < bench.WORD_PERIOD / 2, vdd, 0.0)
+    return plot, bits, stop
+
+
+@pytest.mark.parametrize("late", [1.7, -1.7, 6.0])
+def test_placement_figures_of_a_small_synthetic_lane(monkeypatch, late):
+    plot, bits, stop = small_lane(late)
+    monkeypatch.setattr(bench, "read_raw", lambda path: plot)
+    placement = {"peak_delay_ps": 2600.0, "aperture_ps": 2.0}
+    figures = bench.placement_figures(pathlib.Path("unused"), bits, stop, 1.2, placement, 40.0, 2)
+    assert figures["dck_against_model_ps"] == pytest.approx(late, abs=0.05)
+
+    # mean over a word: 6 ns for its first bit less 19.5 UI, 4.05 ns or 1.0125 words
+    assert figures["latency_words"] == pytest.approx(1.0125, abs=1e-3)
+    assert figures["model_latency_words"] == 2
+    assert figures["latency_against_model_words"] == pytest.approx(1.0125 - 2, abs=1e-3)
+
+
+def test_placement_latency_follows_the_d_pins():
+    plot, bits, stop = small_lane(0.0, first_latency=9e-9, first_bit=20)
+    monkeypatch = pytest.MonkeyPatch()
+    monkeypatch.setattr(bench, "read_raw", lambda path: plot)
+    try:
+        figures = bench.placement_figures(pathlib.Path("unused"), bits, stop, 1.2, {"peak_delay_ps": 2600.0}, 40.0, 2)
+    finally:
+        monkeypatch.undo()
+    assert figures["latency_words"] == pytest.approx((9e-9 - 1.95e-9) / 4e-9, abs=1e-3)
+
+
+def test_placement_figures_fail_on_a_missing_or_dead_record(monkeypatch):
+    plot, bits, stop = small_lane(0.0)
+    del plot["v(d7)"]
+    monkeypatch.setattr(bench, "read_raw", lambda path: plot)
+    with pytest.raises(KeyError):
+        bench.placement_figures(pathlib.Path("unused"), bits, stop, 1.2, {"peak_delay_ps": 2600.0}, 40.0, 2)
+
+    plot, bits, stop = small_lane(0.0)
+    plot["v(xlane.dckp)"] = np.full_like(plot["time"], 0.1)
+    plot["v(xlane.dckn)"] = np.full_like(plot["time"], -0.1)
+    monkeypatch.setattr(bench, "read_raw", lambda path: plot)
+    with pytest.raises(MeasureError):
+        bench.placement_figures(pathlib.Path("unused"), bits, stop, 1.2, {"peak_delay_ps": 2600.0}, 40.0, 2)

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from rxlane.measure import (
-    MeasureError, capture_margins, clock_offset, clock_samples, energy_per_bit, eye_centre, eye_height, mean_level,
-    sampled_margin,
+    MeasureError, capture_margins, carried_latency, change_times, clock_offset, clock_samples, energy_per_bit,
+    eye_centre, eye_height, mean_level, sampled_margin,
 )
 from rxlane.prbs import prbs7
 
@@ -183,6 +183,19 @@ def test_clock_samples_take_each_crossing_and_name_its_bit():
     assert early[0] == 13
 
 
+@pytest.mark.parametrize("delay", [6e-12, -6e-12])
+def test_clock_samples_take_the_aperture_delay_after_each_crossing(delay):
+    time, clock = half_rate_clock(1e-9, 2.79e-9, 20e-12)
+    plain_bits, plain = clock_samples(time, time * 1e9, clock, 5e-9, 15e-9, 1e-9, 2.79e-9, UI)
+    bits, values = clock_samples(time, time * 1e9, clock, 5e-9, 15e-9, 1e-9, 2.79e-9, UI, delay)
+    assert np.array_equal(bits, plain_bits)
+    assert np.allclose(values - plain, delay * 1e9, rtol=0, atol=1e-4)
+
+    # a delay that carries the sample past the middle between two bits names the later one
+    later, _ = clock_samples(time, time, clock, 5e-9, 15e-9, 1e-9, 2.79e-9, UI, 35e-12)
+    assert later[0] == plain_bits[0] + 1
+
+
 def test_clock_samples_fail_on_a_dead_clock_or_a_short_signal():
     time, clock = half_rate_clock(1e-9, 2.79e-9, 0.0)
     with pytest.raises(MeasureError):
@@ -202,3 +215,61 @@ def test_sampled_margin_takes_the_worst_bit_on_its_own_side():
         sampled_margin(sent, [5, 6], [0.1, 0.1])
     with pytest.raises(MeasureError):
         sampled_margin(sent, [0, 1], [0.1])
+
+
+def stepped_outputs(changes, step=1e-12, stop=20e-9):
+    """Two outputs that change at the given times, one at each change and the other at every second."""
+    time = np.arange(0.0, stop, step)
+    first = (np.searchsorted(changes, time, side="right") % 2).astype(float)
+    second = (np.searchsorted(changes[::2], time, side="right") % 2).astype(float)
+    return time, [1.2 * first, 1.2 * second]
+
+
+def test_change_times_take_the_outputs_change_before_each_edge():
+    changes = np.array([2.0e-9, 6.0e-9, 10.0e-9])
+    time, outputs = stepped_outputs(changes)
+    found = change_times(time, outputs, 0.6, np.array([4.0e-9, 8.0e-9, 12.0e-9]), 4e-9)
+    assert np.allclose(found, changes, rtol=0, atol=1e-12)
+
+    # skew between the outputs: the median of the changes in the window
+    skewed = [outputs[0], np.roll(outputs[1], 30)]
+    assert change_times(time, skewed, 0.6, np.array([4.0e-9]), 4e-9)[0] == pytest.approx(2.015e-9, abs=2e-12)
+
+
+def test_change_times_fail_without_a_change_or_an_edge():
+    time, outputs = stepped_outputs(np.array([2.0e-9]))
+    with pytest.raises(MeasureError):
+        change_times(time, outputs, 0.6, np.array([9.0e-9]), 4e-9)
+    with pytest.raises(MeasureError):
+        change_times(time, outputs, 0.6, np.array([]), 4e-9)
+    with pytest.raises(MeasureError):
+        change_times(time, [], 0.6, np.array([4.0e-9]), 4e-9)
+    with pytest.raises(MeasureError):
+        change_times(time, [outputs[0][:-3]], 0.6, np.array([4.0e-9]), 4e-9)
+
+
+def test_carried_latency_counts_from_each_bit_at_the_sampler():
+    # 4-bit words of a 31-bit pattern; bit k at the sampler at 1 ns + 0.25 ns + k UI
+    t_first, centre, width, period = 1e-9, 0.25e-9, 4, 31
+    latency = carried_latency([3.0e-9, 3.4e-9], 2, width, period, t_first, centre, UI)
+    # word 0 holds sent bits 2 to 5, at 1.45 to 1.75 ns; word 1 bits 6, 7, 8, 9 at 1.85 to 2.15 ns
+    expected = np.array([1.55e-9, 1.45e-9, 1.35e-9, 1.25e-9])
+    assert np.allclose(latency[0], expected, rtol=0, atol=1e-15)
+    assert np.allclose(latency[1], expected, rtol=0, atol=1e-15)
+
+    # a change one pattern later takes the bits sent one pattern later
+    later = carried_latency([6.1e-9], 2, width, period, t_first, centre, UI)
+    assert np.allclose(later[0], expected, rtol=0, atol=1e-15)
+
+    # a shift one bit larger names bits one UI later, so each is one UI shorter
+    shifted = carried_latency([3.0e-9], 3, width, period, t_first, centre, UI)
+    assert np.allclose(shifted[0], expected - UI, rtol=0, atol=1e-15)
+
+
+def test_carried_latency_refuses_a_change_before_its_bits():
+    with pytest.raises(MeasureError):
+        carried_latency([1.5e-9], 2, 4, 31, 1e-9, 0.25e-9, UI)
+    with pytest.raises(MeasureError):
+        carried_latency([], 2, 4, 31, 1e-9, 0.25e-9, UI)
+    with pytest.raises(MeasureError):
+        carried_latency([np.nan], 2, 4, 31, 1e-9, 0.25e-9, UI)

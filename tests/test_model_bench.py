@@ -26,8 +26,13 @@ def sweep():
                  step_min_ps=2.625, spread_ps=0.1, slope_v_per_ps=0.02)
 
 
+def placement(peak_delay_ps=2700.0, aperture_ps=0.0):
+    return {"peak_delay_ps": peak_delay_ps, "aperture_ps": aperture_ps, "aperture_range_ps": 0.4,
+            "aperture_unexplained": 0}
+
+
 def test_parameter_set_takes_the_runs_and_adds_the_jitters_in_quadrature(tmp_path):
-    result = bench.parameter_set("slow", "python3 -m model.bench --corner slow --out FOLDER", pulse(), 2.7e-9,
+    result = bench.parameter_set("slow", "python3 -m model.bench --corner slow --out FOLDER", pulse(), placement(),
                                  sweep(), 0.4, 1.234, 2.375, 1.14)
     assert result.rj_ps_rms == pytest.approx(0.5, abs=1e-4)
     assert result.noise_mv_rms == pytest.approx(1.234)
@@ -48,16 +53,34 @@ def test_parameter_set_takes_the_runs_and_adds_the_jitters_in_quadrature(tmp_pat
 
 def test_code_0_is_placed_from_the_lane_decks_launch_and_clock_start():
     # clock at 100 ps, DCK 92 ps later, bits from 1500 ps and their peak 2700 ps later: 8 ps before a peak
-    assert bench.code0_from_peak_ps(2.7e-9, sweep()) == pytest.approx(-8.0)
-    assert bench.code0_from_peak_ps(2.75e-9, sweep()) == pytest.approx(42.0)
+    assert bench.code0_from_peak_ps(placement(), sweep()) == pytest.approx(-8.0)
+    assert bench.code0_from_peak_ps(placement(2750.0), sweep()) == pytest.approx(42.0)
     later = sweep()
     later.delays_ps = later.delays_ps + 60.0
-    assert bench.code0_from_peak_ps(2.7e-9, later) == pytest.approx(-48.0)
+    assert bench.code0_from_peak_ps(placement(), later) == pytest.approx(-48.0)
 
 
-def test_self_heating_counts_each_file_once_over_the_three_decks(tmp_path):
+def test_aperture_delay_moves_the_sample_after_the_clock():
+    # a sampler that sees its input 3 ps after DCK crosses samples 5 ps before the peak
+    assert bench.code0_from_peak_ps(placement(aperture_ps=3.0), sweep()) == pytest.approx(-5.0)
+    assert bench.code0_from_peak_ps(placement(aperture_ps=-3.0), sweep()) == pytest.approx(-11.0)
+
+
+def test_model_places_dck_for_a_code_without_the_aperture():
+    result = bench.parameter_set("tt", "python3 -m model.bench --corner tt --out FOLDER", pulse(),
+                                 placement(aperture_ps=3.0), sweep(), 0.4, 1.234, 2.5, 1.2)
+    built = bench.Built(Path("unused"), result, sweep(), 0.4, placement(aperture_ps=3.0), {})
+    assert result.code0_from_peak_ps == pytest.approx(-5.0)
+    assert built.dck_instant_ps(0) == pytest.approx(-8.0)
+    assert built.dck_instant_ps(10) == pytest.approx(-8.0 + 31.75)
+    # code 40 lies 125 ps after code 0, a whole UI and 25 ps, so the crossing wraps to 17 ps after a peak
+    assert built.dck_instant_ps(40) == pytest.approx(17.0)
+
+
+def test_self_heating_counts_each_file_once_over_the_decks(tmp_path):
     cells, composite = SELF_HEATING / "cells.spice", SELF_HEATING / "composite.spice"
     (tmp_path / "pulse.sp").write_text(f"* pulse\n.include {cells}\n.end\n")
+    (tmp_path / "pulse_flipped.sp").write_text(f"* pulse, first bit flipped\n.include {cells}\n.end\n")
     (tmp_path / "rotator.sp").write_text(f"* rotator\n.include {cells}\n.include {composite}\n.end\n")
     (tmp_path / "noise.sp").write_text(f"* noise\n.include {cells}\n.end\n")
     assert bench.self_heating(tmp_path) == (2, 5)
@@ -66,7 +89,7 @@ def test_self_heating_counts_each_file_once_over_the_three_decks(tmp_path):
 def test_self_heating_fails_without_a_deck_or_a_device(tmp_path):
     with pytest.raises(SystemExit):
         bench.self_heating(tmp_path)
-    for name in ("pulse", "rotator", "noise"):
+    for name in ("pulse", "pulse_flipped", "rotator", "noise"):
         (tmp_path / f"{name}.sp").write_text("* no devices\n.end\n")
     with pytest.raises(SystemExit, match="no npn13G2"):
         bench.self_heating(tmp_path)
@@ -75,7 +98,7 @@ def test_self_heating_fails_without_a_deck_or_a_device(tmp_path):
 def test_measurement_fails_on_missing_or_garbled_raw_files(tmp_path):
     with pytest.raises(SystemExit):
         bench.measure(tmp_path)
-    for name in ("pulse.raw", "rotator.raw", "rotator_noise.raw", "noise.raw"):
+    for name in ("pulse.raw", "pulse_flipped.raw", "rotator.raw", "rotator_noise.raw", "noise.raw"):
         (tmp_path / name).write_bytes(b"Title: cut\nNo. Variables: 2\n")
     with pytest.raises(SystemExit):
         bench.measure(tmp_path)

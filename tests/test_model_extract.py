@@ -9,6 +9,7 @@ from model import extract
 from model import params as parameters
 from model.pulse import from_waveform, peak_delay
 from rxlane import stimulus
+from rxlane.prbs import prbs7
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 
@@ -30,26 +31,68 @@ def test_header_follows_the_corner_table():
         extract.corner_header("nocorner")
 
 
-def test_driver_sends_one_bit_as_the_lane_bench_does():
-    for sign in (1, -1):
-        time, volts = pwl_points(extract.bit_pwl(sign))
-        lane_time, lane_volts = pwl_points(stimulus.driver_pwl([1], sign))
+def test_runs_differ_in_their_first_bit_alone():
+    plus, minus = extract.pattern(1), extract.pattern(0)
+    assert plus[0] == 1 and minus[0] == 0
+    assert np.array_equal(plus[1:], minus[1:]) and np.array_equal(plus[1:], prbs7(extract.PATTERN_BITS)[1:])
+    assert extract.T_FIRST + extract.PATTERN_BITS * stimulus.UNIT_INTERVAL == pytest.approx(extract.STOP)
 
-        # same rising edge as the lane bench's first bit, then back to rest one UI later
-        assert np.interp(lane_time, time, volts) == pytest.approx(lane_volts)
-        middle = stimulus.T_FIRST + stimulus.UNIT_INTERVAL / 2
-        assert np.interp(middle, time, volts) == pytest.approx(sign * stimulus.DRIVER_OPEN_VOLTS)
-        assert np.interp(stimulus.T_FIRST + stimulus.UNIT_INTERVAL + stimulus.DRIVER_EDGE, time, volts) == 0
-        assert time[-1] - time[1] == pytest.approx(stimulus.UNIT_INTERVAL + stimulus.DRIVER_EDGE)
+    # each deck drives the lane's far-end driver with its own pattern
+    for name, first in extract.PULSE_RUNS.items():
+        deck = extract.pulse_deck(Path("header.spice"), [Path("cells.spice")], Path(f"{name}.raw"), 2.5, 1.2, first)
+        assert f"vtxp TXP_SRC 0 pwl({stimulus.driver_pwl(extract.pattern(first), 1)})" in deck.splitlines()
+        assert f"vtxn TXN_SRC 0 pwl({stimulus.driver_pwl(extract.pattern(first), -1)})" in deck.splitlines()
 
 
-def test_deck_runs_one_thread_with_code_three_and_sampler_loads(tmp_path):
-    deck = extract.pulse_deck(tmp_path / "header.spice", [Path("ctle1.spice")], tmp_path / "pulse.raw")
-    assert "set num_threads=1" in deck
-    assert "vpeak0 PEAK0 0 {1*vdd}" in deck and "vpeak1 PEAK1 0 {1*vdd}" in deck
-    assert "cloadp OUTP 0 120f" in deck and "cloadn OUTN 0 120f" in deck
-    assert "xchannel TXP TXN RXP RXN channel" in deck
-    assert "ctxp TXP 0 200f" in deck and "rtxp TXP_SRC TXP 50" in deck
+def write_raw(path, time, volts):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 3",
+              f"No. Points: {len(time)}", "Variables:", "\t0\ttime\ttime", "\t1\tv(sp)\tvoltage",
+              "\t2\tv(sn)\tvoltage", "Binary:"]
+    table = np.column_stack([time, volts / 2, -volts / 2]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + table.tobytes())
+
+
+def test_pulse_is_half_the_difference_of_the_two_runs(tmp_path):
+    # a kick locked to the clock and a background of other bits, the same in both runs, drop out
+    shape = lambda time: np.interp(time, [4.027e-9, 4.127e-9, 4.227e-9], [0.0, 0.3, 0.0], left=0, right=0)
+    background = lambda time: 0.004 * np.sin(2 * np.pi * time / 200e-12) + 0.1 * np.sin(2 * np.pi * time / 3.3e-9)
+    for name, sign, points in (("plus", 1, 13001), ("minus", -1, 9001)):
+        time = np.linspace(0, extract.STOP, points)
+        write_raw(tmp_path / f"{name}.raw", time, background(time) + sign * shape(time))
+    volts, delay = extract.pulse_from_raw([tmp_path / "plus.raw", tmp_path / "minus.raw"])
+    assert delay == pytest.approx(2.627e-9, abs=1e-12)
+    assert int(np.argmax(volts)) == 1000 and volts.max() == pytest.approx(0.3, rel=1e-2)
+    assert np.max(np.abs(volts[:850])) < 1e-4 and np.max(np.abs(volts[1150:])) < 1e-4
+
+    # runs given the other way round give the pulse upside down, so the order counts
+    upside, _ = extract.pulse_from_raw([tmp_path / "minus.raw", tmp_path / "plus.raw"])
+    assert upside.max() < 0.05
+
+
+def test_pulse_fails_on_a_short_or_missing_run(tmp_path):
+    time = np.linspace(0, extract.STOP, 1001)
+    write_raw(tmp_path / "whole.raw", time, np.zeros_like(time))
+    write_raw(tmp_path / "short.raw", time / 2, np.zeros_like(time))
+    with pytest.raises(SystemExit):
+        extract.pulse_from_raw([tmp_path / "whole.raw", tmp_path / "short.raw"])
+    with pytest.raises(SystemExit):
+        extract.pulse_from_raw([tmp_path / "whole.raw", tmp_path / "missing.raw"])
+
+
+def test_deck_runs_one_thread_with_code_three_and_the_lanes_samplers(tmp_path):
+    deck = extract.pulse_deck(tmp_path / "header.spice", [Path("ctle1.spice")], tmp_path / "pulse.raw", 2.5, 1.2)
+    lines = deck.splitlines()
+    assert "set num_threads=1" in lines
+    assert "vctle0 CTLE0 0 1.2" in lines and "vctle1 CTLE1 0 1.2" in lines and "vcal CAL 0 0" in lines
+    assert "xchannel TXP TXN RXP RXN channel" in lines
+    assert "ctxp TXP 0 200f" in lines and "rtxp TXP_SRC TXP 50" in lines
+    assert "save v(sp) v(sn)" in lines
+
+    # clocked samplers and the bias cell, as the lane deck writes them, and no stand-in load or current
+    assert any(line.startswith("xsampd0 SP SN DCKP DCKN ") for line in lines)
+    assert "xbias VBN VCC VDD VSS bias" in lines
+    assert not any(line.lower().startswith(("cload", "ibias")) for line in lines)
+    assert any(line.startswith("vckip CKIP_SRC 0 sin(2.3000 ") for line in lines)
 
 
 def test_waveform_becomes_a_pulse_on_the_picosecond_grid():

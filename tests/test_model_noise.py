@@ -88,13 +88,18 @@ def test_missing_or_garbled_raw_file_fails(tmp_path):
 
 
 def test_front_end_deck_runs_noise_on_the_sparse_solver(tmp_path):
-    text = noise.deck(tmp_path / "header.spice", [tmp_path / "cells.spice"], tmp_path / "noise.raw")
-    assert "set num_threads=1" in text and ".option sparse" in text
-    assert "noise v(outp,outn) vsrcp dec 20 1e+06 1e+11" in text
-    assert "rsrcp SRCP LINEP 50" in text and "ccouplep LINEP RXP 100n" in text
-    assert "cloadp OUTP 0 120f" in text
-    assert "vpeak0 PEAK0 0 {1*vdd}" in text and "vpeak1 PEAK1 0 {1*vdd}" in text
+    text = noise.deck(tmp_path / "header.spice", [tmp_path / "cells.spice"], tmp_path / "noise.raw", 2.375, 1.14)
+    lines = text.splitlines()
+    assert "set num_threads=1" in lines and ".option sparse" in lines
+    assert "noise v(sp,sn) vsrcp dec 20 1e+06 1e+11" in lines
+    assert "rsrcp SRCP LINEP 50" in lines and "ccouplep LINEP RXP 100n" in lines
+    assert "vctle0 CTLE0 0 1.14" in lines and "vctle1 CTLE1 0 1.14" in lines
     assert "channel.spice" not in text
+
+    # the samplers load ctle2, clocked from the lane's clock path on the bias cell
+    assert any(line.startswith("xsampe1 SP SN ECKN ECKP ") for line in lines)
+    assert any(line.startswith("xpiedge ") for line in lines) and "xbias VBN VCC VDD VSS bias" in lines
+    assert not any(line.lower().startswith(("cload", "ibias")) for line in lines)
 
 
 def test_resistor_and_capacitor_give_kt_over_c(tmp_path):

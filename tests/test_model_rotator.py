@@ -158,19 +158,32 @@ def pwl_levels(text, name, times):
     return np.interp(times, points, levels)
 
 
-def test_deck_steps_the_pins_through_the_phase_table(tmp_path):
-    text = rotator.deck(tmp_path / "header.spice", [tmp_path / "cells.spice"], tmp_path / "a.raw", tmp_path / "b.raw")
+def test_deck_steps_both_interpolators_through_the_phase_table(tmp_path):
+    text = rotator.deck(tmp_path / "header.spice", [tmp_path / "cells.spice"], tmp_path / "a.raw", tmp_path / "b.raw",
+                        2.5, 1.2)
     middles = [(start + stop) / 2 for start, stop in rotator.windows()]
     names = [f"TH{cell}" for cell in range(15)] + ["POLI", "POLQ"]
-    levels = {name: pwl_levels(text, name, middles) for name in names}
+    data = {name: pwl_levels(text, f"PID_{name}", middles) for name in names}
+    edge = {name: pwl_levels(text, f"PIE_{name}", middles) for name in names}
     for code in range(64):
         thermometer, polarity_i, polarity_q = control_bits(code)
-        assert [levels[name][code] for name in names] == thermometer + [polarity_i, polarity_q]
+        assert [data[name][code] for name in names] == thermometer + [polarity_i, polarity_q]
+        thermometer, polarity_i, polarity_q = control_bits((code + 16) % 64)
+        assert [edge[name][code] for name in names] == thermometer + [polarity_i, polarity_q]
 
-    assert "set num_threads=1" in text and ".option sparse" in text
-    assert "cloadp DCKP 0 100f" in text and "cloadn DCKN 0 100f" in text
-    assert "rsip SIP CKIP 50 noisy=0" in text
-    assert f"tran 1.0000e-12 {rotator.stop_time():.4e} 0 2.0000e-12" in text
+    lines = text.splitlines()
+    assert "set num_threads=1" in lines and ".option sparse" in lines
+    assert "rckip CKIP_SRC CKIP 50 noisy=0" in lines
+    assert any(line.startswith("vckip CKIP_SRC 0 sin(2.3000 ") and line.endswith(" ac 1") for line in lines)
+    assert f"tran 1.0000e-12 {rotator.stop_time():.4e} 0 2.0000e-12" in lines
+    assert "vctle1 CTLE1 0 1.2" in lines and "vtrim_d0_4 TRIM_D0_4 0 1.2" in lines
+
+    # both interpolators on one ck_inbuf pair, each clk_buf with its samplers, the divider and wire
+    assert any(line.startswith("xpidata IIP IIN IQP IQN ") for line in lines)
+    assert any(line.startswith("xpiedge IIP IIN IQP IQN ") for line in lines)
+    assert any(line.startswith("xdivide2 DCKP DCKN ") for line in lines)
+    assert "cwiredckp DCKP VSS 50f" in lines and "cwireeckn ECKN VSS 30f" in lines
+    assert not any(line.lower().startswith(("cload", "ibias")) for line in lines)
 
 
 def test_polarity_flips_get_the_long_hold():
