@@ -7,8 +7,11 @@ SPAN = (-40e-12, 40e-12)
 STEP = 0.05e-12
 
 # Decisions a run may leave unexplained at the best delay, as a fraction of those taken. A
-# sample that lands within a few tenths of a picosecond of the input's zero can go either way.
+# sample that lands within a few tenths of a picosecond of the input's zero can go either way,
+# so the best delays need not be one unbroken range, and we take the span from the first to
+# the last. A span wider than RANGE means the decisions do not place the aperture.
 UNEXPLAINED = 0.01
+RANGE = 2e-12
 
 
 class ApertureError(ValueError):
@@ -55,11 +58,11 @@ def fit(time, signal, instants, decided, span=SPAN, step=STEP):
     if best > UNEXPLAINED * decided.size:
         raise ApertureError(f"at best {best} of {decided.size} decisions differ from the input's sign")
     good = np.flatnonzero(wrong == best)
-    if good[-1] - good[0] + 1 != good.size:
-        raise ApertureError("the decisions fit two separate ranges of delay")
     if good[0] == 0 or good[-1] == delays.size - 1:
         raise ApertureError(f"the decisions do not bound the aperture within {span[0]:g} to {span[1]:g} s")
     low, high = delays[good[0]], delays[good[-1]]
+    if high - low > RANGE:
+        raise ApertureError(f"the decisions agree as well from {low:g} to {high:g} s after the crossing")
     return float((low + high) / 2), float(high - low), best
 
 

@@ -10,13 +10,13 @@ STEP = 0.25e-12
 TONE = 5.02e9
 
 
-def record(delay, stop=60e-9, clock_start=100e-12, clock_to_q=20e-12):
+def record(delay, stop=60e-9, clock_start=100e-12, clock_to_q=20e-12, tone=TONE):
     """A half-rate clock, a tone at the sampler input, and an ideal flop deciding the tone a delay after each crossing."""
     time = np.arange(0.0, stop, STEP)
     clock = np.sin(2 * np.pi * (time - clock_start) / PERIOD)
-    signal = 0.2 * np.sin(2 * np.pi * TONE * time)
+    signal = 0.2 * np.sin(2 * np.pi * tone * time)
     crossings = clock_start + PERIOD * np.arange(int(stop / PERIOD) + 1)
-    decided = np.where(0.2 * np.sin(2 * np.pi * TONE * (crossings + delay)) > 0, 0.3, -0.3)
+    decided = np.where(0.2 * np.sin(2 * np.pi * tone * (crossings + delay)) > 0, 0.3, -0.3)
     latest = np.searchsorted(crossings + clock_to_q, time, side="right") - 1
     output = np.where(latest >= 0, decided[np.clip(latest, 0, None)], 0.3)
     return time, clock, signal, output
@@ -72,4 +72,19 @@ def test_missing_garbled_or_unexplained_decisions_fail():
 def test_delay_outside_the_span_fails():
     time, clock, signal, output = record(45e-12)
     with pytest.raises(ApertureError):
+        aperture(time, signal, [(clock, output)], 1e-9, PERIOD)
+
+
+def test_one_stray_decision_leaves_a_broken_range_that_still_places_the_aperture():
+    time, clock, signal, output = record(4e-12)
+    # a decision taken right at the input's zero that went the wrong way
+    signal = signal + 0.002 * np.sin(2 * np.pi * time / 37e-9)
+    middle, width, unexplained = aperture(time, signal, [(clock, output)], 1e-9, PERIOD)
+    assert middle == pytest.approx(4e-12, abs=0.6e-12) and width < 2e-12
+
+
+def test_decisions_too_coarse_to_place_the_aperture_fail():
+    # a tone 100 MHz off slides 4 ps a period, so the decisions agree over about 4 ps of delay
+    time, clock, signal, output = record(4e-12, tone=5.1e9)
+    with pytest.raises(ApertureError, match="as well"):
         aperture(time, signal, [(clock, output)], 1e-9, PERIOD)
