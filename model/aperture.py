@@ -9,9 +9,9 @@ STEP = 0.05e-12
 # Decisions a run may leave unexplained at the best delay, as a fraction of those taken. A
 # sample that lands within a few tenths of a picosecond of the input's zero can go either way,
 # so the best delays need not be one unbroken range, and we take the span from the first to
-# the last. A span wider than RANGE means the decisions do not place the aperture.
+# the last. A span wider than one phase code means the decisions do not place the aperture.
 UNEXPLAINED = 0.01
-RANGE = 2e-12
+RANGE = 3.125e-12
 
 
 class ApertureError(ValueError):
