@@ -17,7 +17,7 @@ TRIM_STEP_MV = 1.3
 NOISE_MV_RMS = 1.0
 RJ_PS_RMS = 0.5
 PHASE_STEP_PS = 3.125
-LANE_LATENCY_WORDS = 2
+LANE_LATENCY_WORDS = 1
 CODE0_FROM_PEAK_PS = 0.0
 ASSUMPTIONS = {
     "offsets_mv": "zero, because no mismatch run of the samplers exists yet",
@@ -26,7 +26,8 @@ ASSUMPTIONS = {
     "noise_mv_rms": "assumed 1 mV rms at the sampler input until a .noise run of the CTLE gives it",
     "rj_ps_rms": "assumed 0.5 ps rms until the rotator sweep and the clock source give it",
     "phase_table_ps": "ideal, 3.125 ps a code, until the rotator sweep gives it",
-    "lane_latency_words": "assumed 2 words from sampler to pins until a run of the transistor demux gives it",
+    "lane_latency_words": "1 word from sampler to pins, the whole word nearest to the lane bench's 0.95 words at tt, "
+                          "the mean over a word's bits from the sampler input to the D pins",
     "code0_from_peak_ps": "the data sample of code 0 taken at the pulse peak, until the pulse run and the "
                           "rotator sweep place it",
 }

@@ -50,7 +50,7 @@ def test_committed_typical_set_names_its_command_first():
     assert first.startswith('{"generated_by": "python3 -m model.')
     corner = parameters.load(path)
     assert corner.corner == "tt"
-    assert corner.lane_latency_words == 2
+    assert corner.lane_latency_words == 1
     steps = [later - earlier for earlier, later in zip(corner.phase_table_ps, corner.phase_table_ps[1:])]
     assert corner.phase_table_ps[0] == 0
     assert 2 < min(steps) and max(steps) < 4.5
