@@ -254,8 +254,10 @@ def test_typical_corner_runs_clean_at_its_best_phase():
     corner = parameters.load(Path(__file__).resolve().parents[1] / "model" / "corners" / "tt.json")
     source = WordSource(corner, seed=1)
     received = [bit for _ in range(40) for bit in data_bits(source.word(0, MIDDLE)[0])]
-    sent = list(np.tile(prbs7(127), 13)[:len(received) - 80])
-    assert received[80:] == sent
+    filling = 40 * corner.lane_latency_words
+    assert filling > 0 and not any(received[:filling])
+    sent = list(np.tile(prbs7(127), 13)[:len(received) - filling])
+    assert received[filling:] == sent
 
 
 def test_recorded_instants_place_code_0_and_the_phase_table():
