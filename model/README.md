@@ -8,60 +8,66 @@ One JSON file a corner holds everything the model takes from block runs. The mod
 
 | Key | Meaning | tt |
 |---|---|---|
-| pulse_volts | pulse at ctle2's output, 1 ps apart, from 1 ns before to 7 ns after its peak | transistor run, see below |
+| pulse_volts | pulse at the sampler input, 1 ps apart, from 1 ns before to 7 ns after its peak | two transistor runs, see below |
 | offsets_mv | untrimmed offset of d0, d1, e0 and e1, added to the sample | 0, no mismatch run yet |
 | trim_step_mv | offset removed by one trim code | 1.3, the datasheet's figure |
-| noise_mv_rms | Gaussian input noise | 1.53, from .noise of the front end |
-| rj_ps_rms | random jitter of the sampling instant | 0.86, the clock source's 0.3 and the rotator's 0.81 |
-| phase_table_ps | delay of each of the 64 phase codes after code 0 | rotator sweep, 2.71 to 3.41 ps a code |
-| code0_from_peak_ps | where code 0's data sample falls, from the peak of its bit's pulse | -34.9, from the pulse run and the sweep |
-| lane_latency_words | words from a sampler's decision to the D and E pins | 2, assumed |
+| noise_mv_rms | Gaussian input noise | 1.53, from .noise of the front end and samplers |
+| rj_ps_rms | random jitter of the sampling instant | 0.95, the clock source's 0.3 and the rotator's 0.90 |
+| phase_table_ps | delay of each of the 64 phase codes after code 0 | rotator sweep, 2.56 to 3.44 ps a code |
+| code0_from_peak_ps | where code 0's data sample falls, from the peak of its bit's pulse | -38.1, from the pulse runs, the sweep and the samplers' aperture delay |
+| lane_latency_words | words from a sampler's decision to the D and E pins | 1, the whole word nearest to the lane bench's 0.95 |
 
 The `notes` key says where each value comes from, and `load` refuses a set with a key missing or unknown, a phase table that is not 64 long, or a pulse with no positive cursor.
 
 ## Pulse responses
 
-`python3 -m model.extract --corner tt --out FOLDER --params model/corners/tt.json` writes an ngspice deck into FOLDER and runs it with one thread. The deck drives one isolated bit from the lane bench's far-end driver (800 mVppd, 20 ps edges, 50 ohm a side and a 200 fF pad) through `spice/channel.spice` into rx_pad, rx_term, ctle1 and ctle2 at CTLE code 3. 120 fF a side stands in for the four samplers and the bus wire, as in the front-end bench. Under signoff the deck reads signoff's corner header and netlist. Outside signoff the command builds the corner's model header from `signoff/lane.limits.toml`, loads the kit's compiled models from a `.spiceinit` in FOLDER and takes the leaf netlists from `build/netlist`. A set written this way keeps the stated noise, jitter and phase table of `model/params.py`.
+Every transistor deck of the model is wired as the lane is. `model/decks.py` cuts the lines it needs out of the `rx_lane` subcircuit in `spice/rx_lane.spice` into a subcircuit of their own: the bias cell, rx_pad, rx_term, ctle1 and ctle2, both ck_inbuf, both pi with the edge one at the data code plus 16, both clk_buf, the four samplers, the first div2 and the wire estimates on the sampler input, DCK and ECK. So ctle2 drives the four clocked samplers, and each clk_buf drives its two samplers (DCK also the divider) and its wire, all from the bias cell. The stages behind the samplers and the divider stay out. The deck's far-end driver, clock source and static codes come from `rxlane/stimulus.py`, which writes them for the lane deck too. A line of the lane that the cut needs and no longer finds stops the bench.
+
+`python3 -m model.extract --corner tt --out FOLDER --params model/corners/tt.json` writes the two pulse decks into FOLDER and runs them with one thread each. Each drives 120 bits of PRBS7 from the lane's far-end driver (800 mVppd, 20 ps edges, 50 ohm a side and a 200 fF pad) through `spice/channel.spice` into the cut at CTLE code 3, phase code 0 and middle trims, with the lane's 5 GHz clock running. The second deck flips the first bit, and the pulse is half the difference of the two at the sampler input. We do it this way because every decision of a clocked sampler kicks its input by a few millivolts. A bit sent alone on a quiet line leaves the later decisions to its own tail and to these kicks, and at tt that left about 10 mV of ripple over the whole tail. With PRBS7 on the line the other bits hold those decisions, the flipped bit changes only its own, and the two runs are the same up to the bit's launch. At tt the tail then agrees with an .ac run of the same circuit within 0.15 mV rms from five bits after the peak on. The pulse decks take the lane deck's 5 ps largest step, which moves the cursor and the first post-cursor by 0.5 and 1.5 mV against a 2 ps step at half the CPU time.
+
+Under signoff the decks read signoff's corner header and netlist. Outside signoff the command builds the corner's model header from `signoff/lane.limits.toml`, loads the kit's compiled models from a `.spiceinit` in FOLDER and takes the leaf netlists from `build/netlist`. A set written this way keeps the stated noise, jitter and phase table of `model/params.py`.
 
 `python3 -m model.pulse CHANNEL --out SET.json` makes a set from a Touchstone channel alone: SDD21 times the spectrum of the driver's bit, with driver and load matched to the file's reference impedance, so no pad, termination or CTLE. A channel is a differential .s2p or a single-ended .s4p with ports 1 and 2 in and 3 and 4 out, and it must reach 20 GHz. `make touchstone` writes the fitted channel as `build/channel/channel.s4p`, and `make channel_eye` gives the eye of the file named by `CHANNEL` (that one by default).
 
 ## Model bench
 
-Signoff runs the model bench at every corner as bench `model`, for example `signoff sim signoff/lane.toml model --corner slow`. Through signoff's corner header and netlist it runs three ngspice decks, one thread each and never more than two at a time, writes the corner's parameter set into the run folder as `params.json`, and prints the eye of that set. `python3 -m model.bench --corner slow --out FOLDER --write-corner` does the same outside signoff, with the header and netlists that `model.extract` takes there, and also writes `model/corners/slow.json`.
+Signoff runs the model bench at every corner as bench `model`, for example `signoff sim signoff/lane.toml model --corner slow`. Through signoff's corner header and netlist it runs four ngspice decks, one thread each and never more than two at a time, writes the corner's parameter set into the run folder as `params.json`, and prints the eye of that set. `python3 -m model.bench --corner slow --out FOLDER --write-corner` does the same outside signoff, with the header and netlists that `model.extract` takes there, and also writes `model/corners/slow.json`.
 
 | Deck | What we take from it |
 |---|---|
-| pulse.sp | the pulse, as `model.extract` runs it |
-| rotator.sp | the phase table, INL and steps, and the rotator's random jitter |
+| pulse.sp, pulse_flipped.sp | the pulse and its delay, as `model.extract` runs them |
+| rotator.sp | the phase table, INL and steps, the samplers' aperture delay and the rotator's random jitter |
 | noise.sp | the noise at the sampler input |
 
-The rotator deck holds the circuit of the rotator bench: two ck_inbuf, pi and clk_buf, 100 fF a side on DCK, tails biased from a unit NMOS on 100 uA, and the lane deck's sinusoidal 5 GHz I and Q clocks, 0.2 V a side from 50 ohm, each starting at its midpoint 100 ps into the run. Its 17 control pins step through codes 0 to 63 in one transient, on PWL sources whose levels come from `control_bits` in `rxlane/phase.py`. Code 0 settles for 1.4 ns from power-up, as in the rotator bench. Each later code holds for 0.8 ns, and for 2.6 ns after a polarity flip (codes 16, 32 and 48), because pi's polarity switches leave DCK 1.4 to 2.8 ps off for about a nanosecond. A code's delay is the mean lag of DCK's last two rising differential zero crossings before the next code, from the I clock's rising midpoint. The delays are unwrapped along 3.125 ps a code, and INL and steps are the rotator bench's: INL is the peak deviation from a line of 3.125 ps a code, offset for the least peak error, in degrees of the 5 GHz clock, and the step from code 63 round to code 0 counts with the others. The phase table is each code's delay less that of code 0. A code whose two crossings lie more than 1 ps apart has not settled, and the bench fails.
+The rotator deck runs the cut with the lane deck's sinusoidal 5 GHz I and Q clocks, 0.2 V a side from 50 ohm, each starting at its midpoint 100 ps into the run. Both interpolators' 17 control pins step through their codes in one transient, the data one through 0 to 63 and the edge one 16 codes ahead, on PWL sources whose levels come from `control_bits` in `rxlane/phase.py`. Code 0 settles for 1.4 ns from power-up, as in the rotator bench. Each later code holds for 0.8 ns, and for 2.6 ns after a polarity flip (codes 16, 32 and 48, where the edge interpolator flips too), because pi's polarity switches leave DCK 1.4 to 2.8 ps off for about a nanosecond. A code's delay is the mean lag of DCK's last two rising differential zero crossings before the next code, from the I clock's rising midpoint. The delays are unwrapped along 3.125 ps a code, and INL and steps are the rotator bench's: INL is the peak deviation from a line of 3.125 ps a code, offset for the least peak error, in degrees of the 5 GHz clock, and the step from code 63 round to code 0 counts with the others. The phase table is each code's delay less that of code 0. A code whose two crossings lie more than 1 ps apart has not settled, and the bench fails.
 
-We chose the holds by comparing the sweep with the rotator bench's 64 runs at tt, which take 546 CPU seconds. The sweep runs with a largest step of 2 ps, which puts every code 0.04 to 0.14 ps later than the rotator bench's 1 ps steps do. A largest step of 5 ps puts them about 0.3 ps later.
+We chose the holds on the earlier rotator deck (two ck_inbuf, one pi and one clk_buf on 100 fF) by comparing its sweep with the rotator bench's 64 runs at tt. The sweep runs with a largest step of 2 ps, which put every code 0.04 to 0.14 ps later than the rotator bench's 1 ps steps did. On the lane's wiring at tt a largest step of 5 ps puts every code 0.27 to 0.55 ps later than 2 ps and saves only a quarter of the CPU time, so the sweep keeps 2 ps.
 
-| Hold of a code, after a polarity flip | Largest difference from the rotator bench | CPU s of the rotator deck |
+| Hold of a code, after a polarity flip | Largest difference from the rotator bench | CPU s of the earlier rotator deck |
 |---|---|---|
 | 1.0 ns, 1.0 ns | 2.29 ps, code 16 | 163 |
 | 0.6 ns, 2.0 ns | 0.2004 ps, code 15 | 123 |
 | 0.7 ns, 2.6 ns | 0.2023 ps, code 49 | 124 |
 | 0.8 ns, 2.6 ns | 0.1799 ps, code 49 | 151 |
 
-So 0.8 ns is the shortest hold, in steps of 0.1 ns, that keeps every code within 0.2 ps of the rotator bench. At fast, where the rotator bench gives 3.79 deg and 4.13 ps, the sweep stays within 0.18 ps of it as well. The CPU times were taken with other runs sharing the machine, and they move by about 15% from run to run.
+So 0.8 ns is the shortest hold, in steps of 0.1 ns, that keeps every code within 0.2 ps of the rotator bench. At fast, where the rotator bench gives 3.79 deg and 4.13 ps, the sweep stayed within 0.18 ps of it as well.
+
+The samplers' aperture delay comes from the same transient. The matched line sends a 5.02 GHz tone of 0.1 V a side through the board's 100 nF into the pads, so the tone's zero crossings slide 0.8 ps a clock period past DCK's, and with the codes' own steps they pass the data samplers' instants several times over the sweep. D0 decides on DCK's rising crossing and D1 on its falling one, and each decision is read from the sampler's output half a period later. For each sampler we find the delays after its clock's crossing at which the sign of its input agrees with the most decisions, and take the middle of them. The aperture delay is the mean over D0 and D1. At tt both decide on their input about 7.9 ps before DCK crosses, within 0.15 ps, with one decision in about 560 left unexplained. The bench fails when more than 1% of a sampler's decisions stay unexplained, or when the delays that agree best spread over more than one phase code or are not bounded within 40 ps either side. One stray decision can break them into two pieces a fraction of a picosecond apart, as it did at slow and slow_cold, so we take the span from the first to the last.
 
 The rotator's random jitter is its differential noise at DCK, taken by .noise at the operating point of the same deck, over the slowest slope of DCK at its crossings in the sweep. In that operating point the clock sources rest at their midpoints, so every pair of ck_inbuf, pi and clk_buf sits at balance, and the estimate errs high. The clock sources' 50 ohm carry `noisy=0`, because the source's own 0.3 ps rms is counted apart. The two add as independent sources.
 
-The lane deck sends bit k from the far-end driver at 1.5 ns + k UI, and its clock sources cross zero rising 100 ps into the run. The pulse run finds the bit's peak at the samplers a delay after its launch (2627 ps at tt), and the sweep finds DCK's rising crossing at code 0 a delay after the source's (92.1 ps at tt). Taken together they place code 0's data sample against the bit's pulse peak, within half a UI either side, and the set keeps it as `code0_from_peak_ps`. So the word source samples where the lane deck's samplers do, taking a sample at DCK's crossing, and the phase code the logic trains on the model is the one the lane deck needs. The samplers' own aperture delay is not in it.
+The lane deck sends bit k from the far-end driver at 1.5 ns + k UI, and its clock sources cross zero rising 100 ps into the run. The pulse runs find the bit's peak at the samplers a delay after its launch (2627 ps at tt), and the sweep finds DCK's rising crossing at code 0 a delay after the source's (96.8 ps at tt, 4.7 ps later than on the earlier rotator deck). The samplers take their input the aperture delay after that. Taken together they place code 0's data sample against the bit's pulse peak, within half a UI either side, and the set keeps it as `code0_from_peak_ps`. So the word source samples where the lane deck's samplers do, and the phase code the logic trains on the model is the one the lane deck needs.
 
-The noise deck feeds the pads through 100 nF from 50 ohm a side, the impedance of the matched line, instead of through the channel, whose fitted network holds resistors that are not physical. Each sample takes in all of the noise at ctle2's output, so both noise figures integrate from 1 MHz to 100 GHz. Above 30 GHz the front end adds under 0.1 mV.
+The noise deck feeds the pads through 100 nF from 50 ohm a side, the impedance of the matched line, instead of through the channel, whose fitted network holds resistors that are not physical. The clock source is held where I and Q both stand at 0.71 of their peak, so DCK and ECK sit at full swing and D0 and D1, and E0 and E1, are in opposite phases, as a running clock leaves them. With the clock at its midpoint every latch sits at balance and amplifies through its own positive feedback, which put 1.67 mV at the sampler input at tt instead of 1.53 mV. Each sample takes in all of the noise at the sampler input, so both noise figures integrate from 1 MHz to 100 GHz.
 
-| Corner, under signoff | pi_inl_deg | pi_step_max_ps | noise_mv_rms | rj_ps_rms (rotator) | margin_mv | opening_ps | cpu_s |
-|---|---|---|---|---|---|---|---|
-| tt | 1.37 | 3.41 | 1.53 | 0.87 (0.82) | 225 | 74.4 | 316 |
-| slow | 0.79 | 3.26 | 1.50 | 0.85 (0.80) | 224 | 72.2 | 294 |
-| slow_cold | 0.83 | 3.28 | 1.52 | 1.04 (1.00) | 250 | 70.6 | 320 |
-| fast | 3.99 | 4.17 | 1.51 | 1.15 (1.11) | 203 | 73.7 | 330 |
+| Corner, `--write-corner` run | pi_inl_deg | pi_step_max_ps | noise_mv_rms | rj_ps_rms (rotator) | aperture_ps | code0_from_peak_ps | margin_mv | opening_ps | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.40 | 3.44 | 1.53 | 0.95 (0.90) | -7.86 | -38.1 | 231 | 74.5 | 1206 |
+| slow | 0.81 | 3.26 | 1.52 | 0.96 (0.91) | -8.62 | -27.9 | 238 | 72.1 | 1325 |
+| slow_cold | 0.95 | 3.33 | 1.35 | 1.09 (1.05) | -8.18 | -31.5 | 254 | 72.2 | 1356 |
+| fast | 3.28 | 3.93 | 1.48 | 1.08 (1.03) | -7.47 | -48.1 | 204 | 75.4 | 1655 |
 
-Margin and opening are the eye's with the set's noise, random jitter and the 0.65 mV left by trim, and no deterministic jitter. The CPU times include the training below and were taken with the lane decks of all four corners sharing the machine. With the sinusoidal clocks the rotator's INL moved from 1.03 to 1.37 deg at tt and from 3.76 to 3.99 deg at fast against the PWL clocks of the rotator bench, and the slow corners moved by less than 0.2 deg. The bench also prints log10_ber, pi_step_min_ps, pulse_peak_mv and the count of npn13G2 instances without selft=0 (npn_self_heating) in every file the three decks read.
+Margin and opening are the eye's with the set's noise, random jitter and the 0.65 mV left by trim, and no deterministic jitter. The CPU times include the training below and were taken with lane decks and other runs sharing the machine. On the lane's wiring the bench costs four to five times what it did on the earlier decks (308 CPU s at tt), against the plan's 3 CPU minutes a corner. Most of it is the rotator sweep, whose deck now carries both interpolators, both clk_buf, the four samplers with their trim DACs, the divider and the bias cell (752 CPU s at tt against about 150 before), and the two pulse runs take about 110 CPU s each. The bench also prints log10_ber, pi_step_min_ps, pulse_peak_mv, pulse_delay_ps, aperture_range_ps and the count of npn13G2 instances without selft=0 (npn_self_heating) in every file the four decks read.
 
 ## Training
 
@@ -76,9 +82,11 @@ After the eye, the model bench hands its set to the logic in Icarus (`model/trai
 
 A new jitter amplitude starts at a zero of the sine, so the data never jumps, and the sweep stops at the first amplitude that leaves DONE or counts an error. The bench writes the trained codes to `codes.json` in its run folder. The lane bench runs the same model steps and the train case itself before its deck, and takes its codes from there. `python3 -m model.training SET.json --out FOLDER [--cases train]` runs the cases on any set.
 
-| Training at each corner, bench `model` under signoff | tt | slow | slow_cold | fast |
+The lane bench then compares the lane with the model in three figures. `model_error_pct` compares the sampling margin, the smallest sampler input on the side of its bit an aperture delay after each of DCK's crossings, with the model's at the trained code's instant for the same bits. `dck_against_model_ps` is the mean of DCK's crossings in the lane against where the model puts them for the trained code, its sampling instant less the aperture delay, and the project holds it within one code. `latency_words` is the mean time over the compared bits from a bit's eye centre at the sampler input to the change of the D pins that carries it, in 4 ns words. The word source hands a word to the pins `lane_latency_words` calls after the one that sampled it, which is that many words on average over a word's bits, and the project holds the two within one word.
+
+| Training, `--write-corner` run | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| trained, phase code | 1, 10 | 1, 7 | 1, 8 | 1, 12 |
+| trained, phase code | 1, 10 | 1, 8 | 1, 8 | 1, 14 |
 | trims | 16, 16, 16, 16 | 16, 16, 16, 16 | 16, 16, 16, 16 | 16, 16, 16, 16 |
 | ppm_log10_ber | -300 | -300 | -300 | -300 |
 | jtol_uipp, jtol_ppm_uipp | 0.6, 0.6 | 0.6, 0.6 | 0.6, 0.6 | 0.6, 0.6 |
@@ -100,13 +108,13 @@ For every sampling instant of one UI, 1 ps apart, the eye convolves the two-valu
 | noise_mv_rms, rj_ps_rms, dither_ps_pp, sj_ps_pp | what the estimate assumes |
 | offset_mv | offset of the worse data sampler after the nearest trim code |
 
-A rail's 1e-12 contour is the level that its samples cross with that probability, so a single ISI tap h that comes half the time gives a margin of the cursor less |h| less Q(2e-12) = 6.93 noise sigmas. At tt the transistor pulse peaks at 349 mV with a -47 mV post-cursor and a 5 mV pre-cursor.
+A rail's 1e-12 contour is the level that its samples cross with that probability, so a single ISI tap h that comes half the time gives a margin of the cursor less |h| less Q(2e-12) = 6.93 noise sigmas. At tt the transistor pulse peaks at 357 mV with a -50 mV post-cursor and a 6 mV pre-cursor.
 
-| Eye of model/corners/tt.json, 1.53 mV rms noise, 0.86 ps rms RJ, 0.65 mV offset | margin | opening |
+| Eye of model/corners/tt.json, 1.53 mV rms noise, 0.95 ps rms RJ, 0.65 mV offset | margin | opening |
 |---|---|---|
-| no deterministic jitter | 225 mV | 74.5 ps |
-| 17 ps pp CDR dither | 209 mV | 59.0 ps |
-| 17 ps pp dither and 30 ps pp sinusoidal jitter | 138 mV | 30.2 ps |
+| no deterministic jitter | 231 mV | 74.5 ps |
+| 17 ps pp CDR dither | 214 mV | 59.1 ps |
+| 17 ps pp dither and 30 ps pp sinusoidal jitter | 142 mV | 30.3 ps |
 
 ## Word source
 
