@@ -10,27 +10,21 @@ import sys
 
 import numpy as np
 
-from rxlane import compare, heating, measure, netlist, phase
+from rxlane import compare, heating, measure, netlist
 from rxlane.prbs import prbs7
 from rxlane.rawfile import read_raw
+from rxlane.stimulus import (BIT_RATE, T_FIRST, UNIT_INTERVAL, WORD_PERIOD, clock_sources, control_sources,
+                             driver_pwl, far_end_driver, vdd_ramp)
+
+# the stress bench builds its deck from these, read through this module
+from rxlane.stimulus import VDD_RAMP, VDD_RAMP_START  # noqa: F401
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-UNIT_INTERVAL = 100e-12
-BIT_RATE = 1 / UNIT_INTERVAL
 # 254 compared bits need seven words after the 13.5 ns of pipeline fill, so the run stops at 41.5 ns
 BITS_SENT = 360
-T_FIRST = 1.5e-9
-DRIVER_OPEN_VOLTS = 0.4
-DRIVER_EDGE = 20e-12
-CLOCK_PERIOD = 200e-12
-CLOCK_SWING = 0.2
-CLOCK_START = 100e-12
-VDD_RAMP_START = 100e-12
-VDD_RAMP = 400e-12
 CHANNEL_DELAY_MAX = 4e-9
 SETTLE_WORDS = 2
-WORD_PERIOD = 4e-9
 HEATING_STOP = 3e-9
 HEATING_WINDOW = 1e-9
 # the pulse starts 1 ns before its peak, so the last bits sent miss the precursors of bits never sent
@@ -77,71 +71,6 @@ def read_edge_order():
     if sorted(rows) != sorted(f"E{pin}" for pin in range(10)):
         raise SystemExit("doc/edge_order.csv does not name each of E0 to E9 once")
     return [rows[f"E{pin}"] for pin in range(10)]
-
-
-def driver_pwl(bits, sign):
-    """Open-circuit voltage of one side of the far-end driver, at rest until T_FIRST."""
-    points = [(0.0, 0.0), (T_FIRST - DRIVER_EDGE, 0.0)]
-    level = 0.0
-    for k, bit in enumerate(bits):
-        target = sign * DRIVER_OPEN_VOLTS * (1 if bit else -1)
-        start = T_FIRST + k * UNIT_INTERVAL - DRIVER_EDGE / 2
-        if target != level:
-            points += [(start, level), (start + DRIVER_EDGE, target)]
-            level = target
-    return " ".join(f"{time:.4e} {volts:.3f}" for time, volts in points)
-
-
-def far_end_driver(positive, negative):
-    """Deck lines of the far-end driver on TXP and TXN, from its two PWL voltages."""
-    return [
-        "* far-end driver, 50 ohm per side and 200 fF pad",
-        f"vtxp TXP_SRC 0 pwl({positive})",
-        f"vtxn TXN_SRC 0 pwl({negative})",
-        "rtxp TXP_SRC TXP 50",
-        "rtxn TXN_SRC TXN 50",
-        "ctxp TXP 0 200f",
-        "ctxn TXN 0 200f",
-    ]
-
-
-def control_sources(codes, vdd):
-    """Sources for every static control pin of the lane, rising with VDD."""
-    levels = {"CTLE0": codes["ctle"] & 1, "CTLE1": (codes["ctle"] >> 1) & 1, "CAL": 0}
-    for sampler in ("D0", "D1", "E0", "E1"):
-        code = codes[f"trim_{sampler.lower()}"]
-        for bit in range(5):
-            levels[f"TRIM_{sampler}_{bit}"] = (code >> bit) & 1
-    for interpolator, code in (("PID", codes["phase"]), ("PIE", (codes["phase"] + 16) % 64)):
-        thermometer, polarity_i, polarity_q = phase.control_bits(code)
-        for bit, value in enumerate(thermometer):
-            levels[f"{interpolator}_TH{bit}"] = value
-        levels[f"{interpolator}_POLI"] = polarity_i
-        levels[f"{interpolator}_POLQ"] = polarity_q
-    return [f"v{name.lower()} {name} 0 {vdd_ramp(vdd * value)}" for name, value in levels.items()]
-
-
-def vdd_ramp(volts):
-    return f"pwl(0 0 {VDD_RAMP_START:g} 0 {VDD_RAMP_START + VDD_RAMP:g} {volts:g})"
-
-
-def clock_sources(vcc):
-    """5 GHz I and Q, 400 mVppd from 50 ohm per side, Q a quarter period late.
-
-    The sources are sinusoidal, because a piecewise-linear clock puts a breakpoint at every
-    corner of its edges, and ngspice then took a third more time points in the lane deck.
-    ck_inbuf filters its input to a near-sinusoidal clock either way. Each side rests at
-    its midpoint through the operating point and starts at zero phase, so every clock pair
-    starts balanced.
-    """
-    middle = vcc - CLOCK_SWING
-    lines = []
-    for name, start in (("CKI", CLOCK_START), ("CKQ", CLOCK_START + CLOCK_PERIOD / 4)):
-        for side, sign in (("P", 1), ("N", -1)):
-            lines.append(f"v{name.lower()}{side.lower()} {name}{side}_SRC 0 "
-                         f"sin({middle:.4f} {sign * CLOCK_SWING:g} {1 / CLOCK_PERIOD:g} {start:.4e} 0 0)")
-            lines.append(f"r{name.lower()}{side.lower()} {name}{side}_SRC {name}{side} 50")
-    return lines
 
 
 def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, after=()):
@@ -225,7 +154,7 @@ def check_ngspice(process, folder):
         raise SystemExit(f"ngspice failed in {folder} (exit {returncode}):\n{tail}")
 
 
-def measure_lane(folder, bits, stop, vcc, vdd):
+def measure_lane(folder, bits, stop, vcc, vdd, aperture=0.0):
     plot = read_raw(folder / "lane.raw")
     time = plot["time"]
     if time[-1] < 0.99 * stop:
@@ -270,8 +199,8 @@ def measure_lane(folder, bits, stop, vcc, vdd):
     figures["shift_hold_ps"] = min(hold for _, hold in margins) * 1e12
     figures["bits_simulated"] = len(bits)
 
-    # the sampler input at every crossing of the data clock
-    samples = measure.clock_samples(time, sampler, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL)
+    # the sampler input an aperture delay after every crossing of the data clock
+    samples = measure.clock_samples(time, sampler, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL, aperture)
     return figures, samples
 
 
@@ -299,19 +228,19 @@ def children_cpu_seconds():
 
 
 def train(folder, corner, vcc, vdd):
-    """The corner's model from its blocks on transistors, and the logic trained on it; the set and codes.
+    """The corner's model from its blocks on transistors, and the logic trained on it; the model and codes.
 
     The lane's own netlist serves the model's decks, so both see the same cells.
     """
     from model import bench as model_bench
 
     command = f"python3 -m rxlane.bench lane, model steps at {corner}"
-    model_folder, params, _, _, _ = model_bench.build(folder / "model", corner, command, vcc, vdd)
-    found, _, codes = model_bench.train(model_folder, params, cases=("train",))
+    built = model_bench.build(folder / "model", corner, command, vcc, vdd)
+    found, _, codes = model_bench.train(built.folder, built.params, cases=("train",))
     if codes is None:
         print_figures({"trained": 0})
         raise SystemExit(f"the logic did not train the lane on the model at {corner}, so no deck runs")
-    return params, codes, found
+    return built, codes, found
 
 
 def model_agreement(params, codes, bits, samples):
@@ -333,19 +262,61 @@ def model_agreement(params, codes, bits, samples):
     }
 
 
+def placement_figures(folder, bits, stop, vdd, placement, dck_instant_ps, latency_words):
+    """DCK against the model's crossing for the trained code, and the latency from sampler input to D pins.
+
+    The model's crossing is its sampling instant less the samplers' aperture delay, from the
+    pulse peak of each bit, which the pulse run puts peak_delay_ps after the bit's launch. The
+    lane's latency is the mean over the compared bits, from each bit's eye centre at the sampler
+    input to the change of the D pins that carries it. The word source hands a word to the pins
+    latency_words words after the word in which it was sampled, so its mean over a word's bits
+    is latency_words.
+    """
+    plot = read_raw(folder / "lane.raw")
+    time = plot["time"]
+    first_word = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
+    clock = plot["v(xlane.dckp)"] - plot["v(xlane.dckn)"]
+    model_centre = (placement["peak_delay_ps"] + dck_instant_ps) * 1e-12
+    offset = measure.clock_offset(time, clock, first_word, stop, T_FIRST, model_centre, UNIT_INTERVAL)
+
+    # the compared words, where their D pins changed, and the bit each received bit was
+    sampler = plot["v(xlane.sp)"] - plot["v(xlane.sn)"]
+    centre = measure.eye_centre(time, sampler, bits, UNIT_INTERVAL, T_FIRST, CHANNEL_DELAY_MAX)
+    outputs = [plot[f"v(d{bit})"] for bit in range(40)]
+    words = compare.sample_words(time, plot["v(clk250)"], outputs, vdd, first_word, stop)
+    _, _, shift = compare.count_errors(compare.serialise(words, read_bit_order()), bits[:127])
+    edges = compare.rising_edges(time, plot["v(clk250)"], vdd / 2)
+    edges = edges[(edges >= first_word) & (edges <= stop)]
+    changes = measure.change_times(time, outputs, vdd / 2, edges, WORD_PERIOD)
+    latency = measure.carried_latency(changes, shift, 40, 127, T_FIRST, centre, UNIT_INTERVAL)
+    lane_words = float(np.mean(latency)) / WORD_PERIOD
+    return {
+        "dck_against_model_ps": offset * 1e12,
+        "latency_words": lane_words,
+        "model_latency_words": latency_words,
+        "latency_against_model_words": lane_words - latency_words,
+    }
+
+
 def lane(folder, corner, vcc, vdd):
     figures = self_heating_figures(os.environ["SIGNOFF_NETLIST"])
-    params, codes, found = train(folder, corner, vcc, vdd)
+    built, codes, found = train(folder, corner, vcc, vdd)
     figures.update({name: found[name] for name in ("trained", "train_log10_ber")})
     figures.update({f"code_{name}": value for name, value in codes.items()})
+    figures["aperture_ps"] = built.placement["aperture_ps"]
     cpu_model = children_cpu_seconds()
 
     process, bits, stop = start_ngspice(folder, codes, vcc, vdd, BITS_SENT)
     check_ngspice(process, folder)
     cpu = children_cpu_seconds() - cpu_model
-    lane_figures, samples = measure_lane(folder, bits, stop, vcc, vdd)
+    lane_figures, samples = measure_lane(folder, bits, stop, vcc, vdd, built.placement["aperture_ps"] * 1e-12)
     figures.update(lane_figures)
-    figures.update(model_agreement(params, codes, bits, samples))
+    figures.update(model_agreement(built.params, codes, bits, samples))
+    try:
+        figures.update(placement_figures(folder, bits, stop, vdd, built.placement,
+                                         built.dck_instant_ps(codes["phase"]), built.params.lane_latency_words))
+    except (KeyError, measure.MeasureError, compare.CompareError) as error:
+        raise SystemExit(f"lane timing measurement failed: {error}") from None
     figures["cpu_s_model"] = cpu_model
     figures["cpu_s"] = cpu
     figures["cpu_s_per_bit"] = cpu / len(bits)
