@@ -134,7 +134,9 @@ def test_bench_eye_takes_the_worse_data_sampler_in_either_order(offsets, tmp_pat
     # -30 mV keeps -30 + 15.5 x 1.3 = -9.85 mV at the end of the trim range, 5 mV keeps 0.45 mV
     result = parameters.Params(generated_by="tests/test_model_bench.py", corner="tt", pulse_volts=pulse(),
                                offsets_mv=dict(offsets, e0=0.0, e1=0.0), noise_mv_rms=1.0, rj_ps_rms=0.5)
-    monkeypatch.setattr(bench, "build", lambda *arguments: (tmp_path, result, sweep(), 0.4, {}))
+    placement = {"peak_delay_ps": 2600.0, "aperture_ps": -8.0, "aperture_range_ps": 0.5}
+    built = bench.Built(tmp_path, result, sweep(), 0.4, placement, {})
+    monkeypatch.setattr(bench, "build", lambda *arguments: built)
     monkeypatch.setattr(bench, "train", lambda *arguments: ({}, {}, None))
     monkeypatch.setenv("SIGNOFF_VCC", "2.5")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
