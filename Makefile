@@ -71,9 +71,13 @@ crossed: setup netlist
 	done; done; \
 	if [ -n "$$failed" ]; then echo "failed at the crossings:$$failed"; exit 1; fi
 
+# The interpolator's sign-off runs beside the lane's, and its report follows the lane's.
 signoff: setup netlist gds
-	signoff run signoff/pi.toml
-	signoff run signoff/lane.toml
+	@signoff run signoff/pi.toml > build/pi.signoff.log 2>&1 & interpolator=$$!; \
+	signoff run signoff/lane.toml; lane=$$?; \
+	wait $$interpolator; drawn=$$?; \
+	cat build/pi.signoff.log; \
+	test $$lane -eq 0 -a $$drawn -eq 0
 
 # everything CI runs, ending with the open items
 check: test signoff pending
