@@ -153,7 +153,8 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.dckp)", "v(xlane.dckn)", "v(CLK250)", "i(vvcc)", "i(vvdd)"]
         probes += [f"v(D{bit})" for bit in range(40)] + [f"v(E{bit})" for bit in range(10)]
         for stream in SHIFT_INPUTS:
-            probes += [f"v(xlane.xdemux{stream}.dind)", f"v(xlane.xdemux{stream}.ckd2)"]
+            probes += [f"v(xlane.xdemux{stream}.{node})" for node in ("dind", "ckd2", "lck")]
+            probes += [f"v(xlane.xdemux{stream}.s{k})" for k in range(5)]
 
     lines = [
         "* receiver lane, PRBS7 through pads and channel",
@@ -262,17 +263,40 @@ def measure_lane(folder, bits, stop, vcc, vdd):
     figures["clock_offset_ps"] = offset * 1e12
     figures["sampler_mean_mv"] = measure.mean_level(time, sampler, T_FIRST + delay, 127 * UNIT_INTERVAL) * 1e3
 
-    # each demux15's delayed data against its shift clock
-    margins = [measure.capture_margins(time, plot[f"v(xlane.xdemux{stream}.ckd2)"],
-                                       [plot[f"v(xlane.xdemux{stream}.dind)"]],
-                                       vdd / 2, first_word, stop) for stream in SHIFT_INPUTS]
-    figures["shift_setup_ps"] = min(setup for setup, _ in margins) * 1e12
-    figures["shift_hold_ps"] = min(hold for _, hold in margins) * 1e12
+    figures.update(demux15_margins(plot, vdd / 2, first_word, stop))
     figures["bits_simulated"] = len(bits)
 
     # the sampler input at every crossing of the data clock
     samples = measure.clock_samples(time, sampler, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL)
     return figures, samples
+
+
+def demux15_outputs(stream):
+    """Lane pins of the demux15 fed by a converter output, Q0 first."""
+    index = SHIFT_INPUTS.index(stream)
+    pin, first = ("d", 5 * index) if index < 8 else ("e", 5 * (index - 8))
+    return [f"v({pin}{first + k})" for k in range(5)]
+
+
+def demux15_margins(plot, threshold, t_from, t_to):
+    """Worst setup and hold over the ten demux15 of the shift flops, the load register and CLK250, in ps."""
+    time = plot["time"]
+    stages = {"shift": [], "load": [], "clk250": []}
+    for stream in SHIFT_INPUTS:
+        def node(name):
+            return plot[f"v(xlane.xdemux{stream}.{name})"]
+
+        margins = measure.register_margins(time, threshold, t_from, t_to, node("ckd2"), node("dind"), node("lck"),
+                                           [node(f"s{k}") for k in range(5)], plot["v(clk250)"],
+                                           [plot[name] for name in demux15_outputs(stream)])
+        for stage, pair in margins.items():
+            stages[stage].append(pair)
+    figures = {}
+    for stage, pairs in stages.items():
+        setup, hold = measure.worst_margins(pairs)
+        figures[f"{stage}_setup_ps"] = setup * 1e12
+        figures[f"{stage}_hold_ps"] = hold * 1e12
+    return figures
 
 
 def self_heating_figures(cells):

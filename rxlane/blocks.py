@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from model.rotator import inl_degrees, steps, unwrap
-from rxlane.measure import MeasureError, capture_margins, crossings, mean_level
+from rxlane.measure import MeasureError, capture_margins, crossings, mean_level, register_margins
 from rxlane.rawfile import RawError, read_raw
 
 HALF_RATE_PERIOD = 200e-12
@@ -338,14 +338,13 @@ def demux15(plots):
 
     # margins, in ps
     try:
-        shift_margins = capture_margins(time, v("xdmx.ckd2"), [v("xdmx.dind")], middle, t_from, t_to)
-        load_margins = capture_margins(time, v("xdmx.lck"), shift, middle, t_from, t_to)
-        enable_margins = capture_margins(time, 2 * middle - v("xdmx.ckd2"), [v("load")], middle, t_from, t_to)
-        clk250_margins = capture_margins(time, v("clk250"), outputs, middle, t_from, t_to)
+        margins = register_margins(time, middle, t_from, t_to, v("xdmx.ckd2"), v("xdmx.dind"), v("xdmx.lck"), shift,
+                                   v("clk250"), outputs)
+        margins["enable"] = capture_margins(time, 2 * middle - v("xdmx.ckd2"), [v("load")], middle, t_from, t_to)
     except MeasureError as error:
         raise BlockError(str(error)) from None
-    for name, (setup, hold) in (("shift", shift_margins), ("load", load_margins), ("enable", enable_margins),
-                                ("clk250", clk250_margins)):
+    for name in ("shift", "load", "enable", "clk250"):
+        setup, hold = margins[name]
         figures[f"{name}_setup_ps"] = setup * 1e12
         figures[f"{name}_hold_ps"] = hold * 1e12
 

@@ -150,6 +150,30 @@ def capture_margins(time, clock, data, threshold, t_from, t_to):
     return setup, hold
 
 
+def register_margins(time, threshold, t_from, t_to, shift_clock, shift_input, load_clock, shift_outputs,
+                     clk250, outputs):
+    """Setup and hold of a demux15's three captures, as (setup, hold) in seconds by stage.
+
+    The shift flops take their delayed input on the shift clock, the load register takes the
+    five shift outputs on the load clock, and the logic takes the five outputs on CLK250.
+    """
+    return {
+        "shift": capture_margins(time, shift_clock, [shift_input], threshold, t_from, t_to),
+        "load": capture_margins(time, load_clock, shift_outputs, threshold, t_from, t_to),
+        "clk250": capture_margins(time, clk250, outputs, threshold, t_from, t_to),
+    }
+
+
+def worst_margins(margins):
+    """Smallest setup and smallest hold over (setup, hold) pairs, which may come from different pairs."""
+    margins = list(margins)
+    if not margins:
+        raise MeasureError("no margins to pick from")
+    if not all(np.isfinite(value) for pair in margins for value in pair):
+        raise MeasureError("a margin is not a finite number")
+    return min(setup for setup, _ in margins), min(hold for _, hold in margins)
+
+
 def clock_samples(time, signal, clock, t_from, t_to, t_first, centre, unit_interval):
     """The signal at each zero crossing of a half-rate clock in the window, and the bit each one samples.
 

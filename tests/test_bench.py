@@ -4,6 +4,7 @@ import pytest
 from rxlane import bench, phase
 from rxlane.measure import MeasureError
 from rxlane.prbs import prbs7
+from tests.test_measure import pulses, toggles
 
 
 def pwl_points(text):
@@ -112,3 +113,50 @@ def test_model_agreement_fails_with_no_sample_on_a_sent_bit():
     bits = prbs7(60)
     with pytest.raises(MeasureError):
         bench.model_agreement(agreement_set(0.0), bench.MIDDLE_CODES, bits, (np.array([70, 80]), np.array([0.1, 0.1])))
+
+
+def test_demux15_outputs_follow_the_lane_netlist():
+    text = (bench.ROOT / "spice" / "rx_lane.spice").read_text()
+    for stream in bench.SHIFT_INPUTS:
+        line = next(line for line in text.splitlines() if line.lower().startswith(f"xdemux{stream} "))
+        assert bench.demux15_outputs(stream) == [f"v({pin.lower()})" for pin in line.split()[4:9]]
+    assert bench.demux15_outputs("a0")[0] == "v(d0)" and bench.demux15_outputs("f1")[4] == "v(e9)"
+
+
+def lane_demux15_plot(late_shift, early_shift):
+    """Ten demux15 alike, but for one whose shift outputs come 50 ps late and one 50 ps early."""
+    time = np.arange(0, 20e-9, 1e-12)
+    rises = 100e-12 + 800e-12 * np.arange(25)
+    loads = rises[2::5] + 400e-12
+    plot = {"time": time, "v(clk250)": pulses(time, loads + 2e-9, 2e-9)}
+    for index, stream in enumerate(bench.SHIFT_INPUTS):
+        delay = {late_shift: 150e-12, early_shift: 50e-12}.get(index, 100e-12)
+        prefix = f"v(xlane.xdemux{stream}."
+        plot[prefix + "ckd2)"] = pulses(time, rises, 400e-12)
+        plot[prefix + "dind)"] = toggles(time, rises + 350e-12)
+        plot[prefix + "lck)"] = pulses(time, loads, 300e-12)
+        for k in range(5):
+            plot[prefix + f"s{k})"] = toggles(time, rises + delay)
+        for name in bench.demux15_outputs(stream):
+            plot[name] = toggles(time, loads + (80e-12 if index != early_shift else 200e-12))
+    return plot
+
+
+def test_lane_demux15_margins_take_each_worst_in_either_order():
+    for late, early in ((0, 9), (9, 0)):
+        figures = bench.demux15_margins(lane_demux15_plot(late, early), 0.6, 1e-9, 19e-9)
+        expected = {"shift_setup_ps": 450, "shift_hold_ps": 350, "load_setup_ps": 250, "load_hold_ps": 450,
+                    "clk250_setup_ps": 1800, "clk250_hold_ps": 2080}
+        for name, value in expected.items():
+            assert figures[name] == pytest.approx(value, abs=2), (late, name)
+
+
+def test_lane_demux15_margins_fail_without_a_load_clock():
+    plot = lane_demux15_plot(0, 9)
+    del plot["v(xlane.xdemuxb2.lck)"]
+    with pytest.raises(KeyError):
+        bench.demux15_margins(plot, 0.6, 1e-9, 19e-9)
+    plot = lane_demux15_plot(0, 9)
+    plot["v(xlane.xdemuxf0.lck)"] = np.zeros_like(plot["time"])
+    with pytest.raises(MeasureError):
+        bench.demux15_margins(plot, 0.6, 1e-9, 19e-9)

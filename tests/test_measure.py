@@ -3,7 +3,7 @@ import pytest
 
 from rxlane.measure import (
     MeasureError, capture_margins, clock_offset, clock_samples, energy_per_bit, eye_centre, eye_height, mean_level,
-    sampled_margin,
+    register_margins, sampled_margin, worst_margins,
 )
 from rxlane.prbs import prbs7
 
@@ -166,6 +166,54 @@ def test_capture_margins_fail_without_transitions_or_clock():
         capture_margins(time, np.zeros_like(time), [clock], 0.6, 1e-9, 9e-9)
     with pytest.raises(MeasureError):
         capture_margins(time, clock, [clock[:-5]], 0.6, 1e-9, 9e-9)
+
+
+def toggles(time, changes, high=1.2):
+    """A logic level that flips at each of the given instants, starting low."""
+    return high * (np.searchsorted(np.sort(changes), time) % 2)
+
+
+def pulses(time, starts, width, high=1.2):
+    return toggles(time, np.sort(np.concatenate((starts, np.asarray(starts) + width))), high)
+
+
+def test_register_margins_of_a_known_demux15():
+    time = np.arange(0, 20e-9, 1e-12)
+    shift_rises = 100e-12 + 800e-12 * np.arange(25)
+    load_rises = shift_rises[2::5] + 400e-12
+    shift_clock = pulses(time, shift_rises, 400e-12)
+    shift_input = toggles(time, shift_rises + 350e-12)
+    shift_outputs = [toggles(time, shift_rises + (100 + 10 * k) * 1e-12) for k in range(5)]
+    load_clock = pulses(time, load_rises, 300e-12)
+    outputs = [toggles(time, load_rises + 80e-12) for _ in range(5)]
+    clk250 = pulses(time, load_rises + 2e-9, 2e-9)
+
+    margins = register_margins(time, 0.6, 1e-9, 19e-9, shift_clock, shift_input, load_clock, shift_outputs,
+                               clk250, outputs)
+    expected = {"shift": (450, 350), "load": (260, 500), "clk250": (1920, 2080)}
+    assert set(margins) == set(expected)
+    for stage, (setup, hold) in expected.items():
+        assert margins[stage][0] == pytest.approx(setup * 1e-12, abs=2e-12), stage
+        assert margins[stage][1] == pytest.approx(hold * 1e-12, abs=2e-12), stage
+
+    # the load clock inverted captures on its falling edge, 300 ps later
+    late = register_margins(time, 0.6, 1e-9, 19e-9, shift_clock, shift_input, 1.2 - load_clock, shift_outputs,
+                            clk250, outputs)
+    assert late["load"][0] == pytest.approx(560e-12, abs=2e-12)
+    assert late["load"][1] == pytest.approx(200e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        register_margins(time, 0.6, 1e-9, 19e-9, shift_clock, shift_input, np.zeros_like(time), shift_outputs,
+                         clk250, outputs)
+
+
+def test_worst_margins_pick_setup_and_hold_apart_in_either_order():
+    pairs = [(300e-12, 500e-12), (250e-12, 550e-12), (350e-12, 450e-12)]
+    for order in (pairs, pairs[::-1]):
+        assert worst_margins(order) == (250e-12, 450e-12)
+    with pytest.raises(MeasureError):
+        worst_margins([])
+    with pytest.raises(MeasureError):
+        worst_margins([(300e-12, np.inf), (250e-12, 550e-12)])
 
 
 def test_clock_samples_take_each_crossing_and_name_its_bit():
