@@ -150,7 +150,8 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
     stop = stop or T_FIRST + count * UNIT_INTERVAL + CHANNEL_DELAY_MAX
     ports = lane_ports()
     if probes is None:
-        probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.dckp)", "v(xlane.dckn)", "v(CLK250)", "i(vvcc)", "i(vvdd)"]
+        probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.dckp)", "v(xlane.dckn)", "v(CLK250)", "v(xlane.load)",
+                  "i(vvcc)", "i(vvdd)"]
         probes += [f"v(D{bit})" for bit in range(40)] + [f"v(E{bit})" for bit in range(10)]
         for stream in SHIFT_INPUTS:
             probes += [f"v(xlane.xdemux{stream}.{node})" for node in ("dind", "ckd2", "lck")]
@@ -263,11 +264,17 @@ def measure_lane(folder, bits, stop, vcc, vdd):
     figures["clock_offset_ps"] = offset * 1e12
     figures["sampler_mean_mv"] = measure.mean_level(time, sampler, T_FIRST + delay, 127 * UNIT_INTERVAL) * 1e3
 
-    figures.update(demux15_margins(plot, vdd / 2, first_word, stop))
     figures["bits_simulated"] = len(bits)
 
     # the sampler input at every crossing of the data clock
     samples = measure.clock_samples(time, sampler, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL)
+
+    # A demux15 whose clocks never move still has its errors and the rest printed before the bench fails.
+    margins, failures = demux15_margins(plot, vdd / 2, first_word, stop)
+    figures.update(margins)
+    if failures:
+        print_figures(figures)
+        raise SystemExit("demux15 margins not measured: " + "; ".join(failures))
     return figures, samples
 
 
@@ -279,24 +286,32 @@ def demux15_outputs(stream):
 
 
 def demux15_margins(plot, threshold, t_from, t_to):
-    """Worst setup and hold over the ten demux15 of the shift flops, the load register and CLK250, in ps."""
+    """Worst setup and hold in ps over the ten demux15 by stage, and what could not be measured.
+
+    The stages are the shift flops, the enable latch, the load register and the outputs against CLK250.
+    """
     time = plot["time"]
-    stages = {"shift": [], "load": [], "clk250": []}
+    stages, failures = {}, []
     for stream in SHIFT_INPUTS:
         def node(name):
             return plot[f"v(xlane.xdemux{stream}.{name})"]
 
-        margins = measure.register_margins(time, threshold, t_from, t_to, node("ckd2"), node("dind"), node("lck"),
-                                           [node(f"s{k}") for k in range(5)], plot["v(clk250)"],
-                                           [plot[name] for name in demux15_outputs(stream)])
-        for stage, pair in margins.items():
-            stages[stage].append(pair)
+        captures = measure.register_captures(threshold, node("ckd2"), node("dind"), plot["v(xlane.load)"], node("lck"),
+                                             [node(f"s{k}") for k in range(5)], plot["v(clk250)"],
+                                             [plot[name] for name in demux15_outputs(stream)])
+        for stage, (clock, data) in captures.items():
+            try:
+                pair = measure.capture_margins(time, clock, data, threshold, t_from, t_to)
+            except measure.MeasureError as error:
+                failures.append(f"{stage} of xdemux{stream}: {error}")
+                continue
+            stages.setdefault(stage, []).append(pair)
     figures = {}
     for stage, pairs in stages.items():
         setup, hold = measure.worst_margins(pairs)
         figures[f"{stage}_setup_ps"] = setup * 1e12
         figures[f"{stage}_hold_ps"] = hold * 1e12
-    return figures
+    return figures, failures
 
 
 def self_heating_figures(cells):

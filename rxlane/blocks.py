@@ -338,9 +338,8 @@ def demux15(plots):
 
     # margins, in ps
     try:
-        margins = register_margins(time, middle, t_from, t_to, v("xdmx.ckd2"), v("xdmx.dind"), v("xdmx.lck"), shift,
-                                   v("clk250"), outputs)
-        margins["enable"] = capture_margins(time, 2 * middle - v("xdmx.ckd2"), [v("load")], middle, t_from, t_to)
+        margins = register_margins(time, middle, t_from, t_to, v("xdmx.ckd2"), v("xdmx.dind"), v("load"),
+                                   v("xdmx.lck"), shift, v("clk250"), outputs)
     except MeasureError as error:
         raise BlockError(str(error)) from None
     for name in ("shift", "load", "enable", "clk250"):

@@ -150,18 +150,29 @@ def capture_margins(time, clock, data, threshold, t_from, t_to):
     return setup, hold
 
 
-def register_margins(time, threshold, t_from, t_to, shift_clock, shift_input, load_clock, shift_outputs,
-                     clk250, outputs):
-    """Setup and hold of a demux15's three captures, as (setup, hold) in seconds by stage.
+def register_captures(threshold, shift_clock, shift_input, load, load_clock, shift_outputs, clk250, outputs):
+    """A demux15's four captures by stage, each as (capturing clock, data waveforms).
 
-    The shift flops take their delayed input on the shift clock, the load register takes the
-    five shift outputs on the load clock, and the logic takes the five outputs on CLK250.
+    The shift flops take their delayed input on the shift clock, the enable latch takes LOAD
+    on the shift clock's falling edge, the load register takes the five shift outputs on the
+    load clock, and the logic takes the five outputs on CLK250.
     """
     return {
-        "shift": capture_margins(time, shift_clock, [shift_input], threshold, t_from, t_to),
-        "load": capture_margins(time, load_clock, shift_outputs, threshold, t_from, t_to),
-        "clk250": capture_margins(time, clk250, outputs, threshold, t_from, t_to),
+        "shift": (shift_clock, [shift_input]),
+        "enable": (2 * threshold - np.asarray(shift_clock, dtype=float), [load]),
+        "load": (load_clock, shift_outputs),
+        "clk250": (clk250, outputs),
     }
+
+
+def register_margins(time, threshold, t_from, t_to, *waveforms):
+    """Setup and hold of a demux15's four captures, as (setup, hold) in seconds by stage.
+
+    The waveforms are those that register_captures takes after the threshold.
+    """
+    captures = register_captures(threshold, *waveforms)
+    return {stage: capture_margins(time, clock, data, threshold, t_from, t_to)
+            for stage, (clock, data) in captures.items()}
 
 
 def worst_margins(margins):

@@ -128,7 +128,7 @@ def lane_demux15_plot(late_shift, early_shift):
     time = np.arange(0, 20e-9, 1e-12)
     rises = 100e-12 + 800e-12 * np.arange(25)
     loads = rises[2::5] + 400e-12
-    plot = {"time": time, "v(clk250)": pulses(time, loads + 2e-9, 2e-9)}
+    plot = {"time": time, "v(clk250)": pulses(time, loads + 2e-9, 2e-9), "v(xlane.load)": pulses(time, rises[2::5] - 200e-12, 700e-12)}
     for index, stream in enumerate(bench.SHIFT_INPUTS):
         delay = {late_shift: 150e-12, early_shift: 50e-12}.get(index, 100e-12)
         prefix = f"v(xlane.xdemux{stream}."
@@ -144,19 +144,31 @@ def lane_demux15_plot(late_shift, early_shift):
 
 def test_lane_demux15_margins_take_each_worst_in_either_order():
     for late, early in ((0, 9), (9, 0)):
-        figures = bench.demux15_margins(lane_demux15_plot(late, early), 0.6, 1e-9, 19e-9)
-        expected = {"shift_setup_ps": 450, "shift_hold_ps": 350, "load_setup_ps": 250, "load_hold_ps": 450,
-                    "clk250_setup_ps": 1800, "clk250_hold_ps": 2080}
+        figures, failures = bench.demux15_margins(lane_demux15_plot(late, early), 0.6, 1e-9, 19e-9)
+        assert failures == []
+        expected = {"shift_setup_ps": 450, "shift_hold_ps": 350, "enable_setup_ps": 600, "enable_hold_ps": 100,
+                    "load_setup_ps": 250, "load_hold_ps": 450, "clk250_setup_ps": 1800, "clk250_hold_ps": 2080}
         for name, value in expected.items():
             assert figures[name] == pytest.approx(value, abs=2), (late, name)
 
 
-def test_lane_demux15_margins_fail_without_a_load_clock():
+def test_lane_demux15_margins_name_a_dead_load_clock_and_keep_the_rest():
     plot = lane_demux15_plot(0, 9)
     del plot["v(xlane.xdemuxb2.lck)"]
     with pytest.raises(KeyError):
         bench.demux15_margins(plot, 0.6, 1e-9, 19e-9)
+
+    # the early stream 9 is f1, so with f0's load clock dead the worst figures stay as they were
     plot = lane_demux15_plot(0, 9)
     plot["v(xlane.xdemuxf0.lck)"] = np.zeros_like(plot["time"])
-    with pytest.raises(MeasureError):
-        bench.demux15_margins(plot, 0.6, 1e-9, 19e-9)
+    figures, failures = bench.demux15_margins(plot, 0.6, 1e-9, 19e-9)
+    assert len(failures) == 1 and failures[0].startswith("load of xdemuxf0")
+    assert figures["load_setup_ps"] == pytest.approx(250, abs=2)
+    assert figures["clk250_setup_ps"] == pytest.approx(1800, abs=2)
+
+    # with every load clock dead the load figures are missing, never zero
+    for stream in bench.SHIFT_INPUTS:
+        plot[f"v(xlane.xdemux{stream}.lck)"] = np.zeros_like(plot["time"])
+    figures, failures = bench.demux15_margins(plot, 0.6, 1e-9, 19e-9)
+    assert len(failures) == 10 and "load_setup_ps" not in figures
+    assert figures["enable_setup_ps"] == pytest.approx(600, abs=2)

@@ -188,21 +188,23 @@ def test_register_margins_of_a_known_demux15():
     outputs = [toggles(time, load_rises + 80e-12) for _ in range(5)]
     clk250 = pulses(time, load_rises + 2e-9, 2e-9)
 
-    margins = register_margins(time, 0.6, 1e-9, 19e-9, shift_clock, shift_input, load_clock, shift_outputs,
+    load = pulses(time, shift_rises[2::5] - 200e-12, 700e-12)
+
+    margins = register_margins(time, 0.6, 1e-9, 19e-9, shift_clock, shift_input, load, load_clock, shift_outputs,
                                clk250, outputs)
-    expected = {"shift": (450, 350), "load": (260, 500), "clk250": (1920, 2080)}
+    expected = {"shift": (450, 350), "enable": (600, 100), "load": (260, 500), "clk250": (1920, 2080)}
     assert set(margins) == set(expected)
     for stage, (setup, hold) in expected.items():
         assert margins[stage][0] == pytest.approx(setup * 1e-12, abs=2e-12), stage
         assert margins[stage][1] == pytest.approx(hold * 1e-12, abs=2e-12), stage
 
     # the load clock inverted captures on its falling edge, 300 ps later
-    late = register_margins(time, 0.6, 1e-9, 19e-9, shift_clock, shift_input, 1.2 - load_clock, shift_outputs,
+    late = register_margins(time, 0.6, 1e-9, 19e-9, shift_clock, shift_input, load, 1.2 - load_clock, shift_outputs,
                             clk250, outputs)
     assert late["load"][0] == pytest.approx(560e-12, abs=2e-12)
     assert late["load"][1] == pytest.approx(200e-12, abs=2e-12)
     with pytest.raises(MeasureError):
-        register_margins(time, 0.6, 1e-9, 19e-9, shift_clock, shift_input, np.zeros_like(time), shift_outputs,
+        register_margins(time, 0.6, 1e-9, 19e-9, shift_clock, shift_input, load, np.zeros_like(time), shift_outputs,
                          clk250, outputs)
 
 
