@@ -150,6 +150,41 @@ def capture_margins(time, clock, data, threshold, t_from, t_to):
     return setup, hold
 
 
+def register_captures(threshold, shift_clock, shift_input, load, load_clock, shift_outputs, clk250, outputs):
+    """A demux15's four captures by stage, each as (capturing clock, data waveforms).
+
+    The shift flops take their delayed input on the shift clock, the enable latch takes LOAD
+    on the shift clock's falling edge, the load register takes the five shift outputs on the
+    load clock, and the logic takes the five outputs on CLK250.
+    """
+    return {
+        "shift": (shift_clock, [shift_input]),
+        "enable": (2 * threshold - np.asarray(shift_clock, dtype=float), [load]),
+        "load": (load_clock, shift_outputs),
+        "clk250": (clk250, outputs),
+    }
+
+
+def register_margins(time, threshold, t_from, t_to, *waveforms):
+    """Setup and hold of a demux15's four captures, as (setup, hold) in seconds by stage.
+
+    The waveforms are those that register_captures takes after the threshold.
+    """
+    captures = register_captures(threshold, *waveforms)
+    return {stage: capture_margins(time, clock, data, threshold, t_from, t_to)
+            for stage, (clock, data) in captures.items()}
+
+
+def worst_margins(margins):
+    """Smallest setup and smallest hold over (setup, hold) pairs, which may come from different pairs."""
+    margins = list(margins)
+    if not margins:
+        raise MeasureError("no margins to pick from")
+    if not all(np.isfinite(value) for pair in margins for value in pair):
+        raise MeasureError("a margin is not a finite number")
+    return min(setup for setup, _ in margins), min(hold for _, hold in margins)
+
+
 def clock_samples(time, signal, clock, t_from, t_to, t_first, centre, unit_interval, delay=0.0):
     """The signal a delay after each zero crossing of a half-rate clock in the window, and the bit each one samples.
 

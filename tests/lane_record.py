@@ -52,6 +52,17 @@ SHIFT_HOLD_PS = {"a0": 150.0, "f1": 620.0}
 SHIFT_HOLD_DEFAULT_PS = 400.0
 LOGIC_EDGE_PS = 40.0
 
+# LOAD changes 300 ps after a falling shift clock edge, so 500 ps before the next
+LOAD_CHANGES_PS = [15900.0, 16700.0, 19900.0, 20700.0]
+
+# load clocks rise at 16.6 and 20.6 ns, and shift outputs change at 17 and 19.8 ns, except
+# a2's load clock, 150 ps late, and b1's second change, 550 ps late
+LOAD_CLOCK_RISES_PS = {"a2": [16750.0, 20750.0]}
+LOAD_CLOCK_RISES_DEFAULT_PS = [16600.0, 20600.0]
+LOAD_CLOCK_WIDTH_PS = 300.0
+SHIFT_OUTPUT_CHANGES_PS = {"b1": [17000.0, 20350.0]}
+SHIFT_OUTPUT_CHANGES_DEFAULT_PS = [17000.0, 19800.0]
+
 
 def order_of(name):
     with open(ROOT / "doc" / name, newline="") as handle:
@@ -154,6 +165,18 @@ def record():
         signals[f"v(xlane.xdemux{stream}.ckd2)"] = shift_clock
         signals[f"v(xlane.xdemux{stream}.dind)"] = steps(np.arange(SHIFT_EDGES_PS.size + 1) % 2 * VDD,
                                                          SHIFT_EDGES_PS + hold, LOGIC_EDGE_PS)
+
+        # its load clock and the five shift outputs it loads
+        rises = np.array(LOAD_CLOCK_RISES_PS.get(stream, LOAD_CLOCK_RISES_DEFAULT_PS))
+        load_changes = np.sort(np.concatenate([rises, rises + LOAD_CLOCK_WIDTH_PS]))
+        signals[f"v(xlane.xdemux{stream}.lck)"] = steps(np.arange(load_changes.size + 1) % 2 * VDD, load_changes,
+                                                        LOGIC_EDGE_PS)
+        outputs = SHIFT_OUTPUT_CHANGES_PS.get(stream, SHIFT_OUTPUT_CHANGES_DEFAULT_PS)
+        for k in range(5):
+            signals[f"v(xlane.xdemux{stream}.s{k})"] = steps([0.0, VDD, 0.0], outputs, LOGIC_EDGE_PS)
+
+    # LOAD, shared by every demux15's enable latch
+    signals["v(xlane.load)"] = steps(np.arange(len(LOAD_CHANGES_PS) + 1) % 2 * VDD, LOAD_CHANGES_PS, LOGIC_EDGE_PS)
 
     return {
         "vcc": VCC,

@@ -71,6 +71,21 @@ def test_lane_figures_of_the_record(tmp_path):
     assert figures["shift_hold_ps"] == pytest.approx(150.0, abs=1e-6)
     assert figures["bits_simulated"] == len(bits) == 200
 
+    # LOAD changes 300 ps after a falling shift clock edge and 500 ps before the next one.
+    assert figures["enable_setup_ps"] == pytest.approx(500.0, abs=1e-6)
+    assert figures["enable_hold_ps"] == pytest.approx(300.0, abs=1e-6)
+
+    # b1's shift outputs change 250 ps before its load clock rises at 20.6 ns, and a2's load
+    # clock rises at 16.75 ns, 250 ps before the outputs change at 17 ns.
+    assert figures["load_setup_ps"] == pytest.approx(250.0, abs=1e-6)
+    assert figures["load_hold_ps"] == pytest.approx(250.0, abs=1e-6)
+
+    # The pins change at 16 ns, between CLK250's rises at 14 and 18 ns. The pin held at half the
+    # supply in the second word crosses the threshold only where its 40 ps edge from VDD ends,
+    # at 16.02 ns, which leaves 1980 ps of setup.
+    assert figures["clk250_setup_ps"] == pytest.approx(1980.0, abs=1e-6)
+    assert figures["clk250_hold_ps"] == pytest.approx(2000.0, abs=1e-6)
+
 
 @pytest.mark.parametrize("moves", [{"a0": "f1", "f1": "a0"}, {"a0": "b2", "b2": "f0", "f0": "a0"},
                                    {"f1": "a1", "a1": "f1"}])
