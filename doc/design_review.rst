@@ -175,3 +175,51 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - Device voltages are the largest over a transient with signal on the bias cell.
      - Stress rows.
      - done: bench ``stress`` takes the largest values over a transient with 800 mVppd at the pads on the bias cell. It finds 1.47 to 1.52 V across lv devices of demux15, div5, cml2cmos and ctle2, open
+   * - R1
+     - The model's rotator deck hung one pi on an ideal 100 uA with 100 fF on DCK, while the lane hangs both pi on one ck_inbuf pair on the bias cell with the real DCK load, so DCK crossed 5 to 9 ps later in the lane than the model assumed.
+     - major
+     - Every model deck is cut from the lane deck's own lines: the bias cell, both pi on one ck_inbuf pair with the edge one at code + 16, each clk_buf with its lane load, and pads to ctle2 loaded by the four clocked samplers. The samplers' aperture delay is measured in the rotator sweep and enters the sampling instant.
+     - Row ``model_dck_instant`` (the lane's DCK against the model's, within one code) and ``model_agreement``, bench ``lane`` at every corner.
+     - done: DCK within 0.81, 0.57, 0.68 and 0.87 ps of the model at tt, slow, slow_cold and fast, and the model's margin within 2.6, 0.5, 3.0 and 2.7% of the transistors' (schematic). The samplers decide 7.5 to 8.6 ps before DCK crosses, which cancels most of the extra DCK delay, so the trained codes moved by two codes at most
+   * - R2
+     - The sampler bench judged an edge only where the input had not crossed zero 140 ps before it or 50 ps after it, so every bit next to a transition was left out.
+     - major
+     - The four samplers, clocked through the rotator, decide 10 Gb/s PRBS7 with a 60 mVppd eye at ctle2's common mode, and every decision after 1.02 ns is compared with the bit sent.
+     - Rows ``sampler_decisions`` and ``sampler_decisions_checked``, bench ``sampler`` at every corner.
+     - done: none wrong of 254 decisions at each of the four corners, with 45 to 56 mV of eye at the sampler pins (schematic)
+   * - R3
+     - The dividers bench lost its operating point at tt, and its fifteen rows once met went to the open items.
+     - major
+     - The bench's ``.ic`` is gone, and its stand-in clock followers have 0.7 V drop resistors as in div2.
+     - The fifteen rows of bench ``dividers`` at every corner, and the crossing tt_hot_low outside CI.
+     - done: every row met at tt, slow, slow_cold and fast, and every margin held at tt_hot_low (schematic)
+   * - R4
+     - sg13_lv devices see 1.47 to 1.52 V at VDD 1.26 V, and the one repair tried lost 107 of 280 bits at slow_cold for a reason not known.
+     - major, binding at release
+     - The lane bench prints the enable latch's, load register's and CLK250's margins of every demux15. With them the cause was found: with the repair's gentler clock drivers, div5 never raises LOAD in the lane at slow_cold, so no demux15 loads. A third repair held every storage node firmly and kept div5 and cml2cmos at their old sizes.
+     - Row ``mos_voltage``, bench ``stress`` at every corner, and the PRBS rows at slow_cold.
+     - open after three attempts: the repair's best figures were 1.317 to 1.336 V with the gentler drivers that stop div5, and 1.36 to 1.40 V without them, with the stress run at tt stopping in the bias cell and 297 ps of load setup at slow_cold, so neither is in the lane
+   * - R5
+     - Slips planted in a scratch copy showed where the unit tests could not fail: swapped pre- and post-cursors in the eye, worst-of picks tested in one order only, PRBS checked only against its own generator, lane figures with no known answer and stress excursions of one sign.
+     - major
+     - Known-answer tests for each: a long asymmetric pulse worked by hand, unequal values in both orders at every pick of a worst, PRBS7 and PRBS31 against bits worked from their polynomials, the lane's figures from a small synthetic record, and stress cases of either sign and every pair of terminals.
+     - The unit tests.
+     - done: each slip named, and nine more worst-of picks, now fails at least one unit test, checked by planting it in a scratch copy
+   * - R6
+     - CI does not fit a 2-core machine: the clean-clone run took 318 CPU minutes, and the whole run would need about 410.
+     - major
+     - A whole CI run of at most 220 CPU minutes, with the lane deck near 20 CPU minutes a corner with its model steps.
+     - The datasheet's CPU sum and CI's time.
+     - not yet: the model steps on the lane's wiring (R1), the PRBS7 sampler bench (R2) and the front end's 5 ps step made the run dearer, about 18 to 23 CPU minutes of model steps and 31 to 45 of deck a lane corner, so CI fits 8 cores and not 2
+   * - R7
+     - The model's decks ran on an ideal 100 uA, the model's lane latency was an assumed 2 words, and the samplers' aperture delay was left out of the sampling instant.
+     - minor
+     - The bias cell is in every model deck (R1), the aperture delay is in the instant, and the lane bench measures the latency from a bit at the sampler input to its D pin. The model takes 1 word, the whole word nearest the lane's.
+     - Row ``model_latency``, bench ``lane`` at every corner.
+     - done: the lane measures 0.95, 1.00, 1.02 and 0.91 words at tt, slow, slow_cold and fast, against the model's 1 word (the first three runs were made with the model at 2 words)
+   * - R8
+     - The link model imported the far-end driver and timing from the lane bench, which imports the model bench.
+     - minor
+     - The driver, clock source, codes and timing live in ``rxlane.stimulus``, which both read, and only the lane bench calls the model.
+     - Reading.
+     - done, but ``rxlane.blocks`` still imports ``model.rotator`` for the rotator measurement

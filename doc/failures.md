@@ -60,7 +60,13 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The slow data delay left DIND open to the flops' clock edges.** The stress bench found DIND pulled 0.16 V below ground, because the second slow inverter holds it only weakly against the shift flops' transmission gates, and in those runs the flops' input PMOS saw up to 1.46 V. Moving the delay into a long first inverter and driving DIND with an ordinary one made it worse, because the ordinary inverter's gate-to-drain capacitance then kicked the weakly held middle node to 1.61 V. A delay that holds every node firmly, an ordinary inverter into a small capacitor, is the next try.
 
-**A repair of the back end's device voltages broke the lane at slow_cold.** Taking the floating stack node out of demux15's load clock gate, bringing the clock phases of demux15 and div5 within about 10 ps of each other, gentler predrivers in cml2cmos and div5, and wider peaking switches in ctle2 brought the stress bench's worst lv device from 1.47 to 1.52 V down to 1.35 to 1.40 V, and the lane at tt still decoded without error. With demux15's data delay and div2's shorter drop resistors added, the lane at slow_cold then gave 107 errors in 280 bits and 12 edge samples against the table, with a sound sampler margin of 260 mV, so the back end lost bits there. The repair is not in the lane until the cause is found.
+**A repair of the back end's device voltages broke the lane at slow_cold.** Taking the floating stack node out of demux15's load clock gate, bringing the clock phases of demux15 and div5 within about 10 ps of each other, gentler predrivers in cml2cmos and div5, and wider peaking switches in ctle2 brought the stress bench's worst lv device from 1.47 to 1.52 V down to 1.35 to 1.40 V, and the lane at tt still decoded without error. With demux15's data delay and div2's shorter drop resistors added, the lane at slow_cold then lost 107 of 280 bits. Once the lane bench printed the enable latch's, load register's and CLK250's margins, the cause showed: div5 never raised LOAD in the lane at slow_cold while CLK250 kept running, so no demux15 ever loaded and the outputs stood still (134 errors in 280 in the rerun). The demux15 bench did not show it, because its clock source is not the lane's. We read it as the gentler clock drivers of div5 and cml2cmos slowing div5's counter until its LOAD flop misses its data on CK's falling edge, but div5's inner nodes were not saved in the lane, so that step is inferred. With div5 and cml2cmos at their old sizes the lane decodes again.
+
+**Capacitors on div5's inner nodes stopped it counting at slow_cold.** Small capacitors on div5's clock phases, master and keeper nodes brought its overshoot to about 1.33 V at the high supply, but at VDD 1.14 V and -40 C div5 then no longer counted, in the demux15 bench and in the lane. Only a capacitor on CLK250 was kept.
+
+**Loading the shift outputs slowed the shift flops past the load register.** 10 fF on each shift output with a smaller output inverter and 7 fF on LCK gave the shift flops about 250 ps of clock to Q, and the load register stopped loading at slow_cold. 3.4 fF with the old inverter loads, but the load register then keeps 297 ps of setup at slow_cold against the 300 ps of the timing table.
+
+**The third repair of the lv row stays out of the lane.** With a firmly held data delay (an inverter into 12 fF, then an ordinary inverter), small capacitors on demux15's and shift_dff's kicked nodes and ctle2's switches behind a resistor, and div5 and cml2cmos at their old sizes, the stress bench found 1.36 to 1.40 V at slow, slow_cold and fast, and at tt it stopped in the bias cell's Q2 at 4.80 ns on "timestep too small". The worst devices are div5's flops, cml2cmos's output stage and ctle1's CAL inverter. At slow_cold with VDD at 1.26 V both devices of an inverter are nearly off mid-swing, so its output floats and follows the input through the gate-drain capacitance, which gives the 40 to 90 mV of overshoot that the node's own capacitance must absorb. Stronger drivers together with the capacitors, or a restructured divider proven in the lane at slow_cold, are what is left.
 
 ## ck_inbuf, pi and clk_buf
 
@@ -146,3 +152,12 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **A change of jitter amplitude made the data jump.** The word source first applied a new sinusoidal jitter amplitude at the first word after the sine's zero, up to 4 ns late, which at a 24 ns jitter period moved every bit of that word by 17 ps. Its test caught it. The new amplitude now starts at the first bit after the zero, so at 2 MHz and 2 UIpp no bit moves by more than 0.13 ps.
 
+**A single-bit pulse on clocked samplers carried their kicks.** With the four samplers clocked as in the lane, every decision kicks ctle2's outputs, and a pulse taken from one isolated bit kept about 10 mV of that ripple along its whole tail. The pulse is now half the difference of two PRBS7 runs that differ only in their first bit, so the kicks cancel.
+
+**The noise run read high at a balanced clock.** `.noise` with the samplers' clocks at their crossing gave 1.67 mV rms against 1.53 mV, because the latches at balance amplify their own noise. The noise deck holds the clock in one phase.
+
+**The aperture fit broke on one stray decision.** At slow and slow_cold one decision of the rotator sweep's tone split the best-matching delays into two pieces 0.2 ps apart, and the fit stopped on "two separate ranges". It now takes the span of the best delays, up to one phase code.
+
+**The lane's latency row missed at tt with the assumed 2 words.** The lane bench measured 0.95 words from a bit at the sampler input to its D pin at tt, 1.052 words short of the model's assumed 2. The model now takes 1 word, the whole word nearest the 0.91 to 1.02 words measured at the four corners.
+
+**The pulse deck found no operating point with every trim at one end.** Pinning the samplers' decisions with all trims at code 0 or 31 left ngspice without an operating point after 2 minutes. We dropped the idea, and the cause is not found.
