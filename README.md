@@ -13,15 +13,17 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-Every figure here comes from the schematic, with every npn13G2 at `selft=0`, or from the logic in Icarus; nothing is drawn yet. The runs are `signoff sim signoff/lane.toml BENCH --corner CORNER` unless a make target is named, and the datasheet (doc/datasheet.md) gives the full tables.
+Every figure here comes from the schematic, with every npn13G2 at `selft=0`, from the logic in Icarus, or, where a row says so, from the drawn interpolator's extracted netlist. The runs are `signoff sim signoff/lane.toml BENCH --corner CORNER` unless a make target is named, and the datasheet (doc/datasheet.md) gives the full tables.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | PRBS7 errors, with the codes the logic trained on the model | 0 in 280 bits compared at each of tt, slow, slow_cold and fast, 360 simulated | 0 in at least 254 | lane, four corners |
-| sampling margin, model against transistors | 5.7, 1.3, 6.8 and 2.5% | 20% | lane, four corners |
-| energy per bit | 22.0 pJ/bit | 24 pJ/bit | lane, tt |
+| sampling margin, model against transistors | 2.6, 0.5, 3.0 and 2.7% | 20% | lane, four corners |
+| the lane's DCK against the model's for the trained code | +0.81, +0.57, +0.68 and +0.87 ps | one code, 3.125 ps | lane, four corners |
+| latency from the sampler input to the D pins | 0.95, 1.00, 1.02 and 0.91 words, the model 1 word | within one word | lane, four corners |
+| energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, tt |
 | eye height at the sampler input, no rail noise | 545 mV | (60 mV at slow with rail noise) | lane, tt |
-| CPU time of the lane deck | 1635 to 2114 s a corner, 4.5 to 5.9 s a simulated bit, on a shared machine | (12 minutes planned, 25 at most) | lane, four corners |
+| CPU time of a lane corner, model steps and deck | 1090 to 1394 s and 1851 to 2698 s, 5.1 to 7.5 s a simulated bit, on a shared machine | (15 minutes planned with the model steps, 28 at most) | lane, four corners |
 | trained on the model | at every corner | | model, four corners |
 | estimated BER at plus and minus 200 ppm | below 1e-300 | 1e-12 | model, four corners |
 | sinusoidal jitter tolerated at 2 MHz, with and without +100 ppm | 0.6 UIpp | 0.3 UIpp | model, four corners |
@@ -29,28 +31,30 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, or 
 | largest voltage across an sg13_lv device at VDD 1.26 V | 1.484, 1.469, 1.522 and 1.491 V | 1.32 V, not met | stress, four corners, before demux15's data delay |
 | logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench |
 | output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset |
-| rotator INL, in the model bench's sweep | 1.37, 0.79 and 0.83 deg | 16 deg | model, tt, slow, slow_cold |
-| largest rotator step, in the model bench's sweep | 3.41, 3.26 and 3.28 ps | 7 ps | model, tt, slow, slow_cold |
+| rotator INL, in the model bench's sweep on the lane's wiring | 1.40, 0.81 and 0.95 deg | 16 deg | model, tt, slow, slow_cold |
+| largest rotator step, in the model bench's sweep on the lane's wiring | 3.44, 3.26 and 3.33 ps | 7 ps | model, tt, slow, slow_cold |
+| largest rotator step, drawn interpolator, extracted | 3.26 and 3.28 ps | 7 ps | `signoff sim signoff/pi.toml rotator`, slow, slow_cold |
+| drawn interpolator, drc errors and lvs | 0, match | 0, match | `signoff run signoff/pi.toml` |
 | sampler decisions on a 60 mVppd PRBS7 eye at ctle2's common mode | none wrong of 254 at each corner | | sampler, four corners |
 | CTLE peaking, codes 0 to 3, loaded by the four samplers | 3.6 to 11.7 dB | | frontend, tt |
-| blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds where it ran | | block benches and model, outside CI |
+| blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds at every crossing | | block benches and model, `make crossed`, outside CI |
 | largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt) |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
 
-The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off.
+The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off. The drawn interpolator on its own, `signoff run signoff/pi.toml`, ends in SIGNOFF PASS.
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the lane at the typical corner: the link model built from the blocks, the logic's training on it, and PRBS7 through the channel with the codes it found. The second runs everything CI runs: it netlists every schematic, runs the unit tests, runs the whole sign-off and prints the open items.
+Two commands do all the set-up on a fresh machine. The first runs the main job, the lane at the typical corner: the link model built from the blocks, the logic's training on it, and PRBS7 through the channel with the codes it found. The second runs everything CI runs: it netlists every schematic, draws pi, runs the unit tests, runs both sign-offs (the drawn interpolator's beside the lane's) and prints the open items.
 
 ```
 make lane
 make check
 ```
 
-Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf, pytest and cocotb) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Icarus Verilog 13; and the IHP SG13G2 kit under `$PDK_ROOT`.
+Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf, pytest and cocotb) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Icarus Verilog 13; KLayout's Python module in `$PYTHON_EXE`, which draws pi from the kit's PCells; and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, which takes about half an hour. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI live in `benches/sweeps.toml` and run at tt from make: `make scan` (the lane at eight phase codes), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out).
+The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, which takes about an hour. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI live in `benches/sweeps.toml` and run at tt from make: `make scan` (the lane at eight phase codes), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture.
 
 ## Where things are
 
@@ -63,10 +67,11 @@ The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, w
 | rxlane/ | the lane and stress benches, the logic's bench runner, PRBS generators, the comparison, the waveform measurements and the netlist checks |
 | model/ | the link model: the statistical eye from pulse responses, the word source the logic bench runs on, and the model bench that measures a corner's blocks for it |
 | rtl/ | the logic behind the lane in SystemVerilog, with the generator of its bit and edge wiring |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| layout/ | the layout script of pi, the generator of the netlist lvs compares it with, its picture and the rotator bench on its extracted netlist |
+| signoff/ | the sign-off configurations of the lane and of the drawn interpolator, the locked limits and the list of open items |
 | doc/ | the datasheet, the logic's description, block interfaces, floorplan sketch, design review, design failures, and the bit and edge tables |
 | tests/ | unit tests of the measurements, the comparison, the netlist checks, the channel, the model and the logic's runner, with their inputs in tests/cases/ |
 
 ## Status
 
-This is the first lane. Every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found, with no error in 280 bits. The model agrees with the transistors on the sampling margin within 7%. The lane deck costs 27 to 35 CPU minutes a corner, above the 12 the plan allows and the 25 it allows at most. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end, the div2 follower sinks lose their headroom at the slow corners, and nothing is drawn yet. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found, with no error in 280 bits. The model places DCK within a code of the lane and agrees with the transistors on the sampling margin within 3%. The interpolator pi is drawn and signs off on its own, with drc and lvs clean and its largest step on the extracted netlist met at the slow corners, but the lane still simulates its schematic. A corner of the lane bench costs 49 to 68 CPU minutes with its model steps, far above the plan's 15, so CI fits 8 cores and not 2. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

@@ -50,19 +50,22 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one com
 
 | Figure | tt | slow | slow_cold | fast | Note |
 |---|---|---|---|---|---|
-| codes from the logic: phase, CTLE, trims | 10, 3, 16 | 7, 3, 16 | 8, 3, 16 | 12, 3, 16 | every trim at 16, the phase averaged over the last 64 words |
+| codes from the logic: phase, CTLE, trims | 10, 3, 16 | 8, 3, 16 | 8, 3, 16 | 14, 3, 16 | every trim at 16, the phase averaged over the last 64 words |
 | bits compared, errors | 280, 0 | 280, 0 | 280, 0 | 280, 0 | seven 40-bit words |
-| edge samples against the edge table, differing | 0 of 38 | 0 of 33 | 0 of 37 | 0 of 30 | samples between two equal bits, which must equal them at any clock phase |
-| eye height at the sampler input | 545 mV | 570 mV | 575 mV | 479 mV | no rail noise |
-| data clock against the eye centre | +7.9 ps | +7.4 ps | +9.5 ps | +4.6 ps | DCK's crossings against the middle of the open window at the sampler input, positive when late |
-| sampling margin, transistors | 251 mV | 268 mV | 272 mV | 236 mV | the smallest sampler input at DCK's crossings, on the side of its bit |
-| sampling margin, model | 265 mV | 265 mV | 290 mV | 242 mV | the corner's pulse superposed for the same bits at the trained code's instant |
-| model against transistors | 5.7% | 1.3% | 6.8% | 2.5% | at most 20% |
-| demux15 shift flops, setup and hold | 452 ps, 215 ps | 543 ps, 132 ps | 560 ps, 111 ps | 391 ps, 272 ps | converter outputs against each demux15's shift clock, before the data delay below |
-| energy | 22.0 pJ/bit | 22.3 pJ/bit | 15.0 pJ/bit | 21.5 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
-| CPU time, model steps and deck | 176 s, 1861 s | 173 s, 1635 s | 188 s, 1987 s | 196 s, 2114 s | one ngspice thread, with the four corners and other runs sharing 8 cores |
+| edge samples against the edge table, differing | 0 of 35 | 0 of 33 | 0 of 37 | 0 of 33 | samples between two equal bits, which must equal them at any clock phase |
+| eye height at the sampler input | 545 mV | 569 mV | 575 mV | 477 mV | no rail noise |
+| data clock against the eye centre | +7.9 ps | +10.6 ps | +9.5 ps | +10.2 ps | DCK's crossings against the middle of the open window at the sampler input, positive when late |
+| samplers' aperture delay | -7.9 ps | -8.6 ps | -8.2 ps | -7.5 ps | from the model bench's sweep: the samplers decide this long before DCK crosses |
+| DCK against the model | +0.81 ps | +0.57 ps | +0.68 ps | +0.87 ps | where DCK crosses in the lane against where the model puts it for the trained code, at most one code (3.125 ps) |
+| sampling margin, transistors | 265 mV | 279 mV | 283 mV | 236 mV | the smallest sampler input an aperture delay after DCK's crossings, on the side of its bit |
+| sampling margin, model | 272 mV | 280 mV | 291 mV | 242 mV | the corner's pulse superposed for the same bits at the trained code's instant |
+| model against transistors | 2.6% | 0.5% | 3.0% | 2.7% | at most 20% |
+| latency from the sampler input to the D pins | 0.95 words | 1.00 words | 1.02 words | 0.91 words | the model takes 1 word, within one word |
+| demux15 shift flops at DIND, setup and hold | 321, 309 ps | 366, 271 ps | 417, 229 ps | 295, 340 ps | each demux15's delayed data against its shift clock, 150 ps needed |
+| energy | 22.1 pJ/bit | 22.5 pJ/bit | 15.1 pJ/bit | 21.6 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
+| CPU time, model steps and deck | 1090 s, 1999 s | 1139 s, 1851 s | 1343 s, 2185 s | 1394 s, 2698 s | one ngspice thread, with several lane runs sharing 8 cores |
 
-These figures come from `signoff sim` runs of the lane bench at the four corners (schematic), made together on a busy machine before demux15's data delay. The energy row of the specification holds at tt alone. The samplers' own delay from DCK's crossing to their decision is not in the model's instant, and the model and the transistors still agree within 7%. The demux15 shift flops had 111 ps of hold at slow_cold against the 150 ps the timing table asks, because the shift clock passes two more CMOS stages than the data. demux15 now holds its data back through two slow inverters (DIND), and the lane bench measures the flops' margins at DIND. Rerun with that delay at slow_cold, the lane gave the flops 416 ps of setup and 229 ps of hold at DIND, with its other figures unchanged. In the CI run on a clean clone with that delay and the bias cell's 150 fF (schematic), every corner again decoded its 280 bits with no error and no edge mismatch, with the same phase codes, model errors of 5.6, 1.3, 6.8 and 2.5%, shift setup and hold of 321 and 309 ps at tt, 366 and 270 ps at slow, 417 and 229 ps at slow_cold and 295 and 341 ps at fast, and 1876, 1766, 2210 and 2158 CPU s for the decks.
+These figures come from `signoff sim` runs of the lane bench at the four corners (schematic), made with the model's decks on the lane's wiring. At tt, slow and slow_cold the model still took the lane's latency as 2 words, which put the latency row 0.98 to 1.05 words off, and the model now takes 1 word, as it did in the run at fast. The energy row of the specification holds at tt alone. DCK crosses 8 to 11 ps after the eye centre, but the samplers decide 7.5 to 8.6 ps before DCK crosses, so the instant the samplers see lies within 3 ps of the centre, and the model places it within a code of where the lane puts it. The lane bench now also prints the setup and hold of every demux15's enable latch, load register and outputs against CLK250, taken from the lane's own waveform; these runs were made before that measurement joined the bench.
 
 ### Phase scan
 
@@ -153,7 +156,7 @@ Bench `rotator` runs the rotator alone (two ck_inbuf, one pi, one clk_buf with 1
 
 The specification holds INL and step with the extracted interpolator at the slow corners, and that interpolator does not exist yet.
 
-The model bench (below) steps the same circuit (schematic) through its 64 codes in one transient on the lane's sinusoidal clocks and gives INL 1.37, 0.79, 0.83 and 3.99 deg and largest steps 3.41, 3.26, 3.28 and 4.17 ps at tt, slow, slow_cold and fast. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
+The model bench (below) steps the rotator (schematic) through its 64 codes in one transient on the lane's sinusoidal clocks and the lane's wiring, with both interpolators on one ck_inbuf pair and the real DCK load, and gives INL 1.40, 0.81, 0.95 and 3.28 deg and largest steps 3.44, 3.26, 3.33 and 3.93 ps at tt, slow, slow_cold and fast. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
 
 ### Drawn interpolator
 
@@ -312,24 +315,25 @@ The bias cell gives 139 uA a unit tail at ff_hot_low, 23% over slow, because VT 
 
 ## Link model
 
-The link model (`model/`) describes the lane by one pulse response at the sampler input and builds a statistical eye from it over all bit patterns, with Gaussian input noise, random jitter and, where asked, CDR dither and sinusoidal jitter. The model bench (`signoff sim signoff/lane.toml model --corner CORNER`) takes each corner's pulse from a transistor run of the pads, termination and both CTLE stages through the channel, the phase table and the rotator's jitter from the one-transient rotator sweep, the noise from `.noise` of the front end, and the place of code 0 from the pulse's delay and the sweep's. The logic then trains on that model in Icarus, holds lock at plus and minus 200 ppm, and rides sinusoidal jitter at 2 MHz. The committed sets `model/corners/CORNER.json` come from the same steps run outside signoff with `--write-corner`. The pulse, noise and phase table come from schematic runs, and the margin, opening and BER are the model's. Every rate is an estimate under the noise and jitter in the table.
+The link model (`model/`) describes the lane by one pulse response at the sampler input and builds a statistical eye from it over all bit patterns, with Gaussian input noise, random jitter and, where asked, CDR dither and sinusoidal jitter. The model bench (`signoff sim signoff/lane.toml model --corner CORNER`) runs decks cut from the lane deck's own lines, so the bias cell, both interpolators on one ck_inbuf pair with the edge one at code + 16, each clk_buf with its lane load and the four clocked samplers are in every one. It takes each corner's pulse from two transistor runs of the pads, termination and both CTLE stages through the channel, PRBS7 in both and differing only in the first bit, so that the samplers' kicks cancel. The phase table, the rotator's jitter and the samplers' aperture delay come from the one-transient rotator sweep, the noise from `.noise` of the front end with the clocks held, and the place of code 0 from the pulse's delay, the sweep and the aperture. The logic then trains on that model in Icarus, holds lock at plus and minus 200 ppm, and rides sinusoidal jitter at 2 MHz. The committed sets `model/corners/CORNER.json` come from the same steps run outside signoff with `--write-corner`. The pulse, noise and phase table come from schematic runs, and the margin, opening and BER are the model's. Every rate is an estimate under the noise and jitter in the table.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| pulse peak at the sampler input | 349 mV | 363 mV | 421 mV | 322 mV |
-| input noise assumed, from .noise | 1.53 mV rms | 1.50 mV rms | 1.52 mV rms | 1.51 mV rms |
-| random jitter assumed, clock source and rotator | 0.87 ps rms | 0.85 ps rms | 1.04 ps rms | 1.15 ps rms |
-| rotator INL, largest step (schematic) | 1.37 deg, 3.41 ps | 0.79 deg, 3.26 ps | 0.83 deg, 3.28 ps | 3.99 deg, 4.17 ps |
-| code 0's sample from the pulse peak | -34.9 ps | -27.5 ps | -29.7 ps | -45.5 ps |
-| vertical margin at 1e-12, at the eye centre | 225 mV | 224 mV | 250 mV | 203 mV |
-| horizontal opening at 1e-12 | 74.4 ps | 72.2 ps | 70.6 ps | 73.7 ps |
-| trained, phase code | 1, 10 | 1, 7 | 1, 8 | 1, 12 |
+| pulse peak at the sampler input | 357 mV | 377 mV | 388 mV | 322 mV |
+| input noise assumed, from .noise | 1.53 mV rms | 1.52 mV rms | 1.35 mV rms | 1.48 mV rms |
+| random jitter assumed, clock source and rotator | 0.95 ps rms | 0.96 ps rms | 1.09 ps rms | 1.08 ps rms |
+| rotator INL, largest step (schematic) | 1.40 deg, 3.44 ps | 0.81 deg, 3.26 ps | 0.95 deg, 3.33 ps | 3.28 deg, 3.93 ps |
+| samplers' aperture delay | -7.86 ps | -8.63 ps | -8.18 ps | -7.48 ps |
+| code 0's sample from the pulse peak | -38.1 ps | -27.9 ps | -31.5 ps | -48.1 ps |
+| vertical margin at 1e-12, at the eye centre | 231 mV | 238 mV | 254 mV | 204 mV |
+| horizontal opening at 1e-12 | 74.5 ps | 72.1 ps | 72.2 ps | 75.4 ps |
+| trained, phase code | 1, 10 | 1, 8 | 1, 8 | 1, 14 |
 | estimated BER at +200 and -200 ppm, the worse | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 |
 | sinusoidal jitter tolerated at 2 MHz, 1e-12 | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
 | the same with the far end at +100 ppm | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
-| CPU time of the bench | 316 s | 294 s | 320 s | 330 s |
+| CPU time of the bench | 1206 s | 1325 s | 1356 s | 1655 s |
 
-The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The sampler offsets are taken as zero until a mismatch run exists, the trim step (1.3 mV) and the lane latency (2 words) are stated assumptions, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
+The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. These figures come from `python3 -m model.bench --corner CORNER --out FOLDER --write-corner`, the command that writes the committed sets, which runs the same steps as the bench. The rotator sweep on the lane's wiring costs about 750 CPU s at tt, four to five times the old deck's. The sampler offsets are taken as zero until a mismatch run exists, the trim step (1.3 mV) is a stated assumption, the lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
 
 ## Device stress
 
