@@ -1,4 +1,4 @@
-"""Rotator sweep through the 64 codes on the extracted pi, between the schematic ck_inbuf pair and clk_buf."""
+"""Rotator sweep through the 64 codes on the extracted pi, wired and loaded as in the lane."""
 
 import os
 import re
@@ -11,7 +11,7 @@ from rxlane import netlist
 from rxlane.rawfile import RawError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
-DRIVERS = ("ck_inbuf", "clk_buf")
+DRIVERS = tuple(leaf for leaf in extract.LEAVES if leaf != "pi")
 NPN = re.compile(r"^\s*x\S*\s.*\snpn13g2[lv]?(_5t)?(\s|$)", re.IGNORECASE)
 
 
@@ -43,7 +43,7 @@ def without_self_heating(text):
 
 
 def cells(folder):
-    """The extracted pi with selft=0 on its own copy, then the schematic drivers and load."""
+    """The extracted pi with selft=0 on its own copy, then the schematic cells around it in the lane."""
     source = Path(os.environ["SIGNOFF_NETLIST"])
     text, _ = without_self_heating(source.read_text())
     copy = folder / "pi_selft0.spice"
@@ -67,7 +67,8 @@ def main():
     raw, noise_raw = folder / "rotator.raw", folder / "rotator_noise.raw"
     for path in (raw, noise_raw):
         path.unlink(missing_ok=True)
-    extract.finish(extract.start(folder, "rotator", rotator.deck(header, decks, raw, noise_raw)), folder, "rotator")
+    vcc, vdd = extract.supplies(os.environ.get("SIGNOFF_CORNER"))
+    extract.finish(extract.start(folder, "rotator", rotator.deck(header, decks, raw, noise_raw, vcc, vdd)), folder, "rotator")
 
     try:
         heated, total = netlist.self_heating_count(netlist.deck_files(folder / "rotator.sp"))
