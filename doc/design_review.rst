@@ -90,7 +90,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Once pi is drawn, CI extracts it before the benches that use it and fails when that netlist is missing.
      - The interpolator's own configuration extracts the drawn pi and runs the rotator on it at slow and slow_cold (row pi_step_extracted).
-     - begun: pi is drawn and its largest step on the extracted netlist is 3.26 and 3.28 ps at slow and slow_cold; the lane and model benches still simulate its schematic, open
+     - begun: pi is drawn and its largest step on the extracted netlist, wired as in the lane, is 3.29 and 3.35 ps at slow and slow_cold; the lane and model benches still simulate its schematic, open
    * - 14
      - The CAL steering switches of ctle1 see about 1.6 V with CAL off at VCC 2.625 V and 105 C.
      - major
@@ -156,7 +156,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - The project's own npn13G2 symbol writes selft=0 and keeps the kit's LVS format. A bench on an extracted netlist sets selft=0 on its own copy. Every bench prints the count of npn13G2 instances without it, held at zero.
      - Rows ``self_heating_*`` on every bench of the sign-off configuration.
-     - done: every bench printed a count of 0 at every corner it ran. The one extracted netlist, pi's, is simulated by bench ``rotator`` of the interpolator's own configuration, which sets selft=0 on its copy and printed 0 at tt, slow and slow_cold
+     - done: every bench printed a count of 0 at every corner it ran. The one extracted netlist, pi's, is simulated by bench ``rotator`` of the interpolator's own configuration, which sets selft=0 on its copy and printed 0 at slow and slow_cold
    * - C2
      - The whole run needs 337 to 568 CPU minutes against a plan of about 200.
      - blocker

@@ -33,7 +33,7 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, fro
 | output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset |
 | rotator INL, in the model bench's sweep on the lane's wiring | 1.40, 0.81 and 0.95 deg | 16 deg | model, tt, slow, slow_cold |
 | largest rotator step, in the model bench's sweep on the lane's wiring | 3.44, 3.26 and 3.33 ps | 7 ps | model, tt, slow, slow_cold |
-| largest rotator step, drawn interpolator, extracted | 3.26 and 3.28 ps | 7 ps | `signoff sim signoff/pi.toml rotator`, slow, slow_cold |
+| largest rotator step, drawn interpolator, extracted, wired as in the lane | 3.29 and 3.35 ps | 7 ps | `signoff run signoff/pi.toml`, slow, slow_cold |
 | drawn interpolator, drc errors and lvs | 0, match | 0, match | `signoff run signoff/pi.toml` |
 | sampler decisions on a 60 mVppd PRBS7 eye at ctle2's common mode | none wrong of 254 at each corner | | sampler, four corners |
 | CTLE peaking, codes 0 to 3, loaded by the four samplers | 3.6 to 11.7 dB | | frontend, tt |

@@ -171,13 +171,14 @@ pi is drawn (`layout/pi.py`, run by `make gds`, from the kit's PCells with its w
 | wiring capacitance (pex, capacitance only) | 516 fF |
 | OUTP and OUTN, each to everything | 31.9 and 32.0 fF, of which 11.3 fF between the two |
 
-The bench `rotator` of that configuration sets `selft=0` on its own copy of the extracted netlist, drives it from the schematic ck_inbuf pair through 50 ohm sources and loads it with clk_buf, and steps the 64 codes in one transient as the model bench does. Figures from `signoff sim signoff/pi.toml rotator --corner CORNER`, with `--schematic` for the schematic column.
+The bench `rotator` of that configuration sets `selft=0` on its own copy of the extracted netlist and runs the model bench's rotator deck with it, so both interpolators are the extracted pi, wired and loaded as in the lane with every other cell on its schematic, and the 64 codes are stepped in one transient. Figures from `signoff run signoff/pi.toml` on a clean clone, against the model bench's sweep of the schematic (Link model, below).
 
 | Corner | largest step, extracted and schematic | INL, extracted and schematic | CPU s, extracted |
 |---|---|---|---|
-| tt | 3.40, 3.43 ps | 1.29, 1.41 deg | 212 s |
-| slow | 3.26, 3.26 ps | 0.80, 0.78 deg | 229 s |
-| slow_cold | 3.28, 3.30 ps | 0.80, 0.89 deg | 233 s |
+| slow | 3.29, 3.26 ps | 0.92, 0.81 deg | 1138 s |
+| slow_cold | 3.35, 3.33 ps | 1.00, 0.95 deg | 1326 s |
+
+Before the model's decks took the lane's wiring, the same bench drove one extracted pi from the two ck_inbuf into one clk_buf and gave 3.26 and 3.28 ps and 0.80 and 0.80 deg at slow and slow_cold, within 0.04 ps and 0.12 deg of the schematic at tt, slow and slow_cold.
 
 The locked row pi_step_extracted (7 ps at slow and slow_cold) is met. The lane, model and stress benches still simulate pi's schematic with 15 fF of estimated wire load on each output, because the lane's configuration does not take the layout yet. A planted layout slip, every DAC cell's steering drains sent to the wrong buses (`tests/faults/pi_layout_dac_buses.patch`), is caught by lvs in signoff's fault check.
 
