@@ -62,10 +62,13 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one com
 | model against transistors | 2.6% | 0.5% | 3.0% | 2.7% | at most 20% |
 | latency from the sampler input to the D pins | 0.95 words | 1.00 words | 1.02 words | 0.91 words | the model takes 1 word, within one word |
 | demux15 shift flops at DIND, setup and hold | 321, 309 ps | 366, 271 ps | 417, 229 ps | 295, 340 ps | each demux15's delayed data against its shift clock, 150 ps needed |
+| demux15 enable latch, setup and hold | 601, 178 ps | 520, 256 ps | 523, 251 ps | 658, 129 ps | LOAD against the shift clock's falling edge, worst of the ten |
+| demux15 load register, setup and hold | 398, 380 ps | 374, 394 ps | 317, 452 ps | 410, 371 ps | shift outputs against each load clock, 300 ps needed |
+| D and E against CLK250, setup and hold | 1913, 2042 ps | 1903, 2036 ps | 1954, 1977 ps | 1924, 2045 ps | 1.5 ns needed |
 | energy | 22.1 pJ/bit | 22.5 pJ/bit | 15.1 pJ/bit | 21.6 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
 | CPU time, model steps and deck | 1090 s, 1999 s | 1139 s, 1851 s | 1343 s, 2185 s | 1394 s, 2698 s | one ngspice thread, with several lane runs sharing 8 cores |
 
-These figures come from `signoff sim` runs of the lane bench at the four corners (schematic), made with the model's decks on the lane's wiring. At tt, slow and slow_cold the model still took the lane's latency as 2 words, which put the latency row 0.98 to 1.05 words off, and the model now takes 1 word, as it did in the run at fast. The energy row of the specification holds at tt alone. DCK crosses 8 to 11 ps after the eye centre, but the samplers decide 7.5 to 8.6 ps before DCK crosses, so the instant the samplers see lies within 3 ps of the centre, and the model places it within a code of where the lane puts it. The lane bench now also prints the setup and hold of every demux15's enable latch, load register and outputs against CLK250, taken from the lane's own waveform; these runs were made before that measurement joined the bench.
+These figures come from `signoff sim` runs of the lane bench at the four corners (schematic), made with the model's decks on the lane's wiring. At tt, slow and slow_cold the model still took the lane's latency as 2 words, which put the latency row 0.98 to 1.05 words off, and the model now takes 1 word, as it did in the run at fast. The energy row of the specification holds at tt alone. DCK crosses 8 to 11 ps after the eye centre, but the samplers decide 7.5 to 8.6 ps before DCK crosses, so the instant the samplers see lies within 3 ps of the centre, and the model places it within a code of where the lane puts it. The three demux15 rows come from the CI run on a clean clone (`bash .ci/run`, schematic), whose lane bench measures them on the lane's own waveform. That run gave the same codes, errors, model agreement and DCK placement as the table at tt, slow, slow_cold and fast, with the model's latency at 1 word the lane sat 0.05, 0.00, 0.02 and 0.09 words from it, and its decks took 2032, 1992, 2387 and 2880 CPU s after 1145, 1239, 1313 and 1542 CPU s of model steps.
 
 ### Phase scan
 
