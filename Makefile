@@ -46,7 +46,7 @@ test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # typical lane run, the main job
-lane: setup netlist
+lane: setup netlist gds
 	signoff sim signoff/lane.toml lane --corner tt
 
 # sweeps too long for CI, at the typical corner

@@ -87,9 +87,11 @@ while p < codes
   let level = (quadrant ge 2)*$&vddbits
   alter vpolq = $&level
 
-  * 1.4 ns settles every node, the window holds the next two crossings
+  * 1.4 ns settles every node, the window holds the next two crossings. A 2 ps largest step, as
+  * in the model's sweep, moved INL by 0.012 deg and the largest step by 0.005 ps from a 1 ps step
+  * at tt on the extracted pi, in 55% of the CPU time.
   save dckp dckn vvcc#branch vsip#branch vsin#branch vsqp#branch vsqn#branch
-  tran 0.5p 1.8n 0 1p
+  tran 0.5p 1.8n 0 2p
   linearize
   let out = v(dckp) - v(dckn)
   let n = length(out)

@@ -1,7 +1,6 @@
 """Rotator sweep through the 64 codes on the extracted pi, wired and loaded as in the lane."""
 
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -12,7 +11,6 @@ from rxlane.rawfile import RawError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 DRIVERS = tuple(leaf for leaf in extract.LEAVES if leaf != "pi")
-NPN = re.compile(r"^\s*x\S*\s.*\snpn13g2[lv]?(_5t)?(\s|$)", re.IGNORECASE)
 
 
 class BenchError(ValueError):
@@ -20,39 +18,30 @@ class BenchError(ValueError):
 
 
 def without_self_heating(text):
-    """The netlist with selft=0 on every npn13G2 instance that does not set selft itself.
-
-    Continuation lines are joined first, so that a parameter on a later line is seen.
-    """
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    changed = 0
-    for index, line in enumerate(lines):
-        if NPN.match(line) and not re.search(r"\sselft\s*=", line, re.IGNORECASE):
-            lines[index] = line.rstrip() + " selft=0"
-            changed += 1
-    if not any(line.lower().startswith(".subckt pi ") for line in lines):
+    """The extracted pi with selft=0 on every npn13G2 instance that does not set selft itself."""
+    if not any(line.lower().startswith(".subckt pi ") for line in text.splitlines()):
         raise BenchError("the netlist has no subcircuit pi")
-    if not any(NPN.match(line) for line in lines):
+    text, changed = netlist.without_self_heating(text)
+    if not netlist.npn_instances(text):
         raise BenchError("the netlist has no npn13G2 instance")
-    return "\n".join(lines) + "\n", changed
+    return text, changed
 
 
 def cells(folder):
-    """The extracted pi with selft=0 on its own copy, then the schematic cells around it in the lane."""
+    """The extracted pi with selft=0 and the schematic cells around it in the lane, as the model's decks read them.
+
+    The file is the one the lane's model bench writes from its own netlist, so with the same
+    extracted pi both benches share one rotator run.
+    """
     source = Path(os.environ["SIGNOFF_NETLIST"])
     text, _ = without_self_heating(source.read_text())
-    copy = folder / "pi_selft0.spice"
-    copy.write_text(text)
     drivers = [ROOT / "build" / "netlist" / f"{name}.spice" for name in DRIVERS]
     missing = [str(path) for path in drivers if not path.is_file()]
     if missing:
         raise BenchError(f"schematic netlists missing, run make netlist: {', '.join(missing)}")
-    return [copy] + drivers
+    joined = folder / "pi_and_drivers.spice"
+    joined.write_text(text + "".join(path.read_text() for path in drivers))
+    return [extract.own_cells(joined, extract.LEAVES, folder / "model_cells.spice")]
 
 
 def main():

@@ -32,25 +32,26 @@ def cpu_seconds():
 
 
 def simulate(folder, corner, vcc, vdd):
-    """Run the pulse, rotator and noise decks, two ngspice processes at most at a time."""
+    """Run the pulse, rotator and noise decks, two ngspice processes at most at a time.
+
+    Returns the run folder and the CPU seconds of the runs taken from the store.
+    """
     folder, header, cells = extract.prepare(folder, corner)
-    for name in (*extract.PULSE_RUNS, "rotator", "rotator_noise", "noise"):
-        (folder / f"{name}.raw").unlink(missing_ok=True)
 
     # the rotator sweep takes longest, so it starts first and the others follow in turn
     sweep = extract.start(folder, "rotator", rotator.deck(header, cells, folder / "rotator.raw",
                                                          folder / "rotator_noise.raw", vcc, vdd))
+    runs = [sweep]
     try:
         for name in extract.PULSE_RUNS:
-            extract.finish(extract.start_pulse(folder, header, cells, vcc, vdd, name), folder, name)
-        extract.finish(extract.start(folder, "noise", noise.deck(header, cells, folder / "noise.raw", vcc, vdd)),
-                       folder, "noise")
+            runs.append(extract.finish(extract.start_pulse(folder, header, cells, vcc, vdd, name), folder, name))
+        runs.append(extract.finish(extract.start(folder, "noise", noise.deck(header, cells, folder / "noise.raw",
+                                                                             vcc, vdd)), folder, "noise"))
     except SystemExit:
         sweep.kill()
-        sweep.wait()
         raise
     extract.finish(sweep, folder, "rotator")
-    return folder
+    return folder, sum(run.reused_cpu_s for run in runs)
 
 
 def self_heating(folder):
@@ -155,6 +156,7 @@ class Built:
     jitter_ps_rms: float
     placement: dict
     heating: dict
+    reused_cpu_s: float = 0.0
 
     def dck_instant_ps(self, code):
         """Where the model takes DCK's crossing for a code, from its bit's pulse peak.
@@ -168,12 +170,13 @@ class Built:
 
 def build(folder, corner, command, vcc, vdd):
     """The corner's blocks on transistors, measured into a parameter set saved in folder."""
-    folder = simulate(folder, corner, vcc, vdd)
+    folder, reused = simulate(folder, corner, vcc, vdd)
     heated, total = self_heating(folder)
     volts, placement, sweep, jitter, noise_mv = measure(folder)
     result = parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, vcc, vdd)
     parameters.save(result, folder / "params.json")
-    return Built(folder, result, sweep, jitter, placement, {"npn_instances": total, "npn_self_heating": heated})
+    return Built(folder, result, sweep, jitter, placement, {"npn_instances": total, "npn_self_heating": heated},
+                 reused)
 
 
 def train(folder, result, cases=training.CASES):
@@ -233,6 +236,7 @@ def main(argv=None):
         **trained,
         **built.heating,
         "cpu_s": cpu_seconds(),
+        "cpu_s_reused": built.reused_cpu_s,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -3,14 +3,14 @@
 import argparse
 import os
 import resource
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from model import decks
+from model import decks, store
+from rxlane import netlist
 from model import params as parameters
 from model.pulse import STEP, from_waveform, peak_delay
 from rxlane.rawfile import RawError, read_raw
@@ -129,9 +129,9 @@ def prepare(folder, corner, leaves=LEAVES):
         header.write_text(corner_header(corner))
         osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
         (folder / ".spiceinit").write_text("".join(f"osdi {osdi / name}\n" for name in OSDI))
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist is not None:
-        cells = [Path(netlist)]
+    source = os.environ.get("SIGNOFF_NETLIST")
+    if source is not None:
+        cells = [own_cells(Path(source), leaves, folder / "model_cells.spice")]
     else:
         cells = [ROOT / "build" / "netlist" / f"{leaf}.spice" for leaf in leaves]
     missing = [str(cell) for cell in cells if not cell.is_file()]
@@ -140,23 +140,70 @@ def prepare(folder, corner, leaves=LEAVES):
     return folder, Path(header), cells
 
 
+def own_cells(source, leaves, path):
+    """The leaves' subcircuits from a bench's netlist, and those they use, into a file of their own.
+
+    Benches hand over netlists with other cells besides, so the model's decks read only these,
+    in the leaves' order, in lower case and without comments (ngspice reads names in any case),
+    so that every bench writes the same file from the same cells. Every npn13G2 gets selft=0,
+    which an extracted netlist leaves out.
+    """
+    try:
+        text, _ = netlist.without_self_heating(source.read_text())
+        bodies = netlist.subcircuit_bodies([text])
+    except (OSError, netlist.NetlistError) as error:
+        raise SystemExit(f"{source}: {error}") from None
+    blocks, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            name = words[1].lower()
+            blocks[name] = []
+        if name is None or not words or line.lstrip().startswith("*"):
+            continue
+        blocks[name].append(".ends" if keyword == ".ends" else line.rstrip().lower())
+        if keyword == ".ends":
+            name = None
+
+    # each leaf, then the subcircuits below it that the netlist defines
+    wanted, waiting = [], [leaf.lower() for leaf in leaves]
+    while waiting:
+        cell = waiting.pop(0)
+        if cell in wanted:
+            continue
+        if cell not in blocks:
+            raise SystemExit(f"{source} has no subcircuit {cell}")
+        wanted.append(cell)
+        used = set()
+        for words in bodies[cell][1]:
+            positional = [word for word in words[1:] if "=" not in word]
+            if words[0][0].lower() == "x" and positional:
+                used.add(positional[-1].lower())
+        waiting += sorted(used & set(blocks))
+    path.write_text("\n".join("\n".join(blocks[cell]) for cell in wanted) + "\n")
+    return path
+
+
 def start(folder, name, text):
-    """Write NAME.sp into folder and start ngspice on it."""
-    (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log.close()
-    return process
+    """Write NAME.sp into folder and start ngspice on it, or take its files from the store."""
+    try:
+        return store.Run(folder, name, text)
+    except (OSError, store.StoreError) as error:
+        raise SystemExit(f"{name}.sp in {folder}: {error}") from None
 
 
-def finish(process, folder, name):
-    """Wait for ngspice and stop with its first errors when it failed."""
-    code = process.wait()
+def finish(run, folder, name):
+    """Wait for ngspice and stop with its first errors when it failed; keep its files when it passed."""
+    code = run.wait()
     text = (folder / f"{name}.log").read_text(errors="replace")
     failed = [line for line in text.splitlines() if line.lower().startswith("error")]
     if code != 0 or failed or "simulation(s) aborted" in text:
+        run.release()
         tail = "\n".join(failed[:5] or text.splitlines()[-10:])
         raise SystemExit(f"ngspice failed on {name}.sp in {folder} (exit {code}):\n{tail}")
+    run.keep()
+    return run
 
 
 def pulse_from_raw(raws):
@@ -182,9 +229,7 @@ def pulse_from_raw(raws):
 
 
 def start_pulse(folder, header, cells, vcc, vdd, name):
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    return start(folder, name, pulse_deck(header, cells, raw, vcc, vdd, PULSE_RUNS[name]))
+    return start(folder, name, pulse_deck(header, cells, folder / f"{name}.raw", vcc, vdd, PULSE_RUNS[name]))
 
 
 def run_pulse(folder, corner):
@@ -192,8 +237,8 @@ def run_pulse(folder, corner):
     folder, header, cells = prepare(folder, corner)
     vcc, vdd = supplies(corner)
     runs = [start_pulse(folder, header, cells, vcc, vdd, name) for name in PULSE_RUNS]
-    for process, name in zip(runs, PULSE_RUNS):
-        finish(process, folder, name)
+    for run, name in zip(runs, PULSE_RUNS):
+        finish(run, folder, name)
     return pulse_from_raw([folder / f"{name}.raw" for name in PULSE_RUNS])[0]
 
 

@@ -256,6 +256,15 @@ def self_heating_figures(cells):
     return {"npn_instances": total, "npn_self_heating": heated}
 
 
+def own_cells(folder):
+    """The bench's copy of its netlist in folder, with selft=0 on every npn13G2 of the extracted pi."""
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        return netlist.own_copy(os.environ["SIGNOFF_NETLIST"], folder / "cells_selft0.spice")
+    except netlist.NetlistError as error:
+        raise SystemExit(str(error)) from None
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -338,14 +347,15 @@ def placement_figures(folder, bits, stop, vdd, placement, dck_instant_ps, latenc
 
 
 def lane(folder, corner, vcc, vdd):
-    figures = self_heating_figures(os.environ["SIGNOFF_NETLIST"])
+    cells = own_cells(folder)
+    figures = self_heating_figures(cells)
     built, codes, found = train(folder, corner, vcc, vdd)
     figures.update({name: found[name] for name in ("trained", "train_log10_ber")})
     figures.update({f"code_{name}": value for name, value in codes.items()})
     figures["aperture_ps"] = built.placement["aperture_ps"]
     cpu_model = children_cpu_seconds()
 
-    process, bits, stop = start_ngspice(folder, codes, vcc, vdd, BITS_SENT)
+    process, bits, stop = start_ngspice(folder, codes, vcc, vdd, BITS_SENT, cells)
     check_ngspice(process, folder)
     cpu = children_cpu_seconds() - cpu_model
     lane_figures, samples = measure_lane(folder, bits, stop, vcc, vdd, built.placement["aperture_ps"] * 1e-12)
@@ -357,6 +367,7 @@ def lane(folder, corner, vcc, vdd):
     except (KeyError, measure.MeasureError, compare.CompareError) as error:
         raise SystemExit(f"lane timing measurement failed: {error}") from None
     figures["cpu_s_model"] = cpu_model
+    figures["cpu_s_model_reused"] = built.reused_cpu_s
     figures["cpu_s"] = cpu
     figures["cpu_s_per_bit"] = cpu / len(bits)
     print_figures(figures)

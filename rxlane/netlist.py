@@ -223,6 +223,44 @@ def npn_instances(text):
     return found
 
 
+def without_self_heating(text):
+    """The netlist with selft=0 added to every npn13G2 instance that does not set selft itself.
+
+    Extracted netlists give the kit's npn13G2 its size alone, so a bench that simulates one
+    sets selft=0 on its own copy. Continuation lines are joined first, so that a parameter
+    on a later line is seen. Returns the text and the number of instances changed.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    changed = 0
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if stripped[:1] not in ("x", "X"):
+            continue
+        _, subcircuit, parameters = _instance(stripped)
+        if NPN_SUBCIRCUIT.match(subcircuit) and "selft" not in parameters:
+            lines[index] = line.rstrip() + " selft=0"
+            changed += 1
+    return "\n".join(lines) + "\n", changed
+
+
+def own_copy(source, path):
+    """A bench's copy of its netlist with selft=0 on every npn13G2; fails on a netlist with none."""
+    source, path = pathlib.Path(source), pathlib.Path(path)
+    try:
+        text, _ = without_self_heating(source.read_text())
+    except OSError as error:
+        raise NetlistError(f"{source}: {error}") from None
+    if not npn_instances(text):
+        raise NetlistError(f"{source} holds no npn13G2 instance")
+    path.write_text(text)
+    return path
+
+
 def deck_files(deck, root=None):
     """The deck and every file it reaches through .include, in reading order.
 

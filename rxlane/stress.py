@@ -205,7 +205,7 @@ def describe(name, worst):
 
 
 def stress(folder, vcc, vdd):
-    cells = os.environ["SIGNOFF_NETLIST"]
+    cells = bench.own_cells(folder)
     figures = bench.self_heating_figures(cells)
     try:
         npn, mos = checked_devices(lane_devices(cells))
@@ -217,7 +217,9 @@ def stress(folder, vcc, vdd):
     raw = folder / "lane.raw"
     (folder / "lane.sp").write_text(stress_deck(bench.MIDDLE_CODES, vcc, vdd, cells, nodes, raw))
     with open(folder / "lane.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        # yields to the lane and model benches, as the block decks do
+        process = subprocess.Popen(["nice", "-n", "10", "ngspice", "-b", "lane.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
     bench.check_ngspice(process, folder)
     cpu = bench.children_cpu_seconds()
 

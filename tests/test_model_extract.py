@@ -128,6 +128,7 @@ def test_waveform_without_rest_or_order_is_refused():
 def test_committed_typical_pulse_matches_a_fresh_transistor_run(tmp_path, monkeypatch):
     """Runs both pulse decks at tt side by side (about 220 CPU seconds) and compares with tt.json."""
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("LANE_STEPS", str(tmp_path / "steps"))
     fresh = extract.run_pulse(tmp_path, "tt")
     committed = parameters.load(REPOSITORY / "model" / "corners" / "tt.json").pulse_volts
     assert len(fresh) == len(committed)

@@ -80,3 +80,23 @@ def test_parameter_expressions_with_spaces_stay_whole():
     assert [name for name, _ in heated] == ["xq"]
     assert [name for name, _ in cooled] == ["xq"]
     assert heated[0][1] != cooled[0][1]
+
+
+def test_own_copy_sets_selft_zero_where_it_is_missing(tmp_path):
+    copy = netlist.own_copy(CASES / "cells.spice", tmp_path / "copy.spice")
+    found = dict(netlist.npn_instances(copy.read_text()))
+    assert found == {"XQ1": 0.0, "XQ2": 0.0, "XQ3": 1.0, "XQ4": 0.0}
+
+    # a size on a continuation line, and the extracted netlist's lower-case model name
+    text, changed = netlist.without_self_heating("X171 OUTN IN eix VSS npn13g2\n+ nx=4\nX2 a b c d sg13_lv_nmos w=1u\n")
+    assert changed == 1 and netlist.npn_instances(text) == [("X171", 0.0)]
+    assert "sg13_lv_nmos w=1u\n" in text
+
+
+def test_own_copy_refuses_a_netlist_without_npn13G2_or_missing(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt empty a\nr1 a 0 1k\n.ends\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.own_copy(empty, tmp_path / "copy.spice")
+    with pytest.raises(netlist.NetlistError):
+        netlist.own_copy(tmp_path / "absent.spice", tmp_path / "copy.spice")

@@ -161,3 +161,7 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **The lane's latency row missed at tt with the assumed 2 words.** The lane bench measured 0.95 words from a bit at the sampler input to its D pin at tt, 1.052 words short of the model's assumed 2. The model now takes 1 word, the whole word nearest the 0.91 to 1.02 words measured at the four corners.
 
 **The pulse deck found no operating point with every trim at one end.** Pinning the samplers' decisions with all trims at code 0 or 31 left ngspice without an operating point after 2 minutes. We dropped the idea, and the cause is not found.
+
+## Sign-off runs
+
+**Benches ran out of time when they shared the machine.** A whole sign-off run on 8 cores starts the four lane benches, the four model benches and the stress benches together, each lane and model bench with two ngspice processes, beside the interpolator's own sign-off. Under that load the model bench at slow_cold passed its 30-minute limit in one clean-clone run, and a later run failed its lane check after 6,888 s, of which only the last lines are kept, so the row that failed there is not known. The lane and model benches at one corner also simulated the same four model decks twice. The model's decks now write a file of their own cells, so that both benches write the same decks, and each deck's run is kept in build/steps under the hash of everything it reads (model/store.py). The first bench to reach a deck runs it and the other waits for it and copies its files, so a corner's model steps run once. Both configurations also double every time-out (`patience = 2`).
