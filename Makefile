@@ -7,7 +7,7 @@ XSCHEMRC := cells/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all setup netlist gds channel test lane scan bringup heating crossed check signoff pending clean
+.PHONY: all setup netlist gds channel test lane flow scan bringup heating crossed check signoff pending clean
 
 all: netlist
 
@@ -48,6 +48,10 @@ test: setup netlist
 # typical lane run, the main job
 lane: setup netlist
 	signoff sim signoff/lane.toml lane --corner tt
+
+# logic through the stock flow, timed at its slow and fast library corners
+flow: setup
+	signoff sim signoff/lane.toml logic_flow --corner tt
 
 # sweeps too long for CI, at the typical corner
 scan: setup netlist
