@@ -9,13 +9,16 @@ export VERILOG_FILES = $(sort $(wildcard $(FLOW_INPUTS)/../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_INPUTS)/constraint.sdc
 
+# Synthesis would take the first period in the SDC, REFCLK's, so it gets CLK250's.
+export ABC_CLOCK_PERIOD_IN_PS = 4000
+
 # SDC_FILE is unset by the time the clock tree is built, so the hook reads this name instead
 export LANE_SDC = $(FLOW_INPUTS)/constraint.sdc
 
 # repair at both library corners
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
 
 # floorplan

@@ -6,8 +6,19 @@ create_clock -name REFCLK -period 10.0 [get_ports REFCLK]
 create_clock -name CLK250 -period 4.0 [get_ports CLK250]
 
 # The word clock is CLK250 divided by two on its falling edge, from the register in word_capture.
-create_generated_clock -name word_clock -source [get_ports CLK250] -edges {2 4 6} \
-    [get_pins -of_objects [get_cells -hierarchical {*word_clock*}] -filter {direction == output}]
+set word_divider [get_pins -of_objects [get_cells -hierarchical {*word_clock*}] -filter {direction == output}]
+
+# With both library corners in one session, OpenSTA gives the divided clock the fast corner's
+# latency up to its divider at launch and the slow corner's at capture, about 1 ns of hold that is
+# not there. So the flow, which repairs with both corners loaded, sees a clock created on the
+# divider with a fixed source latency between the two corners' 0.45 and 1.15 ns, and the timing
+# of one corner at a time sees the divided clock itself.
+if {[info exists ::one_corner] && $::one_corner} {
+    create_generated_clock -name word_clock -source [get_ports CLK250] -edges {2 4 6} $word_divider
+} else {
+    create_clock -name word_clock -period 8.0 -waveform {2.0 6.0} $word_divider
+    set_clock_latency -source 0.8 [get_clocks word_clock]
+}
 
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]

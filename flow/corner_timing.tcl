@@ -4,6 +4,7 @@ read_liberty $::env(TIMING_LIBERTY)
 read_db $::env(TIMING_ODB)
 
 set ::clock_tree_built 1
+set ::one_corner 1
 source $::env(LANE_SDC)
 read_spef $::env(TIMING_SPEF)
 
