@@ -32,3 +32,76 @@ def test_hold_report_is_not_a_setup_report():
 def test_unreadable_timing_report_fails(name, message):
     with pytest.raises(flow.ReportError, match=message):
         flow.worst_slack(CASES / name, "min")
+
+
+def test_route_violations_after_the_last_iteration():
+    assert flow.route_violations(CASES / "route_clean.log") == 0
+    assert flow.route_violations(CASES / "route_dirty.log") == 2
+
+
+def test_antenna_violations_at_the_last_check():
+    assert flow.antenna_violations(CASES / "route_clean.log") == 0
+    assert flow.antenna_violations(CASES / "route_dirty.log") == 1
+
+
+def test_design_area():
+    assert flow.design_area(CASES / "route_clean.log") == (pytest.approx(121907), pytest.approx(46))
+
+
+@pytest.mark.parametrize("reader", [flow.route_violations, flow.antenna_violations, flow.design_area])
+@pytest.mark.parametrize("name", ["route_cut_short.log", "no_such_route.log"])
+def test_unfinished_route_log_fails(reader, name):
+    with pytest.raises(flow.ReportError):
+        reader(CASES / name)
+
+
+def finished_flow(folder):
+    """A work folder holding what a finished flow leaves for the figures."""
+    logs = folder / "logs"
+    results = folder / "results"
+    logs.mkdir()
+    results.mkdir()
+    (logs / "5_2_route.log").write_text((CASES / "route_clean.log").read_text())
+    (results / "6_final.def").write_text((CASES / "final_header.def").read_text())
+    return results, folder / "reports", logs
+
+
+def test_main_prints_every_figure(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(flow, "build", lambda work: finished_flow(tmp_path))
+    slacks = {"slow": (0.412, 0.118), "fast": (2.905, -0.021)}
+    monkeypatch.setattr(flow, "time_corner", lambda work, results, corner: slacks[corner])
+    flow.main([str(tmp_path)])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:6] == ["setup_slack_slow_ns = 0.412", "hold_slack_slow_ns = 0.118",
+                         "setup_slack_fast_ns = 2.905", "hold_slack_fast_ns = -0.021",
+                         "drc_violations = 0", "antenna_violations = 0"]
+    assert "instances = 7321" in lines
+    assert lines[-1].startswith("cpu_s = ")
+
+
+def test_main_prints_no_figure_when_one_cannot_be_read(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(flow, "build", lambda work: finished_flow(tmp_path))
+
+    def unreadable(work, results, corner):
+        raise flow.ReportError("setup.rpt: no path with a slack")
+
+    monkeypatch.setattr(flow, "time_corner", unreadable)
+    with pytest.raises(SystemExit) as stop:
+        flow.main([str(tmp_path)])
+    assert "no path" in str(stop.value.code)
+    assert capsys.readouterr().out == ""
+
+
+def test_a_failing_step_stops_the_flow(tmp_path):
+    with pytest.raises(flow.ReportError, match="ended with 2"):
+        flow.run(["sh", "-c", "echo routing failed; exit 2"], tmp_path / "step.log", {}, tmp_path)
+    assert "routing failed" in (tmp_path / "step.log").read_text()
+
+
+def test_main_needs_a_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        flow.main([])
+    assert stop.value.code != 0
