@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -25,6 +26,7 @@ PATH_TYPE_LINE = re.compile(r"^Path Type:\s*(\S+)\s*$")
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
 ANTENNA_LINE = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.?\s*$")
 AREA_LINE = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.\s*$")
+CELL_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+[\d.]+\s*$")
 
 
 class ReportError(RuntimeError):
@@ -69,11 +71,18 @@ def worst_slack(path, path_type):
     return min(slacks)
 
 
-def route_violations(path):
-    """Return the DRC violations left after the last iteration of the detailed router, from its log."""
-    counts = [int(match.group(1)) for match in map(VIOLATIONS_LINE.search, read_text(path)) if match]
+def route_violations(log, report):
+    """Return the DRC violations left after the detailed router's last iteration.
+
+    The count in its log must agree with the entries of its final DRC report, which is empty
+    when the block is clean.
+    """
+    counts = [int(match.group(1)) for match in map(VIOLATIONS_LINE.search, read_text(log)) if match]
     if not counts:
-        raise ReportError(f"{path}: the detailed router never counted its violations")
+        raise ReportError(f"{log}: the detailed router never counted its violations")
+    entries = sum(1 for line in read_text(report) if line.startswith("violation type:"))
+    if entries != counts[-1]:
+        raise ReportError(f"{log} counts {counts[-1]} violations, {report} lists {entries}")
     return counts[-1]
 
 
@@ -96,13 +105,26 @@ def design_area(path):
         raise ReportError(f"{path}: unreadable design area '{found[-1].group(0)}'") from None
 
 
-def cell_count(path):
-    """Return the instance count (standard cells, fill and taps included) of a DEF."""
-    for line in read_text(path):
-        match = re.match(r"^COMPONENTS (\d+) ;\s*$", line)
-        if match:
-            return int(match.group(1))
-    raise ReportError(f"{path}: no COMPONENTS section")
+def standard_cells(path):
+    """Return the instances of a log's cell type report (report_cell_usage), fill cells left out.
+
+    The rows must add up to the report's total.
+    """
+    lines = read_text(path)
+    try:
+        start = next(index for index, line in enumerate(lines) if line.startswith("Cell type report:"))
+    except StopIteration:
+        raise ReportError(f"{path}: no cell type report") from None
+    counts = {}
+    for line in lines[start + 1:]:
+        match = CELL_ROW.match(line)
+        if not match:
+            break
+        counts[match.group(1)] = int(match.group(2))
+    total = counts.pop("Total", None)
+    if total is None or sum(counts.values()) != total:
+        raise ReportError(f"{path}: the cell type report does not add up to its total")
+    return total - counts.get("Fill cell", 0)
 
 
 def run(command, log, env, folder):
@@ -140,7 +162,7 @@ def time_corner(work, results, corner):
     """Time the routed block at one library corner alone; return (setup, hold) slack in ns."""
     flow_home, env = flow_environment(work)
     reports = work / "timing" / corner
-    reports.mkdir(parents=True, exist_ok=True)
+    reports.mkdir(parents=True)
     env.update(TIMING_LIBERTY=str(flow_home / "platforms" / PLATFORM / "lib" / LIBERTY[corner]),
                TIMING_ODB=str(results / "6_final.odb"), TIMING_SPEF=str(results / "6_final.spef"),
                TIMING_REPORTS=str(reports), LANE_SDC=str(INPUTS / "constraint.sdc"))
@@ -163,7 +185,10 @@ def main(argv=None):
     if not folder:
         parser.error("give a work folder or set SIGNOFF_DIR")
     work = pathlib.Path(folder).resolve() / "flow"
-    work.mkdir(parents=True, exist_ok=True)
+
+    # The flow's make skips every step whose results are already there, so it starts empty.
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
 
     start = time.monotonic()
     try:
@@ -173,12 +198,12 @@ def main(argv=None):
             setup, hold = time_corner(work, results, corner)
             figures[f"setup_slack_{corner}_ns"] = f"{setup:.3f}"
             figures[f"hold_slack_{corner}_ns"] = f"{hold:.3f}"
-        figures["drc_violations"] = route_violations(logs / "5_2_route.log")
+        figures["drc_violations"] = route_violations(logs / "5_2_route.log", reports / "5_route_drc.rpt")
         figures["antenna_violations"] = antenna_violations(logs / "5_2_route.log")
-        area, utilisation = design_area(logs / "5_2_route.log")
+        area, utilisation = design_area(logs / "6_report.log")
         figures["cell_area_um2"] = f"{area:.0f}"
         figures["utilisation_pct"] = f"{utilisation:.0f}"
-        figures["instances"] = cell_count(results / "6_final.def")
+        figures["standard_cells"] = standard_cells(logs / "6_report.log")
     except ReportError as error:
         raise SystemExit(str(error)) from None
 

@@ -35,22 +35,38 @@ def test_unreadable_timing_report_fails(name, message):
 
 
 def test_route_violations_after_the_last_iteration():
-    assert flow.route_violations(CASES / "route_clean.log") == 0
-    assert flow.route_violations(CASES / "route_dirty.log") == 2
+    assert flow.route_violations(CASES / "route_clean.log", CASES / "drc_clean.rpt") == 0
+    assert flow.route_violations(CASES / "route_3_left.log", CASES / "drc_three.rpt") == 3
+
+
+def test_route_log_and_drc_report_must_agree():
+    with pytest.raises(flow.ReportError, match="counts 0 violations"):
+        flow.route_violations(CASES / "route_clean.log", CASES / "drc_three.rpt")
+    with pytest.raises(flow.ReportError, match="no such report"):
+        flow.route_violations(CASES / "route_clean.log", CASES / "no_such_drc.rpt")
 
 
 def test_antenna_violations_at_the_last_check():
     assert flow.antenna_violations(CASES / "route_clean.log") == 0
-    assert flow.antenna_violations(CASES / "route_dirty.log") == 1
+    assert flow.antenna_violations(CASES / "route_3_left.log") == 1
 
 
-def test_design_area():
-    assert flow.design_area(CASES / "route_clean.log") == (pytest.approx(121907), pytest.approx(46))
+def test_design_area_and_standard_cells():
+    assert flow.design_area(CASES / "report_clean.log") == (pytest.approx(120741), pytest.approx(45))
+    assert flow.standard_cells(CASES / "report_clean.log") == 7201
 
 
-@pytest.mark.parametrize("reader", [flow.route_violations, flow.antenna_violations, flow.design_area])
+def test_cell_report_that_does_not_add_up_fails():
+    with pytest.raises(flow.ReportError, match="add up"):
+        flow.standard_cells(CASES / "report_total_garbled.log")
+
+
+@pytest.mark.parametrize("reader", [
+    lambda path: flow.route_violations(path, CASES / "drc_clean.rpt"),
+    flow.antenna_violations, flow.design_area, flow.standard_cells,
+])
 @pytest.mark.parametrize("name", ["route_cut_short.log", "no_such_route.log"])
-def test_unfinished_route_log_fails(reader, name):
+def test_unfinished_log_fails(reader, name):
     with pytest.raises(flow.ReportError):
         reader(CASES / name)
 
@@ -58,12 +74,13 @@ def test_unfinished_route_log_fails(reader, name):
 def finished_flow(folder):
     """A work folder holding what a finished flow leaves for the figures."""
     logs = folder / "logs"
-    results = folder / "results"
+    reports = folder / "reports"
     logs.mkdir()
-    results.mkdir()
+    reports.mkdir()
     (logs / "5_2_route.log").write_text((CASES / "route_clean.log").read_text())
-    (results / "6_final.def").write_text((CASES / "final_header.def").read_text())
-    return results, folder / "reports", logs
+    (logs / "6_report.log").write_text((CASES / "report_clean.log").read_text())
+    (reports / "5_route_drc.rpt").write_text("")
+    return folder / "results", reports, logs
 
 
 def test_main_prints_every_figure(monkeypatch, tmp_path, capsys):
@@ -76,7 +93,7 @@ def test_main_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert lines[:6] == ["setup_slack_slow_ns = 0.412", "hold_slack_slow_ns = 0.118",
                          "setup_slack_fast_ns = 2.905", "hold_slack_fast_ns = -0.021",
                          "drc_violations = 0", "antenna_violations = 0"]
-    assert "instances = 7321" in lines
+    assert "standard_cells = 7201" in lines
     assert lines[-1].startswith("cpu_s = ")
 
 
