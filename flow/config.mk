@@ -25,6 +25,10 @@ export TNS_END_PERCENT = 100
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
+# A free site either side of each cell leaves the router room for the Metal2 pin accesses.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
@@ -37,5 +41,5 @@ export POST_CTS_TCL = $(FLOW_INPUTS)/post_cts.tcl
 export MAKE_TRACKS = $(FLOW_INPUTS)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_INPUTS)/fastroute.tcl
 
-# Decap cells placed as fill break the routing rules, so fill uses the filler cells only.
+# filler cells only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
