@@ -71,6 +71,11 @@ def worst_slack(path, path_type):
     return min(slacks)
 
 
+def untimed_warnings(path):
+    """Return the warnings of an OpenSTA check_setup report, which is empty when every path is timed."""
+    return [line.strip() for line in read_text(path) if line.startswith("Warning:")]
+
+
 def route_violations(log, report):
     """Return the DRC violations left after the detailed router's last iteration.
 
@@ -168,6 +173,9 @@ def time_corner(work, results, corner):
                TIMING_REPORTS=str(reports), LANE_SDC=str(INPUTS / "constraint.sdc"))
     run(["openroad", "-no_init", "-exit", "-threads", "1", str(INPUTS / "corner_timing.tcl")],
         reports / "openroad.log", env, reports)
+    warnings = untimed_warnings(reports / "check_setup.rpt")
+    if warnings:
+        raise ReportError(f"the constraints leave paths untimed at the {corner} corner: {'; '.join(warnings)}")
     return worst_slack(reports / "setup.rpt", "max"), worst_slack(reports / "hold.rpt", "min")
 
 

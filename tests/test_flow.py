@@ -122,3 +122,33 @@ def test_main_needs_a_folder(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         flow.main([])
     assert stop.value.code != 0
+
+
+def test_untimed_paths_are_found():
+    assert flow.untimed_warnings(CASES / "check_setup_clean.rpt") == []
+    assert flow.untimed_warnings(CASES / "check_setup_unclocked.rpt") == [
+        "Warning: There are 2 output ports missing set_output_delay.",
+        "Warning: There are 3 unclocked register/latch pins."]
+    with pytest.raises(flow.ReportError, match="no such report"):
+        flow.untimed_warnings(CASES / "no_such_check_setup.rpt")
+
+
+@pytest.mark.parametrize("check_setup, expected", [
+    ("check_setup_clean.rpt", (0.835, -0.383)),
+    ("check_setup_unclocked.rpt", None),
+])
+def test_corner_timing_needs_every_path_timed(monkeypatch, tmp_path, check_setup, expected):
+    (tmp_path / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+
+    def openroad(command, log, env, folder):
+        for name, case in (("setup.rpt", "setup_worse_last.rpt"), ("hold.rpt", "hold_violated_first.rpt"),
+                           ("check_setup.rpt", check_setup)):
+            (folder / name).write_text((CASES / case).read_text())
+
+    monkeypatch.setattr(flow, "run", openroad)
+    if expected is None:
+        with pytest.raises(flow.ReportError, match="untimed at the slow corner"):
+            flow.time_corner(tmp_path, tmp_path, "slow")
+    else:
+        assert flow.time_corner(tmp_path, tmp_path, "slow") == pytest.approx(expected)
