@@ -152,7 +152,7 @@ def flow_environment(work):
 
 
 def build(work):
-    """Run the stock flow to its final stage, in work; return the results and reports folders."""
+    """Run the stock flow to its final stage in work; return its results, reports and logs folders."""
     flow_home, env = flow_environment(work)
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={INPUTS / 'config.mk'}",
                f"WORK_HOME={work}", f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={CORES}", "finish"]
