@@ -46,11 +46,13 @@ def key(deck):
     text = deck.read_text()
     digest = hashlib.sha256()
 
+    # contents in reading order, whatever the paths
+    for path in files[1:]:
+        digest.update(path.read_bytes())
+
     # longest paths first, as an included file may lie inside the deck's folder
     for path in sorted(files[1:], key=lambda path: len(str(path)), reverse=True):
-        content = path.read_bytes()
-        text = text.replace(str(path), hashlib.sha256(content).hexdigest())
-        digest.update(content)
+        text = text.replace(str(path), hashlib.sha256(path.read_bytes()).hexdigest())
     text = text.replace(str(deck.parent), "@")
     spiceinit = deck.parent / ".spiceinit"
     if spiceinit.is_file():

@@ -117,7 +117,9 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         "* around the pads' ESD diodes. At 100 pA it takes under three, five times faster.",
         "* Gear integration and a 5 ps largest step, because with 10 ps steps the Newton",
         "* iterations of some npn13G2 collapsed the time step at random instants.",
-        ".option abstol=1e-10 method=gear",
+        "* With the extracted pi at slow the operating point failed with VDD at zero, every",
+        "* stepping method included. 1 Tohm from every node to ground lets it converge.",
+        ".option abstol=1e-10 method=gear rshunt=1e12",
         "",
 
         ".control",

@@ -48,6 +48,18 @@ def test_same_deck_in_two_folders_has_one_key(tmp_path, steps):
     assert store.key(first / "step.sp") != store.key(third / "step.sp")
 
 
+def test_key_does_not_hang_on_the_lengths_of_the_paths(tmp_path, steps):
+    shared = tmp_path / "library" / "shared_models.spice"
+    shared.parent.mkdir()
+    shared.write_text("* shared\n.param unit=1\n")
+    decks = []
+    for name in ("f", "a_folder_name_longer_than_the_library_path"):
+        folder, text = bench_folder(tmp_path, name)
+        (folder / "step.sp").write_text(text.replace("* RC step\n", f"* RC step\n.include {shared}\n"))
+        decks.append(folder / "step.sp")
+    assert store.key(decks[0]) == store.key(decks[1])
+
+
 def test_second_bench_copies_the_stored_run(tmp_path, steps):
     first, text = bench_folder(tmp_path, "first")
     run = extract.finish(extract.start(first, "step", text), first, "step")
