@@ -1,0 +1,311 @@
+Sampler offset after trim: front end and four samplers, trimmed under CAL, residual with CAL off
+
+.include $ROOT/spice/sampler.spice
+
+* CAL, the four trim codes and the test voltage added at each sampler's input, set by the control block
+.param cal=1 code_d0=16 code_d1=16 code_e0=16 code_e1=16
+.param test_d0=0 test_d1=0 test_e0=0 test_e1=0
+
+* supplies
+* The supply nodes are not named vcc or vdd: below an OSDI device ngspice reads such a node
+* as the corner parameter of that name and leaves it unconnected.
+VVCC VCC_BENCH 0 {vcc}
+VVDD VDD_BENCH 0 {vdd}
+
+* bias cell, as in the lane
+XBIAS VBN VCC_BENCH VDD_BENCH 0 bias
+
+* far-end driver at rest, 50 ohm a side, AC coupled into the pads
+VLINEP LINEP_SRC 0 0
+VLINEN LINEN_SRC 0 0
+RLINEP LINEP_SRC LINEP 50
+RLINEN LINEN_SRC LINEN 50
+CACP LINEP RXP 100n
+CACN LINEN RXN 100n
+
+* pads, termination and both CTLE stages at the lane's peaking code 3
+VCAL CAL 0 {cal*vdd}
+XPADP RXP VCC_BENCH 0 rx_pad
+XPADN RXN VCC_BENCH 0 rx_pad
+XTERM RXP RXN VTERM VCC_BENCH 0 rx_term
+XCTLE1 RXP RXN CTP CTN VDD_BENCH CAL VTERM VBN VCC_BENCH VDD_BENCH 0 ctle1
+XCTLE2 CTP CTN SP SN VDD_BENCH VBN VCC_BENCH VDD_BENCH 0 ctle2
+CWIRESP SP 0 60f
+CWIRESN SN 0 60f
+
+* 5 GHz data and edge clocks as the interpolators deliver them, 490 mVppd about VCC - 0.61 V
+* behind 100 ohm, into the two clock buffers, the edge clock 50 ps later
+VDPIP DPIP_SRC 0 sin({vcc-0.61} 0.122 5g 0 0 90)
+VDPIN DPIN_SRC 0 sin({vcc-0.61} -0.122 5g 0 0 90)
+VEPIP EPIP_SRC 0 sin({vcc-0.61} 0.122 5g 50p 0 90)
+VEPIN EPIN_SRC 0 sin({vcc-0.61} -0.122 5g 50p 0 90)
+RDPIP DPIP_SRC DPIP 100
+RDPIN DPIN_SRC DPIN 100
+REPIP EPIP_SRC EPIP 100
+REPIN EPIN_SRC EPIN 100
+XBUFDATA DPIP DPIN DCKP DCKN VBN VCC_BENCH 0 clk_buf
+XBUFEDGE EPIP EPIN ECKP ECKN VBN VCC_BENCH 0 clk_buf
+CWIREDCKP DCKP 0 50f
+CWIREDCKN DCKN 0 50f
+CWIREECKP ECKP 0 30f
+CWIREECKN ECKN 0 30f
+
+* test voltage in series with each sampler's input, half on each side, zero while trimming
+VTESTD0P D0P SP {test_d0/2}
+VTESTD0N SN D0N {test_d0/2}
+VTESTD1P D1P SP {test_d1/2}
+VTESTD1N SN D1N {test_d1/2}
+VTESTE0P E0P SP {test_e0/2}
+VTESTE0N SN E0N {test_e0/2}
+VTESTE1P E1P SP {test_e1/2}
+VTESTE1N SN E1N {test_e1/2}
+
+* trim codes as the logic drives them, offset binary, bit 4 first
+VTRIMD04 TD04 0 {vdd*floor(code_d0/16)}
+VTRIMD03 TD03 0 {vdd*(floor(code_d0/8)-2*floor(code_d0/16))}
+VTRIMD02 TD02 0 {vdd*(floor(code_d0/4)-2*floor(code_d0/8))}
+VTRIMD01 TD01 0 {vdd*(floor(code_d0/2)-2*floor(code_d0/4))}
+VTRIMD00 TD00 0 {vdd*(code_d0-2*floor(code_d0/2))}
+VTRIMD14 TD14 0 {vdd*floor(code_d1/16)}
+VTRIMD13 TD13 0 {vdd*(floor(code_d1/8)-2*floor(code_d1/16))}
+VTRIMD12 TD12 0 {vdd*(floor(code_d1/4)-2*floor(code_d1/8))}
+VTRIMD11 TD11 0 {vdd*(floor(code_d1/2)-2*floor(code_d1/4))}
+VTRIMD10 TD10 0 {vdd*(code_d1-2*floor(code_d1/2))}
+VTRIME04 TE04 0 {vdd*floor(code_e0/16)}
+VTRIME03 TE03 0 {vdd*(floor(code_e0/8)-2*floor(code_e0/16))}
+VTRIME02 TE02 0 {vdd*(floor(code_e0/4)-2*floor(code_e0/8))}
+VTRIME01 TE01 0 {vdd*(floor(code_e0/2)-2*floor(code_e0/4))}
+VTRIME00 TE00 0 {vdd*(code_e0-2*floor(code_e0/2))}
+VTRIME14 TE14 0 {vdd*floor(code_e1/16)}
+VTRIME13 TE13 0 {vdd*(floor(code_e1/8)-2*floor(code_e1/16))}
+VTRIME12 TE12 0 {vdd*(floor(code_e1/4)-2*floor(code_e1/8))}
+VTRIME11 TE11 0 {vdd*(floor(code_e1/2)-2*floor(code_e1/4))}
+VTRIME10 TE10 0 {vdd*(code_e1-2*floor(code_e1/2))}
+
+* samplers, D1 and E1 on the inverted clocks
+XSAMPD0 D0P D0N DCKP DCKN S0P S0N TD04 TD03 TD02 TD01 TD00 VBN VCC_BENCH VDD_BENCH 0 sampler
+XSAMPD1 D1P D1N DCKN DCKP S1P S1N TD14 TD13 TD12 TD11 TD10 VBN VCC_BENCH VDD_BENCH 0 sampler
+XSAMPE0 E0P E0N ECKP ECKN T0P T0N TE04 TE03 TE02 TE01 TE00 VBN VCC_BENCH VDD_BENCH 0 sampler
+XSAMPE1 E1P E1N ECKN ECKP T1P T1N TE14 TE13 TE12 TE11 TE10 VBN VCC_BENCH VDD_BENCH 0 sampler
+
+* sampler outputs, about 150 um to the demux row at 0.2 fF/um
+CWIRES0P S0P 0 30f
+CWIRES0N S0N 0 30f
+CWIRES1P S1P 0 30f
+CWIRES1N S1N 0 30f
+CWIRET0P T0P 0 30f
+CWIRET0N T0N 0 30f
+CWIRET1P T1P 0 30f
+CWIRET1N T1N 0 30f
+
+* The latches that hold while the clocks are high start from one state, as in bench frontend.
+.nodeset v(xsampd0.mp)={vcc} v(xsampd0.mn)={vcc-0.3} v(xsampe0.mp)={vcc} v(xsampe0.mn)={vcc-0.3}
+.nodeset v(s1p)={vcc} v(s1n)={vcc-0.3} v(t1p)={vcc} v(t1n)={vcc-0.3}
+
+.option abstol=1e-10 method=gear
+
+.control
+set num_threads=1
+save v(vdd_bench) v(dckp) v(dckn) v(eckp) v(eckn) v(s0p) v(s0n) v(s1p) v(s1n) v(t0p) v(t0n) v(t1p) v(t1n)
+
+* One transient under CAL carries the whole trim, and one with CAL off the whole search, each
+* paused every 600 ps to read the decisions and set the next codes or test voltages. A run is one
+* mismatch sample, and pausing keeps its state, so no operating point is solved again per step.
+stop when time > 1n
+tran 1p 26n 0 5p
+let vddv = v(vdd_bench)[0]
+
+* capture edges of D0, D1, E0 and E1, as phases of the 200 ps clock period
+meas tran capture_d0 when v(dckp)=v(dckn) rise=2
+meas tran capture_d1 when v(dckp)=v(dckn) fall=2
+meas tran capture_e0 when v(eckp)=v(eckn) rise=2
+meas tran capture_e1 when v(eckp)=v(eckn) fall=2
+let captures = vector(4)
+let captures[0] = capture_d0
+let captures[1] = capture_d1
+let captures[2] = capture_e0
+let captures[3] = capture_e1
+
+* Each window starts on a multiple of the period. A sampler's decision is read 80 ps after its first
+* capture edge at least 300 ps into the window, when the slave shows it. A code step through the
+* sign bit rings at the master for about 400 ps, so an earlier edge can still see the old code.
+let phases = captures - 200p*floor(captures/200p)
+let reads = phases + 200p*ceil((300p - phases)/200p) + 80p
+* Vectors belong to their transient's plot, so what the second transient needs is kept in variables.
+let r0 = reads[0]
+let r1 = reads[1]
+let r2 = reads[2]
+let r3 = reads[3]
+set read0 = $&r0
+set read1 = $&r1
+set read2 = $&r2
+set read3 = $&r3
+echo "offset_reads $read0 $read1 $read2 $read3"
+
+* trim walk of the logic, D0, D1, E0, E1 side by side
+let code = 0*vector(4) + 16
+let walking = 0*vector(4) + 1
+let stepped = 0*vector(4)
+let lastup = 0*vector(4)
+let reversals = 0*vector(4)
+let railed = 0*vector(4)
+let y = 0*vector(4)
+let n = 0
+while vecmax(walking) > 0
+  if n ge 40
+    echo "offset_trim_unfinished"
+    break
+  end
+  let start = 1n + n*600p
+  let until = start + 600p
+  delete all
+  stop when time > $&until
+  resume
+
+  * decisions
+  let instant = start + $read0
+  meas tran qp find v(s0p) at=$&instant
+  meas tran qn find v(s0n) at=$&instant
+  let y[0] = qp - qn
+  let instant = start + $read1
+  meas tran qp find v(s1p) at=$&instant
+  meas tran qn find v(s1n) at=$&instant
+  let y[1] = qp - qn
+  let instant = start + $read2
+  meas tran qp find v(t0p) at=$&instant
+  meas tran qn find v(t0n) at=$&instant
+  let y[2] = qp - qn
+  let instant = start + $read3
+  meas tran qp find v(t1p) at=$&instant
+  meas tran qn find v(t1n) at=$&instant
+  let y[3] = qp - qn
+  let c0 = code[0]
+  let c1 = code[1]
+  let c2 = code[2]
+  let c3 = code[3]
+  let y0 = y[0]
+  let y1 = y[1]
+  let y2 = y[2]
+  let y3 = y[3]
+  echo "offset_trim $&n $&c0 $&y0 $&c1 $&y1 $&c2 $&y2 $&c3 $&y3"
+
+  * one code step towards balance, done after three reversals, failed at a rail
+  foreach k 0 1 2 3
+    if walking[$k] > 0
+      let up = y[$k] gt 0
+      let reversal = stepped[$k]*abs(lastup[$k] - up)
+      if up
+        if code[$k] ge 31
+          let railed[$k] = 1
+          let walking[$k] = 0
+        else
+          let code[$k] = code[$k] + 1
+        end
+      else
+        if code[$k] le 0
+          let railed[$k] = 1
+          let walking[$k] = 0
+        else
+          let code[$k] = code[$k] - 1
+        end
+      end
+      let stepped[$k] = 1
+      let lastup[$k] = up
+      if reversal gt 0
+        let reversals[$k] = reversals[$k] + 1
+        if reversals[$k] ge 3
+          let walking[$k] = 0
+        end
+      end
+    end
+  end
+
+  * trim pins
+  let k = 0
+  foreach s d0 d1 e0 e1
+    let held = code[k]
+    foreach b 4 3 2 1 0
+      let level = vddv*(floor(held/2^$b) - 2*floor(held/2^($b+1)))
+      alter vtrim$s$b dc = $&level
+    end
+    let k = k + 1
+  end
+  let n = n + 1
+end
+let c0 = code[0]
+let c1 = code[1]
+let c2 = code[2]
+let c3 = code[3]
+let f0 = railed[0]
+let f1 = railed[1]
+let f2 = railed[2]
+let f3 = railed[3]
+echo "offset_codes $&c0 $&c1 $&c2 $&c3"
+echo "offset_railed $&f0 $&f1 $&f2 $&f3"
+
+* residual with CAL off and the codes held, from a new operating point: a bisection of the test
+* voltage at each sampler's input between -64 and +64 mV, 10 steps to 0.125 mV
+alter vcal dc = 0
+delete all
+stop when time > 1n
+tran 1p 7.5n 0 5p
+let y = 0*vector(4)
+let low = 0*vector(4) - 64m
+let high = 0*vector(4) + 64m
+let n = 0
+while n lt 10
+  let test = (low + high)/2
+  let k = 0
+  foreach s d0 d1 e0 e1
+    let half = test[k]/2
+    foreach side p n
+      alter vtest$s$side dc = $&half
+    end
+    let k = k + 1
+  end
+  let start = 1n + n*600p
+  let until = start + 600p
+  delete all
+  stop when time > $&until
+  resume
+
+  let instant = start + $read0
+  meas tran qp find v(s0p) at=$&instant
+  meas tran qn find v(s0n) at=$&instant
+  let y[0] = qp - qn
+  let instant = start + $read1
+  meas tran qp find v(s1p) at=$&instant
+  meas tran qn find v(s1n) at=$&instant
+  let y[1] = qp - qn
+  let instant = start + $read2
+  meas tran qp find v(t0p) at=$&instant
+  meas tran qn find v(t0n) at=$&instant
+  let y[2] = qp - qn
+  let instant = start + $read3
+  meas tran qp find v(t1p) at=$&instant
+  meas tran qn find v(t1n) at=$&instant
+  let y[3] = qp - qn
+  let v0 = test[0]
+  let v1 = test[1]
+  let v2 = test[2]
+  let v3 = test[3]
+  let y0 = y[0]
+  let y1 = y[1]
+  let y2 = y[2]
+  let y3 = y[3]
+  echo "offset_search $&n $&v0 $&y0 $&v1 $&y1 $&v2 $&y2 $&v3 $&y3"
+
+  * a one keeps the flip below the test voltage
+  foreach k 0 1 2 3
+    if y[$k] > 0
+      let high[$k] = test[$k]
+    else
+      let low[$k] = test[$k]
+    end
+  end
+  let n = n + 1
+end
+rusage time
+.endc
+
+.end

@@ -1,0 +1,220 @@
+"""Trim codes and residual offsets of the four samplers from the log of bench offset."""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+SAMPLERS = ("d0", "d1", "e0", "e1")
+
+# the logic's trim loop
+START_CODE = 16
+LAST_CODE = 31
+REVERSALS = 3
+
+# the deck's bisection of the test voltage
+SPAN_VOLTS = 0.064
+SEARCH_STEPS = 10
+
+# a decision read from the slave smaller than this has not resolved
+RESOLVED_VOLTS = 0.05
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class OffsetError(ValueError):
+    pass
+
+
+def _numbers(words, line):
+    try:
+        return [float(word) for word in words]
+    except ValueError:
+        raise OffsetError(f"not a number in: {line}") from None
+
+
+def read_log(text):
+    """The trim windows, final codes, rails and search windows that the deck echoed.
+
+    Each window is (index, [(code or test voltage, decision volts) for D0, D1, E0, E1]).
+    """
+    trim, search, codes, railed = [], [], None, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("offset_"):
+            continue
+        kind = words[0]
+        if kind in ("offset_trim", "offset_search"):
+            if len(words) != 10:
+                raise OffsetError(f"a window needs an index and four pairs: {line}")
+            values = _numbers(words[1:], line)
+            pairs = [(values[1 + 2 * k], values[2 + 2 * k]) for k in range(4)]
+            (trim if kind == "offset_trim" else search).append((int(values[0]), pairs))
+        elif kind in ("offset_codes", "offset_railed"):
+            if len(words) != 5:
+                raise OffsetError(f"four values expected: {line}")
+            values = [int(value) for value in _numbers(words[1:], line)]
+            if kind == "offset_codes":
+                codes = values
+            else:
+                railed = values
+        elif kind == "offset_trim_unfinished":
+            raise OffsetError("the trim walks did not end within the deck's 40 windows")
+    if not trim:
+        raise OffsetError("the log holds no trim window")
+    if codes is None or railed is None:
+        raise OffsetError("the log holds no final codes")
+    if len(search) != SEARCH_STEPS:
+        raise OffsetError(f"the log holds {len(search)} search windows, not {SEARCH_STEPS}")
+    for windows in (trim, search):
+        if [index for index, _ in windows] != list(range(len(windows))):
+            raise OffsetError("windows are missing or out of order")
+    return trim, codes, railed, search
+
+
+def _decision(volts):
+    if abs(volts) < RESOLVED_VOLTS:
+        raise OffsetError(f"a decision of {volts * 1000:.1f} mV has not resolved")
+    return volts > 0
+
+
+class TrimLoop:
+    """One sampler's trim loop as the logic runs it, one decision a step."""
+
+    def __init__(self, code=START_CODE):
+        self.code = code
+        self.stepped = False
+        self.last_up = False
+        self.reversals = 0
+        self.done = False
+        self.failed = False
+
+    @property
+    def walking(self):
+        return not (self.done or self.failed)
+
+    def decide(self, ones):
+        """Step on a decision: ones is True when the sampler read more ones than zeros."""
+        if not self.walking:
+            return
+        reversal = self.stepped and self.last_up != ones
+        if ones:
+            if self.code == LAST_CODE:
+                self.failed = True
+            else:
+                self.code += 1
+        else:
+            if self.code == 0:
+                self.failed = True
+            else:
+                self.code -= 1
+        self.stepped = True
+        self.last_up = ones
+        if reversal:
+            self.reversals += 1
+            if self.reversals == REVERSALS:
+                self.done = True
+
+
+def walk(decide, code=START_CODE, limit=64):
+    """Codes visited and the loop at its end, for a sampler that decides decide(code)."""
+    loop, visited = TrimLoop(code), []
+    while loop.walking:
+        if len(visited) == limit:
+            raise OffsetError(f"the walk did not end in {limit} steps")
+        visited.append(loop.code)
+        loop.decide(decide(loop.code))
+    return visited, loop
+
+
+def replay_trim(trim, codes, railed):
+    """Check each sampler's walk in the log against the logic's rule; returns the final loops."""
+    loops = [TrimLoop() for _ in SAMPLERS]
+    for index, pairs in trim:
+        for name, loop, (code, volts) in zip(SAMPLERS, loops, pairs):
+            if int(code) != loop.code:
+                raise OffsetError(f"window {index}: {name} held code {int(code)} where the rule gives {loop.code}")
+            ones = _decision(volts)
+            loop.decide(ones)
+    for name, loop, code, rail in zip(SAMPLERS, loops, codes, railed):
+        if loop.walking:
+            raise OffsetError(f"{name}'s walk had not ended when the deck stopped it")
+        if code != loop.code or bool(rail) != loop.failed:
+            raise OffsetError(f"{name} ended at code {code}, rail {rail}, where the rule gives {loop.code}, {int(loop.failed)}")
+    return loops
+
+
+def replay_search(search, span=SPAN_VOLTS):
+    """Each sampler's flip point, in volts of test voltage, from the bisection in the log.
+
+    The sampler reads ones above the flip point. A flip point that the search could not bracket
+    inside the span fails.
+    """
+    low, high = [-span] * 4, [span] * 4
+    for index, pairs in search:
+        for k, (test, volts) in enumerate(pairs):
+            middle = (low[k] + high[k]) / 2
+            if abs(test - middle) > 1e-6 * span:
+                raise OffsetError(f"search window {index}: {SAMPLERS[k]} tried {test:g} V where the bisection gives {middle:g} V")
+            if _decision(volts):
+                high[k] = middle
+            else:
+                low[k] = middle
+    flips = []
+    for k in range(4):
+        if low[k] <= -span or high[k] >= span:
+            raise OffsetError(f"{SAMPLERS[k]}'s decision does not flip inside +-{span * 1000:g} mV")
+        flips.append((low[k] + high[k]) / 2)
+    return flips
+
+
+def worst(residuals):
+    """The residual of largest magnitude, with its sign."""
+    if not residuals:
+        raise OffsetError("no residual to pick from")
+    return max(residuals, key=abs)
+
+
+def figures(text):
+    """Figures of one run of bench offset, from its log."""
+    trim, codes, railed, search = read_log(text)
+    loops = replay_trim(trim, codes, railed)
+
+    # The chain behaves as if it added the offset to the input, so the decision flips where the test voltage cancels it.
+    offsets_mv = [-1000 * flip for flip in replay_search(search)]
+    values = {"residual_mv": abs(worst(offsets_mv))}
+    for name, loop, offset in zip(SAMPLERS, loops, offsets_mv):
+        values[f"residual_{name}_mv"] = offset
+        values[f"code_{name}"] = loop.code
+    values["trim_windows"] = len(trim)
+    values["trim_rails"] = sum(loop.failed for loop in loops)
+    times = re.findall(rf"Total analysis time \(seconds\) = ({NUMBER})", text)
+    if times:
+        values["ngspice_analysis_s"] = float(times[-1])
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("log", nargs="?", help="default: run.log in $SIGNOFF_DIR")
+    arguments = parser.parse_args(argv)
+    log = arguments.log
+    if log is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            print("rxlane.offset: give a log or set SIGNOFF_DIR", file=sys.stderr)
+            return 1
+        log = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    try:
+        text = pathlib.Path(log).read_text(errors="replace")
+        values = figures(text)
+    except (OSError, OffsetError) as error:
+        print(f"rxlane.offset: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+import pathlib
+
+import pytest
+
+from rxlane import offset
+
+CASES = pathlib.Path(__file__).parent / "cases" / "offset"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+# known.log: D0 reads ones up to code 18, D1 up to 13, E0 up to 16 and E1 up to 20 under CAL, and with
+# CAL off their decisions flip at test voltages of +3.3, -7.1, +0.4 and -11.6 mV.
+def test_known_codes():
+    values = offset.figures(read("known.log"))
+    assert [values[f"code_{name}"] for name in offset.SAMPLERS] == [18, 14, 16, 20]
+    assert values["trim_windows"] == 8
+    assert values["trim_rails"] == 0
+
+
+def test_known_residuals_and_sign():
+    values = offset.figures(read("known.log"))
+    expected = {"d0": -3.3, "d1": 7.1, "e0": -0.4, "e1": 11.6}
+
+    # the bisection ends on a 0.125 mV bracket
+    for name, millivolts in expected.items():
+        assert values[f"residual_{name}_mv"] == pytest.approx(millivolts, abs=0.0625)
+    assert values["residual_mv"] == pytest.approx(11.6, abs=0.0625)
+
+
+def test_positive_offset_reads_ones_at_rest():
+    # D1's decision flips below zero, so it reads ones with nothing applied
+    values = offset.figures(read("known.log"))
+    assert values["residual_d1_mv"] > 0
+    assert values["residual_d0_mv"] < 0
+
+
+def test_worst_in_both_orders():
+    forward = offset.figures(read("known.log"))
+    swapped = offset.figures(read("known_swapped.log"))
+    assert forward["residual_mv"] == pytest.approx(swapped["residual_mv"])
+    assert swapped["residual_d0_mv"] == pytest.approx(-11.6, abs=0.0625)
+    assert [swapped[f"code_{name}"] for name in offset.SAMPLERS] == [20, 16, 14, 18]
+    assert offset.worst([3.0, -11.6, 7.1]) == -11.6
+    assert offset.worst([7.1, -11.6, 3.0][::-1]) == -11.6
+    assert offset.worst([-2.0, 5.0]) == 5.0
+    assert offset.worst([5.0, -2.0]) == 5.0
+
+
+def test_walk_as_the_logic():
+    # ones up to code 18: up to 19, then three reversals between 18 and 19, ending on 18
+    visited, loop = offset.walk(lambda code: code <= 18)
+    assert visited == [16, 17, 18, 19, 18, 19]
+    assert loop.code == 18 and loop.done and not loop.failed
+
+    # zeros from code 14 down: ends on 14, one above the last one
+    visited, loop = offset.walk(lambda code: code <= 13)
+    assert visited == [16, 15, 14, 13, 14, 13]
+    assert loop.code == 14
+
+
+def test_walk_fails_at_a_rail():
+    visited, loop = offset.walk(lambda code: True)
+    assert visited == list(range(16, 32))
+    assert loop.failed and loop.code == 31
+    visited, loop = offset.walk(lambda code: False)
+    assert loop.failed and loop.code == 0
+
+
+def test_rail_is_counted():
+    values = offset.figures(read("railed.log"))
+    assert values["trim_rails"] == 1
+    assert values["code_d0"] == 31
+
+
+def test_unbracketed_search_fails():
+    with pytest.raises(offset.OffsetError, match="does not flip"):
+        offset.figures(read("unbracketed.log"))
+
+
+def test_walk_off_the_rule_fails():
+    text = read("known.log").replace("offset_trim 2 18 0.31", "offset_trim 2 19 0.31")
+    with pytest.raises(offset.OffsetError, match="rule gives"):
+        offset.figures(text)
+
+
+def test_search_off_the_bisection_fails():
+    text = read("known.log").replace("offset_search 1 0.032 0.3", "offset_search 1 0.016 0.3")
+    with pytest.raises(offset.OffsetError, match="bisection"):
+        offset.figures(text)
+
+
+def test_unresolved_decision_fails():
+    text = read("known.log").replace("offset_search 9 0.003375 0.3", "offset_search 9 0.003375 0.01")
+    with pytest.raises(offset.OffsetError, match="not resolved"):
+        offset.figures(text)
+
+
+def test_garbled_log_fails():
+    with pytest.raises(offset.OffsetError):
+        offset.figures(read("garbled.log"))
+    text = read("known.log")
+    with pytest.raises(offset.OffsetError, match="not a number"):
+        offset.figures(text.replace("offset_trim 3 19 -0.3", "offset_trim 3 19 nan?"))
+    with pytest.raises(offset.OffsetError, match="search windows"):
+        offset.figures(text.replace("offset_search 9", "offset_serch 9"))
+    with pytest.raises(offset.OffsetError, match="final codes"):
+        offset.figures(text.replace("offset_codes", "codes"))
+    with pytest.raises(offset.OffsetError, match="no trim window"):
+        offset.figures("")
+
+
+def test_unfinished_walk_fails():
+    text = read("known.log").replace("offset_codes", "offset_trim_unfinished\noffset_codes")
+    with pytest.raises(offset.OffsetError, match="did not end"):
+        offset.figures(text)
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    assert offset.main([str(tmp_path / "run.log")]) == 1
+    assert "rxlane.offset" in capsys.readouterr().err
+
+
+def test_main_prints_figures(capsys):
+    assert offset.main([str(CASES / "known.log")]) == 0
+    printed = capsys.readouterr().out
+    assert "residual_mv = 11.5625" in printed
+    assert "code_e1 = 20" in printed
