@@ -108,11 +108,11 @@ CWIRET1N T1N 0 30f
 set num_threads=1
 save v(vdd_bench) v(dckp) v(dckn) v(eckp) v(eckn) v(s0p) v(s0n) v(s1p) v(s1n) v(t0p) v(t0n) v(t1p) v(t1n)
 
-* One transient under CAL carries the whole trim, and one with CAL off the whole search, each
-* paused every 600 ps to read the decisions and set the next codes or test voltages. A run is one
-* mismatch sample, and pausing keeps its state, so no operating point is solved again per step.
+* One transient carries the whole trim under CAL and then the search with CAL off, paused every
+* 600 ps to read the decisions and set the next codes or test voltages. A second operating point at
+* the trimmed codes failed to converge in two of ten samples at slow, and pausing needs none.
 stop when time > 1n
-tran 1p 26n 0 5p
+tran 1p 35n 0 5p
 let vddv = v(vdd_bench)[0]
 
 * capture edges of D0, D1, E0 and E1, as phases of the 200 ps clock period
@@ -131,16 +131,11 @@ let captures[3] = capture_e1
 * sign bit rings at the master for about 400 ps, so an earlier edge can still see the old code.
 let phases = captures - 200p*floor(captures/200p)
 let reads = phases + 200p*ceil((300p - phases)/200p) + 80p
-* Vectors belong to their transient's plot, so what the second transient needs is kept in variables.
 let r0 = reads[0]
 let r1 = reads[1]
 let r2 = reads[2]
 let r3 = reads[3]
-set read0 = $&r0
-set read1 = $&r1
-set read2 = $&r2
-set read3 = $&r3
-echo "offset_reads $read0 $read1 $read2 $read3"
+echo "offset_reads $&r0 $&r1 $&r2 $&r3"
 
 * trim walk of the logic, D0, D1, E0, E1 side by side
 let code = 0*vector(4) + 16
@@ -163,19 +158,19 @@ while vecmax(walking) > 0
   resume
 
   * decisions
-  let instant = start + $read0
+  let instant = start + r0
   meas tran qp find v(s0p) at=$&instant
   meas tran qn find v(s0n) at=$&instant
   let y[0] = qp - qn
-  let instant = start + $read1
+  let instant = start + r1
   meas tran qp find v(s1p) at=$&instant
   meas tran qn find v(s1n) at=$&instant
   let y[1] = qp - qn
-  let instant = start + $read2
+  let instant = start + r2
   meas tran qp find v(t0p) at=$&instant
   meas tran qn find v(t0n) at=$&instant
   let y[2] = qp - qn
-  let instant = start + $read3
+  let instant = start + r3
   meas tran qp find v(t1p) at=$&instant
   meas tran qn find v(t1n) at=$&instant
   let y[3] = qp - qn
@@ -243,12 +238,10 @@ let f3 = railed[3]
 echo "offset_codes $&c0 $&c1 $&c2 $&c3"
 echo "offset_railed $&f0 $&f1 $&f2 $&f3"
 
-* residual with CAL off and the codes held, from a new operating point: a bisection of the test
-* voltage at each sampler's input between -64 and +64 mV, 10 steps to 0.125 mV
+* residual with CAL off and the codes held, 2 ns after CAL falls, when ctle1 has settled on its main
+* pair: a bisection of the test voltage at each sampler's input between -64 and +64 mV, 10 steps to 0.125 mV
 alter vcal dc = 0
-delete all
-stop when time > 1n
-tran 1p 7.5n 0 5p
+let first = 1n + n*600p + 2n
 let y = 0*vector(4)
 let low = 0*vector(4) - 64m
 let high = 0*vector(4) + 64m
@@ -263,25 +256,25 @@ while n lt 10
     end
     let k = k + 1
   end
-  let start = 1n + n*600p
+  let start = first + n*600p
   let until = start + 600p
   delete all
   stop when time > $&until
   resume
 
-  let instant = start + $read0
+  let instant = start + r0
   meas tran qp find v(s0p) at=$&instant
   meas tran qn find v(s0n) at=$&instant
   let y[0] = qp - qn
-  let instant = start + $read1
+  let instant = start + r1
   meas tran qp find v(s1p) at=$&instant
   meas tran qn find v(s1n) at=$&instant
   let y[1] = qp - qn
-  let instant = start + $read2
+  let instant = start + r2
   meas tran qp find v(t0p) at=$&instant
   meas tran qn find v(t0n) at=$&instant
   let y[2] = qp - qn
-  let instant = start + $read3
+  let instant = start + r3
   meas tran qp find v(t1p) at=$&instant
   meas tran qn find v(t1n) at=$&instant
   let y[3] = qp - qn
