@@ -2,9 +2,10 @@ Sampler offset after trim: front end and four samplers, trimmed under CAL, resid
 
 .include $ROOT/spice/sampler.spice
 
-* CAL, the four trim codes and the test voltage added at each sampler's input, set by the control block
+* CAL, the four trim codes and the test voltage on the sampler bus for the operating point, which the
+* control block then changes on the sources themselves
 .param cal=1 code_d0=16 code_d1=16 code_e0=16 code_e1=16
-.param test_d0=0 test_d1=0 test_e0=0 test_e1=0
+.param test=0
 
 * supplies
 * The supply nodes are not named vcc or vdd: below an OSDI device ngspice reads such a node
@@ -30,15 +31,16 @@ XPADN RXN VCC_BENCH 0 rx_pad
 XTERM RXP RXN VTERM VCC_BENCH 0 rx_term
 XCTLE1 RXP RXN CTP CTN VDD_BENCH CAL VTERM VBN VCC_BENCH VDD_BENCH 0 ctle1
 XCTLE2 CTP CTN SP SN VDD_BENCH VBN VCC_BENCH VDD_BENCH 0 ctle2
-CWIRESP SP 0 60f
-CWIRESN SN 0 60f
 
 * 5 GHz data and edge clocks as the interpolators deliver them, 490 mVppd about VCC - 0.61 V
 * behind 100 ohm, into the two clock buffers, the edge clock 50 ps later
-VDPIP DPIP_SRC 0 sin({vcc-0.61} 0.122 5g 0 0 90)
-VDPIN DPIN_SRC 0 sin({vcc-0.61} -0.122 5g 0 0 90)
-VEPIP EPIP_SRC 0 sin({vcc-0.61} 0.122 5g 50p 0 90)
-VEPIN EPIN_SRC 0 sin({vcc-0.61} -0.122 5g 50p 0 90)
+* Each side rests at its midpoint through the operating point, so every clock pair starts balanced
+* and no latch has two states to choose from. With the clocks held at their peaks the operating point
+* failed to converge at slow for some mismatch samples.
+VDPIP DPIP_SRC 0 sin({vcc-0.61} 0.122 5g)
+VDPIN DPIN_SRC 0 sin({vcc-0.61} -0.122 5g)
+VEPIP EPIP_SRC 0 sin({vcc-0.61} 0.122 5g 50p)
+VEPIN EPIN_SRC 0 sin({vcc-0.61} -0.122 5g 50p)
 RDPIP DPIP_SRC DPIP 100
 RDPIN DPIN_SRC DPIN 100
 REPIP EPIP_SRC EPIP 100
@@ -50,15 +52,9 @@ CWIREDCKN DCKN 0 50f
 CWIREECKP ECKP 0 30f
 CWIREECKN ECKN 0 30f
 
-* test voltage in series with each sampler's input, half on each side, zero while trimming
-VTESTD0P D0P SP {test_d0/2}
-VTESTD0N SN D0N {test_d0/2}
-VTESTD1P D1P SP {test_d1/2}
-VTESTD1N SN D1N {test_d1/2}
-VTESTE0P E0P SP {test_e0/2}
-VTESTE0N SN E0N {test_e0/2}
-VTESTE1P E1P SP {test_e1/2}
-VTESTE1N SN E1N {test_e1/2}
+* test voltage in series between ctle2 and the sampler bus, half on each side, zero while trimming
+VTESTP BUSP SP {test/2}
+VTESTN SN BUSN {test/2}
 
 * trim codes as the logic drives them, offset binary, bit 4 first
 VTRIMD04 TD04 0 {vdd*floor(code_d0/16)}
@@ -82,13 +78,17 @@ VTRIME12 TE12 0 {vdd*(floor(code_e1/4)-2*floor(code_e1/8))}
 VTRIME11 TE11 0 {vdd*(floor(code_e1/2)-2*floor(code_e1/4))}
 VTRIME10 TE10 0 {vdd*(code_e1-2*floor(code_e1/2))}
 
-* samplers, D1 and E1 on the inverted clocks
-XSAMPD0 D0P D0N DCKP DCKN S0P S0N TD04 TD03 TD02 TD01 TD00 VBN VCC_BENCH VDD_BENCH 0 sampler
-XSAMPD1 D1P D1N DCKN DCKP S1P S1N TD14 TD13 TD12 TD11 TD10 VBN VCC_BENCH VDD_BENCH 0 sampler
-XSAMPE0 E0P E0N ECKP ECKN T0P T0N TE04 TE03 TE02 TE01 TE00 VBN VCC_BENCH VDD_BENCH 0 sampler
-XSAMPE1 E1P E1N ECKN ECKP T1P T1N TE14 TE13 TE12 TE11 TE10 VBN VCC_BENCH VDD_BENCH 0 sampler
+* samplers on the bus wire, D1 and E1 on the inverted clocks
+CWIREBUSP BUSP 0 60f
+CWIREBUSN BUSN 0 60f
+XSAMPD0 BUSP BUSN DCKP DCKN S0P S0N TD04 TD03 TD02 TD01 TD00 VBN VCC_BENCH VDD_BENCH 0 sampler
+XSAMPD1 BUSP BUSN DCKN DCKP S1P S1N TD14 TD13 TD12 TD11 TD10 VBN VCC_BENCH VDD_BENCH 0 sampler
+XSAMPE0 BUSP BUSN ECKP ECKN T0P T0N TE04 TE03 TE02 TE01 TE00 VBN VCC_BENCH VDD_BENCH 0 sampler
+XSAMPE1 BUSP BUSN ECKN ECKP T1P T1N TE14 TE13 TE12 TE11 TE10 VBN VCC_BENCH VDD_BENCH 0 sampler
 
 * sampler outputs, about 150 um to the demux row at 0.2 fF/um
+* The demux row itself is left out, because it sits behind the slave, which only passes on the
+* decision that the master has already made.
 CWIRES0P S0P 0 30f
 CWIRES0N S0N 0 30f
 CWIRES1P S1P 0 30f
@@ -98,10 +98,6 @@ CWIRET0N T0N 0 30f
 CWIRET1P T1P 0 30f
 CWIRET1N T1N 0 30f
 
-* The latches that hold while the clocks are high start from one state, as in bench frontend.
-.nodeset v(xsampd0.mp)={vcc} v(xsampd0.mn)={vcc-0.3} v(xsampe0.mp)={vcc} v(xsampe0.mn)={vcc-0.3}
-.nodeset v(s1p)={vcc} v(s1n)={vcc-0.3} v(t1p)={vcc} v(t1n)={vcc-0.3}
-
 .option abstol=1e-10 method=gear
 
 .control
@@ -109,10 +105,10 @@ set num_threads=1
 save v(vdd_bench) v(dckp) v(dckn) v(eckp) v(eckn) v(s0p) v(s0n) v(s1p) v(s1n) v(t0p) v(t0n) v(t1p) v(t1n)
 
 * One transient carries the whole trim under CAL and then the search with CAL off, paused every
-* 600 ps to read the decisions and set the next codes or test voltages. A second operating point at
+* 600 ps, and every 400 ps in the search, to read the decisions and set the next codes or test voltage. A second operating point at
 * the trimmed codes failed to converge in two of ten samples at slow, and pausing needs none.
 stop when time > 1n
-tran 1p 35n 0 5p
+tran 1p 43n 0 5p
 let vddv = v(vdd_bench)[0]
 
 * capture edges of D0, D1, E0 and E1, as phases of the 200 ps clock period
@@ -136,6 +132,13 @@ let r1 = reads[1]
 let r2 = reads[2]
 let r3 = reads[3]
 echo "offset_reads $&r0 $&r1 $&r2 $&r3"
+
+* A test voltage settles at the bus within some 50 ps, so the search reads the first edge 100 ps in.
+let quick = phases + 200p*ceil((100p - phases)/200p) + 80p
+let q0 = quick[0]
+let q1 = quick[1]
+let q2 = quick[2]
+let q3 = quick[3]
 
 * trim walk of the logic, D0, D1, E0, E1 side by side
 let code = 0*vector(4) + 16
@@ -239,61 +242,66 @@ echo "offset_codes $&c0 $&c1 $&c2 $&c3"
 echo "offset_railed $&f0 $&f1 $&f2 $&f3"
 
 * residual with CAL off and the codes held, 2 ns after CAL falls, when ctle1 has settled on its main
-* pair: a bisection of the test voltage at each sampler's input between -64 and +64 mV, 10 steps to 0.125 mV
+* pair. The test voltage is first zero, which tells on which side each flip lies, and is then bisected
+* for one sampler after another, 9 steps each from 64 mV to 0.125 mV.
 alter vcal dc = 0
 let first = 1n + n*600p + 2n
 let y = 0*vector(4)
 let low = 0*vector(4) - 64m
 let high = 0*vector(4) + 64m
 let n = 0
-while n lt 10
-  let test = (low + high)/2
-  let k = 0
-  foreach s d0 d1 e0 e1
-    let half = test[k]/2
-    foreach side p n
-      alter vtest$s$side dc = $&half
-    end
-    let k = k + 1
+while n lt 37
+  let k = floor((n - 1)/9)
+  if n eq 0
+    let test = 0
+  else
+    let test = (low[k] + high[k])/2
   end
-  let start = first + n*600p
-  let until = start + 600p
+  let half = test/2
+  alter vtestp dc = $&half
+  alter vtestn dc = $&half
+  let start = first + n*400p
+  let until = start + 400p
   delete all
   stop when time > $&until
   resume
 
-  let instant = start + r0
+  let instant = start + q0
   meas tran qp find v(s0p) at=$&instant
   meas tran qn find v(s0n) at=$&instant
   let y[0] = qp - qn
-  let instant = start + r1
+  let instant = start + q1
   meas tran qp find v(s1p) at=$&instant
   meas tran qn find v(s1n) at=$&instant
   let y[1] = qp - qn
-  let instant = start + r2
+  let instant = start + q2
   meas tran qp find v(t0p) at=$&instant
   meas tran qn find v(t0n) at=$&instant
   let y[2] = qp - qn
-  let instant = start + r3
+  let instant = start + q3
   meas tran qp find v(t1p) at=$&instant
   meas tran qn find v(t1n) at=$&instant
   let y[3] = qp - qn
-  let v0 = test[0]
-  let v1 = test[1]
-  let v2 = test[2]
-  let v3 = test[3]
   let y0 = y[0]
   let y1 = y[1]
   let y2 = y[2]
   let y3 = y[3]
-  echo "offset_search $&n $&v0 $&y0 $&v1 $&y1 $&v2 $&y2 $&v3 $&y3"
+  echo "offset_search $&n $&test $&y0 $&y1 $&y2 $&y3"
 
-  * a one keeps the flip below the test voltage
-  foreach k 0 1 2 3
-    if y[$k] > 0
-      let high[$k] = test[$k]
+  * a one puts the flip below the test voltage
+  if n eq 0
+    foreach j 0 1 2 3
+      if y[$j] > 0
+        let high[$j] = 0
+      else
+        let low[$j] = 0
+      end
+    end
+  else
+    if y[k] > 0
+      let high[k] = test
     else
-      let low[$k] = test[$k]
+      let low[k] = test
     end
   end
   let n = n + 1

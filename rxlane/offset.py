@@ -13,9 +13,10 @@ START_CODE = 16
 LAST_CODE = 31
 REVERSALS = 3
 
-# the deck's bisection of the test voltage
+# the deck's search: the test voltage at zero, then a bisection for each sampler in turn
 SPAN_VOLTS = 0.064
-SEARCH_STEPS = 10
+BISECTION_STEPS = 9
+SEARCH_WINDOWS = 1 + 4 * BISECTION_STEPS
 
 # a decision read from the slave smaller than this has not resolved
 RESOLVED_VOLTS = 0.05
@@ -37,7 +38,8 @@ def _numbers(words, line):
 def read_log(text):
     """The trim windows, final codes, rails and search windows that the deck echoed.
 
-    Each window is (index, [(code or test voltage, decision volts) for D0, D1, E0, E1]).
+    A trim window is (index, [(code, decision volts) for D0, D1, E0, E1]), and a search window
+    (index, test voltage, [decision volts for D0, D1, E0, E1]).
     """
     trim, search, codes, railed = [], [], None, None
     for line in text.splitlines():
@@ -45,12 +47,16 @@ def read_log(text):
         if not words or not words[0].startswith("offset_"):
             continue
         kind = words[0]
-        if kind in ("offset_trim", "offset_search"):
+        if kind == "offset_trim":
             if len(words) != 10:
-                raise OffsetError(f"a window needs an index and four pairs: {line}")
+                raise OffsetError(f"a trim window needs an index and four pairs: {line}")
             values = _numbers(words[1:], line)
-            pairs = [(values[1 + 2 * k], values[2 + 2 * k]) for k in range(4)]
-            (trim if kind == "offset_trim" else search).append((int(values[0]), pairs))
+            trim.append((int(values[0]), [(values[1 + 2 * k], values[2 + 2 * k]) for k in range(4)]))
+        elif kind == "offset_search":
+            if len(words) != 7:
+                raise OffsetError(f"a search window needs an index, a test voltage and four decisions: {line}")
+            values = _numbers(words[1:], line)
+            search.append((int(values[0]), values[1], values[2:]))
         elif kind in ("offset_codes", "offset_railed"):
             if len(words) != 5:
                 raise OffsetError(f"four values expected: {line}")
@@ -65,10 +71,10 @@ def read_log(text):
         raise OffsetError("the log holds no trim window")
     if codes is None or railed is None:
         raise OffsetError("the log holds no final codes")
-    if len(search) != SEARCH_STEPS:
-        raise OffsetError(f"the log holds {len(search)} search windows, not {SEARCH_STEPS}")
+    if len(search) != SEARCH_WINDOWS:
+        raise OffsetError(f"the log holds {len(search)} search windows, not {SEARCH_WINDOWS}")
     for windows in (trim, search):
-        if [index for index, _ in windows] != list(range(len(windows))):
+        if [window[0] for window in windows] != list(range(len(windows))):
             raise OffsetError("windows are missing or out of order")
     return trim, codes, railed, search
 
@@ -146,21 +152,26 @@ def replay_trim(trim, codes, railed):
 
 
 def replay_search(search, span=SPAN_VOLTS):
-    """Each sampler's flip point, in volts of test voltage, from the bisection in the log.
+    """Each sampler's flip point, in volts of test voltage on the bus, from the search in the log.
 
-    The sampler reads ones above the flip point. A flip point that the search could not bracket
+    A sampler reads ones above its flip point. A flip point that the search could not bracket
     inside the span fails.
     """
     low, high = [-span] * 4, [span] * 4
-    for index, pairs in search:
-        for k, (test, volts) in enumerate(pairs):
-            middle = (low[k] + high[k]) / 2
-            if abs(test - middle) > 1e-6 * span:
-                raise OffsetError(f"search window {index}: {SAMPLERS[k]} tried {test:g} V where the bisection gives {middle:g} V")
-            if _decision(volts):
-                high[k] = middle
+    for index, test, decisions in search:
+        if index == 0:
+            expected = 0.0
+        else:
+            k = (index - 1) // BISECTION_STEPS
+            expected = (low[k] + high[k]) / 2
+        if abs(test - expected) > 1e-6 * span:
+            raise OffsetError(f"search window {index} tried {test:g} V where the search gives {expected:g} V")
+        ones = [_decision(volts) for volts in decisions]
+        for k in range(4) if index == 0 else [k]:
+            if ones[k]:
+                high[k] = test
             else:
-                low[k] = middle
+                low[k] = test
     flips = []
     for k in range(4):
         if low[k] <= -span or high[k] >= span:

@@ -12,7 +12,7 @@ def read(name):
 
 
 # known.log: D0 reads ones up to code 18, D1 up to 13, E0 up to 16 and E1 up to 20 under CAL, and with
-# CAL off their decisions flip at test voltages of +3.3, -7.1, +0.4 and -11.6 mV.
+# CAL off their decisions flip at test voltages on the bus of +3.3, -7.1, +0.4 and -11.6 mV.
 def test_known_codes():
     values = offset.figures(read("known.log"))
     assert [values[f"code_{name}"] for name in offset.SAMPLERS] == [18, 14, 16, 20]
@@ -88,7 +88,12 @@ def test_walk_off_the_rule_fails():
 
 def test_search_off_the_bisection_fails():
     text = read("known.log").replace("offset_search 1 0.032 0.3", "offset_search 1 0.016 0.3")
-    with pytest.raises(offset.OffsetError, match="bisection"):
+    with pytest.raises(offset.OffsetError, match="search gives"):
+        offset.figures(text)
+
+    # the first window is at zero, so the side of every flip comes from one decision
+    text = read("known.log").replace("offset_search 0 0 ", "offset_search 0 0.001 ")
+    with pytest.raises(offset.OffsetError, match="search gives"):
         offset.figures(text)
 
 
