@@ -98,7 +98,9 @@ CWIRET0N T0N 0 30f
 CWIRET1P T1P 0 30f
 CWIRET1N T1N 0 30f
 
-.option abstol=1e-10 method=gear
+* A leak of 1 Tohm from every node to ground, because without it the operating point of one mismatch
+* sample in ten at slow found a singular matrix at an internal node of an rppd and did not converge.
+.option abstol=1e-10 method=gear rshunt=1e12
 
 .control
 set num_threads=1
