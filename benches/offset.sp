@@ -107,10 +107,10 @@ set num_threads=1
 save v(vdd_bench) v(dckp) v(dckn) v(eckp) v(eckn) v(s0p) v(s0n) v(s1p) v(s1n) v(t0p) v(t0n) v(t1p) v(t1n)
 
 * One transient carries the whole trim under CAL and then the search with CAL off, paused every
-* 600 ps, and every 400 ps in the search, to read the decisions and set the next codes or test voltage. A second operating point at
+* 600 ps to read the decisions and set the next codes, and twice in every 800 ps trial of the search. A second operating point at
 * the trimmed codes failed to converge in two of ten samples at slow, and pausing needs none.
 stop when time > 1n
-tran 1p 43n 0 5p
+tran 1p 80n 0 5p
 let vddv = v(vdd_bench)[0]
 
 * capture edges of D0, D1, E0 and E1, as phases of the 200 ps clock period
@@ -135,12 +135,10 @@ let r2 = reads[2]
 let r3 = reads[3]
 echo "offset_reads $&r0 $&r1 $&r2 $&r3"
 
-* A test voltage settles at the bus within some 50 ps, so the search reads the first edge 100 ps in.
-let quick = phases + 200p*ceil((100p - phases)/200p) + 80p
-let q0 = quick[0]
-let q1 = quick[1]
-let q2 = quick[2]
-let q3 = quick[3]
+* In the search a sampler's decision is read 80 ps after its first capture edge at least 300 ps
+* after the test voltage is set, because near its flip point a sampler can keep its old decision
+* for a cycle or two.
+let settled = phases + 200p*ceil((300p - phases)/200p) + 80p
 
 * trim walk of the logic, D0, D1, E0, E1 side by side
 let code = 0*vector(4) + 16
@@ -244,69 +242,69 @@ echo "offset_codes $&c0 $&c1 $&c2 $&c3"
 echo "offset_railed $&f0 $&f1 $&f2 $&f3"
 
 * residual with CAL off and the codes held, 2 ns after CAL falls, when ctle1 has settled on its main
-* pair. The test voltage is first zero, which tells on which side each flip lies, and is then bisected
-* for one sampler after another, 9 steps each from 64 mV to 0.125 mV.
+* pair. A sampler holds its last decision over a band of test voltages, so both edges of the band are
+* found: the rising edge from zeros and the falling edge from ones. Each trial first drives the bus
+* 32 mV below or above for one clock period, to set that state, and then applies the trial voltage,
+* bisected over +-32 mV in 8 steps to 0.25 mV, for one sampler and edge after another.
 alter vcal dc = 0
 let first = 1n + n*600p + 2n
-let y = 0*vector(4)
-let low = 0*vector(4) - 64m
-let high = 0*vector(4) + 64m
-let n = 0
-while n lt 37
-  let k = floor((n - 1)/9)
-  if n eq 0
-    let test = 0
-  else
-    let test = (low[k] + high[k])/2
+let low = 0
+let high = 0
+let trial = 0
+while trial lt 64
+  let k = floor(trial/16)
+  let rising = 1 - (floor(trial/8) - 2*floor(trial/16))
+  if trial - 8*floor(trial/8) eq 0
+    let low = -32m
+    let high = 32m
   end
-  let half = test/2
+  let test = (low + high)/2
+  let start = first + trial*800p
+
+  * the old state
+  let half = (1 - 2*rising)*16m
   alter vtestp dc = $&half
   alter vtestn dc = $&half
-  let start = first + n*400p
-  let until = start + 400p
+  let until = start + 200p
   delete all
   stop when time > $&until
   resume
 
-  let instant = start + q0
-  meas tran qp find v(s0p) at=$&instant
-  meas tran qn find v(s0n) at=$&instant
-  let y[0] = qp - qn
-  let instant = start + q1
-  meas tran qp find v(s1p) at=$&instant
-  meas tran qn find v(s1n) at=$&instant
-  let y[1] = qp - qn
-  let instant = start + q2
-  meas tran qp find v(t0p) at=$&instant
-  meas tran qn find v(t0n) at=$&instant
-  let y[2] = qp - qn
-  let instant = start + q3
-  meas tran qp find v(t1p) at=$&instant
-  meas tran qn find v(t1n) at=$&instant
-  let y[3] = qp - qn
-  let y0 = y[0]
-  let y1 = y[1]
-  let y2 = y[2]
-  let y3 = y[3]
-  echo "offset_search $&n $&test $&y0 $&y1 $&y2 $&y3"
-
-  * a one puts the flip below the test voltage
-  if n eq 0
-    foreach j 0 1 2 3
-      if y[$j] > 0
-        let high[$j] = 0
-      else
-        let low[$j] = 0
-      end
-    end
-  else
-    if y[k] > 0
-      let high[k] = test
-    else
-      let low[k] = test
-    end
+  * the trial
+  let half = test/2
+  alter vtestp dc = $&half
+  alter vtestn dc = $&half
+  let until = start + 800p
+  delete all
+  stop when time > $&until
+  resume
+  let instant = start + 200p + settled[k]
+  if k eq 0
+    meas tran qp find v(s0p) at=$&instant
+    meas tran qn find v(s0n) at=$&instant
   end
-  let n = n + 1
+  if k eq 1
+    meas tran qp find v(s1p) at=$&instant
+    meas tran qn find v(s1n) at=$&instant
+  end
+  if k eq 2
+    meas tran qp find v(t0p) at=$&instant
+    meas tran qn find v(t0n) at=$&instant
+  end
+  if k eq 3
+    meas tran qp find v(t1p) at=$&instant
+    meas tran qn find v(t1n) at=$&instant
+  end
+  let decision = qp - qn
+  echo "offset_search $&trial $&test $&decision"
+
+  * a one puts the edge below the trial voltage
+  if decision gt 0
+    let high = test
+  else
+    let low = test
+  end
+  let trial = trial + 1
 end
 rusage time
 .endc

@@ -13,10 +13,11 @@ START_CODE = 16
 LAST_CODE = 31
 REVERSALS = 3
 
-# the deck's search: the test voltage at zero, then a bisection for each sampler in turn
-SPAN_VOLTS = 0.064
-BISECTION_STEPS = 9
-SEARCH_WINDOWS = 1 + 4 * BISECTION_STEPS
+# the deck's search: for each sampler in turn its rising edge, then its falling edge, each a bisection
+SPAN_VOLTS = 0.032
+BISECTION_STEPS = 8
+EDGES = ("rising", "falling")
+SEARCH_WINDOWS = len(SAMPLERS) * len(EDGES) * BISECTION_STEPS
 
 # a decision read from the slave smaller than this has not resolved
 RESOLVED_VOLTS = 0.05
@@ -38,8 +39,8 @@ def _numbers(words, line):
 def read_log(text):
     """The trim windows, final codes, rails and search windows that the deck echoed.
 
-    A trim window is (index, [(code, decision volts) for D0, D1, E0, E1]), and a search window
-    (index, test voltage, [decision volts for D0, D1, E0, E1]).
+    A trim window is (index, [(code, decision volts) for D0, D1, E0, E1]), and a search trial
+    (index, test voltage, decision volts of the sampler under test).
     """
     trim, search, codes, railed = [], [], None, None
     for line in text.splitlines():
@@ -53,10 +54,10 @@ def read_log(text):
             values = _numbers(words[1:], line)
             trim.append((int(values[0]), [(values[1 + 2 * k], values[2 + 2 * k]) for k in range(4)]))
         elif kind == "offset_search":
-            if len(words) != 7:
-                raise OffsetError(f"a search window needs an index, a test voltage and four decisions: {line}")
+            if len(words) != 4:
+                raise OffsetError(f"a search trial needs an index, a test voltage and a decision: {line}")
             values = _numbers(words[1:], line)
-            search.append((int(values[0]), values[1], values[2:]))
+            search.append((int(values[0]), values[1], values[2]))
         elif kind in ("offset_codes", "offset_railed"):
             if len(words) != 5:
                 raise OffsetError(f"four values expected: {line}")
@@ -72,7 +73,7 @@ def read_log(text):
     if codes is None or railed is None:
         raise OffsetError("the log holds no final codes")
     if len(search) != SEARCH_WINDOWS:
-        raise OffsetError(f"the log holds {len(search)} search windows, not {SEARCH_WINDOWS}")
+        raise OffsetError(f"the log holds {len(search)} search trials, not {SEARCH_WINDOWS}")
     for windows in (trim, search):
         if [window[0] for window in windows] != list(range(len(windows))):
             raise OffsetError("windows are missing or out of order")
@@ -152,32 +153,30 @@ def replay_trim(trim, codes, railed):
 
 
 def replay_search(search, span=SPAN_VOLTS):
-    """Each sampler's flip point, in volts of test voltage on the bus, from the search in the log.
+    """Each sampler's (rising, falling) edges, in volts of test voltage on the bus, from the search in the log.
 
-    A sampler reads ones above its flip point. A flip point that the search could not bracket
-    inside the span fails.
+    A sampler that read zeros reads ones above its rising edge, and one that read ones reads zeros
+    below its falling edge. An edge that the search could not bracket inside the span fails.
     """
-    low, high = [-span] * 4, [span] * 4
-    for index, test, decisions in search:
-        if index == 0:
-            expected = 0.0
+    edges = [[None, None] for _ in SAMPLERS]
+    low = high = 0.0
+    for index, test, volts in search:
+        k, edge = divmod(index // BISECTION_STEPS, len(EDGES))
+        step = index % BISECTION_STEPS
+        if step == 0:
+            low, high = -span, span
+        middle = (low + high) / 2
+        if abs(test - middle) > 1e-6 * span:
+            raise OffsetError(f"search trial {index} tried {test:g} V where the bisection gives {middle:g} V")
+        if _decision(volts):
+            high = middle
         else:
-            k = (index - 1) // BISECTION_STEPS
-            expected = (low[k] + high[k]) / 2
-        if abs(test - expected) > 1e-6 * span:
-            raise OffsetError(f"search window {index} tried {test:g} V where the search gives {expected:g} V")
-        ones = [_decision(volts) for volts in decisions]
-        for k in range(4) if index == 0 else [k]:
-            if ones[k]:
-                high[k] = test
-            else:
-                low[k] = test
-    flips = []
-    for k in range(4):
-        if low[k] <= -span or high[k] >= span:
-            raise OffsetError(f"{SAMPLERS[k]}'s decision does not flip inside +-{span * 1000:g} mV")
-        flips.append((low[k] + high[k]) / 2)
-    return flips
+            low = middle
+        if step == BISECTION_STEPS - 1:
+            if low <= -span or high >= span:
+                raise OffsetError(f"{SAMPLERS[k]}'s {EDGES[edge]} edge does not lie inside +-{span * 1000:g} mV")
+            edges[k][edge] = (low + high) / 2
+    return [tuple(pair) for pair in edges]
 
 
 def worst(residuals):
@@ -192,12 +191,19 @@ def figures(text):
     trim, codes, railed, search = read_log(text)
     loops = replay_trim(trim, codes, railed)
 
-    # The chain behaves as if it added the offset to the input, so the decision flips where the test voltage cancels it.
-    offsets_mv = [-1000 * flip for flip in replay_search(search)]
-    values = {"residual_mv": abs(worst(offsets_mv))}
-    for name, loop, offset in zip(SAMPLERS, loops, offsets_mv):
-        values[f"residual_{name}_mv"] = offset
+    # The chain behaves as if it added the offset to the input, so the decision flips where the test
+    # voltage cancels it. Between its two edges a sampler keeps its last decision, so its residual is
+    # the edge farther from zero, the largest input that it can still decide wrongly.
+    values = {}
+    residuals = []
+    for name, loop, (rising, falling) in zip(SAMPLERS, loops, replay_search(search)):
+        residual = -1000 * max(rising, falling, key=abs)
+        residuals.append(residual)
+        values[f"residual_{name}_mv"] = residual
+        values[f"offset_{name}_mv"] = -500 * (rising + falling)
+        values[f"hysteresis_{name}_mv"] = 1000 * (rising - falling)
         values[f"code_{name}"] = loop.code
+    values = {"residual_mv": abs(worst(residuals)), **values}
     values["trim_windows"] = len(trim)
     values["trim_rails"] = sum(loop.failed for loop in loops)
     times = re.findall(rf"Total analysis time \(seconds\) = ({NUMBER})", text)

@@ -11,8 +11,9 @@ def read(name):
     return (CASES / name).read_text()
 
 
-# known.log: D0 reads ones up to code 18, D1 up to 13, E0 up to 16 and E1 up to 20 under CAL, and with
-# CAL off their decisions flip at test voltages on the bus of +3.3, -7.1, +0.4 and -11.6 mV.
+# known.log: D0 reads ones up to code 18, D1 up to 13, E0 up to 16 and E1 up to 20 under CAL. With CAL
+# off, from zeros they read ones above +3.7, -6.7, +1.4 and -11.3 mV on the bus, and from ones they read
+# zeros below +2.9, -7.5, -0.6 and -11.9 mV.
 def test_known_codes():
     values = offset.figures(read("known.log"))
     assert [values[f"code_{name}"] for name in offset.SAMPLERS] == [18, 14, 16, 20]
@@ -22,26 +23,30 @@ def test_known_codes():
 
 def test_known_residuals_and_sign():
     values = offset.figures(read("known.log"))
-    expected = {"d0": -3.3, "d1": 7.1, "e0": -0.4, "e1": 11.6}
+    residuals = {"d0": -3.7, "d1": 7.5, "e0": -1.4, "e1": 11.9}
+    offsets = {"d0": -3.3, "d1": 7.1, "e0": -0.4, "e1": 11.6}
+    hysteresis = {"d0": 0.8, "d1": 0.8, "e0": 2.0, "e1": 0.6}
 
-    # the bisection ends on a 0.125 mV bracket
-    for name, millivolts in expected.items():
-        assert values[f"residual_{name}_mv"] == pytest.approx(millivolts, abs=0.0625)
-    assert values["residual_mv"] == pytest.approx(11.6, abs=0.0625)
+    # each bisection ends on a 0.25 mV bracket
+    for name in offset.SAMPLERS:
+        assert values[f"residual_{name}_mv"] == pytest.approx(residuals[name], abs=0.125)
+        assert values[f"offset_{name}_mv"] == pytest.approx(offsets[name], abs=0.125)
+        assert values[f"hysteresis_{name}_mv"] == pytest.approx(hysteresis[name], abs=0.25)
+    assert values["residual_mv"] == pytest.approx(11.9, abs=0.125)
 
 
 def test_positive_offset_reads_ones_at_rest():
     # D1's decision flips below zero, so it reads ones with nothing applied
     values = offset.figures(read("known.log"))
-    assert values["residual_d1_mv"] > 0
-    assert values["residual_d0_mv"] < 0
+    assert values["residual_d1_mv"] > 0 and values["offset_d1_mv"] > 0
+    assert values["residual_d0_mv"] < 0 and values["offset_d0_mv"] < 0
 
 
 def test_worst_in_both_orders():
     forward = offset.figures(read("known.log"))
     swapped = offset.figures(read("known_swapped.log"))
     assert forward["residual_mv"] == pytest.approx(swapped["residual_mv"])
-    assert swapped["residual_d0_mv"] == pytest.approx(-11.6, abs=0.0625)
+    assert swapped["residual_d0_mv"] == pytest.approx(-11.9, abs=0.125)
     assert [swapped[f"code_{name}"] for name in offset.SAMPLERS] == [20, 16, 14, 18]
     assert offset.worst([3.0, -11.6, 7.1]) == -11.6
     assert offset.worst([7.1, -11.6, 3.0][::-1]) == -11.6
@@ -76,7 +81,7 @@ def test_rail_is_counted():
 
 
 def test_unbracketed_search_fails():
-    with pytest.raises(offset.OffsetError, match="does not flip"):
+    with pytest.raises(offset.OffsetError, match="does not lie inside"):
         offset.figures(read("unbracketed.log"))
 
 
@@ -87,18 +92,18 @@ def test_walk_off_the_rule_fails():
 
 
 def test_search_off_the_bisection_fails():
-    text = read("known.log").replace("offset_search 1 0.032 0.3", "offset_search 1 0.016 0.3")
-    with pytest.raises(offset.OffsetError, match="search gives"):
+    text = read("known.log").replace("offset_search 1 0.016 0.3", "offset_search 1 0.008 0.3")
+    with pytest.raises(offset.OffsetError, match="bisection gives"):
         offset.figures(text)
 
-    # the first window is at zero, so the side of every flip comes from one decision
-    text = read("known.log").replace("offset_search 0 0 ", "offset_search 0 0.001 ")
-    with pytest.raises(offset.OffsetError, match="search gives"):
+    # every edge starts from the whole span, so its first trial is at zero
+    text = read("known.log").replace("offset_search 8 0 ", "offset_search 8 0.001 ")
+    with pytest.raises(offset.OffsetError, match="bisection gives"):
         offset.figures(text)
 
 
 def test_unresolved_decision_fails():
-    text = read("known.log").replace("offset_search 9 0.003375 0.3", "offset_search 9 0.003375 0.01")
+    text = read("known.log").replace("offset_search 7 0.00375 0.3", "offset_search 7 0.00375 0.01")
     with pytest.raises(offset.OffsetError, match="not resolved"):
         offset.figures(text)
 
@@ -109,7 +114,7 @@ def test_garbled_log_fails():
     text = read("known.log")
     with pytest.raises(offset.OffsetError, match="not a number"):
         offset.figures(text.replace("offset_trim 3 19 -0.3", "offset_trim 3 19 nan?"))
-    with pytest.raises(offset.OffsetError, match="search windows"):
+    with pytest.raises(offset.OffsetError, match="search trials"):
         offset.figures(text.replace("offset_search 9", "offset_serch 9"))
     with pytest.raises(offset.OffsetError, match="final codes"):
         offset.figures(text.replace("offset_codes", "codes"))
@@ -131,5 +136,5 @@ def test_missing_log_fails(tmp_path, capsys):
 def test_main_prints_figures(capsys):
     assert offset.main([str(CASES / "known.log")]) == 0
     printed = capsys.readouterr().out
-    assert "residual_mv = 11.5625" in printed
+    assert "residual_mv = 11.8750" in printed
     assert "code_e1 = 20" in printed
