@@ -110,7 +110,7 @@ save v(vdd_bench) v(dckp) v(dckn) v(eckp) v(eckn) v(s0p) v(s0n) v(s1p) v(s1n) v(
 * 600 ps to read the decisions and set the next codes, and twice in every 800 ps trial of the search. A second operating point at
 * the trimmed codes failed to converge in two of ten samples at slow, and pausing needs none.
 stop when time > 1n
-tran 1p 80n 0 5p
+tran 1p 88n 0 5p
 let vddv = v(vdd_bench)[0]
 
 * capture edges of D0, D1, E0 and E1, as phases of the 200 ps clock period
@@ -244,25 +244,25 @@ echo "offset_railed $&f0 $&f1 $&f2 $&f3"
 * residual with CAL off and the codes held, 2 ns after CAL falls, when ctle1 has settled on its main
 * pair. A sampler holds its last decision over a band of test voltages, so both edges of the band are
 * found: the rising edge from zeros and the falling edge from ones. Each trial first drives the bus
-* 32 mV below or above for one clock period, to set that state, and then applies the trial voltage,
-* bisected over +-32 mV in 8 steps to 0.25 mV, for one sampler and edge after another.
+* 64 mV below or above for one clock period, to set that state, and then applies the trial voltage,
+* bisected over +-64 mV in 9 steps to 0.25 mV, for one sampler and edge after another.
 alter vcal dc = 0
 let first = 1n + n*600p + 2n
 let low = 0
 let high = 0
 let trial = 0
-while trial lt 64
-  let k = floor(trial/16)
-  let rising = 1 - (floor(trial/8) - 2*floor(trial/16))
-  if trial - 8*floor(trial/8) eq 0
-    let low = -32m
-    let high = 32m
+while trial lt 72
+  let k = floor(trial/18)
+  let rising = 1 - (floor(trial/9) - 2*floor(trial/18))
+  if trial - 9*floor(trial/9) eq 0
+    let low = -64m
+    let high = 64m
   end
   let test = (low + high)/2
   let start = first + trial*800p
 
   * the old state
-  let half = (1 - 2*rising)*16m
+  let half = (1 - 2*rising)*32m
   alter vtestp dc = $&half
   alter vtestn dc = $&half
   let until = start + 200p

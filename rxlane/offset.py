@@ -14,10 +14,10 @@ LAST_CODE = 31
 REVERSALS = 3
 
 # the deck's search: for each sampler in turn its rising edge, then its falling edge, each a bisection
-SPAN_VOLTS = 0.032
-BISECTION_STEPS = 8
+SPAN_VOLTS = 0.064
+BISECTION_STEPS = 9
 EDGES = ("rising", "falling")
-SEARCH_WINDOWS = len(SAMPLERS) * len(EDGES) * BISECTION_STEPS
+SEARCH_TRIALS = len(SAMPLERS) * len(EDGES) * BISECTION_STEPS
 
 # a decision read from the slave smaller than this has not resolved
 RESOLVED_VOLTS = 0.05
@@ -37,7 +37,7 @@ def _numbers(words, line):
 
 
 def read_log(text):
-    """The trim windows, final codes, rails and search windows that the deck echoed.
+    """The trim windows, final codes, rails and search trials that the deck echoed.
 
     A trim window is (index, [(code, decision volts) for D0, D1, E0, E1]), and a search trial
     (index, test voltage, decision volts of the sampler under test).
@@ -72,8 +72,8 @@ def read_log(text):
         raise OffsetError("the log holds no trim window")
     if codes is None or railed is None:
         raise OffsetError("the log holds no final codes")
-    if len(search) != SEARCH_WINDOWS:
-        raise OffsetError(f"the log holds {len(search)} search trials, not {SEARCH_WINDOWS}")
+    if len(search) != SEARCH_TRIALS:
+        raise OffsetError(f"the log holds {len(search)} search trials, not {SEARCH_TRIALS}")
     for windows in (trim, search):
         if [window[0] for window in windows] != list(range(len(windows))):
             raise OffsetError("windows are missing or out of order")

@@ -92,18 +92,18 @@ def test_walk_off_the_rule_fails():
 
 
 def test_search_off_the_bisection_fails():
-    text = read("known.log").replace("offset_search 1 0.016 0.3", "offset_search 1 0.008 0.3")
+    text = read("known.log").replace("offset_search 1 0.032 0.3", "offset_search 1 0.016 0.3")
     with pytest.raises(offset.OffsetError, match="bisection gives"):
         offset.figures(text)
 
     # every edge starts from the whole span, so its first trial is at zero
-    text = read("known.log").replace("offset_search 8 0 ", "offset_search 8 0.001 ")
+    text = read("known.log").replace("offset_search 9 0 ", "offset_search 9 0.001 ")
     with pytest.raises(offset.OffsetError, match="bisection gives"):
         offset.figures(text)
 
 
 def test_unresolved_decision_fails():
-    text = read("known.log").replace("offset_search 7 0.00375 0.3", "offset_search 7 0.00375 0.01")
+    text = read("known.log").replace("offset_search 8 0.00375 0.3", "offset_search 8 0.00375 0.01")
     with pytest.raises(offset.OffsetError, match="not resolved"):
         offset.figures(text)
 
