@@ -63,6 +63,11 @@ bringup: setup netlist
 heating: setup netlist
 	signoff sim benches/sweeps.toml heating --corner tt
 
+# sampler offset after trim, ten mismatch samples at each slow corner
+offset: setup netlist
+	signoff sim benches/offset.toml offset --corner slow --samples 10 --out build/offset/slow
+	signoff sim benches/offset.toml offset --corner slow_cold --samples 10 --out build/offset/slow_cold
+
 # block benches at the crossings of the supply and temperature ranges
 CROSSINGS := ff_hot_low ss_cold_high ss_bcs ff_wcs tt_hot_low
 CROSSED_BENCHES := levels dividers demux15 rotator frontend sampler bias model
