@@ -13,35 +13,37 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-Every figure here comes from the schematic, with every npn13G2 at `selft=0`, from the logic in Icarus, or, where a row says so, from the drawn interpolator's extracted netlist. The runs are `signoff sim signoff/lane.toml BENCH --corner CORNER` unless a make target is named, and the datasheet (doc/datasheet.md) gives the full tables.
+Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. The runs are a clean-clone CI run (`bash .ci/run`, at commit "The lane simulates the drawn interpolator") or `signoff sim signoff/lane.toml BENCH --corner CORNER`, as the Run column says, and the datasheet (doc/datasheet.md) gives the full tables.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors, with the codes the logic trained on the model | 0 in 280 bits compared at each of tt, slow, slow_cold and fast, 360 simulated | 0 in at least 254 | lane, four corners |
-| sampling margin, model against transistors | 2.6, 0.5, 3.0 and 2.7% | 20% | lane, four corners |
-| the lane's DCK against the model's for the trained code | +0.81, +0.57, +0.68 and +0.87 ps | one code, 3.125 ps | lane, four corners |
-| latency from the sampler input to the D pins | 0.95, 1.00, 1.02 and 0.91 words, the model 1 word | within one word | lane, four corners |
-| energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, tt |
-| eye height at the sampler input, no rail noise | 545 mV | (60 mV at slow with rail noise) | lane, tt |
-| CPU time of a lane corner, model steps and deck | 1090 to 1394 s and 1851 to 2698 s, 5.1 to 7.5 s a simulated bit, on a shared machine | (15 minutes planned with the model steps, 28 at most) | lane, four corners |
-| trained on the model | at every corner | | model, four corners |
-| estimated BER at plus and minus 200 ppm | below 1e-300 | 1e-12 | model, four corners |
-| sinusoidal jitter tolerated at 2 MHz, with and without +100 ppm | 0.6 UIpp | 0.3 UIpp | model, four corners |
-| largest npn13G2 VCE at VCC 2.625 V | 1.490, 1.443, 1.560 and 1.562 V | 1.6 V | stress, tt, slow, slow_cold, fast, before demux15's data delay |
-| largest voltage across an sg13_lv device at VDD 1.26 V | 1.484, 1.469, 1.522 and 1.491 V | 1.32 V, not met | stress, four corners, before demux15's data delay |
-| logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench |
-| output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset |
-| rotator INL, in the model bench's sweep on the lane's wiring | 1.40, 0.81 and 0.95 deg | 16 deg | model, tt, slow, slow_cold |
-| largest rotator step, in the model bench's sweep on the lane's wiring | 3.44, 3.26 and 3.33 ps | 7 ps | model, tt, slow, slow_cold |
-| largest rotator step, drawn interpolator, extracted, wired as in the lane | 3.29 and 3.35 ps | 7 ps | `signoff run signoff/pi.toml`, slow, slow_cold |
-| drawn interpolator, drc errors and lvs | 0, match | 0, match | `signoff run signoff/pi.toml` |
-| sampler decisions on a 60 mVppd PRBS7 eye at ctle2's common mode | none wrong of 254 at each corner | | sampler, four corners |
-| CTLE peaking, codes 0 to 3, loaded by the four samplers | 3.6 to 11.7 dB | | frontend, tt |
-| blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds at every crossing | | block benches and model, `make crossed`, outside CI |
+| PRBS7 errors, with the codes the logic trained on the model | 0 in 280 bits compared at tt, slow_cold and fast, 360 simulated | 0 in at least 254 | lane, CI |
+| PRBS7 errors at slow | see the datasheet's lane table | 0 in at least 254 | lane, slow |
+| sampling margin, model against transistors | 2.1, 3.4 and 2.5% | 20% | lane, CI, tt, slow_cold, fast |
+| the lane's DCK against the model's for the trained code | +0.79, +0.70 and +0.83 ps | one code, 3.125 ps | lane, CI, tt, slow_cold, fast |
+| latency from the sampler input to the D pins | 0.95, 1.02 and 0.91 words, the model 1 word | within one word | lane, CI, tt, slow_cold, fast |
+| energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, CI, tt |
+| eye height at the sampler input, no rail noise | 545 mV | (60 mV at slow with rail noise) | lane, CI, tt |
+| trained on the model | at every corner | | model, CI |
+| estimated BER at plus and minus 200 ppm | below 1e-300 | 1e-12 | model, CI |
+| sinusoidal jitter tolerated at 2 MHz, with and without +100 ppm | 0.6 UIpp | 0.3 UIpp | model, CI |
+| rotator INL, extracted pi on the lane's wiring | 1.38, 0.92, 1.00 and 2.84 deg | 16 deg at slow and slow_cold | model, CI, tt, slow, slow_cold, fast |
+| largest rotator step, extracted pi on the lane's wiring | 3.39, 3.29, 3.35 and 3.79 ps | 7 ps at slow and slow_cold | model, CI |
+| drawn interpolator, drc errors and lvs | 0, match | 0, match | `signoff run signoff/pi.toml`, CI |
+| largest npn13G2 VCE at VCC 2.625 V | 1.49 to 1.56 V | 1.6 V | stress, CI |
+| largest voltage across an sg13_lv device at VDD 1.26 V | 1.48 to 1.52 V | 1.32 V, not met | stress, CI |
+| sampler decisions on a 60 mVppd PRBS7 eye at ctle2's common mode | none wrong of 254 at each corner | | sampler, CI |
+| sampler offset after trim, worst of the samples that finished | 16.4 mV at slow, 4 of 9 samples above 12 mV | 12 mV, not met | `make offset`, slow, outside CI |
+| logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench, CI |
+| output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset, CI |
+| logic's slack at the slow and fast library corners, 5% derate, setup and hold | 1.019 and 0.268 ns, 1.513 and 0.080 ns | 0 ns | `make flow` |
+| logic's routing DRC and antenna violations | 0 and 0 | 0 | `make flow` |
+| blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds at every crossing | | `make crossed`, outside CI, before pi was drawn |
 | largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt) |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
+| CPU time of a whole CI run | about 480 CPU minutes | (about 200 planned, 220 at most) | CI, 8 cores |
 
-The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off. The drawn interpolator on its own, `signoff run signoff/pi.toml`, ends in SIGNOFF PASS.
+The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN at best, with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off. The drawn interpolator on its own, `signoff run signoff/pi.toml`, ends in SIGNOFF PASS.
 
 ## Using it
 

@@ -146,24 +146,25 @@ The fast corner runs VCC at 2.625 V and VDD at 1.26 V, so its column is the high
 
 ### Rotator
 
-Bench `rotator` runs the rotator alone (two ck_inbuf, one pi, one clk_buf with 100 fF a side) over all 64 codes. INL is against the best straight line of 3.125 ps a code.
+Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_buf with 100 fF a side) over all 64 codes, each code from its own operating point, with a 2 ps largest step. INL is against the best straight line of 3.125 ps a code. Figures from the clean-clone CI run.
 
 | Figure | tt | slow | slow_cold | fast | limit |
 |---|---|---|---|---|---|
-| INL | 1.05 deg | 0.87 deg | 1.01 deg | 3.79 deg | 16 deg |
-| largest step | 3.31 ps | 3.31 ps | 3.32 ps | 4.13 ps | 7 ps |
-| smallest step | 2.75 ps | 2.79 ps | 2.85 ps | 2.29 ps | |
-| output swing, least over codes | 541 mVppd | 544 mVppd | 555 mVppd | 529 mVppd | |
+| INL | 1.09 deg | 0.94 deg | 1.03 deg | 3.24 deg | 16 deg |
+| largest step | 3.34 ps | 3.31 ps | 3.33 ps | 3.93 ps | 7 ps |
+| smallest step | 2.77 ps | 2.76 ps | 2.83 ps | 2.34 ps | |
+| output swing, least over codes | 540 mVppd | 542 mVppd | 554 mVppd | 529 mVppd | |
 | duty cycle | 50.0% | 50.0% | 50.0% | 50.0% | |
 | VCC current | 12.0 mA | 11.5 mA | 11.3 mA | 12.6 mA | |
+| CPU time | 647 s | 724 s | 736 s | 747 s | |
 
-The specification holds INL and step with the extracted interpolator at the slow corners, and that interpolator does not exist yet.
+At tt the same bench on the schematic pi with a 1 ps largest step gave 1.05 deg and 3.31 ps, and on the extracted pi with a 1 ps step 1.10 deg and 3.34 ps in 1021 CPU s.
 
-The model bench (below) steps the rotator (schematic) through its 64 codes in one transient on the lane's sinusoidal clocks and the lane's wiring, with both interpolators on one ck_inbuf pair and the real DCK load, and gives INL 1.40, 0.81, 0.95 and 3.28 deg and largest steps 3.44, 3.26, 3.33 and 3.93 ps at tt, slow, slow_cold and fast. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
+The model bench (below) steps the rotator through its 64 codes in one transient on the lane's sinusoidal clocks and the lane's wiring, with both extracted interpolators on one ck_inbuf pair and the real DCK load. It gives INL 1.38, 0.92, 1.00 and 2.84 deg and largest steps 3.39, 3.29, 3.35 and 3.79 ps at tt, slow, slow_cold and fast (CI run), where the schematic gave 1.40, 0.81, 0.95 and 3.28 deg and 3.44, 3.26, 3.33 and 3.93 ps. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
 
 ### Drawn interpolator
 
-pi is drawn (`layout/pi.py`, run by `make gds`, from the kit's PCells with its wires drawn by the script) and signed off on its own by `signoff run signoff/pi.toml`, which CI runs before the lane. The DAC row runs cells 13, 11, ... 1, the two fixed half-size sources, then cells 0, 2, ... 14, with a dummy at each end, so that the odd and even cells share a centre. The 16 interpolating devices stand upright above the polarity switches, mirrored about the output axis, and each half runs P1 N1 XP1 XN1 XN2 XP2 N2 P2 outward so that each pair shares a centroid. The rppd loads sit at the centre on top. IP and IN enter from the left edge and QP and QN from the right, on Metal3 and at the same length.
+pi is drawn (`layout/pi.py`, run by `make gds`, from the kit's PCells with its wires drawn by the script). The DAC row runs cells 13, 11, ... 1, the two fixed half-size sources, then cells 0, 2, ... 14, with a dummy at each end, so that the odd and even cells share a centre. The 16 interpolating devices stand upright above the polarity switches, mirrored about the output axis, and each half runs P1 N1 XP1 XN1 XN2 XP2 N2 P2 outward so that each pair shares a centroid. The rppd loads sit at the centre on top. IP and IN enter from the left edge and QP and QN from the right, on Metal3 and at the same length.
 
 ![pi layout](pi_layout.png)
 
@@ -174,16 +175,18 @@ pi is drawn (`layout/pi.py`, run by `make gds`, from the kit's PCells with its w
 | wiring capacitance (pex, capacitance only) | 516 fF |
 | OUTP and OUTN, each to everything | 31.9 and 32.0 fF, of which 11.3 fF between the two |
 
-The bench `rotator` of that configuration sets `selft=0` on its own copy of the extracted netlist and runs the model bench's rotator deck with it, so both interpolators are the extracted pi, wired and loaded as in the lane with every other cell on its schematic, and the 64 codes are stepped in one transient. Figures from `signoff run signoff/pi.toml` on a clean clone, against the model bench's sweep of the schematic (Link model, below).
+Both configurations take pi's layout. `signoff/pi.toml` signs pi off on its own, and its bench `rotator` runs the model bench's rotator deck with the extracted pi and the schematic cells around it. In `signoff/lane.toml` pi has its layout key too, so the lane, model, stress, rotator and sampler benches all simulate the extracted pi for both rotator outputs, and the schematic's estimated wire loads on pi are simulated nowhere in the lane's sign-off. The extracted netlist gives the kit's npn13G2 its size alone, so each of those benches sets `selft=0` on its own copy of it (block decks through `rxlane/deck.py`).
 
-| Corner | largest step, extracted and schematic | INL, extracted and schematic | CPU s, extracted |
-|---|---|---|---|
-| slow | 3.29, 3.26 ps | 0.92, 0.81 deg | 1138 s |
-| slow_cold | 3.35, 3.33 ps | 1.00, 0.95 deg | 1326 s |
+| Corner | largest step, extracted and schematic | INL, extracted and schematic |
+|---|---|---|
+| tt | 3.39, 3.44 ps | 1.38, 1.40 deg |
+| slow | 3.29, 3.26 ps | 0.92, 0.81 deg |
+| slow_cold | 3.35, 3.33 ps | 1.00, 0.95 deg |
+| fast | 3.79, 3.93 ps | 2.84, 3.28 deg |
 
-Before the model's decks took the lane's wiring, the same bench drove one extracted pi from the two ck_inbuf into one clk_buf and gave 3.26 and 3.28 ps and 0.80 and 0.80 deg at slow and slow_cold, within 0.04 ps and 0.12 deg of the schematic at tt, slow and slow_cold.
+The extracted figures come from the model bench in the CI run, whose slow and slow_cold sweeps are the same runs as the pi configuration's row pi_step_extracted, and the schematic ones from the model bench before the lane took the layout. The locked rows pi_step_extracted, rotator_inl and rotator_step are met on the extracted pi. The extracted pi costs the rotator sweep about a third more CPU time than the schematic (1040 against 807 s at tt), and it moved the trained phase code by two codes at every corner, because it delays DCK by about 7 ps.
 
-The locked row pi_step_extracted (7 ps at slow and slow_cold) is met. The lane, model and stress benches still simulate pi's schematic with 15 fF of estimated wire load on each output, because the lane's configuration does not take the layout yet. A planted layout slip, every DAC cell's steering drains sent to the wrong buses (`tests/faults/pi_layout_dac_buses.patch`), is caught by lvs in signoff's fault check.
+Two planted slips guard the layout. Every DAC cell's steering drains sent to the wrong buses (`tests/faults/pi_layout_dac_buses.patch`) is caught by lvs in the pi configuration. The I pairs' polarity switches on each other's gate line, in the schematic and the layout alike so that lvs matches (`tests/faults/pi_polarity_swap.patch`), is caught by the row rotator_alone_inl in the lane's configuration.
 
 ### CML latch levels
 
