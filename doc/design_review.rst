@@ -156,13 +156,13 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - The project's own npn13G2 symbol writes selft=0 and keeps the kit's LVS format. A bench on an extracted netlist sets selft=0 on its own copy. Every bench prints the count of npn13G2 instances without it, held at zero.
      - Rows ``self_heating_*`` on every bench of the sign-off configuration.
-     - done: every bench printed a count of 0 at every corner it ran. The one extracted netlist, pi's, is simulated by bench ``rotator`` of the interpolator's own configuration, which sets selft=0 on its copy and printed 0 at slow and slow_cold
+     - done: every bench printed a count of 0 at every corner it ran in the clean-clone CI run. The one extracted netlist, pi's, is simulated by the lane, model, stress, rotator and sampler benches of the lane's configuration and by bench ``rotator`` of the interpolator's own, and each sets selft=0 on its own copy
    * - C2
      - The whole run needs 337 to 568 CPU minutes against a plan of about 200.
      - blocker
      - A budget for each bench, the rotator stepped in one transient, a short stress transient, and each bench printing its CPU time.
      - Each bench's CPU figure.
-     - begun: benches ``lane``, ``stress``, ``model`` and ``logic_bench`` print their CPU time, and the model bench steps the rotator through its codes in one transient; the block decks do not print theirs, the lane deck is still over budget (L2), and stress takes 400 to 480 CPU s a corner against 2 minutes
+     - begun: every bench prints its CPU time, the block decks through ``rxlane/deck.py``, and the model bench steps the rotator through its codes in one transient; the lane deck is still over budget (L2), stress takes 416 to 541 CPU s a corner against 2 minutes, and the whole CI run took about 480 CPU minutes
    * - C3
      - A 100 uA reference in each leaf instance would fail the 24 pJ/bit row.
      - major
@@ -210,7 +210,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - A whole CI run of at most 220 CPU minutes, with the lane deck near 20 CPU minutes a corner with its model steps.
      - The datasheet's CPU sum and CI's time.
-     - not yet: the model steps on the lane's wiring (R1), the PRBS7 sampler bench (R2) and the front end's 5 ps step made the run dearer, about 18 to 23 CPU minutes of model steps and 31 to 45 of deck a lane corner, so CI fits 8 cores and not 2
+     - partly: the lane and model benches at a corner, and the pi configuration's rotator bench at the slow corners, now share one run of each model deck (``model/store.py``), which saves about 140 CPU minutes a CI run, and the block decks, stress bench and flow yield the processor to the lane and model benches. The clean-clone CI run at commit "The lane simulates the drawn interpolator" took 94.5 minutes on 8 cores and about 480 CPU minutes, with 23 to 30 CPU minutes of model steps and 31 to 47 of deck a lane corner on the extracted pi, so CI still fits 8 cores and not 2
    * - R7
      - The model's decks ran on an ideal 100 uA, the model's lane latency was an assumed 2 words, and the samplers' aperture delay was left out of the sampling instant.
      - minor

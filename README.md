@@ -56,7 +56,7 @@ make check
 
 Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf, pytest and cocotb) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Icarus Verilog 13; KLayout's Python module in `$PYTHON_EXE`, which draws pi from the kit's PCells; and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, which takes about an hour. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI live in `benches/sweeps.toml` and run at tt from make: `make scan` (the lane at eight phase codes), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture.
+The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, which takes about an hour. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI live in `benches/sweeps.toml` and run at tt from make: `make scan` (the lane at eight phase codes), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 35 CPU minutes), and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner (`benches/offset.toml`, outside CI, 5 to 7 CPU minutes a sample). The model's transistor runs are kept in `build/steps` by the hash of everything each deck reads, so a second bench at the same corner copies them instead of running them again, and `make clean` clears them.
 
 ## Where things are
 
@@ -69,6 +69,7 @@ The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, w
 | rxlane/ | the lane and stress benches, the logic's bench runner, PRBS generators, the comparison, the waveform measurements and the netlist checks |
 | model/ | the link model: the statistical eye from pulse responses, the word source the logic bench runs on, and the model bench that measures a corner's blocks for it |
 | rtl/ | the logic behind the lane in SystemVerilog, with the generator of its bit and edge wiring |
+| flow/ | the stock flow's configuration, constraints and timing script for the logic |
 | layout/ | the layout script of pi, the generator of the netlist lvs compares it with, its picture and the rotator bench on its extracted netlist |
 | signoff/ | the sign-off configurations of the lane and of the drawn interpolator, the locked limits and the list of open items |
 | doc/ | the datasheet, the logic's description, block interfaces, floorplan sketch, design review, design failures, and the bit and edge tables |
@@ -76,4 +77,4 @@ The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, w
 
 ## Status
 
-This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found, with no error in 280 bits. The model places DCK within a code of the lane and agrees with the transistors on the sampling margin within 3%. The interpolator pi is drawn and signs off on its own, with drc and lvs clean and its largest step on the extracted netlist met at the slow corners, but the lane still simulates its schematic. A corner of the lane bench costs 49 to 68 CPU minutes with its model steps, far above the plan's 15, so CI fits 8 cores and not 2. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at tt, slow_cold and fast with the model within 3.4% of the transistors, and at slow its deck found no operating point. The lane deck now carries 1 Tohm from every node to ground, which lets that operating point converge. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. A corner of the lane bench still costs 56 to 77 CPU minutes with its model steps, far above the plan's 15, so CI fits 8 cores and not 2. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, and the samplers' trimmed offset misses 12 mV at slow. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

@@ -125,7 +125,19 @@ The channel is our own model of 40 cm of FR-4 stripline, a scikit-rf RLGC line w
 
 ## Block benches
 
-Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER`, schematic, with every npn13G2 at `selft=0`. Each bench also prints `npn_self_heating`, which was 0 in every run. The benches run on an ideal 100 uA bias, except bench `sampler`, which runs on the bias cell. The plan's margins among these figures are the project's own rows in the sign-off configuration, and `rxlane/blocks.py` measures them from each run's waveforms.
+Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER` or the CI run, as each says, on the schematic cells with every npn13G2 at `selft=0`, and on the extracted pi where a bench holds pi (rotator and sampler). Each bench also prints `npn_self_heating`, which was 0 in every run. The benches run on an ideal 100 uA bias, except bench `sampler`, which runs on the bias cell. The plan's margins among these figures are the project's own rows in the sign-off configuration, and `rxlane/blocks.py` measures them from each run's waveforms.
+
+Each block deck runs as a command through `rxlane/deck.py`, which writes the deck after the corner's header and the bench's own copy of its cells (with `selft=0` set on the extracted pi), runs ngspice, passes on the figures the deck prints and adds its CPU time. Those runs yield the processor to the lane and model benches (`nice`), so that on a shared machine the longest benches of a sign-off run are not held up by the short ones. CPU time of each block bench in the CI run:
+
+| Bench | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| rotator | 647 s | 724 s | 736 s | 747 s |
+| sampler | 630 s | 670 s | 671 s | 713 s |
+| dividers | 506 s | 568 s | 444 s | 675 s |
+| frontend | 475 s | 528 s | 486 s | 510 s |
+| stress, at VCC 2.625 V and VDD 1.26 V | 476 s | 416 s | 436 s | 541 s |
+| demux15 | 161 s | 154 s | 156 s | 169 s |
+| levels, bias | 8 s, 1 s | 7 s, 1 s | 8 s, 1 s | 7 s, 1 s |
 
 ### Front end
 
@@ -220,6 +232,17 @@ Bench `sampler` runs pads, termination and both CTLE stages on the bias cell wit
 | CPU time | 517 s | 509 s | 659 s | 566 s |
 
 The eye at the sampler pins is smaller than the source's 60 mV, because ctle2's output resistance with the samplers' load filters the source once more, so the samplers decide a smaller eye than the row asks. The same filtering delays the pin waveform by 13 to 15 ps, which places DCK that much early against the best instant at the pins and gives each edge decision a single right answer.
+
+### Sampler offset after trim
+
+Bench `offset` (`benches/offset.sp`, configuration `benches/offset.toml`, `make offset`) runs the bias cell, pads, termination, ctle1 with CAL, ctle2 at code 3 and the four samplers with the kit's mismatch, the samplers clocked from two clk_buf driven by 5 GHz sines. With CAL on, each sampler's trim walks by the logic's rule, one code a decision towards balance until it reverses. With CAL off and the codes held, a test voltage on the sampler bus finds both edges of each sampler's decision from a set state, and the residual is the edge farther from zero, referred to the sampler input. It runs outside CI, because a sample costs 5 to 7 CPU minutes at slow against the plan's 1.
+
+| Sample at slow | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|
+| worst residual | 16.4 mV | 13.4 mV | 10.1 mV | 14.4 mV | 14.6 mV | 10.9 mV | 6.6 mV | 11.6 mV | 10.6 mV |
+| trim codes D0, D1, E0, E1 | 17, 22, 19, 17 | 16, 19, 14, 16 | 10, 12, 10, 12 | 17, 17, 16, 15 | 13, 12, 14, 12 | 13, 12, 15, 11 | 12, 14, 17, 13 | 14, 14, 14, 15 | 17, 20, 17, 17 |
+
+The row offset_trimmed (12 mV at most) is missed at slow in 4 of the 9 samples that finished, and no slow_cold sample has finished. Three causes show in the runs. The mismatch between ctle1's main pair and its CAL twin stays untrimmed, 11.9 mV in sample 1, of which 6.4 mV came from the bipolars' mismatch alone. The samplers hold their last decision over a band of 1 to 9.5 mV, widest on D1 and E1, which sit on the inverted clocks. And one sampler's trim moves the shared bus by up to 5 mV during the walk. The causes and the runs are in the design failures.
 
 ### Timing margins
 
@@ -322,25 +345,27 @@ The bias cell gives 139 uA a unit tail at ff_hot_low, 23% over slow, because VT 
 
 ## Link model
 
-The link model (`model/`) describes the lane by one pulse response at the sampler input and builds a statistical eye from it over all bit patterns, with Gaussian input noise, random jitter and, where asked, CDR dither and sinusoidal jitter. The model bench (`signoff sim signoff/lane.toml model --corner CORNER`) runs decks cut from the lane deck's own lines, so the bias cell, both interpolators on one ck_inbuf pair with the edge one at code + 16, each clk_buf with its lane load and the four clocked samplers are in every one. It takes each corner's pulse from two transistor runs of the pads, termination and both CTLE stages through the channel, PRBS7 in both and differing only in the first bit, so that the samplers' kicks cancel. The phase table, the rotator's jitter and the samplers' aperture delay come from the one-transient rotator sweep, the noise from `.noise` of the front end with the clocks held, and the place of code 0 from the pulse's delay, the sweep and the aperture. The logic then trains on that model in Icarus, holds lock at plus and minus 200 ppm, and rides sinusoidal jitter at 2 MHz. The committed sets `model/corners/CORNER.json` come from the same steps run outside signoff with `--write-corner`. The pulse, noise and phase table come from schematic runs, and the margin, opening and BER are the model's. Every rate is an estimate under the noise and jitter in the table.
+The link model (`model/`) describes the lane by one pulse response at the sampler input and builds a statistical eye from it over all bit patterns, with Gaussian input noise, random jitter and, where asked, CDR dither and sinusoidal jitter. The model bench (`signoff sim signoff/lane.toml model --corner CORNER`) runs decks cut from the lane deck's own lines, so the bias cell, both interpolators on one ck_inbuf pair with the edge one at code + 16, each clk_buf with its lane load and the four clocked samplers are in every one. It takes each corner's pulse from two transistor runs of the pads, termination and both CTLE stages through the channel, PRBS7 in both and differing only in the first bit, so that the samplers' kicks cancel. The phase table, the rotator's jitter and the samplers' aperture delay come from the one-transient rotator sweep, the noise from `.noise` of the front end with the clocks held, and the place of code 0 from the pulse's delay, the sweep and the aperture. The logic then trains on that model in Icarus, holds lock at plus and minus 200 ppm, and rides sinusoidal jitter at 2 MHz. The committed sets `model/corners/CORNER.json` come from the same steps run outside signoff with `--write-corner`. The pulse, noise and phase table come from transistor runs on the schematic cells and the extracted pi, and the margin, opening and BER are the model's. Every rate is an estimate under the noise and jitter in the table.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| pulse peak at the sampler input | 357 mV | 377 mV | 388 mV | 322 mV |
+| pulse peak at the sampler input | 355 mV | 379 mV | 389 mV | 322 mV |
 | input noise assumed, from .noise | 1.53 mV rms | 1.52 mV rms | 1.35 mV rms | 1.48 mV rms |
-| random jitter assumed, clock source and rotator | 0.95 ps rms | 0.96 ps rms | 1.09 ps rms | 1.08 ps rms |
-| rotator INL, largest step (schematic) | 1.40 deg, 3.44 ps | 0.81 deg, 3.26 ps | 0.95 deg, 3.33 ps | 3.28 deg, 3.93 ps |
-| samplers' aperture delay | -7.86 ps | -8.63 ps | -8.18 ps | -7.48 ps |
-| code 0's sample from the pulse peak | -38.1 ps | -27.9 ps | -31.5 ps | -48.1 ps |
-| vertical margin at 1e-12, at the eye centre | 231 mV | 238 mV | 254 mV | 204 mV |
-| horizontal opening at 1e-12 | 74.5 ps | 72.1 ps | 72.2 ps | 75.4 ps |
-| trained, phase code | 1, 10 | 1, 8 | 1, 8 | 1, 14 |
+| random jitter assumed, clock source and rotator | 0.94 ps rms | 0.98 ps rms | 1.11 ps rms | 1.05 ps rms |
+| rotator INL, largest step (extracted pi) | 1.38 deg, 3.39 ps | 0.92 deg, 3.29 ps | 1.00 deg, 3.35 ps | 2.84 deg, 3.79 ps |
+| samplers' aperture delay | -7.56 ps | -8.48 ps | -7.59 ps | -6.90 ps |
+| code 0's sample from the pulse peak | -31.3 ps | -21.2 ps | -19.3 ps | -41.3 ps |
+| vertical margin at 1e-12, at the eye centre | 230 mV | 240 mV | 255 mV | 204 mV |
+| horizontal opening at 1e-12 | 74.8 ps | 71.5 ps | 71.8 ps | 75.8 ps |
+| trained, phase code | 1, 8 | 1, 6 | 1, 6 | 1, 12 |
 | estimated BER at +200 and -200 ppm, the worse | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 |
 | sinusoidal jitter tolerated at 2 MHz, 1e-12 | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
 | the same with the far end at +100 ppm | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
-| CPU time of the bench | 1206 s | 1325 s | 1356 s | 1655 s |
+| CPU time of the model steps, and of the bench's own work | 1442 s, 146 s | 1513 s, 553 s | 1480 s, 318 s | 1779 s, 147 s |
 
-The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. These figures come from `python3 -m model.bench --corner CORNER --out FOLDER --write-corner`, the command that writes the committed sets, which runs the same steps as the bench. The rotator sweep on the lane's wiring costs about 750 CPU s at tt, four to five times the old deck's. The sampler offsets are taken as zero until a mismatch run exists, the trim step (1.3 mV) is a stated assumption, the lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
+These figures come from the model bench in the clean-clone CI run, with the extracted pi. Its transistor runs are kept in `build/steps` under the hash of everything each deck reads (`model/store.py`), so the lane bench and the model bench at a corner, and at the slow corners the pi configuration's rotator bench too, share one run of each deck. The first CPU figure is that of the shared runs, whichever bench made them, and the second the bench's own, mostly the five training cases in Icarus.
+
+The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` before the lane took the extracted pi. The logic bench and the sampler bench's source generator read them. The rotator sweep on the extracted pi costs about 1040 CPU s at tt, the two pulse runs about 120 to 170 s each. The sampler offsets are taken as zero, because the model does not read the offset bench (which runs outside CI) yet, the trim step (1.3 mV) is a stated assumption, the lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
 
 ## Device stress
 
@@ -366,7 +391,21 @@ The logic behind the lane (`rtl/`, SystemVerilog, top `lane_logic`) captures D a
 | `logic_reset` (Icarus, every flop unknown at time zero) | output bits unknown after reset | 0 of 91 | 0, with at least 64 checked |
 | `logic_bench`, case `cdr_latency` | sampler to rotator pins | 4.0 and 3.5 words | 4 words |
 
-The runs are `signoff sim signoff/lane.toml logic_bench` and `logic_reset` (3.5 and 0.04 CPU minutes), logic simulation in Icarus with the lane stood in for by the link model's word source. The stock OpenROAD flow has not been run on the logic yet.
+The runs are `signoff sim signoff/lane.toml logic_bench` and `logic_reset` (3.5 and 0.04 CPU minutes), logic simulation in Icarus with the lane stood in for by the link model's word source.
+
+### Stock flow
+
+`make flow` (bench `logic_flow`, `python3 -m rxlane.flow`) takes the logic through the kit's stock OpenROAD flow with our `flow/config.mk` and `flow/constraint.sdc`, reading the RTL through Yosys's `read_slang`, to a routed block. The flow repairs at the slow and fast library corners together. The script then times the routed block at each library corner alone, in its own OpenROAD session, with a 5% derate early and late on cells and nets, and reads the router's DRC count and the antenna check from the flow's own reports.
+
+| Figure | Value | Limit |
+|---|---|---|
+| setup and hold slack, slow library (1.08 V, 125 C) | 1.019 ns, 0.268 ns | 0 ns |
+| setup and hold slack, fast library (1.32 V, -40 C) | 1.513 ns, 0.080 ns | 0 ns |
+| routing DRC violations, antenna violations | 0, 0 | 0, 0 |
+| standard cells (fill excluded), cell area, utilisation | 7,216, 120,814 um2, 45% | |
+| CPU time, wall time | 2,117 s, 1,242 s | |
+
+REFCLK is constrained at 10 ns and CLK250 at 4 ns, with the word clock CLK250 divided by two. D and E arrive in a window of 1.5 to 2.5 ns after CLK250, the lane's 1.5 ns margin either side of mid-period, and the APB and lane control ports get 2 ns. The slowest setup path is in the CDR filter (the early-vote count into the edge thermometer), and the tightest hold is the register block's crossing into the word domain. One parasitic extraction serves both corners, so the figures carry no separate worst and best RC. The figures come from one `signoff sim signoff/lane.toml logic_flow --corner tt` run, and a rerun of the last commit of the flow script did not finish within its then 60-minute limit on a machine loaded with other runs. Detailed routing takes about 27 of the 35 CPU minutes, far above the plan's 12 CPU minutes for the logic's three benches together.
 
 ### Registers
 

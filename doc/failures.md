@@ -148,6 +148,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The lane bench refused its own last instant.** The energy window ran to the requested stop time, which lies a rounding error past the last point of the record, so the measurement rejected a complete run. The window now ends at the record's last point.
 
+**The lane deck found no operating point at slow with the extracted pi.** With pi's extracted netlist in the lane, the CI run stopped the lane bench at slow before its transient: the plain operating point, dynamic and true gmin stepping, source stepping and the transient ramp all failed, with VDD at zero, and every node voltage came back as not a number. tt, slow_cold and fast ran. A copy of that deck with `rshunt=1e12` (1 Tohm from every node to ground) found the operating point, and one with 1 Gohm did too, so the lane deck now carries 1 Tohm.
+
 ## Link model
 
 **A change of jitter amplitude made the data jump.** The word source first applied a new sinusoidal jitter amplitude at the first word after the sine's zero, up to 4 ns late, which at a 24 ns jitter period moved every bit of that word by 17 ps. Its test caught it. The new amplitude now starts at the first bit after the zero, so at 2 MHz and 2 UIpp no bit moves by more than 0.13 ps.
@@ -165,3 +167,21 @@ Each failure we met while building the lane, with its cause and the fix. The run
 ## Sign-off runs
 
 **Benches ran out of time when they shared the machine.** A whole sign-off run on 8 cores starts the four lane benches, the four model benches and the stress benches together, each lane and model bench with two ngspice processes, beside the interpolator's own sign-off. Under that load the model bench at slow_cold passed its 30-minute limit in one clean-clone run, and a later run failed its lane check after 6,888 s, of which only the last lines are kept, so the row that failed there is not known. The lane and model benches at one corner also simulated the same four model decks twice. The model's decks now write a file of their own cells, so that both benches write the same decks, and each deck's run is kept in build/steps under the hash of everything it reads (model/store.py). The first bench to reach a deck runs it and the other waits for it and copies its files, so a corner's model steps run once. Both configurations also double every time-out (`patience = 2`).
+
+## Sampler offset bench
+
+**A second operating point with CAL off failed in two samples of ten.** The first version solved a fresh operating point for the residual search after the trim. The search now runs in the same transient as the trim, paused and resumed to change the sources.
+
+**The first operating point failed with the clocks held at their peaks, and one sample in ten met a singular matrix at an rppd's inner node.** The clocks now start balanced and the deck carries `rshunt=1e12`.
+
+**Four searches at once disturbed each other, and a plain bisection landed on whichever edge of a sampler's hysteresis its path met.** One test source on the sampler bus now serves all four, searched in turn, and each edge is found from a set state.
+
+**The residual misses 12 mV at slow.** In sample 1 the sampler bus read +8.8 mV with CAL on at code 16 and -3.1 mV with CAL off, so 11.9 mV between ctle1's main pair and its CAL twin is never trimmed. With only the bipolars' mismatch on, that difference was 6.4 mV, and with only the resistors' 0.02 mV, so it is the npn13G2 pairs. More instances a side (16 instead of 4 halves the spread) or a trim through the main pair itself would shrink it. The samplers also hold their last decision over 1 to 9.5 mV: D1 held a one at 7.0 and 7.5 mV coming from 16 mV and a zero at the same voltages coming from 0 mV, the same with a 1 ps largest step. We think the master latch does not forget its last decision within its 100 ps track phase at slow, which is not confirmed. Setting E1 to code 24 moved ctle2's output by 5 mV during the transient, so the four walks disturb each other.
+
+**Samples at slow_cold ran past 30 minutes.** On a machine loaded with about 14 runs, the first two slow_cold samples passed signoff's default limit during the search. The bench may now run 90 minutes a sample, and no slow_cold sample has been completed since.
+
+## Stock flow
+
+**False hold misses on the word clock.** With both library corners loaded in one OpenROAD session, the divided word clock took the fast corner's latency at launch and the slow corner's at capture, about 1.1 ns of hold that is not there, at 1,290 endpoints, and the flow began adding hold buffers (20% more area before we stopped it). During the flow the word clock is now a clock on the divider's output with a fixed 0.8 ns source latency, between the 0.45 and 1.15 ns the two corners give, and the one-corner timing afterwards uses the real divided clock. The flow then added 114 hold buffers.
+
+**The flow ran past an hour on a loaded machine.** A run at a load of about 13 on 8 cores was still in detailed routing after 60 minutes. The bench may now run 120 minutes and the flow yields the processor to the lane and model benches.
