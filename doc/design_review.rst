@@ -162,7 +162,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - A budget for each bench, the rotator stepped in one transient, a short stress transient, and each bench printing its CPU time.
      - Each bench's CPU figure.
-     - begun: every bench prints its CPU time, the block decks through ``rxlane/deck.py``, and the model bench steps the rotator through its codes in one transient; the lane deck is still over budget (L2), stress takes 416 to 541 CPU s a corner against 2 minutes, and the whole CI run took about 480 CPU minutes
+     - begun: every bench prints its CPU time, the block decks through ``rxlane/deck.py``, and the model bench steps the rotator through its codes in one transient; the lane deck is still over budget (L2), stress takes 416 to 541 CPU s a corner against 2 minutes, and the whole CI run took about 550 CPU minutes in its spec checks
    * - C3
      - A 100 uA reference in each leaf instance would fail the 24 pJ/bit row.
      - major
@@ -210,7 +210,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - A whole CI run of at most 220 CPU minutes, with the lane deck near 20 CPU minutes a corner with its model steps.
      - The datasheet's CPU sum and CI's time.
-     - partly: the lane and model benches at a corner, and the pi configuration's rotator bench at the slow corners, now share one run of each model deck (``model/store.py``), which saves about 140 CPU minutes a CI run, and the block decks, stress bench and flow yield the processor to the lane and model benches. The clean-clone CI run at commit "The lane simulates the drawn interpolator" took 94.5 minutes on 8 cores and about 480 CPU minutes, with 23 to 30 CPU minutes of model steps and 31 to 47 of deck a lane corner on the extracted pi, so CI still fits 8 cores and not 2
+     - partly: the lane and model benches at a corner, and the pi configuration's rotator bench at the slow corners, now share one run of each model deck (``model/store.py``), which saves about 140 CPU minutes a CI run, and the block decks, stress bench and flow yield the processor to the lane and model benches. The clean-clone CI run at commit "README and datasheet: the lane and the rotator on the extracted interpolator" took 96.5 minutes on 8 cores and about 550 CPU minutes in its spec checks, with 24 to 33 CPU minutes of model steps and 32 to 52 of deck a lane corner on the extracted pi and 38 for the stock flow, so CI still fits 8 cores and not 2
    * - R7
      - The model's decks ran on an ideal 100 uA, the model's lane latency was an assumed 2 words, and the samplers' aperture delay was left out of the sampling instant.
      - minor

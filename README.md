@@ -13,15 +13,14 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. The runs are a clean-clone CI run (`bash .ci/run`, at commit "The lane simulates the drawn interpolator") or `signoff sim signoff/lane.toml BENCH --corner CORNER`, as the Run column says, and the datasheet (doc/datasheet.md) gives the full tables.
+Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. The runs are a clean-clone CI run (`bash .ci/run`, at commit "README and datasheet: the lane and the rotator on the extracted interpolator") or `signoff sim signoff/lane.toml BENCH --corner CORNER`, as the Run column says, and the datasheet (doc/datasheet.md) gives the full tables.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors, with the codes the logic trained on the model | 0 in 280 bits compared at tt, slow_cold and fast, 360 simulated | 0 in at least 254 | lane, CI |
-| PRBS7 errors at slow | see the datasheet's lane table | 0 in at least 254 | lane, slow |
-| sampling margin, model against transistors | 2.1, 3.4 and 2.5% | 20% | lane, CI, tt, slow_cold, fast |
-| the lane's DCK against the model's for the trained code | +0.79, +0.70 and +0.83 ps | one code, 3.125 ps | lane, CI, tt, slow_cold, fast |
-| latency from the sampler input to the D pins | 0.95, 1.02 and 0.91 words, the model 1 word | within one word | lane, CI, tt, slow_cold, fast |
+| PRBS7 errors, with the codes the logic trained on the model | 0 in 280 bits compared at each of tt, slow, slow_cold and fast, 360 simulated | 0 in at least 254 | lane, CI |
+| sampling margin, model against transistors | 2.2, 1.3, 3.4 and 2.5% | 20% | lane, CI, tt, slow, slow_cold, fast |
+| the lane's DCK against the model's for the trained code | +0.79, +0.57, +0.70 and +0.83 ps | one code, 3.125 ps | lane, CI, tt, slow, slow_cold, fast |
+| latency from the sampler input to the D pins | 0.95, 1.00, 1.02 and 0.91 words, the model 1 word | within one word | lane, CI, tt, slow, slow_cold, fast |
 | energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, CI, tt |
 | eye height at the sampler input, no rail noise | 545 mV | (60 mV at slow with rail noise) | lane, CI, tt |
 | trained on the model | at every corner | | model, CI |
@@ -36,12 +35,12 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, exc
 | sampler offset after trim, worst of the samples that finished | 16.4 mV at slow, 4 of 9 samples above 12 mV | 12 mV, not met | `make offset`, slow, outside CI |
 | logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench, CI |
 | output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset, CI |
-| logic's slack at the slow and fast library corners, 5% derate, setup and hold | 1.019 and 0.268 ns, 1.513 and 0.080 ns | 0 ns | `make flow` |
-| logic's routing DRC and antenna violations | 0 and 0 | 0 | `make flow` |
+| logic's slack at the slow and fast library corners, 5% derate, setup and hold | 1.019 and 0.268 ns, 1.513 and 0.080 ns | 0 ns | logic_flow, CI |
+| logic's routing DRC and antenna violations | 0 and 0 | 0 | logic_flow, CI |
 | blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds at every crossing | | `make crossed`, outside CI, before pi was drawn |
 | largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt) |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
-| CPU time of a whole CI run | about 480 CPU minutes | (about 200 planned, 220 at most) | CI, 8 cores |
+| CPU time of a whole CI run | about 550 CPU minutes in the spec checks and about 50 in the faults, 96.5 minutes on 8 cores | (about 200 planned, 220 at most) | CI |
 
 The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN at best, with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off. The drawn interpolator on its own, `signoff run signoff/pi.toml`, ends in SIGNOFF PASS.
 
@@ -77,4 +76,4 @@ The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, w
 
 ## Status
 
-This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at tt, slow_cold and fast with the model within 3.4% of the transistors, and at slow its deck found no operating point. The lane deck now carries 1 Tohm from every node to ground, which lets that operating point converge. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. A corner of the lane bench still costs 56 to 77 CPU minutes with its model steps, far above the plan's 15, so CI fits 8 cores and not 2. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, and the samplers' trimmed offset misses 12 mV at slow. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.4% of the transistors on the sampling margin and within a code on the sampling instant. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. A corner of the lane bench still costs 56 to 77 CPU minutes with its model steps, far above the plan's 15, so CI fits 8 cores and not 2. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, and the samplers' trimmed offset misses 12 mV at slow. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

@@ -50,25 +50,25 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one com
 
 | Figure | tt | slow | slow_cold | fast | Note |
 |---|---|---|---|---|---|
-| codes from the logic: phase, CTLE, trims | 10, 3, 16 | 8, 3, 16 | 8, 3, 16 | 14, 3, 16 | every trim at 16, the phase averaged over the last 64 words |
+| codes from the logic: phase, CTLE, trims | 8, 3, 16 | 6, 3, 16 | 6, 3, 16 | 12, 3, 16 | every trim at 16, the phase averaged over the last 64 words |
 | bits compared, errors | 280, 0 | 280, 0 | 280, 0 | 280, 0 | seven 40-bit words |
-| edge samples against the edge table, differing | 0 of 35 | 0 of 33 | 0 of 37 | 0 of 33 | samples between two equal bits, which must equal them at any clock phase |
+| edge samples against the edge table, differing | 0 of 36 | 0 of 30 | 0 of 37 | 0 of 38 | samples between two equal bits, which must equal them at any clock phase |
 | eye height at the sampler input | 545 mV | 569 mV | 575 mV | 477 mV | no rail noise |
-| data clock against the eye centre | +7.9 ps | +10.6 ps | +9.5 ps | +10.2 ps | DCK's crossings against the middle of the open window at the sampler input, positive when late |
-| samplers' aperture delay | -7.9 ps | -8.6 ps | -8.2 ps | -7.5 ps | from the model bench's sweep: the samplers decide this long before DCK crosses |
-| DCK against the model | +0.81 ps | +0.57 ps | +0.68 ps | +0.87 ps | where DCK crosses in the lane against where the model puts it for the trained code, at most one code (3.125 ps) |
-| sampling margin, transistors | 265 mV | 279 mV | 283 mV | 236 mV | the smallest sampler input an aperture delay after DCK's crossings, on the side of its bit |
-| sampling margin, model | 272 mV | 280 mV | 291 mV | 242 mV | the corner's pulse superposed for the same bits at the trained code's instant |
-| model against transistors | 2.6% | 0.5% | 3.0% | 2.7% | at most 20% |
+| data clock against the eye centre | +7.5 ps | +10.7 ps | +9.6 ps | +10.3 ps | DCK's crossings against the middle of the open window at the sampler input, positive when late |
+| samplers' aperture delay | -7.6 ps | -8.5 ps | -7.6 ps | -6.9 ps | from the model bench's sweep: the samplers decide this long before DCK crosses |
+| DCK against the model | +0.79 ps | +0.57 ps | +0.70 ps | +0.83 ps | where DCK crosses in the lane against where the model puts it for the trained code, at most one code (3.125 ps) |
+| sampling margin, transistors | 265 mV | 278 mV | 283 mV | 235 mV | the smallest sampler input an aperture delay after DCK's crossings, on the side of its bit |
+| sampling margin, model | 271 mV | 282 mV | 293 mV | 241 mV | the corner's pulse superposed for the same bits at the trained code's instant |
+| model against transistors | 2.2% | 1.3% | 3.4% | 2.5% | at most 20% |
 | latency from the sampler input to the D pins | 0.95 words | 1.00 words | 1.02 words | 0.91 words | the model takes 1 word, within one word |
-| demux15 shift flops at DIND, setup and hold | 321, 309 ps | 366, 271 ps | 417, 229 ps | 295, 340 ps | each demux15's delayed data against its shift clock, 150 ps needed |
-| demux15 enable latch, setup and hold | 601, 178 ps | 520, 256 ps | 523, 251 ps | 658, 129 ps | LOAD against the shift clock's falling edge, worst of the ten |
-| demux15 load register, setup and hold | 398, 380 ps | 374, 394 ps | 317, 452 ps | 410, 371 ps | shift outputs against each load clock, 300 ps needed |
+| demux15 shift flops at DIND, setup and hold | 321, 310 ps | 366, 271 ps | 417, 229 ps | 295, 341 ps | each demux15's delayed data against its shift clock, 150 ps needed |
+| demux15 enable latch, setup and hold | 601, 178 ps | 520, 256 ps | 523, 251 ps | 658, 128 ps | LOAD against the shift clock's falling edge, worst of the ten |
+| demux15 load register, setup and hold | 398, 380 ps | 374, 394 ps | 317, 451 ps | 410, 372 ps | shift outputs against each load clock, 300 ps needed |
 | D and E against CLK250, setup and hold | 1913, 2042 ps | 1903, 2036 ps | 1954, 1977 ps | 1924, 2045 ps | 1.5 ns needed |
 | energy | 22.1 pJ/bit | 22.5 pJ/bit | 15.1 pJ/bit | 21.6 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
-| CPU time, model steps and deck | 1090 s, 1999 s | 1139 s, 1851 s | 1343 s, 2185 s | 1394 s, 2698 s | one ngspice thread, with several lane runs sharing 8 cores |
+| CPU time, model steps and deck | 1460 s, 2233 s | 1974 s, 1904 s | 1705 s, 2280 s | 1794 s, 3130 s | one ngspice thread, model steps whichever bench ran them |
 
-These figures come from `signoff sim` runs of the lane bench at the four corners (schematic), made with the model's decks on the lane's wiring. At tt, slow and slow_cold the model still took the lane's latency as 2 words, which put the latency row 0.98 to 1.05 words off, and the model now takes 1 word, as it did in the run at fast. The energy row of the specification holds at tt alone. DCK crosses 8 to 11 ps after the eye centre, but the samplers decide 7.5 to 8.6 ps before DCK crosses, so the instant the samplers see lies within 3 ps of the centre, and the model places it within a code of where the lane puts it. The three demux15 rows come from the CI run on a clean clone (`bash .ci/run`, schematic), whose lane bench measures them on the lane's own waveform. That run gave the same codes, errors, model agreement and DCK placement as the table at tt, slow, slow_cold and fast, with the model's latency at 1 word the lane sat 0.05, 0.00, 0.02 and 0.09 words from it, and its decks took 2032, 1992, 2387 and 2880 CPU s after 1145, 1239, 1313 and 1542 CPU s of model steps.
+These figures come from the clean-clone CI run of the commit "README and datasheet: the lane and the rotator on the extracted interpolator" (`bash .ci/run`), whose lane bench simulates the extracted pi and every other cell from its schematic. The energy row of the specification holds at tt alone. DCK crosses 7 to 11 ps after the eye centre, but the samplers decide 6.9 to 8.5 ps before DCK crosses, so the instant the samplers see lies within 3 ps of the centre, and the model places it within a code of where the lane puts it. The extracted pi delays DCK by about 7 ps against the schematic, so the logic trained two codes lower at every corner than on the schematic (10, 8, 8 and 14). The lane deck carries 1 Tohm from every node to ground, without which its operating point failed at slow on the extracted pi. The model steps' CPU time counts the shared runs whichever bench made them (Link model).
 
 ### Phase scan
 
@@ -127,7 +127,7 @@ The channel is our own model of 40 cm of FR-4 stripline, a scikit-rf RLGC line w
 
 Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER` or the CI run, as each says, on the schematic cells with every npn13G2 at `selft=0`, and on the extracted pi where a bench holds pi (rotator and sampler). Each bench also prints `npn_self_heating`, which was 0 in every run. The benches run on an ideal 100 uA bias, except bench `sampler`, which runs on the bias cell. The plan's margins among these figures are the project's own rows in the sign-off configuration, and `rxlane/blocks.py` measures them from each run's waveforms.
 
-Each block deck runs as a command through `rxlane/deck.py`, which writes the deck after the corner's header and the bench's own copy of its cells (with `selft=0` set on the extracted pi), runs ngspice, passes on the figures the deck prints and adds its CPU time. Those runs yield the processor to the lane and model benches (`nice`), so that on a shared machine the longest benches of a sign-off run are not held up by the short ones. CPU time of each block bench in the CI run:
+Each block deck runs as a command through `rxlane/deck.py`, which writes the deck after the corner's header and the bench's own copy of its cells (with `selft=0` set on the extracted pi), runs ngspice, passes on the figures the deck prints and adds its CPU time. Those runs yield the processor to the lane and model benches (`nice`), so that on a shared machine the longest benches of a sign-off run are not held up by the short ones. CPU time of each block bench in the CI run of the commit "The lane simulates the drawn interpolator" (the later CI run gave the same figures with 3 to 19% more CPU time on a busier machine):
 
 | Bench | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
@@ -158,7 +158,7 @@ The fast corner runs VCC at 2.625 V and VDD at 1.26 V, so its column is the high
 
 ### Rotator
 
-Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_buf with 100 fF a side) over all 64 codes, each code from its own operating point, with a 2 ps largest step. INL is against the best straight line of 3.125 ps a code. Figures from the clean-clone CI run.
+Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_buf with 100 fF a side) over all 64 codes, each code from its own operating point, with a 2 ps largest step. INL is against the best straight line of 3.125 ps a code. Figures from both clean-clone CI runs, which agree.
 
 | Figure | tt | slow | slow_cold | fast | limit |
 |---|---|---|---|---|---|
@@ -168,7 +168,7 @@ Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_
 | output swing, least over codes | 540 mVppd | 542 mVppd | 554 mVppd | 529 mVppd | |
 | duty cycle | 50.0% | 50.0% | 50.0% | 50.0% | |
 | VCC current | 12.0 mA | 11.5 mA | 11.3 mA | 12.6 mA | |
-| CPU time | 647 s | 724 s | 736 s | 747 s | |
+| CPU time, first CI run | 647 s | 724 s | 736 s | 747 s | |
 
 At tt the same bench on the schematic pi with a 1 ps largest step gave 1.05 deg and 3.31 ps, and on the extracted pi with a 1 ps step 1.10 deg and 3.34 ps in 1021 CPU s.
 
@@ -363,7 +363,7 @@ The link model (`model/`) describes the lane by one pulse response at the sample
 | the same with the far end at +100 ppm | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
 | CPU time of the model steps, and of the bench's own work | 1442 s, 146 s | 1513 s, 553 s | 1480 s, 318 s | 1779 s, 147 s |
 
-These figures come from the model bench in the clean-clone CI run, with the extracted pi. Its transistor runs are kept in `build/steps` under the hash of everything each deck reads (`model/store.py`), so the lane bench and the model bench at a corner, and at the slow corners the pi configuration's rotator bench too, share one run of each deck. The first CPU figure is that of the shared runs, whichever bench made them, and the second the bench's own, mostly the five training cases in Icarus.
+These figures come from the model bench in both clean-clone CI runs, which gave the same figures, with the extracted pi. Its transistor runs are kept in `build/steps` under the hash of everything each deck reads (`model/store.py`), so the lane bench and the model bench at a corner, and at the slow corners the pi configuration's rotator bench too, share one run of each deck. The first CPU figure is that of the shared runs, whichever bench made them, and the second the bench's own, mostly the five training cases in Icarus.
 
 The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` before the lane took the extracted pi. The logic bench and the sampler bench's source generator read them. The rotator sweep on the extracted pi costs about 1040 CPU s at tt, the two pulse runs about 120 to 170 s each. The sampler offsets are taken as zero, because the model does not read the offset bench (which runs outside CI) yet, the trim step (1.3 mV) is a stated assumption, the lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
 
@@ -403,9 +403,9 @@ The runs are `signoff sim signoff/lane.toml logic_bench` and `logic_reset` (3.5 
 | setup and hold slack, fast library (1.32 V, -40 C) | 1.513 ns, 0.080 ns | 0 ns |
 | routing DRC violations, antenna violations | 0, 0 | 0, 0 |
 | standard cells (fill excluded), cell area, utilisation | 7,216, 120,814 um2, 45% | |
-| CPU time, wall time | 2,117 s, 1,242 s | |
+| CPU time, wall time | 2,258 s, 1,744 s, in the CI run | |
 
-REFCLK is constrained at 10 ns and CLK250 at 4 ns, with the word clock CLK250 divided by two. D and E arrive in a window of 1.5 to 2.5 ns after CLK250, the lane's 1.5 ns margin either side of mid-period, and the APB and lane control ports get 2 ns. The slowest setup path is in the CDR filter (the early-vote count into the edge thermometer), and the tightest hold is the register block's crossing into the word domain. One parasitic extraction serves both corners, so the figures carry no separate worst and best RC. The figures come from one `signoff sim signoff/lane.toml logic_flow --corner tt` run, and a rerun of the last commit of the flow script did not finish within its then 60-minute limit on a machine loaded with other runs. Detailed routing takes about 27 of the 35 CPU minutes, far above the plan's 12 CPU minutes for the logic's three benches together.
+REFCLK is constrained at 10 ns and CLK250 at 4 ns, with the word clock CLK250 divided by two. D and E arrive in a window of 1.5 to 2.5 ns after CLK250, the lane's 1.5 ns margin either side of mid-period, and the APB and lane control ports get 2 ns. The slowest setup path is in the CDR filter (the early-vote count into the edge thermometer), and the tightest hold is the register block's crossing into the word domain. One parasitic extraction serves both corners, so the figures carry no separate worst and best RC. The figures come from the clean-clone CI run (2,258 CPU s and 1,744 s of wall time there), which gave the same figures as an earlier `signoff sim signoff/lane.toml logic_flow --corner tt` run. Detailed routing takes about 27 of the 35 CPU minutes, far above the plan's 12 CPU minutes for the logic's three benches together.
 
 ### Registers
 
