@@ -168,6 +168,12 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **Benches ran out of time when they shared the machine.** A whole sign-off run on 8 cores starts the four lane benches, the four model benches and the stress benches together, each lane and model bench with two ngspice processes, beside the interpolator's own sign-off. Under that load the model bench at slow_cold passed its 30-minute limit in one clean-clone run, and a later run failed its lane check after 6,888 s, of which only the last lines are kept, so the row that failed there is not known. The lane and model benches at one corner also simulated the same four model decks twice. The model's decks now write a file of their own cells, so that both benches write the same decks, and each deck's run is kept in build/steps under the hash of everything it reads (model/store.py). The first bench to reach a deck runs it and the other waits for it and copies its files, so a corner's model steps run once. Both configurations also double every time-out (`patience = 2`).
 
+**The store's key depended on the lengths of the paths.** The first key fed the included files' contents to the hash in order of path length, so the same deck written into folders of other lengths could get another key and run twice. Run outside CI, a lane bench at slow did not find the model runs a CI clone had stored. The contents now go in in the deck's reading order, and a test writes the same deck into a short and a long folder.
+
+**Block decks at a lower priority still slowed the lane.** With `nice` alone, other sessions on the machine took an equal share of the processor whatever their priority, because the kernel groups processes by session. Within one sign-off run the priority works as meant, so the lane and model benches keep their share against the block decks.
+
+**make lane cannot show its progress yet.** ngspice 45 in batch mode prints nothing during a transient, also when run interactively with its input closed. A small test deck paused at 5, 10 and 15 ns by `stop when` conditions stopped at 5 ns and did not resume past it, so that route is dropped and the item stays open.
+
 ## Sampler offset bench
 
 **A second operating point with CAL off failed in two samples of ten.** The first version solved a fresh operating point for the residual search after the trim. The search now runs in the same transient as the trim, paused and resumed to change the sources.
