@@ -46,8 +46,11 @@ test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # typical lane run, the main job
+# signoff sim prints the bench's output at its end, so a watcher reports the transients' progress meanwhile.
 lane: setup netlist gds
-	signoff sim signoff/lane.toml lane --corner tt
+	@signoff sim signoff/lane.toml lane --corner tt --out build/lane & bench=$$!; \
+	$(PYTHON) -m rxlane.progress build/lane $$bench; \
+	wait $$bench
 
 # logic through the stock flow, timed at its slow and fast library corners
 flow: setup

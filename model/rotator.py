@@ -6,6 +6,7 @@ import numpy as np
 
 from model import decks
 from model.noise import BAND, POINTS_PER_DECADE, NoiseError, integrated_rms, line_source
+from rxlane import progress
 from rxlane.phase import CELLS, CODES, control_bits
 from rxlane.stimulus import CLOCK_START, EDGE_CODE_OFFSET, clock_sources, control_sources
 
@@ -134,7 +135,8 @@ def deck(header, cells, raw, noise_raw, vcc, vdd):
         "setplot noise1",
         f"write {noise_raw} onoise_spectrum",
         f"save {probes}",
-        f"tran {MAX_STEP / 2:.4e} {stop_time():.4e} 0 {MAX_STEP:.4e}",
+        *progress.segmented(f"tran {MAX_STEP / 2:.4e} {stop_time():.4e} 0 {MAX_STEP:.4e}", stop_time(),
+                            "rotator.progress"),
         f"write {raw} {probes}",
         ".endc",
         ".end",

@@ -1,0 +1,3 @@
+* rotator sweep
+.tran 1p 30n
+.end
