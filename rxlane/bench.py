@@ -10,11 +10,11 @@ import sys
 
 import numpy as np
 
-from rxlane import compare, heating, measure, netlist
+from rxlane import compare, heating, measure, netlist, progress
 from rxlane.prbs import prbs7
 from rxlane.rawfile import read_raw
 from rxlane.stimulus import (BIT_RATE, T_FIRST, UNIT_INTERVAL, WORD_PERIOD, clock_sources, control_sources,
-                             driver_pwl, far_end_driver, vdd_ramp)
+                             driver_pwl, far_end_driver, package_supplies, vdd_ramp)
 
 # the stress bench builds its deck from these, read through this module
 from rxlane.stimulus import VDD_RAMP, VDD_RAMP_START  # noqa: F401
@@ -73,8 +73,11 @@ def read_edge_order():
     return [rows[f"E{pin}"] for pin in range(10)]
 
 
-def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, after=()):
-    """Deck text, bits sent and stop time; probes and lines run after the transient may be given."""
+def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, after=(), noisy=False):
+    """Deck text, bits sent and stop time; probes and lines run after the transient may be given.
+
+    A noisy deck takes VCC through the package with the aggressor on the die's rail.
+    """
     bits = prbs7(count)
     stop = stop or T_FIRST + count * UNIT_INTERVAL + CHANNEL_DELAY_MAX
     ports = lane_ports()
@@ -85,6 +88,11 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         for stream in SHIFT_INPUTS:
             probes += [f"v(xlane.xdemux{stream}.{node})" for node in ("dind", "ckd2", "lck")]
             probes += [f"v(xlane.xdemux{stream}.s{k})" for k in range(5)]
+        if noisy:
+            probes += ["v(VCC_LANE)"]
+    supplies = [f"vvcc VCC_LANE 0 {vcc:g}", f"vvdd VDD_LANE 0 {vdd_ramp(vdd)}"]
+    if noisy:
+        supplies = package_supplies(vcc, vdd, stop)
 
     lines = [
         "* receiver lane, PRBS7 through pads and channel",
@@ -99,8 +107,7 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         "* such a node as the corner parameter of that name and leaves it unconnected.",
         "* VDD and the CMOS controls start at zero and rise in the first nanosecond, because the",
         "* hundred bistable CMOS flops of the back end have no operating point that ngspice finds.",
-        f"vvcc VCC_LANE 0 {vcc:g}",
-        f"vvdd VDD_LANE 0 {vdd_ramp(vdd)}",
+        *supplies,
         "",
         *far_end_driver(driver_pwl(bits, 1), driver_pwl(bits, -1)),
         "xchannel TXP TXN RXP RXN channel",
@@ -129,7 +136,7 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         "* The transient's own operating point fails from a cold start, but it converges",
         "* when a plain operating point has been solved first and leaves its solution behind.",
         "op",
-        f"tran 1p {stop:.4e} 0 5p",
+        *progress.segmented(f"tran 1p {stop:.4e} 0 5p", stop, "lane.progress"),
         f"write {raw} " + " ".join(probes),
         *after,
         ".endc",
@@ -348,7 +355,18 @@ def placement_figures(folder, bits, stop, vdd, placement, dck_instant_ps, latenc
     }
 
 
-def lane(folder, corner, vcc, vdd):
+def rail_figures(folder, stop):
+    """Peak-to-peak of the die's VCC over the compared words of a noisy run, in mV."""
+    plot = read_raw(folder / "lane.raw")
+    first_word = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
+    try:
+        rail = measure.peak_to_peak(plot["time"], plot["v(vcc_lane)"], first_word, min(stop, plot["time"][-1]))
+    except (KeyError, measure.MeasureError) as error:
+        raise SystemExit(f"rail noise not measured: {error}") from None
+    return {"rail_noise_mvpp": rail * 1e3}
+
+
+def lane(folder, corner, vcc, vdd, noisy=False):
     cells = own_cells(folder)
     figures = self_heating_figures(cells)
     built, codes, found = train(folder, corner, vcc, vdd)
@@ -357,11 +375,15 @@ def lane(folder, corner, vcc, vdd):
     figures["aperture_ps"] = built.placement["aperture_ps"]
     cpu_model = children_cpu_seconds()
 
-    process, bits, stop = start_ngspice(folder, codes, vcc, vdd, BITS_SENT, cells)
+    process, bits, stop = start_ngspice(folder, codes, vcc, vdd, BITS_SENT, cells, noisy=noisy)
     check_ngspice(process, folder)
     cpu = children_cpu_seconds() - cpu_model
     lane_figures, samples = measure_lane(folder, bits, stop, vcc, vdd, built.placement["aperture_ps"] * 1e-12)
     figures.update(lane_figures)
+    if noisy:
+        # VCC's current holds the aggressor's, so the lane's energy is left to the quiet run
+        del figures["energy_pj_per_bit"]
+        figures.update(rail_figures(folder, stop))
     figures.update(model_agreement(built.params, codes, bits, samples))
     try:
         figures.update(placement_figures(folder, bits, stop, vdd, built.placement,
@@ -506,7 +528,7 @@ def print_rises(rises):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["lane", "scan", "bringup", "heating"])
+    parser.add_argument("bench", choices=["lane", "lane_noisy", "scan", "bringup", "heating"])
     parser.add_argument("--phases", default="0,8,16,24,32,40,48,56", help="rotator codes of a scan")
     parser.add_argument("--bits", type=int, default=250, help="bits sent in each scan run")
     arguments = parser.parse_args(argv)
@@ -515,8 +537,8 @@ def main(argv=None):
     corner = os.environ["SIGNOFF_CORNER"]
     vcc = float(os.environ["SIGNOFF_VCC"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if arguments.bench == "lane":
-        lane(folder, corner, vcc, vdd)
+    if arguments.bench in ("lane", "lane_noisy"):
+        lane(folder, corner, vcc, vdd, noisy=arguments.bench == "lane_noisy")
     elif arguments.bench == "heating":
         heating_rise(folder, corner, vcc, vdd)
     elif arguments.bench == "bringup":

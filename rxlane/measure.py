@@ -104,6 +104,16 @@ def mean_level(time, signal, t_from, duration):
     return float(np.trapezoid(np.interp(grid, time, signal), grid) / duration)
 
 
+def peak_to_peak(time, signal, t_from, t_to):
+    """Highest less lowest value of the signal over [t_from, t_to], the record's points and both ends."""
+    time, signal = _inputs(time, signal)
+    if not t_from < t_to or t_from < time[0] or t_to > time[-1]:
+        raise MeasureError(f"window {t_from:g} to {t_to:g} s lies outside the record")
+    inside = (time > t_from) & (time < t_to)
+    values = np.concatenate((signal[inside], np.interp([t_from, t_to], time, signal)))
+    return float(values.max() - values.min())
+
+
 def energy_per_bit(time, supplies, bit_rate, t_from, t_to):
     """Energy per bit in joules from (volts, current drawn) pairs, averaged over a window."""
     if not supplies:

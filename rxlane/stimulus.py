@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 from rxlane import phase
 
 UNIT_INTERVAL = 100e-12
@@ -16,6 +18,18 @@ VDD_RAMP_START = 100e-12
 VDD_RAMP = 400e-12
 WORD_PERIOD = 4e-9
 EDGE_CODE_OFFSET = 16
+
+# package of the noisy lane, one rail each way, and the die's own decoupling on VCC
+PACKAGE_OHMS = 0.1
+PACKAGE_HENRIES = 1e-9
+DIE_DECAP = 100e-12
+DIE_DECAP_OHMS = 0.5
+
+# A neighbour on the same VCC switches its current on or off at random whole nanoseconds.
+AGGRESSOR_SEED = 1
+AGGRESSOR_AMPS = 5e-3
+AGGRESSOR_SLOT = 1e-9
+AGGRESSOR_EDGE = 100e-12
 
 
 def driver_pwl(bits, sign):
@@ -100,3 +114,39 @@ def clock_sources(vcc, quiet=False, held=False):
                 resistor += " noisy=0"
             lines += [source, resistor]
     return lines
+
+
+def aggressor_pwl(stop, amps=AGGRESSOR_AMPS, seed=AGGRESSOR_SEED, slot=AGGRESSOR_SLOT, edge=AGGRESSOR_EDGE):
+    """Seeded on-off current of the aggressor, off through the first slot, up to the stop time."""
+    generator = np.random.default_rng(seed)
+    count = int(math.ceil(stop / slot))
+    levels = np.concatenate(([0], generator.integers(0, 2, count)))
+    points = [(0.0, 0.0)]
+    for k in range(1, count + 1):
+        if levels[k] != levels[k - 1]:
+            start = k * slot
+            points += [(start, amps * levels[k - 1]), (start + edge, amps * levels[k])]
+    points.append((count * slot + slot, amps * levels[-1]))
+    return " ".join(f"{time:.4e} {current:.4g}" for time, current in points)
+
+
+def package_supplies(vcc, vdd, stop):
+    """Deck lines of VCC behind the package, with the aggressor on the die's VCC, and VDD.
+
+    Node 0 is the die's ground and BOARD_GND the board's, so the VSS package lies between
+    them in VCC's return. VDD stays an ideal source at the die, as in the quiet lane, so the
+    run holds the 2.5 V rail's noise apart. The far-end driver, the channel and the clock
+    sources stay on node 0, which leaves the lane's inputs free of the board's ground bounce.
+    """
+    return [
+        "* package on VCC and VSS, die decoupling and aggressor",
+        f"vvcc VCC_BOARD BOARD_GND {vcc:g}",
+        f"rpackagevcc VCC_BOARD vcc_package {PACKAGE_OHMS:g}",
+        f"lpackagevcc vcc_package VCC_LANE {PACKAGE_HENRIES:g}",
+        f"rpackagevss BOARD_GND vss_package {PACKAGE_OHMS:g}",
+        f"lpackagevss vss_package 0 {PACKAGE_HENRIES:g}",
+        f"rdecap VCC_LANE decap {DIE_DECAP_OHMS:g}",
+        f"cdecap decap 0 {DIE_DECAP:g}",
+        f"vvdd VDD_LANE 0 {vdd_ramp(vdd)}",
+        f"iaggressor VCC_LANE 0 pwl({aggressor_pwl(stop)})",
+    ]

@@ -3,7 +3,7 @@ import pytest
 
 from rxlane.measure import (
     MeasureError, capture_margins, carried_latency, change_times, clock_offset, clock_samples, energy_per_bit,
-    eye_centre, eye_height, mean_level, register_margins, sampled_margin, worst_margins,
+    eye_centre, eye_height, mean_level, peak_to_peak, register_margins, sampled_margin, worst_margins,
 )
 from rxlane.prbs import prbs7
 
@@ -323,3 +323,22 @@ def test_carried_latency_refuses_a_change_before_its_bits():
         carried_latency([], 2, 4, 31, 1e-9, 0.25e-9, UI)
     with pytest.raises(MeasureError):
         carried_latency([np.nan], 2, 4, 31, 1e-9, 0.25e-9, UI)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_to_peak_of_a_known_ripple_in_either_order(sign):
+    time = np.linspace(0, 40e-9, 4001)
+    rail = 2.375 + sign * 0.03 * np.sin(2 * np.pi * 300e6 * time)
+    rail[(time > 2e-9) & (time < 3e-9)] += 0.5
+    assert peak_to_peak(time, rail, 10e-9, 40e-9) == pytest.approx(0.06, rel=1e-3)
+    assert peak_to_peak(time, rail, 0.0, 40e-9) > 0.5
+
+
+def test_peak_to_peak_refuses_a_window_outside_the_record():
+    time = np.linspace(0, 40e-9, 401)
+    rail = np.full_like(time, 2.5)
+    for window in ((10e-9, 50e-9), (-1e-9, 10e-9), (20e-9, 10e-9)):
+        with pytest.raises(MeasureError):
+            peak_to_peak(time, rail, *window)
+    with pytest.raises(MeasureError):
+        peak_to_peak(time[:1], rail[:1], 0.0, 1e-9)

@@ -52,3 +52,27 @@ def test_quiet_clock_has_noiseless_resistors_and_one_ac_input():
     starts = {line.split()[0]: float(line.split()[6]) for line in loud if line.startswith("v")}
     assert starts["vckqp"] - starts["vckip"] == pytest.approx(stimulus.CLOCK_PERIOD / 4)
     assert loud[0].split()[3] == "sin(2.3000"
+
+
+def test_aggressor_repeats_with_its_seed_and_switches_whole_slots():
+    first = stimulus.aggressor_pwl(40e-9)
+    assert first == stimulus.aggressor_pwl(40e-9)
+    assert first != stimulus.aggressor_pwl(40e-9, seed=stimulus.AGGRESSOR_SEED + 1)
+    times, amps = pwl_points(first)
+    assert np.all(np.diff(times) > 0)
+    assert set(np.round(amps / stimulus.AGGRESSOR_AMPS, 9)) == {0.0, 1.0}
+    assert times[-1] >= 40e-9
+    # every change starts on a slot boundary and takes one edge
+    starts = times[1:-1:2]
+    assert np.allclose(starts / stimulus.AGGRESSOR_SLOT, np.round(starts / stimulus.AGGRESSOR_SLOT))
+    assert np.allclose(times[2:-1:2] - starts, stimulus.AGGRESSOR_EDGE)
+    assert amps[0] == 0.0 and times[1] >= stimulus.AGGRESSOR_SLOT
+
+
+def test_package_puts_vcc_behind_both_rails_and_the_aggressor_on_the_die():
+    lines = stimulus.package_supplies(2.375, 1.14, 40e-9)
+    cards = {line.split()[0]: line.split()[1:3] for line in lines if not line.startswith("*")}
+    assert cards["vvcc"] == ["VCC_BOARD", "BOARD_GND"]
+    assert cards["lpackagevcc"][1] == "VCC_LANE" and cards["lpackagevss"][1] == "0"
+    assert cards["iaggressor"] == ["VCC_LANE", "0"]
+    assert cards["vvdd"] == ["VDD_LANE", "0"]
