@@ -7,7 +7,8 @@ XSCHEMRC := cells/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all setup netlist gds channel test lane flow scan bringup heating crossed check signoff pending clean
+.PHONY: all setup netlist gds channel test lane flow scan bringup heating crossed check signoff pending clean \
+	sweeps ppm_sweep jtol_curve training_trace sweeps_doc
 
 all: netlist
 
@@ -53,15 +54,42 @@ lane: setup netlist gds
 flow: setup
 	signoff sim signoff/lane.toml logic_flow --corner tt
 
-# sweeps too long for CI, at the typical corner
+# sweeps too long for CI, at the typical corner unless CORNER names another
+CORNER ?= tt
+
 scan: setup netlist
-	signoff sim benches/sweeps.toml phase_scan --corner tt
+	signoff sim benches/sweeps.toml phase_scan --corner $(CORNER)
 
 bringup: setup netlist
 	signoff sim benches/sweeps.toml bringup --corner tt
 
 heating: setup netlist
 	signoff sim benches/sweeps.toml heating --corner tt
+
+# The model's sweeps record their results in model/sweep_results, one file a sweep and corner, and
+# sweeps_doc writes doc/sweeps.md and its plots from those files. make -j2 runs two corners at once.
+SWEEP_CORNERS ?= slow slow_cold tt fast
+
+sweeps: ppm_sweep jtol_curve training_trace
+	$(MAKE) sweeps_doc
+
+ppm_sweep: $(addprefix build/sweeps/ppm_sweep.,$(SWEEP_CORNERS))
+
+jtol_curve: $(addprefix build/sweeps/jtol.,$(SWEEP_CORNERS))
+
+training_trace: setup
+	$(PYTHON) -m model.sweeps trace --corner tt --out build/sweeps/trace/tt
+
+build/sweeps/ppm_sweep.%: setup FORCE
+	$(PYTHON) -m model.sweeps ppm_sweep --corner $* --out build/sweeps/ppm_sweep/$*
+
+build/sweeps/jtol.%: setup FORCE
+	$(PYTHON) -m model.sweeps jtol --corner $* --out build/sweeps/jtol/$*
+
+sweeps_doc:
+	$(PYTHON) -m model.sweeps_doc
+
+FORCE:
 
 # sampler offset after trim, ten mismatch samples at each slow corner
 offset: setup netlist

@@ -6,8 +6,11 @@ import pathlib
 
 import cocotb
 import numpy as np
+from cocotb.triggers import RisingEdge
+from cocotb.utils import get_sim_time
 
-from lane_bench import PRBS_ERRORS, STATUS, WORD_NS, Bench
+from lane_bench import PRBS_ERRORS, ROTATOR_CODES, STATUS, WORD_NS, Bench
+from model.sweeps import OFFSETS_PPM, TOLERANCE_AMPLITUDES_UIPP, TOLERANCE_KHZ, TOLERANCE_MIN_WORDS, offset_case, tolerance_case
 
 # A word of the logic is two lane words, and the phase handed to the lane is averaged over 64 of them.
 LANE_WORDS_PER_WORD = 2
@@ -95,20 +98,20 @@ async def track_minus_200_ppm(dut):
     await track(dut, "track_minus_200_ppm", -200.0)
 
 
-async def jitter_sweep(dut, name, ppm):
+async def jitter_sweep(dut, name, ppm, sj_hz=SJ_HZ, amplitudes=SJ_AMPLITUDES_UIPP, least_words=0):
     """After bring-up, each sinusoidal jitter amplitude in turn for SJ_PERIODS of its periods.
 
     A new amplitude starts at a zero of the sine, so it is waited for before the count starts.
     The sweep stops at the first amplitude that leaves DONE or counts a PRBS error.
     """
     bench = Bench(dut)
-    lane_source = source(ppm=ppm, sj_hz=SJ_HZ, sj_uipp_max=max(SJ_AMPLITUDES_UIPP))
+    lane_source = source(ppm=ppm, sj_hz=sj_hz, sj_uipp_max=max(amplitudes))
     state = await bench.bring_up(lane_source)
     result = await summary(bench, state)
     steps, arrays = [], {}
-    words = int(round(SJ_PERIODS / SJ_HZ / (WORD_NS * 1e-9)))
+    words = max(int(round(SJ_PERIODS / sj_hz / (WORD_NS * 1e-9))), least_words)
     if state == "DONE":
-        for index, amplitude in enumerate(SJ_AMPLITUDES_UIPP):
+        for index, amplitude in enumerate(amplitudes):
             lane_source.set_sinusoidal_jitter(amplitude)
             while abs(lane_source.sj_uipp - amplitude) > 1e-9:
                 await bench.wait_words(1)
@@ -117,7 +120,7 @@ async def jitter_sweep(dut, name, ppm):
             arrays[f"instants_{index}"] = instants
             if outcome["state"] != "DONE" or outcome["prbs_errors"]:
                 break
-    result.update(ppm=ppm, sj_hz=SJ_HZ, words_per_step=words, steps=steps)
+    result.update(ppm=ppm, sj_hz=sj_hz, words_per_step=words, steps=steps)
     save(name, result, **arrays)
     bench.finish()
     assert result["state"] == "DONE", f"bring-up for the jitter sweep ended in {result['state']}"
@@ -133,3 +136,49 @@ async def jitter_2mhz(dut):
 async def jitter_2mhz_plus_100_ppm(dut):
     """Sinusoidal jitter at 2 MHz from 0.1 to 2 UIpp with the far end 100 ppm fast."""
     await jitter_sweep(dut, "jitter_2mhz_plus_100_ppm", 100.0)
+
+
+# Sweeps run by make outside sign-off (model/sweeps.py), each point a case of its own
+
+@cocotb.test()
+@cocotb.parametrize(ppm=OFFSETS_PPM)
+async def frequency_offset(dut, ppm):
+    """Far end off by ppm, held for 2000 words after bring-up."""
+    await track(dut, offset_case(ppm)[1], float(ppm))
+
+
+@cocotb.test()
+@cocotb.parametrize(khz=TOLERANCE_KHZ)
+async def jitter_tolerance(dut, khz):
+    """Sinusoidal jitter at khz, each amplitude for four periods and at least 250 words."""
+    await jitter_sweep(dut, tolerance_case(khz)[1], 0.0, sj_hz=khz * 1e3, amplitudes=TOLERANCE_AMPLITUDES_UIPP,
+                       least_words=TOLERANCE_MIN_WORDS)
+
+
+@cocotb.test()
+async def training_trace(dut):
+    """Bring-up at PRBS7 as in train, with the rotator code, trims, CAL and CTLE read every lane word."""
+    bench = Bench(dut)
+    lane_source = source()
+    rows = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.CLK250)
+            pins = (int(dut.PID_TH.value), int(dut.PID_POL.value))
+            trims = [int(pin.value) for pin in (dut.TRIM_D0, dut.TRIM_D1, dut.TRIM_E0, dut.TRIM_E1)]
+            rows.append([get_sim_time(unit="ns"), ROTATOR_CODES.get(pins, -1), *trims, int(dut.CAL.value),
+                         int(dut.CTLE.value)])
+
+    watcher = cocotb.start_soon(watch())
+    state = await bench.bring_up(lane_source)
+    ended_ns = get_sim_time(unit="ns")
+    result = await summary(bench, state)
+    if state == "DONE":
+        await bench.wait_words(AVERAGED_WORDS)
+    watcher.cancel()
+    result.update(ended_ns=ended_ns, columns=["time_ns", "phase", "trim_d0", "trim_d1", "trim_e0", "trim_e1", "cal",
+                                              "ctle"])
+    save("training_trace", result, trace=np.array(rows, dtype=float))
+    bench.finish()
+    assert result["state"] == "DONE" and result["lock"], f"training ended {result}"
