@@ -23,6 +23,7 @@ TOLERANCE_AMPLITUDES_UIPP = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1
 TOLERANCE_MIN_WORDS = 250
 TRACE = "training_trace"
 TRACE_COLUMNS = ("time_ns", "phase", "trim_d0", "trim_d1", "trim_e0", "trim_e1", "cal", "ctle")
+TRACE_EVERY = 16
 
 
 class SweepError(RuntimeError):
@@ -92,14 +93,21 @@ def tracking_range(points):
 
 
 def tolerance_point(eye, khz, result):
-    """One frequency of the jitter-tolerance curve: the largest amplitude held with every smaller one."""
-    tolerated, table = training.tolerated_uipp(eye, result)
-    steps = [{"uipp": uipp, "log10_ber": value, "held": bool(good)} for uipp, value, good in table]
+    """One frequency of the jitter-tolerance curve: the largest amplitude held with every smaller one.
+
+    Every amplitude the bench swept is kept with its estimated BER and how the logic ended it,
+    and the first one not held is the one lost.
+    """
+    tolerated, _ = training.tolerated_uipp(eye, result)
+    steps = []
+    for index, step in enumerate(result.get("steps", [])):
+        value = training.log10_ber(eye, result["arrays"].get(f"instants_{index}", []))
+        steps.append({"uipp": step["uipp"], "log10_ber": value, "state": step["state"],
+                      "prbs_errors": int(step["prbs_errors"]),
+                      "held": bool(training.passed(step) and value <= np.log10(TARGET_BER))})
     lost = next((step for step in steps if not step["held"]), None)
-    last = result["steps"][-1] if result.get("steps") else {}
     return {"khz": int(khz), "state": result["state"], "tolerated_uipp": tolerated,
             "lost_uipp": None if lost is None else lost["uipp"],
-            "lost_state": last.get("state", result["state"]), "lost_prbs_errors": int(last.get("prbs_errors", 0)),
             "largest_swept": tolerated >= max(TOLERANCE_AMPLITUDES_UIPP), "steps": steps}
 
 
@@ -183,8 +191,8 @@ def run_trace(corner, folder):
     figures = trace_figures(trace, result["ended_ns"])
     figures.update(state=result["state"], lock=bool(result["lock"]), prbs_errors=int(result["prbs_errors"]))
 
-    # one row a logic word is plenty for a plot, and keeps the record small
-    kept = trace[::2]
+    # Every 16th lane word still shows each trim window (48 lane words) and keeps the record small.
+    kept = np.rint(trace[::TRACE_EVERY]).astype(int)
     return params_path, {"figures": figures, "columns": list(TRACE_COLUMNS), "trace": kept.tolist()}
 
 
