@@ -133,13 +133,18 @@ def document(ppm_records, jtol_records, trace, bathtub):
     corner_sets = {corner: parameters.load(ROOT / "model" / "corners" / f"{corner}.json")
                    for corner in dict.fromkeys(corners + jtol_corners + [BATHTUB_CORNER])}
     lost = lost_points(ppm_records, jtol_records)
+    offsets_note = ""
+    if not any(params.offsets_mv[name] for params in corner_sets.values() for name in parameters.SAMPLERS):
+        offsets_note = " The sampler offsets are zero, because the model does not read the offset bench yet."
 
     text = f"""<!-- {STAMP} -->
 # Long sweeps
 
-These sweeps take longer than CI allows, so make runs them and this page records what they found, failures included. Every figure here comes from the model: the logic's RTL runs in Icarus through cocotb, closing its trim and CDR loops around the word source of a corner's committed parameter set (`model/corners/CORNER.json`), and the statistical eye of the same set turns the instants at which the lane sampled into an estimated BER. Each point brings the lane up from reset, as in the logic's training cases (Link model, Training), and the eye is taken at the trims the `train` case found on the same set. A rate from the model is an estimate under the noise and jitter below, and the sampler offsets are zero because the model does not read the offset bench yet.
+These sweeps take longer than CI allows, so make runs them and this page records what they found, failures included. Every figure here comes from the model: the logic's RTL runs in Icarus through cocotb, closing its trim and CDR loops around the word source of a corner's committed parameter set (`model/corners/CORNER.json`), and the statistical eye of the same set turns the instants at which the lane sampled into an estimated BER. Each point brings the lane up from reset, as the logic's training cases do for the datasheet (Link model), and the eye is taken at the trims the `train` case found on the same set. A rate from the model is an estimate under the noise and jitter below.{offsets_note}
 
 {assumptions(corner_sets)}
+
+Each run records its results in `model/sweep_results`, one JSON file a sweep and corner whose first key is the command that made it, and `make sweeps_doc` writes this page and its plots from those files and the committed sets. `make sweeps` runs every sweep below and then writes the page.
 
 A point or amplitude is held when the bring-up ends in DONE, the logic still reports lock and has counted no PRBS error at the end, and the estimated BER over the instants sampled is at most 1e-12. The arithmetic stops at 1e-300, so a BER below it is written as such.
 
@@ -189,7 +194,7 @@ The bathtub below is the statistical eye of the committed {BATHTUB_CORNER} set a
 
 ## Phase scan on transistors
 
-`make scan` runs the lane deck on transistors at eight rotator codes (0, 8, ... 56) with 160 bits each, at tt unless `CORNER` names another corner (`make scan CORNER=slow`). Each code is a lane run of its own on one core, so a corner costs several CPU hours. The results at tt are in the datasheet (Lane, Phase scan), from a run made before demux15 took its data delay. The scan has not been run at slow, slow_cold or fast, and it was not rerun with these sweeps.
+`make scan` runs the lane deck on transistors at eight rotator codes (0, 8, ... 56) with 160 bits each, at tt unless `CORNER` names another corner (`make scan CORNER=slow`). Each code is a lane run of its own on one core, so a corner costs several CPU hours. The results at tt are in the datasheet (Lane at every corner, Phase scan), from a run made before demux15 took its data delay. The scan has not been run at slow, slow_cold or fast, and it was not rerun with these sweeps.
 """
     return text
 

@@ -10,7 +10,8 @@ from cocotb.triggers import RisingEdge
 from cocotb.utils import get_sim_time
 
 from lane_bench import PRBS_ERRORS, ROTATOR_CODES, STATUS, WORD_NS, Bench
-from model.sweeps import OFFSETS_PPM, TOLERANCE_AMPLITUDES_UIPP, TOLERANCE_KHZ, TOLERANCE_MIN_WORDS, offset_case, tolerance_case
+from model.sweeps import (OFFSETS_PPM, TOLERANCE_AMPLITUDES_UIPP, TOLERANCE_KHZ, TOLERANCE_MIN_WORDS, offset_case,
+                          tolerance_case)
 
 # A word of the logic is two lane words, and the phase handed to the lane is averaged over 64 of them.
 LANE_WORDS_PER_WORD = 2
