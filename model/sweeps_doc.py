@@ -21,6 +21,7 @@ FLOOR_LOG10 = -300.0
 
 # one code a word at 3.125 ps a code and 8 ns a word
 SLEW_PPM = 3.125 / 8000 * 1e6
+INTEGRAL_PPM = 0.75 * SLEW_PPM
 UNIT_INTERVAL_S = 100e-12
 
 
@@ -47,9 +48,9 @@ def offset_cell(point):
     """How one offset ended: the estimated log10 BER when the logic stayed in DONE, locked and error-free."""
     if point["state"] != "DONE":
         return point["state"]
-    lost = [text for text, wrong in (("lock lost", not point["lock"]),
-                                     (f"{point['prbs_errors']} PRBS errors", point["prbs_errors"])) if wrong]
-    return ", ".join(lost) if lost else ber_text(point["log10_ber"])
+    if point["prbs_errors"]:
+        return ("lock lost, " if not point["lock"] else "") + f"{point['prbs_errors']} PRBS errors"
+    return ("lock lost, " if not point["lock"] else "") + ber_text(point["log10_ber"])
 
 
 def lost_reason(step):
@@ -150,7 +151,7 @@ A point or amplitude is held when the bring-up ends in DONE, the logic still rep
 
 ## Frequency-offset sweep
 
-The far end runs off the lane's clock by the offset in the left column, the lane is brought up at that offset, and the logic then holds DONE for 2000 words (16 us) while the source records its sampling instants. The CDR moves the rotator at most one code, 3.125 ps, a word of 8 ns, so no offset beyond about {SLEW_PPM:.0f} ppm can be tracked, and the sweep is finer near there. `make ppm_sweep` runs it at every corner of `SWEEP_CORNERS` (slow, slow_cold, tt and fast unless set), and `make -j2 ppm_sweep` runs two corners at once. `python3 -m model.sweeps ppm_sweep --corner slow --out FOLDER --points -400,400` runs some of the offsets alone.
+The far end runs off the lane's clock by the offset in the left column, the lane is brought up at that offset, and the logic then holds DONE for 2000 words (16 us) while the source records its sampling instants. The CDR moves the rotator at most one code, 3.125 ps, a word of 8 ns, so no offset beyond about {SLEW_PPM:.0f} ppm can be tracked, and the sweep is finer near there. Its integral is held within 0.75 code a word, about {INTEGRAL_PPM:.0f} ppm, so beyond that offset the proportional step must make up the rest from votes that lean one way, and those can clear the lock detector's lock although no bit is wrong. `make ppm_sweep` runs it at every corner of `SWEEP_CORNERS` (slow, slow_cold, tt and fast unless set), and `make -j2 ppm_sweep` runs two corners at once. `python3 -m model.sweeps ppm_sweep --corner slow --out FOLDER --points -400,400` runs some of the offsets alone.
 
 Each cell gives the estimated log10 BER from the model, or how the point was lost.
 

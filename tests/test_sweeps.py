@@ -174,6 +174,8 @@ def test_cells_say_how_each_point_ended():
     assert sweeps_doc.offset_cell(dict(point, log10_ber=-300.0)) == "below 1e-300"
     assert sweeps_doc.offset_cell(dict(point, state="FAIL_LOCK")) == "FAIL_LOCK"
     assert sweeps_doc.offset_cell(dict(point, lock=False, prbs_errors=7)) == "lock lost, 7 PRBS errors"
+    assert sweeps_doc.offset_cell(dict(point, prbs_errors=7)) == "7 PRBS errors"
+    assert sweeps_doc.offset_cell(dict(point, lock=False, log10_ber=-300.0)) == "lock lost, below 1e-300"
     assert sweeps_doc.range_text((-300, 350)) == "-300 to +350 ppm" and "lost" in sweeps_doc.range_text(None)
 
     # one code of 3.125 ps a word of 8 ns is 390.6 ppm, which a 2 MHz sine reaches at 0.62 UIpp
