@@ -47,7 +47,7 @@ def ber_text(value):
 def offset_cell(point):
     """How one offset ended: the estimated log10 BER when the logic stayed in DONE, locked and error-free."""
     if point["state"] != "DONE":
-        return point["state"]
+        return f"{point['state']} in bring-up"
     if point["prbs_errors"]:
         return ("lock lost, " if not point["lock"] else "") + f"{point['prbs_errors']} PRBS errors"
     return ("lock lost, " if not point["lock"] else "") + ber_text(point["log10_ber"])
@@ -228,8 +228,9 @@ def plot_offsets(ppm_records, path):
         lost = np.array([not point["held"] for point in points])
         axes.plot(ppm[lost], values[lost], linestyle="none", marker="x", markersize=7, color=line.get_color())
     axes.axhline(np.log10(TARGET_BER), color="tab:red", linestyle="--", linewidth=1.0)
+    axes.axvspan(-200, 200, color="tab:green", alpha=0.08, label="specification, 200 ppm")
     axes.set_xlabel("far end's frequency offset (ppm)")
-    axes.set_ylabel("log10 BER, estimated")
+    axes.set_ylabel(f"log10 BER, estimated (floor {FLOOR_LOG10:.0f})")
     axes.set_title("frequency-offset sweep, from the model (x: not held, drawn at 0)", fontsize=9)
     axes.set_ylim(FLOOR_LOG10 - 15, 15)
     axes.grid(True, alpha=0.4)

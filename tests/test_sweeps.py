@@ -172,7 +172,7 @@ def test_cells_say_how_each_point_ended():
     point = {"state": "DONE", "lock": True, "prbs_errors": 0, "log10_ber": -17.46}
     assert sweeps_doc.offset_cell(point) == "-17.5"
     assert sweeps_doc.offset_cell(dict(point, log10_ber=-300.0)) == "below 1e-300"
-    assert sweeps_doc.offset_cell(dict(point, state="FAIL_LOCK")) == "FAIL_LOCK"
+    assert sweeps_doc.offset_cell(dict(point, state="FAIL_LOCK")) == "FAIL_LOCK in bring-up"
     assert sweeps_doc.offset_cell(dict(point, lock=False, prbs_errors=7)) == "lock lost, 7 PRBS errors"
     assert sweeps_doc.offset_cell(dict(point, prbs_errors=7)) == "7 PRBS errors"
     assert sweeps_doc.offset_cell(dict(point, lock=False, log10_ber=-300.0)) == "lock lost, below 1e-300"
@@ -187,7 +187,7 @@ def test_document_and_plots_from_recorded_sweeps(tmp_path):
     assert sweeps_doc.main(["--records", str(RECORDS), "--doc", str(tmp_path)]) == 0
     text = (tmp_path / "sweeps.md").read_text()
     assert text.startswith(f"<!-- {sweeps_doc.STAMP} -->")
-    assert "| +400 | FAIL_LOCK | not run |" in text
+    assert "| +400 | FAIL_LOCK in bring-up | not run |" in text
     assert "| +200 | -17.5 | lock lost, 7 PRBS errors |" in text
     assert "| held from 0 ppm | -200 to +200 ppm | 0 to 0 ppm |" in text
     assert "| 2 | 0.62 | 0.6 (0.7 lost, 12 PRBS errors) | bring-up ended in FAIL_PRBS |" in text
