@@ -90,15 +90,24 @@ def run_rows(records):
 
 
 def lost_points(ppm_records, jtol_records):
-    """Sentences naming every offset that was not held and every frequency's first amplitude lost."""
+    """Sentences giving each corner's held range of offsets, any exception to it, and failed bring-ups."""
     lines = []
     for corner, record in ppm_records.items():
-        lost = [point for point in record["points"] if not point["held"]]
-        if len(lost) == 1:
-            lines.append(f"At {corner} the offset {signed(lost[0]['ppm'])} ppm was not held.")
-        elif lost:
-            lines.append(f"At {corner} the offsets " + ", ".join(signed(point["ppm"]) for point in lost[:-1])
-                         + f" and {signed(lost[-1]['ppm'])} ppm were not held.")
+        tracking = record["tracking_ppm"]
+        if tracking is None:
+            lines.append(f"At {corner} the logic did not hold 0 ppm.")
+            continue
+        low, high = tracking
+        held_range = "only 0 ppm" if low == high == 0 else f"every offset from {signed(low)} to {signed(high)} ppm"
+        outside = [point for point in record["points"] if not low <= point["ppm"] <= high]
+        beyond = [signed(point["ppm"]) for point in outside if point["held"]]
+        text = f"At {corner} the logic held {held_range}"
+        if not outside:
+            lines.append(text + ", the whole sweep.")
+        elif beyond:
+            lines.append(text + f", and beyond that it lost every offset swept but {', '.join(beyond)} ppm.")
+        else:
+            lines.append(text + ", and lost every offset swept beyond.")
     for corner, record in jtol_records.items():
         for point in record["points"]:
             if point["state"] != "DONE":
@@ -161,7 +170,7 @@ Each cell gives the estimated log10 BER from the model, or how the point was los
 
 ## Jitter-tolerance curve
 
-After bring-up the far end's phase is modulated by a sine at each frequency, with amplitudes from 0.1 to {max(sweeps.TOLERANCE_AMPLITUDES_UIPP):g} UIpp in turn, each for four of its periods and at least {sweeps.TOLERANCE_MIN_WORDS} words. A new amplitude starts at a zero of the sine, and the bench stops at the first amplitude that leaves DONE or counts a PRBS error. The tolerance is the largest amplitude held with every smaller one, as for the specification's row at 2 MHz (0.3 UIpp at least). At low frequencies the CDR's slew limit bounds it: a sine of A UIpp at f moves the phase by at most pi A f UI a second, so the rotator keeps up to about {SLEW_PPM:.0f} ppm / (pi f UI), given in the second column. `make jtol_curve` runs it at every corner of `SWEEP_CORNERS`.
+After bring-up the far end's phase is modulated by a sine at each frequency, with amplitudes from 0.1 to {max(sweeps.TOLERANCE_AMPLITUDES_UIPP):g} UIpp in turn, each for four of its periods and at least {sweeps.TOLERANCE_MIN_WORDS} words. A new amplitude starts at a zero of the sine, and the bench stops at the first amplitude that leaves DONE or counts a PRBS error. The tolerance is the largest amplitude held with every smaller one, as for the specification's row at 2 MHz (0.3 UIpp at least). At low frequencies the CDR's slew limit bounds it: a sine of A UIpp at f moves the phase by at most pi A f UI a second, so the rotator keeps up to about {SLEW_PPM:.0f} ppm / (pi f UI), given in the second column. The integral alone, held within 0.75 code a word, keeps up to three quarters of that. `make jtol_curve` runs it at every corner of `SWEEP_CORNERS`.
 
 Each cell gives the tolerance in UIpp from the model, then the first amplitude lost and how.
 

@@ -183,6 +183,18 @@ def test_cells_say_how_each_point_ended():
     assert sweeps_doc.SLEW_PPM * 1e-6 / (np.pi * 2e6 * sweeps_doc.UNIT_INTERVAL_S) == pytest.approx(0.6217, abs=1e-4)
 
 
+def test_lost_offsets_are_told_against_the_held_range():
+    record = {"tracking_ppm": (-100, 200), "points": [held(-300), held(-200, False), held(-100), held(0), held(200),
+                                                      held(300, False)]}
+    assert sweeps_doc.lost_points({"fast": record}, {}) == [
+        "At fast the logic held every offset from -100 to +200 ppm, and beyond that it lost every offset swept "
+        "but -300 ppm."]
+    record = dict(record, points=[held(-100), held(0), held(200)])
+    assert sweeps_doc.lost_points({"tt": record}, {}) == [
+        "At tt the logic held every offset from -100 to +200 ppm, the whole sweep."]
+    assert sweeps_doc.lost_points({"tt": dict(record, tracking_ppm=None)}, {}) == ["At tt the logic did not hold 0 ppm."]
+
+
 def test_document_and_plots_from_recorded_sweeps(tmp_path):
     assert sweeps_doc.main(["--records", str(RECORDS), "--doc", str(tmp_path)]) == 0
     text = (tmp_path / "sweeps.md").read_text()
@@ -192,7 +204,9 @@ def test_document_and_plots_from_recorded_sweeps(tmp_path):
     assert "| held from 0 ppm | -200 to +200 ppm | 0 to 0 ppm |" in text
     assert "| 2 | 0.62 | 0.6 (0.7 lost, 12 PRBS errors) | bring-up ended in FAIL_PRBS |" in text
     assert "| 0.1 | 12.43 | 20, the largest swept | 4 (5 lost, log10 BER -8.2) |" in text
-    assert "At slow the offset +400 ppm was not held." in text
+    assert "At slow the logic held every offset from -200 to +200 ppm, and lost every offset swept beyond." in text
+    assert "At slow_cold the logic held only 0 ppm, and lost every offset swept beyond." in text
+    assert "At slow_cold the bring-up for 2 MHz ended in FAIL_PRBS." in text
     assert "from the model" in text
 
     from PIL import Image
