@@ -301,24 +301,28 @@ def plot_trace(trace, path):
     margin = 0.1 * (fall - rise)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100)
-    for name in parameters.SAMPLERS:
-        upper.step(time_us, column[f"trim_{name}"], where="post", linewidth=1.0, label=f"trim {name}")
-    upper.step(time_us, column["ctle"], where="post", color="black", linestyle=":", linewidth=1.0, label="CTLE code")
+    # trims that coincide stay visible, each drawn thinner than the one before
+    trims = np.array([column[f"trim_{name}"] for name in parameters.SAMPLERS])
+    for width, name in zip((3.0, 2.2, 1.5, 0.8), parameters.SAMPLERS):
+        upper.step(time_us, column[f"trim_{name}"], where="post", linewidth=width, label=f"trim {name}")
     upper.fill_between(time_us, 0, 1, where=cal, color="tab:orange", alpha=0.15, step="post",
                        transform=upper.get_xaxis_transform(), label="CAL high")
     upper.set_xlim(rise - margin, fall + margin)
-    upper.set_ylim(0, 31)
+    upper.set_ylim(trims.min() - 3, trims.max() + 3)
     upper.set_ylabel("code")
     upper.set_title("offset trim at tt, from the model", fontsize=9)
-    upper.legend(fontsize=7, ncol=3, loc="lower right")
+    upper.legend(fontsize=7, ncol=3, loc="lower left")
 
     lower.step(time_us, column["phase"], where="post", color="black", linewidth=1.0, label="rotator code")
+    lower.step(time_us, column["ctle"], where="post", color="tab:blue", linestyle=":", linewidth=1.2, label="CTLE code")
     lower.axvline(done_us, color="tab:green", linestyle="--", linewidth=1.0, label="DONE reported")
-    lower.set_xlim(fall - 1.0, time_us[-1])
-    lower.set_ylim(-2, 65)
-    lower.set_ylabel("phase code")
+    start = fall - 1.0
+    lower.set_xlim(start, time_us[-1] + 0.03 * (time_us[-1] - start))
+    shown = column["phase"][time_us >= start]
+    lower.set_ylim(min(shown.min(), column["ctle"].min()) - 3, max(shown.max(), column["ctle"].max()) + 5)
+    lower.set_ylabel("code")
     lower.set_title("CDR acquisition and PRBS check at tt, from the model", fontsize=9)
-    lower.legend(fontsize=7, loc="upper right")
+    lower.legend(fontsize=7, ncol=3, loc="upper right")
     lower.set_xlabel("time from the lane clock's start (us)")
     for axes in (upper, lower):
         axes.grid(True, alpha=0.4)
