@@ -89,7 +89,7 @@ def run_rows(records):
             for corner, record in records.items()]
 
 
-def lost_points(ppm_records, jtol_records):
+def summary_sentences(ppm_records, jtol_records):
     """Sentences giving each corner's held range of offsets, any exception to it, and failed bring-ups."""
     lines = []
     for corner, record in ppm_records.items():
@@ -142,7 +142,7 @@ def document(ppm_records, jtol_records, trace, bathtub):
     figures = trace["figures"]
     corner_sets = {corner: parameters.load(ROOT / "model" / "corners" / f"{corner}.json")
                    for corner in dict.fromkeys(corners + jtol_corners + [BATHTUB_CORNER])}
-    lost = lost_points(ppm_records, jtol_records)
+    lost = summary_sentences(ppm_records, jtol_records)
     offsets_note = ""
     if not any(params.offsets_mv[name] for params in corner_sets.values() for name in parameters.SAMPLERS):
         offsets_note = " The sampler offsets are zero, because the model does not read the offset bench yet."

@@ -183,16 +183,16 @@ def test_cells_say_how_each_point_ended():
     assert sweeps_doc.SLEW_PPM * 1e-6 / (np.pi * 2e6 * sweeps_doc.UNIT_INTERVAL_S) == pytest.approx(0.6217, abs=1e-4)
 
 
-def test_lost_offsets_are_told_against_the_held_range():
+def test_offsets_are_summed_up_against_the_held_range():
     record = {"tracking_ppm": (-100, 200), "points": [held(-300), held(-200, False), held(-100), held(0), held(200),
                                                       held(300, False)]}
-    assert sweeps_doc.lost_points({"fast": record}, {}) == [
+    assert sweeps_doc.summary_sentences({"fast": record}, {}) == [
         "At fast the logic held every offset from -100 to +200 ppm, and beyond that it lost every offset swept "
         "but -300 ppm."]
     record = dict(record, points=[held(-100), held(0), held(200)])
-    assert sweeps_doc.lost_points({"tt": record}, {}) == [
+    assert sweeps_doc.summary_sentences({"tt": record}, {}) == [
         "At tt the logic held every offset from -100 to +200 ppm, the whole sweep."]
-    assert sweeps_doc.lost_points({"tt": dict(record, tracking_ppm=None)}, {}) == ["At tt the logic did not hold 0 ppm."]
+    assert sweeps_doc.summary_sentences({"tt": dict(record, tracking_ppm=None)}, {}) == ["At tt the logic did not hold 0 ppm."]
 
 
 def test_document_and_plots_from_recorded_sweeps(tmp_path):
