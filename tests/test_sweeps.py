@@ -192,7 +192,8 @@ def test_offsets_are_summed_up_against_the_held_range():
     record = dict(record, points=[held(-100), held(0), held(200)])
     assert sweeps_doc.summary_sentences({"tt": record}, {}) == [
         "At tt the logic held every offset from -100 to +200 ppm, the whole sweep."]
-    assert sweeps_doc.summary_sentences({"tt": dict(record, tracking_ppm=None)}, {}) == ["At tt the logic did not hold 0 ppm."]
+    lost = dict(record, tracking_ppm=None)
+    assert sweeps_doc.summary_sentences({"tt": lost}, {}) == ["At tt the logic did not hold 0 ppm."]
 
 
 def test_document_and_plots_from_recorded_sweeps(tmp_path):
