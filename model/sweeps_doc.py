@@ -237,7 +237,7 @@ def plot_offsets(ppm_records, path):
         lost = np.array([not point["held"] for point in points])
         axes.plot(ppm[lost], values[lost], linestyle="none", marker="x", markersize=7, color=line.get_color())
     axes.axhline(np.log10(TARGET_BER), color="tab:red", linestyle="--", linewidth=1.0)
-    axes.axvspan(-200, 200, color="tab:green", alpha=0.08, label="specification, 200 ppm")
+    axes.axvspan(-200, 200, color="tab:green", alpha=0.2, label="specification, 200 ppm")
     axes.set_xlabel("far end's frequency offset (ppm)")
     axes.set_ylabel(f"log10 BER, estimated (floor {FLOOR_LOG10:.0f})")
     axes.set_title("frequency-offset sweep, from the model (x: not held, drawn at 0)", fontsize=9)
@@ -260,6 +260,8 @@ def plot_tolerance(jtol_records, path):
     hertz = np.geomspace(5e4, 5e7, 60)
     axes.plot(hertz / 1e6, SLEW_PPM * 1e-6 / (np.pi * hertz * UNIT_INTERVAL_S), color="grey", linestyle=":",
               linewidth=1.0, label="slew limit, one code a word")
+    axes.plot(hertz / 1e6, INTEGRAL_PPM * 1e-6 / (np.pi * hertz * UNIT_INTERVAL_S), color="grey", linestyle="--",
+              linewidth=0.8, label="the integral's limit, 0.75 code a word")
     for corner, record in jtol_records.items():
         points = sorted((point for point in record["points"] if point["tolerated_uipp"] > 0),
                         key=lambda point: point["khz"])
