@@ -197,7 +197,11 @@ def run_trace(corner, folder):
 
 
 def numbers(text, allowed, what):
-    values = [int(value) for value in text.split(",") if value.strip()]
+    """Integers from a comma-separated list, each one of the sweep's own."""
+    try:
+        values = [int(value) for value in text.split(",") if value.strip()]
+    except ValueError:
+        values = []
     unknown = sorted(set(values) - set(allowed))
     if not values or unknown:
         raise SystemExit(f"{what} must be among {', '.join(map(str, allowed))}, not {text}")

@@ -216,3 +216,13 @@ def test_document_and_plots_from_recorded_sweeps(tmp_path):
         assert path.stat().st_size < 100_000
         with Image.open(path) as image:
             assert image.text.get("Comment") == sweeps_doc.STAMP
+
+
+def test_points_must_come_from_the_sweep_and_the_corner_must_have_a_set(tmp_path):
+    assert sweeps.numbers("-400, 400", sweeps.OFFSETS_PPM, "offsets") == [-400, 400]
+    for text in ("", "410", "-400,x"):
+        with pytest.raises(SystemExit, match="offsets must be among"):
+            sweeps.numbers(text, sweeps.OFFSETS_PPM, "offsets")
+    with pytest.raises(SystemExit, match="nowhere"):
+        sweeps.main(["ppm_sweep", "--corner", "nowhere", "--out", str(tmp_path), "--points", "0"])
+    assert not list(tmp_path.glob("*.json"))
