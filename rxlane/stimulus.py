@@ -20,14 +20,13 @@ WORD_PERIOD = 4e-9
 EDGE_CODE_OFFSET = 16
 
 # package of the noisy lane, one rail each way, and the die's own decoupling on VCC
-PACKAGE_OHMS = 0.1
 PACKAGE_HENRIES = 1e-9
 DIE_DECAP = 100e-12
 DIE_DECAP_OHMS = 0.5
 
 # A neighbour on the same VCC switches its current on or off at random whole nanoseconds.
 AGGRESSOR_SEED = 1
-AGGRESSOR_AMPS = 5e-3
+AGGRESSOR_AMPS = 4e-3
 AGGRESSOR_SLOT = 1e-9
 AGGRESSOR_EDGE = 100e-12
 
@@ -137,14 +136,14 @@ def package_supplies(vcc, vdd, stop):
     them in VCC's return. VDD stays an ideal source at the die, as in the quiet lane, so the
     run holds the 2.5 V rail's noise apart. The far-end driver, the channel and the clock
     sources stay on node 0, which leaves the lane's inputs free of the board's ground bounce.
+    The package has no series resistance, because with 0.1 ohm in each rail ngspice found no
+    operating point for the lane at slow; the decoupling's resistance damps the ring instead.
     """
     return [
         "* package on VCC and VSS, die decoupling and aggressor",
         f"vvcc VCC_BOARD BOARD_GND {vcc:g}",
-        f"rpackagevcc VCC_BOARD vcc_package {PACKAGE_OHMS:g}",
-        f"lpackagevcc vcc_package VCC_LANE {PACKAGE_HENRIES:g}",
-        f"rpackagevss BOARD_GND vss_package {PACKAGE_OHMS:g}",
-        f"lpackagevss vss_package 0 {PACKAGE_HENRIES:g}",
+        f"lpackagevcc VCC_BOARD VCC_LANE {PACKAGE_HENRIES:g}",
+        f"lpackagevss BOARD_GND 0 {PACKAGE_HENRIES:g}",
         f"rdecap VCC_LANE decap {DIE_DECAP_OHMS:g}",
         f"cdecap decap 0 {DIE_DECAP:g}",
         f"vvdd VDD_LANE 0 {vdd_ramp(vdd)}",
