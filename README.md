@@ -55,7 +55,7 @@ make check
 
 Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf, pytest and cocotb) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Icarus Verilog 13; KLayout's Python module in `$PYTHON_EXE`, which draws pi from the kit's PCells; and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, which takes about an hour. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI live in `benches/sweeps.toml` and run at tt from make: `make scan` (the lane at eight phase codes), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 35 CPU minutes), and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner (`benches/offset.toml`, outside CI, 5 to 7 CPU minutes a sample). The model's transistor runs are kept in `build/steps` by the hash of everything each deck reads, so a second bench at the same corner copies them instead of running them again, and `make clean` clears them.
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt --out build/lane`, which takes about an hour, and prints every 50 s how far the model's rotator sweep or the lane deck has got in simulated time against its stop time. The lane deck and the rotator sweep run in 80 segments and mark the time reached after each, because ngspice prints nothing while a transient runs under signoff. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI are make targets, and Long sweeps (doc/sweeps.md) records what they found. `make ppm_sweep`, `make jtol_curve` and `make training_trace` run the model's frequency-offset sweep, jitter-tolerance curve and training trace at the corners in `SWEEP_CORNERS` (all four unless set), and `make sweeps_doc` writes doc/sweeps.md and its plots from `model/sweep_results`. The transistor lane's sweeps live in `benches/sweeps.toml`: `make scan CORNER=slow` (the lane at eight phase codes, tt unless CORNER is given), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 35 CPU minutes), and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner (`benches/offset.toml`, outside CI, 5 to 7 CPU minutes a sample). The model's transistor runs are kept in `build/steps` by the hash of everything each deck reads, so a second bench at the same corner copies them instead of running them again, and `make clean` clears them.
 
 ## Where things are
 
@@ -66,12 +66,12 @@ The lane's results come from `signoff sim signoff/lane.toml lane --corner tt`, w
 | channel/ | the channel generator, which fits the stripline and writes spice/channel.spice |
 | benches/ | ngspice decks of the block benches, the logic's cocotb bench, the behavioural stand-ins used to bring the lane up, the lane's code table and the sweeps' configuration |
 | rxlane/ | the lane and stress benches, the logic's bench runner, PRBS generators, the comparison, the waveform measurements and the netlist checks |
-| model/ | the link model: the statistical eye from pulse responses, the word source the logic bench runs on, and the model bench that measures a corner's blocks for it |
+| model/ | the link model: the statistical eye from pulse responses, the word source the logic bench runs on, the model bench that measures a corner's blocks for it, and the long sweeps with their recorded results |
 | rtl/ | the logic behind the lane in SystemVerilog, with the generator of its bit and edge wiring |
 | flow/ | the stock flow's configuration, constraints and timing script for the logic |
 | layout/ | the layout script of pi, the generator of the netlist lvs compares it with, its picture and the rotator bench on its extracted netlist |
 | signoff/ | the sign-off configurations of the lane and of the drawn interpolator, the locked limits and the list of open items |
-| doc/ | the datasheet, the logic's description, block interfaces, floorplan sketch, design review, design failures, and the bit and edge tables |
+| doc/ | the datasheet, the long sweeps' results, the logic's description, block interfaces, floorplan sketch, design review, design failures, the bit and edge tables, and the plots |
 | tests/ | unit tests of the measurements, the comparison, the netlist checks, the channel, the model and the logic's runner, with their inputs in tests/cases/ |
 
 ## Status

@@ -150,6 +150,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The lane deck found no operating point at slow with the extracted pi.** With pi's extracted netlist in the lane, the CI run stopped the lane bench at slow before its transient: the plain operating point, dynamic and true gmin stepping, source stepping and the transient ramp all failed, with VDD at zero, and every node voltage came back as not a number. tt, slow_cold and fast ran. A copy of that deck with `rshunt=1e12` (1 Tohm from every node to ground) found the operating point, and one with 1 Gohm did too, so the lane deck now carries 1 Tohm.
 
+**The noisy lane at slow found no operating point with a resistive package.** With 0.1 ohm and 1 nH in each of VCC and VSS, the lane deck at slow failed dynamic and true gmin stepping and source stepping, and its pseudo-transient operating point had not finished after 20 CPU minutes, while slow_cold went through. The same deck with 1 uohm in each rail converged within a minute, and starting the transient's operating point from that solution after raising the resistors back to 0.1 ohm failed gmin stepping again. So 16 mV less VCC at the die is enough to lose the lane's operating point at slow, which has been close to failing since the lane took the extracted pi. The package now has no series resistance, the decoupling's 0.5 ohm damps its ring, and the aggressor is 4 mA instead of 5 mA to keep the rail noise near 65 mVpp.
+
 ## Link model
 
 **A change of jitter amplitude made the data jump.** The word source first applied a new sinusoidal jitter amplitude at the first word after the sine's zero, up to 4 ns late, which at a 24 ns jitter period moved every bit of that word by 17 ps. Its test caught it. The new amplitude now starts at the first bit after the zero, so at 2 MHz and 2 UIpp no bit moves by more than 0.13 ps.
@@ -164,6 +166,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The pulse deck found no operating point with every trim at one end.** Pinning the samplers' decisions with all trims at code 0 or 31 left ngspice without an operating point after 2 minutes. We dropped the idea, and the cause is not found.
 
+**The CDR tracks 250 to 300 ppm, not 390.** The frequency-offset sweep (`make ppm_sweep`, model) held -250 to +250 ppm at every corner, and +300 ppm at slow_cold. At plus or minus 300 ppm the lock flag cleared with error-free data at slow, or the bring-up ended in FAIL_LOCK at tt and fast, and from 325 ppm on it always ended in FAIL_LOCK. The integral is held within 0.75 code a word, about 293 ppm, so beyond that the proportional step works from one-sided votes and the lock test fails. That step is inferred, because the votes were not recorded. The specification's 200 ppm holds with 50 ppm to spare.
+
 ## Sign-off runs
 
 **Benches ran out of time when they shared the machine.** A whole sign-off run on 8 cores starts the four lane benches, the four model benches and the stress benches together, each lane and model bench with two ngspice processes, beside the interpolator's own sign-off. Under that load the model bench at slow_cold passed its 30-minute limit in one clean-clone run, and a later run failed its lane check after 6,888 s, of which only the last lines are kept, so the row that failed there is not known. The lane and model benches at one corner also simulated the same four model decks twice. The model's decks now write a file of their own cells, so that both benches write the same decks, and each deck's run is kept in build/steps under the hash of everything it reads (model/store.py). The first bench to reach a deck runs it and the other waits for it and copies its files, so a corner's model steps run once. Both configurations also double every time-out (`patience = 2`).
@@ -172,7 +176,7 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **Block decks at a lower priority still slowed the lane.** With `nice` alone, other sessions on the machine took an equal share of the processor whatever their priority, because the kernel groups processes by session. Within one sign-off run the priority works as meant, so the lane and model benches keep their share against the block decks.
 
-**make lane cannot show its progress yet.** ngspice 45 in batch mode prints nothing during a transient, also when run interactively with its input closed. A small test deck paused at 5, 10 and 15 ns by `stop when` conditions stopped at 5 ns and did not resume past it, so that route is dropped and the item stays open.
+**make lane could not show its progress.** ngspice prints its reference value during a transient, but signoff's start-up file sets `norefvalue`, and neither `unset norefvalue` nor setting it to 0 in the deck clears the flag it raises, so the bench logs stayed silent. A run paused by `stop when time > T` did not resume past the first pause, because that condition stays true and stops every later resume at once. Deleting each condition once it has fired and setting the next one lets the run go on, so the lane deck and the model's rotator sweep now run in 80 segments, and after each one write the time reached into a small file that `make lane`'s watcher prints every 50 s. The pauses add a few time points, so the run is not bit for bit the unpaused one.
 
 ## Sampler offset bench
 
