@@ -95,6 +95,19 @@ def test_deck_runs_one_thread_with_code_three_and_the_lanes_samplers(tmp_path):
     assert any(line.startswith("vckip CKIP_SRC 0 sin(2.3000 ") for line in lines)
 
 
+def test_deck_steps_gmin_finely_and_keeps_the_lanes_tolerances(tmp_path):
+    deck = extract.pulse_deck(tmp_path / "header.spice", [Path("ctle1.spice")], tmp_path / "pulse.raw", 2.5, 1.2)
+    options = [line.split()[1:] for line in deck.splitlines() if line.startswith(".option")]
+    assert len(options) == 1
+    settings = dict(word.split("=") for word in options[0])
+    assert settings == {"abstol": "1e-10", "method": "gear", "gminfactor": "2", "itl1": "300"}
+
+    # the operating point comes before the transient, which starts from it
+    lines = deck.splitlines()
+    assert lines.index("op") < next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert not any(" uic" in line for line in lines)
+
+
 def test_waveform_becomes_a_pulse_on_the_picosecond_grid():
     launch, rest = 1.5e-9, 3.9e-9
     time = np.sort(np.concatenate([np.linspace(0, 12e-9, 2000), [4.1e-9, 4.2e-9, 4.3e-9]]))
