@@ -68,20 +68,46 @@ def self_heating(folder):
     return heated, total
 
 
+class BackwardRotator(SystemExit):
+    """The sweep was measured, but a code moves DCK earlier and the runs after it could not be read.
+
+    A caller that does not report the sweep stops with the reason, as on any failed measurement.
+    """
+
+    def __init__(self, sweep, reason):
+        super().__init__(f"model bench measurement failed: {reason}")
+        self.sweep = sweep
+        self.reason = reason
+        self.heating = {}
+
+
 def measure(folder):
-    """Pulse and its delay, rotator sweep, aperture, rotator jitter and sampler noise from the runs' raw files."""
+    """Pulse and its delay, rotator sweep, aperture, rotator jitter and sampler noise from the runs' raw files.
+
+    When a code steps DCK backwards and a later figure then can't be taken, BackwardRotator
+    carries the sweep out, so that the rotator's own figures are still reported.
+    """
     volts, delay = extract.pulse_from_raw([folder / f"{name}.raw" for name in extract.PULSE_RUNS])
+    failures = (OSError, RawError, KeyError, rotator.RotatorError, aperture.ApertureError, noise.NoiseError)
     try:
         plot = read_raw(folder / "rotator.raw")
         time, clock = plot["time"], plot["v(dckp)"] - plot["v(dckn)"]
         sweep = rotator.measure(time, clock)
+    except failures as error:
+        raise SystemExit(f"model bench measurement failed: {error}") from None
+
+    # A rotator that turns backwards can hold the samplers on one side of the line's tone,
+    # which leaves the aperture unplaced.
+    try:
         pairs = [(clock, plot["v(s0p)"] - plot["v(s0n)"]), (-clock, plot["v(s1p)"] - plot["v(s1n)"])]
         delay_s, width_s, unexplained = aperture.aperture(time, plot["v(sp)"] - plot["v(sn)"], pairs,
                                                           rotator.FIRST_HOLD, CLOCK_PERIOD)
         frequency, density = noise.read_spectrum(folder / "rotator_noise.raw")
         jitter = rotator.jitter_ps_rms(frequency, density, sweep.slope_v_per_ps)
         noise_mv = noise.sampler_noise_mv(folder / "noise.raw")
-    except (OSError, RawError, KeyError, rotator.RotatorError, aperture.ApertureError, noise.NoiseError) as error:
+    except failures as error:
+        if sweep.step_min_ps < 0:
+            raise BackwardRotator(sweep, str(error)) from None
         raise SystemExit(f"model bench measurement failed: {error}") from None
     placement = {"peak_delay_ps": delay * 1e12, "aperture_ps": delay_s * 1e12,
                  "aperture_range_ps": width_s * 1e12, "aperture_unexplained": unexplained}
@@ -172,11 +198,15 @@ def build(folder, corner, command, vcc, vdd):
     """The corner's blocks on transistors, measured into a parameter set saved in folder."""
     folder, reused = simulate(folder, corner, vcc, vdd)
     heated, total = self_heating(folder)
-    volts, placement, sweep, jitter, noise_mv = measure(folder)
+    heating = {"npn_instances": total, "npn_self_heating": heated}
+    try:
+        volts, placement, sweep, jitter, noise_mv = measure(folder)
+    except BackwardRotator as error:
+        error.heating = heating
+        raise
     result = parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, vcc, vdd)
     parameters.save(result, folder / "params.json")
-    return Built(folder, result, sweep, jitter, placement, {"npn_instances": total, "npn_self_heating": heated},
-                 reused)
+    return Built(folder, result, sweep, jitter, placement, heating, reused)
 
 
 def train(folder, result, cases=training.CASES):
@@ -190,6 +220,15 @@ def train(folder, result, cases=training.CASES):
     if codes is not None:
         (folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
     return found, tables, codes
+
+
+def sweep_figures(sweep):
+    return {"pi_inl_deg": sweep.inl_deg, "pi_step_max_ps": sweep.step_max_ps, "pi_step_min_ps": sweep.step_min_ps}
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv=None):
@@ -209,7 +248,13 @@ def main(argv=None):
     command = f"python3 -m model.bench --corner {corner} --out FOLDER"
     if arguments.write_corner:
         command += " --write-corner"
-    built = build(arguments.out, corner, command, vcc, vdd)
+    try:
+        built = build(arguments.out, corner, command, vcc, vdd)
+    except BackwardRotator as error:
+        report({**sweep_figures(error.sweep), **error.heating, "cpu_s": cpu_seconds()})
+        print(f"# a code steps DCK {-error.sweep.step_min_ps:.3g} ps backwards, and then: {error.reason}. No parameter "
+              "set is built, so the eye, training and tracking figures are left out", file=sys.stderr)
+        return 0
     folder, result, sweep = built.folder, built.params, built.sweep
     if arguments.write_corner:
         shutil.copyfile(folder / "params.json", ROOT / "model" / "corners" / f"{corner}.json")
@@ -219,9 +264,7 @@ def main(argv=None):
     trained, tables, _ = train(folder, result)
 
     figures = {
-        "pi_inl_deg": sweep.inl_deg,
-        "pi_step_max_ps": sweep.step_max_ps,
-        "pi_step_min_ps": sweep.step_min_ps,
+        **sweep_figures(sweep),
         "pi_rj_ps_rms": built.jitter_ps_rms,
         "rj_ps_rms": result.rj_ps_rms,
         "noise_mv_rms": result.noise_mv_rms,
@@ -238,8 +281,7 @@ def main(argv=None):
         "cpu_s": cpu_seconds(),
         "cpu_s_reused": built.reused_cpu_s,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     for figure, table in tables.items():
         for uipp, value, good in table:
             print(f"# {figure}: {uipp:g} UIpp, log10 BER {value:.3g}, {'held' if good else 'lost'}", file=sys.stderr)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench
+from model import bench, extract, rotator
 from model import params as parameters
 from model.eye import statistical_eye
 from model.rotator import Sweep
@@ -103,6 +103,68 @@ def test_measurement_fails_on_missing_or_garbled_raw_files(tmp_path):
         (tmp_path / name).write_bytes(b"Title: cut\nNo. Variables: 2\n")
     with pytest.raises(SystemExit):
         bench.measure(tmp_path)
+
+
+def write_raw(path, columns):
+    """A binary raw file of one transient, time first."""
+    names = list(columns)
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(columns['time'])}", "Variables:",
+              *(f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)),
+              "Binary:"]
+    table = np.column_stack([columns[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + table.tobytes())
+
+
+def differential(name, volts):
+    return {f"v({name}p)": volts / 2, f"v({name}n)": -volts / 2}
+
+
+def write_runs(folder, step_ps):
+    """Both pulse runs, and a sweep whose codes move DCK by step_ps with both data samplers stuck."""
+    time = np.linspace(0, extract.STOP, 13001)
+    bit = np.interp(time, [4.027e-9, 4.127e-9, 4.227e-9], [0.0, 0.3, 0.0])
+    for name, sign in (("pulse", 1), ("pulse_flipped", -1)):
+        write_raw(folder / f"{name}.raw", {"time": time, **differential("s", sign * bit)})
+
+    time = np.arange(0, rotator.stop_time() + 0.5e-12, 1e-12)
+    switches = [rotator.switch_time(code) + rotator.CONTROL_RAMP / 2 for code in range(1, 64)]
+    delay = (150.0 + step_ps * np.arange(64))[np.searchsorted(switches, time, side="right")] * 1e-12
+    clock = 0.3 * np.sin(2 * np.pi * (time - rotator.CLOCK_START - delay) / rotator.PERIOD)
+    tone = 0.1 * np.sin(2 * np.pi * rotator.TONE_HZ * time)
+    stuck = np.full(time.shape, 0.2)
+    write_raw(folder / "rotator.raw", {"time": time, **differential("dck", clock), **differential("s", tone),
+                                       **differential("s0", -stuck), **differential("s1", stuck)})
+
+
+def test_backward_rotator_is_reported_by_its_own_figures(tmp_path, monkeypatch, capsys):
+    # every code 3.125 ps earlier: 63 codes of 6.25 ps against the line, and the wrap 396.875 ps
+    write_runs(tmp_path, -3.125)
+    with pytest.raises(bench.BackwardRotator, match="not enough of both signs") as raised:
+        bench.measure(tmp_path)
+    assert raised.value.sweep.inl_deg == pytest.approx(360 * 63 * 6.25 / 2 / 200, abs=0.1)
+
+    monkeypatch.setattr(bench, "simulate", lambda folder, *arguments: (Path(folder), 0.0))
+    monkeypatch.setattr(bench, "self_heating", lambda folder: (0, 14))
+    monkeypatch.setenv("SIGNOFF_VCC", "2.375")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    assert bench.main(["--corner", "slow", "--out", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(printed["pi_inl_deg"]) == pytest.approx(354.375, abs=0.1)
+    assert float(printed["pi_step_max_ps"]) == pytest.approx(396.875, abs=0.1)
+    assert float(printed["pi_step_min_ps"]) == pytest.approx(-3.125, abs=0.1)
+    assert printed["npn_instances"] == "14" and printed["npn_self_heating"] == "0"
+    assert not {"trained", "margin_mv", "ppm_log10_ber", "jtol_uipp"} & set(printed)
+    assert "backwards" in captured.err
+    assert not (tmp_path / "params.json").exists()
+
+
+def test_forward_rotator_whose_aperture_fails_stops_the_bench(tmp_path):
+    write_runs(tmp_path, 3.125)
+    with pytest.raises(SystemExit, match="not enough of both signs") as raised:
+        bench.measure(tmp_path)
+    assert not isinstance(raised.value, bench.BackwardRotator)
 
 
 def test_bench_needs_a_corner_and_a_folder(monkeypatch):
