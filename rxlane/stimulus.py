@@ -26,7 +26,7 @@ DIE_DECAP_OHMS = 0.5
 
 # A neighbour on the same VCC switches its current on or off at random whole nanoseconds.
 AGGRESSOR_SEED = 1
-AGGRESSOR_AMPS = 4e-3
+AGGRESSOR_AMPS = 6e-3
 AGGRESSOR_SLOT = 1e-9
 AGGRESSOR_EDGE = 100e-12
 

@@ -23,6 +23,7 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, exc
 | latency from the sampler input to the D pins | 0.95, 1.00, 1.02 and 0.91 words, the model 1 word | within one word | lane, CI, tt, slow, slow_cold, fast |
 | energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, CI, tt |
 | eye height at the sampler input, no rail noise | 545 mV | (60 mV at slow with rail noise) | lane, CI, tt |
+| with VCC behind the package and an aggressor on the die's rail: errors, eye height, rail noise at the die | 0 in 280, 568 and 575 mV, 43.3 and 42.4 mVpp with a 4 mA aggressor, now 6 mA | 0, 60 mV, at least 50 mVpp | lane_noisy, signoff sim, slow and slow_cold |
 | trained on the model | at every corner | | model, CI |
 | estimated BER at plus and minus 200 ppm | below 1e-300 | 1e-12 | model, CI |
 | sinusoidal jitter tolerated at 2 MHz, with and without +100 ppm | 0.6 UIpp | 0.3 UIpp | model, CI |

@@ -1,6 +1,35 @@
 # Receiver lane datasheet
 
-The lane receives 10 Gb/s NRZ on RXP and RXN and delivers it as forty 250 Mb/s CMOS bits on D[39:0], with ten edge samples on E[9:0] and the word clock CLK250. The logic widens this to an 80-bit word at 125 MHz. Every figure below names the run that made it. Circuit figures come from the schematic (no block is drawn yet), the Link model section's figures come from the model built on schematic runs, and the Logic section's from logic simulation in Icarus.
+The lane receives 10 Gb/s NRZ on RXP and RXN and delivers it as forty 250 Mb/s CMOS bits on D[39:0], with ten edge samples on E[9:0] and the word clock CLK250. The logic widens this to an 80-bit word at 125 MHz. Every figure below names the run that made it and says where it comes from. The interpolator pi is drawn, and every lane, model, rotator and sampler run simulates its extracted netlist, while every other block is simulated from its schematic. The Link model section's figures come from the model built on those runs, and the Logic section's from logic simulation in Icarus and the stock flow.
+
+## Specification
+
+Each locked row of the specification, with its worst figure over the corners it is held at. The source says whether the figure comes from transistors (schematic, with pi from its extracted layout), from the link model built on them, or from the logic. Unless the Run column says otherwise, the figures come from the clean-clone CI run named under Lane at every corner, and the rows on the pending list (signoff/pending) are marked not met.
+
+| Row | Limit | Figure | Corners | Source | Run |
+|---|---|---|---|---|---|
+| prbs_errors_tt, prbs_bits_tt | 0 errors in at least 254 bits | 0 in 280 | tt | transistors | lane |
+| prbs_errors, prbs_bits | 0 errors in at least 254 bits | 0 in 280 at each | all four | transistors | lane |
+| energy | 24 pJ/bit | 22.1 pJ/bit | tt | transistors | lane |
+| model_agreement | 20% | 3.4% (slow_cold) | all four | model against transistors | lane |
+| eye_height | at least 60 mV | 568 mV (slow), with a 4 mA aggressor | slow, slow_cold | transistors | lane_noisy, signoff sim |
+| rail_noise | at least 50 mVpp | 42.4 mVpp (slow_cold) with a 4 mA aggressor, not met, now 6 mA | slow, slow_cold | transistors | lane_noisy, signoff sim |
+| prbs_errors_noisy | 0 | 0 in 280 at each, with a 4 mA aggressor | slow, slow_cold | transistors | lane_noisy, signoff sim |
+| rotator_inl | 16 deg | 1.00 deg (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
+| rotator_step | 7 ps | 3.35 ps (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
+| pi_step_extracted | 7 ps | 3.35 ps (slow_cold) | slow, slow_cold | extracted pi | rotator, pi configuration |
+| offset_trimmed | 12 mV | 16.4 mV at slow, not met | slow, slow_cold | transistors with mismatch | `make offset`, outside CI |
+| hbt_vce | 1.6 V | 1.562 V (fast) | all four, VCC 2.625 V | transistors | stress |
+| mos_voltage | 1.32 V | 1.522 V (slow_cold), not met | all four, VDD 1.26 V | transistors | stress |
+| trained | 1 | 1 at each | all four | model and logic | model |
+| ppm_tracking | log10 BER at most -12 | below -300 | slow, slow_cold | model and logic | model |
+| jitter_tolerance | at least 0.3 UIpp | 0.6 UIpp | slow, slow_cold | model and logic | model |
+| jitter_tolerance_ppm (stretch) | at least 0.3 UIpp | 0.6 UIpp | slow, slow_cold | model and logic | model |
+| logic_bench, logic_cases | 0 failed of at least 8 | 0 of 10 | | logic in Icarus | logic_bench |
+| reset_unknowns, reset_checked | 0 unknown of at least 64 | 0 of 91 | | logic in Icarus | logic_reset |
+| setup_slack_slow, hold_slack_slow | 0 ns | 1.019 ns, 0.268 ns | slow library, 5% derate | routed logic | logic_flow |
+| setup_slack_fast, hold_slack_fast | 0 ns | 1.513 ns, 0.080 ns | fast library, 5% derate | routed logic | logic_flow |
+| route_violations, antenna_violations | 0 | 0, 0 | | routed logic | logic_flow |
 
 ## Ports
 
@@ -20,6 +49,18 @@ The lane receives 10 Gb/s NRZ on RXP and RXN and delivers it as forty 250 Mb/s C
 | VCC, VDD, VSS | supply | | 2.5 V, 1.2 V, ground |
 
 A trim code above 15 lowers the positive side of the master latch, so it favours zeros at the sampler's decision. A higher phase code moves both sampling clocks later.
+
+## Bring-up sequence
+
+The logic brings the lane up on its own once it leaves reset, and software only watches STATUS.
+
+1. Apply VCC (2.5 V) and VDD (1.2 V), the 5 GHz I and Q clocks at 400 mVppd, and REFCLK at 100 MHz. Our runs raise VDD and the CMOS controls after VCC, in the first nanosecond, and no other order has been simulated.
+2. Have the far end send PRBS7, or PRBS31 with CONTROL.PATTERN set, from power-up until the sequencer reaches DONE.
+3. Release reset. The sequencer waits 3.2 ms in WAIT_VTERM. The pads settle within 50 mV of VTERM 1.50 ms after power-up at tt (bench `term_powerup`, schematic), so the wait covers the board's coupling capacitors with room to spare.
+4. In TRIM the logic raises CAL, which steers ctle1's tails to its twin pair, and walks the four sampler trims to balance. In ACQUIRE it lowers CAL and lets the CDR lock the rotator. In CHECK it counts PRBS errors over about 5,000 words.
+5. Poll STATUS until bits 3:0 read 4 (DONE) or 8 and above (a failure, listed under Registers). TRIM and PHASE then hold the codes found, and PRBS_ERRORS keeps counting while the far end sends the pattern.
+
+Writing RESTART runs steps 4 and 5 again without the wait. CTLE in CONTROL picks the peaking code, 3 after reset. The lane bench takes its codes from this same sequence run on the corner's link model (Link model).
 
 ## Phase code
 
@@ -70,11 +111,29 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one com
 
 These figures come from the clean-clone CI run of the commit "README and datasheet: the lane and the rotator on the extracted interpolator" (`bash .ci/run`), whose lane bench simulates the extracted pi and every other cell from its schematic. The energy row of the specification holds at tt alone. DCK crosses 7 to 11 ps after the eye centre, but the samplers decide 6.9 to 8.5 ps before DCK crosses, so the instant the samplers see lies within 3 ps of the centre, and the model places it within a code of where the lane puts it. The extracted pi delays DCK by about 7 ps against the schematic, so the logic trained two codes lower at every corner than on the schematic (10, 8, 8 and 14). The lane deck carries 1 Tohm from every node to ground, without which its operating point failed at slow on the extracted pi. The model steps' CPU time counts the shared runs whichever bench made them (Link model).
 
+### Lane with rail noise
+
+Bench `lane_noisy` (`signoff sim signoff/lane.toml lane_noisy --corner CORNER`) is the lane bench with VCC behind a package. Each of VCC and VSS comes through 1 nH, the die's VCC has 100 pF of decoupling with 0.5 ohm in series, which damps the package's ring, and an aggressor on the same die rail switches 6 mA on or off at random whole nanoseconds, with 100 ps edges, from a fixed seed, so a run repeats exactly. The lane's ground is the die's, behind the VSS package, while the far-end driver, the channel and the 5 GHz sources stay on the die's ground, so the lane's inputs see none of the board's ground bounce. VDD stays an ideal source at the die, which keeps the 2.5 V rail's noise apart from the CMOS rail's. The bench takes its codes from the same model steps as the lane bench at the corner and leaves out the energy, because VCC's current holds the aggressor's.
+
+| Figure | slow | slow_cold | Limit |
+|---|---|---|---|
+| codes from the logic: phase, CTLE, trims | 6, 3, 16 | 6, 3, 16 | |
+| bits compared, errors | 280, 0 | 280, 0 | 0 errors |
+| edge samples against the edge table, differing | 0 of 36 | 0 of 37 | |
+| eye height at the sampler input | 568 mV | 575 mV | at least 60 mV |
+| VCC at the die, peak to peak over the compared words | 43.3 mV | 42.4 mV | at least 50 mV |
+| model against transistors | 1.3% | 3.5% | |
+| CPU time of the deck | 2478 s | 2763 s | |
+
+These figures come from `signoff sim signoff/lane.toml lane_noisy --corner CORNER` with a 4 mA aggressor, whose ring at about 280 MHz left the die's VCC at 42 to 43 mVpp, under the 50 mVpp that rail_noise asks for. The lane decoded every bit with the eye all but unchanged from the quiet runs (569 and 575 mV). The rail is nearly linear in the aggressor's current, so the aggressor is now 6 mA, which puts it near 65 mVpp. The noisy deck costs about a quarter more CPU time than the quiet one (2478 against 1904 s at slow), from the aggressor's breakpoints.
+
+![eye at the sampler input with rail noise](eye_noisy.png)
+
 ### Phase scan
 
 `make scan` runs the lane deck (schematic) at eight phase codes (0, 8, ... 56) with 160 bits each at tt, middle trims and CTLE code 3. Every code decoded its 80 compared bits without error, so at tt the scan finds no edge of the eye to centre on. This scan was made before demux15 took its data delay.
 
-### Bring-up
+### Bring-up on behavioural leaves
 
 `make bringup` runs the lane deck (schematic) with 150 bits at tt, first on behavioural stand-ins of every leaf (`benches/behavioural/leaves.spice`), then with the leaves swapped for their transistors one at a time in the order below, each step keeping the swaps before it.
 
@@ -367,6 +426,12 @@ These figures come from the model bench in both clean-clone CI runs, which gave 
 
 The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` before the lane took the extracted pi. The logic bench and the sampler bench's source generator read them. The rotator sweep on the extracted pi costs about 1040 CPU s at tt, the two pulse runs about 120 to 170 s each. The sampler offsets are taken as zero, because the model does not read the offset bench (which runs outside CI) yet, the trim step (1.3 mV) is a stated assumption, the lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
 
+The bathtub below is the slow corner's, from its committed set, and the training trace shows the logic bringing the lane up on the typical set: the four trim loops under CAL, then the CDR acquiring and holding its code through the PRBS check. Longer runs on the model, the frequency-offset sweep from -600 to +600 ppm and the jitter-tolerance curve from 0.1 to 20 MHz at every corner, are make targets recorded in Long sweeps, the sweeps' own page. They hold plus and minus 250 ppm at every corner and 0.5 UIpp or more from 2 to 20 MHz.
+
+![bathtub at slow, from the model](bathtub.png)
+
+![training on the model at tt](training_trace.png)
+
 ## Device stress
 
 Bench `stress` (`signoff sim signoff/lane.toml stress --corner CORNER`, schematic) runs the whole lane at VCC 2.625 V and VDD 1.26 V at each corner, with the far-end driver's 800 mVppd PRBS7 straight at the pads and no channel, CAL high for the first 32 bits and low for the next 32, and the codes of the typical corner. It takes the largest value over the run from the first bit to 7.9 ns, for every device of the lane.
@@ -423,3 +488,17 @@ APB on REFCLK, 8-bit word addresses, no wait states. An address outside the map 
 | 0x1C | CLOCK_COUNT | RO | 0x0000_0000 | CLK250 rising edges in the last 640 ns window |
 
 The sequencer's states, read in STATUS bits 3:0, are 0 WAIT_VTERM (3.2 ms on REFCLK), 1 TRIM, 2 ACQUIRE, 3 CHECK, 4 DONE, and the failures 8 FAIL_CLOCK, 9 FAIL_TRIM, 10 FAIL_LOCK and 11 FAIL_PRBS.
+
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail.
+
+| Fault | Slip | Caught by | Configuration |
+|---|---|---|---|
+| cdr_vote_sign | the CDR's early and late votes swapped in the logic | logic_bench, 7 of 10 cases failed | lane, CI |
+| pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | rotator_alone_inl, about 355 deg against 16 | lane, CI |
+| div5_feedback_tap | div5's next-state nor on Q0 in place of Q2, so it divides by three | demux15_clk250_hold, 441 to 463 ps against 1500 (signoff sim of bench demux15 on a patched copy) | lane, CI |
+| pi_layout_dac_buses | every DAC cell's steering drains drawn to the wrong buses | lvs | pi, CI |
+| trim_dac_outputs_swapped | the trim DAC's outputs on the other latch side | offset bench, every trim walk at code 31 in one sample | offset, outside CI |
+
+The specification asks that one circuit slip move a row of the model. pi_polarity_swap does, 354.66 deg of rotator_inl at slow and slow_cold from the model bench on a patched copy, but aimed at that row its check would rerun the model bench at both slow corners after every other check, which takes CI past its time, so it is aimed at the rotator bench alone and the item stays open. The demux15 bench's error count does not see div5's wrong ratio, because every word it compares is still a correct window of five bits, so the fault is aimed at the CLK250 hold row.

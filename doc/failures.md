@@ -150,7 +150,9 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The lane deck found no operating point at slow with the extracted pi.** With pi's extracted netlist in the lane, the CI run stopped the lane bench at slow before its transient: the plain operating point, dynamic and true gmin stepping, source stepping and the transient ramp all failed, with VDD at zero, and every node voltage came back as not a number. tt, slow_cold and fast ran. A copy of that deck with `rshunt=1e12` (1 Tohm from every node to ground) found the operating point, and one with 1 Gohm did too, so the lane deck now carries 1 Tohm.
 
-**The noisy lane at slow found no operating point with a resistive package.** With 0.1 ohm and 1 nH in each of VCC and VSS, the lane deck at slow failed dynamic and true gmin stepping and source stepping, and its pseudo-transient operating point had not finished after 20 CPU minutes, while slow_cold went through. The same deck with 1 uohm in each rail converged within a minute, and starting the transient's operating point from that solution after raising the resistors back to 0.1 ohm failed gmin stepping again. So 16 mV less VCC at the die is enough to lose the lane's operating point at slow, which has been close to failing since the lane took the extracted pi. The package now has no series resistance, the decoupling's 0.5 ohm damps its ring, and the aggressor is 4 mA instead of 5 mA to keep the rail noise near 65 mVpp.
+**The noisy lane at slow found no operating point with a resistive package.** With 0.1 ohm and 1 nH in each of VCC and VSS, the lane deck at slow failed dynamic and true gmin stepping and source stepping, and its pseudo-transient operating point had not finished after 20 CPU minutes, while slow_cold went through. The same deck with 1 uohm in each rail converged within a minute, and starting the transient's operating point from that solution after raising the resistors back to 0.1 ohm failed gmin stepping again. So 16 mV less VCC at the die is enough to lose the lane's operating point at slow, which has been close to failing since the lane took the extracted pi. The package now has no series resistance, and the decoupling's 0.5 ohm damps its ring.
+
+**The aggressor sized on a resistor left the rail under 50 mVpp.** On a 32 ohm stand-in for the lane, 4 mA rang the die's VCC to 64 mVpp, but in the lane bench it gave 43.3 mVpp at slow and 42.4 mVpp at slow_cold. The lane damps the package's ring more than the resistor did, and we have not looked at which of its paths does it. The ring is nearly linear in the aggressor's current, so the aggressor is now 6 mA.
 
 ## Link model
 
@@ -167,6 +169,10 @@ Each failure we met while building the lane, with its cause and the fix. The run
 **The pulse deck found no operating point with every trim at one end.** Pinning the samplers' decisions with all trims at code 0 or 31 left ngspice without an operating point after 2 minutes. We dropped the idea, and the cause is not found.
 
 **The CDR tracks 250 to 300 ppm, not 390.** The frequency-offset sweep (`make ppm_sweep`, model) held -250 to +250 ppm at every corner, and +300 ppm at slow_cold. At plus or minus 300 ppm the lock flag cleared with error-free data at slow, or the bring-up ended in FAIL_LOCK at tt and fast, and from 325 ppm on it always ended in FAIL_LOCK. The integral is held within 0.75 code a word, about 293 ppm, so beyond that the proportional step works from one-sided votes and the lock test fails. That step is inferred, because the votes were not recorded. The specification's 200 ppm holds with 50 ppm to spare.
+
+**The pulse deck's operating point was marginal at slow.** It converged only by true gmin stepping, and with pi's I polarity switches on each other's lines every method failed, 1 Tohm shunts included. Stepping gmin down by a factor of 2 with 300 Newton iterations converges in both cases, at the same point within 1 uV at every corner (operating point alone at tt, slow_cold and fast, whole model bench at slow).
+
+**A backward rotator stopped the model bench.** With pi's polarity slip the rotator steps back about 3.1 ps a code, which nearly cancels the aperture tone's slide, so the samplers stayed on one side of the tone and the aperture could not be placed. The bench now prints the sweep's INL and largest step when a code steps DCK backwards, and leaves out what needs a parameter set.
 
 ## Sign-off runs
 
