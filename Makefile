@@ -7,7 +7,7 @@ XSCHEMRC := cells/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all setup netlist gds channel test lane flow scan bringup heating crossed check signoff pending clean \
+.PHONY: all setup netlist gds channel test lane flow scan bringup heating noisy crossed check signoff pending clean \
 	sweeps ppm_sweep jtol_curve training_trace sweeps_doc
 
 all: netlist
@@ -93,6 +93,11 @@ sweeps_doc:
 	$(PYTHON) -m model.sweeps_doc
 
 FORCE:
+
+# the lane under rail noise at both slow corners, outside CI for its time
+noisy: setup netlist gds
+	signoff sim benches/noisy.toml lane_noisy --corner slow --out build/noisy/slow
+	signoff sim benches/noisy.toml lane_noisy --corner slow_cold --out build/noisy/slow_cold
 
 # sampler offset after trim, ten mismatch samples at each slow corner
 offset: setup netlist

@@ -23,7 +23,7 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, exc
 | latency from the sampler input to the D pins | 0.95, 1.00, 1.02 and 0.91 words, the model 1 word | within one word | lane, CI, tt, slow, slow_cold, fast |
 | energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, CI, tt |
 | eye height at the sampler input, no rail noise | 545 mV | (60 mV at slow with rail noise) | lane, CI, tt |
-| with VCC behind the package and an aggressor on the die's rail: errors, eye height, rail noise at the die | 0 in 280, 568 and 575 mV, 43.3 and 42.4 mVpp with a 4 mA aggressor, now 6 mA | 0, 60 mV, at least 50 mVpp | lane_noisy, signoff sim, slow and slow_cold |
+| with VCC behind the package and a 6 mA aggressor on the die's rail: errors, eye height, rail noise at the die | 0 in 280, 568 and 574 mV, 64.3 and 63.2 mVpp | 0, 60 mV, at least 50 mVpp | lane_noisy, slow and slow_cold, clean-clone run of an earlier commit; `make noisy`, outside CI |
 | trained on the model | at every corner | | model, CI |
 | estimated BER at plus and minus 200 ppm | below 1e-300 | 1e-12 | model, CI |
 | sinusoidal jitter tolerated at 2 MHz, with and without +100 ppm | 0.6 UIpp | 0.3 UIpp | model, CI |
@@ -56,7 +56,7 @@ make check
 
 Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf, pytest and cocotb) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Icarus Verilog 13; KLayout's Python module in `$PYTHON_EXE`, which draws pi from the kit's PCells; and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt --out build/lane`, which takes about an hour, and prints every 50 s how far the model's rotator sweep or the lane deck has got in simulated time against its stop time. The lane deck and the rotator sweep run in 80 segments and mark the time reached after each, because ngspice prints nothing while a transient runs under signoff. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI are make targets, and Long sweeps (doc/sweeps.md) records what they found. `make ppm_sweep`, `make jtol_curve` and `make training_trace` run the model's frequency-offset sweep, jitter-tolerance curve and training trace at the corners in `SWEEP_CORNERS` (all four unless set), and `make sweeps_doc` writes doc/sweeps.md and its plots from `model/sweep_results`. The transistor lane's sweeps live in `benches/sweeps.toml`: `make scan CORNER=slow` (the lane at eight phase codes, tt unless CORNER is given), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 35 CPU minutes), and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner (`benches/offset.toml`, outside CI, 5 to 7 CPU minutes a sample). The model's transistor runs are kept in `build/steps` by the hash of everything each deck reads, so a second bench at the same corner copies them instead of running them again, and `make clean` clears them.
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt --out build/lane`, which takes about an hour, and prints every 50 s how far the model's rotator sweep or the lane deck has got in simulated time against its stop time. The lane deck and the rotator sweep run in 80 segments and mark the time reached after each, because ngspice prints nothing while a transient runs under signoff. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI are make targets, and Long sweeps (doc/sweeps.md) records what they found. `make ppm_sweep`, `make jtol_curve` and `make training_trace` run the model's frequency-offset sweep, jitter-tolerance curve and training trace at the corners in `SWEEP_CORNERS` (all four unless set), and `make sweeps_doc` writes doc/sweeps.md and its plots from `model/sweep_results`. The transistor lane's sweeps live in `benches/sweeps.toml`: `make scan CORNER=slow` (the lane at eight phase codes, tt unless CORNER is given), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 35 CPU minutes), `make noisy` runs the lane under rail noise at both slow corners (`benches/noisy.toml`, outside CI for its time), and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner (`benches/offset.toml`, outside CI, 5 to 7 CPU minutes a sample). The model's transistor runs are kept in `build/steps` by the hash of everything each deck reads, so a second bench at the same corner copies them instead of running them again, and `make clean` clears them.
 
 ## Where things are
 
@@ -77,4 +77,4 @@ Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib
 
 ## Status
 
-This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.4% of the transistors on the sampling margin and within a code on the sampling instant. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. A corner of the lane bench still costs 56 to 77 CPU minutes with its model steps, far above the plan's 15, so CI fits 8 cores and not 2. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, and the samplers' trimmed offset misses 12 mV at slow. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.4% of the transistors on the sampling margin and within a code on the sampling instant. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. With VCC behind a package and an aggressor ringing the die's rail to about 64 mVpp, the lane decoded every bit at both slow corners with the eye unchanged, but that bench runs outside CI, because in the sign-off it took CI past its 120 minutes. A corner of the lane bench still costs 56 to 77 CPU minutes with its model steps, far above the plan's 15, so CI fits 8 cores and not 2. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, and the samplers' trimmed offset misses 12 mV at slow. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

@@ -12,9 +12,9 @@ Each locked row of the specification, with its worst figure over the corners it 
 | prbs_errors, prbs_bits | 0 errors in at least 254 bits | 0 in 280 at each | all four | transistors | lane |
 | energy | 24 pJ/bit | 22.1 pJ/bit | tt | transistors | lane |
 | model_agreement | 20% | 3.4% (slow_cold) | all four | model against transistors | lane |
-| eye_height | at least 60 mV | 568 mV (slow), with a 4 mA aggressor | slow, slow_cold | transistors | lane_noisy, signoff sim |
-| rail_noise | at least 50 mVpp | 42.4 mVpp (slow_cold) with a 4 mA aggressor, not met, now 6 mA | slow, slow_cold | transistors | lane_noisy, signoff sim |
-| prbs_errors_noisy | 0 | 0 in 280 at each, with a 4 mA aggressor | slow, slow_cold | transistors | lane_noisy, signoff sim |
+| eye_height | at least 60 mV | 568 mV (slow), met outside CI | slow, slow_cold | transistors | lane_noisy, clean-clone run of an earlier commit |
+| rail_noise | at least 50 mVpp | 63.2 mVpp (slow_cold), met outside CI | slow, slow_cold | transistors | lane_noisy, clean-clone run of an earlier commit |
+| prbs_errors_noisy | 0 | 0 in 280 at each, met outside CI | slow, slow_cold | transistors | lane_noisy, clean-clone run of an earlier commit |
 | rotator_inl | 16 deg | 1.00 deg (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
 | rotator_step | 7 ps | 3.35 ps (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
 | pi_step_extracted | 7 ps | 3.35 ps (slow_cold) | slow, slow_cold | extracted pi | rotator, pi configuration |
@@ -113,19 +113,21 @@ These figures come from the clean-clone CI run of the commit "README and datashe
 
 ### Lane with rail noise
 
-Bench `lane_noisy` (`signoff sim signoff/lane.toml lane_noisy --corner CORNER`) is the lane bench with VCC behind a package. Each of VCC and VSS comes through 1 nH, the die's VCC has 100 pF of decoupling with 0.5 ohm in series, which damps the package's ring, and an aggressor on the same die rail switches 6 mA on or off at random whole nanoseconds, with 100 ps edges, from a fixed seed, so a run repeats exactly. The lane's ground is the die's, behind the VSS package, while the far-end driver, the channel and the 5 GHz sources stay on the die's ground, so the lane's inputs see none of the board's ground bounce. VDD stays an ideal source at the die, which keeps the 2.5 V rail's noise apart from the CMOS rail's. The bench takes its codes from the same model steps as the lane bench at the corner and leaves out the energy, because VCC's current holds the aggressor's.
+Bench `lane_noisy` is the lane bench with VCC behind a package. Each of VCC and VSS comes through 1 nH, the die's VCC has 100 pF of decoupling with 0.5 ohm in series, which damps the package's ring, and an aggressor on the same die rail switches 6 mA on or off at random whole nanoseconds, with 100 ps edges, from a fixed seed, so a run repeats exactly. The lane's ground is the die's, behind the VSS package, while the far-end driver, the channel and the 5 GHz sources stay on the die's ground, so the lane's inputs see none of the board's ground bounce. VDD stays an ideal source at the die, which keeps the 2.5 V rail's noise apart from the CMOS rail's. The bench takes its codes from the same model steps as the lane bench at the corner and leaves out the energy, because VCC's current holds the aggressor's.
+
+The bench runs outside CI, by `make noisy` (`benches/noisy.toml`, `signoff sim benches/noisy.toml lane_noisy --corner CORNER`). In the lane's sign-off its two decks held two of signoff's eight threads for most of an hour and took CI past its 120 minutes on 8 cores (Design failures, Lane deck), so its three rows stay on the pending list although they are met.
 
 | Figure | slow | slow_cold | Limit |
 |---|---|---|---|
 | codes from the logic: phase, CTLE, trims | 6, 3, 16 | 6, 3, 16 | |
 | bits compared, errors | 280, 0 | 280, 0 | 0 errors |
 | edge samples against the edge table, differing | 0 of 36 | 0 of 37 | |
-| eye height at the sampler input | 568 mV | 575 mV | at least 60 mV |
-| VCC at the die, peak to peak over the compared words | 43.3 mV | 42.4 mV | at least 50 mV |
-| model against transistors | 1.3% | 3.5% | |
-| CPU time of the deck | 2478 s | 2763 s | |
+| eye height at the sampler input | 568 mV | 574 mV | at least 60 mV |
+| VCC at the die, peak to peak over the compared words | 64.3 mV | 63.2 mV | at least 50 mV |
+| model against transistors | 1.2% | 3.4% | |
+| CPU time of the deck | 2748 s | 2975 s | |
 
-These figures come from `signoff sim signoff/lane.toml lane_noisy --corner CORNER` with a 4 mA aggressor, whose ring at about 280 MHz left the die's VCC at 42 to 43 mVpp, under the 50 mVpp that rail_noise asks for. The lane decoded every bit with the eye all but unchanged from the quiet runs (569 and 575 mV). The rail is nearly linear in the aggressor's current, so the aggressor is now 6 mA, which puts it near 65 mVpp. The noisy deck costs about a quarter more CPU time than the quiet one (2478 against 1904 s at slow), from the aggressor's breakpoints.
+These figures come from the clean-clone run (`bash .ci/run`) of the commit "Open items: the noisy lane's rows leave the list", whose sign-off still ran the bench. The die's VCC rings at about 280 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (569 and 575 mV), as the CML loads carry the ripple to both outputs alike. A first run with a 4 mA aggressor gave 43.3 and 42.4 mVpp and the same eye and errors. The noisy deck costs about 45% more CPU time than the quiet one at slow (2748 against 1904 s), from the aggressor's breakpoints.
 
 ![eye at the sampler input with rail noise](eye_noisy.png)
 
