@@ -115,7 +115,7 @@ These figures come from the clean-clone CI run of the commit "README and datashe
 
 Bench `lane_noisy` is the lane bench with VCC behind a package. Each of VCC and VSS comes through 1 nH, the die's VCC has 100 pF of decoupling with 0.5 ohm in series, which damps the package's ring, and an aggressor on the same die rail switches 6 mA on or off at random whole nanoseconds, with 100 ps edges, from a fixed seed, so a run repeats exactly. The lane's ground is the die's, behind the VSS package, while the far-end driver, the channel and the 5 GHz sources stay on the die's ground, so the lane's inputs see none of the board's ground bounce. VDD stays an ideal source at the die, which keeps the 2.5 V rail's noise apart from the CMOS rail's. The bench takes its codes from the same model steps as the lane bench at the corner and leaves out the energy, because VCC's current holds the aggressor's.
 
-The bench runs outside CI, by `make noisy` (`benches/noisy.toml`, `signoff sim benches/noisy.toml lane_noisy --corner CORNER`). In the lane's sign-off its two decks held two of signoff's eight threads for most of an hour and took CI past its 120 minutes on 8 cores (Design failures, Lane deck), so its three rows stay on the pending list although they are met.
+The bench runs outside CI, by `make noisy` (`benches/noisy.toml`, `signoff sim benches/noisy.toml lane_noisy --corner CORNER`). In the lane's sign-off its two decks held two of signoff's eight threads for most of an hour and took CI past its 120 minutes on 8 cores (Design failures, Sign-off runs), so its three rows stay on the pending list although they are met.
 
 | Figure | slow | slow_cold | Limit |
 |---|---|---|---|
@@ -493,13 +493,13 @@ The sequencer's states, read in STATUS bits 3:0, are 0 WAIT_VTERM (3.2 ms on REF
 
 ## Planted faults
 
-Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail.
+Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures are those of the clean-clone run of the commit "Open items: the noisy lane's rows leave the list", whose fault check took 1302 s.
 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
 | cdr_vote_sign | the CDR's early and late votes swapped in the logic | logic_bench, 7 of 10 cases failed | lane, CI |
 | pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | rotator_alone_inl, about 355 deg against 16 | lane, CI |
-| div5_feedback_tap | div5's next-state nor on Q0 in place of Q2, so it divides by three | demux15_clk250_hold, 441 to 463 ps against 1500 (signoff sim of bench demux15 on a patched copy) | lane, CI |
+| div5_feedback_tap | div5's next-state nor on Q0 in place of Q2, so it divides by three | demux15_clk250_hold, 441 to 463 ps against 1500 | lane, CI |
 | pi_layout_dac_buses | every DAC cell's steering drains drawn to the wrong buses | lvs | pi, CI |
 | trim_dac_outputs_swapped | the trim DAC's outputs on the other latch side | offset bench, every trim walk at code 31 in one sample | offset, outside CI |
 

@@ -182,7 +182,7 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **Block decks at a lower priority still slowed the lane.** With `nice` alone, other sessions on the machine took an equal share of the processor whatever their priority, because the kernel groups processes by session. Within one sign-off run the priority works as meant, so the lane and model benches keep their share against the block decks.
 
-**The noisy lane took CI past its time.** With lane_noisy in the lane's sign-off, the clean-clone run of the commit "Open items: the noisy lane's rows leave the list" had its eight sign-off threads held by the six lane decks and the two model benches for most of an hour, so the block benches started only as the lane decks ended, and the run took about 140 minutes against the 120 that CI allows on 8 cores. signoff starts the runs in the order of the specification's rows, which puts the noisy lane before every block bench. The bench now runs outside CI, by `make noisy` (`benches/noisy.toml`), and its rows stay open.
+**The noisy lane took CI past its time.** With lane_noisy in the lane's sign-off, the clean-clone run of the commit "Open items: the noisy lane's rows leave the list" had its eight sign-off threads held by the six lane decks and the two model benches for most of an hour, so the block benches started only as the lane decks ended, and the run took 7205 s, with its spec check at 5755 s against 4820 s before, against the 120 minutes that CI allows on 8 cores. signoff starts the runs in the order of the specification's rows, which puts the noisy lane before every block bench. The bench now runs outside CI, by `make noisy` (`benches/noisy.toml`), and its rows stay open.
 
 **make lane could not show its progress.** ngspice prints its reference value during a transient, but signoff's start-up file sets `norefvalue`, and neither `unset norefvalue` nor setting it to 0 in the deck clears the flag it raises, so the bench logs stayed silent. A run paused by `stop when time > T` did not resume past the first pause, because that condition stays true and stops every later resume at once. Deleting each condition once it has fired and setting the next one lets the run go on, so the lane deck and the model's rotator sweep now run in 80 segments, and after each one write the time reached into a small file that `make lane`'s watcher prints every 50 s. The pauses add a few time points, so the run is not bit for bit the unpaused one.
 
