@@ -161,24 +161,23 @@ def read_record(path, sweep):
     return content
 
 
-def run_ppm(corner, folder, points):
+def run_swept(corner, folder, values, case_of, point_of):
+    """The training case and one case a swept value, each value's point taken on the trained eye."""
     params_path = ROOT / "model" / "corners" / f"{corner}.json"
     params = parameters.load(params_path)
-    cases = [("train", "train")] + [offset_case(ppm) for ppm in points]
-    results = simulate(params_path, folder, cases)
+    results = simulate(params_path, folder, [("train", "train")] + [case_of(value) for value in values])
     eye = trained_eye(params, results["train"])
-    swept = [offset_point(eye, ppm, results[offset_case(ppm)[1]]) for ppm in points]
-    return params_path, {"trims": results["train"].get("trims"), "points": swept, "tracking_ppm": tracking_range(swept)}
+    points = [point_of(eye, value, results[case_of(value)[1]]) for value in values]
+    return params_path, {"trims": results["train"].get("trims"), "points": points}
+
+
+def run_ppm(corner, folder, points):
+    params_path, record = run_swept(corner, folder, points, offset_case, offset_point)
+    return params_path, {**record, "tracking_ppm": tracking_range(record["points"])}
 
 
 def run_jtol(corner, folder, frequencies):
-    params_path = ROOT / "model" / "corners" / f"{corner}.json"
-    params = parameters.load(params_path)
-    cases = [("train", "train")] + [tolerance_case(khz) for khz in frequencies]
-    results = simulate(params_path, folder, cases)
-    eye = trained_eye(params, results["train"])
-    curve = [tolerance_point(eye, khz, results[tolerance_case(khz)[1]]) for khz in frequencies]
-    return params_path, {"trims": results["train"].get("trims"), "points": curve}
+    return run_swept(corner, folder, frequencies, tolerance_case, tolerance_point)
 
 
 def run_trace(corner, folder):

@@ -29,6 +29,8 @@ HEATING_STOP = 3e-9
 HEATING_WINDOW = 1e-9
 # the pulse starts 1 ns before its peak, so the last bits sent miss the precursors of bits never sent
 PRECURSOR_BITS = 10
+# the first word compared, once the channel has delivered and the pipeline has filled
+FIRST_WORD = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
 
 SWAP_ORDER = [
     "bias", "rx_pad", "rx_term", "ctle1", "ctle2", "ck_inbuf", "pi", "clk_buf",
@@ -174,23 +176,22 @@ def measure_lane(folder, bits, stop, vcc, vdd, aperture=0.0):
     figures = {}
 
     # comparison
-    first_word = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
     outputs = [plot[f"v(d{bit})"] for bit in range(40)]
-    words = compare.sample_words(time, plot["v(clk250)"], outputs, vdd, first_word, stop)
+    words = compare.sample_words(time, plot["v(clk250)"], outputs, vdd, FIRST_WORD, stop)
     received = compare.serialise(words, read_bit_order())
     errors, compared, _ = compare.count_errors(received, bits[:127])
     figures["errors"] = errors
     figures["bits"] = compared
 
     # edge samples against the edge table
-    edges = compare.sample_words(time, plot["v(clk250)"], [plot[f"v(e{pin})"] for pin in range(10)], vdd, first_word, stop)
+    edges = compare.sample_words(time, plot["v(clk250)"], [plot[f"v(e{pin})"] for pin in range(10)], vdd, FIRST_WORD, stop)
     mismatches, checked = compare.edge_mismatches(received.reshape(words.shape[0], -1), edges, read_edge_order())
     figures["edge_mismatches"] = mismatches
     figures["edge_checked"] = checked
 
     # energy over the compared words
     supplies = [(vcc, -plot["i(vvcc)"]), (vdd, -plot["i(vvdd)"])]
-    figures["energy_pj_per_bit"] = measure.energy_per_bit(time, supplies, BIT_RATE, first_word, stop) * 1e12
+    figures["energy_pj_per_bit"] = measure.energy_per_bit(time, supplies, BIT_RATE, FIRST_WORD, stop) * 1e12
 
     # sampler input
     sampler = plot["v(xlane.sp)"] - plot["v(xlane.sn)"]
@@ -198,17 +199,17 @@ def measure_lane(folder, bits, stop, vcc, vdd, aperture=0.0):
     figures["eye_mv"] = eye * 1e3
     centre = measure.eye_centre(time, sampler, bits, UNIT_INTERVAL, T_FIRST, CHANNEL_DELAY_MAX)
     clock = plot["v(xlane.dckp)"] - plot["v(xlane.dckn)"]
-    offset = measure.clock_offset(time, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL)
+    offset = measure.clock_offset(time, clock, FIRST_WORD, stop, T_FIRST, centre, UNIT_INTERVAL)
     figures["clock_offset_ps"] = offset * 1e12
     figures["sampler_mean_mv"] = measure.mean_level(time, sampler, T_FIRST + delay, 127 * UNIT_INTERVAL) * 1e3
 
     figures["bits_simulated"] = len(bits)
 
     # the sampler input an aperture delay after every crossing of the data clock
-    samples = measure.clock_samples(time, sampler, clock, first_word, stop, T_FIRST, centre, UNIT_INTERVAL, aperture)
+    samples = measure.clock_samples(time, sampler, clock, FIRST_WORD, stop, T_FIRST, centre, UNIT_INTERVAL, aperture)
 
     # A demux15 whose clocks never move still has its errors and the rest printed before the bench fails.
-    margins, failures = demux15_margins(plot, vdd / 2, first_word, stop)
+    margins, failures = demux15_margins(plot, vdd / 2, FIRST_WORD, stop)
     figures.update(margins)
     if failures:
         print_figures(figures)
@@ -331,19 +332,18 @@ def placement_figures(folder, bits, stop, vdd, placement, dck_instant_ps, latenc
     """
     plot = read_raw(folder / "lane.raw")
     time = plot["time"]
-    first_word = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
     clock = plot["v(xlane.dckp)"] - plot["v(xlane.dckn)"]
     model_centre = (placement["peak_delay_ps"] + dck_instant_ps) * 1e-12
-    offset = measure.clock_offset(time, clock, first_word, stop, T_FIRST, model_centre, UNIT_INTERVAL)
+    offset = measure.clock_offset(time, clock, FIRST_WORD, stop, T_FIRST, model_centre, UNIT_INTERVAL)
 
     # the compared words, where their D pins changed, and the bit each received bit was
     sampler = plot["v(xlane.sp)"] - plot["v(xlane.sn)"]
     centre = measure.eye_centre(time, sampler, bits, UNIT_INTERVAL, T_FIRST, CHANNEL_DELAY_MAX)
     outputs = [plot[f"v(d{bit})"] for bit in range(40)]
-    words = compare.sample_words(time, plot["v(clk250)"], outputs, vdd, first_word, stop)
+    words = compare.sample_words(time, plot["v(clk250)"], outputs, vdd, FIRST_WORD, stop)
     _, _, shift = compare.count_errors(compare.serialise(words, read_bit_order()), bits[:127])
     edges = compare.rising_edges(time, plot["v(clk250)"], vdd / 2)
-    edges = edges[(edges >= first_word) & (edges <= stop)]
+    edges = edges[(edges >= FIRST_WORD) & (edges <= stop)]
     changes = measure.change_times(time, outputs, vdd / 2, edges, WORD_PERIOD)
     latency = measure.carried_latency(changes, shift, 40, 127, T_FIRST, centre, UNIT_INTERVAL)
     lane_words = float(np.mean(latency)) / WORD_PERIOD
@@ -358,9 +358,8 @@ def placement_figures(folder, bits, stop, vdd, placement, dck_instant_ps, latenc
 def rail_figures(folder, stop):
     """Peak-to-peak of the die's VCC over the compared words of a noisy run, in mV."""
     plot = read_raw(folder / "lane.raw")
-    first_word = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
     try:
-        rail = measure.peak_to_peak(plot["time"], plot["v(vcc_lane)"], first_word, min(stop, plot["time"][-1]))
+        rail = measure.peak_to_peak(plot["time"], plot["v(vcc_lane)"], FIRST_WORD, min(stop, plot["time"][-1]))
     except (KeyError, measure.MeasureError) as error:
         raise SystemExit(f"rail noise not measured: {error}") from None
     return {"rail_noise_mvpp": rail * 1e3}

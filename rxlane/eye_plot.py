@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane.bench import BITS_SENT, CHANNEL_DELAY_MAX, SETTLE_WORDS
+from rxlane.bench import BITS_SENT, CHANNEL_DELAY_MAX, FIRST_WORD
 from rxlane.measure import MeasureError, eye_centre, eye_height
 from rxlane.prbs import prbs7
 from rxlane.rawfile import RawError, read_raw
-from rxlane.stimulus import T_FIRST, UNIT_INTERVAL, WORD_PERIOD
+from rxlane.stimulus import T_FIRST, UNIT_INTERVAL
 
 SPAN_UI = 2
 POINTS = 200
@@ -35,11 +35,10 @@ def plot(raw, path, title, bits_sent):
     data = read_raw(raw)
     time = data["time"]
     sampler = data["v(xlane.sp)"] - data["v(xlane.sn)"]
-    first_word = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
     bits = prbs7(bits_sent)
     height, _ = eye_height(time, sampler, bits, UNIT_INTERVAL, T_FIRST, CHANNEL_DELAY_MAX)
     centre = eye_centre(time, sampler, bits, UNIT_INTERVAL, T_FIRST, CHANNEL_DELAY_MAX)
-    grid, traces = folded_traces(time, sampler, T_FIRST, centre, first_word, time[-1])
+    grid, traces = folded_traces(time, sampler, T_FIRST, centre, FIRST_WORD, time[-1])
     rail = data.get("v(vcc_lane)")
 
     figure, panels = plt.subplots(1, 2 if rail is not None else 1, figsize=(9 if rail is not None else 5, 3.6),
@@ -51,7 +50,7 @@ def plot(raw, path, title, bits_sent):
     axes.set_title(f"{title}, eye {height * 1e3:.0f} mV", fontsize=9)
     axes.grid(True, alpha=0.4)
     if rail is not None:
-        window = time >= first_word
+        window = time >= FIRST_WORD
         axes = panels[0][1]
         axes.plot(time[window] * 1e9, rail[window], color="tab:red", linewidth=0.6)
         axes.set_xlabel("time (ns)")
