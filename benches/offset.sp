@@ -2,10 +2,14 @@ Sampler offset after trim: front end and four samplers, trimmed under CAL, resid
 
 .include $ROOT/spice/sampler.spice
 
-* CAL, the four trim codes and the test voltage on the sampler bus for the operating point, which the
-* control block then changes on the sources themselves
+* CAL and the four trim codes for the operating point, which the control block then changes on the
+* sources themselves
 .param cal=1 code_d0=16 code_d1=16 code_e0=16 code_e1=16
-.param test=0
+
+* Bus offset through the operating point. Every latch sits half way through its clock there, and for
+* some mismatch samples Newton finds no solution with the bus at zero, so the bench runs again with
+* the bus 20 mV off, then -20 mV (rxlane.deck --retry). The bus is back at zero 1 ns in, before the trim.
+.param opbus=0
 
 * supplies
 * The supply nodes are not named vcc or vdd: below an OSDI device ngspice reads such a node
@@ -53,8 +57,8 @@ CWIREECKP ECKP 0 30f
 CWIREECKN ECKN 0 30f
 
 * test voltage in series between ctle2 and the sampler bus, half on each side, zero while trimming
-VTESTP BUSP SP {test/2}
-VTESTN SN BUSN {test/2}
+VTESTP BUSP SP {opbus/2}
+VTESTN SN BUSN {opbus/2}
 
 * trim codes as the logic drives them, offset binary, bit 4 first
 VTRIMD04 TD04 0 {vdd*floor(code_d0/16)}
@@ -112,6 +116,8 @@ save v(vdd_bench) v(dckp) v(dckn) v(eckp) v(eckn) v(s0p) v(s0n) v(s1p) v(s1n) v(
 stop when time > 1n
 tran 1p 88n 0 5p
 let vddv = v(vdd_bench)[0]
+alter vtestp dc = 0
+alter vtestn dc = 0
 
 * capture edges of D0, D1, E0 and E1, as phases of the 200 ps clock period
 meas tran capture_d0 when v(dckp)=v(dckn) rise=2

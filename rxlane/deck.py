@@ -27,6 +27,30 @@ def run_deck(deck, header, cells):
     return "\n".join([title, f".include {header}", f".include {cells}", *lines[1:]]) + "\n"
 
 
+def retries(text):
+    """NAME=V1,V2 as the parameter's name and the values to try after the deck's own."""
+    name, _, values = text.partition("=")
+    try:
+        numbers = [float(value) for value in values.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text}: give NAME=V1,V2,...") from None
+    if not name.isidentifier():
+        raise argparse.ArgumentTypeError(f"{text}: give NAME=V1,V2,...")
+    return name, numbers
+
+
+def with_parameter(text, name, value):
+    """The deck with its one .param line for name set to value."""
+    line = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+    if len(line.findall(text)) != 1:
+        raise DeckError(f"the deck needs exactly one line .param {name}=...")
+    return line.sub(f".param {name}={value:g}", text)
+
+
+def no_operating_point(log):
+    return "operating point could not be simulated" in log
+
+
 def figures(log):
     """name = value lines that the deck's measures and prints left in its log."""
     found = {}
@@ -48,6 +72,8 @@ def failures(code, log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
+    parser.add_argument("--retry", type=retries, metavar="NAME=V1,V2",
+                        help="when no operating point is found, run again with the parameter at each value in turn")
     arguments = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -59,16 +85,30 @@ def main(argv=None):
         text, _ = netlist.without_self_heating(Path(source).read_text())
         cells = folder / "cells_selft0.spice"
         cells.write_text(text)
-        (folder / "run.sp").write_text(run_deck(arguments.deck, header, cells))
+        text = run_deck(arguments.deck, header, cells)
+        decks = [text]
+        if arguments.retry:
+            name, values = arguments.retry
+            decks += [with_parameter(text, name, value) for value in values]
     except (OSError, netlist.NetlistError, DeckError) as error:
         print(f"rxlane.deck: {error}", file=sys.stderr)
         return 1
 
     # Block decks yield the processor to the lane and model benches, the longest of a sign-off run.
-    with open(folder / "run.log", "w") as log:
-        code = subprocess.run(["nice", "-n", "10", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT).returncode
-    text = (folder / "run.log").read_text(errors="replace")
+    # ngspice's stdout is line-buffered, because its messages on stderr, such as those of a paused
+    # transient, otherwise land in the middle of an echoed line.
+    for attempt, run in enumerate(decks):
+        (folder / "run.sp").write_text(run)
+        with open(folder / "run.log", "w") as log:
+            code = subprocess.run(["nice", "-n", "10", "stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder,
+                                  stdout=log, stderr=subprocess.STDOUT).returncode
+        text = (folder / "run.log").read_text(errors="replace")
+        if attempt + 1 < len(decks) and no_operating_point(text):
+            name, values = arguments.retry
+            print(f"rxlane.deck: no operating point, so the deck runs again with {name}={values[attempt]:g}",
+                  file=sys.stderr)
+            continue
+        break
     failed = failures(code, text)
     if failed:
         print(f"rxlane.deck: ngspice failed on {folder / 'run.sp'}:\n{failed}", file=sys.stderr)

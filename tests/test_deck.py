@@ -44,3 +44,60 @@ def test_command_outside_signoff_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     assert deck.main([str(tmp_path / "bench.sp")]) == 1
     assert "absent.spice" in capsys.readouterr().err
+
+
+def test_retry_values_are_read_and_a_garbled_one_fails():
+    assert deck.retries("opbus=0.02,-0.02") == ("opbus", [0.02, -0.02])
+    for text in ("opbus", "opbus=", "opbus=0.02,x", "=0.02", "op bus=1"):
+        with pytest.raises(Exception):
+            deck.retries(text)
+
+
+def test_one_param_line_is_set_and_none_or_two_fail():
+    text = "* t\n.param cal=1 code=16\n.param opbus=0\nV1 a 0 {opbus}\n"
+    assert deck.with_parameter(text, "opbus", -0.02) == "* t\n.param cal=1 code=16\n.param opbus=-0.02\nV1 a 0 {opbus}\n"
+    with pytest.raises(deck.DeckError):
+        deck.with_parameter(text, "test", 1)
+    with pytest.raises(deck.DeckError):
+        deck.with_parameter(text + ".param opbus=1\n", "opbus", 1)
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# answers only when the deck's bus offset is the second value tried
+if grep -q '^.param opbus=-0.02$' run.sp; then
+  echo 'residual = 1.5'
+else
+  echo 'Error: The operating point could not be simulated successfully.'
+fi
+"""
+
+
+def run_with_fake_ngspice(monkeypatch, tmp_path, arguments):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    (tmp_path / "bench.sp").write_text("Bench\n.param opbus=0\n.end\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return deck.main([str(tmp_path / "bench.sp"), *arguments])
+
+
+def test_a_run_with_no_operating_point_is_retried_in_order(monkeypatch, tmp_path, capsys):
+    assert run_with_fake_ngspice(monkeypatch, tmp_path, ["--retry", "opbus=0.02,-0.02"]) == 0
+    out, err = capsys.readouterr()
+    assert "residual = 1.5" in out
+    assert "opbus=0.02" in err and "opbus=-0.02" in err
+    assert ".param opbus=-0.02" in (tmp_path / "run.sp").read_text()
+
+
+def test_retries_that_all_fail_or_none_fail_the_run(monkeypatch, tmp_path, capsys):
+    assert run_with_fake_ngspice(monkeypatch, tmp_path, ["--retry", "opbus=0.02"]) == 1
+    assert "operating point could not" in capsys.readouterr().err
+    second = tmp_path / "second"
+    second.mkdir()
+    assert run_with_fake_ngspice(monkeypatch, second, []) == 1
