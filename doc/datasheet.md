@@ -259,7 +259,7 @@ Both configurations take pi's layout. `signoff/pi.toml` signs pi off on its own,
 
 The extracted figures come from the model bench in the CI run, whose slow and slow_cold sweeps are the same runs as the pi configuration's row pi_step_extracted, and the schematic ones from the model bench before the lane took the layout. The locked rows pi_step_extracted, rotator_inl and rotator_step are met on the extracted pi. The extracted pi costs the rotator sweep about a third more CPU time than the schematic (1040 against 807 s at tt), and it moved the trained phase code by two codes at every corner, because it delays DCK by about 7 ps.
 
-Two planted slips guard the layout. Every DAC cell's steering drains sent to the wrong buses (`tests/faults/pi_layout_dac_buses.patch`) is caught by lvs in the pi configuration. The I pairs' polarity switches on each other's gate line, in the schematic and the layout alike so that lvs matches (`tests/faults/pi_polarity_swap.patch`), is caught by the row rotator_alone_inl in the lane's configuration.
+Two planted slips guard the layout. Every DAC cell's steering drains sent to the wrong buses (`tests/faults/pi_layout_dac_buses.patch`) is caught by lvs in the pi configuration. The I pairs' polarity switches on each other's gate line, in the schematic and the layout alike so that lvs matches (`tests/faults/pi_polarity_swap.patch`), is caught by the model's row rotator_inl in the lane's configuration.
 
 ### CML latch levels
 
@@ -498,9 +498,9 @@ Each planted fault is a patch under `tests/faults/` whose first lines say it is 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
 | cdr_vote_sign | the CDR's early and late votes swapped in the logic | logic_bench, 7 of 10 cases failed | lane, CI |
-| pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | rotator_alone_inl, about 355 deg against 16 | lane, CI |
+| pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | the model's rotator_inl, 354.66 deg against 16 on a patched copy | lane, CI |
 | div5_feedback_tap | div5's next-state nor on Q0 in place of Q2, so it divides by three | demux15_clk250_hold, 441 to 463 ps against 1500 | lane, CI |
 | pi_layout_dac_buses | every DAC cell's steering drains drawn to the wrong buses | lvs | pi, CI |
 | trim_dac_outputs_swapped | the trim DAC's outputs on the other latch side | offset bench, every trim walk at code 31 in one sample | offset, outside CI |
 
-The specification asks that one circuit slip move a row of the model. pi_polarity_swap does, 354.66 deg of rotator_inl at slow and slow_cold from the model bench on a patched copy, but aimed at that row its check would rerun the model bench at both slow corners after every other check, which takes CI past its time, so it is aimed at the rotator bench alone and the item stays open. The demux15 bench's error count does not see div5's wrong ratio, because every word it compares is still a correct window of five bits, so the fault is aimed at the CLK250 hold row.
+The specification asks that one circuit slip move a row of the model, and pi_polarity_swap does. With the I polarity switches crossed the rotator turns backwards, and the model bench on a patched copy (`signoff sim` of bench model) found rotator_inl at 354.66 deg at slow and slow_cold against 16. The fault check reruns that bench at both slow corners. When the rotator turns backwards the bench reports its sweep and builds no parameter set, so that rerun skips the logic's training. Before, the slip was aimed at the rotator bench's rotator_alone_inl, which it failed at about 355 deg. The demux15 bench's error count does not see div5's wrong ratio, because every word it compares is still a correct window of five bits, so the fault is aimed at the CLK250 hold row.
