@@ -133,10 +133,10 @@ C {lab_pin.sym} 620 570 2 0 {name=l83 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 600 0 0 {name=l84 sig_type=std_logic lab=VTERM}
 C {lab_pin.sym} 620 630 2 0 {name=l85 sig_type=std_logic lab=ETN}
 C {lab_pin.sym} 620 600 2 0 {name=l86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RETW w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RETW w=2u l=3.59u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l87 sig_type=std_logic lab=ETP}
 C {lab_pin.sym} 0 830 0 0 {name=l88 sig_type=std_logic lab=ETN}
-T {110 times RE, so each twin side passes its own tail and the twin's VBE mismatch hardly reaches the loads} -40 850 0 0 0.2 0.2 {}
+T {copy of RE} -40 850 0 0 0.2 0.2 {}
 C {symbols/npn13G2.sym} 0 1000 0 0 {name=QSMP model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 970 2 0 {name=l89 sig_type=std_logic lab=EP}
 C {lab_pin.sym} -20 1000 0 0 {name=l90 sig_type=std_logic lab=MAINSEL}

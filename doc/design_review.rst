@@ -34,9 +34,9 @@ Reviewers who had no part in the plan, with only the specification and the plan 
    * - 4
      - A CAL twin pair in ctle2 trims an offset the data never sees and leaves ctle1's offset untrimmed.
      - major
-     - CAL sits in ctle1, whose twin shares its tails and loads. Pair devices are built from four instances or more. The twin's emitters are joined through 110 times RE, so its own VBE mismatch hardly reaches the loads.
+     - CAL sits in ctle1, whose twin shares its tails and loads. Pair devices are built from four instances or more.
      - Bench ``offset``, ten mismatch samples at slow and slow_cold, trimmed by the logic's rule, residual with CAL off, outside CI (``make offset``).
-     - open after two attempts: worst 14.6 mV at slow (3 of 10 samples above 12 mV) and 9.1 mV at slow_cold (schematic). The band over which a sampler keeps its last decision now sets the residual at slow
+     - open after two attempts: worst 16.4 mV at slow as committed. With the twin's emitters 110 times RE apart, 14.6 mV at slow (3 of 10 samples above 12 mV) and 9.1 mV at slow_cold (schematic), but that repair left the model's pulse deck without an operating point at slow and is not in the lane. The band over which a sampler keeps its last decision then sets the residual at slow
    * - 5
      - A CDR latency of 10 words makes the bang-bang loop dither over 59 ps, and a combinational phase decode can glitch through a far code.
      - major

@@ -33,7 +33,7 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, exc
 | largest npn13G2 VCE at VCC 2.625 V | 1.49 to 1.56 V | 1.6 V | stress, CI |
 | largest voltage across an sg13_lv device at VDD 1.26 V | 1.48 to 1.52 V | 1.32 V, not met | stress, CI |
 | sampler decisions on a 60 mVppd PRBS7 eye at ctle2's common mode | none wrong of 254 at each corner | | sampler, CI |
-| sampler offset after trim, worst of ten samples | 14.6 mV at slow (3 of 10 above 12 mV), 9.1 mV at slow_cold | 12 mV, not met | `make offset`, outside CI, schematic (no pi) |
+| sampler offset after trim, worst of the samples | 16.4 mV at slow, 4 of 9 samples above 12 mV (14.6 mV, 3 of 10, with a twin repair not in the lane) | 12 mV, not met | `make offset`, outside CI, schematic (no pi) |
 | logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench, CI |
 | output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset, CI |
 | logic's slack at the slow and fast library corners, 5% derate, setup and hold | 1.019 and 0.268 ns, 1.513 and 0.080 ns | 0 ns | logic_flow, CI |

@@ -18,7 +18,7 @@ Each locked row of the specification, with its worst figure over the corners it 
 | rotator_inl | 16 deg | 1.00 deg (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
 | rotator_step | 7 ps | 3.35 ps (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
 | pi_step_extracted | 7 ps | 3.35 ps (slow_cold) | slow, slow_cold | extracted pi | rotator, pi configuration |
-| offset_trimmed | 12 mV | 14.6 mV at slow, not met (9.1 mV at slow_cold) | slow, slow_cold | transistors with mismatch | `make offset`, outside CI |
+| offset_trimmed | 12 mV | 16.4 mV at slow, not met (14.6 mV with a twin repair not in the lane) | slow, slow_cold | transistors with mismatch | `make offset`, outside CI |
 | hbt_vce | 1.6 V | 1.562 V (fast) | all four, VCC 2.625 V | transistors | stress |
 | mos_voltage | 1.32 V | 1.522 V (slow_cold), not met | all four, VDD 1.26 V | transistors | stress |
 | trained | 1 | 1 at each | all four | model and logic | model |
@@ -298,7 +298,7 @@ The eye at the sampler pins is smaller than the source's 60 mV, because ctle2's 
 
 Bench `offset` (`benches/offset.sp`, configuration `benches/offset.toml`, `make offset`) runs the bias cell, pads, termination, ctle1 with CAL, ctle2 at code 3 and the four samplers with the kit's mismatch, the samplers clocked from two clk_buf driven by 5 GHz sines. With CAL on, each sampler's trim walks by the logic's rule, one code a decision towards balance until it reverses. With CAL off and the codes held, a test voltage on the sampler bus finds both edges of each sampler's decision from a set state, and the residual is the edge farther from zero, referred to the sampler input. It runs outside CI, because a sample costs 5 to 7 CPU minutes at slow against the plan's 1.
 
-The figures below come from the bench run as `make offset` runs it (`signoff sim` of `benches/offset.toml`), ten samples at each slow corner on the commit that took the twin repair (schematic, with the kit's mismatch). A sample took 5 to 7 CPU minutes, and one sample in twenty was run a second time with the bus 20 mV off through the operating point, where the first found none.
+The figures below come from the bench run as `make offset` runs it (`signoff sim` of `benches/offset.toml`), ten samples at each slow corner with a repair of ctle1's twin that is not in the lane (schematic, with the kit's mismatch). A sample took 5 to 7 CPU minutes, and one sample in twenty was run a second time with the bus 20 mV off through the operating point, where the first found none.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -306,7 +306,7 @@ The figures below come from the bench run as `make offset` runs it (`signoff sim
 | trim codes D0, D1, E0, E1 at slow | 16, 19, 19, 16 | 18, 19, 17, 16 | 10, 13, 12, 13 | 14, 15, 13, 14 | 13, 12, 14, 13 | 9, 8, 10, 10 | 13, 16, 18, 14 | 17, 17, 17, 15 | 16, 19, 16, 16 | 16, 18, 19, 14 |
 | worst residual at slow_cold | 5.1 mV | 9.1 mV | 4.1 mV | 8.4 mV | 8.1 mV | 5.1 mV | 6.4 mV | 4.4 mV | 4.4 mV | 5.9 mV |
 
-The row offset_trimmed (12 mV at most) holds at slow_cold, worst 9.1 mV, and is missed at slow in 3 of 10 samples, worst 14.6 mV. The first version missed it in 4 of the 9 slow samples that finished, worst 16.4 mV, and finished no slow_cold sample. Its largest cause was ctle1's CAL twin, whose own VBE mismatch the trim nulled in place of the main pair's. The twin's emitters are now 110 times RE apart, so each twin side passes its own tail to its load and only the main pair's mismatch stays untrimmed. What is left at slow is the band over which a sampler keeps its last decision, 0.75 to 8.75 mV, which both widens the residual and leaves the trim walk's end anywhere within it. The runs and the causes are in the design failures.
+The row offset_trimmed (12 mV at most) is missed. The lane as committed misses it at slow in 4 of the 9 samples that finished, worst 16.4 mV, and finished no slow_cold sample in that run. Its largest cause is ctle1's CAL twin, whose own VBE mismatch the trim nulls in place of the main pair's, because the twin carries its own copy of RE. With the twin's emitters 110 times RE apart, each twin side passes its own tail to its load and only the main pair's mismatch stays untrimmed, and the row then held at slow_cold (worst 9.1 mV) and was missed at slow in 3 of 10 samples (worst 14.6 mV), as in the table. That repair is not in the lane, because with it the model's pulse deck found no operating point at slow. What is left at slow is the band over which a sampler keeps its last decision, 0.75 to 8.75 mV, which both widens the residual and leaves the trim walk's end anywhere within it. The runs and the causes are in the design failures.
 
 ### Timing margins
 

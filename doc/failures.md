@@ -198,13 +198,13 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **Samples at slow_cold ran past 30 minutes.** On a machine loaded with about 14 runs, the first two slow_cold samples passed signoff's default limit during the search. The bench may now run 90 minutes a sample, and no slow_cold sample has been completed since.
 
-**The twin's own mismatch was half of what the trim could not reach.** The twin pair had its own copy of RE, so under CAL its VBE mismatch reached the loads as strongly as the main pair's does in use, and the untrimmed part was the difference of two independent pairs. The twin's emitters are now joined by 110 times RE (rppd 0.5 by 100 um), so each twin side passes its own tail to its load, and what stays untrimmed is the main pair's VBE mismatch and about 8% of the tails' mismatch (2 re against RE). In the operating point of slow sample 1 under CAL at code 16, the bus read 8.8 mV with the old twin and 4.4 mV with the twin's emitters apart. Over samples 1 to 5 at slow, the mean of the four samplers' offsets fell from 7.2 to 4.8 mV rms. The row is still missed at slow (Sampler offset after trim in the datasheet), because the samplers' own band now sets the residual.
+**The twin's own mismatch was half of what the trim could not reach.** The twin pair had its own copy of RE, so under CAL its VBE mismatch reached the loads as strongly as the main pair's does in use, and the untrimmed part was the difference of two independent pairs. The twin's emitters are now joined by 110 times RE (rppd 0.5 by 100 um), so each twin side passes its own tail to its load, and what stays untrimmed is the main pair's VBE mismatch and about 8% of the tails' mismatch (2 re against RE). In the operating point of slow sample 1 under CAL at code 16, the bus read 8.8 mV with the old twin and 4.4 mV with the twin's emitters apart. Over samples 1 to 5 at slow, the mean of the four samplers' offsets fell from 7.2 to 4.8 mV rms. The row was still missed at slow (Sampler offset after trim in the datasheet), because the samplers' own band then set the residual. The repair is not in the lane. With the twin's emitters 110 times RE apart, the model's pulse deck, where CAL is off and the twin's emitters float, found no operating point at slow in the clean-clone CI run of the commit that took it, and the same deck with the old twin converged at once. So ctle1 keeps its copy of RE, and the twin's emitters need a defined level while CAL is off before the repair can come back.
 
 **Some mismatch samples found no operating point.** At the operating point every latch sits half way through its clock. For about one sample in ten at slow, Newton, gmin stepping, source stepping and the transient operating point all failed, and ngspice named the bias cell's Q1 at the end. Nodesets on the bias cell and on every latch output, a larger gmin, KLU and the ramp of .optran did not help. The same sample solved with the bus 20 mV off, while other samples then failed. The bench now runs a sample again with the bus 20 mV off, then -20 mV, when no operating point is found (`rxlane.deck --retry`), and the bus returns to zero 1 ns in, before the trim. One sample in twenty needed it.
 
 **Echoed lines broke apart.** ngspice writes the message of each paused transient to stderr, and in 8 of 20 logs one landed in the middle of an echoed line on stdout, whose end was then lost, so `rxlane.offset` refused the log. `rxlane.deck` now runs ngspice with its stdout line-buffered, and no log has broken since.
 
-**The samplers' band sets the residual at slow.** With the twin repaired, the residual at slow is the band over which a sampler keeps its last decision (0.75 to 8.75 mV at slow, 0.25 to 5.5 mV at slow_cold) added to a trimmed offset that the same band leaves anywhere within it. The band is the samplers' own. Without mismatch at slow it is 5.75 mV on each sampler with the bus driven from an ideal source, and D0 alone on the bus shows 6.5 mV. Reading the decision 100 ps later, in the slave's hold, finds the same edges. On D0 with the ideal bus, a master load of 300 instead of 240 ohm narrows it to 5.25 mV, loads of 200 to 160 ohm widen it to 6.5 to 8 mV, and a slave load of 180 ohm narrows it to 4.5 mV. So the band grows as the master's gain falls and shrinks as the slave tracks faster, which points at the slave not forgetting its last decision within its track phase when the master hands it a small signal. That is inferred, not shown. The next attempt is the sampler itself, with more master gain or a faster slave, checked on every lane row.
+**The samplers' band sets the residual at slow.** With the twin repaired, as above but outside the lane, the residual at slow is the band over which a sampler keeps its last decision (0.75 to 8.75 mV at slow, 0.25 to 5.5 mV at slow_cold) added to a trimmed offset that the same band leaves anywhere within it. The band is the samplers' own. Without mismatch at slow it is 5.75 mV on each sampler with the bus driven from an ideal source, and D0 alone on the bus shows 6.5 mV. Reading the decision 100 ps later, in the slave's hold, finds the same edges. On D0 with the ideal bus, a master load of 300 instead of 240 ohm narrows it to 5.25 mV, loads of 200 to 160 ohm widen it to 6.5 to 8 mV, and a slave load of 180 ohm narrows it to 4.5 mV. So the band grows as the master's gain falls and shrinks as the slave tracks faster, which points at the slave not forgetting its last decision within its track phase when the master hands it a small signal. That is inferred, not shown. The next attempt is the sampler itself, with more master gain or a faster slave, checked on every lane row.
 
 ## Stock flow
 
