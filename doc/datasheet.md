@@ -496,14 +496,14 @@ The sequencer's states, read in STATUS bits 3:0, are 0 WAIT_VTERM (3.2 ms on REF
 
 ## Planted faults
 
-Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures are those of the clean-clone run of the commit "Open items: the noisy lane's rows leave the list", whose fault check took 1302 s.
+Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures are those of the clean-clone run of the commit "ctle1 keeps its twin's copy of RE", whose fault check took 1199 s.
 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
 | cdr_vote_sign | the CDR's early and late votes swapped in the logic | logic_bench, 7 of 10 cases failed | lane, CI |
-| pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | the model's rotator_inl, 354.66 deg against 16 on a patched copy | lane, CI |
+| pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | the model's rotator_inl, 354.67 deg against 16 at slow and slow_cold | lane, CI |
 | div5_feedback_tap | div5's next-state nor on Q0 in place of Q2, so it divides by three | demux15_clk250_hold, 441 to 463 ps against 1500 | lane, CI |
 | pi_layout_dac_buses | every DAC cell's steering drains drawn to the wrong buses | lvs | pi, CI |
 | trim_dac_outputs_swapped | the trim DAC's outputs on the other latch side | offset bench, every trim walk at code 31 in one sample | offset, outside CI |
 
-The specification asks that one circuit slip move a row of the model, and pi_polarity_swap does. With the I polarity switches crossed the rotator turns backwards, and the model bench on a patched copy (`signoff sim` of bench model) found rotator_inl at 354.66 deg at slow and slow_cold against 16. The fault check reruns that bench at both slow corners. When the rotator turns backwards the bench reports its sweep and builds no parameter set, so that rerun skips the logic's training. Before, the slip was aimed at the rotator bench's rotator_alone_inl, which it failed at about 355 deg. The demux15 bench's error count does not see div5's wrong ratio, because every word it compares is still a correct window of five bits, so the fault is aimed at the CLK250 hold row.
+The specification asks that one circuit slip move a row of the model, and pi_polarity_swap does. With the I polarity switches crossed the rotator turns backwards, and the fault check, which reruns the model bench at both slow corners on the patched copy, found rotator_inl at 354.67 deg against 16. When the rotator turns backwards the bench reports its sweep and builds no parameter set, so that rerun skips the logic's training. Before, the slip was aimed at the rotator bench's rotator_alone_inl, which it failed at about 355 deg. The demux15 bench's error count does not see div5's wrong ratio, because every word it compares is still a correct window of five bits, so the fault is aimed at the CLK250 hold row.
