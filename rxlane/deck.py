@@ -40,10 +40,13 @@ def retries(text):
 
 
 def with_parameter(text, name, value):
-    """The deck with its one .param line for name set to value."""
-    line = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+    """The deck with its one .param line for name set to value.
+
+    That line holds name alone, so that setting it drops no other parameter.
+    """
+    line = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
     if len(line.findall(text)) != 1:
-        raise DeckError(f"the deck needs exactly one line .param {name}=...")
+        raise DeckError(f"the deck needs exactly one line .param {name}=VALUE with nothing else on it")
     return line.sub(f".param {name}={value:g}", text)
 
 

@@ -60,6 +60,8 @@ def test_one_param_line_is_set_and_none_or_two_fail():
         deck.with_parameter(text, "test", 1)
     with pytest.raises(deck.DeckError):
         deck.with_parameter(text + ".param opbus=1\n", "opbus", 1)
+    with pytest.raises(deck.DeckError):
+        deck.with_parameter("* t\n.param opbus=0 cal=1\n", "opbus", 1)
 
 
 FAKE_NGSPICE = """#!/bin/sh

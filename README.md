@@ -41,7 +41,7 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, exc
 | blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds at every crossing | | `make crossed`, outside CI, schematic pi, before pi was drawn |
 | largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt, schematic pi) |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
-| CPU time of a whole CI run | about 550 CPU minutes in the spec checks and about 50 in the faults, 96.5 minutes on 8 cores; 120 minutes with the noisy lane in, which therefore runs outside CI; 96 minutes for the last clean-clone run, whose fault check reruns the model bench | (about 200 planned, 220 at most) | CI |
+| CPU time of a whole CI run | about 550 CPU minutes in the spec checks and about 50 in the faults, 96.5 minutes on 8 cores; 120 minutes with the noisy lane in, which therefore runs outside CI; 96 minutes for the clean-clone run of the commit "ctle1 keeps its twin's copy of RE", whose fault check reruns the model bench | (about 200 planned, 220 at most) | CI |
 
 The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN at best, with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off. The drawn interpolator on its own, `signoff run signoff/pi.toml`, ends in SIGNOFF PASS.
 
