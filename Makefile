@@ -94,15 +94,15 @@ sweeps_doc:
 
 FORCE:
 
-# the lane under rail noise at both slow corners, outside CI for its time
+# the lane under rail noise at both slow corners, as the sign-off runs it
 noisy: setup netlist gds
-	signoff sim benches/noisy.toml lane_noisy --corner slow --out build/noisy/slow
-	signoff sim benches/noisy.toml lane_noisy --corner slow_cold --out build/noisy/slow_cold
+	signoff sim signoff/lane.toml lane_noisy --corner slow --out build/noisy/slow
+	signoff sim signoff/lane.toml lane_noisy --corner slow_cold --out build/noisy/slow_cold
 
-# sampler offset after trim, ten mismatch samples at each slow corner
+# sampler offset after trim, ten mismatch samples at each slow corner, as the sign-off runs it
 offset: setup netlist
-	signoff sim benches/offset.toml offset --corner slow --samples 10 --out build/offset/slow
-	signoff sim benches/offset.toml offset --corner slow_cold --samples 10 --out build/offset/slow_cold
+	signoff sim signoff/lane.toml offset --corner slow --samples 10 --out build/offset/slow
+	signoff sim signoff/lane.toml offset --corner slow_cold --samples 10 --out build/offset/slow_cold
 
 # block benches at the crossings of the supply and temperature ranges
 CROSSINGS := ff_hot_low ss_cold_high ss_bcs ff_wcs tt_hot_low

@@ -1,9 +1,10 @@
-bias reference under a lane load of unit tails, started from a supply ramp
+bias reference under a lane load of unit tails, started from a supply ramp of 1 us and of 100 us
 
-* supplies ramp from zero in 1 us, through 1 ohm each
-vcc_ramp vcc_source 0 dc {vcc} pwl(0 0 1u {vcc})
+* supplies ramp from zero through 1 ohm each, in 1 us and then in 100 us
+.param ramp=1u
+vcc_ramp vcc_source 0 dc {vcc} pwl(0 0 {ramp} {vcc})
 rcc vcc_source vcc 1
-vdd_ramp vdd_source 0 dc {vdd} pwl(0 0 1u {vdd})
+vdd_ramp vdd_source 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rdd vdd_source vdd 1
 
 xbias vbn vcc vdd 0 bias
@@ -25,13 +26,30 @@ cwire vbn 0 0.5p
 set num_threads=1
 set filetype=binary
 
-* start-up from the ramp, measured by rxlane.blocks from this file
-save vbn xbias.start xbias.collector xbias.emitter xbias.base vtail#branch vlow#branch vcc_ramp#branch vdd_ramp#branch
+* start-up from the 1 us ramp, measured by rxlane.blocks from this file
+* Every reset drops the solver option, so KLU is set again before each transient.
+option klu
+save vcc_source vbn xbias.start xbias.collector xbias.emitter xbias.base vtail#branch vlow#branch vcc_ramp#branch vdd_ramp#branch
 tran 2n 6u
-write bias.raw
+write bias_1us.raw
+
+* start-up from the 100 us ramp, run on for 5 us as the 1 us ramp is
+alterparam ramp=100u
+reset
+option klu
+save vcc_source vbn xbias.start xbias.collector xbias.emitter xbias.base vtail#branch vlow#branch vcc_ramp#branch vdd_ramp#branch
+tran 20n 105u
+write bias_100us.raw
+
+* tail current from a plain operating point at full supply, the reference of both ramps
+* The operating point stays on the sparse solver, because an HBT operating point can fail under KLU.
+reset
+save vcc_source vbn vtail#branch vlow#branch
+op
+write bias_op.raw
 
 * tail current across the VCC range
-* Reset first, because a dc sweep straight after the tran settles the
+* Reset first, because a dc sweep straight after a transient settles the
 * HBT core on a wrong state (base near 0.55 V).
 reset
 dc vcc_ramp 2.375 2.625 0.025

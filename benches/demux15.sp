@@ -99,6 +99,8 @@ CQ2 q2 0 10f
 CQ3 q3 0 10f
 CQ4 q4 0 10f
 
+.option klu
+
 .control
 set num_threads=1
 set filetype=binary

@@ -151,6 +151,7 @@ CF1N f1n vss 30f
 CC1P c1p vss 30f
 CC1N c1n vss 30f
 
+* The sparse solver, because on KLU the operating point failed at fast
 .control
 set num_threads=1
 set filetype=binary

@@ -72,6 +72,7 @@ CWIRESN outn 0 60f
 .nodeset v(xsampd0.mp)={vcc} v(xsampd0.mn)={vcc-0.3} v(xsampe0.mp)={vcc} v(xsampe0.mn)={vcc-0.3}
 .nodeset v(s1p)={vcc} v(s1n)={vcc-0.3} v(t1p)={vcc} v(t1n)={vcc-0.3}
 
+* The sparse solver, because on KLU two samplers' holding latches rest balanced at the operating point
 .option noinit
 
 .control

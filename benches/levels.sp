@@ -35,6 +35,8 @@ CWQN qckn vss 60f
 
 .ic v(ip)={vcc} v(in)={vcc-0.25} v(c1p)={vcc} v(c1n)={vcc-0.25}
 
+.option klu
+
 .control
 set num_threads=1
 set filetype=binary

@@ -104,6 +104,8 @@ CWIRET1N T1N 0 30f
 
 * A leak of 1 Tohm from every node to ground, because without it the operating point of one mismatch
 * sample in ten at slow found a singular matrix at an internal node of an rppd and did not converge.
+* The sparse solver, because on KLU one mismatch sample at slow settled its latches the other way at
+* the operating point and trimmed to another residual.
 .option abstol=1e-10 method=gear rshunt=1e12
 
 .control

@@ -61,6 +61,7 @@ VPOLI POLI VSS 0
 VPOLQ POLQ VSS 0
 .csparam vddbits={vdd}
 
+* The sparse solver, because on KLU the operating point of one code failed at tt
 .control
 set num_threads=1
 let codes = 64

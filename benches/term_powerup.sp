@@ -11,6 +11,8 @@ xpadp rxp vcc 0 rx_pad
 xpadn rxn vcc 0 rx_pad
 xterm rxp rxn vterm vcc 0 rx_term
 
+.option klu
+
 .control
 set num_threads=1
 tran 1u 6m 0 5u uic

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Reviewers who had no part in the plan, with only the specification and the plan in hand, worked concrete cases through it and reported the faults they could show. Findings 1 to 10 come from the first review, and findings 11 to 14 from a second reading of the plan. Findings L1 to L9 come from a reading of the first lane (its netlists, benches, lane deck, documents and CI, with short runs on a scratch copy), and C1 to C4 from a further reading of the plan as changed for them. Findings R1 to R8 come from a reading of the lane with its logic, link model and four corners: the RTL, the model and its decks, the benches, the open items and the documents, with a clean-clone CI run, short block decks on a scratch copy, a statistical eye written apart from ours, and slips planted in a scratch copy to see whether the unit tests fail. Each row says how the design answers the case and which run covers it. A run named here is one that was actually made, and the status says whether that run has been made yet.
+Reviewers who had no part in the plan, with only the specification and the plan in hand, worked concrete cases through it and reported the faults they could show. Findings 1 to 10 come from the first review, and findings 11 to 14 from a second reading of the plan. Findings L1 to L9 come from a reading of the first lane (its netlists, benches, lane deck, documents and CI, with short runs on a scratch copy), and C1 to C4 from a further reading of the plan as changed for them. Findings R1 to R8 come from a reading of the lane with its logic, link model and four corners: the RTL, the model and its decks, the benches, the open items and the documents, with a clean-clone CI run, short block decks on a scratch copy, a statistical eye written apart from ours, and slips planted in a scratch copy to see whether the unit tests fail. Findings S1 to S12 come from a reading of the lane with its drawn interpolator, noisy-lane and offset benches, stock flow and planted faults, with a clean-clone CI run and a profile of the lane deck's CPU time on a scratch copy. Each row says how the design answers the case and which run covers it. A run named here is one that was actually made, and the status says whether that run has been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +223,39 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - The driver, clock source, codes and timing live in ``rxlane.stimulus``, which both read, and only the lane bench calls the model.
      - Reading.
      - done, but ``rxlane.blocks`` still imports ``model.rotator`` for the rotator measurement
+   * - S1
+     - The lane and model benches at a corner, and the pi configuration's rotator bench at the slow corners, took one shared run of each model deck from a store keyed by a hash, so the analog configuration's one row was judged on a run that another configuration made, and about 140 CPU minutes of a CI run were hidden.
+     - blocker
+     - The store is gone. Every bench writes and runs its own decks in its own folder, and signoff/pi.toml runs its own rotator bench.
+     - Every bench's ``cpu_s`` and CI's time.
+     - done
+   * - S2
+     - The noisy lane and the offset bench ran outside CI, so a weakened aggressor, a closed noisy eye or a broken trim ended in SIGNOFF OPEN with exit 0.
+     - blocker
+     - Benches ``lane_noisy`` and ``offset`` are in signoff/lane.toml, and their rows gate. The row offset_trimmed, still missed, stays on the open items with its figures.
+     - Rows eye_height, rail_noise, prbs_errors_noisy and offset_trimmed at both slow corners.
+     - done: the bench ``lane_noisy`` at slow gave 0 errors, eye and rail as in the table of the datasheet (`signoff sim`, extracted pi)
+   * - S4
+     - No row holds the bias cell's start-up, so a cell that rests in its off state fails only through a device voltage.
+     - major
+     - Bench ``bias`` ramps VCC and VDD in 1 us and in 100 us and holds the tail current after each ramp within 2% of the cell's own operating point, the start-up time within 1 us of the ramp's end, and the operating point's tail above 50 uA. The 10 ps largest step that the cell stops is not mended yet.
+     - Rows bias_tail_after_1us_ramp, bias_tail_after_100us_ramp, bias_startup_1us_ramp, bias_startup_100us_ramp and bias_tail_operating_point at every corner.
+     - done for the rows: met at every corner (`signoff sim`, schematic), and with the start-up device's collector open at slow_cold the tail ends at -100% and the start-up at the whole 5 us, on a scratch copy. The larger step stays open (bias_step)
+   * - S9
+     - A clean clone failed its channel test on an AVX2 host, because the regenerated vector fit was compared byte for byte.
+     - blocker
+     - The test compares the regenerated netlist word by word and each number within a relative 1e-6, and the Touchstone pulse with the line's own S21 as before.
+     - The unit tests, and CI on any host.
+     - done
+   * - S10
+     - With every row in CI and no shared runs a whole run costs about 1,000 CPU minutes, because the lane and model decks stop and resume their transients 80 times, all on the sparse solver.
+     - blocker
+     - No lane or model deck stops and resumes, and ``make lane`` follows each transient from ngspice's own report in its log. KLU runs every transient that holds on it. The largest step and a leaner back end follow.
+     - Every bench's ``cpu_s``, CI's time, and a full tt lane run against the run before each lever.
+     - partly: the ratios are in Design failures, section CPU levers. The plan's 400 CPU minutes and 60 minutes are not met yet (lane_cost)
+   * - S11
+     - Block decks, stress and the flow ran under ``nice``, and a starved stress bench timed out in a loaded clean-clone run.
+     - major
+     - No bench runs below the others, and every bench's time-out is at least three times its CPU time.
+     - CI on a loaded host.
+     - done

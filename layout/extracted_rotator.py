@@ -28,11 +28,7 @@ def without_self_heating(text):
 
 
 def cells(folder):
-    """The extracted pi with selft=0 and the schematic cells around it in the lane, as the model's decks read them.
-
-    The file is the one the lane's model bench writes from its own netlist, so with the same
-    extracted pi both benches share one rotator run.
-    """
+    """The extracted pi with selft=0 and the schematic cells around it in the lane, as the model's decks read them."""
     source = Path(os.environ["SIGNOFF_NETLIST"])
     text, _ = without_self_heating(source.read_text())
     drivers = [ROOT / "build" / "netlist" / f"{name}.spice" for name in DRIVERS]
@@ -57,10 +53,19 @@ def main():
     for path in (raw, noise_raw):
         path.unlink(missing_ok=True)
     vcc, vdd = extract.supplies(os.environ.get("SIGNOFF_CORNER"))
-    extract.finish(extract.start(folder, "rotator", rotator.deck(header, decks, raw, noise_raw, vcc, vdd)), folder, "rotator")
+    sweep = extract.start(folder, "rotator", rotator.deck(header, decks, raw, vcc, vdd))
+    try:
+        extract.finish(extract.start(folder, "rotator_noise", rotator.noise_deck(header, decks, noise_raw, vcc, vdd)),
+                       folder, "rotator_noise")
+    except SystemExit:
+        sweep.kill()
+        raise
+    extract.finish(sweep, folder, "rotator")
 
     try:
-        heated, total = netlist.self_heating_count(netlist.deck_files(folder / "rotator.sp"))
+        files = netlist.deck_files(folder / "rotator.sp")
+        files += [path for path in netlist.deck_files(folder / "rotator_noise.sp") if path not in files]
+        heated, total = netlist.self_heating_count(files)
         plot = read_raw(raw)
         sweep = rotator.measure(plot["time"], plot["v(dckp)"] - plot["v(dckn)"])
         frequency, density = noise.read_spectrum(noise_raw)

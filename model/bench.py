@@ -32,33 +32,32 @@ def cpu_seconds():
 
 
 def simulate(folder, corner, vcc, vdd):
-    """Run the pulse, rotator and noise decks, two ngspice processes at most at a time.
-
-    Returns the run folder and the CPU seconds of the runs taken from the store.
-    """
+    """Run the rotator, pulse and noise decks, two ngspice processes at most at a time; return the run folder."""
     folder, header, cells = extract.prepare(folder, corner)
 
     # the rotator sweep takes longest, so it starts first and the others follow in turn
-    sweep = extract.start(folder, "rotator", rotator.deck(header, cells, folder / "rotator.raw",
-                                                         folder / "rotator_noise.raw", vcc, vdd))
-    runs = [sweep]
+    sweep = extract.start(folder, "rotator", rotator.deck(header, cells, folder / "rotator.raw", vcc, vdd))
     try:
         for name in extract.PULSE_RUNS:
-            runs.append(extract.finish(extract.start_pulse(folder, header, cells, vcc, vdd, name), folder, name))
-        runs.append(extract.finish(extract.start(folder, "noise", noise.deck(header, cells, folder / "noise.raw",
-                                                                             vcc, vdd)), folder, "noise"))
+            extract.finish(extract.start_pulse(folder, header, cells, vcc, vdd, name), folder, name)
+        extract.finish(extract.start(folder, "rotator_noise", rotator.noise_deck(header, cells,
+                                                                                 folder / "rotator_noise.raw",
+                                                                                 vcc, vdd)),
+                       folder, "rotator_noise")
+        extract.finish(extract.start(folder, "noise", noise.deck(header, cells, folder / "noise.raw", vcc, vdd)),
+                       folder, "noise")
     except SystemExit:
         sweep.kill()
         raise
     extract.finish(sweep, folder, "rotator")
-    return folder, sum(run.reused_cpu_s for run in runs)
+    return folder
 
 
 def self_heating(folder):
     """npn13G2 instances without selft=0 in every file that the model's decks read."""
     files = []
     try:
-        for deck in (*extract.PULSE_RUNS, "rotator", "noise"):
+        for deck in (*extract.PULSE_RUNS, "rotator", "rotator_noise", "noise"):
             files += [path for path in netlist.deck_files(folder / f"{deck}.sp") if path not in files]
         heated, total = netlist.self_heating_count(files)
     except netlist.NetlistError as error:
@@ -182,7 +181,6 @@ class Built:
     jitter_ps_rms: float
     placement: dict
     heating: dict
-    reused_cpu_s: float = 0.0
 
     def dck_instant_ps(self, code):
         """Where the model takes DCK's crossing for a code, from its bit's pulse peak.
@@ -196,7 +194,7 @@ class Built:
 
 def build(folder, corner, command, vcc, vdd):
     """The corner's blocks on transistors, measured into a parameter set saved in folder."""
-    folder, reused = simulate(folder, corner, vcc, vdd)
+    folder = simulate(folder, corner, vcc, vdd)
     heated, total = self_heating(folder)
     heating = {"npn_instances": total, "npn_self_heating": heated}
     try:
@@ -206,7 +204,7 @@ def build(folder, corner, command, vcc, vdd):
         raise
     result = parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, vcc, vdd)
     parameters.save(result, folder / "params.json")
-    return Built(folder, result, sweep, jitter, placement, heating, reused)
+    return Built(folder, result, sweep, jitter, placement, heating)
 
 
 def train(folder, result, cases=training.CASES):
@@ -279,7 +277,6 @@ def main(argv=None):
         **trained,
         **built.heating,
         "cpu_s": cpu_seconds(),
-        "cpu_s_reused": built.reused_cpu_s,
     }
     report(figures)
     for figure, table in tables.items():

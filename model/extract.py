@@ -3,14 +3,15 @@
 import argparse
 import os
 import resource
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from model import decks, store
-from rxlane import netlist
+from model import decks
+from rxlane import netlist, progress
 from model import params as parameters
 from model.pulse import STEP, from_waveform, peak_delay
 from rxlane.rawfile import RawError, read_raw
@@ -102,7 +103,7 @@ def pulse_deck(header, cells, raw, vcc, vdd, first=1):
         "* At slow the operating point converged only by true gmin stepping, and with pi's",
         "* planted polarity slip every stepping method failed. Stepping gmin down by 2 rather",
         "* than 10, with 300 Newton iterations allowed, converges in both cases.",
-        ".option abstol=1e-10 method=gear gminfactor=2 itl1=300",
+        ".option abstol=1e-10 method=gear gminfactor=2 itl1=300 klu",
         "",
         ".control",
         "set num_threads=1",
@@ -188,24 +189,49 @@ def own_cells(source, leaves, path):
     return path
 
 
+class Run:
+    """One deck's ngspice process, started in its run folder."""
+
+    def __init__(self, folder, name, text):
+        self.folder, self.name = Path(folder), name
+        (self.folder / f"{name}.sp").write_text(text)
+        with open(self.folder / f"{name}.log", "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
+                                            stderr=subprocess.STDOUT, env=progress.environment(self.folder))
+        self.usage = None
+
+    def wait(self):
+        if self.usage is None:
+            _, status, self.usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+        return self.process.returncode
+
+    def kill(self):
+        if self.usage is None:
+            self.process.kill()
+            self.wait()
+
+    def cpu_s(self):
+        self.wait()
+        return self.usage.ru_utime + self.usage.ru_stime
+
+
 def start(folder, name, text):
-    """Write NAME.sp into folder and start ngspice on it, or take its files from the store."""
+    """Write NAME.sp into folder and start ngspice on it."""
     try:
-        return store.Run(folder, name, text)
-    except (OSError, store.StoreError) as error:
+        return Run(folder, name, text)
+    except OSError as error:
         raise SystemExit(f"{name}.sp in {folder}: {error}") from None
 
 
 def finish(run, folder, name):
-    """Wait for ngspice and stop with its first errors when it failed; keep its files when it passed."""
+    """Wait for ngspice and stop with its first errors when it failed."""
     code = run.wait()
     text = (folder / f"{name}.log").read_text(errors="replace")
     failed = [line for line in text.splitlines() if line.lower().startswith("error")]
     if code != 0 or failed or "simulation(s) aborted" in text:
-        run.release()
         tail = "\n".join(failed[:5] or text.splitlines()[-10:])
         raise SystemExit(f"ngspice failed on {name}.sp in {folder} (exit {code}):\n{tail}")
-    run.keep()
     return run
 
 

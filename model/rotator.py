@@ -6,7 +6,6 @@ import numpy as np
 
 from model import decks
 from model.noise import BAND, POINTS_PER_DECADE, NoiseError, integrated_rms, line_source
-from rxlane import progress
 from rxlane.phase import CELLS, CODES, control_bits
 from rxlane.stimulus import CLOCK_START, EDGE_CODE_OFFSET, clock_sources, control_sources
 
@@ -102,10 +101,9 @@ def static_sources(vdd):
             if not line.split()[1].startswith(("PID_", "PIE_"))]
 
 
-def deck(header, cells, raw, noise_raw, vcc, vdd):
-    probes = "v(dckp) v(dckn) v(sp) v(sn) v(s0p) v(s0n) v(s1p) v(s1n)"
-    lines = [
-        "* rotator through its 64 phase codes in one transient, wired and loaded as in the lane",
+def circuit(header, cells, vcc, vdd):
+    """The rotator wired and loaded as in the lane, its pins stepping through the codes."""
+    return [
         *decks.lane_lines(header, cells),
         "",
         *decks.supplies(),
@@ -123,8 +121,36 @@ def deck(header, cells, raw, noise_raw, vcc, vdd):
         f"* phase code pins, code 0 for {FIRST_HOLD * 1e9:g} ns, then {HOLD * 1e9:g} ns a code "
         f"and {POLARITY_HOLD * 1e9:g} ns after a polarity flip",
         *phase_sources(),
+    ]
+
+
+def deck(header, cells, raw, vcc, vdd):
+    probes = "v(dckp) v(dckn) v(sp) v(sn) v(s0p) v(s0n) v(s1p) v(s1n)"
+    lines = [
+        "* rotator through its 64 phase codes in one transient, wired and loaded as in the lane",
+        *circuit(header, cells, vcc, vdd),
         "",
-        "* KLU breaks .noise, so the sparse solver runs both analyses",
+        ".option klu",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {probes}",
+        "op",
+        f"tran {MAX_STEP / 2:.4e} {stop_time():.4e} 0 {MAX_STEP:.4e}",
+        f"write {raw} {probes}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(header, cells, raw, vcc, vdd):
+    lines = [
+        "* data clock noise of the rotator at code 0, wired and loaded as in the lane",
+        *circuit(header, cells, vcc, vdd),
+        "",
+        "* KLU breaks .noise",
         ".option sparse",
         "",
         ".control",
@@ -133,11 +159,7 @@ def deck(header, cells, raw, noise_raw, vcc, vdd):
         "op",
         f"noise v(dckp,dckn) vckip dec {POINTS_PER_DECADE} {BAND[0]:g} {BAND[1]:g}",
         "setplot noise1",
-        f"write {noise_raw} onoise_spectrum",
-        f"save {probes}",
-        *progress.segmented(f"tran {MAX_STEP / 2:.4e} {stop_time():.4e} 0 {MAX_STEP:.4e}", stop_time(),
-                            "rotator.progress"),
-        f"write {raw} {probes}",
+        f"write {raw} onoise_spectrum",
         ".endc",
         ".end",
     ]

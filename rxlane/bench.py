@@ -127,8 +127,10 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         "* Gear integration and a 5 ps largest step, because with 10 ps steps the Newton",
         "* iterations of some npn13G2 collapsed the time step at random instants.",
         "* With the extracted pi at slow the operating point failed with VDD at zero, every",
-        "* stepping method included. 1 Tohm from every node to ground lets it converge.",
-        ".option abstol=1e-10 method=gear rshunt=1e12",
+        "* stepping method included, and a shunt from every node to ground lets it converge.",
+        "* On the KLU solver it takes 10 Gohm rather than 1 Tohm, because the nodes that float",
+        "* while VDD is at zero otherwise leave the matrix singular at slow.",
+        ".option abstol=1e-10 method=gear rshunt=1e10 klu",
         "",
 
         ".control",
@@ -138,7 +140,7 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         "* The transient's own operating point fails from a cold start, but it converges",
         "* when a plain operating point has been solved first and leaves its solution behind.",
         "op",
-        *progress.segmented(f"tran 1p {stop:.4e} 0 5p", stop, "lane.progress"),
+        f"tran 1p {stop:.4e} 0 5p",
         f"write {raw} " + " ".join(probes),
         *after,
         ".endc",
@@ -153,7 +155,8 @@ def start_ngspice(folder, codes, vcc, vdd, count, cells=None, **options):
     text, bits, stop = lane_deck(codes, vcc, vdd, folder / "lane.raw", count, cells, **options)
     (folder / "lane.sp").write_text(text)
     log = open(folder / "lane.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               env=progress.environment(folder))
     return process, bits, stop
 
 
@@ -390,7 +393,6 @@ def lane(folder, corner, vcc, vdd, noisy=False):
     except (KeyError, measure.MeasureError, compare.CompareError) as error:
         raise SystemExit(f"lane timing measurement failed: {error}") from None
     figures["cpu_s_model"] = cpu_model
-    figures["cpu_s_model_reused"] = built.reused_cpu_s
     figures["cpu_s"] = cpu
     figures["cpu_s_per_bit"] = cpu / len(bits)
     print_figures(figures)

@@ -370,32 +370,103 @@ def demux15(plots):
     return figures
 
 
-# Bias: the cell started from a 1 us supply ramp, with its unit tails on VBN
-STARTUP_FRACTION = 0.95
+# Bias: the cell started from a supply ramp of 1 us and of 100 us, against a plain operating point
+BIAS_RAMPS = {"1us": 1e-6, "100us": 100e-6}
+SETTLED_FRACTION = 0.02
 
 
-def bias(plots):
+def ramp_end(time, supply, length):
+    """Time at which the ramped supply first reaches its final value, checked against the ramp's length."""
+    final = supply[-1]
+    if not final > 0:
+        raise BlockError(f"the ramped supply ends at {final:g} V")
+    end = time[np.argmax(supply >= final * (1 - 1e-6))]
+    if abs(end - length) > 0.01 * length:
+        raise BlockError(f"the supply ramp ends at {end * 1e6:g} us, not at {length * 1e6:g} us")
+    return end
+
+
+def settling_time(time, signal, target, fraction, t_from):
+    """Time from t_from until the signal comes within fraction of target and stays there.
+
+    A signal that is still outside at the end of the record gets the whole record after t_from, so
+    that a cell resting off gives a figure that fails rather than none.
+    """
+    if not t_from < time[-1]:
+        raise BlockError(f"the record ends at {time[-1] * 1e9:g} ns, before {t_from * 1e9:g} ns")
+    excess = np.abs(signal - target) - fraction * abs(target)
+    outside = np.flatnonzero(excess > 0)
+    if outside.size and outside[-1] == time.size - 1:
+        return time[-1] - t_from
+    if not outside.size:
+        return 0.0
+
+    # band entry interpolated between the last sample outside and the next one
+    last = outside[-1]
+    share = excess[last] / (excess[last] - excess[last + 1])
+    settled = time[last] + share * (time[last + 1] - time[last])
+    return max(settled - t_from, 0.0)
+
+
+def bias_ramp(plots, length, reference):
+    """Unit tail at the end of one ramp's record, its error against the operating point, and its start-up."""
     time = record(plots)
     tail = -wave(plots, "i(vtail)")
-    final = tail[-1]
-    if not final > 0:
-        raise BlockError(f"the unit tail ends at {final:g} A")
-    reached = np.flatnonzero(tail >= STARTUP_FRACTION * final)
+    end = ramp_end(time, wave(plots, "v(vcc_source)"), length)
+    return {
+        "itail_ua": tail[-1] * 1e6,
+        "itail_error_pct": 100 * (tail[-1] - reference) / reference,
+        "startup_ns": settling_time(time, tail, reference, SETTLED_FRACTION, end) * 1e9,
+    }
+
+
+def bias_voltages(plots):
+    """Largest voltages of the lv devices and of the npn13G2 over one ramp's record."""
     vbn, start = wave(plots, "v(vbn)"), wave(plots, "v(xbias.start)")
     collector, base, emitter = wave(plots, "v(xbias.collector)"), wave(plots, "v(xbias.base)"), wave(plots, "v(xbias.emitter)")
-    return {
-        "itail_ua": final * 1e6,
-        "itail_low_ua": -wave(plots, "i(vlow)")[-1] * 1e6,
-        "vbn_v": vbn[-1],
-        "icc_ua": -wave(plots, "i(vcc_ramp)")[-1] * 1e6,
-        "idd_ua": -wave(plots, "i(vdd_ramp)")[-1] * 1e6,
-        "startup_ns": time[reached[0]] * 1e9,
 
-        # MN1 and the start-up device MN2 are the lv devices; Q1 is diode-connected, Q3 emits to VSS
-        "lv_vmax_v": largest({"mn1 drain": vbn.max(), "mn2 drain": start.max(),
-                              "mn2 gate to drain": np.abs(start - vbn).max()})[0],
-        "hbt_vce_max_v": largest({"q1": base.max(), "q2": (collector - emitter).max(), "q3": collector.max()})[0],
+    # MN1 and the start-up device MN2 are the lv devices; Q1 is diode-connected, Q3 emits to VSS
+    lv = {"mn1 drain": vbn.max(), "mn2 drain": start.max(), "mn2 gate to drain": np.abs(start - vbn).max()}
+    hbt = {"q1": base.max(), "q2": (collector - emitter).max(), "q3": collector.max()}
+    return lv, hbt
+
+
+def bias(runs):
+    """Figures of the operating point and of each ramp, keyed "op" and by the ramps of BIAS_RAMPS."""
+    missing = sorted({"op", *BIAS_RAMPS} - set(runs))
+    if missing:
+        raise BlockError(f"no run for {', '.join(missing)}")
+    operating = -wave(runs["op"], "i(vtail)")
+    if operating.size != 1:
+        raise BlockError(f"the operating point holds {operating.size} points, not one")
+    reference = float(operating[0])
+    if not reference > 0:
+        raise BlockError(f"the operating point's unit tail is {reference:g} A")
+
+    ramps, lv, hbt = {}, {}, {}
+    for label, length in BIAS_RAMPS.items():
+        ramps[label] = bias_ramp(runs[label], length, reference)
+        devices = bias_voltages(runs[label])
+        lv.update({f"{name}, {label}": value for name, value in devices[0].items()})
+        hbt.update({f"{name}, {label}": value for name, value in devices[1].items()})
+
+    first = runs["1us"]
+    figures = {
+        "itail_ua": -wave(first, "i(vtail)")[-1] * 1e6,
+        "itail_low_ua": -wave(first, "i(vlow)")[-1] * 1e6,
+        "vbn_v": wave(first, "v(vbn)")[-1],
+        "icc_ua": -wave(first, "i(vcc_ramp)")[-1] * 1e6,
+        "idd_ua": -wave(first, "i(vdd_ramp)")[-1] * 1e6,
+        "startup_ns": largest({label: ramp["startup_ns"] for label, ramp in ramps.items()})[0],
+        "lv_vmax_v": largest(lv)[0],
+        "hbt_vce_max_v": largest(hbt)[0],
+        "itail_op_ua": reference * 1e6,
     }
+    for label, ramp in ramps.items():
+        figures[f"itail_{label}_ua"] = ramp["itail_ua"]
+        figures[f"itail_{label}_error_pct"] = ramp["itail_error_pct"]
+        figures[f"startup_{label}_ns"] = ramp["startup_ns"]
+    return figures
 
 
 # Rotator: one line a code, printed by the deck
@@ -449,21 +520,30 @@ BENCHES = {
     "levels": ("levels.raw", levels),
     "dividers": ("dividers.raw", dividers),
     "demux15": ("demux15.raw", demux15),
-    "bias": ("bias.raw", bias),
+    "bias": ({"op": "bias_op.raw", "1us": "bias_1us.raw", "100us": "bias_100us.raw"}, bias),
     "rotator": ("run.log", rotator),
 }
 
 
-def figures_of(bench, folder):
-    name, measure = BENCHES[bench]
-    path = pathlib.Path(folder) / name
+def raw_plots(path):
     if not path.is_file():
         raise BlockError(f"{path} does not exist")
+    try:
+        return read_raw(path)
+    except RawError as error:
+        raise BlockError(str(error)) from None
+
+
+def figures_of(bench, folder):
+    """The bench's figures from its output file, or from several raw files named by key."""
+    name, measure = BENCHES[bench]
+    if isinstance(name, dict):
+        return measure({key: raw_plots(pathlib.Path(folder) / part) for key, part in name.items()})
+    path = pathlib.Path(folder) / name
     if name.endswith(".raw"):
-        try:
-            return measure(read_raw(path))
-        except RawError as error:
-            raise BlockError(str(error)) from None
+        return measure(raw_plots(path))
+    if not path.is_file():
+        raise BlockError(f"{path} does not exist")
     return measure(path.read_text(errors="replace"))
 
 

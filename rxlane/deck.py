@@ -97,13 +97,12 @@ def main(argv=None):
         print(f"rxlane.deck: {error}", file=sys.stderr)
         return 1
 
-    # Block decks yield the processor to the lane and model benches, the longest of a sign-off run.
     # ngspice's stdout is line-buffered, because its messages on stderr, such as those of a paused
     # transient, otherwise land in the middle of an echoed line.
     for attempt, run in enumerate(decks):
         (folder / "run.sp").write_text(run)
         with open(folder / "run.log", "w") as log:
-            code = subprocess.run(["nice", "-n", "10", "stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder,
+            code = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder,
                                   stdout=log, stderr=subprocess.STDOUT).returncode
         text = (folder / "run.log").read_text(errors="replace")
         if attempt + 1 < len(decks) and no_operating_point(text):

@@ -7,28 +7,34 @@ import sys
 import time
 from pathlib import Path
 
-REACHED = re.compile(r"^\s*reached\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
+REFERENCE = re.compile(r"Reference value\s*:\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)")
 TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-SEGMENTS = 80
+QUIET = ["set", "norefvalue"]
+TAIL_BYTES = 4096
 
 
 class ProgressError(ValueError):
     pass
 
 
-def segmented(tran, stop, marker, segments=SEGMENTS):
-    """Control lines that run a transient in segments and write the time reached into marker after each.
+def environment(folder):
+    """Environment for an ngspice run in folder, whose start-up file lets it report the time reached.
 
-    ngspice in batch mode prints nothing while a transient runs, because the sign-off's start-up
-    file sets norefvalue and no command clears it again. Each stop condition is deleted once it
-    has fired, because a condition that stays true stops every later resume at once.
+    The sign-off's start-up file sets norefvalue, which keeps ngspice from printing the simulated
+    time as a transient runs, and no command in a deck clears it again. The run reads a copy of
+    that file without the line, so that a watcher can follow a long transient in its log at no cost.
     """
-    lines = []
-    for segment in range(1, segments):
-        lines += [f"stop when time > {stop * segment / segments:.4e}", tran if segment == 1 else "resume",
-                  "delete all", "let reached = time[length(time) - 1]", f"print reached > {marker}"]
-    return lines + ["resume"]
+    variables = dict(os.environ)
+    source = os.environ.get("SPICE_USERINIT_DIR")
+    if not source or not (Path(source) / ".spiceinit").is_file():
+        return variables
+    lines = (Path(source) / ".spiceinit").read_text().splitlines()
+    own = Path(folder) / "spiceinit"
+    own.mkdir(parents=True, exist_ok=True)
+    (own / ".spiceinit").write_text("".join(f"{line}\n" for line in lines if line.split() != QUIET))
+    variables["SPICE_USERINIT_DIR"] = str(own)
+    return variables
 
 
 def spice_number(word):
@@ -52,27 +58,33 @@ def stop_time(deck_text):
     return spice_number(found[-1][1])
 
 
-def simulated_time(marker_text):
-    """The time reached that a segment's marker holds."""
-    found = REACHED.findall(marker_text)
-    if len(found) != 1:
-        raise ProgressError("the marker holds no single time reached")
-    return float(found[0])
+def simulated_time(log_text):
+    """The last simulated time that ngspice reported in a log."""
+    found = REFERENCE.findall(log_text)
+    if not found:
+        raise ProgressError("the log reports no simulated time")
+    return float(found[-1])
+
+
+def tail(path):
+    with open(path, "rb") as handle:
+        handle.seek(max(0, path.stat().st_size - TAIL_BYTES))
+        return handle.read().decode("latin-1")
 
 
 def reports(folder, since):
-    """A line for every transient in the folder whose marker was written since then."""
+    """A line for every transient in the folder whose log grew since then."""
     lines = []
-    for marker in sorted(Path(folder).rglob("*.progress")):
+    for log in sorted(Path(folder).rglob("*.log")):
+        deck = log.with_suffix(".sp")
         try:
-            if marker.stat().st_mtime < since:
+            if log.stat().st_mtime < since or not deck.is_file():
                 continue
-            deck = marker.with_suffix(".sp")
-            reached = simulated_time(marker.read_text(errors="replace"))
+            reached = simulated_time(tail(log))
             stop = stop_time(deck.read_text(errors="replace"))
         except (OSError, ProgressError):
             continue
-        where = marker.parent.relative_to(folder) / deck.name
+        where = log.parent.relative_to(folder) / deck.name
         lines.append(f"{where}: {reached * 1e9:.2f} of {stop * 1e9:.2f} ns simulated ({100 * reached / stop:.0f}%)")
     return lines
 

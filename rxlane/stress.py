@@ -217,9 +217,7 @@ def stress(folder, vcc, vdd):
     raw = folder / "lane.raw"
     (folder / "lane.sp").write_text(stress_deck(bench.MIDDLE_CODES, vcc, vdd, cells, nodes, raw))
     with open(folder / "lane.log", "w") as log:
-        # yields to the lane and model benches, as the block decks do
-        process = subprocess.Popen(["nice", "-n", "10", "ngspice", "-b", "lane.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     bench.check_ngspice(process, folder)
     cpu = bench.children_cpu_seconds()
 

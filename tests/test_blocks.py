@@ -11,8 +11,8 @@ CASES = pathlib.Path(__file__).parent / "cases" / "blocks"
 
 
 def write_raw(path, plots):
-    """A binary raw file as ngspice writes it, time first."""
-    names = ["time"] + [name for name in plots if name != "time"]
+    """A binary raw file as ngspice writes it, time first when the plot has one."""
+    names = [name for name in plots if name == "time"] + [name for name in plots if name != "time"]
     table = np.column_stack([plots[name] for name in names]).astype("<f8")
     header = ["Title: blocks test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
@@ -233,45 +233,133 @@ def test_words_outside_the_bits_fail():
         blocks.word_errors(np.array([1e-6, 2e-6]), [[0] * 5, [1] * 5], bits, 1e-9, 800e-12, range(-14, -4))
 
 
-# bias start-up and device voltages
+# bias start-up and device voltages, 1 us and 100 us ramps against the operating point
 
-def bias_plot(vbn=0.55, start=0.20, base=0.80, collector=1.00, emitter=0.20):
-    time = np.arange(0, 6e-6, 1e-9)
-    tail = 100e-6 * (1 - np.exp(-time / 200e-9))
+def bias_operating_point(tail=100e-6):
+    return {"v(vcc_source)": np.array([2.5]), "v(vbn)": np.array([0.55]), "i(vtail)": np.array([-tail]),
+            "i(vlow)": np.array([-0.92 * tail])}
+
+
+def bias_ramp_plot(ramp, settling=200e-9, tail=100e-6, vbn=0.55, start=0.20, base=0.80, collector=1.00,
+                   emitter=0.20):
+    """The tail rising from the end of the ramp as 1 - exp(-t / settling), and the run going on 5 us."""
+    time = np.linspace(0, ramp + 5e-6, round((ramp + 5e-6) / 1e-9) + 1)
+    after = np.clip(time - ramp, 0, None)
+    current = tail * (1 - np.exp(-after / settling))
     constant = np.ones_like(time)
     return {
-        "time": time, "i(vtail)": -tail, "i(vlow)": -0.92 * tail, "i(vcc_ramp)": -5.4 * tail,
-        "i(vdd_ramp)": 0 * tail, "v(vbn)": vbn * constant, "v(xbias.start)": start * constant,
-        "v(xbias.base)": base * constant, "v(xbias.collector)": collector * constant,
-        "v(xbias.emitter)": emitter * constant,
+        "time": time, "v(vcc_source)": 2.5 * np.minimum(time / ramp, 1), "i(vtail)": -current,
+        "i(vlow)": -0.92 * current, "i(vcc_ramp)": -5.4 * current, "i(vdd_ramp)": 0 * current,
+        "v(vbn)": vbn * constant, "v(xbias.start)": start * constant, "v(xbias.base)": base * constant,
+        "v(xbias.collector)": collector * constant, "v(xbias.emitter)": emitter * constant,
     }
 
 
-def test_bias_start_up_of_a_known_settling():
-    figures = blocks.bias(bias_plot())
-    assert figures["itail_ua"] == pytest.approx(100, abs=0.01)
+def bias_runs(first=None, second=None, tail=100e-6):
+    return {"op": bias_operating_point(tail), "1us": first or bias_ramp_plot(1e-6, tail=tail),
+            "100us": second or bias_ramp_plot(100e-6, tail=tail)}
+
+
+@pytest.mark.parametrize("label, ramp", [("1us", 1e-6), ("100us", 100e-6)])
+def test_bias_start_up_of_a_known_settling(label, ramp):
+    runs = bias_runs()
+    runs[label] = bias_ramp_plot(ramp, settling=300e-9)
+    figures = blocks.bias(runs)
+
+    # within 2% of the operating point after 300 ns times ln 50
+    assert figures[f"startup_{label}_ns"] == pytest.approx(300 * np.log(50), abs=0.5)
+    assert figures["startup_ns"] == pytest.approx(300 * np.log(50), abs=0.5)
+    assert figures[f"itail_{label}_ua"] == pytest.approx(100, abs=1e-3)
+    assert figures[f"itail_{label}_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["itail_op_ua"] == pytest.approx(100)
     assert figures["itail_low_ua"] == pytest.approx(92, abs=0.01)
     assert figures["icc_ua"] == pytest.approx(540, abs=0.1)
-    # 95% of the final current after 200 ns times ln 20
-    assert figures["startup_ns"] == pytest.approx(200 * np.log(20), abs=1.5)
 
 
+def test_bias_settled_before_the_ramp_ends_starts_in_no_time():
+    runs = bias_runs()
+    plots = runs["100us"]
+    plots["i(vtail)"] = -100e-6 * np.clip(plots["time"] / 60e-6, 0, 1)
+    assert blocks.bias(runs)["startup_100us_ns"] == 0
+
+
+def test_bias_tail_away_from_the_operating_point_gives_its_error():
+    runs = bias_runs()
+    runs["op"] = bias_operating_point(104e-6)
+    figures = blocks.bias(runs)
+    assert figures["itail_1us_error_pct"] == pytest.approx(100 * (100 - 104) / 104, abs=1e-3)
+
+    # 3.8% low never comes within 2%, so the start-up is the whole 5 us after the ramp
+    assert figures["startup_1us_ns"] == pytest.approx(5000)
+
+
+def test_bias_that_never_starts_gives_failing_figures():
+    runs = bias_runs()
+    for label, ramp in blocks.BIAS_RAMPS.items():
+        plots = runs[label]
+        plots["i(vtail)"] = np.full_like(plots["time"], -3.9e-12)
+    figures = blocks.bias(runs)
+    for label in blocks.BIAS_RAMPS:
+        assert figures[f"itail_{label}_error_pct"] == pytest.approx(-100, abs=1e-3)
+        assert figures[f"startup_{label}_ns"] == pytest.approx(5000)
+    assert figures["startup_ns"] == pytest.approx(5000)
+
+
+def test_bias_whose_operating_point_is_off_fails():
+    runs = bias_runs()
+    runs["op"] = bias_operating_point(0.0)
+    with pytest.raises(BlockError, match="operating point"):
+        blocks.bias(runs)
+
+
+@pytest.mark.parametrize("slow", ["1us", "100us"])
+def test_bias_start_up_takes_the_slower_ramp(slow):
+    settling = {"1us": 100e-9, "100us": 100e-9, slow: 400e-9}
+    runs = bias_runs(bias_ramp_plot(1e-6, settling["1us"]), bias_ramp_plot(100e-6, settling["100us"]))
+    figures = blocks.bias(runs)
+    assert figures["startup_ns"] == pytest.approx(400 * np.log(50), abs=0.5)
+    assert figures["startup_ns"] == pytest.approx(figures[f"startup_{slow}_ns"])
+
+
+@pytest.mark.parametrize("higher", ["1us", "100us"])
 @pytest.mark.parametrize("levels, lv, hbt", [
     (dict(vbn=0.55, start=0.90, base=1.20, collector=1.00), 0.90, 1.20),
     (dict(vbn=0.90, start=0.10, base=0.70, collector=1.10), 0.90, 1.10),
     (dict(vbn=0.20, start=0.10, base=0.70, collector=0.80, emitter=0.05), 0.20, 0.80),
 ])
-def test_bias_device_voltages_take_the_largest(levels, lv, hbt):
-    figures = blocks.bias(bias_plot(**levels))
+def test_bias_device_voltages_take_the_largest_over_both_ramps(higher, levels, lv, hbt):
+    quiet = dict(vbn=0.10, start=0.05, base=0.50, collector=0.40, emitter=0.30)
+    plots = {label: bias_ramp_plot(ramp, **(levels if label == higher else quiet))
+             for label, ramp in blocks.BIAS_RAMPS.items()}
+    figures = blocks.bias(bias_runs(plots["1us"], plots["100us"]))
     assert figures["lv_vmax_v"] == pytest.approx(lv)
     assert figures["hbt_vce_max_v"] == pytest.approx(hbt)
 
 
-def test_bias_that_never_starts_fails():
-    plots = bias_plot()
-    plots["i(vtail)"] = np.zeros_like(plots["time"])
-    with pytest.raises(BlockError):
-        blocks.bias(plots)
+def test_bias_runs_that_are_missing_or_wrong_fail():
+    runs = bias_runs()
+    del runs["100us"]
+    with pytest.raises(BlockError, match="100us"):
+        blocks.bias(runs)
+
+    # a 1 us ramp handed in as the 100 us one
+    with pytest.raises(BlockError, match="ramp ends"):
+        blocks.bias(bias_runs(second=bias_ramp_plot(1e-6)))
+
+    runs = bias_runs()
+    del runs["1us"]["v(vcc_source)"]
+    with pytest.raises(BlockError, match="vcc_source"):
+        blocks.bias(runs)
+
+    runs = bias_runs()
+    runs["op"]["i(vtail)"] = np.array([-100e-6, -100e-6])
+    with pytest.raises(BlockError, match="points"):
+        blocks.bias(runs)
+
+    runs = bias_runs()
+    runs["100us"]["i(vtail)"][-3] = np.nan
+    with pytest.raises(BlockError, match="finite"):
+        blocks.bias(runs)
 
 
 # rotator INL and steps from the deck's code lines
@@ -343,11 +431,28 @@ def test_rotator_code_lines_that_are_garbled_or_missing_fail():
 
 # the command on a run's folder
 
+def write_bias_runs(folder, runs):
+    for label, plots in runs.items():
+        write_raw(folder / f"bias_{label}.raw", plots)
+
+
 def test_command_prints_the_figures_of_a_raw_file(tmp_path, capsys):
-    write_raw(tmp_path / "bias.raw", bias_plot())
+    write_bias_runs(tmp_path, bias_runs())
     assert blocks.main(["bias", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["itail_ua"]) == pytest.approx(100, abs=0.01)
+    assert float(printed["itail_op_ua"]) == pytest.approx(100, abs=0.01)
+    assert float(printed["startup_100us_ns"]) == pytest.approx(200 * np.log(50), abs=0.5)
+
+
+def test_command_fails_on_a_missing_or_garbled_bias_run(tmp_path):
+    runs = bias_runs()
+    write_bias_runs(tmp_path, {"op": runs["op"], "1us": runs["1us"]})
+    assert blocks.main(["bias", str(tmp_path)]) == 1
+    (tmp_path / "bias_100us.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
+    assert blocks.main(["bias", str(tmp_path)]) == 1
+    write_raw(tmp_path / "bias_100us.raw", runs["100us"])
+    assert blocks.main(["bias", str(tmp_path)]) == 0
 
 
 def test_command_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):

@@ -83,6 +83,7 @@ def test_self_heating_counts_each_file_once_over_the_decks(tmp_path):
     (tmp_path / "pulse.sp").write_text(f"* pulse\n.include {cells}\n.end\n")
     (tmp_path / "pulse_flipped.sp").write_text(f"* pulse, first bit flipped\n.include {cells}\n.end\n")
     (tmp_path / "rotator.sp").write_text(f"* rotator\n.include {cells}\n.include {composite}\n.end\n")
+    (tmp_path / "rotator_noise.sp").write_text(f"* rotator noise\n.include {cells}\n.include {composite}\n.end\n")
     (tmp_path / "noise.sp").write_text(f"* noise\n.include {cells}\n.end\n")
     assert bench.self_heating(tmp_path) == (2, 5)
 
@@ -90,7 +91,7 @@ def test_self_heating_counts_each_file_once_over_the_decks(tmp_path):
 def test_self_heating_fails_without_a_deck_or_a_device(tmp_path):
     with pytest.raises(SystemExit):
         bench.self_heating(tmp_path)
-    for name in ("pulse", "pulse_flipped", "rotator", "noise"):
+    for name in ("pulse", "pulse_flipped", "rotator", "rotator_noise", "noise"):
         (tmp_path / f"{name}.sp").write_text("* no devices\n.end\n")
     with pytest.raises(SystemExit, match="no npn13G2"):
         bench.self_heating(tmp_path)
@@ -144,7 +145,7 @@ def test_backward_rotator_is_reported_by_its_own_figures(tmp_path, monkeypatch, 
         bench.measure(tmp_path)
     assert raised.value.sweep.inl_deg == pytest.approx(360 * 63 * 6.25 / 2 / 200, abs=0.1)
 
-    monkeypatch.setattr(bench, "simulate", lambda folder, *arguments: (Path(folder), 0.0))
+    monkeypatch.setattr(bench, "simulate", lambda folder, *arguments: Path(folder))
     monkeypatch.setattr(bench, "self_heating", lambda folder: (0, 14))
     monkeypatch.setenv("SIGNOFF_VCC", "2.375")
     monkeypatch.setenv("SIGNOFF_VDD", "1.14")

@@ -159,8 +159,7 @@ def pwl_levels(text, name, times):
 
 
 def test_deck_steps_both_interpolators_through_the_phase_table(tmp_path):
-    text = rotator.deck(tmp_path / "header.spice", [tmp_path / "cells.spice"], tmp_path / "a.raw", tmp_path / "b.raw",
-                        2.5, 1.2)
+    text = rotator.deck(tmp_path / "header.spice", [tmp_path / "cells.spice"], tmp_path / "a.raw", 2.5, 1.2)
     middles = [(start + stop) / 2 for start, stop in rotator.windows()]
     names = [f"TH{cell}" for cell in range(15)] + ["POLI", "POLQ"]
     data = {name: pwl_levels(text, f"PID_{name}", middles) for name in names}
@@ -172,7 +171,8 @@ def test_deck_steps_both_interpolators_through_the_phase_table(tmp_path):
         assert [edge[name][code] for name in names] == thermometer + [polarity_i, polarity_q]
 
     lines = text.splitlines()
-    assert "set num_threads=1" in lines and ".option sparse" in lines
+    assert "set num_threads=1" in lines and ".option klu" in lines
+    assert not any(line.startswith(("noise", "stop when", "resume")) for line in lines)
     assert "rckip CKIP_SRC CKIP 50 noisy=0" in lines
     assert any(line.startswith("vckip CKIP_SRC 0 sin(2.3000 ") and line.endswith(" ac 1") for line in lines)
     assert f"tran 1.0000e-12 {rotator.stop_time():.4e} 0 2.0000e-12" in lines
@@ -184,6 +184,16 @@ def test_deck_steps_both_interpolators_through_the_phase_table(tmp_path):
     assert any(line.startswith("xdivide2 DCKP DCKN ") for line in lines)
     assert "cwiredckp DCKP VSS 50f" in lines and "cwireeckn ECKN VSS 30f" in lines
     assert not any(line.lower().startswith(("cload", "ibias")) for line in lines)
+
+
+def test_noise_deck_runs_the_same_circuit_on_the_sparse_solver(tmp_path):
+    arguments = (tmp_path / "header.spice", [tmp_path / "cells.spice"], tmp_path / "a.raw", 2.5, 1.2)
+    sweep, noise = rotator.deck(*arguments).splitlines(), rotator.noise_deck(*arguments).splitlines()
+    assert ".option sparse" in noise and ".option klu" not in noise
+    assert any(line.startswith("noise v(dckp,dckn) vckip ") for line in noise)
+    assert not any(line.startswith("tran") for line in noise)
+    circuit = sweep[1:sweep.index(".option klu")]
+    assert noise[1:1 + len(circuit)] == circuit
 
 
 def test_polarity_flips_get_the_long_hold():

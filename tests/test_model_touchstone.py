@@ -159,14 +159,46 @@ def test_generator_writes_files_the_reader_takes_alike(tmp_path):
         fit_channel.write_touchstone(tmp_path / "fit.txt", network, 19, 14.0)
 
 
+# The vector fit's coefficients differ from about the 12th digit on between hosts, with the BLAS
+# kernel that the processor selects, so a regenerated netlist is compared number by number.
+FIT_TOLERANCE = 1e-6
+
+
+def same_netlist(first, second, tolerance=FIT_TOLERANCE):
+    """Whether two netlists hold the same words, and numbers within a relative tolerance."""
+    words = [text.split() for text in (first, second)]
+    if len(words[0]) != len(words[1]):
+        return False
+    for one, other in zip(*words):
+        try:
+            a, b = float(one), float(other)
+        except ValueError:
+            if one != other:
+                return False
+            continue
+        if abs(a - b) > tolerance * max(abs(a), abs(b)):
+            return False
+    return True
+
+
+def test_netlist_comparison_passes_a_last_digits_change_only():
+    netlist = "Gr1_re_1_1 0 s1 x1_re_a1 0 -10227919.221623013\nR1 s1 0 50.0\n"
+    assert same_netlist(netlist, netlist.replace("-10227919.221623013", "-10227919.221623987"))
+    assert not same_netlist(netlist, netlist.replace("-10227919.221623013", "-10237919.221623013"))
+    assert not same_netlist(netlist, netlist.replace("-10227919.221623013", "10227919.221623013"))
+    assert not same_netlist(netlist, netlist.replace("x1_re_a1", "x1_im_a1"))
+    assert not same_netlist(netlist, netlist + "C1 s1 0 1p\n")
+    assert not same_netlist(netlist, "")
+
+
 def test_generated_channel_keeps_its_spice_and_its_pulse(tmp_path):
-    """The generator, run with --touchstone, still writes spice/channel.spice byte for byte,
-    and the Touchstone pulse matches the RLGC line's own S21."""
+    """The generator, run with --touchstone, still writes spice/channel.spice, to the fit's own
+    precision, and the Touchstone pulse matches the RLGC line's own S21."""
     run = subprocess.run([sys.executable, "-m", "channel.fit_channel", "--out", str(tmp_path / "channel.spice"),
                           "--touchstone", str(tmp_path / "channel.s4p")],
                          cwd=REPOSITORY, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert (tmp_path / "channel.spice").read_bytes() == (REPOSITORY / "spice" / "channel.spice").read_bytes()
+    assert same_netlist((tmp_path / "channel.spice").read_text(), (REPOSITORY / "spice" / "channel.spice").read_text())
 
     f, sdd21 = read_sdd21(tmp_path / "channel.s4p")
     loss = -20 * np.log10(np.abs(np.interp(5e9, f, np.abs(sdd21))))

@@ -3,19 +3,27 @@ import shutil
 
 import pytest
 
-from rxlane.progress import ProgressError, reports, segmented, simulated_time, spice_number, stop_time
+from rxlane.progress import ProgressError, environment, reports, simulated_time, spice_number, stop_time
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "progress")
 
 
-def test_segments_stop_at_even_fractions_and_finish_the_run():
-    lines = segmented("tran 1p 40n 0 5p", 40e-9, "lane.progress", segments=4)
-    assert lines[:2] == ["stop when time > 1.0000e-08", "tran 1p 40n 0 5p"]
-    stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when")]
-    assert stops == pytest.approx([10e-9, 20e-9, 30e-9])
-    assert lines.count("resume") == 3 and lines[-1] == "resume"
-    assert lines.count("delete all") == 3
-    assert lines.count("print reached > lane.progress") == 3
+def test_environment_drops_only_the_quiet_line(tmp_path, monkeypatch):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    (signoff / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset numdgt=10\nosdi /kit/psp103.osdi\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(signoff))
+    variables = environment(tmp_path / "run")
+    own = tmp_path / "run" / "spiceinit"
+    assert variables["SPICE_USERINIT_DIR"] == str(own)
+    assert (own / ".spiceinit").read_text() == "set num_threads=1\nset numdgt=10\nosdi /kit/psp103.osdi\n"
+    assert (signoff / ".spiceinit").read_text().count("norefvalue") == 1
+
+
+def test_environment_outside_signoff_is_left_alone(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    assert "SPICE_USERINIT_DIR" not in environment(tmp_path)
+    assert not (tmp_path / "spiceinit").exists()
 
 
 def test_spice_numbers_take_their_scale():
@@ -35,9 +43,11 @@ def test_stop_time_is_the_last_transients():
         stop_time("op\nnoise v(out) vin dec 10 1k 1g\n")
 
 
-def test_simulated_time_is_the_markers_time():
-    assert simulated_time("reached = 3.400000e-09\n") == pytest.approx(3.4e-9)
-    for text in ("", "reached = \n", "reached = 1e-9\nreached = 2e-9\n"):
+def test_simulated_time_is_the_last_reported():
+    log = "Initial Transient Solution\n Reference value :  3.40000e-10\r Reference value :  3.40000e-09\r"
+    assert simulated_time(log) == pytest.approx(3.4e-9)
+    assert simulated_time("Reference value : 2e-9\nReference value : 1.5e-08\n") == pytest.approx(15e-9)
+    for text in ("", "Reference value :  \n", "No. of Data Rows : 1\n"):
         with pytest.raises(ProgressError):
             simulated_time(text)
 
@@ -48,10 +58,10 @@ def test_reports_name_each_running_transient(tmp_path):
     assert reports(run, 0.0) == ["lane.sp: 12.45 of 41.50 ns simulated (30%)"]
 
 
-def test_reports_skip_markers_older_than_the_last_report(tmp_path):
+def test_reports_skip_logs_older_than_the_last_report(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(os.path.join(CASES, "run"), run)
-    os.utime(run / "lane.progress", (1000.0, 1000.0))
+    os.utime(run / "lane.log", (1000.0, 1000.0))
     assert reports(run, 2000.0) == []
 
 

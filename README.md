@@ -56,7 +56,7 @@ make check
 
 Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf, pytest and cocotb) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Icarus Verilog 13; KLayout's Python module in `$PYTHON_EXE`, which draws pi from the kit's PCells; and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt --out build/lane`, which takes about an hour, and prints every 50 s how far the model's rotator sweep or the lane deck has got in simulated time against its stop time. The lane deck and the rotator sweep run in 80 segments and mark the time reached after each, because ngspice prints nothing while a transient runs under signoff. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI are make targets, and Long sweeps (doc/sweeps.md) records what they found. `make ppm_sweep`, `make jtol_curve` and `make training_trace` run the model's frequency-offset sweep, jitter-tolerance curve and training trace at the corners in `SWEEP_CORNERS` (all four unless set), and `make sweeps_doc` writes doc/sweeps.md and its plots from `model/sweep_results`. The transistor lane's sweeps live in `benches/sweeps.toml`: `make scan CORNER=slow` (the lane at eight phase codes, tt unless CORNER is given), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 35 CPU minutes), `make noisy` runs the lane under rail noise at both slow corners (`benches/noisy.toml`, outside CI for its time), and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner (`benches/offset.toml`, outside CI, 5 to 7 CPU minutes a sample). The model's transistor runs are kept in `build/steps` by the hash of everything each deck reads, so a second bench at the same corner copies them instead of running them again, and `make clean` clears them.
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt --out build/lane` and prints every 50 s how far each transient of the model steps and the lane deck has got in simulated time against its stop time. ngspice reports that time in its log as it runs, once the bench hands it a copy of signoff's start-up file without `norefvalue`, so the report costs nothing and every transient runs in one piece. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI are make targets, and Long sweeps (doc/sweeps.md) records what they found. `make ppm_sweep`, `make jtol_curve` and `make training_trace` run the model's frequency-offset sweep, jitter-tolerance curve and training trace at the corners in `SWEEP_CORNERS` (all four unless set), and `make sweeps_doc` writes doc/sweeps.md and its plots from `model/sweep_results`. The transistor lane's sweeps live in `benches/sweeps.toml`: `make scan CORNER=slow` (the lane at eight phase codes, tt unless CORNER is given), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 35 CPU minutes), `make noisy` runs the lane under rail noise at both slow corners, and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner, each as the sign-off runs it. Every bench simulates what it measures in its own run folder, and nothing is kept between benches or runs.
 
 ## Where things are
 
