@@ -210,7 +210,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - A whole CI run of at most 220 CPU minutes, with the lane deck near 20 CPU minutes a corner with its model steps.
      - The datasheet's CPU sum and CI's time.
-     - partly: the lane and model benches at a corner, and the pi configuration's rotator bench at the slow corners, now share one run of each model deck (``model/store.py``), which saves about 140 CPU minutes a CI run, and the block decks, stress bench and flow yield the processor to the lane and model benches. The clean-clone CI run at commit "README and datasheet: the lane and the rotator on the extracted interpolator" took 96.5 minutes on 8 cores and about 550 CPU minutes in its spec checks, with 24 to 33 CPU minutes of model steps and 32 to 52 of deck a lane corner on the extracted pi and 38 for the stock flow, so CI still fits 8 cores and not 2
+     - partly: the lane and model benches at a corner, and the pi configuration's rotator bench at the slow corners, now share one run of each model deck (``model/store.py``), which saves about 140 CPU minutes a CI run, and the block decks, stress bench and flow yield the processor to the lane and model benches. The clean-clone CI run at commit "README and datasheet: the lane and the rotator on the extracted interpolator" took 96.5 minutes on 8 cores and about 550 CPU minutes in its spec checks, with 24 to 33 CPU minutes of model steps and 32 to 52 of deck a lane corner on the extracted pi and 38 for the stock flow, so CI still fits 8 cores and not 2. The store was later removed (S1)
    * - R7
      - The model's decks ran on an ideal 100 uA, the model's lane latency was an assumed 2 words, and the samplers' aperture delay was left out of the sampling instant.
      - minor
@@ -234,7 +234,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - Benches ``lane_noisy`` and ``offset`` are in signoff/lane.toml, and their rows gate. The row offset_trimmed, still missed, stays on the open items with its figures.
      - Rows eye_height, rail_noise, prbs_errors_noisy and offset_trimmed at both slow corners.
-     - done: the bench ``lane_noisy`` at slow gave 0 errors, eye and rail as in the table of the datasheet (`signoff sim`, extracted pi)
+     - done: bench ``lane_noisy`` gave 0 errors in 280 bits, eyes of 568.3 and 573.7 mV and rails of 64.3 and 63.2 mVpp at slow and slow_cold (``signoff sim`` of each corner, extracted pi). offset_trimmed stays open
    * - S4
      - No row holds the bias cell's start-up, so a cell that rests in its off state fails only through a device voltage.
      - major

@@ -115,7 +115,7 @@ These figures come from the clean-clone CI run of the commit "README and datashe
 
 Bench `lane_noisy` is the lane bench with VCC behind a package. Each of VCC and VSS comes through 1 nH, the die's VCC has 100 pF of decoupling with 0.5 ohm in series, which damps the package's ring, and an aggressor on the same die rail switches 6 mA on or off at random whole nanoseconds, with 100 ps edges, from a fixed seed, so a run repeats exactly. The lane's ground is the die's, behind the VSS package, while the far-end driver, the channel and the 5 GHz sources stay on the die's ground, so the lane's inputs see none of the board's ground bounce. VDD stays an ideal source at the die, which keeps the 2.5 V rail's noise apart from the CMOS rail's. The bench takes its codes from the same model steps as the lane bench at the corner and leaves out the energy, because VCC's current holds the aggressor's.
 
-The bench runs outside CI, by `make noisy` (`benches/noisy.toml`, `signoff sim benches/noisy.toml lane_noisy --corner CORNER`). In the lane's sign-off its two decks held two of signoff's eight threads for most of an hour and took CI past its 120 minutes on 8 cores (Design failures, Sign-off runs), so its three rows stay on the pending list although they are met.
+The bench runs in the lane's sign-off at both slow corners, and `make noisy` runs it the same way (`signoff sim signoff/lane.toml lane_noisy --corner CORNER`). Run so on this design (extracted pi, every deck on KLU), it gave 0 errors in 280 bits, eyes of 568.3 and 573.7 mV and rails of 64.3 and 63.2 mVpp at slow and slow_cold, the same figures as the table below.
 
 | Figure | slow | slow_cold | Limit |
 |---|---|---|---|
@@ -188,7 +188,7 @@ The channel is our own model of 40 cm of FR-4 stripline, a scikit-rf RLGC line w
 
 Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER` or the CI run, as each says, on the schematic cells with every npn13G2 at `selft=0`, and on the extracted pi where a bench holds pi (rotator and sampler). Each bench also prints `npn_self_heating`, which was 0 in every run. The benches run on an ideal 100 uA bias, except bench `sampler`, which runs on the bias cell. The plan's margins among these figures are the project's own rows in the sign-off configuration, and `rxlane/blocks.py` measures them from each run's waveforms.
 
-Each block deck runs as a command through `rxlane/deck.py`, which writes the deck after the corner's header and the bench's own copy of its cells (with `selft=0` set on the extracted pi), runs ngspice, passes on the figures the deck prints and adds its CPU time. Those runs yield the processor to the lane and model benches (`nice`), so that on a shared machine the longest benches of a sign-off run are not held up by the short ones. CPU time of each block bench in the CI run of the commit "The lane simulates the drawn interpolator" (the later CI run gave the same figures with 3 to 19% more CPU time on a busier machine):
+Each block deck runs as a command through `rxlane/deck.py`, which writes the deck after the corner's header and the bench's own copy of its cells (with `selft=0` set on the extracted pi), runs ngspice, passes on the figures the deck prints and adds its CPU time. Every bench runs at the same priority. The CPU time of every bench at every corner is in the table of section CPU time. The table below comes from the CI run of the commit "The lane simulates the drawn interpolator", when the block decks still ran under `nice`, and is kept for the corners' spread:
 
 | Bench | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
@@ -296,9 +296,9 @@ The eye at the sampler pins is smaller than the source's 60 mV, because ctle2's 
 
 ### Sampler offset after trim
 
-Bench `offset` (`benches/offset.sp`, configuration `benches/offset.toml`, `make offset`) runs the bias cell, pads, termination, ctle1 with CAL, ctle2 at code 3 and the four samplers with the kit's mismatch, the samplers clocked from two clk_buf driven by 5 GHz sines. With CAL on, each sampler's trim walks by the logic's rule, one code a decision towards balance until it reverses. With CAL off and the codes held, a test voltage on the sampler bus finds both edges of each sampler's decision from a set state, and the residual is the edge farther from zero, referred to the sampler input. It runs outside CI, because a sample costs 5 to 7 CPU minutes at slow against the plan's 1.
+Bench `offset` (`benches/offset.sp`, in the lane's sign-off, `make offset`) runs the bias cell, pads, termination, ctle1 with CAL, ctle2 at code 3 and the four samplers with the kit's mismatch, the samplers clocked from two clk_buf driven by 5 GHz sines. With CAL on, each sampler's trim walks by the logic's rule, one code a decision towards balance until it reverses. With CAL off and the codes held, a test voltage on the sampler bus finds both edges of each sampler's decision from a set state, and the residual is the edge farther from zero, referred to the sampler input. It runs in the lane's sign-off, ten samples at each slow corner, at 4 to 5 CPU minutes a sample against the plan's 2.
 
-The figures below come from the bench run as `make offset` runs it (`signoff sim` of `benches/offset.toml`), ten samples at each slow corner with a repair of ctle1's twin that is not in the lane (schematic, with the kit's mismatch). A sample took 5 to 7 CPU minutes, and one sample in twenty was run a second time with the bus 20 mV off through the operating point, where the first found none.
+The figures below come from the bench run as `make offset` runs it (`signoff sim` of the bench's earlier configuration, outside the sign-off), ten samples at each slow corner with a repair of ctle1's twin that is not in the lane (schematic, with the kit's mismatch). A sample took 5 to 7 CPU minutes, and one sample in twenty was run a second time with the bus 20 mV off through the operating point, where the first found none.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -427,9 +427,9 @@ The link model (`model/`) describes the lane by one pulse response at the sample
 | the same with the far end at +100 ppm | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
 | CPU time of the model steps, and of the bench's own work | 1442 s, 146 s | 1513 s, 553 s | 1480 s, 318 s | 1779 s, 147 s |
 
-These figures come from the model bench in both clean-clone CI runs, which gave the same figures, with the extracted pi. Its transistor runs are kept in `build/steps` under the hash of everything each deck reads (`model/store.py`), so the lane bench and the model bench at a corner, and at the slow corners the pi configuration's rotator bench too, share one run of each deck. The first CPU figure is that of the shared runs, whichever bench made them, and the second the bench's own, mostly the five training cases in Icarus.
+These figures come from the model bench in both clean-clone CI runs, which gave the same figures, with the extracted pi. In those runs the lane bench and the model bench at a corner shared one run of each model deck, which no bench does any more. The first CPU figure is that of the shared runs, and the second the bench's own, mostly the five training cases in Icarus. Every bench now runs its own model decks, on KLU except the noise decks, and section CPU time gives their cost.
 
-The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` before the lane took the extracted pi. The logic bench and the sampler bench's source generator read them. The rotator sweep on the extracted pi costs about 1040 CPU s at tt, the two pulse runs about 120 to 170 s each. The sampler offsets are taken as zero, because the model does not read the offset bench (which runs outside CI) yet, the trim step (1.3 mV) is a stated assumption, the lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
+The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` before the lane took the extracted pi. The logic bench and the sampler bench's source generator read them. The rotator sweep on the extracted pi costs about 1040 CPU s at tt, the two pulse runs about 120 to 170 s each. The sampler offsets are taken as zero, because the model does not read the offset bench yet, the trim step (1.3 mV) is a stated assumption, the lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
 
 The bathtub below is the slow corner's, from its committed set, and the training trace shows the logic bringing the lane up on the typical set: the four trim loops under CAL, then the CDR acquiring and holding its code through the PRBS check. Longer runs on the model, the frequency-offset sweep from -600 to +600 ppm and the jitter-tolerance curve from 0.1 to 20 MHz at every corner, are make targets recorded in Long sweeps, the sweeps' own page. They hold plus and minus 250 ppm at every corner and 0.5 UIpp or more from 2 to 20 MHz.
 
@@ -504,6 +504,6 @@ Each planted fault is a patch under `tests/faults/` whose first lines say it is 
 | pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | the model's rotator_inl, 354.67 deg against 16 at slow and slow_cold | lane, CI |
 | div5_feedback_tap | div5's next-state nor on Q0 in place of Q2, so it divides by three | demux15_clk250_hold, 441 to 463 ps against 1500 | lane, CI |
 | pi_layout_dac_buses | every DAC cell's steering drains drawn to the wrong buses | lvs | pi, CI |
-| trim_dac_outputs_swapped | the trim DAC's outputs on the other latch side | offset bench, every trim walk at code 31 in one sample | offset, outside CI |
+| trim_dac_outputs_swapped | the trim DAC's outputs on the other latch side | offset bench, every trim walk at code 31 in one sample, run by hand on a patched copy | none, because its row offset_trimmed is missed |
 
 The specification asks that one circuit slip move a row of the model, and pi_polarity_swap does. With the I polarity switches crossed the rotator turns backwards, and the fault check, which reruns the model bench at both slow corners on the patched copy, found rotator_inl at 354.67 deg against 16. When the rotator turns backwards the bench reports its sweep and builds no parameter set, so that rerun skips the logic's training. Before, the slip was aimed at the rotator bench's rotator_alone_inl, which it failed at about 355 deg. The demux15 bench's error count does not see div5's wrong ratio, because every word it compares is still a correct window of five bits, so the fault is aimed at the CLK250 hold row.

@@ -186,6 +186,30 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **make lane could not show its progress.** ngspice prints its reference value during a transient, but signoff's start-up file sets `norefvalue`, and neither `unset norefvalue` nor setting it to 0 in the deck clears the flag it raises, so the bench logs stayed silent. A run paused by `stop when time > T` did not resume past the first pause, because that condition stays true and stops every later resume at once. Deleting each condition once it has fired and setting the next one lets the run go on, so the lane deck and the model's rotator sweep now run in 80 segments, and after each one write the time reached into a small file that `make lane`'s watcher prints every 50 s. The pauses add a few time points, so the run is not bit for bit the unpaused one.
 
+**The store hid CPU time and shared runs across configurations.** Keeping each model deck's run under a hash let the lane, model and interpolator benches take one run, so a row of one configuration was judged on a run another made, and the key followed neither the kit's .lib files nor its compiled models. The store is gone, every bench runs its own decks, and the time it saved is won back by the levers below.
+
+## CPU levers
+
+We compared each lever on the run before it at tt, the same deck with one thing changed, on a machine loaded with other runs (load 4 to 12 on 8 cores), so a ratio near 1 means little.
+
+| Lever | Where | CPU before, after | Ratio | Kept |
+|---|---|---|---|---|
+| KLU and one piece instead of 80 segments | lane deck, tt, code 8 | 2484 s, 1386 s | 0.56 | yes, with every row's figure unchanged (eye 545.023 against 545.005 mV, sampling margin 265.363 against 265.364 mV, 0 errors in both) |
+| the same, with the model steps on KLU too | model steps of bench lane, tt | 1356 s, 1052 s | 0.78 | yes |
+| reltol 2e-3 on top | lane deck, tt, code 9 | 1376 s, 1342 s | 0.98 | no, the gain is within the machine's noise |
+| KLU | noisy lane deck, slow | 2748 s (CI run of an earlier commit), 1259 s | 0.46 | yes, eye 568.3 mV and rail 64.3 mVpp as before |
+| KLU | block benches levels, demux15, term_powerup | 111, 5.0 and 0.4 s at tt | 0.93, 0.75, 0.55 | yes, every figure bit for bit at all four corners |
+| KLU | block benches dividers, sampler, frontend, rotator | 393, 545, 399, 529 s at tt | 0.79, 0.91, 0.98, none | no, see below |
+| KLU | offset bench, samples 1 to 3 at slow | 269 to 286 s a sample | 0.83 to 0.88 | no, see below |
+
+**KLU lost operating points that the sparse solver finds.** With the lane deck's 1 Tohm shunts, KLU found no operating point at slow (NaN in every node, after dynamic and true gmin stepping and source stepping), and a transient started from a sparse operating point failed the same way. With 10 Gohm from every node the operating point converges at every corner, with the quiet and the noisy supplies, so the lane deck now carries 10 Gohm. On KLU the stress bench's transient operating point failed at slow, the dividers bench's at fast, the sampler bench's first operating point at slow_cold and the rotator bench's at code 13 at tt, each with a singular matrix reported at a PSP noise node, so those decks stay on the sparse solver. The front-end bench converged on KLU, but two samplers' holding latches rested balanced instead of resolved, which moved its 5 GHz gain by 0.006 dB, so it stays on sparse too. In the offset bench one sample of three settled its four latches the other way at the operating point on KLU and trimmed to a residual 1.5 mV higher, so it stays on sparse.
+
+**The trained phase code moved by one at tt.** With the model's decks on KLU the logic trained code 9 at tt instead of 8 (pulse and rotator sweep within a few tenths of a picosecond of the sparse runs). The lane at code 9 decodes every bit with the model within 2.5% of the transistors, so the move is the training's own resolution, not an error.
+
+**make lane's progress now costs nothing.** ngspice reports the simulated time in its log once the bench hands it a copy of signoff's start-up file without `norefvalue`, so the transients run in one piece and the watcher reads the last reported time.
+
+**A niced bench starved.** In a clean-clone run on a loaded host the stress bench at tt, run under `nice`, had not finished after its 40 minutes, about five times its CPU time. No bench runs under `nice` any more, and every time-out is at least three times the bench's CPU time.
+
 ## Sampler offset bench
 
 **A second operating point with CAL off failed in two samples of ten.** The first version solved a fresh operating point for the residual search after the trim. The search now runs in the same transient as the trim, paused and resumed to change the sources.
