@@ -240,7 +240,13 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Bench ``bias`` ramps VCC and VDD in 1 us and in 100 us and holds the tail current after each ramp within 2% of the cell's own operating point, the start-up time within 1 us of the ramp's end, and the operating point's tail above 50 uA. The 10 ps largest step that the cell stops is not mended yet.
      - Rows bias_tail_after_1us_ramp, bias_tail_after_100us_ramp, bias_startup_1us_ramp, bias_startup_100us_ramp and bias_tail_operating_point at every corner.
-     - done for the rows: met at every corner (`signoff sim`, schematic), and with the start-up device's collector open at slow_cold the tail ends at -100% and the start-up at the whole 5 us, on a scratch copy. The larger step stays open (bias_step)
+     - done for the rows: met at every corner (`signoff sim`, schematic), and with the start-up device's collector open at slow_cold the tail ends at -100% and the start-up at the whole 5 us, on a scratch copy. The larger step stays open (bias_step): at 10 ps the tt lane deck stops in the cell's Q1, but the cell's nodes hold still to the stop and capacitors on its base and collector only bring the stop earlier, so the cell is not what trips the step (Design failures, CPU levers)
+   * - S7
+     - div5 dividing by three was caught only because its 2.4 ns period squeezed the CLK250 hold row, and no row checks the period.
+     - medium
+     - Bench ``demux15`` takes the CLK250 and LOAD periods that lie farthest from five 800 ps cycles over every word of its run, and rows demux15_clk250_period and demux15_load_period hold them within 20 ps. The planted fault div5_feedback_tap is aimed at demux15_clk250_period.
+     - Rows demux15_clk250_period and demux15_load_period at every corner, and the fault check.
+     - done: 3999.9 and 4000.1 ps at tt (``signoff sim`` of bench demux15, schematic), and the unit tests take a divide-by-three period and the farthest period in either order
    * - S9
      - A clean clone failed its channel test on an AVX2 host, because the regenerated vector fit was compared byte for byte.
      - blocker
@@ -259,3 +265,9 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - No bench runs below the others, and every bench's time-out is at least three times its CPU time.
      - CI on a loaded host.
      - done
+   * - S12
+     - The unit tests never called the stress bench's assembly of its two figures, and no test checked that the sweeps' eye is taken at the trims the training found.
+     - minor
+     - The stress bench builds its two figures in ``stress_figures``, and the sweeps take their eye at the trained trims.
+     - ``tests/test_stress.py`` builds both figures from a record in which the largest VCE and the largest lv voltage differ, each way round and with the devices in either order. ``tests/test_sweeps.py`` takes a sweep eye on a set with offsets of 2, -6, 20 and -20 mV, where the trained trims move the data sampler's offset from -6.65 to -1.45 mV.
+     - done: both pass in the unit tests

@@ -4,13 +4,13 @@ import argparse
 import math
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
 
 from model.rotator import inl_degrees, steps, unwrap
-from rxlane.measure import MeasureError, capture_margins, crossings, mean_level, register_margins
+from rxlane.measure import MeasureError, capture_margins, crossings, mean_level, peak_to_peak, register_margins
+from rxlane.phase import CELLS, CODES, control_bits
 from rxlane.rawfile import RawError, read_raw
 
 HALF_RATE_PERIOD = 200e-12
@@ -308,6 +308,14 @@ def word_errors(word_times, words, bits, first_bit, bit_time, offsets):
     return best
 
 
+def farthest_period(rises, nominal):
+    """The period between successive rises that lies farthest from nominal."""
+    periods = np.diff(rises)
+    if periods.size < 2:
+        raise BlockError(f"{rises.size} rises give no two periods")
+    return float(periods[np.argmax(np.abs(periods - nominal))])
+
+
 def demux15(plots):
     time = record(plots)
     vdd = wave(plots, "v(vdd_dmx)")
@@ -335,6 +343,11 @@ def demux15(plots):
     figures["errors"] = errors
     figures["bits"] = compared
     figures["latency_offset"] = offset
+
+    # word clock and load periods, five bits each
+    load_rises = edge_times(time, v("load"), middle, 1, t_from)
+    figures["clk250_period_ps"] = farthest_period(word_times, 5 * DEMUX15_BIT) * 1e12
+    figures["load_period_ps"] = farthest_period(load_rises, 5 * DEMUX15_BIT) * 1e12
 
     # margins, in ps
     try:
@@ -469,51 +482,147 @@ def bias(runs):
     return figures
 
 
-# Rotator: one line a code, printed by the deck
-CODE_LINE = re.compile(r"code (\S+) delay_ps (\S+) duty_pct (\S+) swing_mv (\S+) vcc_ma (\S+)\s*$")
-ROTATOR_CODES = 64
+# Rotator: the 64 codes stepped in one transient, each read back from the control pins
+ROTATOR_PINS = [f"th{cell}" for cell in range(CELLS)] + ["poli", "polq"]
+ROTATOR_SOURCES = ("vvcc", "vsip", "vsin", "vsqp", "vsqn")
+
+# a pin within this share of its high level from a rail holds its bit
+PIN_TOLERANCE = 0.02
+
+# Each code is measured over its last WINDOW_PERIODS rising crossings, found in a span half a
+# period longer, and a code whose crossings lie more than SPREAD_LIMIT apart had not settled.
+WINDOW_PERIODS = 2
+SPREAD_LIMIT = 1e-12
 
 
-def rotator_codes(text):
-    """(delay ps, duty %, swing mV, VCC mA) of every code, from the lines the deck prints."""
-    table = {}
-    for line in text.splitlines():
-        if not line.startswith("code "):
-            continue
-        match = CODE_LINE.match(line)
-        if not match:
-            raise BlockError(f"unread code line: {line.strip()}")
+def pin_word(bits):
+    """The control bits in the order of ROTATOR_PINS as one integer, the first pin lowest."""
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+CODE_OF_WORD = {pin_word(thermometer + [polarity_i, polarity_q]): code
+                for code in range(CODES) for thermometer, polarity_i, polarity_q in [control_bits(code)]}
+
+
+def rotator_holds(time, pins):
+    """(start, end) of each code's hold, the span in which every pin rests at that code's levels.
+
+    The pins must step through the codes 0 to 63 in turn, and the last code must hold as long as
+    the shortest of the others, within a hundredth of it, so that a record cut short fails.
+    """
+    levels = np.array(pins)
+    high = float(levels.max())
+    if not high > 0:
+        raise BlockError("the control pins never rise")
+    words = (levels > high / 2).T.astype(np.int64) @ (1 << np.arange(len(pins), dtype=np.int64))
+    codes = np.array([CODE_OF_WORD.get(int(word), -1) for word in words])
+    if np.any(codes < 0):
+        first = time[np.argmax(codes < 0)]
+        raise BlockError(f"the control pins hold no phase code at {first * 1e9:.4g} ns")
+    changes = np.flatnonzero(np.diff(codes)) + 1
+    order = codes[np.concatenate(([0], changes))]
+    if not np.array_equal(order, np.arange(CODES)):
+        raise BlockError(f"the control pins step through {len(order)} codes, not 0 to {CODES - 1} in turn")
+
+    resting = np.all(np.minimum(np.abs(levels), np.abs(high - levels)) <= PIN_TOLERANCE * high, axis=0)
+    holds = []
+    for begin, end in zip(np.concatenate(([0], changes)), np.concatenate((changes, [time.size]))):
+        held = begin + np.flatnonzero(resting[begin:end])
+        if held.size < 2:
+            raise BlockError(f"code {len(holds)} never rests")
+        holds.append((float(time[held[0]]), float(time[held[-1]])))
+    shortest = min(end - start for start, end in holds[1:-1])
+    last = holds[-1][1] - holds[-1][0]
+    if last < 0.99 * shortest:
+        raise BlockError(f"the record ends {last * 1e9:.3g} ns into code {CODES - 1}, "
+                         f"short of the shortest hold of the others, {shortest * 1e9:.3g} ns")
+    return holds
+
+
+def reference_phase(time, clock):
+    """Phase in seconds, modulo the half-rate period, of the I clock source's rising midpoints."""
+    edges = crossings(time, clock, 0.0, 1)
+    if edges.size < 2:
+        raise BlockError(f"the I clock source rises {edges.size} times")
+    periods = np.diff(edges)
+    if np.any(np.abs(periods - HALF_RATE_PERIOD) > 1e-13):
+        raise BlockError(f"the I clock source's periods run from {periods.min() * 1e12:.4g} to "
+                         f"{periods.max() * 1e12:.4g} ps, not {HALF_RATE_PERIOD * 1e12:g} ps")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * edges / HALF_RATE_PERIOD)))
+    return float(angle / (2 * np.pi) * HALF_RATE_PERIOD % HALF_RATE_PERIOD)
+
+
+def rotator_code(rises, falls, reference, start, end):
+    """(delay s, spread s, duty %) of one code from DCK's last rising crossings before its end.
+
+    The delay is the circular mean of the crossings' lags from the I source's rising midpoint,
+    so that a delay near a whole period stays whole. The duty cycle is that of the pulse that
+    begins at the first of those crossings.
+    """
+    span = (WINDOW_PERIODS + 0.5) * HALF_RATE_PERIOD
+    if end - span < start:
+        raise BlockError(f"a code held {(end - start) * 1e12:.4g} ps, less than its {span * 1e12:.4g} ps window")
+    crossing = rises[(rises > end - span) & (rises <= end)]
+    if not WINDOW_PERIODS <= crossing.size <= WINDOW_PERIODS + 1:
+        raise BlockError(f"DCK rises {crossing.size} times in the last {span * 1e12:.4g} ps of a code")
+    crossing = crossing[-WINDOW_PERIODS:]
+    angle = 2 * np.pi * (crossing - reference) / HALF_RATE_PERIOD
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    lags = np.angle(np.exp(1j * (angle - mean))) * HALF_RATE_PERIOD / (2 * np.pi)
+    fall = falls[(falls > crossing[0]) & (falls < crossing[1])]
+    if fall.size != 1:
+        raise BlockError(f"DCK falls {fall.size} times between two rising crossings")
+    delay = (mean % (2 * np.pi)) * HALF_RATE_PERIOD / (2 * np.pi)
+    return delay, float(lags.max() - lags.min()), 100 * float(fall[0] - crossing[0]) / HALF_RATE_PERIOD
+
+
+def rotator(plots):
+    time = record(plots)
+    pins = [wave(plots, f"v({pin})") for pin in ROTATOR_PINS]
+    dck = wave(plots, "v(dckp)") - wave(plots, "v(dckn)")
+    source = wave(plots, "v(sip)") - wave(plots, "v(sin)")
+
+    # rotator current without the termination current from the clock sources
+    core = -sum(wave(plots, f"i({name})") for name in ROTATOR_SOURCES)
+
+    holds = rotator_holds(time, pins)
+    reference = reference_phase(time, source)
+    rises, falls = crossings(time, dck, 0.0, 1), crossings(time, dck, 0.0, -1)
+    delays, spreads, duties, swings, currents = [], [], [], [], []
+    for code, (start, end) in enumerate(holds):
         try:
-            code, *values = (float(word) for word in match.groups())
-        except ValueError:
-            raise BlockError(f"unread code line: {line.strip()}") from None
-        if code != int(code) or not 0 <= code < ROTATOR_CODES or int(code) in table:
-            raise BlockError(f"code {match[1]} is out of range or given twice")
-        if not all(math.isfinite(value) for value in values):
-            raise BlockError(f"code {int(code)} has a value that is not finite")
-        table[int(code)] = values
-    missing = sorted(set(range(ROTATOR_CODES)) - set(table))
-    if missing:
-        raise BlockError(f"{len(missing)} codes have no line, the first {missing[0]}")
-    return np.array([table[code] for code in range(ROTATOR_CODES)])
+            delay, spread, duty = rotator_code(rises, falls, reference, start, end)
+        except BlockError as error:
+            raise BlockError(f"code {code}: {error}") from None
+        if spread > SPREAD_LIMIT:
+            raise BlockError(f"code {code} moved {spread * 1e12:.3g} ps within its window, so it had not settled")
+        delays.append(delay)
+        spreads.append(spread)
+        duties.append(duty)
 
+        # swing and current over the last two periods
+        try:
+            swings.append(peak_to_peak(time, dck, end - 2 * HALF_RATE_PERIOD, end))
+            currents.append(mean_level(time, core, end - 2 * HALF_RATE_PERIOD, 2 * HALF_RATE_PERIOD))
+        except MeasureError as error:
+            raise BlockError(f"code {code}: {error}") from None
 
-def rotator(text):
-    table = rotator_codes(text)
-    delays = table[:, 0] * 1e-12
-    if np.any((delays < 0) | (delays >= HALF_RATE_PERIOD)):
-        raise BlockError("a code's delay lies outside one half-rate period")
-    unwrapped = unwrap(delays, HALF_RATE_PERIOD)
+    unwrapped = unwrap(np.array(delays), HALF_RATE_PERIOD)
     step = steps(unwrapped, HALF_RATE_PERIOD)
-    return {
+    figures = {
         "inl_deg": float(inl_degrees(unwrapped, HALF_RATE_PERIOD)),
         "step_max_ps": float(step.max() * 1e12),
         "step_min_ps": float(step.min() * 1e12),
-        "swing_mvppd": float(table[:, 2].min()),
-        "duty_min_pct": float(table[:, 1].min()),
-        "duty_max_pct": float(table[:, 1].max()),
-        "vcc_ma": float(table[:, 3].mean()),
+        "swing_mvppd": min(swings) * 1e3,
+        "duty_min_pct": min(duties),
+        "duty_max_pct": max(duties),
+        "vcc_ma": float(np.mean(currents)) * 1e3,
+        "spread_ps": max(spreads) * 1e12,
     }
+
+    # delay table, modulo the period
+    figures.update({f"code{code}_delay_ps": delay * 1e12 for code, delay in enumerate(delays)})
+    return figures
 
 
 BENCHES = {
@@ -521,7 +630,7 @@ BENCHES = {
     "dividers": ("dividers.raw", dividers),
     "demux15": ("demux15.raw", demux15),
     "bias": ({"op": "bias_op.raw", "1us": "bias_1us.raw", "100us": "bias_100us.raw"}, bias),
-    "rotator": ("run.log", rotator),
+    "rotator": ("rotator.raw", rotator),
 }
 
 
@@ -535,16 +644,11 @@ def raw_plots(path):
 
 
 def figures_of(bench, folder):
-    """The bench's figures from its output file, or from several raw files named by key."""
+    """The bench's figures from its raw file, or from several raw files named by key."""
     name, measure = BENCHES[bench]
     if isinstance(name, dict):
         return measure({key: raw_plots(pathlib.Path(folder) / part) for key, part in name.items()})
-    path = pathlib.Path(folder) / name
-    if name.endswith(".raw"):
-        return measure(raw_plots(path))
-    if not path.is_file():
-        raise BlockError(f"{path} does not exist")
-    return measure(path.read_text(errors="replace"))
+    return measure(raw_plots(pathlib.Path(folder) / name))
 
 
 def main(argv=None):

@@ -22,6 +22,10 @@ SEARCH_TRIALS = len(SAMPLERS) * len(EDGES) * BISECTION_STEPS
 # a decision read from the slave smaller than this has not resolved
 RESOLVED_VOLTS = 0.05
 
+# A search trial this close to its edge's final value may leave the sampler unresolved at the read,
+# because it sits at the flip point. Its sign is taken, as the deck's bisection took it.
+NEAR_EDGE_VOLTS = 0.001
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -156,26 +160,35 @@ def replay_search(search, span=SPAN_VOLTS):
     """Each sampler's (rising, falling) edges, in volts of test voltage on the bus, from the search in the log.
 
     A sampler that read zeros reads ones above its rising edge, and one that read ones reads zeros
-    below its falling edge. An edge that the search could not bracket inside the span fails.
+    below its falling edge. An edge that the search could not bracket inside the span fails, as
+    does an unresolved decision farther than NEAR_EDGE_VOLTS from the edge that the search found.
     """
     edges = [[None, None] for _ in SAMPLERS]
     low = high = 0.0
+    unresolved = []
     for index, test, volts in search:
         k, edge = divmod(index // BISECTION_STEPS, len(EDGES))
         step = index % BISECTION_STEPS
         if step == 0:
-            low, high = -span, span
+            low, high, unresolved = -span, span, []
         middle = (low + high) / 2
         if abs(test - middle) > 1e-6 * span:
             raise OffsetError(f"search trial {index} tried {test:g} V where the bisection gives {middle:g} V")
-        if _decision(volts):
+        if abs(volts) < RESOLVED_VOLTS:
+            unresolved.append((index, middle, volts))
+        if volts > 0:
             high = middle
         else:
             low = middle
         if step == BISECTION_STEPS - 1:
             if low <= -span or high >= span:
                 raise OffsetError(f"{SAMPLERS[k]}'s {EDGES[edge]} edge does not lie inside +-{span * 1000:g} mV")
-            edges[k][edge] = (low + high) / 2
+            found = (low + high) / 2
+            for trial, tried, decision in unresolved:
+                if abs(tried - found) > NEAR_EDGE_VOLTS:
+                    raise OffsetError(f"search trial {trial}: a decision of {decision * 1000:.1f} mV has not resolved "
+                                      f"{(tried - found) * 1000:.2f} mV from its edge")
+            edges[k][edge] = found
     return [tuple(pair) for pair in edges]
 
 

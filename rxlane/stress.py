@@ -197,6 +197,18 @@ def stress_deck(codes, vcc, vdd, cells, nodes, raw):
     return "\n".join(lines) + "\n"
 
 
+def stress_figures(npn_worsts, mos_worsts):
+    """The bench's two figures with the device counts, and the worst npn13G2 and lv MOS behind them."""
+    hbt, lv = largest(npn_worsts), largest(mos_worsts)
+    figures = {
+        "hbt_vce_max_v": hbt.volts,
+        "mos_vmax_v": lv.volts,
+        "npn_checked": len(npn_worsts),
+        "mos_checked": len(mos_worsts),
+    }
+    return figures, hbt, lv
+
+
 def describe(name, worst):
     device = worst.device
     terminals = ", ".join(f"{label} {net} {volts:.3f} V" for label, net, volts in worst.terminals)
@@ -228,17 +240,12 @@ def stress(folder, vcc, vdd):
         npn_worsts = device_worsts(npn, waves, WINDOW_START)
         mos_worsts = device_worsts(mos, waves, WINDOW_START)
         swings = block_swings(npn + mos, waves, WINDOW_START, CAL_RELEASE)
+        found, hbt, lv = stress_figures(npn_worsts, mos_worsts)
     except (KeyError, RawError, StressError) as error:
         raise SystemExit(f"stress measurement failed: {error}") from None
 
-    hbt, lv = largest(npn_worsts), largest(mos_worsts)
-    figures.update({
-        "hbt_vce_max_v": hbt.volts,
-        "mos_vmax_v": lv.volts,
-        "npn_checked": len(npn),
-        "mos_checked": len(mos),
-        "cpu_s": cpu,
-    })
+    figures.update(found)
+    figures["cpu_s"] = cpu
     bench.print_figures(figures)
     print(describe("hbt_vce_max_v", hbt), file=sys.stderr)
     print(describe("mos_vmax_v", lv), file=sys.stderr)

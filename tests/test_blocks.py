@@ -5,6 +5,7 @@ import pytest
 
 from rxlane import blocks
 from rxlane.blocks import BlockError
+from rxlane.phase import control_bits
 from rxlane.prbs import prbs7
 
 CASES = pathlib.Path(__file__).parent / "cases" / "blocks"
@@ -362,26 +363,97 @@ def test_bias_runs_that_are_missing_or_wrong_fail():
         blocks.bias(runs)
 
 
-# rotator INL and steps from the deck's code lines
+# rotator: the codes stepped in one transient, read back from the control pins
 
-def code_lines(delays_ps):
-    return "\n".join(f"code {code} delay_ps {delay % 200:.6g} duty_pct 50 swing_mv {540 + code % 3} vcc_ma 12"
-                     for code, delay in enumerate(delays_ps))
+LSB_PS = 3.125
+ROTATOR_STEP = 1e-12
+ROTATOR_REFERENCE = 100e-12
+
+
+def rotator_start(code, first=1.4e-9, hold=0.8e-9, flip=2.6e-9):
+    """When the pins begin to move to code, as the deck's start(code)."""
+    return first + (code - 1) * hold + sum(code > boundary for boundary in (16, 32, 48)) * (flip - hold)
+
+
+def rotator_plot(delays_ps, duty=None, swing=None, vcc_ma=None, hold=0.8e-9, source_ps=0.0, order=None):
+    """A record of the rotator deck: pins stepping through the codes, DCK at each code's delay, duty and swing.
+
+    Each code's DCK is a sine raised or lowered for its duty, switched halfway up the pins' 50 ps ramp.
+    The I source rises through its midpoint at 100 ps + source_ps and every period after.
+    """
+    count = 64
+    duty = np.full(count, 50.0) if duty is None else np.asarray(duty, dtype=float)
+    swing = np.full(count, 540.0) if swing is None else np.asarray(swing, dtype=float)
+    vcc_ma = np.full(count, 12.0) if vcc_ma is None else np.asarray(vcc_ma, dtype=float)
+    order = list(range(count)) if order is None else order
+    starts = [rotator_start(code, hold=hold) for code in range(1, count)]
+    stop = rotator_start(count, hold=hold)
+    time = np.arange(0, stop + ROTATOR_STEP / 2, ROTATOR_STEP)
+
+    # pins at 1.2 V, and the code each point holds
+    ramp = 50e-12
+    levels = []
+    for code in order:
+        thermometer, polarity_i, polarity_q = control_bits(code)
+        levels.append(thermometer + [polarity_i, polarity_q])
+    names = [f"v(th{cell})" for cell in range(15)] + ["v(poli)", "v(polq)"]
+    plots = {"time": time}
+    for name, bits in zip(names, np.array(levels).T):
+        points_t, points_v = [0.0], [1.2 * bits[0]]
+        for code in range(1, count):
+            if bits[code] != bits[code - 1]:
+                points_t += [starts[code - 1], starts[code - 1] + ramp]
+                points_v += [1.2 * bits[code - 1], 1.2 * bits[code]]
+        plots[name] = np.interp(time, points_t + [stop], points_v + [points_v[-1]])
+    code = np.searchsorted(np.array(starts) + ramp / 2, time, side="right")
+
+    # DCK: its rising zero crossings at the code's delay after the source's
+    offset = np.sin(np.pi * (duty[code] - 50) / 100)
+    phase = 2 * np.pi * (time - ROTATOR_REFERENCE - source_ps * 1e-12 - np.asarray(delays_ps)[code] * 1e-12) / 200e-12
+    dck = swing[code] / 2e3 * (np.sin(phase - np.arcsin(offset)) + offset)
+    plots["v(dckp)"] = 1.8 + dck / 2
+    plots["v(dckn)"] = 1.8 - dck / 2
+    source = 0.2 * np.sin(2 * np.pi * (time - ROTATOR_REFERENCE - source_ps * 1e-12) / 200e-12)
+    plots["v(sip)"] = 2.3 + source
+    plots["v(sin)"] = 2.3 - source
+
+    # VCC current, and the termination current that each clock source sends into VCC
+    plots["i(vvcc)"] = -(vcc_ma[code] + 2.0) * 1e-3
+    for name in ("vsip", "vsin", "vsqp", "vsqn"):
+        plots[f"i({name})"] = np.full(time.size, 0.5e-3)
+    return plots
+
+
+def linear(start=150.0, lsb=LSB_PS):
+    return start + lsb * np.arange(64)
 
 
 def test_a_linear_rotator_has_no_inl():
-    figures = blocks.rotator(code_lines(150 + 3.125 * np.arange(64)))
+    figures = blocks.rotator(rotator_plot(linear()))
     assert figures["inl_deg"] == pytest.approx(0, abs=1e-3)
-    assert figures["step_max_ps"] == pytest.approx(3.125, abs=1e-3)
-    assert figures["step_min_ps"] == pytest.approx(3.125, abs=1e-3)
-    assert figures["swing_mvppd"] == pytest.approx(540)
-    assert figures["vcc_ma"] == pytest.approx(12)
+    assert figures["step_max_ps"] == pytest.approx(LSB_PS, abs=1e-3)
+    assert figures["step_min_ps"] == pytest.approx(LSB_PS, abs=1e-3)
+    assert figures["spread_ps"] == pytest.approx(0, abs=1e-3)
+    assert figures["duty_min_pct"] == pytest.approx(50, abs=0.01)
+    assert figures["duty_max_pct"] == pytest.approx(50, abs=0.01)
+    assert figures["swing_mvppd"] == pytest.approx(540, abs=0.1)
+    assert figures["vcc_ma"] == pytest.approx(12, abs=1e-6)
+    assert figures["code0_delay_ps"] == pytest.approx(150, abs=1e-3)
+    assert figures["code63_delay_ps"] == pytest.approx((150 + 63 * LSB_PS) % 200, abs=1e-3)
+
+
+def test_delays_are_taken_from_the_i_source():
+    figures = blocks.rotator(rotator_plot(linear(), source_ps=30))
+    assert figures["code0_delay_ps"] == pytest.approx(150, abs=1e-3)
+    late = blocks.rotator(rotator_plot(linear(160), source_ps=-20))
+    assert late["code0_delay_ps"] == pytest.approx(160, abs=1e-3)
+    assert late["code20_delay_ps"] == pytest.approx((160 + 20 * LSB_PS) % 200, abs=1e-3)
 
 
 def test_a_late_code_sets_inl_and_both_steps():
-    delays = 150 + 3.125 * np.arange(64)
+    delays = linear()
     delays[10] += 2
-    figures = blocks.rotator(code_lines(delays))
+    figures = blocks.rotator(rotator_plot(delays))
     # peak to peak 2 ps, half of it against the best line, 200 ps to 360 deg
     assert figures["inl_deg"] == pytest.approx(360 * 1 / 200, abs=1e-3)
     assert figures["step_max_ps"] == pytest.approx(5.125, abs=1e-3)
@@ -389,44 +461,76 @@ def test_a_late_code_sets_inl_and_both_steps():
 
 
 def test_an_early_code_sets_the_steps_the_other_way():
-    delays = 150 + 3.125 * np.arange(64)
+    delays = linear()
     delays[40] -= 2
-    figures = blocks.rotator(code_lines(delays))
+    figures = blocks.rotator(rotator_plot(delays))
     assert figures["step_max_ps"] == pytest.approx(5.125, abs=1e-3)
     assert figures["step_min_ps"] == pytest.approx(1.125, abs=1e-3)
 
 
 def test_a_rotator_that_turns_backwards_fails_both_rows():
-    figures = blocks.rotator(code_lines(150 - 3.125 * np.arange(64)))
+    figures = blocks.rotator(rotator_plot(linear(150, -LSB_PS)))
     assert figures["step_min_ps"] == pytest.approx(-3.125, abs=1e-3)
     assert figures["inl_deg"] > 16
 
 
 @pytest.mark.parametrize("low, high", [(5, 50), (50, 5)])
-def test_rotator_duty_and_swing_extremes_in_either_order(low, high):
+def test_rotator_duty_swing_and_current_in_either_order(low, high):
     duty = np.full(64, 50.0)
     duty[[low, high]] = [47.5, 53.0]
     swing = np.full(64, 540.0)
     swing[[high, low]] = [505.0, 560.0]
-    lines = "\n".join(f"code {code} delay_ps {(150 + 3.125 * code) % 200:.6g} duty_pct {duty[code]:g} "
-                      f"swing_mv {swing[code]:g} vcc_ma 12" for code in range(64))
-    figures = blocks.rotator(lines)
-    assert (figures["duty_min_pct"], figures["duty_max_pct"]) == (pytest.approx(47.5), pytest.approx(53.0))
-    assert figures["swing_mvppd"] == pytest.approx(505.0)
+    vcc = np.full(64, 12.0)
+    vcc[[low, high]] = [11.0, 14.2]
+    figures = blocks.rotator(rotator_plot(linear(), duty=duty, swing=swing, vcc_ma=vcc))
+    assert figures["duty_min_pct"] == pytest.approx(47.5, abs=0.01)
+    assert figures["duty_max_pct"] == pytest.approx(53.0, abs=0.01)
+    assert figures["swing_mvppd"] == pytest.approx(505.0, abs=0.1)
+    assert figures["vcc_ma"] == pytest.approx(12 + 1.2 / 64, abs=1e-6)
+    assert figures["code5_delay_ps"] == pytest.approx(150 + 5 * LSB_PS, abs=1e-3)
 
 
-def test_rotator_code_lines_that_are_garbled_or_missing_fail():
-    with pytest.raises(BlockError, match="unread"):
-        blocks.rotator((CASES / "rotator_garbled.log").read_text())
-    with pytest.raises(BlockError, match="not finite"):
-        blocks.rotator((CASES / "rotator_nan.log").read_text())
-    lines = code_lines(150 + 3.125 * np.arange(64)).split("\n")
-    with pytest.raises(BlockError, match="no line"):
-        blocks.rotator("\n".join(lines[:20] + lines[21:]))
-    with pytest.raises(BlockError, match="twice"):
-        blocks.rotator("\n".join(lines + lines[5:6]))
-    with pytest.raises(BlockError):
-        blocks.rotator("")
+def test_a_code_still_moving_in_its_window_fails():
+    plots = rotator_plot(linear())
+    time = plots["time"]
+    end = rotator_start(21)
+    moving = (time > end - 200e-12) & (time < end)
+    creep = 2e-12 * (time[moving] - (end - 200e-12)) / 200e-12
+    dck = 0.27 * np.sin(2 * np.pi * (time[moving] - 100e-12 - (150 + 20 * LSB_PS) * 1e-12 - creep) / 200e-12)
+    plots["v(dckp)"][moving] = 1.8 + dck / 2
+    plots["v(dckn)"][moving] = 1.8 - dck / 2
+    with pytest.raises(BlockError, match="code 20 moved .* not settled"):
+        blocks.rotator(plots)
+
+
+def test_codes_out_of_turn_or_held_too_short_fail():
+    order = list(range(64))
+    order[30], order[31] = 31, 30
+    with pytest.raises(BlockError, match="not 0 to 63 in turn"):
+        blocks.rotator(rotator_plot(linear(), order=order))
+    with pytest.raises(BlockError, match="window"):
+        blocks.rotator(rotator_plot(linear(), hold=0.45e-9))
+
+
+def test_rotator_records_that_are_cut_garbled_or_missing_fail():
+    plots = rotator_plot(linear())
+    cut = {name: values[: int(values.size * 0.6)] for name, values in plots.items()}
+    with pytest.raises(BlockError, match="codes"):
+        blocks.rotator(cut)
+    last = {name: values[: -400] for name, values in plots.items()}
+    with pytest.raises(BlockError, match="record ends"):
+        blocks.rotator(last)
+    spoiled = {name: values.copy() for name, values in plots.items()}
+    spoiled["v(dckn)"][20000] = np.nan
+    with pytest.raises(BlockError, match="finite"):
+        blocks.rotator(spoiled)
+    for name in ("v(th7)", "v(sip)", "i(vsqn)", "v(dckp)"):
+        with pytest.raises(BlockError, match="no vector"):
+            blocks.rotator({key: values for key, values in plots.items() if key != name})
+    idle = dict(plots, **{f"v(th{pin})": np.zeros(plots["time"].size) for pin in range(15)},
+                **{"v(poli)": np.zeros(plots["time"].size), "v(polq)": np.zeros(plots["time"].size)})
+    with pytest.raises(BlockError, match="never rise"):
+        blocks.rotator(idle)
 
 
 # the command on a run's folder
@@ -443,6 +547,18 @@ def test_command_prints_the_figures_of_a_raw_file(tmp_path, capsys):
     assert float(printed["itail_ua"]) == pytest.approx(100, abs=0.01)
     assert float(printed["itail_op_ua"]) == pytest.approx(100, abs=0.01)
     assert float(printed["startup_100us_ns"]) == pytest.approx(200 * np.log(50), abs=0.5)
+
+
+def test_command_prints_the_rotator_figures_and_fails_on_a_garbled_run(tmp_path, capsys):
+    write_raw(tmp_path / "rotator.raw", rotator_plot(linear()))
+    assert blocks.main(["rotator", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["step_max_ps"]) == pytest.approx(LSB_PS, abs=1e-3)
+    assert float(printed["code1_delay_ps"]) == pytest.approx(150 + LSB_PS, abs=1e-3)
+    (tmp_path / "rotator.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
+    assert blocks.main(["rotator", str(tmp_path)]) == 1
+    (tmp_path / "rotator.raw").unlink()
+    assert blocks.main(["rotator", str(tmp_path)]) == 1
 
 
 def test_command_fails_on_a_missing_or_garbled_bias_run(tmp_path):
@@ -547,6 +663,29 @@ def test_demux15_of_a_known_register():
     assert figures["vdd_converters_ma"] == pytest.approx(0.85)
     assert figures["vdd_div5_ma"] == pytest.approx(0.13)
     assert figures["vdd_demux15_ma"] == pytest.approx(0.11)
+
+
+def test_demux15_periods_of_a_known_register():
+    figures = blocks.demux15(demux15_plot())
+    assert figures["clk250_period_ps"] == pytest.approx(4000, abs=1)
+    assert figures["load_period_ps"] == pytest.approx(4000, abs=1)
+
+
+@pytest.mark.parametrize("periods, expected", [([4.0, 4.1, 3.95], 4.1), ([4.0, 3.95, 4.1], 4.1),
+                                               ([4.0, 3.85, 4.1], 3.85), ([4.1, 4.0, 3.85], 3.85)])
+def test_farthest_period_in_either_order(periods, expected):
+    rises = np.concatenate(([0.0], np.cumsum(periods))) * 1e-9
+    assert blocks.farthest_period(rises, 4e-9) == pytest.approx(expected * 1e-9)
+
+
+def test_a_divider_by_three_gives_its_period():
+    rises = np.arange(6) * 2.4e-9
+    assert blocks.farthest_period(rises, 4e-9) == pytest.approx(2.4e-9)
+
+
+def test_too_few_rises_give_no_period():
+    with pytest.raises(BlockError, match="no two periods"):
+        blocks.farthest_period(np.array([1e-9, 5e-9]), 4e-9)
 
 
 def test_demux15_that_drops_a_bit_has_errors():

@@ -102,10 +102,25 @@ def test_search_off_the_bisection_fails():
         offset.figures(text)
 
 
-def test_unresolved_decision_fails():
-    text = read("known.log").replace("offset_search 8 0.00375 0.3", "offset_search 8 0.00375 0.01")
-    with pytest.raises(offset.OffsetError, match="not resolved"):
+def test_unresolved_decision_far_from_its_edge_fails():
+    text = read("known.log").replace("offset_search 0 0 -0.31", "offset_search 0 0 -0.01")
+    with pytest.raises(offset.OffsetError, match="trial 0: .* has not resolved"):
         offset.figures(text)
+    text = read("known.log").replace("offset_search 5 0.002 -0.31", "offset_search 5 0.002 -0.01")
+    with pytest.raises(offset.OffsetError, match="trial 5: .* has not resolved"):
+        offset.figures(text)
+    with pytest.raises(offset.OffsetError, match="trial 0: .* has not resolved"):
+        offset.figures(read("known.log").replace("offset_search 0 0 -0.31", "offset_search 0 0 0"))
+
+
+def test_unresolved_decision_at_its_edge_is_taken_by_its_sign():
+    known = offset.figures(read("known.log"))
+    text = read("known.log").replace("offset_search 8 0.00375 0.3", "offset_search 8 0.00375 0.016")
+    assert offset.figures(text) == known
+    text = read("known.log").replace("offset_search 8 0.00375 0.3", "offset_search 8 0.00375 -0.016")
+    lower = offset.figures(text)
+    assert lower["offset_d0_mv"] == pytest.approx(known["offset_d0_mv"] - 0.125)
+    assert lower["hysteresis_d0_mv"] == pytest.approx(known["hysteresis_d0_mv"] + 0.25)
 
 
 def test_garbled_log_fails():

@@ -102,6 +102,26 @@ def test_largest_vce_over_time_and_over_devices_in_either_order():
         assert (worst.device.path, worst.volts) == ("xq1", pytest.approx(1.2))
 
 
+def test_both_figures_from_one_record_with_unequal_worsts():
+    devices = [npn("xq1", "c1", "e1"), npn("xq2", "c2", "e2")]
+    transistors = [mos("xm1", "d1", "g1", "0", "0"), mos("xm2", "d2", "g2", "0", "0")]
+    for vce, lv in ((1.6, 1.3), (1.3, 1.6)):
+        waves = waves_of(c1=vce + 0.1, e1=0.1, c2=1.0, e2=0.0,
+                         d1=0.5, g1=pulse(lv, 2e-9), d2=pulse(1.1, 3e-9), g2=0.2)
+        for npn_order, mos_order in ((devices, transistors), (devices[::-1], transistors[::-1])):
+            figures, hbt, worst = stress.stress_figures(stress.device_worsts(npn_order, waves, 0.0),
+                                                        stress.device_worsts(mos_order, waves, 0.0))
+            assert figures == {"hbt_vce_max_v": pytest.approx(vce), "mos_vmax_v": pytest.approx(lv),
+                               "npn_checked": 2, "mos_checked": 2}
+            assert (hbt.device.path, worst.device.path) == ("xq1", "xm1")
+
+
+def test_a_record_without_one_kind_of_device_fails():
+    waves = waves_of(c1=1.0, e1=0.0)
+    with pytest.raises(stress.StressError, match="no device"):
+        stress.stress_figures(stress.device_worsts([npn("xq1", "c1", "e1")], waves, 0.0), [])
+
+
 def test_vce_is_collector_minus_emitter():
     # reverse-biased at one instant by more than the forward peak
     waves = waves_of(c=1.0 + pulse(0.3, 2e-9), e=pulse(2.5, 3e-9, base=0.1))

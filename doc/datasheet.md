@@ -186,7 +186,7 @@ The channel is our own model of 40 cm of FR-4 stripline, a scikit-rf RLGC line w
 
 ## Block benches
 
-Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER` or the CI run, as each says, on the schematic cells with every npn13G2 at `selft=0`, and on the extracted pi where a bench holds pi (rotator and sampler). Each bench also prints `npn_self_heating`, which was 0 in every run. The benches run on an ideal 100 uA bias, except bench `sampler`, which runs on the bias cell. The plan's margins among these figures are the project's own rows in the sign-off configuration, and `rxlane/blocks.py` measures them from each run's waveforms.
+Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER` or the CI run, as each says, on the schematic cells with every npn13G2 at `selft=0`, and on the extracted pi where a bench holds pi (rotator and sampler). Each bench also prints `npn_self_heating`, which was 0 in every run. The benches run on an ideal 100 uA bias, except benches `sampler` and `rotator`, which run on the bias cell. The plan's margins among these figures are the project's own rows in the sign-off configuration, and `rxlane/blocks.py` measures them from each run's waveforms.
 
 Each block deck runs as a command through `rxlane/deck.py`, which writes the deck after the corner's header and the bench's own copy of its cells (with `selft=0` set on the extracted pi), runs ngspice, passes on the figures the deck prints and adds its CPU time. Every bench runs at the same priority. The CPU time of every bench at every corner is in the table of section CPU time. The table below comes from the CI run of the commit "The lane simulates the drawn interpolator", when the block decks still ran under `nice`, and is kept for the corners' spread:
 
@@ -219,19 +219,20 @@ The fast corner runs VCC at 2.625 V and VDD at 1.26 V, so its column is the high
 
 ### Rotator
 
-Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_buf with 100 fF a side) over all 64 codes, each code from its own operating point, with a 2 ps largest step. INL is against the best straight line of 3.125 ps a code. Figures from both clean-clone CI runs, which agree.
+Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_buf with 100 fF a side) on the bias cell, whose VBN also carries the gates of the lane's other 652 unit tails. Its pins step through all 64 codes in one transient, as in the model's sweep, each code held 0.8 ns and a code after a polarity flip 2.6 ns, with a largest step of 2^-38 s (about 3.6 ps). `rxlane/blocks.py` reads each code back from the pins and takes its delay, duty and swing from the last two periods before the next code. INL is against the best straight line of 3.125 ps a code. The figures come from `signoff sim signoff/lane.toml rotator --corner CORNER` of the bench as committed.
 
 | Figure | tt | slow | slow_cold | fast | limit |
 |---|---|---|---|---|---|
-| INL | 1.09 deg | 0.94 deg | 1.03 deg | 3.24 deg | 16 deg |
-| largest step | 3.34 ps | 3.31 ps | 3.33 ps | 3.93 ps | 7 ps |
-| smallest step | 2.77 ps | 2.76 ps | 2.83 ps | 2.34 ps | |
-| output swing, least over codes | 540 mVppd | 542 mVppd | 554 mVppd | 529 mVppd | |
-| duty cycle | 50.0% | 50.0% | 50.0% | 50.0% | |
-| VCC current | 12.0 mA | 11.5 mA | 11.3 mA | 12.6 mA | |
-| CPU time, first CI run | 647 s | 724 s | 736 s | 747 s | |
+| INL | 1.14 deg | 0.90 deg | 1.09 deg | 2.72 deg | 16 deg |
+| largest step | 3.36 ps | 3.30 ps | 3.34 ps | 3.76 ps | 7 ps |
+| smallest step | 2.75 ps | 2.80 ps | 2.58 ps | 2.41 ps | |
+| output swing, least over codes | 544 mVppd | 622 mVppd | 418 mVppd | 467 mVppd | |
+| duty cycle | 50.0% | 50.0% | 49.9 to 50.1% | 50.0% | |
+| VCC current, without the bias cell | 12.1 mA | 13.0 mA | 8.5 mA | 11.1 mA | |
+| largest move of a code over its two periods | 0.17 ps | 0.17 ps | 0.24 ps | 0.13 ps | |
+| CPU time | 84 s | 73 s | 79 s | 85 s | |
 
-At tt the same bench on the schematic pi with a 1 ps largest step gave 1.05 deg and 3.31 ps, and on the extracted pi with a 1 ps step 1.10 deg and 3.34 ps in 1021 CPU s.
+The swing and current follow the bias cell's tail current, which is 70 uA at slow_cold and 113 uA at slow (bench bias), where the bench used to run on an ideal 100 uA. The same bench took 650 to 750 CPU s a corner when each code ran from its own operating point.
 
 The model bench (below) steps the rotator through its 64 codes in one transient on the lane's sinusoidal clocks and the lane's wiring, with both extracted interpolators on one ck_inbuf pair and the real DCK load. It gives INL 1.38, 0.92, 1.00 and 2.84 deg and largest steps 3.39, 3.29, 3.35 and 3.79 ps at tt, slow, slow_cold and fast (CI run), where the schematic gave 1.40, 0.81, 0.95 and 3.28 deg and 3.44, 3.26, 3.33 and 3.93 ps. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
 

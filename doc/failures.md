@@ -201,12 +201,16 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 | KLU | block benches levels, demux15, term_powerup | 111, 5.0 and 0.4 s at tt | 0.93, 0.75, 0.55 | yes, every figure bit for bit at all four corners |
 | KLU | block benches dividers, sampler, frontend, rotator | 393, 545, 399, 529 s at tt | 0.79, 0.91, 0.98, none | no, see below |
 | KLU | offset bench, samples 1 to 3 at slow | 269 to 286 s a sample | 0.83 to 0.88 | no, see below |
+| the 64 codes in one transient instead of one transient a code, on the bias cell, largest step 2^-38 s instead of 2 ps | rotator bench, tt | 529 s (the row above), 84 s | 0.16 | yes, INL 1.14 against 1.09 deg and largest step 3.36 against 3.34 ps |
+| largest step 4, 3 and 7 ps instead of 5 ps | lane deck, tt, first 5 ns (first 3 ns for 7 ps), schematic pi | 172 s, 195 and 208 s (102 s, 180 s) | 1.13, 1.21 (1.76) | no, 5 ps is the cheapest step that runs |
 
 **KLU lost operating points that the sparse solver finds.** With the lane deck's 1 Tohm shunts, KLU found no operating point at slow (NaN in every node, after dynamic and true gmin stepping and source stepping), and a transient started from a sparse operating point failed the same way. With 10 Gohm from every node the operating point converges at every corner, with the quiet and the noisy supplies, so the lane deck now carries 10 Gohm. On KLU the stress bench's transient operating point failed at slow, the dividers bench's at fast, the sampler bench's first operating point at slow_cold and the rotator bench's at code 13 at tt, each with a singular matrix reported at a PSP noise node, so those decks stay on the sparse solver. The front-end bench converged on KLU, but two samplers' holding latches rested balanced instead of resolved, which moved its 5 GHz gain by 0.006 dB, so it stays on sparse too. In the offset bench one sample of three settled its four latches the other way at the operating point on KLU and trimmed to a residual 1.5 mV higher, so it stays on sparse.
 
 **The trained phase code moved by one at tt.** With the model's decks on KLU the logic trained code 9 at tt instead of 8 (pulse and rotator sweep within a few tenths of a picosecond of the sparse runs). The lane at code 9 decodes every bit with the model within 2.5% of the transistors, so the move is the training's own resolution, not an error.
 
 **make lane's progress now costs nothing.** ngspice reports the simulated time in its log once the bench hands it a copy of signoff's start-up file without `norefvalue`, so the transients run in one piece and the watcher reads the last reported time.
+
+**The lane deck does not run at a 10 ps largest step, and the bias cell is not why.** With a 10 ps largest step the tt lane deck stops on "timestep too small" at 2.33 ns, and ngspice names the bias cell's Q1, also with ITL4 at 40. A 150 fF MIM on Q1's base moved the stop to 1.33 ns, with another on Q2's collector it came at 1.02 ns and named Q2. In that last run the cell's nodes, saved to the stop, held within 0.2 mV of their operating point, so the cell is only the first device whose convergence test fails when Newton fails elsewhere, not what moves. Up to the stop, the 10 ps run had spent more CPU per simulated nanosecond than the 5 ps run, with many rejected steps, and 7 ps ran through but cost 1.76 times as much. We kept the cell as it was and the deck at 5 ps.
 
 **A niced bench starved.** In a clean-clone run on a loaded host the stress bench at tt, run under `nice`, had not finished after its 40 minutes, about five times its CPU time. No bench runs under `nice` any more, and every time-out is at least three times the bench's CPU time.
 
@@ -221,6 +225,10 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 **The residual misses 12 mV at slow.** In sample 1 the sampler bus read +8.8 mV with CAL on at code 16 and -3.1 mV with CAL off, so 11.9 mV between ctle1's main pair and its CAL twin is never trimmed. With only the bipolars' mismatch on, that difference was 6.4 mV, and with only the resistors' 0.02 mV, so it is the npn13G2 pairs. More instances a side (16 instead of 4 halves the spread) or a trim through the main pair itself would shrink it. The samplers also hold their last decision over 1 to 9.5 mV: D1 held a one at 7.0 and 7.5 mV coming from 16 mV and a zero at the same voltages coming from 0 mV, the same with a 1 ps largest step. We think the master latch does not forget its last decision within its 100 ps track phase at slow, which is not confirmed. Setting E1 to code 24 moved ctle2's output by 5 mV during the transient, so the four walks disturb each other.
 
 **Samples at slow_cold ran past 30 minutes.** On a machine loaded with about 14 runs, the first two slow_cold samples passed signoff's default limit during the search. The bench may now run 90 minutes a sample, and no slow_cold sample has been completed since.
+
+**A sample at slow_cold stopped on a decision that had not resolved.** In a clean-clone CI run, slow_cold sample 3 read -16 mV on E0's slave 80 ps after its capture edge, at a trial of 0.5 mV in the falling edge's eighth bisection step, within 0.5 mV of the edge. The deck's bisection took its sign, but `rxlane/offset.py` failed the whole sample, so the row had no value. A sampler this close to its flip point may still be deciding when it is read, so the reader now takes the sign of an unresolved decision within 1 mV of the edge that the search found, as the deck did, and still fails one farther away. The same sample then gave 5.1 mV (`signoff sim` at slow_cold).
+
+**Loading and clocking the samplers as in the lane cost more than it saved.** A version of the deck with ck_inbuf, both interpolators, both dividers, the retime latch and each sampler's demux or edge-flop latches, whose search packed its 72 trials into nine pauses, found no transient operating point in sample 6 at both slow corners, and its other samples had spent 4.8 CPU minutes each, still in the search, when we stopped them. The committed deck takes 2.2 to 3.1 CPU minutes a sample, so that version is not in the lane.
 
 **The twin's own mismatch was half of what the trim could not reach.** The twin pair had its own copy of RE, so under CAL its VBE mismatch reached the loads as strongly as the main pair's does in use, and the untrimmed part was the difference of two independent pairs. The twin's emitters are now joined by 110 times RE (rppd 0.5 by 100 um), so each twin side passes its own tail to its load, and what stays untrimmed is the main pair's VBE mismatch and about 8% of the tails' mismatch (2 re against RE). In the operating point of slow sample 1 under CAL at code 16, the bus read 8.8 mV with the old twin and 4.4 mV with the twin's emitters apart. Over samples 1 to 5 at slow, the mean of the four samplers' offsets fell from 7.2 to 4.8 mV rms. The row was still missed at slow (Sampler offset after trim in the datasheet), because the samplers' own band then set the residual. The repair is not in the lane. With the twin's emitters 110 times RE apart, the model's pulse deck, where CAL is off and the twin's emitters float, found no operating point at slow in the clean-clone CI run of the commit that took it, and the same deck with the old twin converged at once. So ctle1 keeps its copy of RE, and the twin's emitters need a defined level while CAL is off before the repair can come back.
 
