@@ -228,19 +228,19 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - The store is gone. Every bench writes and runs its own decks in its own folder, and signoff/pi.toml runs its own rotator bench.
      - Every bench's ``cpu_s`` and CI's time.
-     - done
+     - done: in the clean-clone CI run of the commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..." every lane and noisy-lane corner printed its own model steps (578 to 730 CPU s) and the model bench its own (616 to 776 s), and the pi configuration's rotator bench ran at both slow corners (433 and 494 s)
    * - S2
      - The noisy lane and the offset bench ran outside CI, so a weakened aggressor, a closed noisy eye or a broken trim ended in SIGNOFF OPEN with exit 0.
      - blocker
      - Benches ``lane_noisy`` and ``offset`` are in signoff/lane.toml, and their rows gate. The row offset_trimmed, still missed, stays on the open items with its figures.
      - Rows eye_height, rail_noise, prbs_errors_noisy and offset_trimmed at both slow corners.
-     - done: bench ``lane_noisy`` gave 0 errors in 280 bits, eyes of 568.3 and 573.7 mV and rails of 64.3 and 63.2 mVpp at slow and slow_cold (``signoff sim`` of each corner, extracted pi). offset_trimmed stays open
+     - done: in the clean-clone CI run of the commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..." bench ``lane_noisy`` gave 0 errors in 280 bits, eyes of 568.3 and 573.7 mV and rails of 64.3 and 63.2 mVpp at slow and slow_cold (extracted pi), and bench ``offset`` gave a worst residual of 16.4 mV at slow (4 of 10 samples above 12 mV) and 9.6 mV at slow_cold (schematic). offset_trimmed stays open
    * - S4
      - No row holds the bias cell's start-up, so a cell that rests in its off state fails only through a device voltage.
      - major
      - Bench ``bias`` ramps VCC and VDD in 1 us and in 100 us and holds the tail current after each ramp within 2% of the cell's own operating point, the start-up time within 1 us of the ramp's end, and the operating point's tail above 50 uA. The 10 ps largest step that the cell stops is not mended yet.
      - Rows bias_tail_after_1us_ramp, bias_tail_after_100us_ramp, bias_startup_1us_ramp, bias_startup_100us_ramp and bias_tail_operating_point at every corner.
-     - done for the rows: met at every corner (`signoff sim`, schematic), and with the start-up device's collector open at slow_cold the tail ends at -100% and the start-up at the whole 5 us, on a scratch copy. The larger step stays open (bias_step): at 10 ps the tt lane deck stops in the cell's Q1, but the cell's nodes hold still to the stop and capacitors on its base and collector only bring the stop earlier, so the cell is not what trips the step (Design failures, CPU levers)
+     - done for the rows: met at every corner (`signoff sim`, schematic, and the clean-clone CI run named under S10), and with the start-up device's collector open at slow_cold the tail ends at -100% and the start-up at the whole 5 us, on a scratch copy. The larger step stays open (bias_step): at 10 ps the tt lane deck stops in the cell's Q1, but the cell's nodes hold still to the stop and capacitors on its base and collector only bring the stop earlier, so the cell is not what trips the step (Design failures, CPU levers)
    * - S7
      - div5 dividing by three was caught only because its 2.4 ns period squeezed the CLK250 hold row, and no row checks the period.
      - medium
@@ -258,13 +258,13 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - No lane or model deck stops and resumes, and ``make lane`` follows each transient from ngspice's own report in its log. KLU runs every transient that holds on it. The largest step and a leaner back end follow.
      - Every bench's ``cpu_s``, CI's time, and a full tt lane run against the run before each lever.
-     - partly: the ratios are in Design failures, section CPU levers. The plan's 400 CPU minutes and 60 minutes are not met yet (lane_cost)
+     - partly: the ratios are in Design failures, section CPU levers. The clean-clone CI run of the commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..." took 353 CPU minutes and 3228 s on 8 cores, within the plan's 400 CPU minutes and 60 minutes, but the lane deck, the model steps, the sampler bench and the offset samples are still over their own budgets (lane_cost)
    * - S11
      - Block decks, stress and the flow ran under ``nice``, and a starved stress bench timed out in a loaded clean-clone run.
      - major
      - No bench runs below the others, and every bench's time-out is at least three times its CPU time.
-     - CI on a loaded host.
-     - done
+     - Every time-out against the CPU times of the clean-clone CI run named under S10, which ran its benches side by side on 8 cores with no bench below the others.
+     - done: the largest CPU time against its time-out is the lane bench at fast, 1785 CPU s against a time-out of 220 minutes (110 minutes with patience 2)
    * - S12
      - The unit tests never called the stress bench's assembly of its two figures, and no test checked that the sweeps' eye is taken at the trims the training found.
      - minor

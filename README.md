@@ -13,35 +13,36 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. The runs are a clean-clone CI run (`bash .ci/run`, at commit "README and datasheet: the lane and the rotator on the extracted interpolator") or `signoff sim signoff/lane.toml BENCH --corner CORNER`, as the Run column says, and the datasheet (doc/datasheet.md) gives the full tables.
+Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. Unless the Run column says otherwise, the runs are the clean-clone CI run (`bash .ci/run`) of the commit "The rotator bench steps its 64 codes in one transient on the bias cell, ...", and the datasheet (doc/datasheet.md) gives the full tables.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors, with the codes the logic trained on the model | 0 in 280 bits compared at each of tt, slow, slow_cold and fast, 360 simulated | 0 in at least 254 | lane, CI |
-| sampling margin, model against transistors | 2.2, 1.3, 3.4 and 2.5% | 20% | lane, CI, tt, slow, slow_cold, fast |
-| the lane's DCK against the model's for the trained code | +0.79, +0.57, +0.70 and +0.83 ps | one code, 3.125 ps | lane, CI, tt, slow, slow_cold, fast |
-| latency from the sampler input to the D pins | 0.95, 1.00, 1.02 and 0.91 words, the model 1 word | within one word | lane, CI, tt, slow, slow_cold, fast |
-| energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, CI, tt |
-| eye height at the sampler input, no rail noise | 545 mV | (60 mV at slow with rail noise) | lane, CI, tt |
-| with VCC behind the package and a 6 mA aggressor on the die's rail: errors, eye height, rail noise at the die | 0 in 280, 568 and 574 mV, 64.3 and 63.2 mVpp | 0, 60 mV, at least 50 mVpp | lane_noisy, slow and slow_cold, clean-clone run of an earlier commit; `make noisy`, outside CI |
-| trained on the model | at every corner | | model, CI |
-| estimated BER at plus and minus 200 ppm | below 1e-300 | 1e-12 | model, CI |
-| sinusoidal jitter tolerated at 2 MHz, with and without +100 ppm | 0.6 UIpp | 0.3 UIpp | model, CI |
-| rotator INL, extracted pi on the lane's wiring | 1.38, 0.92, 1.00 and 2.84 deg | 16 deg at slow and slow_cold | model, CI, tt, slow, slow_cold, fast |
-| largest rotator step, extracted pi on the lane's wiring | 3.39, 3.29, 3.35 and 3.79 ps | 7 ps at slow and slow_cold | model, CI |
-| drawn interpolator, drc errors and lvs | 0, match | 0, match | `signoff run signoff/pi.toml`, CI |
-| largest npn13G2 VCE at VCC 2.625 V | 1.49 to 1.56 V | 1.6 V | stress, CI |
-| largest voltage across an sg13_lv device at VDD 1.26 V | 1.48 to 1.52 V | 1.32 V, not met | stress, CI |
-| sampler decisions on a 60 mVppd PRBS7 eye at ctle2's common mode | none wrong of 254 at each corner | | sampler, CI |
-| sampler offset after trim, worst of the samples | 16.4 mV at slow, 4 of 9 samples above 12 mV (14.6 mV, 3 of 10, with a twin repair not in the lane) | 12 mV, not met | `make offset`, outside CI, schematic (no pi) |
-| logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench, CI |
-| output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset, CI |
-| logic's slack at the slow and fast library corners, 5% derate, setup and hold | 1.019 and 0.268 ns, 1.513 and 0.080 ns | 0 ns | logic_flow, CI |
-| logic's routing DRC and antenna violations | 0 and 0 | 0 | logic_flow, CI |
+| PRBS7 errors, with the codes the logic trained on the model | 0 in 280 bits compared at each of tt, slow, slow_cold and fast, 360 simulated | 0 in at least 254 | lane |
+| sampling margin, model against transistors | 2.5, 1.3, 3.4 and 2.5% | 20% | lane, tt, slow, slow_cold, fast |
+| the lane's DCK against the model's for the trained code | +0.73, +0.57, +0.70 and +0.83 ps | one code, 3.125 ps | lane, tt, slow, slow_cold, fast |
+| latency from the sampler input to the D pins | 0.95, 1.00, 1.02 and 0.91 words, the model 1 word | within one word | lane, tt, slow, slow_cold, fast |
+| energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, tt |
+| eye height at the sampler input, no rail noise | 544 mV | (60 mV at slow with rail noise) | lane, tt |
+| with VCC behind the package and a 6 mA aggressor on the die's rail: errors, eye height, rail noise at the die | 0 in 280, 568 and 574 mV, 64.3 and 63.2 mVpp | 0, 60 mV, at least 50 mVpp | lane_noisy, slow and slow_cold |
+| trained on the model | at every corner | | model |
+| estimated BER at plus and minus 200 ppm | below 1e-300 | 1e-12 | model |
+| sinusoidal jitter tolerated at 2 MHz, with and without +100 ppm | 0.6 UIpp | 0.3 UIpp | model |
+| rotator INL, extracted pi on the lane's wiring | 1.38, 0.92, 1.00 and 2.84 deg | 16 deg at slow and slow_cold | model, tt, slow, slow_cold, fast |
+| largest rotator step, extracted pi on the lane's wiring | 3.39, 3.29, 3.35 and 3.79 ps | 7 ps at slow and slow_cold | model |
+| drawn interpolator, drc errors and lvs | 0, match | 0, match | `signoff run signoff/pi.toml` |
+| largest npn13G2 VCE at VCC 2.625 V | 1.45 to 1.56 V | 1.6 V | stress |
+| largest voltage across an sg13_lv device at VDD 1.26 V | 1.48 to 1.52 V | 1.32 V, not met | stress |
+| sampler decisions on a 60 mVppd PRBS7 eye at ctle2's common mode | none wrong of 254 at each corner | | sampler |
+| sampler offset after trim, worst of ten samples | 16.4 mV at slow, 4 of 10 samples above 12 mV, and 9.6 mV at slow_cold | 12 mV, not met | offset (no pi) |
+| logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench |
+| output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset |
+| logic's slack at the slow and fast library corners, 5% derate, setup and hold | 1.019 and 0.268 ns, 1.513 and 0.080 ns | 0 ns | logic_flow |
+| logic's routing DRC and antenna violations | 0 and 0 | 0 | logic_flow |
+| planted faults caught | 3 of 3 in the lane's configuration, 1 of 1 in pi's | every one | faults |
 | blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds at every crossing | | `make crossed`, outside CI, schematic pi, before pi was drawn |
 | largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt, schematic pi) |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
-| CPU time of a whole CI run | about 550 CPU minutes in the spec checks and about 50 in the faults, 96.5 minutes on 8 cores; 120 minutes with the noisy lane in, which therefore runs outside CI; 96 minutes for the clean-clone run of the commit "ctle1 keeps its twin's copy of RE", whose fault check reruns the model bench | (about 200 planned, 220 at most) | CI |
+| CPU time of a whole CI run | 353 CPU minutes (332 in the lane's rows and the interpolator's, 21 in the faults), 3228 s on 8 cores | 400 CPU minutes and 60 minutes planned | CI |
 
 The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN at best, with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off. The drawn interpolator on its own, `signoff run signoff/pi.toml`, ends in SIGNOFF PASS.
 
@@ -56,7 +57,7 @@ make check
 
 Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf, pytest and cocotb) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Icarus Verilog 13; KLayout's Python module in `$PYTHON_EXE`, which draws pi from the kit's PCells; and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt --out build/lane` and prints every 50 s how far each transient of the model steps and the lane deck has got in simulated time against its stop time. ngspice reports that time in its log as it runs, once the bench hands it a copy of signoff's start-up file without `norefvalue`, so the report costs nothing and every transient runs in one piece. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI are make targets, and Long sweeps (doc/sweeps.md) records what they found. `make ppm_sweep`, `make jtol_curve` and `make training_trace` run the model's frequency-offset sweep, jitter-tolerance curve and training trace at the corners in `SWEEP_CORNERS` (all four unless set), and `make sweeps_doc` writes doc/sweeps.md and its plots from `model/sweep_results`. The transistor lane's sweeps live in `benches/sweeps.toml`: `make scan CORNER=slow` (the lane at eight phase codes, tt unless CORNER is given), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 35 CPU minutes), `make noisy` runs the lane under rail noise at both slow corners, and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner, each as the sign-off runs it. Every bench simulates what it measures in its own run folder, and nothing is kept between benches or runs.
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt --out build/lane` and prints every 50 s how far each transient of the model steps and the lane deck has got in simulated time against its stop time. ngspice reports that time in its log as it runs, once the bench hands it a copy of signoff's start-up file without `norefvalue`, so the report costs nothing and every transient runs in one piece. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI are make targets, and Long sweeps (doc/sweeps.md) records what they found. `make ppm_sweep`, `make jtol_curve` and `make training_trace` run the model's frequency-offset sweep, jitter-tolerance curve and training trace at the corners in `SWEEP_CORNERS` (all four unless set), and `make sweeps_doc` writes doc/sweeps.md and its plots from `model/sweep_results`. The transistor lane's sweeps live in `benches/sweeps.toml`: `make scan CORNER=slow` (the lane at eight phase codes, tt unless CORNER is given), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 14 CPU minutes in the CI run), `make noisy` runs the lane under rail noise at both slow corners, and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner, each as the sign-off runs it. Every bench simulates what it measures in its own run folder, and nothing is kept between benches or runs.
 
 ## Where things are
 
@@ -77,4 +78,4 @@ Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib
 
 ## Status
 
-This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.4% of the transistors on the sampling margin and within a code on the sampling instant. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. With VCC behind a package and an aggressor ringing the die's rail to about 64 mVpp, the lane decoded every bit at both slow corners with the eye unchanged, but that bench runs outside CI, because in the sign-off it took CI past its 120 minutes. A corner of the lane bench still costs 56 to 77 CPU minutes with its model steps, far above the plan's 15, so CI fits 8 cores and not 2. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, and the samplers' trimmed offset misses 12 mV at slow. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.4% of the transistors on the sampling margin and within a code on the sampling instant. With VCC behind a package and an aggressor ringing the die's rail to about 64 mVpp, it decoded every bit at both slow corners with the eye unchanged. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. Every locked row runs in the sign-off, every bench simulates what it measures, and the whole run took 54 minutes and 353 CPU minutes on 8 cores, although the lane deck and the model steps still cost more than their own budgets. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, and the samplers' trimmed offset misses 12 mV at slow. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

@@ -12,13 +12,13 @@ Each locked row of the specification, with its worst figure over the corners it 
 | prbs_errors, prbs_bits | 0 errors in at least 254 bits | 0 in 280 at each | all four | transistors | lane |
 | energy | 24 pJ/bit | 22.1 pJ/bit | tt | transistors | lane |
 | model_agreement | 20% | 3.4% (slow_cold) | all four | model against transistors | lane |
-| eye_height | at least 60 mV | 568 mV (slow), met outside CI | slow, slow_cold | transistors | lane_noisy, clean-clone run of an earlier commit |
-| rail_noise | at least 50 mVpp | 63.2 mVpp (slow_cold), met outside CI | slow, slow_cold | transistors | lane_noisy, clean-clone run of an earlier commit |
-| prbs_errors_noisy | 0 | 0 in 280 at each, met outside CI | slow, slow_cold | transistors | lane_noisy, clean-clone run of an earlier commit |
+| eye_height | at least 60 mV | 568 mV (slow) | slow, slow_cold | transistors | lane_noisy |
+| rail_noise | at least 50 mVpp | 63.2 mVpp (slow_cold) | slow, slow_cold | transistors | lane_noisy |
+| prbs_errors_noisy | 0 | 0 in 280 at each | slow, slow_cold | transistors | lane_noisy |
 | rotator_inl | 16 deg | 1.00 deg (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
 | rotator_step | 7 ps | 3.35 ps (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
 | pi_step_extracted | 7 ps | 3.35 ps (slow_cold) | slow, slow_cold | extracted pi | rotator, pi configuration |
-| offset_trimmed | 12 mV | 16.4 mV at slow, not met (14.6 mV with a twin repair not in the lane) | slow, slow_cold | transistors with mismatch | `make offset`, outside CI |
+| offset_trimmed | 12 mV | 16.4 mV at slow, not met, 4 of 10 samples above 12 mV (9.6 mV at slow_cold) | slow, slow_cold | transistors with mismatch | offset |
 | hbt_vce | 1.6 V | 1.562 V (fast) | all four, VCC 2.625 V | transistors | stress |
 | mos_voltage | 1.32 V | 1.522 V (slow_cold), not met | all four, VDD 1.26 V | transistors | stress |
 | trained | 1 | 1 at each | all four | model and logic | model |
@@ -91,43 +91,44 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one com
 
 | Figure | tt | slow | slow_cold | fast | Note |
 |---|---|---|---|---|---|
-| codes from the logic: phase, CTLE, trims | 8, 3, 16 | 6, 3, 16 | 6, 3, 16 | 12, 3, 16 | every trim at 16, the phase averaged over the last 64 words |
+| codes from the logic: phase, CTLE, trims | 9, 3, 16 | 6, 3, 16 | 6, 3, 16 | 12, 3, 16 | every trim at 16, the phase averaged over the last 64 words |
 | bits compared, errors | 280, 0 | 280, 0 | 280, 0 | 280, 0 | seven 40-bit words |
-| edge samples against the edge table, differing | 0 of 36 | 0 of 30 | 0 of 37 | 0 of 38 | samples between two equal bits, which must equal them at any clock phase |
-| eye height at the sampler input | 545 mV | 569 mV | 575 mV | 477 mV | no rail noise |
-| data clock against the eye centre | +7.5 ps | +10.7 ps | +9.6 ps | +10.3 ps | DCK's crossings against the middle of the open window at the sampler input, positive when late |
-| samplers' aperture delay | -7.6 ps | -8.5 ps | -7.6 ps | -6.9 ps | from the model bench's sweep: the samplers decide this long before DCK crosses |
-| DCK against the model | +0.79 ps | +0.57 ps | +0.70 ps | +0.83 ps | where DCK crosses in the lane against where the model puts it for the trained code, at most one code (3.125 ps) |
-| sampling margin, transistors | 265 mV | 278 mV | 283 mV | 235 mV | the smallest sampler input an aperture delay after DCK's crossings, on the side of its bit |
-| sampling margin, model | 271 mV | 282 mV | 293 mV | 241 mV | the corner's pulse superposed for the same bits at the trained code's instant |
-| model against transistors | 2.2% | 1.3% | 3.4% | 2.5% | at most 20% |
+| edge samples against the edge table, differing | 0 of 36 | 0 of 38 | 0 of 36 | 0 of 35 | samples between two equal bits, which must equal them at any clock phase |
+| eye height at the sampler input | 544 mV | 569 mV | 575 mV | 477 mV | no rail noise |
+| data clock against the eye centre | +10.8 ps | +10.7 ps | +9.6 ps | +10.3 ps | DCK's crossings against the middle of the open window at the sampler input, positive when late |
+| samplers' aperture delay | -7.6 ps | -8.5 ps | -7.6 ps | -6.9 ps | from the model steps' sweep: the samplers decide this long before DCK crosses |
+| DCK against the model | +0.73 ps | +0.57 ps | +0.70 ps | +0.83 ps | where DCK crosses in the lane against where the model puts it for the trained code, at most one code (3.125 ps) |
+| sampling margin, transistors | 259 mV | 278 mV | 283 mV | 235 mV | the smallest sampler input an aperture delay after DCK's crossings, on the side of its bit |
+| sampling margin, model | 266 mV | 282 mV | 293 mV | 241 mV | the corner's pulse superposed for the same bits at the trained code's instant |
+| model against transistors | 2.5% | 1.3% | 3.4% | 2.5% | at most 20% |
 | latency from the sampler input to the D pins | 0.95 words | 1.00 words | 1.02 words | 0.91 words | the model takes 1 word, within one word |
-| demux15 shift flops at DIND, setup and hold | 321, 310 ps | 366, 271 ps | 417, 229 ps | 295, 341 ps | each demux15's delayed data against its shift clock, 150 ps needed |
-| demux15 enable latch, setup and hold | 601, 178 ps | 520, 256 ps | 523, 251 ps | 658, 128 ps | LOAD against the shift clock's falling edge, worst of the ten |
-| demux15 load register, setup and hold | 398, 380 ps | 374, 394 ps | 317, 451 ps | 410, 372 ps | shift outputs against each load clock, 300 ps needed |
-| D and E against CLK250, setup and hold | 1913, 2042 ps | 1903, 2036 ps | 1954, 1977 ps | 1924, 2045 ps | 1.5 ns needed |
+| demux15 shift flops at DIND, setup and hold | 321, 310 ps | 366, 272 ps | 416, 228 ps | 295, 341 ps | each demux15's delayed data against its shift clock, 150 ps needed |
+| demux15 enable latch, setup and hold | 601, 178 ps | 520, 256 ps | 523, 250 ps | 658, 128 ps | LOAD against the shift clock's falling edge, worst of the ten |
+| demux15 load register, setup and hold | 398, 380 ps | 375, 394 ps | 319, 453 ps | 411, 371 ps | shift outputs against each load clock, 300 ps needed |
+| D and E against CLK250, setup and hold | 1912, 2042 ps | 1903, 2036 ps | 1952, 1978 ps | 1924, 2045 ps | 1.5 ns needed |
 | energy | 22.1 pJ/bit | 22.5 pJ/bit | 15.1 pJ/bit | 21.6 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
-| CPU time, model steps and deck | 1460 s, 2233 s | 1974 s, 1904 s | 1705 s, 2280 s | 1794 s, 3130 s | one ngspice thread, model steps whichever bench ran them |
+| CPU time, model steps and deck | 613 s, 747 s | 578 s, 680 s | 657 s, 801 s | 730 s, 1055 s | one ngspice thread, the lane bench's own model steps |
 
-These figures come from the clean-clone CI run of the commit "README and datasheet: the lane and the rotator on the extracted interpolator" (`bash .ci/run`), whose lane bench simulates the extracted pi and every other cell from its schematic. The energy row of the specification holds at tt alone. DCK crosses 7 to 11 ps after the eye centre, but the samplers decide 6.9 to 8.5 ps before DCK crosses, so the instant the samplers see lies within 3 ps of the centre, and the model places it within a code of where the lane puts it. The extracted pi delays DCK by about 7 ps against the schematic, so the logic trained two codes lower at every corner than on the schematic (10, 8, 8 and 14). The lane deck carries 1 Tohm from every node to ground, without which its operating point failed at slow on the extracted pi. The model steps' CPU time counts the shared runs whichever bench made them (Link model).
+These figures come from the clean-clone CI run of the commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..." (`bash .ci/run` with CI=true and an empty HOME, 3228 s on 8 cores), which we call the CI run below. Its lane bench simulates the extracted pi and every other cell from its schematic. The energy row of the specification holds at tt alone. DCK crosses 10 to 11 ps after the eye centre, but the samplers decide 6.9 to 8.5 ps before DCK crosses, so the instant the samplers see lies within 4 ps of the centre, and the model places it within a code of where the lane puts it. The lane deck carries 10 Gohm from every node to ground, without which its operating point failed at slow on the extracted pi (Design failures, CPU levers). At tt the logic trains code 9 on this run's model and code 8 on a model whose rotator sweep took a larger step, so the typical corner sits between two codes (Design failures, CPU levers).
 
 ### Lane with rail noise
 
 Bench `lane_noisy` is the lane bench with VCC behind a package. Each of VCC and VSS comes through 1 nH, the die's VCC has 100 pF of decoupling with 0.5 ohm in series, which damps the package's ring, and an aggressor on the same die rail switches 6 mA on or off at random whole nanoseconds, with 100 ps edges, from a fixed seed, so a run repeats exactly. The lane's ground is the die's, behind the VSS package, while the far-end driver, the channel and the 5 GHz sources stay on the die's ground, so the lane's inputs see none of the board's ground bounce. VDD stays an ideal source at the die, which keeps the 2.5 V rail's noise apart from the CMOS rail's. The bench takes its codes from the same model steps as the lane bench at the corner and leaves out the energy, because VCC's current holds the aggressor's.
 
-The bench runs in the lane's sign-off at both slow corners, and `make noisy` runs it the same way (`signoff sim signoff/lane.toml lane_noisy --corner CORNER`). Run so on this design (extracted pi, every deck on KLU), it gave 0 errors in 280 bits, eyes of 568.3 and 573.7 mV and rails of 64.3 and 63.2 mVpp at slow and slow_cold, the same figures as the table below.
+The bench runs in the lane's sign-off at both slow corners, and `make noisy` runs it the same way (`signoff sim signoff/lane.toml lane_noisy --corner CORNER`). The table comes from the CI run.
 
 | Figure | slow | slow_cold | Limit |
 |---|---|---|---|
 | codes from the logic: phase, CTLE, trims | 6, 3, 16 | 6, 3, 16 | |
 | bits compared, errors | 280, 0 | 280, 0 | 0 errors |
-| edge samples against the edge table, differing | 0 of 36 | 0 of 37 | |
+| edge samples against the edge table, differing | 0 of 36 | 0 of 36 | |
 | eye height at the sampler input | 568 mV | 574 mV | at least 60 mV |
 | VCC at the die, peak to peak over the compared words | 64.3 mV | 63.2 mV | at least 50 mV |
-| model against transistors | 1.2% | 3.4% | |
-| CPU time of the deck | 2748 s | 2975 s | |
+| model against transistors | 1.2% | 3.5% | |
+| demux15 load register, setup and hold | 373, 394 ps | 301, 450 ps | |
+| CPU time, model steps and deck | 579 s, 679 s | 654 s, 802 s | |
 
-These figures come from the clean-clone run (`bash .ci/run`) of the commit "Open items: the noisy lane's rows leave the list", whose sign-off still ran the bench. The die's VCC rings at about 280 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (569 and 575 mV), as the CML loads carry the ripple to both outputs alike. A first run with a 4 mA aggressor gave 43.3 and 42.4 mVpp and the same eye and errors. The noisy deck costs about 45% more CPU time than the quiet one at slow (2748 against 1904 s), from the aggressor's breakpoints.
+The die's VCC rings at about 280 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (569 and 575 mV), as the CML loads carry the ripple to both outputs alike. The rail noise takes 18 ps of setup from the load register at slow_cold, which keeps 301 ps against the 300 ps that the quiet lane's row asks. A first run with a 4 mA aggressor gave 43.3 and 42.4 mVpp and the same eye and errors. In the CI run the noisy deck cost the same as the quiet one.
 
 ![eye at the sampler input with rail noise](eye_noisy.png)
 
@@ -188,17 +189,7 @@ The channel is our own model of 40 cm of FR-4 stripline, a scikit-rf RLGC line w
 
 Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER` or the CI run, as each says, on the schematic cells with every npn13G2 at `selft=0`, and on the extracted pi where a bench holds pi (rotator and sampler). Each bench also prints `npn_self_heating`, which was 0 in every run. The benches run on an ideal 100 uA bias, except benches `sampler` and `rotator`, which run on the bias cell. The plan's margins among these figures are the project's own rows in the sign-off configuration, and `rxlane/blocks.py` measures them from each run's waveforms.
 
-Each block deck runs as a command through `rxlane/deck.py`, which writes the deck after the corner's header and the bench's own copy of its cells (with `selft=0` set on the extracted pi), runs ngspice, passes on the figures the deck prints and adds its CPU time. Every bench runs at the same priority. The CPU time of every bench at every corner is in the table of section CPU time. The table below comes from the CI run of the commit "The lane simulates the drawn interpolator", when the block decks still ran under `nice`, and is kept for the corners' spread:
-
-| Bench | tt | slow | slow_cold | fast |
-|---|---|---|---|---|
-| rotator | 647 s | 724 s | 736 s | 747 s |
-| sampler | 630 s | 670 s | 671 s | 713 s |
-| dividers | 506 s | 568 s | 444 s | 675 s |
-| frontend | 475 s | 528 s | 486 s | 510 s |
-| stress, at VCC 2.625 V and VDD 1.26 V | 476 s | 416 s | 436 s | 541 s |
-| demux15 | 161 s | 154 s | 156 s | 169 s |
-| levels, bias | 8 s, 1 s | 7 s, 1 s | 8 s, 1 s | 7 s, 1 s |
+Each block deck runs as a command through `rxlane/deck.py`, which writes the deck after the corner's header and the bench's own copy of its cells (with `selft=0` set on the extracted pi), runs ngspice, passes on the figures the deck prints and adds its CPU time. Every bench runs at the same priority. The CPU time of every bench at every corner is in section CPU time.
 
 ### Front end
 
@@ -297,17 +288,18 @@ The eye at the sampler pins is smaller than the source's 60 mV, because ctle2's 
 
 ### Sampler offset after trim
 
-Bench `offset` (`benches/offset.sp`, in the lane's sign-off, `make offset`) runs the bias cell, pads, termination, ctle1 with CAL, ctle2 at code 3 and the four samplers with the kit's mismatch, the samplers clocked from two clk_buf driven by 5 GHz sines. With CAL on, each sampler's trim walks by the logic's rule, one code a decision towards balance until it reverses. With CAL off and the codes held, a test voltage on the sampler bus finds both edges of each sampler's decision from a set state, and the residual is the edge farther from zero, referred to the sampler input. It runs in the lane's sign-off, ten samples at each slow corner, at 4 to 5 CPU minutes a sample against the plan's 2.
-
-The figures below come from the bench run as `make offset` runs it (`signoff sim` of the bench's earlier configuration, outside the sign-off), ten samples at each slow corner with a repair of ctle1's twin that is not in the lane (schematic, with the kit's mismatch). A sample took 5 to 7 CPU minutes, and one sample in twenty was run a second time with the bus 20 mV off through the operating point, where the first found none.
+Bench `offset` (`benches/offset.sp`, in the lane's sign-off, `make offset`) runs the bias cell, pads, termination, ctle1 with CAL, ctle2 at code 3 and the four samplers with the kit's mismatch, the samplers clocked from two clk_buf driven by 5 GHz sines. With CAL on, each sampler's trim walks by the logic's rule, one code a decision towards balance until it reverses. With CAL off and the codes held, a test voltage on the sampler bus finds both edges of each sampler's decision from a set state, and the residual is the edge farther from zero, referred to the sampler input. A decision that has not resolved when it is read is taken by its sign if it lies within 1 mV of the edge the search finds, and fails the sample otherwise. The figures come from the CI run, ten samples at each slow corner (schematic, with the kit's mismatch).
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| worst residual at slow | 14.6 mV | 13.4 mV | 10.1 mV | 10.4 mV | 10.6 mV | 14.1 mV | 9.1 mV | 7.4 mV | 8.4 mV | 8.6 mV |
-| trim codes D0, D1, E0, E1 at slow | 16, 19, 19, 16 | 18, 19, 17, 16 | 10, 13, 12, 13 | 14, 15, 13, 14 | 13, 12, 14, 13 | 9, 8, 10, 10 | 13, 16, 18, 14 | 17, 17, 17, 15 | 16, 19, 16, 16 | 16, 18, 19, 14 |
-| worst residual at slow_cold | 5.1 mV | 9.1 mV | 4.1 mV | 8.4 mV | 8.1 mV | 5.1 mV | 6.4 mV | 4.4 mV | 4.4 mV | 5.9 mV |
+| worst residual at slow | 16.4 mV | 13.4 mV | 10.1 mV | 14.4 mV | 14.6 mV | 10.9 mV | 6.6 mV | 11.6 mV | 10.6 mV | 7.9 mV |
+| trim codes D0, D1, E0, E1 at slow | 17, 22, 19, 17 | 16, 19, 14, 16 | 10, 12, 10, 12 | 17, 17, 16, 15 | 13, 12, 14, 12 | 13, 12, 15, 11 | 12, 14, 17, 13 | 14, 14, 14, 15 | 17, 20, 17, 17 | 17, 19, 18, 14 |
+| worst residual at slow_cold | 8.1 mV | 6.9 mV | 5.1 mV | 9.6 mV | 6.4 mV | 5.9 mV | 5.9 mV | 4.6 mV | 8.4 mV | 6.6 mV |
+| trim codes D0, D1, E0, E1 at slow_cold | 17, 19, 19, 16 | 17, 19, 17, 19 | 11, 12, 10, 12 | 19, 17, 17, 15 | 11, 11, 13, 13 | 13, 14, 15, 11 | 11, 14, 18, 13 | 16, 17, 18, 14 | 18, 21, 17, 17 | 17, 18, 17, 14 |
 
-The row offset_trimmed (12 mV at most) is missed. The lane as committed misses it at slow in 4 of the 9 samples that finished, worst 16.4 mV, and finished no slow_cold sample in that run. Its largest cause is ctle1's CAL twin, whose own VBE mismatch the trim nulls in place of the main pair's, because the twin carries its own copy of RE. With the twin's emitters 110 times RE apart, each twin side passes its own tail to its load and only the main pair's mismatch stays untrimmed, and the row then held at slow_cold (worst 9.1 mV) and was missed at slow in 3 of 10 samples (worst 14.6 mV), as in the table. That repair is not in the lane, because with it the model's pulse deck found no operating point at slow. What is left at slow is the band over which a sampler keeps its last decision, 0.75 to 8.75 mV, which both widens the residual and leaves the trim walk's end anywhere within it. The runs and the causes are in the design failures.
+A sample took 109 to 155 CPU s, against the plan's 2 minutes. Sample 5 at slow_cold found no operating point and ran again with the bus 20 mV off through it, and in sample 3 at slow_cold one decision 0.5 mV from its edge had not resolved.
+
+The row offset_trimmed (12 mV at most) is met at slow_cold, worst 9.6 mV, and missed at slow in 4 of 10 samples, worst 16.4 mV. Its largest cause is ctle1's CAL twin, whose own VBE mismatch the trim nulls in place of the main pair's, because the twin carries its own copy of RE. With the twin's emitters 110 times RE apart, each twin side passes its own tail to its load and only the main pair's mismatch stays untrimmed, and the row then held at slow_cold (worst 9.1 mV) and was missed at slow in 3 of 10 samples (worst 14.6 mV). That repair is not in the lane, because with it the model's pulse deck found no operating point at slow. What is left at slow is the band over which a sampler keeps its last decision, 0 to 9.5 mV in the CI run against 0.75 to 6 mV at slow_cold, which both widens the residual and leaves the trim walk's end anywhere within it. The runs and the causes are in the design failures.
 
 ### Timing margins
 
@@ -321,22 +313,26 @@ Setup and hold from bench `dividers` (PRBS7 into four samplers, both dividers, C
 | demux12 first to second level | 203, 188 ps | 204, 185 ps | 203, 187 ps | 202, 191 ps | |
 | demux14 outputs against the middle of their bit | 368, 428 ps | 360, 435 ps | 366, 430 ps | 376, 422 ps | 150 ps each at cml2cmos |
 | edge-flop outputs against the middle of their bit | 378, 419 ps | 372, 424 ps | 376, 421 ps | 384, 414 ps | 150 ps each at cml2cmos |
-| demux15 data to shift flops, before the data delay | 528, 253 ps | 605, 182 ps | 604, 185 ps | 477, 303 ps | 150 ps each |
+| demux15 data to shift flops, at DIND | 411, 348 ps | 442, 320 ps | 476, 302 ps | 392, 371 ps | 150 ps each |
 | demux15 shift to load register | 406, 375 ps | 390, 383 ps | 368, 406 ps | 412, 372 ps | 300 ps each |
-| Q outputs to CLK250 | 1890, 2059 ps | 1866, 2063 ps | 1885, 2040 ps | 1911, 2053 ps | 1.5 ns each |
+| Q outputs to CLK250 | 1891, 2058 ps | 1867, 2063 ps | 1886, 2040 ps | 1912, 2052 ps | 1.5 ns each |
+| CLK250 and LOAD periods farthest from 4 ns | 3999.9, 4000.1 ps | 4000.1, 3999.8 ps | 4000.3, 4000.4 ps | 3999.8, 4000.2 ps | 3980 to 4020 ps each |
 
-The dividers rows come from the bench with div2's 0.7 V drop, stand-in clock followers with drop resistors of their own and no `.ic`, run at each corner. Every margin lies within 1 ps of the bench's figures with the first 1 V drop, and the divider chain and demux14 send their 128 bits with no error at every corner. Bench `demux15` also sends 125 bits through the converters, div5 and demux15 at each corner with no error. With demux15's data delay in place the shift flops get 476 ps of setup and 302 ps of hold at slow_cold, measured at DIND; the other corners have not been rerun in this bench. The bench's alignment of data and clock is its own, and the lane bench measures the same margins in the lane (Lane at every corner).
+The table comes from the CI run. The dividers bench runs div2 with its 0.7 V drop and stand-in clock followers with drop resistors of their own and no `.ic`, and the divider chain and demux14 send their 128 bits with no error at every corner. Bench `demux15` sends 125 bits through the converters, div5 and demux15 at each corner with no error, and takes the CLK250 and LOAD periods between successive rising edges over every word. The bench's alignment of data and clock is its own, and the lane bench measures the same margins in the lane (Lane at every corner).
 
 ### Bias
 
-Bench `bias` runs the bias cell with one unit tail (w=4u l=0.5u) at 0.5 V drain on the bias line.
+Bench `bias` runs the bias cell with one unit tail (w=4u l=0.5u) at 0.5 V drain on the bias line. It takes the cell's plain operating point at full supply, then ramps VCC and VDD from zero in 1 us and in 100 us and follows the tail for 5 us after each ramp. The table comes from the CI run.
 
-| Figure | tt | slow | slow_cold | fast |
-|---|---|---|---|---|
-| unit tail current | 100.1 uA | 112.9 uA | 70.2 uA | 87.2 uA |
-| VBN | 0.555 V | 0.636 V | 0.566 V | 0.488 V |
-| start-up from a 1 us supply ramp | 633 ns | 747 ns | 625 ns | 537 ns |
-| VCC current of the cell | 0.54 mA | 0.61 mA | 0.39 mA | 0.47 mA |
+| Figure | tt | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| unit tail current, operating point | 100.1 uA | 112.9 uA | 70.2 uA | 87.2 uA | at least 50 uA |
+| VBN | 0.555 V | 0.636 V | 0.566 V | 0.488 V | |
+| tail 5 us after a 1 us and a 100 us ramp, against the operating point | 0.0%, 0.0% | 0.0%, 0.0% | 0.0%, 0.0% | 0.0%, 0.0% | within 2% |
+| start-up after the end of each ramp | 0 ns, 0 ns | 0 ns, 0 ns | 0 ns, 0 ns | 0 ns, 0 ns | at most 1 us |
+| VCC current of the cell | 0.54 mA | 0.61 mA | 0.39 mA | 0.47 mA | |
+
+The tail is within 2% of its operating point when either ramp ends, so the start-up time reads zero. With the start-up device's collector left open the tail stays off, at -100% and for the whole 5 us, which we checked on a scratch copy at slow_cold.
 
 The current is VT ln 8 over an rppd resistor, so it follows absolute temperature and the resistor's corner, and a CML swing of current times an rppd load follows VT alone.
 
@@ -406,7 +402,7 @@ Two benches first failed at the hot crossings, and both are mended. The front en
 
 The hot crossings with best-case passives sit outside the locked ranges without missing a bound. Their pulse peaks (276 and 273 mV) and vertical margins (185 and 186 mV) are the lowest we have seen, 14% and 9% under fast, and they come with the lowest code 3 peaking (10.1 and 9.9 dB against 10.6 dB at fast) and a low-frequency gain about 1.1 dB under fast's. The rotator's output swing falls to 481 mVppd at ss_bcs against 529 mVppd at fast. The cold crossings on the high supplies give the latches their largest swing (0.323 V) and forward base-collector voltage (0.279 V on the hold pair, against 0.263 V at slow).
 
-The bias cell gives 139 uA a unit tail at ff_hot_low, 23% over slow, because VT ln 8 over an rppd resistor is largest when hot on best-case resistors, and 70 uA at the cold wcs crossings. Only bench `sampler` runs on the bias cell. The other benches, the model's front end among them, keep their ideal 100 uA, so apart from the samplers no block has run at the bias cell's currents of the crossings.
+The bias cell gives 139 uA a unit tail at ff_hot_low, 23% over slow, because VT ln 8 over an rppd resistor is largest when hot on best-case resistors, and 70 uA at the cold wcs crossings. In those runs only bench `sampler` ran on the bias cell. The other benches, the model's front end among them, kept their ideal 100 uA, so apart from the samplers no block has run at the bias cell's currents of the crossings. Bench `rotator` now runs on the bias cell too, and we ran it at ss_bcs alone since (INL 2.04 deg, largest step 3.59 ps, swing 646 mVppd).
 
 ## Link model
 
@@ -422,15 +418,15 @@ The link model (`model/`) describes the lane by one pulse response at the sample
 | code 0's sample from the pulse peak | -31.3 ps | -21.2 ps | -19.3 ps | -41.3 ps |
 | vertical margin at 1e-12, at the eye centre | 230 mV | 240 mV | 255 mV | 204 mV |
 | horizontal opening at 1e-12 | 74.8 ps | 71.5 ps | 71.8 ps | 75.8 ps |
-| trained, phase code | 1, 8 | 1, 6 | 1, 6 | 1, 12 |
+| trained, phase code | 1, 9 | 1, 6 | 1, 6 | 1, 12 |
 | estimated BER at +200 and -200 ppm, the worse | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 |
 | sinusoidal jitter tolerated at 2 MHz, 1e-12 | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
 | the same with the far end at +100 ppm | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
-| CPU time of the model steps, and of the bench's own work | 1442 s, 146 s | 1513 s, 553 s | 1480 s, 318 s | 1779 s, 147 s |
+| CPU time of the bench, its own model steps and training | 645 s | 616 s | 687 s | 776 s |
 
-These figures come from the model bench in both clean-clone CI runs, which gave the same figures, with the extracted pi. In those runs the lane bench and the model bench at a corner shared one run of each model deck, which no bench does any more. The first CPU figure is that of the shared runs, and the second the bench's own, mostly the five training cases in Icarus. Every bench now runs its own model decks, on KLU except the noise decks, and section CPU time gives their cost.
+These figures come from the model bench in the CI run, with the extracted pi. The bench runs its own model decks, on KLU except the noise decks, and the lane and noisy-lane benches run theirs.
 
-The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` before the lane took the extracted pi. The logic bench and the sampler bench's source generator read them. The rotator sweep on the extracted pi costs about 1040 CPU s at tt, the two pulse runs about 120 to 170 s each. The sampler offsets are taken as zero, because the model does not read the offset bench yet, the trim step (1.3 mV) is a stated assumption, the lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
+The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` before the lane took the extracted pi. The logic bench and the sampler bench's source generator read them. The sampler offsets are taken as zero, because the model does not read the offset bench yet, the trim step (1.3 mV) is a stated assumption, the lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
 
 The bathtub below is the slow corner's, from its committed set, and the training trace shows the logic bringing the lane up on the typical set: the four trim loops under CAL, then the CDR acquiring and holding its code through the PRBS check. Longer runs on the model, the frequency-offset sweep from -600 to +600 ppm and the jitter-tolerance curve from 0.1 to 20 MHz at every corner, are make targets recorded in Long sweeps, the sweeps' own page. They hold plus and minus 250 ppm at every corner and 0.5 UIpp or more from 2 to 20 MHz.
 
@@ -444,13 +440,13 @@ Bench `stress` (`signoff sim signoff/lane.toml stress --corner CORNER`, schemati
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| largest npn13G2 VCE | 1.490 V | 1.443 V | 1.560 V | 1.562 V | 1.6 V |
-| largest voltage across an sg13_lv device | 1.484 V | 1.469 V | 1.522 V | 1.491 V | 1.32 V |
-| CPU time | 474 s | 397 s | 407 s | 482 s | |
+| largest npn13G2 VCE | 1.489 V | 1.451 V | 1.560 V | 1.562 V | 1.6 V |
+| largest voltage across an sg13_lv device | 1.483 V | 1.481 V | 1.522 V | 1.491 V | 1.32 V |
+| CPU time | 223 s | 194 s | 217 s | 259 s | |
 
-These runs were made before demux15 took its data delay. The delay's second inverter holds DIND only weakly, and a later stress run found the flops' clock edges pulling DIND 0.15 to 0.19 V below ground, which puts up to 1.46 V across the first shift flop's input PMOS.
+The table comes from the CI run.
 
-The VCE figure is set by ctle1's input pair at tt, slow_cold and fast and by a clk_buf input device at slow. The lv limit is missed at every corner, and it stays open. The worst device is in demux15's load clock gate, where the node between the two stacked PMOS has no path to either rail while both are off, and the clock kicks it about 0.25 V above VDD every cycle. The dynamic nodes of shift_dff swing up to 0.19 V below ground for the same reason, and div5, cml2cmos and ctle2's peaking switches overshoot the rails by enough to reach 1.34 to 1.40 V. With VDD at 1.26 V the limit leaves 60 mV for any overshoot, so the CMOS back end needs gentler edges or no floating stack nodes.
+The VCE figure is set by ctle1's input pair at tt, slow_cold and fast and by a clk_buf input device at slow. The lv limit is missed at every corner, and it stays open. At tt, slow_cold and fast the worst device is the lower PMOS of demux15's load clock gate (XMGP2). Its source is the node between the two stacked PMOS, which has no path to either rail while both are off, so the clock kicks it to 1.48 to 1.52 V while the gate's output LCK sits at ground. At slow it is the NMOS of demux15's data delay, whose drain DIND the delay's second inverter holds only weakly. div5, cml2cmos and ctle2's peaking switches also overshoot the rails. With VDD at 1.26 V the limit leaves 60 mV for any overshoot, so the CMOS back end needs gentler edges or no floating stack nodes.
 
 ## Logic
 
@@ -462,7 +458,7 @@ The logic behind the lane (`rtl/`, SystemVerilog, top `lane_logic`) captures D a
 | `logic_reset` (Icarus, every flop unknown at time zero) | output bits unknown after reset | 0 of 91 | 0, with at least 64 checked |
 | `logic_bench`, case `cdr_latency` | sampler to rotator pins | 4.0 and 3.5 words | 4 words |
 
-The runs are `signoff sim signoff/lane.toml logic_bench` and `logic_reset` (3.5 and 0.04 CPU minutes), logic simulation in Icarus with the lane stood in for by the link model's word source.
+The figures come from benches `logic_bench` and `logic_reset` in the CI run (78 and 1 CPU s), logic simulation in Icarus with the lane stood in for by the link model's word source.
 
 ### Stock flow
 
@@ -474,9 +470,9 @@ The runs are `signoff sim signoff/lane.toml logic_bench` and `logic_reset` (3.5 
 | setup and hold slack, fast library (1.32 V, -40 C) | 1.513 ns, 0.080 ns | 0 ns |
 | routing DRC violations, antenna violations | 0, 0 | 0, 0 |
 | standard cells (fill excluded), cell area, utilisation | 7,216, 120,814 um2, 45% | |
-| CPU time, wall time | 2,258 s, 1,744 s, in the CI run | |
+| CPU time, wall time | 845 s, 641 s | |
 
-REFCLK is constrained at 10 ns and CLK250 at 4 ns, with the word clock CLK250 divided by two. D and E arrive in a window of 1.5 to 2.5 ns after CLK250, the lane's 1.5 ns margin either side of mid-period, and the APB and lane control ports get 2 ns. The slowest setup path is in the CDR filter (the early-vote count into the edge thermometer), and the tightest hold is the register block's crossing into the word domain. One parasitic extraction serves both corners, so the figures carry no separate worst and best RC. The figures come from the clean-clone CI run (2,258 CPU s and 1,744 s of wall time there), which gave the same figures as an earlier `signoff sim signoff/lane.toml logic_flow --corner tt` run. Detailed routing takes about 27 of the 35 CPU minutes, far above the plan's 12 CPU minutes for the logic's three benches together.
+REFCLK is constrained at 10 ns and CLK250 at 4 ns, with the word clock CLK250 divided by two. D and E arrive in a window of 1.5 to 2.5 ns after CLK250, the lane's 1.5 ns margin either side of mid-period, and the APB and lane control ports get 2 ns. The slowest setup path is in the CDR filter (the early-vote count into the edge thermometer), and the tightest hold is the register block's crossing into the word domain. One parasitic extraction serves both corners, so the figures carry no separate worst and best RC. The figures come from the CI run (845 CPU s and 641 s of wall time), which gave the same figures as earlier runs on loaded machines. In an earlier run on a loaded machine detailed routing took about 27 of 35 CPU minutes. With logic_bench and logic_reset the logic's three benches took 15 CPU minutes here, against the plan's 12.
 
 ### Registers
 
@@ -497,14 +493,40 @@ The sequencer's states, read in STATUS bits 3:0, are 0 WAIT_VTERM (3.2 ms on REF
 
 ## Planted faults
 
-Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures are those of the clean-clone run of the commit "ctle1 keeps its twin's copy of RE", whose fault check took 1199 s.
+Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures come from the CI run, whose fault check took 400 s.
 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
 | cdr_vote_sign | the CDR's early and late votes swapped in the logic | logic_bench, 7 of 10 cases failed | lane, CI |
-| pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | the model's rotator_inl, 354.67 deg against 16 at slow and slow_cold | lane, CI |
-| div5_feedback_tap | div5's next-state nor on Q0 in place of Q2, so it divides by three | demux15_clk250_hold, 441 to 463 ps against 1500 | lane, CI |
+| pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | the model's rotator_inl, 354.66 deg against 16 at slow and slow_cold | lane, CI |
+| div5_feedback_tap | div5's next-state nor on Q0 in place of Q2, so it divides by three | demux15_clk250_period, 2399.7 to 2399.9 ps against 3980 to 4020 at every corner | lane, CI |
 | pi_layout_dac_buses | every DAC cell's steering drains drawn to the wrong buses | lvs | pi, CI |
 | trim_dac_outputs_swapped | the trim DAC's outputs on the other latch side | offset bench, every trim walk at code 31 in one sample, run by hand on a patched copy | none, because its row offset_trimmed is missed |
 
-The specification asks that one circuit slip move a row of the model, and pi_polarity_swap does. With the I polarity switches crossed the rotator turns backwards, and the fault check, which reruns the model bench at both slow corners on the patched copy, found rotator_inl at 354.67 deg against 16. When the rotator turns backwards the bench reports its sweep and builds no parameter set, so that rerun skips the logic's training. Before, the slip was aimed at the rotator bench's rotator_alone_inl, which it failed at about 355 deg. The demux15 bench's error count does not see div5's wrong ratio, because every word it compares is still a correct window of five bits, so the fault is aimed at the CLK250 hold row.
+The specification asks that one circuit slip move a row of the model, and pi_polarity_swap does. With the I polarity switches crossed the rotator turns backwards, and the fault check, which reruns the model bench at both slow corners on the patched copy, found rotator_inl at 354.66 deg against 16. When the rotator turns backwards the bench reports its sweep and builds no parameter set, so that rerun skips the logic's training. Before, the slip was aimed at the rotator bench's rotator_alone_inl, which it failed at about 355 deg. The demux15 bench's error count does not see div5's wrong ratio, because every word it compares is still a correct window of five bits. So the bench takes the CLK250 and LOAD periods farthest from five 800 ps cycles over every word, and the fault is aimed at the CLK250 period row, where dividing by three gives 2.4 ns.
+
+## CPU time
+
+Every bench prints its own CPU time as `cpu_s`, one ngspice thread a run, and the lane and noisy-lane benches print their model steps apart as `cpu_s_model`. The table comes from the CI run, in which `signoff run` took 2764 s for the lane's rows and 400 s for its planted faults, the interpolator's sign-off ran beside it, and the whole of `bash .ci/run` took 3228 s on 8 cores.
+
+| Bench | tt | slow | slow_cold | fast | Sum |
+|---|---|---|---|---|---|
+| lane, model steps and deck | 613 s, 747 s | 578 s, 680 s | 657 s, 801 s | 730 s, 1055 s | 5861 s |
+| lane_noisy, model steps and deck | | 579 s, 679 s | 654 s, 802 s | | 2714 s |
+| model | 645 s | 616 s | 687 s | 776 s | 2724 s |
+| offset, ten samples | | 1230 s | 1392 s | | 2622 s |
+| sampler | 280 s | 299 s | 306 s | 307 s | 1192 s |
+| stress | 223 s | 194 s | 217 s | 259 s | 893 s |
+| dividers | 203 s | 199 s | 158 s | 229 s | 789 s |
+| frontend | 174 s | 186 s | 168 s | 176 s | 704 s |
+| rotator | 89 s | 80 s | 81 s | 86 s | 336 s |
+| demux15 | 58 s | 57 s | 60 s | 55 s | 230 s |
+| levels, bias, term_powerup | 4 s | 4 s | 4 s | 4 s | 17 s |
+| logic_flow, logic_bench, logic_reset | 845 s, 78 s, 1 s | | | | 924 s |
+| rotator of the pi configuration | | 433 s | 494 s | | 927 s |
+| fault div5_feedback_tap, bench demux15 | 53 s | 52 s | 57 s | 60 s | 221 s |
+| fault pi_polarity_swap, bench model | | 460 s | 516 s | | 976 s |
+| fault cdr_vote_sign, bench logic_bench | 53 s | | | | 53 s |
+| whole run | | | | | 21184 s, 353 CPU minutes |
+
+The plan's budgets are 400 CPU minutes and 60 minutes for the whole run, which the CI run meets, and for each bench a corner: the lane deck 10 CPU minutes, the model steps 6, the noisy deck 14, a block bench 5, an offset sample 2 and the faults 40 in all. The lane deck (11 to 18 minutes), the model steps (10 to 13), the sampler bench at slow_cold and fast (5.1 minutes) and the offset samples (1.8 to 2.6 minutes) are still over theirs.
