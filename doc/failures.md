@@ -203,6 +203,7 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 | KLU | offset bench, samples 1 to 3 at slow | 269 to 286 s a sample | 0.83 to 0.88 | no, see below |
 | the 64 codes in one transient instead of one transient a code, on the bias cell, largest step 2^-38 s instead of 2 ps | rotator bench, tt | 529 s (the row above), 84 s | 0.16 | yes, INL 1.14 against 1.09 deg and largest step 3.36 against 3.34 ps |
 | largest step 2^-38 s instead of 2 ps in the model's rotator sweep | model steps of bench lane, tt | 613 s (clean-clone CI run), 444 s | 0.72 | no, the logic trained code 8 instead of 9, so the sampling margin moved by 2.4% (265.5 against 259.2 mV), with 0 errors in both and the eye at 545.0 against 544.1 mV |
+| largest step 2^-38 s instead of 2^-39 s | sampler bench, all four corners | 280 to 307 s (clean-clone CI run), 197 to 214 s | 0.70 | yes, 0 wrong of 254 decisions at every corner, clock-to-Q within 0.1 ps, sampler input within 0.5 mV and the clock placement within 0.4 ps |
 | largest step 4, 3 and 7 ps instead of 5 ps | lane deck, tt, first 5 ns (first 3 ns for 7 ps), schematic pi | 172 s, 195 and 208 s (102 s, 180 s) | 1.13, 1.21 (1.76) | no, 5 ps is the cheapest step that runs |
 
 **KLU lost operating points that the sparse solver finds.** With the lane deck's 1 Tohm shunts, KLU found no operating point at slow (NaN in every node, after dynamic and true gmin stepping and source stepping), and a transient started from a sparse operating point failed the same way. With 10 Gohm from every node the operating point converges at every corner, with the quiet and the noisy supplies, so the lane deck now carries 10 Gohm. On KLU the stress bench's transient operating point failed at slow, the dividers bench's at fast, the sampler bench's first operating point at slow_cold and the rotator bench's at code 13 at tt, each with a singular matrix reported at a PSP noise node, so those decks stay on the sparse solver. The front-end bench converged on KLU, but two samplers' holding latches rested balanced instead of resolved, which moved its 5 GHz gain by 0.006 dB, so it stays on sparse too. In the offset bench one sample of three settled its four latches the other way at the operating point on KLU and trimmed to a residual 1.5 mV higher, so it stays on sparse.
@@ -230,6 +231,8 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 **A sample at slow_cold stopped on a decision that had not resolved.** In a clean-clone CI run, slow_cold sample 3 read -16 mV on E0's slave 80 ps after its capture edge, at a trial of 0.5 mV in the falling edge's eighth bisection step, within 0.5 mV of the edge. The deck's bisection took its sign, but `rxlane/offset.py` failed the whole sample, so the row had no value. A sampler this close to its flip point may still be deciding when it is read, so the reader now takes the sign of an unresolved decision within 1 mV of the edge that the search found, as the deck did, and still fails one farther away. The same sample then gave 5.1 mV (`signoff sim` at slow_cold).
 
 **Loading and clocking the samplers as in the lane cost more than it saved.** A version of the deck with ck_inbuf, both interpolators, both dividers, the retime latch and each sampler's demux or edge-flop latches, whose search packed its 72 trials into nine pauses, found no transient operating point in sample 6 at both slow corners, and its other samples had spent 4.8 CPU minutes each, still in the search, when we stopped them. The committed deck takes 2.2 to 3.1 CPU minutes a sample, so that version is not in the lane.
+
+**Packing the search into nine pauses moved the residuals.** The same packed search on the committed deck, with every edge's trial in one pause a bisection step and each trial held 390 ps before its read instead of 600 ps, cost 76 to 130 CPU s a sample against 109 to 155 s, but it moved the worst residuals by up to 3 mV either way (slow sample 1 19.4 against 16.4 mV, sample 2 11.4 against 13.4 mV), still four of ten above 12 mV at slow and none at slow_cold. A search that reads a different figure and still misses the 2 minutes at slow_cold is not a saving we keep, so the search still pauses twice a trial.
 
 **The twin's own mismatch was half of what the trim could not reach.** The twin pair had its own copy of RE, so under CAL its VBE mismatch reached the loads as strongly as the main pair's does in use, and the untrimmed part was the difference of two independent pairs. The twin's emitters are now joined by 110 times RE (rppd 0.5 by 100 um), so each twin side passes its own tail to its load, and what stays untrimmed is the main pair's VBE mismatch and about 8% of the tails' mismatch (2 re against RE). In the operating point of slow sample 1 under CAL at code 16, the bus read 8.8 mV with the old twin and 4.4 mV with the twin's emitters apart. Over samples 1 to 5 at slow, the mean of the four samplers' offsets fell from 7.2 to 4.8 mV rms. The row was still missed at slow (Sampler offset after trim in the datasheet), because the samplers' own band then set the residual. The repair is not in the lane. With the twin's emitters 110 times RE apart, the model's pulse deck, where CAL is off and the twin's emitters float, found no operating point at slow in the clean-clone CI run of the commit that took it, and the same deck with the old twin converged at once. So ctle1 keeps its copy of RE, and the twin's emitters need a defined level while CAL is off before the repair can come back.
 
