@@ -228,13 +228,13 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - The store is gone. Every bench writes and runs its own decks in its own folder, and signoff/pi.toml runs its own rotator bench.
      - Every bench's ``cpu_s`` and CI's time.
-     - done: in the clean-clone CI run of the commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..." every lane and noisy-lane corner printed its own model steps (578 to 730 CPU s) and the model bench its own (616 to 776 s), and the pi configuration's rotator bench ran at both slow corners (433 and 494 s)
+     - done: in the clean-clone CI run of the commit "The sampler bench takes a 2^-38 s largest step, ..." every lane and noisy-lane corner printed its own model steps (499 to 642 CPU s) and the model bench its own (540 to 748 s), and the pi configuration's rotator bench ran at both slow corners (374 and 436 s)
    * - S2
      - The noisy lane and the offset bench ran outside CI, so a weakened aggressor, a closed noisy eye or a broken trim ended in SIGNOFF OPEN with exit 0.
      - blocker
      - Benches ``lane_noisy`` and ``offset`` are in signoff/lane.toml, and their rows gate. The row offset_trimmed, still missed, stays on the open items with its figures.
      - Rows eye_height, rail_noise, prbs_errors_noisy and offset_trimmed at both slow corners.
-     - done: in the clean-clone CI run of the commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..." bench ``lane_noisy`` gave 0 errors in 280 bits, eyes of 568.3 and 573.7 mV and rails of 64.3 and 63.2 mVpp at slow and slow_cold (extracted pi), and bench ``offset`` gave a worst residual of 16.4 mV at slow (4 of 10 samples above 12 mV) and 9.6 mV at slow_cold (schematic). offset_trimmed stays open
+     - done: in the clean-clone CI run of the commit "The sampler bench takes a 2^-38 s largest step, ..." bench ``lane_noisy`` gave 0 errors in 280 bits, eyes of 568.3 and 573.7 mV and rails of 64.3 and 63.2 mVpp at slow and slow_cold (extracted pi), and bench ``offset`` gave a worst residual of 16.4 mV at slow (4 of 10 samples above 12 mV) and 9.6 mV at slow_cold (schematic). offset_trimmed stays open
    * - S4
      - No row holds the bias cell's start-up, so a cell that rests in its off state fails only through a device voltage.
      - major
@@ -258,13 +258,13 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - No lane or model deck stops and resumes, and ``make lane`` follows each transient from ngspice's own report in its log. KLU runs every transient that holds on it. The largest step and a leaner back end follow.
      - Every bench's ``cpu_s``, CI's time, and a full tt lane run against the run before each lever.
-     - partly: the ratios are in Design failures, section CPU levers. The clean-clone CI run of the commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..." took 353 CPU minutes and 3228 s on 8 cores, within the plan's 400 CPU minutes and 60 minutes, but the lane deck, the model steps, the sampler bench and the offset samples are still over their own budgets (lane_cost)
+     - partly: the ratios are in Design failures, section CPU levers. The clean-clone CI run of the commit "The sampler bench takes a 2^-38 s largest step, ..." took 327 CPU minutes and 2863 s on 8 cores, within the plan's 400 CPU minutes and 60 minutes, but the lane deck, the model steps and the offset samples are still over their own budgets (lane_cost)
    * - S11
      - Block decks, stress and the flow ran under ``nice``, and a starved stress bench timed out in a loaded clean-clone run.
      - major
      - No bench runs below the others, and every bench's time-out is at least three times its CPU time.
      - Every time-out against the CPU times of the clean-clone CI run named under S10, which ran its benches side by side on 8 cores with no bench below the others.
-     - done: the largest CPU time against its time-out is the lane bench at fast, 1785 CPU s against a time-out of 220 minutes (110 minutes with patience 2)
+     - done: the largest CPU time against its time-out is the lane bench at fast, 1630 CPU s against a time-out of 220 minutes (110 minutes with patience 2)
    * - S12
      - The unit tests never called the stress bench's assembly of its two figures, and no test checked that the sweeps' eye is taken at the trims the training found.
      - minor

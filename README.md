@@ -13,7 +13,7 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. Unless the Run column says otherwise, the runs are the clean-clone CI run (`bash .ci/run`) of the commit "The rotator bench steps its 64 codes in one transient on the bias cell, ...", and the datasheet (doc/datasheet.md) gives the full tables.
+Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. Unless the Run column says otherwise, the runs are the clean-clone CI run (`bash .ci/run`) of the commit "The sampler bench takes a 2^-38 s largest step, ...", and the datasheet (doc/datasheet.md) gives the full tables.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -42,7 +42,7 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, exc
 | blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds at every crossing | | `make crossed`, outside CI, schematic pi, before pi was drawn |
 | largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt, schematic pi) |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
-| CPU time of a whole CI run | 353 CPU minutes (332 in the lane's rows and the interpolator's, 21 in the faults), 3228 s on 8 cores | 400 CPU minutes and 60 minutes planned | CI |
+| CPU time of a whole CI run | 327 CPU minutes (305 in the lane's rows and the interpolator's, 22 in the faults), 2863 s on 8 cores | 400 CPU minutes and 60 minutes planned | CI |
 
 The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN at best, with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off. The drawn interpolator on its own, `signoff run signoff/pi.toml`, ends in SIGNOFF PASS.
 
@@ -57,7 +57,7 @@ make check
 
 Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, scikit-rf, pytest and cocotb) with pip. The project also needs, as installed on the machine: `signoff`, the sign-off command, whose last line is the verdict and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Icarus Verilog 13; KLayout's Python module in `$PYTHON_EXE`, which draws pi from the kit's PCells; and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt --out build/lane` and prints every 50 s how far each transient of the model steps and the lane deck has got in simulated time against its stop time. ngspice reports that time in its log as it runs, once the bench hands it a copy of signoff's start-up file without `norefvalue`, so the report costs nothing and every transient runs in one piece. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI are make targets, and Long sweeps (doc/sweeps.md) records what they found. `make ppm_sweep`, `make jtol_curve` and `make training_trace` run the model's frequency-offset sweep, jitter-tolerance curve and training trace at the corners in `SWEEP_CORNERS` (all four unless set), and `make sweeps_doc` writes doc/sweeps.md and its plots from `model/sweep_results`. The transistor lane's sweeps live in `benches/sweeps.toml`: `make scan CORNER=slow` (the lane at eight phase codes, tt unless CORNER is given), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 14 CPU minutes in the CI run), `make noisy` runs the lane under rail noise at both slow corners, and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner, each as the sign-off runs it. Every bench simulates what it measures in its own run folder, and nothing is kept between benches or runs.
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt --out build/lane` and prints every 50 s how far each transient of the model steps and the lane deck has got in simulated time against its stop time. ngspice reports that time in its log as it runs, once the bench hands it a copy of signoff's start-up file without `norefvalue`, so the report costs nothing and every transient runs in one piece. While designing we run one bench at one corner in the same way, for example `signoff sim signoff/lane.toml rotator --corner slow`. The link model reads the channel as a Touchstone file: `make touchstone` writes the fitted stripline to `build/channel/channel.s4p`, and `make channel_eye CHANNEL=FILE` gives the eye of another channel. Sweeps too long for CI are make targets, and Long sweeps (doc/sweeps.md) records what they found. `make ppm_sweep`, `make jtol_curve` and `make training_trace` run the model's frequency-offset sweep, jitter-tolerance curve and training trace at the corners in `SWEEP_CORNERS` (all four unless set), and `make sweeps_doc` writes doc/sweeps.md and its plots from `model/sweep_results`. The transistor lane's sweeps live in `benches/sweeps.toml`: `make scan CORNER=slow` (the lane at eight phase codes, tt unless CORNER is given), `make bringup` (the behavioural lane, then one leaf at a time on transistors) and `make heating` (the self-heating rise that `selft=0` leaves out). `make crossed` runs the block benches and the model at the five crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`). `make gds` draws pi into `build/gds/pi.gds`, and `make doc/pi_layout.png` redraws its picture. `make flow` takes the logic through the stock OpenROAD flow and times it (about 13 CPU minutes in the CI run), `make noisy` runs the lane under rail noise at both slow corners, and `make offset` runs the samplers' offset bench with ten mismatch samples at each slow corner, each as the sign-off runs it. Every bench simulates what it measures in its own run folder, and nothing is kept between benches or runs.
 
 ## Where things are
 
@@ -78,4 +78,4 @@ Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib
 
 ## Status
 
-This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.4% of the transistors on the sampling margin and within a code on the sampling instant. With VCC behind a package and an aggressor ringing the die's rail to about 64 mVpp, it decoded every bit at both slow corners with the eye unchanged. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. Every locked row runs in the sign-off, every bench simulates what it measures, and the whole run took 54 minutes and 353 CPU minutes on 8 cores, although the lane deck and the model steps still cost more than their own budgets. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, and the samplers' trimmed offset misses 12 mV at slow. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.4% of the transistors on the sampling margin and within a code on the sampling instant. With VCC behind a package and an aggressor ringing the die's rail to about 64 mVpp, it decoded every bit at both slow corners with the eye unchanged. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. Every locked row runs in the sign-off, every bench simulates what it measures, and the whole run took 48 minutes and 327 CPU minutes on 8 cores, although the lane deck and the model steps still cost more than their own budgets. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, and the samplers' trimmed offset misses 12 mV at slow. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

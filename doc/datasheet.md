@@ -107,9 +107,9 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one com
 | demux15 load register, setup and hold | 398, 380 ps | 375, 394 ps | 319, 453 ps | 411, 371 ps | shift outputs against each load clock, 300 ps needed |
 | D and E against CLK250, setup and hold | 1912, 2042 ps | 1903, 2036 ps | 1952, 1978 ps | 1924, 2045 ps | 1.5 ns needed |
 | energy | 22.1 pJ/bit | 22.5 pJ/bit | 15.1 pJ/bit | 21.6 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
-| CPU time, model steps and deck | 613 s, 747 s | 578 s, 680 s | 657 s, 801 s | 730 s, 1055 s | one ngspice thread, the lane bench's own model steps |
+| CPU time, model steps and deck | 523 s, 696 s | 499 s, 621 s | 580 s, 749 s | 642 s, 988 s | one ngspice thread, the lane bench's own model steps |
 
-These figures come from the clean-clone CI run of the commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..." (`bash .ci/run` with CI=true and an empty HOME, 3228 s on 8 cores), which we call the CI run below. Its lane bench simulates the extracted pi and every other cell from its schematic. The energy row of the specification holds at tt alone. DCK crosses 10 to 11 ps after the eye centre, but the samplers decide 6.9 to 8.5 ps before DCK crosses, so the instant the samplers see lies within 4 ps of the centre, and the model places it within a code of where the lane puts it. The lane deck carries 10 Gohm from every node to ground, without which its operating point failed at slow on the extracted pi (Design failures, CPU levers). At tt the logic trains code 9 on this run's model and code 8 on a model whose rotator sweep took a larger step, so the typical corner sits between two codes (Design failures, CPU levers).
+These figures come from the clean-clone CI run of the commit "The sampler bench takes a 2^-38 s largest step, ..." (`bash .ci/run` with CI=true and an empty HOME, 2863 s on 8 cores), which we call the CI run below. Its lane bench simulates the extracted pi and every other cell from its schematic. The energy row of the specification holds at tt alone. DCK crosses 10 to 11 ps after the eye centre, but the samplers decide 6.9 to 8.5 ps before DCK crosses, so the instant the samplers see lies within 4 ps of the centre, and the model places it within a code of where the lane puts it. The lane deck carries 10 Gohm from every node to ground, without which its operating point failed at slow on the extracted pi (Design failures, CPU levers). At tt the logic trains code 9 on this run's model and code 8 on a model whose rotator sweep took a larger step, so the typical corner sits between two codes (Design failures, CPU levers).
 
 ### Lane with rail noise
 
@@ -126,9 +126,9 @@ The bench runs in the lane's sign-off at both slow corners, and `make noisy` run
 | VCC at the die, peak to peak over the compared words | 64.3 mV | 63.2 mV | at least 50 mV |
 | model against transistors | 1.2% | 3.5% | |
 | demux15 load register, setup and hold | 373, 394 ps | 301, 450 ps | |
-| CPU time, model steps and deck | 579 s, 679 s | 654 s, 802 s | |
+| CPU time, model steps and deck | 506 s, 615 s | 578 s, 761 s | |
 
-The die's VCC rings at about 280 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (569 and 575 mV), as the CML loads carry the ripple to both outputs alike. The rail noise takes 18 ps of setup from the load register at slow_cold, which keeps 301 ps against the 300 ps that the quiet lane's row asks. A first run with a 4 mA aggressor gave 43.3 and 42.4 mVpp and the same eye and errors. In the CI run the noisy deck cost the same as the quiet one.
+The die's VCC rings at about 280 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (569 and 575 mV), as the CML loads carry the ripple to both outputs alike. The rail noise takes 18 ps of setup from the load register at slow_cold, which keeps 301 ps against the 300 ps that the quiet lane's row asks. A first run with a 4 mA aggressor gave 43.3 and 42.4 mVpp and the same eye and errors. In the CI run the noisy deck cost within 2% of the quiet one.
 
 ![eye at the sampler input with rail noise](eye_noisy.png)
 
@@ -278,13 +278,13 @@ Bench `sampler` runs pads, termination and both CTLE stages on the bias cell wit
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
 | decisions compared, wrong | 254, 0 | 254, 0 | 254, 0 | 254, 0 |
-| slowest clock to Q | 18.0 ps | 25.6 ps | 21.4 ps | 13.5 ps |
-| eye at the sampler pins | 50.8 mV | 45.1 mV | 50.1 mV | 56.0 mV |
-| smallest data sample on its bit's side | 20.2 mV | 18.3 mV | 18.9 mV | 21.5 mV |
-| ECK's clearance from the crossing it samples, least | 15.8 ps | 15.1 ps | 17.9 ps | 15.6 ps |
-| CPU time | 517 s | 509 s | 659 s | 566 s |
+| slowest clock to Q | 18.0 ps | 25.5 ps | 21.4 ps | 13.5 ps |
+| eye at the sampler pins | 50.9 mV | 45.1 mV | 50.1 mV | 56.1 mV |
+| smallest data sample on its bit's side | 20.1 mV | 18.1 mV | 18.7 mV | 20.9 mV |
+| ECK's clearance from the crossing it samples, least | 15.9 ps | 15.3 ps | 18.1 ps | 16.3 ps |
+| CPU time | 223 s | 230 s | 243 s | 245 s |
 
-The eye at the sampler pins is smaller than the source's 60 mV, because ctle2's output resistance with the samplers' load filters the source once more, so the samplers decide a smaller eye than the row asks. The same filtering delays the pin waveform by 13 to 15 ps, which places DCK that much early against the best instant at the pins and gives each edge decision a single right answer.
+The table comes from the CI run, with a largest step of 2^-38 s. The eye at the sampler pins is smaller than the source's 60 mV, because ctle2's output resistance with the samplers' load filters the source once more, so the samplers decide a smaller eye than the row asks. The same filtering delays the pin waveform by 13 to 15 ps, which places DCK that much early against the best instant at the pins and gives each edge decision a single right answer.
 
 ### Sampler offset after trim
 
@@ -297,7 +297,7 @@ Bench `offset` (`benches/offset.sp`, in the lane's sign-off, `make offset`) runs
 | worst residual at slow_cold | 8.1 mV | 6.9 mV | 5.1 mV | 9.6 mV | 6.4 mV | 5.9 mV | 5.9 mV | 4.6 mV | 8.4 mV | 6.6 mV |
 | trim codes D0, D1, E0, E1 at slow_cold | 17, 19, 19, 16 | 17, 19, 17, 19 | 11, 12, 10, 12 | 19, 17, 17, 15 | 11, 11, 13, 13 | 13, 14, 15, 11 | 11, 14, 18, 13 | 16, 17, 18, 14 | 18, 21, 17, 17 | 17, 18, 17, 14 |
 
-A sample took 109 to 155 CPU s, against the plan's 2 minutes. Sample 5 at slow_cold found no operating point and ran again with the bus 20 mV off through it, and in sample 3 at slow_cold one decision 0.5 mV from its edge had not resolved.
+A sample took 101 to 155 CPU s, against the plan's 2 minutes. Sample 5 at slow_cold found no operating point and ran again with the bus 20 mV off through it, and in sample 3 at slow_cold one decision 0.5 mV from its edge had not resolved.
 
 The row offset_trimmed (12 mV at most) is met at slow_cold, worst 9.6 mV, and missed at slow in 4 of 10 samples, worst 16.4 mV. Its largest cause is ctle1's CAL twin, whose own VBE mismatch the trim nulls in place of the main pair's, because the twin carries its own copy of RE. With the twin's emitters 110 times RE apart, each twin side passes its own tail to its load and only the main pair's mismatch stays untrimmed, and the row then held at slow_cold (worst 9.1 mV) and was missed at slow in 3 of 10 samples (worst 14.6 mV). That repair is not in the lane, because with it the model's pulse deck found no operating point at slow. What is left at slow is the band over which a sampler keeps its last decision, 0 to 9.5 mV in the CI run against 0.75 to 6 mV at slow_cold, which both widens the residual and leaves the trim walk's end anywhere within it. The runs and the causes are in the design failures.
 
@@ -422,7 +422,7 @@ The link model (`model/`) describes the lane by one pulse response at the sample
 | estimated BER at +200 and -200 ppm, the worse | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 |
 | sinusoidal jitter tolerated at 2 MHz, 1e-12 | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
 | the same with the far end at +100 ppm | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
-| CPU time of the bench, its own model steps and training | 645 s | 616 s | 687 s | 776 s |
+| CPU time of the bench, its own model steps and training | 605 s | 540 s | 609 s | 748 s |
 
 These figures come from the model bench in the CI run, with the extracted pi. The bench runs its own model decks, on KLU except the noise decks, and the lane and noisy-lane benches run theirs.
 
@@ -442,7 +442,7 @@ Bench `stress` (`signoff sim signoff/lane.toml stress --corner CORNER`, schemati
 |---|---|---|---|---|---|
 | largest npn13G2 VCE | 1.489 V | 1.451 V | 1.560 V | 1.562 V | 1.6 V |
 | largest voltage across an sg13_lv device | 1.483 V | 1.481 V | 1.522 V | 1.491 V | 1.32 V |
-| CPU time | 223 s | 194 s | 217 s | 259 s | |
+| CPU time | 211 s | 180 s | 205 s | 242 s | |
 
 The table comes from the CI run.
 
@@ -458,7 +458,7 @@ The logic behind the lane (`rtl/`, SystemVerilog, top `lane_logic`) captures D a
 | `logic_reset` (Icarus, every flop unknown at time zero) | output bits unknown after reset | 0 of 91 | 0, with at least 64 checked |
 | `logic_bench`, case `cdr_latency` | sampler to rotator pins | 4.0 and 3.5 words | 4 words |
 
-The figures come from benches `logic_bench` and `logic_reset` in the CI run (78 and 1 CPU s), logic simulation in Icarus with the lane stood in for by the link model's word source.
+The figures come from benches `logic_bench` and `logic_reset` in the CI run (76 and 1 CPU s), logic simulation in Icarus with the lane stood in for by the link model's word source.
 
 ### Stock flow
 
@@ -470,9 +470,9 @@ The figures come from benches `logic_bench` and `logic_reset` in the CI run (78 
 | setup and hold slack, fast library (1.32 V, -40 C) | 1.513 ns, 0.080 ns | 0 ns |
 | routing DRC violations, antenna violations | 0, 0 | 0, 0 |
 | standard cells (fill excluded), cell area, utilisation | 7,216, 120,814 um2, 45% | |
-| CPU time, wall time | 845 s, 641 s | |
+| CPU time, wall time | 809 s, 543 s | |
 
-REFCLK is constrained at 10 ns and CLK250 at 4 ns, with the word clock CLK250 divided by two. D and E arrive in a window of 1.5 to 2.5 ns after CLK250, the lane's 1.5 ns margin either side of mid-period, and the APB and lane control ports get 2 ns. The slowest setup path is in the CDR filter (the early-vote count into the edge thermometer), and the tightest hold is the register block's crossing into the word domain. One parasitic extraction serves both corners, so the figures carry no separate worst and best RC. The figures come from the CI run (845 CPU s and 641 s of wall time), which gave the same figures as earlier runs on loaded machines. In an earlier run on a loaded machine detailed routing took about 27 of 35 CPU minutes. With logic_bench and logic_reset the logic's three benches took 15 CPU minutes here, against the plan's 12.
+REFCLK is constrained at 10 ns and CLK250 at 4 ns, with the word clock CLK250 divided by two. D and E arrive in a window of 1.5 to 2.5 ns after CLK250, the lane's 1.5 ns margin either side of mid-period, and the APB and lane control ports get 2 ns. The slowest setup path is in the CDR filter (the early-vote count into the edge thermometer), and the tightest hold is the register block's crossing into the word domain. One parasitic extraction serves both corners, so the figures carry no separate worst and best RC. The figures come from the CI run (809 CPU s and 543 s of wall time), which gave the same figures as earlier runs on loaded machines. In an earlier run on a loaded machine detailed routing took about 27 of 35 CPU minutes. With logic_bench and logic_reset the logic's three benches took 15 CPU minutes in the CI run, against the plan's 12.
 
 ### Registers
 
@@ -493,7 +493,7 @@ The sequencer's states, read in STATUS bits 3:0, are 0 WAIT_VTERM (3.2 ms on REF
 
 ## Planted faults
 
-Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures come from the CI run, whose fault check took 400 s.
+Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures come from the CI run, whose fault check took 417 s.
 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
@@ -507,26 +507,26 @@ The specification asks that one circuit slip move a row of the model, and pi_pol
 
 ## CPU time
 
-Every bench prints its own CPU time as `cpu_s`, one ngspice thread a run, and the lane and noisy-lane benches print their model steps apart as `cpu_s_model`. The table comes from the CI run, in which `signoff run` took 2764 s for the lane's rows and 400 s for its planted faults, the interpolator's sign-off ran beside it, and the whole of `bash .ci/run` took 3228 s on 8 cores.
+Every bench prints its own CPU time as `cpu_s`, one ngspice thread a run, and the lane and noisy-lane benches print their model steps apart as `cpu_s_model`. The table comes from the CI run, in which `signoff run` took 2386 s for the lane's rows and 417 s for its planted faults, the interpolator's sign-off ran beside it, and the whole of `bash .ci/run` took 2863 s on 8 cores.
 
 | Bench | tt | slow | slow_cold | fast | Sum |
 |---|---|---|---|---|---|
-| lane, model steps and deck | 613 s, 747 s | 578 s, 680 s | 657 s, 801 s | 730 s, 1055 s | 5861 s |
-| lane_noisy, model steps and deck | | 579 s, 679 s | 654 s, 802 s | | 2714 s |
-| model | 645 s | 616 s | 687 s | 776 s | 2724 s |
-| offset, ten samples | | 1230 s | 1392 s | | 2622 s |
-| sampler | 280 s | 299 s | 306 s | 307 s | 1192 s |
-| stress | 223 s | 194 s | 217 s | 259 s | 893 s |
-| dividers | 203 s | 199 s | 158 s | 229 s | 789 s |
-| frontend | 174 s | 186 s | 168 s | 176 s | 704 s |
-| rotator | 89 s | 80 s | 81 s | 86 s | 336 s |
-| demux15 | 58 s | 57 s | 60 s | 55 s | 230 s |
-| levels, bias, term_powerup | 4 s | 4 s | 4 s | 4 s | 17 s |
-| logic_flow, logic_bench, logic_reset | 845 s, 78 s, 1 s | | | | 924 s |
-| rotator of the pi configuration | | 433 s | 494 s | | 927 s |
-| fault div5_feedback_tap, bench demux15 | 53 s | 52 s | 57 s | 60 s | 221 s |
-| fault pi_polarity_swap, bench model | | 460 s | 516 s | | 976 s |
-| fault cdr_vote_sign, bench logic_bench | 53 s | | | | 53 s |
-| whole run | | | | | 21184 s, 353 CPU minutes |
+| lane, model steps and deck | 523 s, 696 s | 499 s, 621 s | 580 s, 749 s | 642 s, 988 s | 5297 s |
+| lane_noisy, model steps and deck | | 506 s, 615 s | 578 s, 761 s | | 2460 s |
+| model | 605 s | 540 s | 609 s | 748 s | 2502 s |
+| offset, ten samples | | 1117 s | 1380 s | | 2497 s |
+| sampler | 223 s | 230 s | 243 s | 245 s | 941 s |
+| stress | 211 s | 180 s | 205 s | 242 s | 838 s |
+| dividers | 190 s | 199 s | 156 s | 224 s | 769 s |
+| frontend | 171 s | 185 s | 169 s | 179 s | 704 s |
+| rotator | 81 s | 78 s | 79 s | 85 s | 323 s |
+| demux15 | 58 s | 58 s | 58 s | 60 s | 234 s |
+| levels, bias, term_powerup | 4 s | 5 s | 4 s | 5 s | 18 s |
+| logic_flow, logic_bench, logic_reset | 809 s, 76 s, 1 s | | | | 886 s |
+| rotator of the pi configuration | | 374 s | 436 s | | 810 s |
+| fault div5_feedback_tap, bench demux15 | 63 s | 59 s | 58 s | 59 s | 239 s |
+| fault pi_polarity_swap, bench model | | 485 s | 544 s | | 1028 s |
+| fault cdr_vote_sign, bench logic_bench | 62 s | | | | 62 s |
+| whole run | | | | | 19608 s, 327 CPU minutes |
 
-The plan's budgets are 400 CPU minutes and 60 minutes for the whole run, which the CI run meets, and for each bench a corner: the lane deck 10 CPU minutes, the model steps 6, the noisy deck 14, a block bench 5, an offset sample 2 and the faults 40 in all. The lane deck (11 to 18 minutes), the model steps (10 to 13), the sampler bench at slow_cold and fast (5.1 minutes) and the offset samples (1.8 to 2.6 minutes) are still over theirs.
+The plan's budgets are 400 CPU minutes and 60 minutes for the whole run, which the CI run meets, and for each bench a corner: the lane deck 10 CPU minutes, the model steps 6, the noisy deck 14, a block bench 5, an offset sample 2 and the faults 40 in all. The lane deck (10.4 to 16.5 minutes), the model steps (8.3 to 10.7) and the offset samples at slow_cold and one at slow (2.1 to 2.6 minutes) are still over theirs.

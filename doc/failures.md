@@ -202,8 +202,8 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 | KLU | block benches dividers, sampler, frontend, rotator | 393, 545, 399, 529 s at tt | 0.79, 0.91, 0.98, none | no, see below |
 | KLU | offset bench, samples 1 to 3 at slow | 269 to 286 s a sample | 0.83 to 0.88 | no, see below |
 | the 64 codes in one transient instead of one transient a code, on the bias cell, largest step 2^-38 s instead of 2 ps | rotator bench, tt | 529 s (the row above), 84 s | 0.16 | yes, INL 1.14 against 1.09 deg and largest step 3.36 against 3.34 ps |
-| largest step 2^-38 s instead of 2 ps in the model's rotator sweep | model steps of bench lane, tt | 613 s (clean-clone CI run), 444 s | 0.72 | no, the logic trained code 8 instead of 9, so the sampling margin moved by 2.4% (265.5 against 259.2 mV), with 0 errors in both and the eye at 545.0 against 544.1 mV |
-| largest step 2^-38 s instead of 2^-39 s | sampler bench, all four corners | 280 to 307 s (clean-clone CI run), 197 to 214 s | 0.70 | yes, 0 wrong of 254 decisions at every corner, clock-to-Q within 0.1 ps, sampler input within 0.5 mV and the clock placement within 0.4 ps |
+| largest step 2^-38 s instead of 2 ps in the model's rotator sweep | model steps of bench lane, tt | 613 s (clean-clone CI run of commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..."), 444 s | 0.72 | no, the logic trained code 8 instead of 9, so the sampling margin moved by 2.4% (265.5 against 259.2 mV), with 0 errors in both and the eye at 545.0 against 544.1 mV |
+| largest step 2^-38 s instead of 2^-39 s | sampler bench, all four corners | 280 to 307 s (clean-clone CI run of commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..."), 197 to 214 s (223 to 245 s in the clean-clone CI run of the commit that took it) | 0.70 | yes, 0 wrong of 254 decisions at every corner, clock-to-Q within 0.1 ps, sampler input within 0.5 mV and the clock placement within 0.4 ps |
 | largest step 4, 3 and 7 ps instead of 5 ps | lane deck, tt, first 5 ns (first 3 ns for 7 ps), schematic pi | 172 s, 195 and 208 s (102 s, 180 s) | 1.13, 1.21 (1.76) | no, 5 ps is the cheapest step that runs |
 
 **KLU lost operating points that the sparse solver finds.** With the lane deck's 1 Tohm shunts, KLU found no operating point at slow (NaN in every node, after dynamic and true gmin stepping and source stepping), and a transient started from a sparse operating point failed the same way. With 10 Gohm from every node the operating point converges at every corner, with the quiet and the noisy supplies, so the lane deck now carries 10 Gohm. On KLU the stress bench's transient operating point failed at slow, the dividers bench's at fast, the sampler bench's first operating point at slow_cold and the rotator bench's at code 13 at tt, each with a singular matrix reported at a PSP noise node, so those decks stay on the sparse solver. The front-end bench converged on KLU, but two samplers' holding latches rested balanced instead of resolved, which moved its 5 GHz gain by 0.006 dB, so it stays on sparse too. In the offset bench one sample of three settled its four latches the other way at the operating point on KLU and trimmed to a residual 1.5 mV higher, so it stays on sparse.
