@@ -213,6 +213,17 @@ def inl_degrees(unwrapped, period=PERIOD):
     return 360 * (deviation.max() - deviation.min()) / 2 / period
 
 
+def code_phase(crossings, reference, period=PERIOD):
+    """(delay modulo the period, spread) of one code's crossings, as lags from the reference.
+
+    The delay is a circular mean, so that a delay near a whole period stays whole.
+    """
+    angle = 2 * np.pi * (np.asarray(crossings) - reference) / period
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    lags = np.angle(np.exp(1j * (angle - mean))) * period / (2 * np.pi)
+    return (mean % (2 * np.pi)) * period / (2 * np.pi), float(lags.max() - lags.min())
+
+
 def measure(time, dck, period=PERIOD, reference=CLOCK_START):
     """Phase of every code from the data clock's last rising zero crossings before the next code.
 
@@ -237,14 +248,11 @@ def measure(time, dck, period=PERIOD, reference=CLOCK_START):
             raise RotatorError(f"code {code}: {len(crossing)} rising crossings of the data clock in "
                                f"{WINDOW_PERIODS + 0.5:g} periods")
         crossing, slope = crossing[-WINDOW_PERIODS:], slope[-WINDOW_PERIODS:]
-        angle = 2 * np.pi * (crossing - reference) / period
-        mean = np.angle(np.mean(np.exp(1j * angle)))
-        lags = np.angle(np.exp(1j * (angle - mean))) * period / (2 * np.pi)
-        if lags.max() - lags.min() > SPREAD_LIMIT:
-            raise RotatorError(f"code {code} moved {1e12 * (lags.max() - lags.min()):.3g} ps within its "
-                               "window, so it had not settled")
-        delays.append((mean % (2 * np.pi)) * period / (2 * np.pi))
-        spreads.append(lags.max() - lags.min())
+        delay, spread = code_phase(crossing, reference, period)
+        if spread > SPREAD_LIMIT:
+            raise RotatorError(f"code {code} moved {1e12 * spread:.3g} ps within its window, so it had not settled")
+        delays.append(delay)
+        spreads.append(spread)
         slopes.append(slope.min())
 
     unwrapped = unwrap(np.array(delays), period)

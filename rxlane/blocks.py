@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from model.rotator import inl_degrees, steps, unwrap
+from model.rotator import SPREAD_LIMIT, WINDOW_PERIODS, code_phase, inl_degrees, steps, unwrap
 from rxlane.measure import MeasureError, capture_margins, crossings, mean_level, peak_to_peak, register_margins
 from rxlane.phase import CELLS, CODES, control_bits
 from rxlane.rawfile import RawError, read_raw
@@ -489,10 +489,6 @@ ROTATOR_SOURCES = ("vvcc", "vsip", "vsin", "vsqp", "vsqn")
 # a pin within this share of its high level from a rail holds its bit
 PIN_TOLERANCE = 0.02
 
-# Each code is measured over its last WINDOW_PERIODS rising crossings, found in a span half a
-# period longer, and a code whose crossings lie more than SPREAD_LIMIT apart had not settled.
-WINDOW_PERIODS = 2
-SPREAD_LIMIT = 1e-12
 
 
 def pin_word(bits):
@@ -553,11 +549,10 @@ def reference_phase(time, clock):
 
 
 def rotator_code(rises, falls, reference, start, end):
-    """(delay s, spread s, duty %) of one code from DCK's last rising crossings before its end.
+    """(delay s, spread s, duty %) of one code from DCK's last WINDOW_PERIODS rising crossings before its end.
 
-    The delay is the circular mean of the crossings' lags from the I source's rising midpoint,
-    so that a delay near a whole period stays whole. The duty cycle is that of the pulse that
-    begins at the first of those crossings.
+    The crossings are taken in a span half a period longer, their lags from the I source's rising
+    midpoint give the delay, and the duty cycle is that of the pulse that begins at the first of them.
     """
     span = (WINDOW_PERIODS + 0.5) * HALF_RATE_PERIOD
     if end - span < start:
@@ -566,14 +561,11 @@ def rotator_code(rises, falls, reference, start, end):
     if not WINDOW_PERIODS <= crossing.size <= WINDOW_PERIODS + 1:
         raise BlockError(f"DCK rises {crossing.size} times in the last {span * 1e12:.4g} ps of a code")
     crossing = crossing[-WINDOW_PERIODS:]
-    angle = 2 * np.pi * (crossing - reference) / HALF_RATE_PERIOD
-    mean = np.angle(np.mean(np.exp(1j * angle)))
-    lags = np.angle(np.exp(1j * (angle - mean))) * HALF_RATE_PERIOD / (2 * np.pi)
     fall = falls[(falls > crossing[0]) & (falls < crossing[1])]
     if fall.size != 1:
         raise BlockError(f"DCK falls {fall.size} times between two rising crossings")
-    delay = (mean % (2 * np.pi)) * HALF_RATE_PERIOD / (2 * np.pi)
-    return delay, float(lags.max() - lags.min()), 100 * float(fall[0] - crossing[0]) / HALF_RATE_PERIOD
+    delay, spread = code_phase(crossing, reference, HALF_RATE_PERIOD)
+    return delay, spread, 100 * float(fall[0] - crossing[0]) / HALF_RATE_PERIOD
 
 
 def rotator(plots):
