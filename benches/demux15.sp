@@ -10,11 +10,15 @@ VDDCK vdd_ck 0 pwl(0 0 100p 0 500p {vdd})
 VDDDATA vdd_data 0 pwl(0 0 100p 0 500p {vdd})
 VDDDIV vdd_div 0 pwl(0 0 100p 0 500p {vdd})
 VDDDMX vdd_dmx 0 pwl(0 0 100p 0 500p {vdd})
-VDDBIAS vdd_bias 0 {vdd}
 
-* tail bias, 100 uA into a unit NMOS
-IBN vdd_bias vbn 100u
-XMBN vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* bias cell, as in the lane, on supplies of its own
+VCCBIAS vcc_bias 0 {vcc}
+VDDBIAS vdd_bias 0 {vdd}
+XBIAS vbn vcc_bias vdd_bias 0 bias
+
+* The lane's other tail devices load VBN with their gates. Of the 773 unit tails' worth in the lane,
+* this bench holds 9: the two converters' 4 and the bias cell's 5.
+XMVBNLOAD 0 vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=764
 
 * CML clock at collector level, 250 ohm loads, rising mid-bit
 VCKP ck_source_p 0 pulse({vcc-0.25} {vcc} 1.37n 60p 60p 340p 800p)

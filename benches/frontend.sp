@@ -13,10 +13,15 @@ VDD vdd_bench 0 {vdd}
 VCCSAMPLERS vcc_samplers 0 {vcc}
 VDDSAMPLERS vdd_samplers 0 {vdd}
 
-* tail bias from a unit NMOS until the bias cell joins this bench
-VBIAS vddbias 0 {vdd}
-IBIAS vddbias vbn 100u
-XMBIAS vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* bias cell, as in the lane, on supplies of its own so that the currents below stay the front end's
+VCCBIAS vcc_bias 0 {vcc}
+VDDBIAS vdd_bias 0 {vdd}
+XBIAS vbn vcc_bias vdd_bias 0 bias
+
+* The lane's other tail devices load VBN with their gates. Of the 773 unit tails' worth in the lane,
+* this bench holds 267: both CTLE stages' 64, the two clock buffers' 80, the four samplers' 118
+* and the bias cell's 5.
+XMVBNLOAD 0 vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=506
 
 * far-end driver, 50 ohm per side, AC coupled into the pads
 * amp is the differential peak-to-peak voltage at the pads when they are matched

@@ -7,9 +7,13 @@ VCC vcc 0 {vcc}
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* tail bias until the bias cell joins this bench
-IBN vdd vbn 100u
-XMBN vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* bias cell, as in the lane, on a VCC source of its own
+VCCBIAS vcc_bias 0 {vcc}
+XBIAS vbn vcc_bias vdd vss bias
+
+* The lane's other tail devices load VBN with their gates. Of the 773 unit tails' worth in the lane,
+* this bench holds 165: two div2 of 60, the clock followers' 40 and the bias cell's 5.
+XMVBNLOAD vss vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=608
 
 * 5 GHz clock: collector-level pulses through 50 ohm into followers, as clk_buf drives them
 VCKP ckc_p vss PULSE({vcc} {vcc-0.25} 0 30p 30p 70p 200p)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Positive-edge flip-flop on an external clock pair, dynamic master and static slave. The master holds only while CK is high, the slave for a whole word.} -400 -760 0 0 0.4 0.4 {}
+T {Positive-edge flip-flop on an external clock pair, dynamic master and slave. The slave holds its bit for a whole 4 ns word, far inside its storage node's leakage time.} -400 -760 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -700 0 0 {name=p1 lab=D}
 C {ipin.sym} -400 -670 0 0 {name=p2 lab=CK}
 C {ipin.sym} -400 -640 0 0 {name=p3 lab=CKB}
@@ -112,53 +112,3 @@ C {lab_pin.sym} 800 -450 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 -420 0 0 {name=l30 sig_type=std_logic lab=S}
 C {lab_pin.sym} 800 -390 0 1 {name=l31 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 800 -420 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -240 0 0 {name=M9
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 -270 0 1 {name=l33 sig_type=std_logic lab=SF}
-C {lab_pin.sym} -20 -240 0 0 {name=l34 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 20 -210 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -240 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {slave keeper, smallest device} 45 -285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -240 0 0 {name=M10
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 280 -270 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 -240 0 0 {name=l38 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 280 -210 0 1 {name=l39 sig_type=std_logic lab=SF}
-C {lab_pin.sym} 280 -240 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -240 0 0 {name=M11
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 -270 0 1 {name=l41 sig_type=std_logic lab=SF}
-C {lab_pin.sym} 500 -240 0 0 {name=l42 sig_type=std_logic lab=CKB}
-C {lab_pin.sym} 540 -210 0 1 {name=l43 sig_type=std_logic lab=S}
-C {lab_pin.sym} 540 -240 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {keeper gate, closed while CK is low} 565 -285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -240 0 0 {name=M12
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 800 -270 0 1 {name=l45 sig_type=std_logic lab=S}
-C {lab_pin.sym} 760 -240 0 0 {name=l46 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 800 -210 0 1 {name=l47 sig_type=std_logic lab=SF}
-C {lab_pin.sym} 800 -240 0 1 {name=l48 sig_type=std_logic lab=VDD}

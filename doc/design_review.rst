@@ -114,7 +114,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Each block bench instantiates the bias cell with its lane load.
      - Block rows at every corner.
-     - not yet
+     - done: benches levels, dividers, demux15 and frontend run on the bias cell, on a VCC source of their own, with one unit NMOS whose multiplier makes up the lane's 773 unit tails' worth of gate load on VBN. Every row of the four benches was met at all four corners (``signoff sim`` of each bench, schematic), and the tightest, levels_sink_headroom at slow, fell from 0.521 to 0.389 V against 0.3 V
    * - L4
      - Follower drop resistors carry the PTAT bias current, so a div2 sink sits at the edge of saturation at slow and a clk_buf sink reaches 1.34 V at fast with VCC 2.625 V.
      - major
@@ -132,7 +132,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - The floorplan's wire table covers every net that leaves a block, and the deck is loaded from it.
      - Lane and block rows at the slow corners.
-     - not yet
+     - done: the lane deck carries 5 fF a side on CTP and CTN, 30 fF a side on the four sampler outputs, 20 fF a side on I2CK and Q2CK, and 26 ohm of Metal3 from the bias cell to each half of VBN, and the model's decks carry the same lines around the samplers. The lane decoded PRBS7 without error at all four corners (``signoff sim`` of bench lane, schematic, with the extracted pi), and the wires are in Floorplan sketch and wire loads
    * - L7
      - No block bench has a row, so a divider that drops bits still ends in SIGNOFF OPEN.
      - major
@@ -240,7 +240,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Bench ``bias`` ramps VCC and VDD in 1 us and in 100 us and holds the tail current after each ramp within 2% of the cell's own operating point, the start-up time within 1 us of the ramp's end, and the operating point's tail above 50 uA. The 10 ps largest step that the cell stops is not mended yet.
      - Rows bias_tail_after_1us_ramp, bias_tail_after_100us_ramp, bias_startup_1us_ramp, bias_startup_100us_ramp and bias_tail_operating_point at every corner.
-     - done for the rows: met at every corner (`signoff sim`, schematic, and the clean-clone CI run named under S10), and with the start-up device's collector open at slow_cold the tail ends at -100% and the start-up at the whole 5 us, on a scratch copy. The larger step stays open (bias_step): at 10 ps the tt lane deck stops in the cell's Q1, but the cell's nodes hold still to the stop and capacitors on its base and collector only bring the stop earlier, so the cell is not what trips the step (Design failures, CPU levers)
+     - done for the rows: met at every corner (`signoff sim`, schematic, and the clean-clone CI run named under S10), and with the start-up device's collector open at slow_cold the tail ends at -100% and the start-up at the whole 5 us, on a scratch copy. The larger step stays open (bias_step): at 10 ps the tt lane deck stops in the cell's Q1, and 1 pF on its base or a larger gmin do not carry it further, but with the cell replaced by an ideal source for that test alone the deck at 10 ps kept its step near 4 ps and took 15 Newton iterations a point, so the CML stages set the step and a mended cell would not make the lane cheaper (Design failures, CPU levers)
    * - S7
      - div5 dividing by three was caught only because its 2.4 ns period squeezed the CLK250 hold row, and no row checks the period.
      - medium

@@ -9,14 +9,16 @@ NAME = "model_lane"
 
 # Everything that loads ctle2, DCK and ECK in the lane: the bias cell, the front end, both
 # interpolators on one ck_inbuf pair, both clk_buf, the four samplers, the first divider and
-# the wire estimates on those nets. The stages behind the samplers and the divider stay out.
+# the wire estimates on those nets and on VBN. The stages behind the samplers and the divider stay out.
 KEPT = (
     "xbias",
     "xpadp", "xpadn", "xterm", "xctle1", "xctle2",
     "xckinbufi", "xckinbufq", "xpidata", "xpiedge", "xbufdata", "xbufedge",
     "xsampd0", "xsampd1", "xsampe0", "xsampe1",
     "xdivide2",
-    "cwiresp", "cwiresn", "cwiredckp", "cwiredckn", "cwireeckp", "cwireeckn",
+    "cwiresp", "cwiresn", "cwiredckp", "cwiredckn", "cwireeckp", "cwireeckn", "cwirectp", "cwirectn",
+    "cwires0p", "cwires0n", "cwires1p", "cwires1n", "cwiret0p", "cwiret0n", "cwiret1p", "cwiret1n",
+    "cwirei2p", "cwirei2n", "cwireq2p", "cwireq2n", "rwirevbnfront", "rwirevbnback",
 )
 
 # inner nets brought out to be probed

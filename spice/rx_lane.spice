@@ -11,23 +11,23 @@
 + E0 E1 E2 E3 E4 E5 E6 E7 E8 E9
 + CLK250 VCC VDD VSS
 
-* bias
+* bias, beside the samplers in the middle of the strip
 xbias VBN VCC VDD VSS bias
 
 * pads, termination and equaliser
 xpadp RXP VCC VSS rx_pad
 xpadn RXN VCC VSS rx_pad
 xterm RXP RXN VTERM VCC VSS rx_term
-xctle1 RXP RXN CTP CTN CTLE0 CAL VTERM VBN VCC VDD VSS ctle1
-xctle2 CTP CTN SP SN CTLE1 VBN VCC VDD VSS ctle2
+xctle1 RXP RXN CTP CTN CTLE0 CAL VTERM VBN_FRONT VCC VDD VSS ctle1
+xctle2 CTP CTN SP SN CTLE1 VBN_FRONT VCC VDD VSS ctle2
 
 * rotator
-xckinbufi CKIP CKIN IIP IIN VBN VCC VSS ck_inbuf
-xckinbufq CKQP CKQN IQP IQN VBN VCC VSS ck_inbuf
-xpidata IIP IIN IQP IQN PID_TH0 PID_TH1 PID_TH2 PID_TH3 PID_TH4 PID_TH5 PID_TH6 PID_TH7 PID_TH8 PID_TH9 PID_TH10 PID_TH11 PID_TH12 PID_TH13 PID_TH14 PID_POLI PID_POLQ DPIP DPIN VBN VCC VDD VSS pi
-xpiedge IIP IIN IQP IQN PIE_TH0 PIE_TH1 PIE_TH2 PIE_TH3 PIE_TH4 PIE_TH5 PIE_TH6 PIE_TH7 PIE_TH8 PIE_TH9 PIE_TH10 PIE_TH11 PIE_TH12 PIE_TH13 PIE_TH14 PIE_POLI PIE_POLQ EPIP EPIN VBN VCC VDD VSS pi
-xbufdata DPIP DPIN DCKP DCKN VBN VCC VSS clk_buf
-xbufedge EPIP EPIN ECKP ECKN VBN VCC VSS clk_buf
+xckinbufi CKIP CKIN IIP IIN VBN_FRONT VCC VSS ck_inbuf
+xckinbufq CKQP CKQN IQP IQN VBN_FRONT VCC VSS ck_inbuf
+xpidata IIP IIN IQP IQN PID_TH0 PID_TH1 PID_TH2 PID_TH3 PID_TH4 PID_TH5 PID_TH6 PID_TH7 PID_TH8 PID_TH9 PID_TH10 PID_TH11 PID_TH12 PID_TH13 PID_TH14 PID_POLI PID_POLQ DPIP DPIN VBN_FRONT VCC VDD VSS pi
+xpiedge IIP IIN IQP IQN PIE_TH0 PIE_TH1 PIE_TH2 PIE_TH3 PIE_TH4 PIE_TH5 PIE_TH6 PIE_TH7 PIE_TH8 PIE_TH9 PIE_TH10 PIE_TH11 PIE_TH12 PIE_TH13 PIE_TH14 PIE_POLI PIE_POLQ EPIP EPIN VBN_FRONT VCC VDD VSS pi
+xbufdata DPIP DPIN DCKP DCKN VBN_FRONT VCC VSS clk_buf
+xbufedge EPIP EPIN ECKP ECKN VBN_FRONT VCC VSS clk_buf
 
 * samplers, D1 and E1 on the inverted clocks
 xsampd0 SP SN DCKP DCKN S0P S0N TRIM_D0_4 TRIM_D0_3 TRIM_D0_2 TRIM_D0_1 TRIM_D0_0 VBN VCC VDD VSS sampler
@@ -36,35 +36,35 @@ xsampe0 SP SN ECKP ECKN T0P T0N TRIM_E0_4 TRIM_E0_3 TRIM_E0_2 TRIM_E0_1 TRIM_E0_
 xsampe1 SP SN ECKN ECKP T1P T1N TRIM_E1_4 TRIM_E1_3 TRIM_E1_2 TRIM_E1_1 TRIM_E1_0 VBN VCC VDD VSS sampler
 
 * dividers, I2 and Q2 at 2.5 GHz, C1 at 1.25 GHz
-xdivide2 DCKP DCKN I2P I2N Q2P Q2N I2CKP I2CKN Q2CKP Q2CKN VBN VCC VSS div2
+xdivide2 DCKP DCKN I2P I2N Q2P Q2N I2CKP I2CKN Q2CKP Q2CKN VBN_BACK VCC VSS div2
 * C1's followers drive twelve clock pairs, the unused quadrature copy only a bleed
-xdivide4 I2CKP I2CKN C1P C1N C1QP C1QN C1CKP C1CKN C1QCKP C1QCKN VBN VCC VSS div2 ni=10 nq=1
+xdivide4 I2CKP I2CKN C1P C1N C1QP C1QN C1CKP C1CKN C1QCKP C1QCKN VBN_BACK VCC VSS div2 ni=10 nq=1
 
 * C1S, C1 retimed on Q2
-xretime C1P C1N Q2CKP Q2CKN C1SP C1SN C1SCKP C1SCKN VBN VCC VSS retime
+xretime C1P C1N Q2CKP Q2CKN C1SP C1SN C1SCKP C1SCKN VBN_BACK VCC VSS retime
 
 * edge flops, E1 on C1S
-xedge T0P T0N T1P T1N C1CKP C1CKN C1SCKP C1SCKN F0P F0N F1P F1N VBN VCC VSS edge_flop
+xedge T0P T0N T1P T1N C1CKP C1CKN C1SCKP C1SCKN F0P F0N F1P F1N VBN_BACK VCC VSS edge_flop
 
 * data demultiplexers, D1 a quarter of the 2.5 GHz period later
-xdemuxd0 S0P S0N I2CKP I2CKN C1CKP C1CKN A0P A0N A1P A1N A2P A2N A3P A3N VBN VCC VSS demux14
-xdemuxd1 S1P S1N Q2CKP Q2CKN C1SCKP C1SCKN B0P B0N B1P B1N B2P B2N B3P B3N VBN VCC VSS demux14
+xdemuxd0 S0P S0N I2CKP I2CKN C1CKP C1CKN A0P A0N A1P A1N A2P A2N A3P A3N VBN_BACK VCC VSS demux14
+xdemuxd1 S1P S1N Q2CKP Q2CKN C1SCKP C1SCKN B0P B0N B1P B1N B2P B2N B3P B3N VBN_BACK VCC VSS demux14
 
 * CMOS clock, rising at the falling edge of C1 so the shift registers sample mid-bit
-xconvclock C1N C1P CK125 VBN VCC VDD VSS cml2cmos
+xconvclock C1N C1P CK125 VBN_BACK VCC VDD VSS cml2cmos
 xdivide5 CK125 CLK250 LOAD VDD VSS div5
 
 * data and edge converters
-xconva0 A0P A0N A0 VBN VCC VDD VSS cml2cmos
-xconva1 A1P A1N A1 VBN VCC VDD VSS cml2cmos
-xconva2 A2P A2N A2 VBN VCC VDD VSS cml2cmos
-xconva3 A3P A3N A3 VBN VCC VDD VSS cml2cmos
-xconvb0 B0P B0N B0 VBN VCC VDD VSS cml2cmos
-xconvb1 B1P B1N B1 VBN VCC VDD VSS cml2cmos
-xconvb2 B2P B2N B2 VBN VCC VDD VSS cml2cmos
-xconvb3 B3P B3N B3 VBN VCC VDD VSS cml2cmos
-xconvf0 F0P F0N F0 VBN VCC VDD VSS cml2cmos
-xconvf1 F1P F1N F1 VBN VCC VDD VSS cml2cmos
+xconva0 A0P A0N A0 VBN_BACK VCC VDD VSS cml2cmos
+xconva1 A1P A1N A1 VBN_BACK VCC VDD VSS cml2cmos
+xconva2 A2P A2N A2 VBN_BACK VCC VDD VSS cml2cmos
+xconva3 A3P A3N A3 VBN_BACK VCC VDD VSS cml2cmos
+xconvb0 B0P B0N B0 VBN_BACK VCC VDD VSS cml2cmos
+xconvb1 B1P B1N B1 VBN_BACK VCC VDD VSS cml2cmos
+xconvb2 B2P B2N B2 VBN_BACK VCC VDD VSS cml2cmos
+xconvb3 B3P B3N B3 VBN_BACK VCC VDD VSS cml2cmos
+xconvf0 F0P F0N F0 VBN_BACK VCC VDD VSS cml2cmos
+xconvf1 F1P F1N F1 VBN_BACK VCC VDD VSS cml2cmos
 
 * 1:5 demultiplexers, D and E in the order of the datasheet's table
 xdemuxa0 A0 CK125 LOAD D0 D1 D2 D3 D4 VDD VSS demux15
@@ -111,5 +111,23 @@ cwiref0p F0P VSS 30f
 cwiref0n F0N VSS 30f
 cwiref1p F1P VSS 30f
 cwiref1n F1N VSS 30f
+cwirectp CTP VSS 5f
+cwirectn CTN VSS 5f
+cwires0p S0P VSS 30f
+cwires0n S0N VSS 30f
+cwires1p S1P VSS 30f
+cwires1n S1N VSS 30f
+cwiret0p T0P VSS 30f
+cwiret0n T0N VSS 30f
+cwiret1p T1P VSS 30f
+cwiret1n T1N VSS 30f
+cwirei2p I2CKP VSS 20f
+cwirei2n I2CKN VSS 20f
+cwireq2p Q2CKP VSS 20f
+cwireq2n Q2CKN VSS 20f
+
+* VBN from the bias cell to each end of the strip, 300 um of 1 um Metal3 at 88 mohm/sq
+rwirevbnfront VBN VBN_FRONT 26
+rwirevbnback VBN VBN_BACK 26
 
 .ends rx_lane

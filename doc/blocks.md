@@ -13,7 +13,7 @@ This page fixes what the blocks of the lane agree on, so that each one can be de
 
 Every CML tail is an sg13_lv_nmos to VSS with its gate on VBN. A unit tail is `w=4u l=0.5u`, and it carries 100 uA at 27 C with its drain at 0.5 V (92 uA at 0.3 V, 112 uA at 1 V, because the short channel has a low output resistance). The current follows the bias cell's reference, which is proportional to absolute temperature, so the CML swing scales with VT. A tail of 1 mA is ten units (`m=10` or `ng` and `w` scaled together). No sg13_lv device may see more than 1.32 V across any two terminals, at VCC 2.625 V and VDD 1.26 V.
 
-Until the bias cell is in a bench, a block bench makes VBN itself: 100 uA from VDD into a diode-connected unit NMOS. The lane deck uses the bias cell only.
+Every bench that holds CML takes VBN from the bias cell, on a VCC source of its own, with one unit NMOS whose multiplier makes up the rest of the lane's 773 unit tails' worth of gate load.
 
 ## Signal levels
 
@@ -47,7 +47,7 @@ Port order is the order of the subcircuit line. P and N are the two sides of a d
 | div5 | CK CLK250 LOAD VDD VSS |
 | bias | VBN VCC VDD VSS |
 
-A latch is transparent while CKP is above CKN. The CMOS flops take their clock and its complement from the demux15 that holds them, and capture on the rising edge of CK. shift_dff is dynamic and holds a bit for at most half of an 800 ps period, and load_dff has a dynamic master and a static slave, because its output must hold for a whole 4 ns word. Composites are sampler, div2, demux12, demux14 and demux15, each in `spice/NAME.spice`, and the lane top `rx_lane` in `spice/rx_lane.spice`.
+A latch is transparent while CKP is above CKN. The CMOS flops take their clock and its complement from the demux15 that holds them, and capture on the rising edge of CK. Both are dynamic flops of eight devices. shift_dff holds a bit for at most half of an 800 ps period, and load_dff holds its output for a whole 4 ns word, far inside the leakage time of its storage node. The two are the same circuit, kept as two cells because load_dff's output drives the logic and its wire. Composites are sampler, div2, demux12, demux14 and demux15, each in `spice/NAME.spice`, and the lane top `rx_lane` in `spice/rx_lane.spice`.
 
 ## npn13G2 self-heating
 

@@ -187,7 +187,7 @@ The channel is our own model of 40 cm of FR-4 stripline, a scikit-rf RLGC line w
 
 ## Block benches
 
-Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER` or the CI run, as each says, on the schematic cells with every npn13G2 at `selft=0`, and on the extracted pi where a bench holds pi (rotator and sampler). Each bench also prints `npn_self_heating`, which was 0 in every run. The benches run on an ideal 100 uA bias, except benches `sampler` and `rotator`, which run on the bias cell. The plan's margins among these figures are the project's own rows in the sign-off configuration, and `rxlane/blocks.py` measures them from each run's waveforms.
+Every table below comes from `signoff sim signoff/lane.toml BENCH --corner CORNER` or the CI run, as each says, on the schematic cells with every npn13G2 at `selft=0`, and on the extracted pi where a bench holds pi (rotator and sampler). Each bench also prints `npn_self_heating`, which was 0 in every run. Every bench runs on the bias cell with the lane's load on VBN. The plan's margins among these figures are the project's own rows in the sign-off configuration, and `rxlane/blocks.py` measures them from each run's waveforms.
 
 Each block deck runs as a command through `rxlane/deck.py`, which writes the deck after the corner's header and the bench's own copy of its cells (with `selft=0` set on the extracted pi), runs ngspice, passes on the figures the deck prints and adds its CPU time. Every bench runs at the same priority. The CPU time of every bench at every corner is in section CPU time.
 

@@ -50,6 +50,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The back end held two thirds of the lane's CPU time.** With static flops of 20 devices, each with its own clock inverters, the ten demux15 held about 2,200 of the lane deck's 2,980 sg13_lv devices, and every one of them is evaluated at every time point. The shift register now uses shift_dff, a dynamic flop of 8 devices, on one clock pair for all five, because every bit moves on within one 800 ps period. The load register uses load_dff, with a dynamic master that holds only while the load clock is high and a static slave of 12 devices in all. A demux15 holds 118 devices instead of 220, and an 8 ns window of the lane deck at tt took 463 CPU s instead of 637.
 
+**The load register's keeper was more than its function needs.** load_dff's static slave kept its bit for the 4 ns word through a feedback inverter and a gate, four devices a flop and 200 in the lane. A dynamic node holds a bit far longer than a word, so the slave is now dynamic, and a demux15 holds 102 devices instead of 122. Every demux15 row was met at all four corners, the lane decoded without error at all four, and the stress bench's worst sg13_lv device moved by -0.5 to +1.1 mV (1.484, 1.481, 1.522 and 1.490 V at tt, slow, slow_cold and fast, worst still demux15's load clock gate). div5 keeps its static flops. They are 96 devices, 8% of the back end, and two earlier changes to div5 stopped it counting at slow_cold.
+
 **Dynamic shift flops left the demux15 bench without an operating point.** Between its closed gates a dynamic flop's storage node has no DC path, and at slow_cold and fast gmin and source stepping failed. The bench's CMOS supplies now rise in the first nanosecond, as they do in the lane.
 
 **A leaner data converter moved the shift flops' sampling point.** One amplifier and two inverters would have cut a data converter from 26 devices to 9. Its output came about 100 ps earlier than the balanced converter's, which also clocks the shift register, so at slow the demux15 bench's data changed only 50 to 80 ps before the capturing edge and the load register's setup fell from 390 to 336 ps. Clock and data keep the same converter, so their delays track. The bench's alignment of data and clock is its own and not the lane's, so the lane bench measures the shift flops' setup and hold at the converter outputs itself (`shift_setup_ps`, `shift_hold_ps`).
@@ -205,6 +207,15 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 | largest step 2^-38 s instead of 2 ps in the model's rotator sweep | model steps of bench lane, tt | 613 s (clean-clone CI run of commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..."), 444 s | 0.72 | no, the logic trained code 8 instead of 9, so the sampling margin moved by 2.4% (265.5 against 259.2 mV), with 0 errors in both and the eye at 545.0 against 544.1 mV |
 | largest step 2^-38 s instead of 2^-39 s | sampler bench, all four corners | 280 to 307 s (clean-clone CI run of commit "The rotator bench steps its 64 codes in one transient on the bias cell, ..."), 197 to 214 s (223 to 245 s in the clean-clone CI run of the commit that took it) | 0.70 | yes, 0 wrong of 254 decisions at every corner, clock-to-Q within 0.1 ps, sampler input within 0.5 mV and the clock placement within 0.4 ps |
 | largest step 4, 3 and 7 ps instead of 5 ps | lane deck, tt, first 5 ns (first 3 ns for 7 ps), schematic pi | 172 s, 195 and 208 s (102 s, 180 s) | 1.13, 1.21 (1.76) | no, 5 ps is the cheapest step that runs |
+| load_dff without its keeper, a dynamic slave of 8 devices instead of 12 | lane deck, 8 ns window at tt and at fast, scratch copy | 146.5 and 197.2 s, 134.0 and 185.5 s | 0.91, 0.94 | yes, every demux15 row met at all four corners (`signoff sim` of bench demux15) and the lane without error at all four |
+| trapezoidal integration instead of Gear | lane deck, 8 ns window at fast | 197.2 s, 168.0 s (12,422 and 10,300 Newton iterations) | 0.85 | yes, see below |
+| reltol 2e-3 instead of 1e-3 | lane deck, 8 ns window at fast | 197.2 s, 189.5 s | 0.96 | yes, with trapezoidal integration every figure of the tt lane run within 0.01% of the run at 1e-3 |
+| all three | lane deck, 8 ns window at fast | 197.2 s, 135.9 s | 0.69 | yes |
+| all three, whole bench lane | lane deck, tt, code 9 | 688.9 s (Gear at 1e-3 with the wire loads and the dynamic load_dff), 606.3 s | 0.88 | yes, 0 errors in both, eye 545.6 against 544.5 mV, sampling margin 264.8 against 262.1 mV (1.04%) |
+| abstol 1e-9 instead of 1e-10 | lane deck, 8 ns window at fast | 197.2 s, 207.8 s (12,905 iterations) | 1.05 | no, the iterations did not fall |
+| identical parallel devices merged into one instance with a multiplier | lane deck, 8 ns window, tt and fast | 131.1 and 135.9 s, 115.2 and 136.4 s | 0.88, 1.00 | no, the gain is within the machine's noise, and in a mismatch run one instance of m=4 would carry the spread of one device |
+
+**Trapezoidal integration moved the sampling margin by 1%, toward a finer step.** With trapezoidal integration the tt lane run placed DCK 1.1 ps later against the data (clock offset 10.34 against 9.20 ps) and gave a sampling margin of 264.8 against 262.1 mV, with the same errors and latency. In 8 ns windows of the tt lane deck we compared DCK's rising crossings from 2.5 to 5 ns with a run at a 1.25 ps largest step. Gear at 5 ps lay 0.75 ps late, trapezoidal at 5 ps 0.37 ps, and Gear at 1.25 ps within 0.06 ps. So the trapezoidal rule is the more accurate one at the lane's step, and we took it, although the margin moved by a little more than the 1% that we hold a step change to.
 
 **KLU lost operating points that the sparse solver finds.** With the lane deck's 1 Tohm shunts, KLU found no operating point at slow (NaN in every node, after dynamic and true gmin stepping and source stepping), and a transient started from a sparse operating point failed the same way. With 10 Gohm from every node the operating point converges at every corner, with the quiet and the noisy supplies, so the lane deck now carries 10 Gohm. On KLU the stress bench's transient operating point failed at slow, the dividers bench's at fast, the sampler bench's first operating point at slow_cold and the rotator bench's at code 13 at tt, each with a singular matrix reported at a PSP noise node, so those decks stay on the sparse solver. The front-end bench converged on KLU, but two samplers' holding latches rested balanced instead of resolved, which moved its 5 GHz gain by 0.006 dB, so it stays on sparse too. In the offset bench one sample of three settled its four latches the other way at the operating point on KLU and trimmed to a residual 1.5 mV higher, so it stays on sparse.
 
@@ -213,6 +224,8 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 **make lane's progress now costs nothing.** ngspice reports the simulated time in its log once the bench hands it a copy of signoff's start-up file without `norefvalue`, so the transients run in one piece and the watcher reads the last reported time.
 
 **The lane deck does not run at a 10 ps largest step, and the bias cell is not why.** With a 10 ps largest step the tt lane deck stops on "timestep too small" at 2.33 ns, and ngspice names the bias cell's Q1, also with ITL4 at 40. A 150 fF MIM on Q1's base moved the stop to 1.33 ns, with another on Q2's collector it came at 1.02 ns and named Q2. In that last run the cell's nodes, saved to the stop, held within 0.2 mV of their operating point, so the cell is only the first device whose convergence test fails when Newton fails elsewhere, not what moves. Up to the stop, the 10 ps run had spent more CPU per simulated nanosecond than the 5 ps run, with many rejected steps, and 7 ps ran through but cost 1.76 times as much. We kept the cell as it was and the deck at 5 ps.
+
+**Without the bias cell a 10 ps step runs, but it is no cheaper.** We took 8 ns windows of the tt lane deck on a scratch copy with ngspice's own accounting (`rusage all`). With trapezoidal integration and a 10 ps largest step the deck stopped at 0.93 ns (0.66 ns at fast), again naming Q1. Left without the CMOS back end it stopped at 3.7 ns, and 1 pF of MIM on Q1's base (4.7 ns) or gmin at 1e-10 (3.9 ns) carried it no further. With the bias cell replaced by an ideal 100 uA into a unit NMOS, a stand-in for this test alone, the same deck without the back end ran the whole 8 ns, but in 2,019 time points and 30,299 Newton iterations, where the whole lane at a 5 ps step takes 1,819 points and 8,703 iterations. The step control held the step near 4 ps on its own, so the CML stages set the step, and a cell that ran at 10 ps would still leave the lane at about 5 ps. The deck keeps its 5 ps largest step, and the bias_step row stays open with this finding.
 
 **A niced bench starved.** In a clean-clone run on a loaded host the stress bench at tt, run under `nice`, had not finished after its 40 minutes, about five times its CPU time. No bench runs under `nice` any more, and every time-out is at least three times the bench's CPU time.
 
