@@ -235,18 +235,42 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - Benches ``lane_noisy`` and ``offset`` are in signoff/lane.toml, and their rows gate. The row offset_trimmed, still missed, stays on the open items with its figures.
      - Rows eye_height, rail_noise, prbs_errors_noisy and offset_trimmed at both slow corners.
      - done: in the clean-clone CI run of the commit "The sampler bench takes a 2^-38 s largest step, ..." bench ``lane_noisy`` gave 0 errors in 280 bits, eyes of 568.3 and 573.7 mV and rails of 64.3 and 63.2 mVpp at slow and slow_cold (extracted pi), and bench ``offset`` gave a worst residual of 16.4 mV at slow (4 of 10 samples above 12 mV) and 9.6 mV at slow_cold (schematic). offset_trimmed stays open
+   * - S3
+     - The noisy lane's package is 1 nH a rail with an ideal 100 pF at the die, which the lane does not hold, and the lane at slow lost its operating point with 0.1 ohm a rail.
+     - major
+     - Package RLC per rail, on-die MIM in the lane top with its area in the floorplan, and a row for the lane's operating point and first word at slow with the die's VCC at 2.30 V.
+     - That row, and the noisy rows.
+     - not yet (package_rlc)
    * - S4
      - No row holds the bias cell's start-up, so a cell that rests in its off state fails only through a device voltage.
      - major
      - Bench ``bias`` ramps VCC and VDD in 1 us and in 100 us and holds the tail current after each ramp within 2% of the cell's own operating point, the start-up time within 1 us of the ramp's end, and the operating point's tail above 50 uA. The 10 ps largest step that the cell stops is not mended yet.
      - Rows bias_tail_after_1us_ramp, bias_tail_after_100us_ramp, bias_startup_1us_ramp, bias_startup_100us_ramp and bias_tail_operating_point at every corner.
      - done for the rows: met at every corner (`signoff sim`, schematic, and the clean-clone CI run named under S10), and with the start-up device's collector open at slow_cold the tail ends at -100% and the start-up at the whole 5 us, on a scratch copy. The larger step stays open (bias_step): at 10 ps the tt lane deck stops in the cell's Q1, and 1 pF on its base or a larger gmin do not carry it further, but with the cell replaced by an ideal source for that test alone the deck at 10 ps kept its step near 4 ps and took 15 Newton iterations a point, so the CML stages set the step and a mended cell would not make the lane cheaper (Design failures, CPU levers)
+   * - S5
+     - The offset bench loads each sampler with 30 fF of wire and clocks it from ideal sines, so its residual at slow may be optimistic.
+     - major
+     - Load and clock the samplers as bench sampler does, and rerun the ten samples at each slow corner before the third attempt on offset_trimmed.
+     - offset_trimmed at both slow corners.
+     - not yet: a version with ck_inbuf, both pi, both dividers and the samplers' own loads lost an operating point in sample 6 at both slow corners and cost over 4.8 CPU minutes a sample (Design failures, Sampler offset bench), so the committed bench is the lighter one (offset_bench)
+   * - S6
+     - The model held every sampler offset at zero and took an assumed 1.3 mV trim step, so no slip near the samplers could reach a model row.
+     - major
+     - The model bench takes the trim step and its sign from its own DC run of the data samplers at the corner, and takes the eye with at least the specification's 12 mV residual offset. The planted trim DAC slip is aimed at the trained row.
+     - Row trained at every corner, and fault trim_dac_outputs_swapped.
+     - done: ``signoff sim`` of bench model at tt gave a trim step of 1.42 mV a code and a 12 mV offset in the eye (margin 218.5 mV, trained), and on a copy with the slip planted a step of -1.42 mV, every trim walked to 31 and trained 0. The DC run alone gave 1.83, 1.03 and 1.07 mV a code at slow, slow_cold and fast, on a scratch copy
    * - S7
      - div5 dividing by three was caught only because its 2.4 ns period squeezed the CLK250 hold row, and no row checks the period.
      - medium
      - Bench ``demux15`` takes the CLK250 and LOAD periods that lie farthest from five 800 ps cycles over every word of its run, and rows demux15_clk250_period and demux15_load_period hold them within 20 ps. The planted fault div5_feedback_tap is aimed at demux15_clk250_period.
      - Rows demux15_clk250_period and demux15_load_period at every corner, and the fault check.
      - done: 3999.9 and 4000.1 ps at tt (``signoff sim`` of bench demux15, schematic), and the unit tests take a divide-by-three period and the farthest period in either order
+   * - S8
+     - Tables of the README and datasheet came from runs of older netlists, and several were histories of earlier runs.
+     - medium
+     - Every table of the datasheet comes from one named clean-clone CI run of the design as it stands, and history moves to Design failures.
+     - Reading.
+     - partly: the lane, block, stress and CPU tables name the clean-clone CI run they come from, but the bring-up steps, the corner crossings and the long sweeps still come from earlier runs (datasheet_one_run)
    * - S9
      - A clean clone failed its channel test on an AVX2 host, because the regenerated vector fit was compared byte for byte.
      - blocker
@@ -269,5 +293,5 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - The unit tests never called the stress bench's assembly of its two figures, and no test checked that the sweeps' eye is taken at the trims the training found.
      - minor
      - The stress bench builds its two figures in ``stress_figures``, and the sweeps take their eye at the trained trims.
-     - ``tests/test_stress.py`` builds both figures from a record in which the largest VCE and the largest lv voltage differ, each way round and with the devices in either order. ``tests/test_sweeps.py`` takes a sweep eye on a set with offsets of 2, -6, 20 and -20 mV, where the trained trims move the data sampler's offset from -6.65 to -1.45 mV.
+     - ``tests/test_stress.py`` builds both figures from a record in which the largest VCE and the largest lv voltage differ, each way round and with the devices in either order. ``tests/test_sweeps.py`` takes a sweep eye on a set with offsets of 2, -6, 20 and -20 mV, where the trained trims move the data sampler's offset from -40.65 to -19.85 mV, both beyond the 12 mV that the eye takes at least.
      - done: both pass in the unit tests

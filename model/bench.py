@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import aperture, extract, noise, rotator, training
+from model import aperture, extract, noise, rotator, training, trim
 from model import params as parameters
-from model.eye import statistical_eye, worse_data_offset
+from model.eye import applied_offset, statistical_eye, worse_data_offset
 from rxlane import netlist
 from rxlane.rawfile import RawError, read_raw
 from rxlane.stimulus import CLOCK_PERIOD, CLOCK_START, T_FIRST
@@ -46,6 +46,7 @@ def simulate(folder, corner, vcc, vdd):
                        folder, "rotator_noise")
         extract.finish(extract.start(folder, "noise", noise.deck(header, cells, folder / "noise.raw", vcc, vdd)),
                        folder, "noise")
+        extract.finish(extract.start(folder, "trim", trim.deck(header, cells, folder, vcc, vdd)), folder, "trim")
     except SystemExit:
         sweep.kill()
         raise
@@ -57,7 +58,7 @@ def self_heating(folder):
     """npn13G2 instances without selft=0 in every file that the model's decks read."""
     files = []
     try:
-        for deck in (*extract.PULSE_RUNS, "rotator", "rotator_noise", "noise"):
+        for deck in (*extract.PULSE_RUNS, "rotator", "rotator_noise", "noise", "trim"):
             files += [path for path in netlist.deck_files(folder / f"{deck}.sp") if path not in files]
         heated, total = netlist.self_heating_count(files)
     except netlist.NetlistError as error:
@@ -81,13 +82,14 @@ class BackwardRotator(SystemExit):
 
 
 def measure(folder):
-    """Pulse and its delay, rotator sweep, aperture, rotator jitter and sampler noise from the runs' raw files.
+    """Pulse and its delay, rotator sweep, aperture, rotator jitter, sampler noise and trim step from the runs.
 
     When a code steps DCK backwards and a later figure then can't be taken, BackwardRotator
     carries the sweep out, so that the rotator's own figures are still reported.
     """
     volts, delay = extract.pulse_from_raw([folder / f"{name}.raw" for name in extract.PULSE_RUNS])
-    failures = (OSError, RawError, KeyError, rotator.RotatorError, aperture.ApertureError, noise.NoiseError)
+    failures = (OSError, RawError, KeyError, rotator.RotatorError, aperture.ApertureError, noise.NoiseError,
+                trim.TrimError)
     try:
         plot = read_raw(folder / "rotator.raw")
         time, clock = plot["time"], plot["v(dckp)"] - plot["v(dckn)"]
@@ -104,13 +106,14 @@ def measure(folder):
         frequency, density = noise.read_spectrum(folder / "rotator_noise.raw")
         jitter = rotator.jitter_ps_rms(frequency, density, sweep.slope_v_per_ps)
         noise_mv = noise.sampler_noise_mv(folder / "noise.raw")
+        trimming = trim.measure(folder)
     except failures as error:
         if sweep.step_min_ps < 0:
             raise BackwardRotator(sweep, str(error)) from None
         raise SystemExit(f"model bench measurement failed: {error}") from None
     placement = {"peak_delay_ps": delay * 1e12, "aperture_ps": delay_s * 1e12,
                  "aperture_range_ps": width_s * 1e12, "aperture_unexplained": unexplained}
-    return volts, placement, sweep, jitter, noise_mv
+    return volts, placement, sweep, jitter, noise_mv, trimming
 
 
 def code0_from_peak_ps(placement, sweep):
@@ -126,7 +129,7 @@ def code0_from_peak_ps(placement, sweep):
     return float((instant + UNIT_INTERVAL_PS / 2) % UNIT_INTERVAL_PS - UNIT_INTERVAL_PS / 2)
 
 
-def parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, vcc, vdd):
+def parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, trimming, vcc, vdd):
     band = f"{noise.BAND[0] / 1e6:g} MHz to {noise.BAND[1] / 1e9:g} GHz"
     rj = float(np.hypot(CLOCK_SOURCE_RJ_PS, jitter))
     wiring = ("the lane deck's own lines for the bias cell, rx_pad, rx_term, ctle1, ctle2, both ck_inbuf, "
@@ -155,6 +158,10 @@ def parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, vc
                               f"the sweep's code 0 crossing {sweep.delays_ps[0]:.1f} ps after the clock source's "
                               f"and the data samplers' aperture delay of {placement['aperture_ps']:.2f} ps, "
                               "placed as the lane deck times its bits and clocks",
+        "trim_step_mv": f"from a .dc run at {corner} of the same lines with the clock held, the trims of D0 and D1 "
+                        f"at codes {trim.CODES[0]} and {trim.CODES[1]}: {trimming[1].upper()}'s tracking master "
+                        f"flips at {trimming[2][trim.CODES[0]]:.2f} and {trimming[2][trim.CODES[1]]:.2f} mV at the "
+                        "sampler input, and the step is their difference over the codes between",
         "aperture_ps": f"the data samplers' decisions in the rotator sweep against the sign of their input, a "
                        f"{rotator.TONE_HZ / 1e9:g} GHz tone on the line, best matched "
                        f"{placement['aperture_ps']:.2f} ps after DCK's crossing, within "
@@ -165,6 +172,7 @@ def parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, vc
         corner=corner,
         pulse_volts=volts,
         offsets_mv={name: 0.0 for name in parameters.SAMPLERS},
+        trim_step_mv=round(trimming[0], 4),
         noise_mv_rms=round(noise_mv, 4),
         rj_ps_rms=round(rj, 4),
         phase_table_ps=[round(value, 4) for value in sweep.table_ps],
@@ -198,11 +206,11 @@ def build(folder, corner, command, vcc, vdd):
     heated, total = self_heating(folder)
     heating = {"npn_instances": total, "npn_self_heating": heated}
     try:
-        volts, placement, sweep, jitter, noise_mv = measure(folder)
+        volts, placement, sweep, jitter, noise_mv, trimming = measure(folder)
     except BackwardRotator as error:
         error.heating = heating
         raise
-    result = parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, vcc, vdd)
+    result = parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, trimming, vcc, vdd)
     parameters.save(result, folder / "params.json")
     return Built(folder, result, sweep, jitter, placement, heating)
 
@@ -257,7 +265,7 @@ def main(argv=None):
     if arguments.write_corner:
         shutil.copyfile(folder / "params.json", ROOT / "model" / "corners" / f"{corner}.json")
 
-    offset = worse_data_offset(result.offsets_mv, result.trim_step_mv)
+    offset = applied_offset(worse_data_offset(result.offsets_mv, result.trim_step_mv))
     eye = statistical_eye(result.pulse_volts, result.noise_mv_rms, offset, result.rj_ps_rms)
     trained, tables, _ = train(folder, result)
 
@@ -266,6 +274,8 @@ def main(argv=None):
         "pi_rj_ps_rms": built.jitter_ps_rms,
         "rj_ps_rms": result.rj_ps_rms,
         "noise_mv_rms": result.noise_mv_rms,
+        "trim_step_mv": result.trim_step_mv,
+        "offset_applied_mv": offset,
         "pulse_peak_mv": 1e3 * float(np.max(result.pulse_volts)),
         "code0_from_peak_ps": result.code0_from_peak_ps,
         "pulse_delay_ps": built.placement["peak_delay_ps"],

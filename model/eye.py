@@ -19,6 +19,9 @@ MAX_BINS = 2**16
 SPAN_SIGMAS = 10
 FLOOR = 1e-300
 
+# largest residual sampler offset after trim that the specification allows
+STATED_RESIDUAL_MV = 12.0
+
 
 @dataclass
 class Eye:
@@ -296,6 +299,18 @@ def trimmed_offset(offset_mv, trim_step_mv):
     return offset_mv - (code - 15.5) * trim_step_mv
 
 
+def applied_offset(residual_mv):
+    """Offset the eye is taken with: the trimmed residual, but never less than the specification's 12 mV.
+
+    The model has no mismatch run of its own, so it takes the largest residual that the
+    specification allows in the residual's own sign. Each rail of the eye mirrors the other,
+    so either sign closes it by as much.
+    """
+    if abs(residual_mv) >= STATED_RESIDUAL_MV:
+        return float(residual_mv)
+    return STATED_RESIDUAL_MV if residual_mv >= 0 else -STATED_RESIDUAL_MV
+
+
 def worse_data_offset(offsets_mv, trim_step_mv):
     """Offset of the data sampler, d0 or d1, left with the larger magnitude once trimmed to its nearest code."""
     residuals = [trimmed_offset(offsets_mv[name], trim_step_mv) for name in ("d0", "d1")]
@@ -344,7 +359,7 @@ def main(argv=None):
         raise SystemExit(str(error)) from None
 
     eye = statistical_eye(corner.pulse_volts, corner.noise_mv_rms,
-                          worse_data_offset(corner.offsets_mv, corner.trim_step_mv), corner.rj_ps_rms,
+                          applied_offset(worse_data_offset(corner.offsets_mv, corner.trim_step_mv)), corner.rj_ps_rms,
                           arguments.dither_ps, arguments.sj_ps)
     for name, value in eye.figures().items():
         print(f"{name} = {value:.6g}")

@@ -22,7 +22,7 @@ CODE0_FROM_PEAK_PS = 0.0
 ASSUMPTIONS = {
     "offsets_mv": "zero, because no mismatch run of the samplers exists yet",
     "trim_step_mv": "about 1.3 mV a code at 27 C, the trim DAC's figure in the datasheet's port table, "
-                    "not yet from a trim sweep",
+                    "where no trim run gives it",
     "noise_mv_rms": "assumed 1 mV rms at the sampler input until a .noise run of the CTLE gives it",
     "rj_ps_rms": "assumed 0.5 ps rms until the rotator sweep and the clock source give it",
     "phase_table_ps": "ideal, 3.125 ps a code, until the rotator sweep gives it",
@@ -117,9 +117,11 @@ def validate(data):
         raise ParamsError(f"offsets_mv must give exactly {', '.join(SAMPLERS)}")
     for name, value in offsets.items():
         _number(value, f"offsets_mv[{name}]")
-    _number(data["trim_step_mv"], "trim_step_mv", 0)
+    # A negative step is a trim DAC whose codes move the offset the other way, which the
+    # logic's trim loop then walks to a rail.
+    _number(data["trim_step_mv"], "trim_step_mv")
     if data["trim_step_mv"] == 0:
-        raise ParamsError("trim_step_mv must be above zero")
+        raise ParamsError("trim_step_mv must not be zero")
     _number(data["noise_mv_rms"], "noise_mv_rms", 0)
     _number(data["rj_ps_rms"], "rj_ps_rms", 0)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import params as parameters
-from model.eye import TARGET_BER, UNIT_INTERVAL_PS, statistical_eye
+from model.eye import TARGET_BER, UNIT_INTERVAL_PS, applied_offset, statistical_eye
 
 MODULE = "test_training"
 CASES = ("train", "track_plus_200_ppm", "track_minus_200_ppm", "jitter_2mhz", "jitter_2mhz_plus_100_ppm")
@@ -81,11 +81,12 @@ def codes(train):
 def eye_for(params, trims):
     """Statistical eye at the data sampler left with the larger offset once trimmed, no jitter but RJ.
 
-    The CDR's dither and the sinusoidal jitter are in the recorded sampling instants, so the
+    The offset is at least the specification's 12 mV residual (applied_offset). The CDR's dither and the sinusoidal jitter are in the recorded sampling instants, so the
     eye carries only the random jitter and noise of the set.
     """
     residuals = [params.offsets_mv[name] - (trims[name] - 15.5) * params.trim_step_mv for name in ("d0", "d1")]
-    return statistical_eye(params.pulse_volts, params.noise_mv_rms, max(residuals, key=abs), params.rj_ps_rms)
+    return statistical_eye(params.pulse_volts, params.noise_mv_rms, applied_offset(max(residuals, key=abs)),
+                           params.rj_ps_rms)
 
 
 def log10_ber(eye, instants):

@@ -27,6 +27,10 @@ def sweep():
                  step_min_ps=2.625, spread_ps=0.1, slope_v_per_ps=0.02)
 
 
+# a trim step of 1.42 mV a code, read on D1's master
+TRIMMING = (1.42, "d1", {0: -22.0, 31: 22.02})
+
+
 def placement(peak_delay_ps=2700.0, aperture_ps=0.0):
     return {"peak_delay_ps": peak_delay_ps, "aperture_ps": aperture_ps, "aperture_range_ps": 0.4,
             "aperture_unexplained": 0}
@@ -34,8 +38,10 @@ def placement(peak_delay_ps=2700.0, aperture_ps=0.0):
 
 def test_parameter_set_takes_the_runs_and_adds_the_jitters_in_quadrature(tmp_path):
     result = bench.parameter_set("slow", "python3 -m model.bench --corner slow --out FOLDER", pulse(), placement(),
-                                 sweep(), 0.4, 1.234, 2.375, 1.14)
+                                 sweep(), 0.4, 1.234, TRIMMING, 2.375, 1.14)
     assert result.rj_ps_rms == pytest.approx(0.5, abs=1e-4)
+    assert result.trim_step_mv == pytest.approx(1.42)
+    assert "D1's tracking master flips at -22.00 and 22.02 mV" in result.notes["trim_step_mv"]
     assert result.noise_mv_rms == pytest.approx(1.234)
     assert result.phase_table_ps[0] == 0
     assert result.phase_table_ps[10] == pytest.approx(10 * 3.125 + 0.5)
@@ -69,7 +75,7 @@ def test_aperture_delay_moves_the_sample_after_the_clock():
 
 def test_model_places_dck_for_a_code_without_the_aperture():
     result = bench.parameter_set("tt", "python3 -m model.bench --corner tt --out FOLDER", pulse(),
-                                 placement(aperture_ps=3.0), sweep(), 0.4, 1.234, 2.5, 1.2)
+                                 placement(aperture_ps=3.0), sweep(), 0.4, 1.234, TRIMMING, 2.5, 1.2)
     built = bench.Built(Path("unused"), result, sweep(), 0.4, placement(aperture_ps=3.0), {})
     assert result.code0_from_peak_ps == pytest.approx(-5.0)
     assert built.dck_instant_ps(0) == pytest.approx(-8.0)
@@ -85,13 +91,14 @@ def test_self_heating_counts_each_file_once_over_the_decks(tmp_path):
     (tmp_path / "rotator.sp").write_text(f"* rotator\n.include {cells}\n.include {composite}\n.end\n")
     (tmp_path / "rotator_noise.sp").write_text(f"* rotator noise\n.include {cells}\n.include {composite}\n.end\n")
     (tmp_path / "noise.sp").write_text(f"* noise\n.include {cells}\n.end\n")
+    (tmp_path / "trim.sp").write_text(f"* trim\n.include {cells}\n.end\n")
     assert bench.self_heating(tmp_path) == (2, 5)
 
 
 def test_self_heating_fails_without_a_deck_or_a_device(tmp_path):
     with pytest.raises(SystemExit):
         bench.self_heating(tmp_path)
-    for name in ("pulse", "pulse_flipped", "rotator", "rotator_noise", "noise"):
+    for name in ("pulse", "pulse_flipped", "rotator", "rotator_noise", "noise", "trim"):
         (tmp_path / f"{name}.sp").write_text("* no devices\n.end\n")
     with pytest.raises(SystemExit, match="no npn13G2"):
         bench.self_heating(tmp_path)
@@ -192,9 +199,10 @@ def test_committed_corner_comes_from_the_model_bench(corner):
         assert re.search(rf" at {corner}\b", result.notes[key])
 
 
-@pytest.mark.parametrize("offsets", [{"d0": -30.0, "d1": 5.0}, {"d0": 5.0, "d1": -30.0}])
+@pytest.mark.parametrize("offsets", [{"d0": -40.0, "d1": 5.0}, {"d0": 5.0, "d1": -40.0}])
 def test_bench_eye_takes_the_worse_data_sampler_in_either_order(offsets, tmp_path, monkeypatch, capsys):
-    # -30 mV keeps -30 + 15.5 x 1.3 = -9.85 mV at the end of the trim range, 5 mV keeps 0.45 mV
+    # -40 mV keeps -40 + 15.5 x 1.3 = -19.85 mV at the end of the trim range, 5 mV keeps 0.45 mV,
+    # which the eye takes as the specification's 12 mV
     result = parameters.Params(generated_by="tests/test_model_bench.py", corner="tt", pulse_volts=pulse(),
                                offsets_mv=dict(offsets, e0=0.0, e1=0.0), noise_mv_rms=1.0, rj_ps_rms=0.5)
     placement = {"peak_delay_ps": 2600.0, "aperture_ps": -8.0, "aperture_range_ps": 0.5}
@@ -206,6 +214,7 @@ def test_bench_eye_takes_the_worse_data_sampler_in_either_order(offsets, tmp_pat
     assert bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    expected = statistical_eye(pulse(), 1.0, -9.85, 0.5).margin_mv
+    expected = statistical_eye(pulse(), 1.0, -19.85, 0.5).margin_mv
     assert float(printed["margin_mv"]) == pytest.approx(expected, abs=1e-3)
-    assert float(printed["margin_mv"]) < statistical_eye(pulse(), 1.0, 0.45, 0.5).margin_mv - 9
+    assert float(printed["offset_applied_mv"]) == pytest.approx(-19.85)
+    assert float(printed["margin_mv"]) < statistical_eye(pulse(), 1.0, 12.0, 0.5).margin_mv - 7

@@ -172,6 +172,20 @@ def test_worse_data_offset_is_the_larger_magnitude_in_either_order(offsets):
     assert stat.worse_data_offset(dict(offsets, e0=40.0, e1=-40.0), 1.3) == pytest.approx(-9.85)
 
 
+@pytest.mark.parametrize("residual, applied", [(3.0, 12.0), (-3.0, -12.0), (0.0, 12.0), (15.0, 15.0), (-20.0, -20.0)])
+def test_applied_offset_is_the_residual_but_at_least_the_specifications_12_mv(residual, applied):
+    assert stat.applied_offset(residual) == applied
+
+
+def test_command_takes_a_small_residual_as_12_mv(tmp_path, capsys):
+    path = corner_file(tmp_path, {"d0": 1.0, "d1": 0.0, "e0": 0.0, "e1": 0.0})
+    assert stat.main([str(path)]) == 0
+    figures = printed(capsys)
+    assert figures["offset_mv"] == pytest.approx(-12.0)
+    expected = stat.statistical_eye(pulse_through([0.1, 0.02], 0), 1.0, -12.0, 0.5)
+    assert figures["margin_mv"] == pytest.approx(expected.margin_mv, abs=1e-3)
+
+
 def corner_file(folder, offsets, name="corner.json"):
     corner = parameters.Params(generated_by="tests/test_model_eye.py", corner="tt",
                                pulse_volts=pulse_through([0.1, 0.02], 0), offsets_mv=offsets)
@@ -190,13 +204,13 @@ def printed(capsys):
 
 
 def test_command_prints_the_worse_data_sampler_in_either_order(tmp_path, capsys):
-    for offsets in ({"d0": 30.0, "d1": 1.0, "e0": 0.0, "e1": 0.0}, {"d0": 1.0, "d1": 30.0, "e0": 0.0, "e1": 0.0}):
+    for offsets in ({"d0": 40.0, "d1": 1.0, "e0": 0.0, "e1": 0.0}, {"d0": 1.0, "d1": 40.0, "e0": 0.0, "e1": 0.0}):
         path = corner_file(tmp_path, offsets)
         assert stat.main([str(path), "--plot", str(tmp_path / "bathtub.png")]) == 0
         figures = printed(capsys)
         assert {"margin_mv", "opening_ps", "log10_ber", "noise_mv_rms", "rj_ps_rms"} <= set(figures)
-        assert figures["offset_mv"] == pytest.approx(30.0 - 15.5 * 1.3, abs=1e-4)
-        expected = stat.statistical_eye(pulse_through([0.1, 0.02], 0), 1.0, 30.0 - 15.5 * 1.3, 0.5)
+        assert figures["offset_mv"] == pytest.approx(40.0 - 15.5 * 1.3, abs=1e-4)
+        expected = stat.statistical_eye(pulse_through([0.1, 0.02], 0), 1.0, 40.0 - 15.5 * 1.3, 0.5)
         assert figures["margin_mv"] == pytest.approx(expected.margin_mv, abs=1e-3)
         assert (tmp_path / "bathtub.png").stat().st_size > 1000
 

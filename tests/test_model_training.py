@@ -110,15 +110,20 @@ def test_missing_or_garbled_case_results_fail(tmp_path):
 
 @pytest.mark.parametrize("names", [("d0", "d1"), ("d1", "d0")])
 def test_eye_takes_the_data_sampler_left_with_the_larger_offset_in_either_order(names):
-    # with 1.3 mV steps, 2 mV at code 16 leaves 1.35 mV, -6 mV at code 12 leaves -1.45 mV and
-    # -1 mV at code 14 leaves 0.95 mV
+    # with 1.3 mV steps, 2 mV at code 16 leaves 1.35 mV, -40 mV at code 0 leaves -19.85 mV,
+    # 35 mV at code 31 leaves 14.85 mV and -1 mV at code 14 leaves 0.95 mV
     params = triangle_set()
-    params.offsets_mv.update({names[0]: 2.0, names[1]: -6.0, "e0": 20.0, "e1": -20.0})
-    trims = {names[0]: 16, names[1]: 12, "e0": 16, "e1": 16}
-    assert training.eye_for(params, trims).offset_mv == pytest.approx(-1.45)
-    params.offsets_mv[names[1]] = -1.0
-    trims[names[1]] = 14
-    assert training.eye_for(params, trims).offset_mv == pytest.approx(1.35)
+    params.offsets_mv.update({names[0]: 2.0, names[1]: -40.0, "e0": 20.0, "e1": -20.0})
+    trims = {names[0]: 16, names[1]: 0, "e0": 16, "e1": 16}
+    assert training.eye_for(params, trims).offset_mv == pytest.approx(-19.85)
+    params.offsets_mv.update({names[0]: 35.0, names[1]: -1.0})
+    trims.update({names[0]: 31, names[1]: 14})
+    assert training.eye_for(params, trims).offset_mv == pytest.approx(14.85)
+
+    # both residuals inside the specification's 12 mV: the eye takes 12 mV in the larger one's sign
+    params.offsets_mv[names[0]] = 2.0
+    trims[names[0]] = 16
+    assert training.eye_for(params, trims).offset_mv == pytest.approx(12.0)
 
 
 @pytest.mark.parametrize("failed", ["track_plus_200_ppm", "track_minus_200_ppm"])

@@ -231,15 +231,16 @@ def test_points_must_come_from_the_sweep_and_the_corner_must_have_a_set(tmp_path
 
 def unequal_offset_set():
     volts = np.interp(np.arange(400), [100, 200, 300], [0.0, 0.2, 0.0])
-    offsets = {"d0": 2.0, "d1": -6.0, "e0": 20.0, "e1": -20.0}
+    offsets = {"d0": 2.0, "d1": -40.0, "e0": 20.0, "e1": -20.0}
     return parameters.Params(generated_by="tests/test_sweeps.py", corner="tt", pulse_volts=volts,
                              offsets_mv=offsets, noise_mv_rms=1.0)
 
 
 def test_sweep_eye_is_taken_at_the_trims_the_training_found():
-    # with 1.3 mV steps, -6 mV on d1 leaves -6.65 mV at the middle trims and -1.45 mV at code 12
+    # with 1.3 mV steps, -40 mV on d1 leaves -40.65 mV at the middle trims and -19.85 mV at code 0,
+    # both beyond the 12 mV that the eye takes at least
     params = unequal_offset_set()
-    trained = {"d0": 16, "d1": 12, "e0": 16, "e1": 16}
-    assert sweeps.trained_eye(params, {"trims": trained}).offset_mv == pytest.approx(-1.45)
-    assert sweeps.trained_eye(params, {"trims": None}).offset_mv == pytest.approx(-6.65)
-    assert sweeps.trained_eye(params, {}).offset_mv == pytest.approx(-6.65)
+    trained = {"d0": 16, "d1": 0, "e0": 16, "e1": 16}
+    assert sweeps.trained_eye(params, {"trims": trained}).offset_mv == pytest.approx(-19.85)
+    assert sweeps.trained_eye(params, {"trims": None}).offset_mv == pytest.approx(-40.65)
+    assert sweeps.trained_eye(params, {}).offset_mv == pytest.approx(-40.65)

@@ -39,7 +39,7 @@ Each locked row of the specification, with its worst figure over the corners it 
 | CKIP, CKIN, CKQP, CKQN | in | CML, 400 mVppd, 50 ohm per side to VCC | 5 GHz I and Q, Q a quarter period late |
 | CTLE[1:0] | in | CMOS | peaking, bit 0 to ctle1 and bit 1 to ctle2; a set bit switches in more emitter capacitance |
 | CAL | in | CMOS | high steers ctle1's tails to its twin pair, whose bases share VTERM, for offset trim |
-| TRIM_D0, TRIM_D1, TRIM_E0, TRIM_E1 [4:0] | in | CMOS | sampler offset trim, offset binary; codes above 15 pull current from the master latch's positive output, codes below 16 from its negative output, about 1.3 mV a step at 27 C |
+| TRIM_D0, TRIM_D1, TRIM_E0, TRIM_E1 [4:0] | in | CMOS | sampler offset trim, offset binary; codes above 15 pull current from the master latch's positive output, codes below 16 from its negative output, 1.03 to 1.83 mV a step at the sampler input over the corners (the model bench's DC run) |
 | PID_TH[14:0] | in | CMOS | data interpolator; a set bit steers its DAC cell to the Q pair |
 | PID_POL[1:0] | in | CMOS | bit 0 (POLI) set inverts the I contribution, bit 1 (POLQ) set inverts Q |
 | PIE_TH[14:0], PIE_POL[1:0] | in | CMOS | edge interpolator, driven with the data code plus 16 |
@@ -426,7 +426,7 @@ The link model (`model/`) describes the lane by one pulse response at the sample
 
 These figures come from the model bench in the CI run, with the extracted pi. The bench runs its own model decks, on KLU except the noise decks, and the lane and noisy-lane benches run theirs.
 
-The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` before the lane took the extracted pi. The logic bench and the sampler bench's source generator read them. The sampler offsets are taken as zero, because the model does not read the offset bench yet, the trim step (1.3 mV) is a stated assumption, the lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
+The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` before the lane took the extracted pi. The logic bench and the sampler bench's source generator read them. These committed sets carry zero sampler offsets and an assumed 1.3 mV trim step. The model bench itself now takes the trim step and its sign from its own DC run of the data samplers at each corner, and takes the eye with the specification's 12 mV as the residual offset, because it has no mismatch run of its own. The lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
 
 The bathtub below is the slow corner's, from its committed set, and the training trace shows the logic bringing the lane up on the typical set: the four trim loops under CAL, then the CDR acquiring and holding its code through the PRBS check. Longer runs on the model, the frequency-offset sweep from -600 to +600 ppm and the jitter-tolerance curve from 0.1 to 20 MHz at every corner, are make targets recorded in Long sweeps, the sweeps' own page. They hold plus and minus 250 ppm at every corner and 0.5 UIpp or more from 2 to 20 MHz.
 

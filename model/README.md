@@ -9,8 +9,8 @@ One JSON file a corner holds everything the model takes from block runs. The mod
 | Key | Meaning | tt |
 |---|---|---|
 | pulse_volts | pulse at the sampler input, 1 ps apart, from 1 ns before to 7 ns after its peak | two transistor runs, see below |
-| offsets_mv | untrimmed offset of d0, d1, e0 and e1, added to the sample | 0, no mismatch run yet |
-| trim_step_mv | offset removed by one trim code | 1.3, the datasheet's figure |
+| offsets_mv | untrimmed offset of d0, d1, e0 and e1, added to the sample | 0, no mismatch run of the model's own |
+| trim_step_mv | offset removed by one trim code, negative for a DAC that moves it the other way | the bench's DC run of the data samplers |
 | noise_mv_rms | Gaussian input noise | 1.53, from .noise of the front end and samplers |
 | rj_ps_rms | random jitter of the sampling instant | 0.95, the clock source's 0.3 and the rotator's 0.90 |
 | phase_table_ps | delay of each of the 64 phase codes after code 0 | rotator sweep, 2.56 to 3.44 ps a code |
@@ -52,26 +52,28 @@ We chose the holds on the earlier rotator deck (two ck_inbuf, one pi and one clk
 
 So 0.8 ns is the shortest hold, in steps of 0.1 ns, that keeps every code within 0.2 ps of the rotator bench. At fast, where the rotator bench gives 3.79 deg and 4.13 ps, the sweep stayed within 0.18 ps of it as well.
 
-The samplers' aperture delay comes from the same transient. The matched line sends a 5.02 GHz tone of 0.1 V a side through the board's 100 nF into the pads, so the tone's zero crossings slide 0.8 ps a clock period past DCK's, and with the codes' own steps they pass the data samplers' instants several times over the sweep. D0 decides on DCK's rising crossing and D1 on its falling one, and each decision is read from the sampler's output half a period later. For each sampler we find the delays after its clock's crossing at which the sign of its input agrees with the most decisions, and take the middle of them. The aperture delay is the mean over D0 and D1. At tt both decide on their input about 7.9 ps before DCK crosses, within 0.15 ps, with one decision in about 560 left unexplained. The bench fails when more than 1% of a sampler's decisions stay unexplained, or when the delays that agree best spread over more than one phase code or are not bounded within 40 ps either side. One stray decision can break them into two pieces a fraction of a picosecond apart, as it did at slow and slow_cold, so we take the span from the first to the last.
+The samplers' aperture delay comes from the same transient. The matched line sends a 5.02 GHz tone of 0.1 V a side through the board's 100 nF into the pads, so the tone's zero crossings slide 0.8 ps a clock period past DCK's, and with the codes' own steps they pass the data samplers' instants several times over the sweep. D0 decides on DCK's rising crossing and D1 on its falling one, and each decision is read from the sampler's output half a period later. For each sampler we find the delays after its clock's crossing at which the sign of its input agrees with the most decisions, and take the middle of them. The aperture delay is the mean over D0 and D1. At tt both decide on their input about 7.6 ps before DCK crosses, within 0.35 ps (the `--write-corner` run above). The bench fails when more than 1% of a sampler's decisions stay unexplained, or when the delays that agree best spread over more than one phase code or are not bounded within 40 ps either side. One stray decision can break them into two pieces a fraction of a picosecond apart, as it did at slow and slow_cold, so we take the span from the first to the last.
 
 The rotator's random jitter is its differential noise at DCK, taken by .noise at the operating point of the same deck, over the slowest slope of DCK at its crossings in the sweep. In that operating point the clock sources rest at their midpoints, so every pair of ck_inbuf, pi and clk_buf sits at balance, and the estimate errs high. The clock sources' 50 ohm carry `noisy=0`, because the source's own 0.3 ps rms is counted apart. The two add as independent sources.
+
+The trim deck holds the clock as the noise deck does, so one of D0 and D1 has its master tracking the input, and drives a DC current between SP and SN through ctle2's loads, 200 uA either way in 2 uA steps. With both data samplers' trims at code 0, then at 31, the tracking master's output crosses zero at one sampler input each, and the trim step is their difference over the 31 codes between. At tt the crossings lie at -22.0 and +22.0 mV, 1.42 mV a code. A step comes out negative when the DAC moves the offset the other way, and the logic's trim loop then walks to a rail, which is how the planted slip trim_dac_outputs_swapped is caught. The deck runs on the sparse solver, because on KLU its operating point at fast met a singular matrix.
 
 The lane deck sends bit k from the far-end driver at 1.5 ns + k UI, and its clock sources cross zero rising 100 ps into the run. The pulse runs find the bit's peak at the samplers a delay after its launch (2627 ps at tt), and the sweep finds DCK's rising crossing at code 0 a delay after the source's (96.8 ps at tt, 4.7 ps later than on the earlier rotator deck). The samplers take their input the aperture delay after that. Taken together they place code 0's data sample against the bit's pulse peak, within half a UI either side, and the set keeps it as `code0_from_peak_ps`. So the word source samples where the lane deck's samplers do, and the phase code the logic trains on the model is the one the lane deck needs.
 
 The noise deck feeds the pads through 100 nF from 50 ohm a side, the impedance of the matched line, instead of through the channel, whose fitted network holds resistors that are not physical. The clock source is held where I and Q both stand at 0.71 of their peak, so DCK and ECK sit at full swing and D0 and D1, and E0 and E1, are in opposite phases, as a running clock leaves them. With the clock at its midpoint every latch sits at balance and amplifies through its own positive feedback, which put 1.67 mV at the sampler input at tt instead of 1.53 mV. Each sample takes in all of the noise at the sampler input, so both noise figures integrate from 1 MHz to 100 GHz.
 
-| Corner, `--write-corner` run | pi_inl_deg | pi_step_max_ps | noise_mv_rms | rj_ps_rms (rotator) | aperture_ps | code0_from_peak_ps | margin_mv | opening_ps | cpu_s |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.40 | 3.44 | 1.53 | 0.95 (0.90) | -7.86 | -38.1 | 231 | 74.5 | 1206 |
-| slow | 0.81 | 3.26 | 1.52 | 0.96 (0.91) | -8.62 | -27.9 | 238 | 72.1 | 1325 |
-| slow_cold | 0.95 | 3.33 | 1.35 | 1.09 (1.05) | -8.18 | -31.5 | 254 | 72.2 | 1356 |
-| fast | 3.28 | 3.93 | 1.48 | 1.08 (1.03) | -7.47 | -48.1 | 204 | 75.4 | 1655 |
+| Corner, `--write-corner` run | pi_inl_deg | pi_step_max_ps | noise_mv_rms | rj_ps_rms (rotator) | trim_step_mv | aperture_ps | code0_from_peak_ps | margin_mv | opening_ps | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.39 | 3.44 | 1.48 | 0.95 (0.90) | 1.42 | -7.59 | -37.8 | 220 | 72.5 | 392 |
+| slow | 0.81 | 3.27 | 1.48 | 0.96 (0.91) | 1.83 | -8.95 | -28.2 | 226 | 70.2 | 379 |
+| slow_cold | 0.94 | 3.31 | 1.30 | 1.09 (1.05) | 1.03 | -7.74 | -31.1 | 241 | 70.4 | 426 |
+| fast | 3.29 | 3.93 | 1.42 | 1.08 (1.03) | 1.07 | -7.21 | -47.8 | 192 | 73.2 | 501 |
 
-Margin and opening are the eye's with the set's noise, random jitter and the 0.65 mV left by trim, and no deterministic jitter. The CPU times include the training below and were taken with lane decks and other runs sharing the machine. On the lane's wiring the bench costs four to five times what it did on the earlier decks (308 CPU s at tt), against the plan's 3 CPU minutes a corner. Most of it is the rotator sweep, whose deck now carries both interpolators, both clk_buf, the four samplers with their trim DACs, the divider and the bias cell (752 CPU s at tt against about 150 before), and the two pulse runs take about 110 CPU s each. The bench also prints log10_ber, pi_step_min_ps, pulse_peak_mv, pulse_delay_ps, aperture_range_ps and the count of npn13G2 instances without selft=0 (npn_self_heating) in every file the four decks read.
+Margin and opening are the eye's with the set's noise, random jitter and the offset left by trim, taken as at least the specification's 12 mV, and no deterministic jitter. These runs used the schematic pi, outside signoff, on the netlist with the lane's wire loads. Their CPU times include the training below and were taken with other runs sharing the machine, against the plan's 3 CPU minutes a corner. Most of it is the rotator sweep, whose deck carries both interpolators, both clk_buf, the four samplers with their trim DACs, the divider and the bias cell, and the two pulse runs take about 60 CPU s each. The bench also prints log10_ber, pi_step_min_ps, pulse_peak_mv, pulse_delay_ps, aperture_range_ps and the count of npn13G2 instances without selft=0 (npn_self_heating) in every file the four decks read.
 
 ## Training
 
-After the eye, the model bench hands its set to the logic in Icarus (`model/training.py`, cocotb cases in `benches/logic/test_training.py`), which brings the lane up on the word source as the logic bench does and then measures what the specification asks of the trained lane. The word source keeps each data sample's instant from its bit's pulse peak, without the random jitter, for the words a case counts. The estimated BER of a case is the statistical eye's BER at each of those instants, averaged, with the eye carrying the set's noise, random jitter and the offset left by the trained trims. A case that leaves DONE or counts a PRBS error gets a BER of one.
+After the eye, the model bench hands its set to the logic in Icarus (`model/training.py`, cocotb cases in `benches/logic/test_training.py`), which brings the lane up on the word source as the logic bench does and then measures what the specification asks of the trained lane. The word source keeps each data sample's instant from its bit's pulse peak, without the random jitter, for the words a case counts. The estimated BER of a case is the statistical eye's BER at each of those instants, averaged, with the eye carrying the set's noise, random jitter and the offset left by the trained trims, at least the specification's 12 mV. A case that leaves DONE or counts a PRBS error gets a BER of one.
 
 | Case | What it runs | Figures |
 |---|---|---|
@@ -106,15 +108,15 @@ For every sampling instant of one UI, 1 ps apart, the eye convolves the two-valu
 | log10_ber | estimated BER at the eye centre, -300 being the floor of the arithmetic |
 | centre_ps | eye centre from the pulse peak |
 | noise_mv_rms, rj_ps_rms, dither_ps_pp, sj_ps_pp | what the estimate assumes |
-| offset_mv | offset of the worse data sampler after the nearest trim code |
+| offset_mv | offset of the worse data sampler after the nearest trim code, at least the specification's 12 mV |
 
-A rail's 1e-12 contour is the level that its samples cross with that probability, so a single ISI tap h that comes half the time gives a margin of the cursor less |h| less Q(2e-12) = 6.93 noise sigmas. At tt the transistor pulse peaks at 357 mV with a -50 mV post-cursor and a 6 mV pre-cursor.
+A rail's 1e-12 contour is the level that its samples cross with that probability, so a single ISI tap h that comes half the time gives a margin of the cursor less |h| less Q(2e-12) = 6.93 noise sigmas. At tt the transistor pulse peaks at 354 mV with a -47 mV post-cursor and a 6 mV pre-cursor.
 
-| Eye of model/corners/tt.json, 1.53 mV rms noise, 0.95 ps rms RJ, 0.65 mV offset | margin | opening |
+| Eye of model/corners/tt.json, 1.48 mV rms noise, 0.95 ps rms RJ, 12 mV offset | margin | opening |
 |---|---|---|
-| no deterministic jitter | 231 mV | 74.5 ps |
-| 17 ps pp CDR dither | 214 mV | 59.1 ps |
-| 17 ps pp dither and 30 ps pp sinusoidal jitter | 142 mV | 30.3 ps |
+| no deterministic jitter | 220 mV | 72.5 ps |
+| 17 ps pp CDR dither | 202 mV | 57.1 ps |
+| 17 ps pp dither and 30 ps pp sinusoidal jitter | 129 mV | 28.3 ps |
 
 ## Word source
 
