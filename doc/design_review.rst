@@ -132,7 +132,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - The floorplan's wire table covers every net that leaves a block, and the deck is loaded from it.
      - Lane and block rows at the slow corners.
-     - done: the lane deck carries 5 fF a side on CTP and CTN, 30 fF a side on the four sampler outputs, 20 fF a side on I2CK and Q2CK, and 26 ohm of Metal3 from the bias cell to each half of VBN, and the model's decks carry the same lines around the samplers. The lane decoded PRBS7 without error at all four corners (``signoff sim`` of bench lane, schematic, with the extracted pi), and the wires are in Floorplan sketch and wire loads
+     - done: the lane deck carries 5 fF a side on CTP and CTN, 30 fF a side on the four sampler outputs, 20 fF a side on I2CK and Q2CK, and 26 ohm of Metal3 from the bias cell to each half of VBN. The model's decks carry the same capacitors around the samplers, with VBN's two halves joined (Design failures, Link model). The lane decoded PRBS7 without error at all four corners (``signoff sim`` of bench lane, schematic, with the extracted pi), and the wires are in Floorplan sketch and wire loads
    * - L7
      - No block bench has a row, so a divider that drops bits still ends in SIGNOFF OPEN.
      - major

@@ -9,7 +9,7 @@ NAME = "model_lane"
 
 # Everything that loads ctle2, DCK and ECK in the lane: the bias cell, the front end, both
 # interpolators on one ck_inbuf pair, both clk_buf, the four samplers, the first divider and
-# the wire estimates on those nets and on VBN. The stages behind the samplers and the divider stay out.
+# the wire estimates on those nets. The stages behind the samplers and the divider stay out.
 KEPT = (
     "xbias",
     "xpadp", "xpadn", "xterm", "xctle1", "xctle2",
@@ -18,8 +18,12 @@ KEPT = (
     "xdivide2",
     "cwiresp", "cwiresn", "cwiredckp", "cwiredckn", "cwireeckp", "cwireeckn", "cwirectp", "cwirectn",
     "cwires0p", "cwires0n", "cwires1p", "cwires1n", "cwiret0p", "cwiret0n", "cwiret1p", "cwiret1n",
-    "cwirei2p", "cwirei2n", "cwireq2p", "cwireq2n", "rwirevbnfront", "rwirevbnback",
+    "cwirei2p", "cwirei2n", "cwireq2p", "cwireq2n",
 )
+
+# The decks join VBN's two halves. VBN's wire carries no current, and with its 26 ohm in the
+# decks the pulse deck's operating point failed on two copies with a planted slip.
+JOINED = {"VBN_FRONT": "VBN", "VBN_BACK": "VBN"}
 
 # inner nets brought out to be probed
 PROBES = ("SP", "SN", "DCKP", "DCKN", "ECKP", "ECKN", "S0P", "S0N", "S1P", "S1N")
@@ -76,7 +80,7 @@ def cut(text, kept=KEPT, probes=PROBES):
     missing = [name for name in kept if name not in found]
     if missing:
         raise DeckError(f"the lane deck has no {', '.join(missing)}")
-    lines = [found[name] for name in kept]
+    lines = [" ".join(JOINED.get(word, word) for word in found[name].split()) for name in kept]
     nets = {word for line in lines for word in line.split()[1:]}
     outer = [port for port in ports if port in nets]
     absent = [net for net in probes if net not in nets]

@@ -52,3 +52,7 @@ def test_committed_lane_gives_every_line_the_model_needs():
         assert port in ports
     for port in ("D0", "E9", "CLK250"):
         assert port not in ports
+
+    # VBN's halves joined, so every tail of the cut hangs on the bias cell's VBN
+    words = {word for line in lines for word in line.split()}
+    assert "VBN" in words and not {"VBN_FRONT", "VBN_BACK"} & words

@@ -95,12 +95,12 @@ def test_deck_runs_one_thread_with_code_three_and_the_lanes_samplers(tmp_path):
     assert any(line.startswith("vckip CKIP_SRC 0 sin(2.3000 ") for line in lines)
 
 
-def test_deck_steps_gmin_finely_on_klu_and_keeps_the_lanes_tolerances_and_shunt(tmp_path):
+def test_deck_steps_gmin_finely_on_klu_and_keeps_the_lanes_tolerances(tmp_path):
     deck = extract.pulse_deck(tmp_path / "header.spice", [Path("ctle1.spice")], tmp_path / "pulse.raw", 2.5, 1.2)
     options = [line.split()[1:] for line in deck.splitlines() if line.startswith(".option")]
     assert len(options) == 1
     settings = dict(word.split("=") for word in options[0] if "=" in word)
-    assert settings == {"abstol": "1e-10", "method": "gear", "gminfactor": "2", "itl1": "300", "rshunt": "1e10"}
+    assert settings == {"abstol": "1e-10", "method": "gear", "gminfactor": "2", "itl1": "300"}
     assert [word for word in options[0] if "=" not in word] == ["klu"]
 
     # the operating point comes before the transient, which starts from it

@@ -176,6 +176,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **A backward rotator stopped the model bench.** With pi's polarity slip the rotator steps back about 3.1 ps a code, which nearly cancels the aperture tone's slide, so the samplers stayed on one side of the tone and the aperture could not be placed. The bench now prints the sweep's INL and largest step when a code steps DCK backwards, and leaves out what needs a parameter set.
 
+**VBN's wire cost the model's pulse deck its operating point on planted slips.** With the lane's 26 ohm from the bias cell to each half of VBN carried into the model's decks, and the 10 Gohm shunt that the schematic pi then needed outside signoff, the pulse deck's operating point failed on two copies with a planted slip in the clean-clone CI run of the commit "The model bench takes the trim step and its sign from a DC run of the data samplers, ...": pi_polarity_swap at slow and trim_dac_outputs_swapped at tt, with a singular matrix at a PSP noise node of the edge interpolator, so both fault checks failed. The wire carries no current, so the model's decks now join VBN's halves and drop the shunt, which leaves their operating point the one that converged before. Both copies then ran through (`signoff sim` of bench model on each patched copy), with rotator_inl at 354.65 deg at slow and trained 0 at tt.
+
 ## Sign-off runs
 
 **Benches ran out of time when they shared the machine.** A whole sign-off run on 8 cores starts the four lane benches, the four model benches and the stress benches together, each lane and model bench with two ngspice processes, beside the interpolator's own sign-off. Under that load the model bench at slow_cold passed its 30-minute limit in one clean-clone run, and a later run failed its lane check after 6,888 s, of which only the last lines are kept, so the row that failed there is not known. The lane and model benches at one corner also simulated the same four model decks twice. The model's decks now write a file of their own cells, so that both benches write the same decks, and each deck's run is kept in build/steps under the hash of everything it reads (model/store.py). The first bench to reach a deck runs it and the other waits for it and copies its files, so a corner's model steps run once. Both configurations also double every time-out (`patience = 2`).

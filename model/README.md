@@ -64,10 +64,10 @@ The noise deck feeds the pads through 100 nF from 50 ohm a side, the impedance o
 
 | Corner, `--write-corner` run | pi_inl_deg | pi_step_max_ps | noise_mv_rms | rj_ps_rms (rotator) | trim_step_mv | aperture_ps | code0_from_peak_ps | margin_mv | opening_ps | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.39 | 3.44 | 1.48 | 0.95 (0.90) | 1.42 | -7.59 | -37.8 | 220 | 72.5 | 392 |
-| slow | 0.81 | 3.27 | 1.48 | 0.96 (0.91) | 1.83 | -8.95 | -28.2 | 226 | 70.2 | 379 |
-| slow_cold | 0.94 | 3.31 | 1.30 | 1.09 (1.05) | 1.03 | -7.74 | -31.1 | 241 | 70.4 | 426 |
-| fast | 3.29 | 3.93 | 1.42 | 1.08 (1.03) | 1.07 | -7.21 | -47.8 | 192 | 73.2 | 501 |
+| tt | 1.39 | 3.44 | 1.48 | 0.95 (0.90) | 1.42 | -7.59 | -37.8 | 220 | 72.5 | 417 |
+| slow | 0.80 | 3.27 | 1.48 | 0.95 (0.91) | 1.83 | -8.95 | -28.2 | 226 | 70.2 | 425 |
+| slow_cold | 0.95 | 3.31 | 1.30 | 1.09 (1.05) | 1.03 | -7.68 | -31.0 | 241 | 70.5 | 485 |
+| fast | 3.28 | 3.93 | 1.42 | 1.07 (1.03) | 1.07 | -7.21 | -47.8 | 193 | 73.2 | 534 |
 
 Margin and opening are the eye's with the set's noise, random jitter and the offset left by trim, taken as at least the specification's 12 mV, and no deterministic jitter. These runs used the schematic pi, outside signoff, on the netlist with the lane's wire loads. Their CPU times include the training below and were taken with other runs sharing the machine, against the plan's 3 CPU minutes a corner. Most of it is the rotator sweep, whose deck carries both interpolators, both clk_buf, the four samplers with their trim DACs, the divider and the bias cell, and the two pulse runs take about 60 CPU s each. The bench also prints log10_ber, pi_step_min_ps, pulse_peak_mv, pulse_delay_ps, aperture_range_ps and the count of npn13G2 instances without selft=0 (npn_self_heating) in every file the four decks read.
 
@@ -115,8 +115,8 @@ A rail's 1e-12 contour is the level that its samples cross with that probability
 | Eye of model/corners/tt.json, 1.48 mV rms noise, 0.95 ps rms RJ, 12 mV offset | margin | opening |
 |---|---|---|
 | no deterministic jitter | 220 mV | 72.5 ps |
-| 17 ps pp CDR dither | 202 mV | 57.1 ps |
-| 17 ps pp dither and 30 ps pp sinusoidal jitter | 129 mV | 28.3 ps |
+| 17 ps pp CDR dither | 202 mV | 57.2 ps |
+| 17 ps pp dither and 30 ps pp sinusoidal jitter | 129 mV | 28.4 ps |
 
 ## Word source
 
