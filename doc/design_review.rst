@@ -114,7 +114,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Each block bench instantiates the bias cell with its lane load.
      - Block rows at every corner.
-     - done: benches levels, dividers, demux15 and frontend run on the bias cell, on a VCC source of their own, with one unit NMOS whose multiplier makes up the lane's 773 unit tails' worth of gate load on VBN. Every row of the four benches was met at all four corners (``signoff sim`` of each bench, schematic), and the tightest, levels_sink_headroom at slow, fell from 0.521 to 0.389 V against 0.3 V
+     - done: benches levels, dividers, demux15 and frontend run on the bias cell, on a VCC source of their own, with one unit NMOS whose multiplier makes up the lane's 773 unit tails' worth of gate load on VBN. Every row of the four benches was met at all four corners (``signoff sim`` of each bench, schematic, and the clean-clone CI run of the commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ..."), and the tightest, levels_sink_headroom at slow, fell from 0.521 to 0.389 V against 0.3 V
    * - L4
      - Follower drop resistors carry the PTAT bias current, so a div2 sink sits at the edge of saturation at slow and a clk_buf sink reaches 1.34 V at fast with VCC 2.625 V.
      - major
@@ -132,7 +132,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - The floorplan's wire table covers every net that leaves a block, and the deck is loaded from it.
      - Lane and block rows at the slow corners.
-     - done: the lane deck carries 5 fF a side on CTP and CTN, 30 fF a side on the four sampler outputs, 20 fF a side on I2CK and Q2CK, and 26 ohm of Metal3 from the bias cell to each half of VBN. The model's decks carry the same capacitors around the samplers, with VBN's two halves joined (Design failures, Link model). The lane decoded PRBS7 without error at all four corners (``signoff sim`` of bench lane, schematic, with the extracted pi), and the wires are in Floorplan sketch and wire loads
+     - done: the lane deck carries 5 fF a side on CTP and CTN, 30 fF a side on the four sampler outputs, 20 fF a side on I2CK and Q2CK, and 26 ohm of Metal3 from the bias cell to each half of VBN. The model's decks carry the same capacitors around the samplers, with VBN's two halves joined (Design failures, Link model). The lane decoded PRBS7 without error at all four corners (the clean-clone CI run of the commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ...", schematic, with the extracted pi), and the wires are in Floorplan sketch and wire loads
    * - L7
      - No block bench has a row, so a divider that drops bits still ends in SIGNOFF OPEN.
      - major
@@ -258,7 +258,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - The model bench takes the trim step and its sign from its own DC run of the data samplers at the corner, and takes the eye with at least the specification's 12 mV residual offset. The planted trim DAC slip is aimed at the trained row.
      - Row trained at every corner, and fault trim_dac_outputs_swapped.
-     - done: ``signoff sim`` of bench model at tt gave a trim step of 1.42 mV a code and a 12 mV offset in the eye (margin 218.5 mV, trained), and on a copy with the slip planted a step of -1.42 mV, every trim walked to 31 and trained 0. The DC run alone gave 1.83, 1.03 and 1.07 mV a code at slow, slow_cold and fast, on a scratch copy
+     - done: ``signoff sim`` of bench model at tt gave a trim step of 1.42 mV a code and a 12 mV offset in the eye (margin 218.5 mV, trained), and on a copy with the slip planted a step of -1.42 mV, every trim walked to 31 and trained 0. In the clean-clone CI run of the commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ..." the model bench gave trim steps of 1.42, 1.83, 1.03 and 1.07 mV a code at tt, slow, slow_cold and fast and trained at each, and the fault check found trained 0 at all four corners on the planted copy
    * - S7
      - div5 dividing by three was caught only because its 2.4 ns period squeezed the CLK250 hold row, and no row checks the period.
      - medium
@@ -282,7 +282,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - No lane or model deck stops and resumes, and ``make lane`` follows each transient from ngspice's own report in its log. KLU runs every transient that holds on it. The largest step and a leaner back end follow.
      - Every bench's ``cpu_s``, CI's time, and a full tt lane run against the run before each lever.
-     - partly: the ratios are in Design failures, section CPU levers. The clean-clone CI run of the commit "The sampler bench takes a 2^-38 s largest step, ..." took 327 CPU minutes and 2863 s on 8 cores, within the plan's 400 CPU minutes and 60 minutes, but the lane deck, the model steps and the offset samples are still over their own budgets (lane_cost)
+     - partly: the ratios are in Design failures, section CPU levers. The clean-clone CI run of the commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ..." took 356 CPU minutes and 3228 s on 8 cores, within the plan's 400 CPU minutes and 60 minutes. The lane deck, now on the trapezoidal rule with a dynamic load register, took 600 and 550 CPU s at tt and slow, within its 10 minutes, but 681 and 737 s at slow_cold and fast. The model steps (572 to 738 s), the offset samples above 2 minutes and the faults (59 CPU minutes) are still over their own budgets (lane_cost)
    * - S11
      - Block decks, stress and the flow ran under ``nice``, and a starved stress bench timed out in a loaded clean-clone run.
      - major

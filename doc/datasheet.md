@@ -11,15 +11,15 @@ Each locked row of the specification, with its worst figure over the corners it 
 | prbs_errors_tt, prbs_bits_tt | 0 errors in at least 254 bits | 0 in 280 | tt | transistors | lane |
 | prbs_errors, prbs_bits | 0 errors in at least 254 bits | 0 in 280 at each | all four | transistors | lane |
 | energy | 24 pJ/bit | 22.1 pJ/bit | tt | transistors | lane |
-| model_agreement | 20% | 3.4% (slow_cold) | all four | model against transistors | lane |
+| model_agreement | 20% | 3.1% (slow_cold) | all four | model against transistors | lane |
 | eye_height | at least 60 mV | 568 mV (slow) | slow, slow_cold | transistors | lane_noisy |
-| rail_noise | at least 50 mVpp | 63.2 mVpp (slow_cold) | slow, slow_cold | transistors | lane_noisy |
+| rail_noise | at least 50 mVpp | 63.1 mVpp (slow_cold) | slow, slow_cold | transistors | lane_noisy |
 | prbs_errors_noisy | 0 | 0 in 280 at each | slow, slow_cold | transistors | lane_noisy |
-| rotator_inl | 16 deg | 1.00 deg (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
-| rotator_step | 7 ps | 3.35 ps (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
-| pi_step_extracted | 7 ps | 3.35 ps (slow_cold) | slow, slow_cold | extracted pi | rotator, pi configuration |
+| rotator_inl | 16 deg | 0.99 deg (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
+| rotator_step | 7 ps | 3.34 ps (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
+| pi_step_extracted | 7 ps | 3.34 ps (slow_cold) | slow, slow_cold | extracted pi | rotator, pi configuration |
 | offset_trimmed | 12 mV | 16.4 mV at slow, not met, 4 of 10 samples above 12 mV (9.6 mV at slow_cold) | slow, slow_cold | transistors with mismatch | offset |
-| hbt_vce | 1.6 V | 1.562 V (fast) | all four, VCC 2.625 V | transistors | stress |
+| hbt_vce | 1.6 V | 1.561 V (slow_cold) | all four, VCC 2.625 V | transistors | stress |
 | mos_voltage | 1.32 V | 1.522 V (slow_cold), not met | all four, VDD 1.26 V | transistors | stress |
 | trained | 1 | 1 at each | all four | model and logic | model |
 | ppm_tracking | log10 BER at most -12 | below -300 | slow, slow_cold | model and logic | model |
@@ -87,29 +87,29 @@ for j from 0 to 4. The same table, one row a bit, is `doc/bit_order.csv`, which 
 
 ## Lane at every corner
 
-The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one command per corner. It first builds the corner's link model from its blocks on transistors and lets the logic train on it in Icarus (Link model, below), then runs the whole lane deck with the codes the logic found. The deck has every block on transistors from its schematic and every npn13G2 at `selft=0`. It drives 360 bits of PRBS7 from the far-end driver through the channel and the pads, with sinusoidal 5 GHz clock sources. The comparison starts two words after the pipeline has filled, 13.5 ns into the run, and the run stops at 41.5 ns, which leaves room for seven words wherever CLK250's edges fall.
+The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one command per corner. It first builds the corner's link model from its blocks on transistors and lets the logic train on it in Icarus (Link model, below), then runs the whole lane deck with the codes the logic found. The deck has every block on transistors from its schematic, the floorplan's wire loads on every net that leaves a block (Floorplan sketch and wire loads) and every npn13G2 at `selft=0`. It drives 360 bits of PRBS7 from the far-end driver through the channel and the pads, with sinusoidal 5 GHz clock sources. The comparison starts two words after the pipeline has filled, 13.5 ns into the run, and the run stops at 41.5 ns, which leaves room for seven words wherever CLK250's edges fall.
 
 | Figure | tt | slow | slow_cold | fast | Note |
 |---|---|---|---|---|---|
-| codes from the logic: phase, CTLE, trims | 9, 3, 16 | 6, 3, 16 | 6, 3, 16 | 12, 3, 16 | every trim at 16, the phase averaged over the last 64 words |
+| codes from the logic: phase, CTLE, trims | 9, 3, 16 | 7, 3, 16 | 6, 3, 16 | 11, 3, 16 | every trim at 16, the phase averaged over the last 64 words |
 | bits compared, errors | 280, 0 | 280, 0 | 280, 0 | 280, 0 | seven 40-bit words |
-| edge samples against the edge table, differing | 0 of 36 | 0 of 38 | 0 of 36 | 0 of 35 | samples between two equal bits, which must equal them at any clock phase |
-| eye height at the sampler input | 544 mV | 569 mV | 575 mV | 477 mV | no rail noise |
-| data clock against the eye centre | +10.8 ps | +10.7 ps | +9.6 ps | +10.3 ps | DCK's crossings against the middle of the open window at the sampler input, positive when late |
-| samplers' aperture delay | -7.6 ps | -8.5 ps | -7.6 ps | -6.9 ps | from the model steps' sweep: the samplers decide this long before DCK crosses |
-| DCK against the model | +0.73 ps | +0.57 ps | +0.70 ps | +0.83 ps | where DCK crosses in the lane against where the model puts it for the trained code, at most one code (3.125 ps) |
-| sampling margin, transistors | 259 mV | 278 mV | 283 mV | 235 mV | the smallest sampler input an aperture delay after DCK's crossings, on the side of its bit |
-| sampling margin, model | 266 mV | 282 mV | 293 mV | 241 mV | the corner's pulse superposed for the same bits at the trained code's instant |
-| model against transistors | 2.5% | 1.3% | 3.4% | 2.5% | at most 20% |
-| latency from the sampler input to the D pins | 0.95 words | 1.00 words | 1.02 words | 0.91 words | the model takes 1 word, within one word |
-| demux15 shift flops at DIND, setup and hold | 321, 310 ps | 366, 272 ps | 416, 228 ps | 295, 341 ps | each demux15's delayed data against its shift clock, 150 ps needed |
-| demux15 enable latch, setup and hold | 601, 178 ps | 520, 256 ps | 523, 250 ps | 658, 128 ps | LOAD against the shift clock's falling edge, worst of the ten |
-| demux15 load register, setup and hold | 398, 380 ps | 375, 394 ps | 319, 453 ps | 411, 371 ps | shift outputs against each load clock, 300 ps needed |
-| D and E against CLK250, setup and hold | 1912, 2042 ps | 1903, 2036 ps | 1952, 1978 ps | 1924, 2045 ps | 1.5 ns needed |
+| edge samples against the edge table, differing | 0 of 30 | 0 of 33 | 0 of 33 | 0 of 35 | samples between two equal bits, which must equal them at any clock phase |
+| eye height at the sampler input | 546 mV | 568 mV | 576 mV | 480 mV | no rail noise |
+| data clock against the eye centre | +10.3 ps | +12.0 ps | +7.6 ps | +7.0 ps | DCK's crossings against the middle of the open window at the sampler input, positive when late |
+| samplers' aperture delay | -8.0 ps | -8.6 ps | -7.6 ps | -6.9 ps | from the model steps' sweep: the samplers decide this long before DCK crosses |
+| DCK against the model | +0.28 ps | +0.19 ps | +0.26 ps | +0.55 ps | where DCK crosses in the lane against where the model puts it for the trained code, at most one code (3.125 ps) |
+| sampling margin, transistors | 265 mV | 277 mV | 283 mV | 238 mV | the smallest sampler input an aperture delay after DCK's crossings, on the side of its bit |
+| sampling margin, model | 268 mV | 276 mV | 292 mV | 243 mV | the corner's pulse superposed for the same bits at the trained code's instant |
+| model against transistors | 1.3% | 0.3% | 3.1% | 2.0% | at most 20% |
+| latency from the sampler input to the D pins | 0.94 words | 1.00 words | 1.02 words | 0.91 words | the model takes 1 word, within one word |
+| demux15 shift flops at DIND, setup and hold | 322, 310 ps | 366, 271 ps | 417, 228 ps | 295, 339 ps | each demux15's delayed data against its shift clock, 150 ps needed |
+| demux15 enable latch, setup and hold | 601, 178 ps | 521, 255 ps | 523, 249 ps | 658, 128 ps | LOAD against the shift clock's falling edge, worst of the ten |
+| demux15 load register, setup and hold | 396, 382 ps | 371, 398 ps | 315, 453 ps | 409, 373 ps | shift outputs against each load clock, 300 ps needed |
+| D and E against CLK250, setup and hold | 1926, 2037 ps | 1922, 2028 ps | 1971, 1972 ps | 1934, 2041 ps | 1.5 ns needed |
 | energy | 22.1 pJ/bit | 22.5 pJ/bit | 15.1 pJ/bit | 21.6 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
-| CPU time, model steps and deck | 523 s, 696 s | 499 s, 621 s | 580 s, 749 s | 642 s, 988 s | one ngspice thread, the lane bench's own model steps |
+| CPU time, model steps and deck | 572 s, 600 s | 572 s, 550 s | 652 s, 681 s | 738 s, 737 s | one ngspice thread, the lane bench's own model steps |
 
-These figures come from the clean-clone CI run of the commit "The sampler bench takes a 2^-38 s largest step, ..." (`bash .ci/run` with CI=true and an empty HOME, 2863 s on 8 cores), which we call the CI run below. Its lane bench simulates the extracted pi and every other cell from its schematic. The energy row of the specification holds at tt alone. DCK crosses 10 to 11 ps after the eye centre, but the samplers decide 6.9 to 8.5 ps before DCK crosses, so the instant the samplers see lies within 4 ps of the centre, and the model places it within a code of where the lane puts it. The lane deck carries 10 Gohm from every node to ground, without which its operating point failed at slow on the extracted pi (Design failures, CPU levers). At tt the logic trains code 9 on this run's model and code 8 on a model whose rotator sweep took a larger step, so the typical corner sits between two codes (Design failures, CPU levers).
+These figures come from the clean-clone CI run of the commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ..." (`bash .ci/run` with CI=true and an empty HOME on 8 cores), which we call the CI run below. Its lane bench simulates the extracted pi and every other cell from its schematic, with trapezoidal integration and a 5 ps largest step. The energy row of the specification holds at tt alone. DCK crosses 7 to 12 ps after the eye centre, but the samplers decide 6.9 to 8.6 ps before DCK crosses, so the instant the samplers see lies within 4 ps of the centre, and the model places it within a third of a code of where the lane puts it. The lane deck carries 10 Gohm from every node to ground, without which its operating point failed at slow on the extracted pi (Design failures, CPU levers).
 
 ### Lane with rail noise
 
@@ -119,16 +119,16 @@ The bench runs in the lane's sign-off at both slow corners, and `make noisy` run
 
 | Figure | slow | slow_cold | Limit |
 |---|---|---|---|
-| codes from the logic: phase, CTLE, trims | 6, 3, 16 | 6, 3, 16 | |
+| codes from the logic: phase, CTLE, trims | 7, 3, 16 | 6, 3, 16 | |
 | bits compared, errors | 280, 0 | 280, 0 | 0 errors |
-| edge samples against the edge table, differing | 0 of 36 | 0 of 36 | |
-| eye height at the sampler input | 568 mV | 574 mV | at least 60 mV |
-| VCC at the die, peak to peak over the compared words | 64.3 mV | 63.2 mV | at least 50 mV |
-| model against transistors | 1.2% | 3.5% | |
-| demux15 load register, setup and hold | 373, 394 ps | 301, 450 ps | |
-| CPU time, model steps and deck | 506 s, 615 s | 578 s, 761 s | |
+| edge samples against the edge table, differing | 0 of 33 | 0 of 36 | |
+| eye height at the sampler input | 568 mV | 575 mV | at least 60 mV |
+| VCC at the die, peak to peak over the compared words | 64.3 mV | 63.1 mV | at least 50 mV |
+| model against transistors | 0.3% | 3.2% | |
+| demux15 load register, setup and hold | 370, 395 ps | 293, 453 ps | |
+| CPU time, model steps and deck | 572 s, 566 s | 652 s, 690 s | |
 
-The die's VCC rings at about 280 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (569 and 575 mV), as the CML loads carry the ripple to both outputs alike. The rail noise takes 18 ps of setup from the load register at slow_cold, which keeps 301 ps against the 300 ps that the quiet lane's row asks. A first run with a 4 mA aggressor gave 43.3 and 42.4 mVpp and the same eye and errors. In the CI run the noisy deck cost within 2% of the quiet one.
+The die's VCC rings at about 280 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (568 and 576 mV), as the CML loads carry the ripple to both outputs alike. The rail noise takes 22 ps of setup from the load register at slow_cold, which keeps 293 ps against the 300 ps of the timing table. No row holds that margin in the noisy lane, and every bit was still decoded. In the CI run the noisy deck cost within 4% of the quiet one.
 
 ![eye at the sampler input with rail noise](eye_noisy.png)
 
@@ -193,24 +193,24 @@ Each block deck runs as a command through `rxlane/deck.py`, which writes the dec
 
 ### Front end
 
-Bench `frontend` runs pads, termination and both CTLE stages, loaded by the four samplers on 60 fF a side of bus wire. Peaking is the gain at 5 GHz over the gain at 10 MHz, both referred to the pad. The table was taken with 120 fF a side standing in for the samplers. With the samplers in place, tt gives 0.23 dB of low-frequency gain and 3.6, 7.6, 7.8 and 11.7 dB of peaking, and slow gives -0.49 dB and 4.6, 8.4, 8.1 and 11.9 dB, with the common mode, currents and compression within 0.1 dB or 1 mV of the table.
+Bench `frontend` runs pads, termination and both CTLE stages on the bias cell, loaded by the four samplers on 60 fF a side of bus wire. Peaking is the gain at 5 GHz over the gain at 10 MHz, both referred to the pad. The table comes from the CI run.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| low-frequency gain | 0.29 dB | -0.35 dB | 0.59 dB | 0.90 dB |
-| peaking, codes 0, 1, 2, 3 | 4.0, 7.9, 8.1, 12.1 dB | 5.0, 8.8, 8.5, 12.3 dB | 5.0, 9.1, 9.2, 13.3 dB | 3.0, 6.7, 7.2, 10.9 dB |
-| 1 dB compression at the input, 100 MHz | 1416 mVppd | 1484 mVppd | 1371 mVppd | 1361 mVppd |
-| VTERM | 1.992 V | 1.879 V | 1.893 V | 2.096 V |
-| ctle2 output common mode | 2.192 V | 2.057 V | 2.060 V | 2.325 V |
-| VCC current, pads to ctle2 | 6.99 mA | 6.66 mA | 6.56 mA | 7.34 mA |
-| largest npn13G2 VCE, 800 mVppd input | 1.31 V | 1.23 V | 1.38 V | 1.40 V |
-| largest lv device voltage | 0.84 V | 0.74 V | 0.64 V | 0.96 V |
+| low-frequency gain | 0.26 dB | -0.22 dB | 0.08 dB | 0.70 dB |
+| peaking, codes 0, 1, 2, 3 | 3.6, 7.6, 7.8, 11.7 dB | 4.5, 8.4, 8.1, 12.0 dB | 4.6, 8.6, 8.6, 12.7 dB | 2.8, 6.5, 7.0, 10.6 dB |
+| 1 dB compression at the input, 100 MHz | 1442 mVppd | 1648 mVppd | 1083 mVppd | 1252 mVppd |
+| VTERM | 1.992 V | 1.875 V | 1.895 V | 2.096 V |
+| ctle2 output common mode | 2.187 V | 2.015 V | 2.131 V | 2.356 V |
+| VCC current, pads to ctle2 | 7.09 mA | 7.55 mA | 5.02 mA | 6.56 mA |
+| largest npn13G2 VCE, 800 mVppd input | 1.31 V | 1.27 V | 1.44 V | 1.44 V |
+| largest lv device voltage | 0.83 V | 0.61 V | 0.85 V | 1.05 V |
 
-The fast corner runs VCC at 2.625 V and VDD at 1.26 V, so its column is the high-supply case for this bench. Bench `term_powerup` shows the pads settling within 50 mV of VTERM 1.50 ms after power-up at tt, so offset trim must wait for that.
+The currents follow the bias cell's, 70 uA a unit tail at slow_cold and 113 uA at slow, so the 1 dB point falls to 1083 mVppd at slow_cold, still above the 800 mVppd the plan asks at the pads. The fast corner runs VCC at 2.625 V and VDD at 1.26 V, so its column is the high-supply case for this bench. Bench `term_powerup` shows the pads settling within 50 mV of VTERM 1.50 ms after power-up at tt, so offset trim must wait for that.
 
 ### Rotator
 
-Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_buf with 100 fF a side) on the bias cell, whose VBN also carries the gates of the lane's other 652 unit tails. Its pins step through all 64 codes in one transient, as in the model's sweep, each code held 0.8 ns and a code after a polarity flip 2.6 ns, with a largest step of 2^-38 s (about 3.6 ps). `rxlane/blocks.py` reads each code back from the pins and takes its delay, duty and swing from the last two periods before the next code. INL is against the best straight line of 3.125 ps a code. The figures come from `signoff sim signoff/lane.toml rotator --corner CORNER` of the bench as committed.
+Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_buf with 100 fF a side) on the bias cell, whose VBN also carries the gates of the lane's other 652 unit tails. Its pins step through all 64 codes in one transient, as in the model's sweep, each code held 0.8 ns and a code after a polarity flip 2.6 ns, with a largest step of 2^-38 s (about 3.6 ps). `rxlane/blocks.py` reads each code back from the pins and takes its delay, duty and swing from the last two periods before the next code. INL is against the best straight line of 3.125 ps a code. 
 
 | Figure | tt | slow | slow_cold | fast | limit |
 |---|---|---|---|---|---|
@@ -221,11 +221,11 @@ Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_
 | duty cycle | 50.0% | 50.0% | 49.9 to 50.1% | 50.0% | |
 | VCC current, without the bias cell | 12.1 mA | 13.0 mA | 8.5 mA | 11.1 mA | |
 | largest move of a code over its two periods | 0.17 ps | 0.17 ps | 0.24 ps | 0.13 ps | |
-| CPU time | 84 s | 73 s | 79 s | 85 s | |
+| CPU time | 77 s | 71 s | 77 s | 84 s | |
 
-The swing and current follow the bias cell's tail current, which is 70 uA at slow_cold and 113 uA at slow (bench bias), where the bench used to run on an ideal 100 uA. The same bench took 650 to 750 CPU s a corner when each code ran from its own operating point.
+The table comes from the CI run. The swing and current follow the bias cell's tail current, which is 70 uA at slow_cold and 113 uA at slow (bench bias).
 
-The model bench (below) steps the rotator through its 64 codes in one transient on the lane's sinusoidal clocks and the lane's wiring, with both extracted interpolators on one ck_inbuf pair and the real DCK load. It gives INL 1.38, 0.92, 1.00 and 2.84 deg and largest steps 3.39, 3.29, 3.35 and 3.79 ps at tt, slow, slow_cold and fast (CI run), where the schematic gave 1.40, 0.81, 0.95 and 3.28 deg and 3.44, 3.26, 3.33 and 3.93 ps. After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
+The model bench (below) steps the rotator through its 64 codes in one transient on the lane's sinusoidal clocks and the lane's wiring, with both extracted interpolators on one ck_inbuf pair and the real DCK load. It gives INL 1.37, 0.91, 0.99 and 2.84 deg and largest steps 3.39, 3.29, 3.34 and 3.79 ps at tt, slow, slow_cold and fast (CI run), where the schematic pi gave 1.39, 0.80, 0.95 and 3.28 deg and 3.44, 3.27, 3.31 and 3.93 ps (the `--write-corner` runs in the model's own description). After each polarity flip (codes 16, 32 and 48) DCK sits 1.4 to 2.8 ps off its final phase for about a nanosecond, so the sweep holds those codes 2.6 ns instead of 0.8 ns.
 
 ### Drawn interpolator
 
@@ -244,32 +244,32 @@ Both configurations take pi's layout. `signoff/pi.toml` signs pi off on its own,
 
 | Corner | largest step, extracted and schematic | INL, extracted and schematic |
 |---|---|---|
-| tt | 3.39, 3.44 ps | 1.38, 1.40 deg |
-| slow | 3.29, 3.26 ps | 0.92, 0.81 deg |
-| slow_cold | 3.35, 3.33 ps | 1.00, 0.95 deg |
+| tt | 3.39, 3.44 ps | 1.37, 1.39 deg |
+| slow | 3.29, 3.27 ps | 0.91, 0.80 deg |
+| slow_cold | 3.34, 3.31 ps | 0.99, 0.95 deg |
 | fast | 3.79, 3.93 ps | 2.84, 3.28 deg |
 
-The extracted figures come from the model bench in the CI run, whose slow and slow_cold sweeps are the same runs as the pi configuration's row pi_step_extracted, and the schematic ones from the model bench before the lane took the layout. The locked rows pi_step_extracted, rotator_inl and rotator_step are met on the extracted pi. The extracted pi costs the rotator sweep about a third more CPU time than the schematic (1040 against 807 s at tt), and it moved the trained phase code by two codes at every corner, because it delays DCK by about 7 ps.
+The extracted figures come from the model bench in the CI run, whose slow and slow_cold sweeps give the same figures as the pi configuration's own rotator bench (row pi_step_extracted), and the schematic ones from the `--write-corner` runs of the model bench outside signoff. The locked rows pi_step_extracted, rotator_inl and rotator_step are met on the extracted pi.
 
 Two planted slips guard the layout. Every DAC cell's steering drains sent to the wrong buses (`tests/faults/pi_layout_dac_buses.patch`) is caught by lvs in the pi configuration. The I pairs' polarity switches on each other's gate line, in the schematic and the layout alike so that lvs matches (`tests/faults/pi_polarity_swap.patch`), is caught by the model's row rotator_inl in the lane's configuration.
 
 ### CML latch levels
 
-Bench `levels` runs a div2 toggling at 5 GHz into a second div2. Swings include overshoot.
+Bench `levels` runs a div2 toggling at 5 GHz into a second div2, on the bias cell. Swings include overshoot. The table comes from the CI run.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| data input common mode, swing | 2.377 V, 0.301 V | 2.244 V, 0.308 V | 2.254 V, 0.299 V | 2.509 V, 0.293 V |
-| clock input common mode, swing | 1.420 V, 0.248 V | 1.331 V, 0.247 V | 1.225 V, 0.246 V | 1.519 V, 0.248 V |
-| follower output common mode | 1.495 V | 1.412 V | 1.312 V | 1.586 V |
-| tail drain, lowest | 0.571 V | 0.537 V | 0.316 V | 0.623 V |
-| data pair VCE, VBC at most | 0.868 V, 0.244 V | 0.811 V, 0.255 V | 0.931 V, 0.241 V | 0.907 V, 0.233 V |
-| hold pair VCE, VBC at most | 0.865 V, 0.255 V | 0.810 V, 0.264 V | 0.926 V, 0.254 V | 0.908 V, 0.250 V |
-| clock pair VCE at most | 1.237 V | 1.209 V | 1.289 V | 1.250 V |
-| follower VCE at most, I and Q followers | 1.158 V | | | |
-| follower sink drain, lowest | 0.649 V | 0.521 V | 0.458 V | 0.782 V |
+| data input common mode, swing | 2.375 V, 0.306 V | 2.225 V, 0.347 V | 2.286 V, 0.237 V | 2.523 V, 0.266 V |
+| clock input common mode, swing | 1.418 V, 0.247 V | 1.312 V, 0.247 V | 1.257 V, 0.246 V | 1.529 V, 0.248 V |
+| follower output common mode | 1.488 V | 1.377 V | 1.353 V | 1.603 V |
+| tail drain, lowest | 0.568 V | 0.509 V | 0.363 V | 0.638 V |
+| data pair VCE, VBC at most | 0.868 V, 0.248 V | 0.821 V, 0.293 V | 0.927 V, 0.177 V | 0.910 V, 0.207 V |
+| hold pair VCE, VBC at most | 0.865 V, 0.259 V | 0.817 V, 0.303 V | 0.916 V, 0.193 V | 0.904 V, 0.225 V |
+| clock pair VCE at most | 1.239 V | 1.231 V | 1.248 V | 1.236 V |
+| follower VCE at most | 1.168 V | 1.170 V | 1.141 V | 1.163 V |
+| follower sink drain, lowest | 0.635 V | 0.389 V | 0.692 V | 0.883 V |
 
-The follower sinks need 0.3 V. With the first 1 V drop resistors they reached only 0.297 V at slow and 0.245 V at slow_cold, and the drop is now 0.7 V. The sink drain row comes from the run after that change, and the other rows from the run before it, which the change does not touch.
+The swing follows the bias cell's tail current, so it is largest at slow (113 uA a unit tail) and smallest at slow_cold (70 uA). The follower sinks need 0.3 V, and their tightest corner is slow, at 0.389 V.
 
 ### Samplers
 
@@ -282,7 +282,7 @@ Bench `sampler` runs pads, termination and both CTLE stages on the bias cell wit
 | eye at the sampler pins | 50.9 mV | 45.1 mV | 50.1 mV | 56.1 mV |
 | smallest data sample on its bit's side | 20.1 mV | 18.1 mV | 18.7 mV | 20.9 mV |
 | ECK's clearance from the crossing it samples, least | 15.9 ps | 15.3 ps | 18.1 ps | 16.3 ps |
-| CPU time | 223 s | 230 s | 243 s | 245 s |
+| CPU time | 202 s | 220 s | 226 s | 229 s |
 
 The table comes from the CI run, with a largest step of 2^-38 s. The eye at the sampler pins is smaller than the source's 60 mV, because ctle2's output resistance with the samplers' load filters the source once more, so the samplers decide a smaller eye than the row asks. The same filtering delays the pin waveform by 13 to 15 ps, which places DCK that much early against the best instant at the pins and gives each edge decision a single right answer.
 
@@ -297,7 +297,7 @@ Bench `offset` (`benches/offset.sp`, in the lane's sign-off, `make offset`) runs
 | worst residual at slow_cold | 8.1 mV | 6.9 mV | 5.1 mV | 9.6 mV | 6.4 mV | 5.9 mV | 5.9 mV | 4.6 mV | 8.4 mV | 6.6 mV |
 | trim codes D0, D1, E0, E1 at slow_cold | 17, 19, 19, 16 | 17, 19, 17, 19 | 11, 12, 10, 12 | 19, 17, 17, 15 | 11, 11, 13, 13 | 13, 14, 15, 11 | 11, 14, 18, 13 | 16, 17, 18, 14 | 18, 21, 17, 17 | 17, 18, 17, 14 |
 
-A sample took 101 to 155 CPU s, against the plan's 2 minutes. Sample 5 at slow_cold found no operating point and ran again with the bus 20 mV off through it, and in sample 3 at slow_cold one decision 0.5 mV from its edge had not resolved.
+A sample took 99 to 147 CPU s, against the plan's 2 minutes. Sample 5 at slow_cold found no operating point and ran again with the bus 20 mV off through it, and in sample 3 at slow_cold one decision 0.5 mV from its edge had not resolved.
 
 The row offset_trimmed (12 mV at most) is met at slow_cold, worst 9.6 mV, and missed at slow in 4 of 10 samples, worst 16.4 mV. Its largest cause is ctle1's CAL twin, whose own VBE mismatch the trim nulls in place of the main pair's, because the twin carries its own copy of RE. With the twin's emitters 110 times RE apart, each twin side passes its own tail to its load and only the main pair's mismatch stays untrimmed, and the row then held at slow_cold (worst 9.1 mV) and was missed at slow in 3 of 10 samples (worst 14.6 mV). That repair is not in the lane, because with it the model's pulse deck found no operating point at slow. What is left at slow is the band over which a sampler keeps its last decision, 0 to 9.5 mV in the CI run against 0.75 to 6 mV at slow_cold, which both widens the residual and leaves the trim walk's end anywhere within it. The runs and the causes are in the design failures.
 
@@ -307,16 +307,16 @@ Setup and hold from bench `dividers` (PRBS7 into four samplers, both dividers, C
 
 | Interface | tt | slow | slow_cold | fast | needed at the slow corners |
 |---|---|---|---|---|---|
-| sampler to demux12 | 104, 96 ps | 105, 94 ps | 104, 95 ps | 103, 97 ps | 40 ps each |
-| edge sampler to edge flop on C1 | 79, 121 ps | 88, 112 ps | 82, 118 ps | 72, 128 ps | 40 ps each |
-| edge sampler to edge flop on C1S | 70, 130 ps | 76, 123 ps | 72, 127 ps | 65, 135 ps | 40 ps each |
-| demux12 first to second level | 203, 188 ps | 204, 185 ps | 203, 187 ps | 202, 191 ps | |
-| demux14 outputs against the middle of their bit | 368, 428 ps | 360, 435 ps | 366, 430 ps | 376, 422 ps | 150 ps each at cml2cmos |
-| edge-flop outputs against the middle of their bit | 378, 419 ps | 372, 424 ps | 376, 421 ps | 384, 414 ps | 150 ps each at cml2cmos |
-| demux15 data to shift flops, at DIND | 411, 348 ps | 442, 320 ps | 476, 302 ps | 392, 371 ps | 150 ps each |
-| demux15 shift to load register | 406, 375 ps | 390, 383 ps | 368, 406 ps | 412, 372 ps | 300 ps each |
-| Q outputs to CLK250 | 1891, 2058 ps | 1867, 2063 ps | 1886, 2040 ps | 1912, 2052 ps | 1.5 ns each |
-| CLK250 and LOAD periods farthest from 4 ns | 3999.9, 4000.1 ps | 4000.1, 3999.8 ps | 4000.3, 4000.4 ps | 3999.8, 4000.2 ps | 3980 to 4020 ps each |
+| sampler to demux12 | 104, 96 ps | 105, 94 ps | 105, 94 ps | 103, 97 ps | 40 ps each |
+| edge sampler to edge flop on C1 | 79, 121 ps | 86, 113 ps | 85, 115 ps | 72, 127 ps | 40 ps each |
+| edge sampler to edge flop on C1S | 70, 130 ps | 76, 124 ps | 74, 126 ps | 65, 134 ps | 40 ps each |
+| demux12 first to second level | 203, 189 ps | 204, 186 ps | 204, 186 ps | 202, 191 ps | |
+| demux14 outputs against the middle of their bit | 368, 427 ps | 361, 434 ps | 363, 432 ps | 375, 422 ps | 150 ps each at cml2cmos |
+| edge-flop outputs against the middle of their bit | 378, 419 ps | 373, 423 ps | 374, 422 ps | 383, 415 ps | 150 ps each at cml2cmos |
+| demux15 data to shift flops, at DIND | 412, 348 ps | 451, 321 ps | 468, 304 ps | 390, 372 ps | 150 ps each |
+| demux15 shift to load register | 404, 378 ps | 377, 396 ps | 371, 403 ps | 412, 372 ps | 300 ps each |
+| Q outputs to CLK250 | 1905, 2054 ps | 1896, 2046 ps | 1898, 2039 ps | 1920, 2051 ps | 1.5 ns each |
+| CLK250 and LOAD periods farthest from 4 ns | 4000.1, 4000.0 ps | 4000.1, 3999.8 ps | 4000.1, 4000.0 ps | 4000.2, 4000.0 ps | 3980 to 4020 ps each |
 
 The table comes from the CI run. The dividers bench runs div2 with its 0.7 V drop and stand-in clock followers with drop resistors of their own and no `.ic`, and the divider chain and demux14 send their 128 bits with no error at every corner. Bench `demux15` sends 125 bits through the converters, div5 and demux15 at each corner with no error, and takes the CLK250 and LOAD periods between successive rising edges over every word. The bench's alignment of data and clock is its own, and the lane bench measures the same margins in the lane (Lane at every corner).
 
@@ -402,7 +402,7 @@ Two benches first failed at the hot crossings, and both are mended. The front en
 
 The hot crossings with best-case passives sit outside the locked ranges without missing a bound. Their pulse peaks (276 and 273 mV) and vertical margins (185 and 186 mV) are the lowest we have seen, 14% and 9% under fast, and they come with the lowest code 3 peaking (10.1 and 9.9 dB against 10.6 dB at fast) and a low-frequency gain about 1.1 dB under fast's. The rotator's output swing falls to 481 mVppd at ss_bcs against 529 mVppd at fast. The cold crossings on the high supplies give the latches their largest swing (0.323 V) and forward base-collector voltage (0.279 V on the hold pair, against 0.263 V at slow).
 
-The bias cell gives 139 uA a unit tail at ff_hot_low, 23% over slow, because VT ln 8 over an rppd resistor is largest when hot on best-case resistors, and 70 uA at the cold wcs crossings. In those runs only bench `sampler` ran on the bias cell. The other benches, the model's front end among them, kept their ideal 100 uA, so apart from the samplers no block has run at the bias cell's currents of the crossings. Bench `rotator` now runs on the bias cell too, and we ran it at ss_bcs alone since (INL 2.04 deg, largest step 3.59 ps, swing 646 mVppd).
+The bias cell gives 139 uA a unit tail at ff_hot_low, 23% over slow, because VT ln 8 over an rppd resistor is largest when hot on best-case resistors, and 70 uA at the cold wcs crossings. In those runs only bench `sampler` ran on the bias cell, and the other benches on an ideal 100 uA. Every block bench now runs on the bias cell, but of them only bench `rotator` has been run at a crossing since, at ss_bcs alone (INL 2.04 deg, largest step 3.59 ps, swing 646 mVppd), so the table above is not the design as it stands.
 
 ## Link model
 
@@ -410,25 +410,26 @@ The link model (`model/`) describes the lane by one pulse response at the sample
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| pulse peak at the sampler input | 355 mV | 379 mV | 389 mV | 322 mV |
-| input noise assumed, from .noise | 1.53 mV rms | 1.52 mV rms | 1.35 mV rms | 1.48 mV rms |
-| random jitter assumed, clock source and rotator | 0.94 ps rms | 0.98 ps rms | 1.11 ps rms | 1.05 ps rms |
-| rotator INL, largest step (extracted pi) | 1.38 deg, 3.39 ps | 0.92 deg, 3.29 ps | 1.00 deg, 3.35 ps | 2.84 deg, 3.79 ps |
-| samplers' aperture delay | -7.56 ps | -8.48 ps | -7.59 ps | -6.90 ps |
-| code 0's sample from the pulse peak | -31.3 ps | -21.2 ps | -19.3 ps | -41.3 ps |
-| vertical margin at 1e-12, at the eye centre | 230 mV | 240 mV | 255 mV | 204 mV |
-| horizontal opening at 1e-12 | 74.8 ps | 71.5 ps | 71.8 ps | 75.8 ps |
-| trained, phase code | 1, 9 | 1, 6 | 1, 6 | 1, 12 |
+| pulse peak at the sampler input | 353 mV | 376 mV | 385 mV | 320 mV |
+| input noise assumed, from .noise | 1.48 mV rms | 1.48 mV rms | 1.30 mV rms | 1.42 mV rms |
+| random jitter assumed, clock source and rotator | 0.93 ps rms | 0.98 ps rms | 1.11 ps rms | 1.05 ps rms |
+| rotator INL, largest step (extracted pi) | 1.37 deg, 3.39 ps | 0.91 deg, 3.29 ps | 0.99 deg, 3.34 ps | 2.84 deg, 3.79 ps |
+| samplers' aperture delay | -8.04 ps | -8.61 ps | -7.55 ps | -6.85 ps |
+| code 0's sample from the pulse peak | -31.8 ps | -21.3 ps | -24.3 ps | -41.3 ps |
+| trim step, from the DC run of the data samplers | 1.42 mV | 1.83 mV | 1.03 mV | 1.07 mV |
+| vertical margin at 1e-12, at the eye centre, with 12 mV of offset | 218 mV | 227 mV | 242 mV | 193 mV |
+| horizontal opening at 1e-12 | 72.7 ps | 69.7 ps | 70.1 ps | 73.6 ps |
+| trained, phase code | 1, 9 | 1, 7 | 1, 6 | 1, 11 |
 | estimated BER at +200 and -200 ppm, the worse | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 |
 | sinusoidal jitter tolerated at 2 MHz, 1e-12 | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
 | the same with the far end at +100 ppm | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
-| CPU time of the bench, its own model steps and training | 605 s | 540 s | 609 s | 748 s |
+| CPU time of the bench, its own model steps and training | 557 s | 616 s | 686 s | 706 s |
 
 These figures come from the model bench in the CI run, with the extracted pi. The bench runs its own model decks, on KLU except the noise decks, and the lane and noisy-lane benches run theirs.
 
-The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` before the lane took the extracted pi. The logic bench and the sampler bench's source generator read them. These committed sets carry zero sampler offsets and an assumed 1.3 mV trim step. The model bench itself now takes the trim step and its sign from its own DC run of the data samplers at each corner, and takes the eye with the specification's 12 mV as the residual offset, because it has no mismatch run of its own. The lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
+The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` on the schematic pi, with the lane's wire loads. The logic bench and the sampler bench's source generator read them. The model takes the trim step and its sign from its own DC run of the data samplers at each corner, keeps the samplers' offsets before trim at zero, and takes the eye with the specification's 12 mV as the residual offset, because it has no mismatch run of its own. The lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
 
-The bathtub below is the slow corner's, from its committed set, and the training trace shows the logic bringing the lane up on the typical set: the four trim loops under CAL, then the CDR acquiring and holding its code through the PRBS check. Longer runs on the model, the frequency-offset sweep from -600 to +600 ppm and the jitter-tolerance curve from 0.1 to 20 MHz at every corner, are make targets recorded in Long sweeps, the sweeps' own page. They hold plus and minus 250 ppm at every corner and 0.5 UIpp or more from 2 to 20 MHz.
+The bathtub below is the slow corner's, from its committed set, and the training trace shows the logic bringing the lane up on the typical set: the four trim loops under CAL, then the CDR acquiring and holding its code through the PRBS check. Longer runs on the model, the frequency-offset sweep from -600 to +600 ppm and the jitter-tolerance curve from 0.1 to 20 MHz at every corner, are make targets recorded in Long sweeps, the sweeps' own page. They hold plus and minus 250 ppm at every corner and 0.5 UIpp or more from 2 to 20 MHz. The bathtub, the training trace and the long sweeps were made from the committed sets as they stood before the lane's wire loads and the 12 mV residual offset, and have not been made again since.
 
 ![bathtub at slow, from the model](bathtub.png)
 
@@ -440,13 +441,13 @@ Bench `stress` (`signoff sim signoff/lane.toml stress --corner CORNER`, schemati
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| largest npn13G2 VCE | 1.489 V | 1.451 V | 1.560 V | 1.562 V | 1.6 V |
-| largest voltage across an sg13_lv device | 1.483 V | 1.481 V | 1.522 V | 1.491 V | 1.32 V |
-| CPU time | 211 s | 180 s | 205 s | 242 s | |
+| largest npn13G2 VCE | 1.486 V | 1.459 V | 1.561 V | 1.560 V | 1.6 V |
+| largest voltage across an sg13_lv device | 1.484 V | 1.481 V | 1.522 V | 1.490 V | 1.32 V |
+| CPU time | 174 s | 166 s | 173 s | 207 s | |
 
 The table comes from the CI run.
 
-The VCE figure is set by ctle1's input pair at tt, slow_cold and fast and by a clk_buf input device at slow. The lv limit is missed at every corner, and it stays open. At tt, slow_cold and fast the worst device is the lower PMOS of demux15's load clock gate (XMGP2). Its source is the node between the two stacked PMOS, which has no path to either rail while both are off, so the clock kicks it to 1.48 to 1.52 V while the gate's output LCK sits at ground. At slow it is the NMOS of demux15's data delay, whose drain DIND the delay's second inverter holds only weakly. div5, cml2cmos and ctle2's peaking switches also overshoot the rails. With VDD at 1.26 V the limit leaves 60 mV for any overshoot, so the CMOS back end needs gentler edges or no floating stack nodes.
+The VCE figure is set by ctle1's input pair at tt, slow_cold and fast and by a clk_buf input device at slow. The lv limit is missed at every corner, and it stays open. At tt, slow_cold and fast the worst device is the lower PMOS of demux15's load clock gate (XMGP2). Its source is the node between the two stacked PMOS, which has no path to either rail while both are off, so the clock kicks it to 1.48 to 1.52 V while the gate's output LCK sits at ground. At slow it is the NMOS of demux15's first data-delay inverter (XMDAN), at its drain DINB. div5, cml2cmos and ctle2's peaking switches also overshoot the rails. With VDD at 1.26 V the limit leaves 60 mV for any overshoot, so the CMOS back end needs gentler edges or no floating stack nodes.
 
 ## Logic
 
@@ -493,40 +494,41 @@ The sequencer's states, read in STATUS bits 3:0, are 0 WAIT_VTERM (3.2 ms on REF
 
 ## Planted faults
 
-Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures come from the CI run, whose fault check took 417 s.
+Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures come from the CI run, whose fault check took 869 s.
 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
 | cdr_vote_sign | the CDR's early and late votes swapped in the logic | logic_bench, 7 of 10 cases failed | lane, CI |
-| pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | the model's rotator_inl, 354.66 deg against 16 at slow and slow_cold | lane, CI |
-| div5_feedback_tap | div5's next-state nor on Q0 in place of Q2, so it divides by three | demux15_clk250_period, 2399.7 to 2399.9 ps against 3980 to 4020 at every corner | lane, CI |
+| pi_polarity_swap | pi's I polarity switches on each other's gate line, in schematic and layout alike | the model's rotator_inl, 354.65 deg against 16 at slow and slow_cold | lane, CI |
+| div5_feedback_tap | div5's next-state nor on Q0 in place of Q2, so it divides by three | demux15_clk250_period, 2399.8 to 2400.0 ps against 3980 to 4020 at every corner | lane, CI |
 | pi_layout_dac_buses | every DAC cell's steering drains drawn to the wrong buses | lvs | pi, CI |
-| trim_dac_outputs_swapped | the trim DAC's outputs on the other latch side | offset bench, every trim walk at code 31 in one sample, run by hand on a patched copy | none, because its row offset_trimmed is missed |
+| trim_dac_outputs_swapped | the trim DAC's outputs on the other latch side | the model's trained, 0 at every corner, with trim steps of -1.03 to -1.83 mV from the bench's DC run | lane, CI |
 
-The specification asks that one circuit slip move a row of the model, and pi_polarity_swap does. With the I polarity switches crossed the rotator turns backwards, and the fault check, which reruns the model bench at both slow corners on the patched copy, found rotator_inl at 354.66 deg against 16. When the rotator turns backwards the bench reports its sweep and builds no parameter set, so that rerun skips the logic's training. Before, the slip was aimed at the rotator bench's rotator_alone_inl, which it failed at about 355 deg. The demux15 bench's error count does not see div5's wrong ratio, because every word it compares is still a correct window of five bits. So the bench takes the CLK250 and LOAD periods farthest from five 800 ps cycles over every word, and the fault is aimed at the CLK250 period row, where dividing by three gives 2.4 ns.
+The specification asks that one circuit slip move a row of the model, and pi_polarity_swap and trim_dac_outputs_swapped both do. With the I polarity switches crossed the rotator turns backwards, and the fault check, which reruns the model bench at both slow corners on the patched copy, found rotator_inl at 354.66 deg against 16. When the rotator turns backwards the bench reports its sweep and builds no parameter set, so that rerun skips the logic's training. Before, the slip was aimed at the rotator bench's rotator_alone_inl, which it failed at about 355 deg. The demux15 bench's error count does not see div5's wrong ratio, because every word it compares is still a correct window of five bits. So the bench takes the CLK250 and LOAD periods farthest from five 800 ps cycles over every word, and the fault is aimed at the CLK250 period row, where dividing by three gives 2.4 ns. With the trim DAC's outputs swapped, the model bench's DC run of the data samplers finds a negative trim step, so under CAL the logic walks every trim to code 31 and reports the failure, and trained falls to 0.
 
 ## CPU time
 
-Every bench prints its own CPU time as `cpu_s`, one ngspice thread a run, and the lane and noisy-lane benches print their model steps apart as `cpu_s_model`. The table comes from the CI run, in which `signoff run` took 2386 s for the lane's rows and 417 s for its planted faults, the interpolator's sign-off ran beside it, and the whole of `bash .ci/run` took 2863 s on 8 cores.
+Every bench prints its own CPU time as `cpu_s`, one ngspice thread a run, and the lane and noisy-lane benches print their model steps apart as `cpu_s_model`. The table comes from the CI run, in which `signoff run` took 2308 s for the lane's rows and 869 s for its planted faults, the interpolator's sign-off ran beside it, and the whole of `bash .ci/run` took 3228 s on 8 cores.
 
 | Bench | tt | slow | slow_cold | fast | Sum |
 |---|---|---|---|---|---|
-| lane, model steps and deck | 523 s, 696 s | 499 s, 621 s | 580 s, 749 s | 642 s, 988 s | 5297 s |
-| lane_noisy, model steps and deck | | 506 s, 615 s | 578 s, 761 s | | 2460 s |
-| model | 605 s | 540 s | 609 s | 748 s | 2502 s |
-| offset, ten samples | | 1117 s | 1380 s | | 2497 s |
-| sampler | 223 s | 230 s | 243 s | 245 s | 941 s |
-| stress | 211 s | 180 s | 205 s | 242 s | 838 s |
-| dividers | 190 s | 199 s | 156 s | 224 s | 769 s |
-| frontend | 171 s | 185 s | 169 s | 179 s | 704 s |
-| rotator | 81 s | 78 s | 79 s | 85 s | 323 s |
-| demux15 | 58 s | 58 s | 58 s | 60 s | 234 s |
+| lane, model steps and deck | 572 s, 600 s | 572 s, 550 s | 652 s, 681 s | 738 s, 737 s | 5102 s |
+| lane_noisy, model steps and deck | | 572 s, 566 s | 652 s, 690 s | | 2480 s |
+| model | 557 s | 616 s | 686 s | 706 s | 2565 s |
+| offset, ten samples | | 1108 s | 1296 s | | 2404 s |
+| sampler | 202 s | 220 s | 226 s | 229 s | 877 s |
+| stress | 174 s | 166 s | 173 s | 207 s | 720 s |
+| dividers | 140 s | 180 s | 151 s | 206 s | 677 s |
+| frontend | 178 s | 179 s | 165 s | 160 s | 682 s |
+| rotator | 77 s | 71 s | 77 s | 84 s | 309 s |
+| demux15 | 56 s | 55 s | 55 s | 52 s | 218 s |
 | levels, bias, term_powerup | 4 s | 5 s | 4 s | 5 s | 18 s |
-| logic_flow, logic_bench, logic_reset | 809 s, 76 s, 1 s | | | | 886 s |
-| rotator of the pi configuration | | 374 s | 436 s | | 810 s |
-| fault div5_feedback_tap, bench demux15 | 63 s | 59 s | 58 s | 59 s | 239 s |
-| fault pi_polarity_swap, bench model | | 485 s | 544 s | | 1028 s |
-| fault cdr_vote_sign, bench logic_bench | 62 s | | | | 62 s |
-| whole run | | | | | 19608 s, 327 CPU minutes |
+| logic_flow, logic_bench, logic_reset | 775 s, 69 s, 1 s | | | | 845 s |
+| rotator of the pi configuration | | 424 s | 467 s | | 891 s |
+| fault div5_feedback_tap, bench demux15 | 53 s | 55 s | 58 s | 58 s | 224 s |
+| fault pi_polarity_swap, bench model | | 497 s | 548 s | | 1045 s |
+| fault trim_dac_outputs_swapped, bench model | 499 s | 516 s | 568 s | 644 s | 2227 s |
+| fault cdr_vote_sign, bench logic_bench | 55 s | | | | 55 s |
+| whole run | | | | | 21341 s, 356 CPU minutes |
 
-The plan's budgets are 400 CPU minutes and 60 minutes for the whole run, which the CI run meets, and for each bench a corner: the lane deck 10 CPU minutes, the model steps 6, the noisy deck 14, a block bench 5, an offset sample 2 and the faults 40 in all. The lane deck (10.4 to 16.5 minutes), the model steps (8.3 to 10.7) and the offset samples at slow_cold and one at slow (2.1 to 2.6 minutes) are still over theirs.
+The plan's budgets are 400 CPU minutes and 60 minutes for the whole run, which the CI run meets, and for each bench a corner: the lane deck 10 CPU minutes, the model steps 6, the noisy deck 14, a block bench 5, an offset sample 2 and the faults 40 in all. The lane deck meets its budget at tt and slow and misses it at slow_cold and fast (11.4 and 12.3 minutes), the model steps (9.5 to 12.3 minutes), the offset samples above 120 s (one at slow, every one at slow_cold) and the faults (59 CPU minutes, of which the trim DAC slip's four model benches take 37) are over theirs. The levers and their ratios are in Design failures, section CPU levers.

@@ -180,6 +180,8 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 ## Sign-off runs
 
+**A 4 mA aggressor left the rail short of 50 mVpp.** The first noisy-lane runs, with 4 mA switched on the die's rail, gave 43.3 and 42.4 mVpp at slow and slow_cold with the same eye and no error, so the aggressor is now 6 mA.
+
 **Benches ran out of time when they shared the machine.** A whole sign-off run on 8 cores starts the four lane benches, the four model benches and the stress benches together, each lane and model bench with two ngspice processes, beside the interpolator's own sign-off. Under that load the model bench at slow_cold passed its 30-minute limit in one clean-clone run, and a later run failed its lane check after 6,888 s, of which only the last lines are kept, so the row that failed there is not known. The lane and model benches at one corner also simulated the same four model decks twice. The model's decks now write a file of their own cells, so that both benches write the same decks, and each deck's run is kept in build/steps under the hash of everything it reads (model/store.py). The first bench to reach a deck runs it and the other waits for it and copies its files, so a corner's model steps run once. Both configurations also double every time-out (`patience = 2`).
 
 **The store's key depended on the lengths of the paths.** The first key fed the included files' contents to the hash in order of path length, so the same deck written into folders of other lengths could get another key and run twice. Run outside CI, a lane bench at slow did not find the model runs a CI clone had stored. The contents now go in in the deck's reading order, and a test writes the same deck into a short and a long folder.
@@ -214,6 +216,7 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 | reltol 2e-3 instead of 1e-3 | lane deck, 8 ns window at fast | 197.2 s, 189.5 s | 0.96 | yes, with trapezoidal integration every figure of the tt lane run within 0.01% of the run at 1e-3 |
 | all three | lane deck, 8 ns window at fast | 197.2 s, 135.9 s | 0.69 | yes |
 | all three, whole bench lane | lane deck, tt, code 9 | 688.9 s (Gear at 1e-3 with the wire loads and the dynamic load_dff), 606.3 s | 0.88 | yes, 0 errors in both, eye 545.6 against 544.5 mV, sampling margin 264.8 against 262.1 mV (1.04%) |
+| the same three with the wire loads, whole CI runs | lane deck, tt, slow, slow_cold, fast | 713, 630, 777 and 1001 s (clean-clone CI run of commit "The sampler bench takes a 2^-38 s largest step, ..."), 600, 550, 681 and 737 s (clean-clone CI run of commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ...") | 0.84, 0.87, 0.88, 0.74 | yes, 0 errors at every corner |
 | abstol 1e-9 instead of 1e-10 | lane deck, 8 ns window at fast | 197.2 s, 207.8 s (12,905 iterations) | 1.05 | no, the iterations did not fall |
 | identical parallel devices merged into one instance with a multiplier | lane deck, 8 ns window, tt and fast | 131.1 and 135.9 s, 115.2 and 136.4 s | 0.88, 1.00 | no, the gain is within the machine's noise, and in a mismatch run one instance of m=4 would carry the spread of one device |
 
