@@ -240,7 +240,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Package RLC per rail, on-die MIM in the lane top with its area in the floorplan, and a row for the lane's operating point and first word at slow with the die's VCC at 2.30 V.
      - That row, and the noisy rows.
-     - not yet (package_rlc)
+     - not yet (package_rlc). The cause of the lost operating point is found: on a scratch copy of the slow lane deck, KLU failed at a die VCC of 2.30 and 2.25 V and converged at 2.375, 2.35 and 2.20 V, the sparse solver converged at 2.30 V, and the bias cell alone holds VBN within 5 mV from 1.8 to 2.7 V either way (Design failures, CPU levers)
    * - S4
      - No row holds the bias cell's start-up, so a cell that rests in its off state fails only through a device voltage.
      - major
