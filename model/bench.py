@@ -134,7 +134,8 @@ def parameter_set(corner, command, volts, placement, sweep, jitter, noise_mv, tr
     rj = float(np.hypot(CLOCK_SOURCE_RJ_PS, jitter))
     wiring = ("the lane deck's own lines for the bias cell, rx_pad, rx_term, ctle1, ctle2, both ck_inbuf, "
               "both pi (the edge one 16 codes ahead), both clk_buf, the four samplers, the first div2 and "
-              "the wire estimates on the sampler input, DCK and ECK")
+              "the wire estimates on CTP and CTN, the sampler input and outputs, DCK, ECK, I2CK and Q2CK, with VBN's "
+              "two halves joined")
     notes = {
         "corner": f"{corner} at VCC {vcc:g} V and VDD {vdd:g} V, tails biased from the bias cell",
         "wiring": f"every deck holds {wiring}",

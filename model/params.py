@@ -20,7 +20,8 @@ PHASE_STEP_PS = 3.125
 LANE_LATENCY_WORDS = 1
 CODE0_FROM_PEAK_PS = 0.0
 ASSUMPTIONS = {
-    "offsets_mv": "zero, because no mismatch run of the samplers exists yet",
+    "offsets_mv": "zero before trim, because the model has no mismatch run of its own and benches share no "
+                  "results, and the eye takes the specification's 12 mV as the residual after trim",
     "trim_step_mv": "about 1.3 mV a code at 27 C, the trim DAC's figure in the datasheet's port table, "
                     "where no trim run gives it",
     "noise_mv_rms": "assumed 1 mV rms at the sampler input until a .noise run of the CTLE gives it",
