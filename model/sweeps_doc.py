@@ -8,7 +8,7 @@ import numpy as np
 
 from model import params as parameters
 from model import sweeps
-from model.eye import TARGET_BER, plot_bathtub, statistical_eye, worse_data_offset
+from model.eye import TARGET_BER, applied_offset, plot_bathtub, statistical_eye, worse_data_offset
 
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
@@ -119,7 +119,7 @@ def assumptions(corner_sets):
     rows = []
     for corner, params in corner_sets.items():
         rows.append([corner, f"{params.noise_mv_rms:.2f} mV rms", f"{params.rj_ps_rms:.2f} ps rms",
-                     f"{params.trim_step_mv:g} mV", ", ".join(f"{params.offsets_mv[name]:g}" for name in
+                     f"{params.trim_step_mv:.2f} mV", ", ".join(f"{params.offsets_mv[name]:g}" for name in
                                                              parameters.SAMPLERS)])
     return table(["corner", "input noise", "random jitter", "trim step", "sampler offsets d0, d1, e0, e1 (mV)"], rows)
 
@@ -145,7 +145,8 @@ def document(ppm_records, jtol_records, trace, bathtub):
     lost = summary_sentences(ppm_records, jtol_records)
     offsets_note = ""
     if not any(params.offsets_mv[name] for params in corner_sets.values() for name in parameters.SAMPLERS):
-        offsets_note = " The sampler offsets are zero, because the model does not read the offset bench yet."
+        offsets_note = (" The sampler offsets before trim are zero, because the model has no mismatch run of its own, "
+                        "and every eye is taken with at least the specification's 12 mV of residual offset.")
 
     text = f"""<!-- {STAMP} -->
 # Long sweeps
@@ -198,7 +199,7 @@ Each cell gives the tolerance in UIpp from the model, then the first amplitude l
 
 ## Bathtub
 
-The bathtub below is the statistical eye of the committed {BATHTUB_CORNER} set at the data sampler left with the larger trimmed offset, with random jitter but no CDR dither or sinusoidal jitter. It opens {bathtub.opening_ps:.1f} ps wide at 1e-12, with {bathtub.margin_mv:.1f} mV of margin at its centre, from the model.
+The bathtub below is the statistical eye of the committed {BATHTUB_CORNER} set at the data sampler left with the larger trimmed offset, taken as at least the specification's 12 mV as the model bench takes it, with random jitter but no CDR dither or sinusoidal jitter. It opens {bathtub.opening_ps:.1f} ps wide at 1e-12, with {bathtub.margin_mv:.1f} mV of margin at its centre, from the model.
 
 ![Bathtub of the {BATHTUB_CORNER} corner, from the model](bathtub.png)
 
@@ -337,7 +338,8 @@ def plot_trace(trace, path):
 def bathtub_eye(corner=BATHTUB_CORNER):
     params = parameters.load(ROOT / "model" / "corners" / f"{corner}.json")
     return statistical_eye(params.pulse_volts, params.noise_mv_rms,
-                           worse_data_offset(params.offsets_mv, params.trim_step_mv), params.rj_ps_rms)
+                           applied_offset(worse_data_offset(params.offsets_mv, params.trim_step_mv)),
+                           params.rj_ps_rms)
 
 
 def main(argv=None):

@@ -244,3 +244,15 @@ def test_sweep_eye_is_taken_at_the_trims_the_training_found():
     assert sweeps.trained_eye(params, {"trims": trained}).offset_mv == pytest.approx(-19.85)
     assert sweeps.trained_eye(params, {"trims": None}).offset_mv == pytest.approx(-40.65)
     assert sweeps.trained_eye(params, {}).offset_mv == pytest.approx(-40.65)
+
+
+def test_bathtub_takes_the_stated_residual_when_the_trimmed_one_is_smaller():
+    from model.eye import statistical_eye
+
+    params = parameters.load(sweeps_doc.ROOT / "model" / "corners" / f"{sweeps_doc.BATHTUB_CORNER}.json")
+    assert not any(params.offsets_mv.values())
+    taken = sweeps_doc.bathtub_eye()
+    stated = statistical_eye(params.pulse_volts, params.noise_mv_rms, 12.0, params.rj_ps_rms)
+    untrimmed = statistical_eye(params.pulse_volts, params.noise_mv_rms, 0.0, params.rj_ps_rms)
+    assert taken.margin_mv == pytest.approx(stated.margin_mv, abs=0.01)
+    assert untrimmed.margin_mv - taken.margin_mv == pytest.approx(12.0, abs=2.0)

@@ -429,7 +429,7 @@ These figures come from the model bench in the CI run, with the extracted pi. Th
 
 The jitter sweep steps 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp and on, and at every corner the CDR held 0.6 UIpp with an estimated BER far below 1e-12 and lost 0.8 UIpp. At 2 MHz and 0.8 UIpp the far end's phase moves faster than one code a word, which is as fast as the CDR may step the rotator, so the loop slews. The estimated BER at the eye centre is below 1e-300 at every corner, the floor of the arithmetic. The committed sets in `model/corners/` were written by `python3 -m model.bench --corner CORNER --out FOLDER --write-corner` on the schematic pi, with the lane's wire loads. The logic bench and the sampler bench's source generator read them. The model takes the trim step and its sign from its own DC run of the data samplers at each corner, keeps the samplers' offsets before trim at zero, and takes the eye with the specification's 12 mV as the residual offset, because it has no mismatch run of its own. The lane latency is 1 word, nearest the 0.91 to 1.02 words the lane bench measures, and the figures above carry the CDR's dither only through the sampling instants the training recorded. The lane bench compares the model's sampling margin with the transistors' (Lane at every corner).
 
-The bathtub below is the slow corner's, from its committed set, and the training trace shows the logic bringing the lane up on the typical set: the four trim loops under CAL, then the CDR acquiring and holding its code through the PRBS check. Longer runs on the model, the frequency-offset sweep from -600 to +600 ppm and the jitter-tolerance curve from 0.1 to 20 MHz at every corner, are make targets recorded in Long sweeps, the sweeps' own page. They hold plus and minus 250 ppm at every corner and 0.5 UIpp or more from 2 to 20 MHz. The bathtub, the training trace and the long sweeps were made from the committed sets as they stood before the lane's wire loads and the 12 mV residual offset, and have not been made again since.
+The bathtub below is the slow corner's, from its committed set, and the training trace shows the logic bringing the lane up on the typical set: the four trim loops under CAL, then the CDR acquiring and holding its code through the PRBS check. Longer runs on the model, the frequency-offset sweep from -600 to +600 ppm and the jitter-tolerance curve from 0.1 to 20 MHz at every corner, are make targets recorded in Long sweeps, the sweeps' own page. They hold plus and minus 250 ppm at every corner, 300 ppm at slow, and 0.5 UIpp or more from 2 to 20 MHz. The bathtub, the training trace and the long sweeps were made again by `make sweeps` from the committed sets as they stand, and the bathtub, like the model bench, takes at least the specification's 12 mV of residual offset.
 
 ![bathtub at slow, from the model](bathtub.png)
 

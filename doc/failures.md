@@ -170,7 +170,7 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The pulse deck found no operating point with every trim at one end.** Pinning the samplers' decisions with all trims at code 0 or 31 left ngspice without an operating point after 2 minutes. We dropped the idea, and the cause is not found.
 
-**The CDR tracks 250 to 300 ppm, not 390.** The frequency-offset sweep (`make ppm_sweep`, model) held -250 to +250 ppm at every corner, and +300 ppm at slow_cold. At plus or minus 300 ppm the lock flag cleared with error-free data at slow, or the bring-up ended in FAIL_LOCK at tt and fast, and from 325 ppm on it always ended in FAIL_LOCK. The integral is held within 0.75 code a word, about 293 ppm, so beyond that the proportional step works from one-sided votes and the lock test fails. That step is inferred, because the votes were not recorded. The specification's 200 ppm holds with 50 ppm to spare.
+**The CDR tracks 250 to 300 ppm, not 390.** The frequency-offset sweep (`make ppm_sweep`, model, on the committed sets as they stand) held -250 to +250 ppm at every corner, and plus and minus 300 ppm at slow. At plus or minus 300 ppm the lock flag cleared with error-free data at slow_cold, or the bring-up ended in FAIL_LOCK at tt and fast, and from 325 ppm on it always ended in FAIL_LOCK. The integral is held within 0.75 code a word, about 293 ppm, so beyond that the proportional step works from one-sided votes and the lock test fails. That step is inferred, because the votes were not recorded. The specification's 200 ppm holds with 50 ppm to spare.
 
 **The pulse deck's operating point was marginal at slow.** It converged only by true gmin stepping, and with pi's I polarity switches on each other's lines every method failed, 1 Tohm shunts included. Stepping gmin down by a factor of 2 with 300 Newton iterations converges in both cases, at the same point within 1 uV at every corner (operating point alone at tt, slow_cold and fast, whole model bench at slow).
 
@@ -219,6 +219,12 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 | the same three with the wire loads, whole CI runs | lane deck, tt, slow, slow_cold, fast | 713, 630, 777 and 1001 s (clean-clone CI run of commit "The sampler bench takes a 2^-38 s largest step, ..."), 600, 550, 681 and 737 s (clean-clone CI run of commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ...") | 0.84, 0.87, 0.88, 0.74 | yes, 0 errors at every corner |
 | abstol 1e-9 instead of 1e-10 | lane deck, 8 ns window at fast | 197.2 s, 207.8 s (12,905 iterations) | 1.05 | no, the iterations did not fall |
 | identical parallel devices merged into one instance with a multiplier | lane deck, 8 ns window, tt and fast | 131.1 and 135.9 s, 115.2 and 136.4 s | 0.88, 1.00 | no, the gain is within the machine's noise, and in a mismatch run one instance of m=4 would carry the spread of one device |
+| reltol 2e-3 instead of 1e-3 | model's rotator sweep, tt, scratch copy | 317.4 s, 344.7 s (28,987 time points in both) | 1.09 | no, the phase table came out the same within 0.001 ps, so the 2 ps step sets its cost |
+| 0.6 ns a code instead of 0.8 ns | model's rotator sweep, tt, scratch copy | 328.5 s, 261.4 s | 0.80 | no, code 1's last two crossings lay 1.36 ps apart, so it had not settled |
+| largest step 3 ps instead of 2 ps | model's rotator sweep, tt, scratch copy | 328.5 s, 279.1 s (28,987 and 19,475 time points) | 0.85 | no, the table moved by 0.05 ps at most and INL from 1.375 to 1.362 deg, but each point took more Newton iterations, and the model steps stay far over their 6 minutes while every committed set would change |
+| largest step 4 ps instead of 2 ps | model's rotator sweep, tt, scratch copy | 328.5 s, none | none | no, the transient stopped on "timestep too small" at 32.2 ns, where code 35's pins switch, with a time step of 5e-24 s, also with a 1 ps first step |
+| trapezoidal integration instead of Gear | model's pulse deck, tt, scratch copy | 60.2 s, 71.3 s | 1.18 | no |
+| one word of pipeline fill after the channel instead of two, and 320 bits sent instead of 360 (a 37.5 ns run instead of 41.5 ns) | bench lane, fast, scratch copy | none | none | no, the transient ran and the logic trained, but the latency measurement found an output of the first compared word changing before its bit reached the sampler input, so the bench stopped without figures |
 
 **Trapezoidal integration moved the sampling margin by 1%, toward a finer step.** With trapezoidal integration the tt lane run placed DCK 1.1 ps later against the data (clock offset 10.34 against 9.20 ps) and gave a sampling margin of 264.8 against 262.1 mV, with the same errors and latency. In 8 ns windows of the tt lane deck we compared DCK's rising crossings from 2.5 to 5 ns with a run at a 1.25 ps largest step. Gear at 5 ps lay 0.75 ps late, trapezoidal at 5 ps 0.37 ps, and Gear at 1.25 ps within 0.06 ps. So the trapezoidal rule is the more accurate one at the lane's step, and we took it, although the margin moved by a little more than the 1% that we hold a step change to.
 
