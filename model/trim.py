@@ -5,7 +5,7 @@ import numpy as np
 from model import decks
 from model.noise import line_source
 from rxlane.rawfile import RawError, read_raw
-from rxlane.stimulus import clock_sources, control_sources
+from rxlane.stimulus import clock_sources, control_levels, control_sources
 
 # the two ends of the trim range, whose flip points the step is taken between
 CODES = (0, 31)
@@ -60,8 +60,10 @@ def deck(header, cells, folder, vcc, vdd):
         "set filetype=binary",
     ]
     for code in CODES:
-        for name in ("d0", "d1"):
-            lines += [f"alter vtrim_{name}_{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(5)]
+        levels = control_levels({**decks.STATIC_CODES, "trim_d0": code, "trim_d1": code})
+        for name in ("D0", "D1"):
+            lines += [f"alter vtrim_{name.lower()}_{bit} dc = {vdd * levels[f'TRIM_{name}_{bit}']:g}"
+                      for bit in range(5)]
         lines += [
             f"dc itest {-SWEEP_AMPS:g} {SWEEP_AMPS:g} {SWEEP_STEP_AMPS:g}",
             f"write {folder / raw_name(code)} " + " ".join(probes),
