@@ -240,7 +240,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Package RLC per rail, on-die MIM in the lane top with its area in the floorplan, and a row for the lane's operating point and first word at slow with the die's VCC at 2.30 V.
      - That row, and the noisy rows.
-     - not yet (package_rlc). The cause of the lost operating point is found: on a scratch copy of the slow lane deck, KLU failed at a die VCC of 2.30 and 2.25 V and converged at 2.375, 2.35 and 2.20 V, the sparse solver converged at 2.30 V, and the bias cell alone holds VBN within 5 mV from 1.8 to 2.7 V either way (Design failures, CPU levers)
+     - done: the noisy lane's package is 0.1 ohm, 1 nH and 2 pF a rail, and rx_lane holds 103 pF of kit MIM on VCC, 68,600 um2 in the floorplan. Bench ``lane_low_vcc`` found the operating point (VBN 0.636 V, 80.4 mA) and decoded its first word, 40 bits without error, at slow with the die's VCC at 2.30 V, and ``lane_noisy`` behind the new package gave eyes of 568.5 and 574.9 mV, rails of 69.4 and 68.4 mVpp and no error at slow and slow_cold (``signoff sim`` of each bench, schematic). The lost operating point is not KLU's: it comes with the bias cell's start-up inside the lane's operating point, which converges with an ideal VBN. Both benches start with the clock pairs resting switched, and lane_low_vcc seeds the cell from its own operating point, but the operating point still fails at 2.275 V, which is not mended (Design failures, CPU levers)
    * - S4
      - No row holds the bias cell's start-up, so a cell that rests in its off state fails only through a device voltage.
      - major

@@ -2,8 +2,10 @@
 
 import argparse
 import csv
+import math
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -13,8 +15,8 @@ import numpy as np
 from rxlane import compare, heating, measure, netlist, progress
 from rxlane.prbs import prbs7
 from rxlane.rawfile import read_raw
-from rxlane.stimulus import (BIT_RATE, T_FIRST, UNIT_INTERVAL, WORD_PERIOD, clock_sources, control_sources,
-                             driver_pwl, far_end_driver, package_supplies, vdd_ramp)
+from rxlane.stimulus import (BIT_RATE, CLOCK_PERIOD, CLOCK_START, T_FIRST, UNIT_INTERVAL, WORD_PERIOD, clock_sources,
+                             control_sources, driver_pwl, far_end_driver, package_supplies, vdd_ramp)
 
 # the stress bench builds its deck from these, read through this module
 from rxlane.stimulus import VDD_RAMP, VDD_RAMP_START  # noqa: F401
@@ -31,6 +33,8 @@ HEATING_WINDOW = 1e-9
 PRECURSOR_BITS = 10
 # the first word compared, once the channel has delivered and the pipeline has filled
 FIRST_WORD = T_FIRST + CHANNEL_DELAY_MAX + SETTLE_WORDS * WORD_PERIOD
+# die's VCC in bench lane_low_vcc, the pins' 2.375 V at slow less the package's drop and the rail's noise
+DIE_VCC_LOW = 2.30
 
 SWAP_ORDER = [
     "bias", "rx_pad", "rx_term", "ctle1", "ctle2", "ck_inbuf", "pi", "clk_buf",
@@ -75,10 +79,35 @@ def read_edge_order():
     return [rows[f"E{pin}"] for pin in range(10)]
 
 
-def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, after=(), noisy=False):
-    """Deck text, bits sent and stop time; probes and lines run after the transient may be given.
+def resting_clock_sources(vcc):
+    """The lane's clock sources, resting through the operating point with every clock pair switched.
 
-    A noisy deck takes VCC through the package with the aggressor on the die's rail.
+    Each sine is extended back to 25 ps, 3/8 of a period before I starts, and holds its level
+    of that instant before it, -0.71 of its peak for I and +0.71 for Q. From the instant each
+    source starts in the quiet deck, the two are the same sine.
+    """
+    rest = CLOCK_START - 0.375 * CLOCK_PERIOD
+    lines = []
+    for line in clock_sources(vcc):
+        if not line.startswith("v"):
+            lines.append(line)
+            continue
+        match = re.fullmatch(r"(v\w+ \w+ 0) sin\((\S+) (\S+) (\S+) (\S+) 0 0\)", line)
+        if not match:
+            raise SystemExit(f"clock source not read: {line}")
+        source, middle, swing, frequency, start = match.groups()
+        phase = 360 * float(frequency) * (rest - float(start))
+        lines.append(f"{source} sin({middle} {swing} {frequency} {rest:.4e} 0 {phase:g})")
+    return lines
+
+
+def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, after=(), noisy=False, die_vcc=None,
+              after_op=(), nodesets=None):
+    """Deck text, bits sent and stop time; probes and lines run after the op or the transient may be given.
+
+    A noisy deck takes VCC through the package with the aggressor on the die's rail. With
+    die_vcc the die's VCC is held at that level, while the clock source stays at the pins' VCC.
+    Both decks start from clocks resting switched. Nodesets, {node: volts}, seed the op.
     """
     bits = prbs7(count)
     stop = stop or T_FIRST + count * UNIT_INTERVAL + CHANNEL_DELAY_MAX
@@ -92,9 +121,16 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
             probes += [f"v(xlane.xdemux{stream}.s{k})" for k in range(5)]
         if noisy:
             probes += ["v(VCC_LANE)"]
-    supplies = [f"vvcc VCC_LANE 0 {vcc:g}", f"vvdd VDD_LANE 0 {vdd_ramp(vdd)}"]
+    supplies = [f"vvcc VCC_LANE 0 {vcc if die_vcc is None else die_vcc:g}", f"vvdd VDD_LANE 0 {vdd_ramp(vdd)}"]
+    clock = ["* clock source", *clock_sources(vcc)]
     if noisy:
         supplies = package_supplies(vcc, vdd, stop)
+    if noisy or die_vcc is not None:
+        # With the clock balanced at rest, the slow lane found no operating point behind the
+        # package, nor with the die's VCC at 2.30 V on KLU or at 2.25 V on the sparse solver.
+        # With every clock pair switched it converges at 2.30 V and behind the package, and at
+        # 2.25 V once the bias cell's nets are seeded as well (bias_seed), but not at 2.275 V.
+        clock = ["* clock source, resting switched through the operating point", *resting_clock_sources(vcc)]
 
     lines = [
         "* receiver lane, PRBS7 through pads and channel",
@@ -114,14 +150,15 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         *far_end_driver(driver_pwl(bits, 1), driver_pwl(bits, -1)),
         "xchannel TXP TXN RXP RXN channel",
         "",
-        "* clock source",
-        *clock_sources(vcc),
+        *clock,
         "",
         "* static codes",
         *control_sources(codes, vdd),
         "",
         "xlane " + " ".join(ports) + " rx_lane",
         "",
+        *([".nodeset " + " ".join(f"v({node})={volts:.4f}" for node, volts in nodesets.items()), ""]
+          if nodesets else []),
         "* The default 1 pA current tolerance took about ten Newton iterations a time point",
         "* around the pads' ESD diodes. At 100 pA it takes under three, five times faster.",
         "* A 5 ps largest step, because with 10 ps steps the Newton iterations collapse the",
@@ -142,6 +179,7 @@ def lane_deck(codes, vcc, vdd, raw, count, cells=None, stop=None, probes=None, a
         "* The transient's own operating point fails from a cold start, but it converges",
         "* when a plain operating point has been solved first and leaves its solution behind.",
         "op",
+        *after_op,
         f"tran 1p {stop:.4e} 0 5p",
         f"write {raw} " + " ".join(probes),
         *after,
@@ -400,6 +438,114 @@ def lane(folder, corner, vcc, vdd, noisy=False):
     print_figures(figures)
 
 
+def operating_point(text):
+    """VBN and the lane's VCC current in mA from the values that the deck prints after its op."""
+    values = {}
+    for name in ("v(xlane.vbn)", "i(vvcc)"):
+        match = re.search(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise ValueError(f"no {name} printed after the operating point")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise ValueError(f"{name} after the operating point reads {match.group(1)}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} after the operating point is {value}")
+        values[name] = value
+    return {"op_vbn_v": values["v(xlane.vbn)"], "op_vcc_ma": -1e3 * values["i(vvcc)"]}
+
+
+def first_word(plot, bits, stop, vdd):
+    """Errors and bits of the words compared from FIRST_WORD to the stop time."""
+    time = plot["time"]
+    if time[-1] < 0.99 * stop:
+        raise SystemExit(f"the transient stopped at {time[-1]:g} s of {stop:g} s")
+    outputs = [plot[f"v(d{bit})"] for bit in range(40)]
+    try:
+        words = compare.sample_words(time, plot["v(clk250)"], outputs, vdd, FIRST_WORD, min(stop, time[-1]))
+        errors, compared, _ = compare.count_errors(compare.serialise(words, read_bit_order()), bits[:127])
+    except compare.CompareError as error:
+        raise SystemExit(f"first word not compared: {error}") from None
+    return {"errors": errors, "bits": compared}
+
+
+def bias_nodesets(text):
+    """{lane node: volts} of the bias cell's nets from the op that bias_seed prints, VBN included."""
+    found = {}
+    for name, value in re.findall(r"^(vbn|xbias\.\w+) = (\S+)\s*$", text, re.MULTILINE):
+        try:
+            volts = float(value)
+        except ValueError:
+            raise ValueError(f"{name} of the bias cell's op reads {value}") from None
+        if not math.isfinite(volts):
+            raise ValueError(f"{name} of the bias cell's op is {volts}")
+        found[f"xlane.{name}"] = volts
+    if "xlane.vbn" not in found or len(found) < 2:
+        raise ValueError("the bias cell's op printed no VBN or no inner net")
+    return found
+
+
+def bias_seed(folder, cells, vcc):
+    """Operating point of the bias cell alone at the die's VCC, as nodesets for the lane deck.
+
+    In the lane's own op, ngspice's gmin stepping has to start the cell up with 773 tails on
+    VBN, and at slow it failed with the die's VCC at 2.25 and 2.275 V, where the same deck with
+    an ideal VBN converged. The cell alone converges over the whole VCC range, so the lane's op
+    starts from its solution and then solves the whole lane.
+    """
+    deck = [
+        "* bias cell alone, VDD at zero as in the lane's operating point",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {cells}",
+        f"vvcc VCC_LANE 0 {vcc:g}",
+        "xbias VBN VCC_LANE 0 0 bias",
+        ".option abstol=1e-10 reltol=2e-3",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]
+    (folder / "bias.sp").write_text("\n".join(deck) + "\n")
+    with open(folder / "bias.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                       env=progress.environment(folder))
+    try:
+        return bias_nodesets((folder / "bias.log").read_text(errors="replace"))
+    except ValueError as error:
+        raise SystemExit(f"bias cell op in {folder} not read: {error}") from None
+
+
+def low_vcc(folder, vcc, vdd):
+    """The lane with the die's VCC at DIE_VCC_LOW, from its operating point to its first compared word.
+
+    The codes are the middle ones, because every phase code decoded its bits at tt and training
+    the model would cost more than the run.
+    """
+    cells = own_cells(folder)
+    figures = self_heating_figures(cells)
+    stop = FIRST_WORD + WORD_PERIOD
+    count = math.ceil((stop - T_FIRST) / UNIT_INTERVAL)
+    probes = ["v(xlane.vbn)", "i(vvcc)", "v(CLK250)"] + [f"v(D{bit})" for bit in range(40)]
+    seed = bias_seed(folder, cells, DIE_VCC_LOW)
+    process, bits, stop = start_ngspice(folder, MIDDLE_CODES, vcc, vdd, count, cells, stop=stop, probes=probes,
+                                        die_vcc=DIE_VCC_LOW, after_op=["print v(xlane.vbn) i(vvcc)"], nodesets=seed)
+    process.wait()
+    figures["die_vcc_v"] = DIE_VCC_LOW
+    try:
+        figures.update(operating_point((folder / "lane.log").read_text(errors="replace")))
+        figures["operating_point"] = 1
+    except ValueError as error:
+        figures["operating_point"] = 0
+        print_figures(figures)
+        raise SystemExit(f"no operating point at a die VCC of {DIE_VCC_LOW} V: {error}") from None
+    check_ngspice(process, folder)
+    figures.update(first_word(read_raw(folder / "lane.raw"), bits, stop, vdd))
+    figures["cpu_s"] = children_cpu_seconds()
+    print_figures(figures)
+
+
 def run_parallel(jobs, vcc, vdd, count):
     """Run lane decks, at most one a core at a time, and return their figures by key.
 
@@ -492,7 +638,7 @@ def heating_rise(folder, corner, vcc, vdd):
     save a device below a bracketed instance name (the bias cell's arrays), so those
     static devices are read with show at the end of the run.
     """
-    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    cells = own_cells(folder)
     print_figures(self_heating_figures(cells))
     texts = [cells.read_text()] + [(ROOT / "spice" / f"{name}.spice").read_text() for name in COMPOSITES]
     try:
@@ -506,7 +652,7 @@ def heating_rise(folder, corner, vcc, vdd):
         after += [f"echo heat {path}", f"show q.{path}.qnpn13g2 : p"]
 
     probes = [f"@q.{path}.qnpn13g2[p]" for path in saved]
-    process, _, stop = start_ngspice(folder, MIDDLE_CODES, vcc, vdd, 10,
+    process, _, stop = start_ngspice(folder, MIDDLE_CODES, vcc, vdd, 10, cells,
                                      stop=HEATING_STOP, probes=probes, after=after)
     check_ngspice(process, folder)
 
@@ -531,7 +677,7 @@ def print_rises(rises):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["lane", "lane_noisy", "scan", "bringup", "heating"])
+    parser.add_argument("bench", choices=["lane", "lane_noisy", "lane_low_vcc", "scan", "bringup", "heating"])
     parser.add_argument("--phases", default="0,8,16,24,32,40,48,56", help="rotator codes of a scan")
     parser.add_argument("--bits", type=int, default=250, help="bits sent in each scan run")
     arguments = parser.parse_args(argv)
@@ -542,6 +688,8 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     if arguments.bench in ("lane", "lane_noisy"):
         lane(folder, corner, vcc, vdd, noisy=arguments.bench == "lane_noisy")
+    elif arguments.bench == "lane_low_vcc":
+        low_vcc(folder, vcc, vdd)
     elif arguments.bench == "heating":
         heating_rise(folder, corner, vcc, vdd)
     elif arguments.bench == "bringup":

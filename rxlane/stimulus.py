@@ -19,10 +19,13 @@ VDD_RAMP = 400e-12
 WORD_PERIOD = 4e-9
 EDGE_CODE_OFFSET = 16
 
-# package of the noisy lane, one rail each way, and the die's own decoupling on VCC
+# package of the noisy lane, the same on VCC and VSS, with the die's decoupling in rx_lane
+# balls, vias and plane share of a flip-chip BGA for one lane's rail, so 85 mA loses about 17 mV in the two
+PACKAGE_OHMS = 0.1
+# bump, via stack, substrate trace and ball in series
 PACKAGE_HENRIES = 1e-9
-DIE_DECAP = 100e-12
-DIE_DECAP_OHMS = 0.5
+# the rail's plane over the package's ground plane, about 2 mm2 across 40 um of build-up dielectric
+PACKAGE_FARADS = 2e-12
 
 # A neighbour on the same VCC switches its current on or off at random whole nanoseconds.
 AGGRESSOR_SEED = 1
@@ -133,19 +136,21 @@ def package_supplies(vcc, vdd, stop):
     """Deck lines of VCC behind the package, with the aggressor on the die's VCC, and VDD.
 
     Node 0 is the die's ground and BOARD_GND the board's, so the VSS package lies between
-    them in VCC's return. VDD stays an ideal source at the die, as in the quiet lane, so the
-    run holds the 2.5 V rail's noise apart. The far-end driver, the channel and the clock
-    sources stay on node 0, which leaves the lane's inputs free of the board's ground bounce.
-    The package has no series resistance, because with 0.1 ohm in each rail ngspice found no
-    operating point for the lane at slow; the decoupling's resistance damps the ring instead.
+    them in VCC's return. Each rail's package is its series resistance and inductance, with the
+    package's own capacitance from its die end to the board's ground. VDD stays an ideal source
+    at the die, as in the quiet lane, so the run holds the 2.5 V rail's noise apart. The far-end
+    driver, the channel and the clock sources stay on node 0, which leaves the lane's inputs free
+    of the board's ground bounce.
     """
     return [
-        "* package on VCC and VSS, die decoupling and aggressor",
+        "* package on VCC and VSS, and aggressor",
         f"vvcc VCC_BOARD BOARD_GND {vcc:g}",
-        f"lpackagevcc VCC_BOARD VCC_LANE {PACKAGE_HENRIES:g}",
-        f"lpackagevss BOARD_GND 0 {PACKAGE_HENRIES:g}",
-        f"rdecap VCC_LANE decap {DIE_DECAP_OHMS:g}",
-        f"cdecap decap 0 {DIE_DECAP:g}",
+        f"rpackagevcc VCC_BOARD VCC_BALL {PACKAGE_OHMS:g}",
+        f"lpackagevcc VCC_BALL VCC_LANE {PACKAGE_HENRIES:g}",
+        f"cpackagevcc VCC_LANE BOARD_GND {PACKAGE_FARADS:g}",
+        f"rpackagevss BOARD_GND VSS_BALL {PACKAGE_OHMS:g}",
+        f"lpackagevss VSS_BALL 0 {PACKAGE_HENRIES:g}",
+        f"cpackagevss 0 BOARD_GND {PACKAGE_FARADS:g}",
         f"vvdd VDD_LANE 0 {vdd_ramp(vdd)}",
         f"iaggressor VCC_LANE 0 pwl({aggressor_pwl(stop)})",
     ]

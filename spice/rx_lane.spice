@@ -14,6 +14,9 @@
 * bias, beside the samplers in the middle of the strip
 xbias VBN VCC VDD VSS bias
 
+* VCC decoupling, a band of MIM along the strip, 103 pF at typical on 68,600 um2
+xdecap VCC VSS cap_cmim w=70e-6 l=70e-6 m=14
+
 * pads, termination and equaliser
 xpadp RXP VCC VSS rx_pad
 xpadn RXN VCC VSS rx_pad

@@ -215,3 +215,123 @@ def test_lane_demux15_margins_name_a_dead_load_clock_and_keep_the_rest():
     figures, failures = bench.demux15_margins(plot, 0.6, 1e-9, 19e-9)
     assert len(failures) == 10 and "load_setup_ps" not in figures
     assert figures["enable_setup_ps"] == pytest.approx(600, abs=2)
+
+
+def sine_sources(lines):
+    """{source: (middle, swing, frequency, delay, phase in degrees)} of the sin() clock sources."""
+    sources = {}
+    for line in lines:
+        if line.startswith("v"):
+            words = line.replace("sin(", "").replace(")", "").split()
+            sources[words[0]] = tuple(float(word) for word in (words[3], words[4], words[5], words[6], words[8]))
+    return sources
+
+
+def sine_level(source, time):
+    """ngspice's sin() source: its phase alone before the delay, then the running sine."""
+    middle, swing, frequency, delay, phase = source
+    angle = np.where(time < delay, 0.0, 2 * np.pi * frequency * (time - delay)) + np.radians(phase)
+    return middle + swing * np.sin(angle)
+
+
+def test_resting_clock_runs_as_the_lane_clock_once_its_rest_ends():
+    running = sine_sources(bench.clock_sources(2.375))
+    resting = sine_sources(bench.resting_clock_sources(2.375))
+    assert set(resting) == {"vckip", "vckin", "vckqp", "vckqn"} == set(running)
+    time = np.linspace(150e-12, 2e-9, 400)
+    for name in running:
+        assert np.allclose(sine_level(resting[name], time), sine_level(running[name], time), atol=1e-9)
+
+    # at rest I sits 0.71 of its peak low and Q 0.71 high, 400 mVppd each
+    rest = {name: float(sine_level(source, np.array([0.0]))[0]) for name, source in resting.items()}
+    assert rest["vckip"] - rest["vckin"] == pytest.approx(-0.4 * np.sqrt(0.5), abs=1e-6)
+    assert rest["vckqp"] - rest["vckqn"] == pytest.approx(0.4 * np.sqrt(0.5), abs=1e-6)
+    assert rest["vckip"] + rest["vckin"] == pytest.approx(2 * (2.375 - 0.2), abs=1e-6)
+    assert [line for line in bench.resting_clock_sources(2.375) if line.startswith("r")] == \
+        [line for line in bench.clock_sources(2.375) if line.startswith("r")]
+
+
+def test_resting_clock_refuses_a_source_it_cannot_read(monkeypatch):
+    monkeypatch.setattr(bench, "clock_sources", lambda vcc: ["vckip CKIP_SRC 0 pulse(0 1 0 20p 20p 80p 200p)"])
+    with pytest.raises(SystemExit):
+        bench.resting_clock_sources(2.375)
+
+
+def deck_lines(monkeypatch, tmp_path, **options):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text, _, _ = bench.lane_deck(bench.MIDDLE_CODES, 2.375, 1.14, tmp_path / "lane.raw", 40, stop=2e-9, **options)
+    return text.splitlines()
+
+
+def test_low_vcc_deck_holds_the_die_below_the_pins_and_prints_its_operating_point(monkeypatch, tmp_path):
+    lines = deck_lines(monkeypatch, tmp_path, die_vcc=2.30, after_op=["print v(xlane.vbn) i(vvcc)"])
+    assert "vvcc VCC_LANE 0 2.3" in lines
+    assert all(line in lines for line in bench.resting_clock_sources(2.375))
+    start = lines.index("op")
+    assert lines[start + 1] == "print v(xlane.vbn) i(vvcc)" and lines[start + 2].startswith("tran ")
+
+    # the quiet deck keeps the pins' VCC and the clock balanced at rest
+    quiet = deck_lines(monkeypatch, tmp_path)
+    assert "vvcc VCC_LANE 0 2.375" in quiet
+    assert all(line in quiet for line in bench.clock_sources(2.375))
+    assert quiet[quiet.index("op") + 1].startswith("tran ")
+
+    noisy = deck_lines(monkeypatch, tmp_path, noisy=True)
+    assert all(line in noisy for line in bench.resting_clock_sources(2.375))
+    assert "vvcc VCC_BOARD BOARD_GND 2.375" in noisy
+
+
+def test_operating_point_reads_the_values_printed_after_the_op():
+    text = "Doing analysis\nv(xlane.vbn) = 6.3612042962e-01\ni(vvcc) = -8.033516733e-02\n"
+    figures = bench.operating_point(text)
+    assert figures["op_vbn_v"] == pytest.approx(0.63612, abs=1e-5)
+    assert figures["op_vcc_ma"] == pytest.approx(80.335, abs=1e-3)
+    for broken in ("v(xlane.vbn) = 6.3612042962e-01\n", "v(xlane.vbn) = -nan\ni(vvcc) = -8.0e-02\n",
+                   "v(xlane.vbn) = 0.636 V\ni(vvcc) = -8.0e-02\n", "v(xlane.vbn) = O.636\ni(vvcc) = -8.0e-02\n", ""):
+        with pytest.raises(ValueError):
+            bench.operating_point(broken)
+
+
+def test_first_word_compares_one_word_and_counts_a_wrong_or_undecided_bit():
+    plot, bits, _ = small_lane(0.0)
+    stop = bench.FIRST_WORD + bench.WORD_PERIOD
+    assert bench.first_word(plot, bits, stop, 1.2) == {"errors": 0, "bits": 40}
+
+    # the one CLK250 edge in the window lies at 17.15 ns; one pin wrong there and one undecided
+    order = bench.read_bit_order()
+    window = (plot["time"] > 16.5e-9) & (plot["time"] < 17.5e-9)
+    plot[f"v(d{order[3]})"] = np.where(window, 1.2 - plot[f"v(d{order[3]})"], plot[f"v(d{order[3]})"])
+    plot[f"v(d{order[30]})"] = np.where(window, 0.6, plot[f"v(d{order[30]})"])
+    assert bench.first_word(plot, bits, stop, 1.2) == {"errors": 2, "bits": 40}
+
+
+def test_first_word_fails_on_a_short_or_clockless_record():
+    plot, bits, _ = small_lane(0.0)
+    stop = bench.FIRST_WORD + bench.WORD_PERIOD
+    short = {name: values[plot["time"] < 15e-9] for name, values in plot.items()}
+    with pytest.raises(SystemExit):
+        bench.first_word(short, bits, stop, 1.2)
+    plot["v(clk250)"] = np.zeros_like(plot["time"])
+    with pytest.raises(SystemExit):
+        bench.first_word(plot, bits, stop, 1.2)
+
+
+def test_bias_nodesets_take_the_cells_nets_and_leave_device_nodes():
+    text = ("Doing analysis at TEMP = 105.000000\nn.xbias.xmn1.nsg13_lv_nmos#gp = 6.36e-01\n"
+            "vbn = 6.3612421339e-01\nvcc_lane = 2.3000000000e+00\nxbias.base = 6.5335996208e-01\n"
+            "xbias.mirror = 9.3271556136e-01\nq.xbias.xq1.qnpn13g2#base = 6.5e-01\n")
+    assert bench.bias_nodesets(text) == {"xlane.vbn": pytest.approx(0.63612421339),
+                                         "xlane.xbias.base": pytest.approx(0.65335996208),
+                                         "xlane.xbias.mirror": pytest.approx(0.93271556136)}
+    for broken in ("xbias.base = 6.5e-01\n", "vbn = 6.36e-01\n", "vbn = nan\nxbias.base = 6.5e-01\n",
+                   "vbn = 0,636\nxbias.base = 6.5e-01\n", ""):
+        with pytest.raises(ValueError):
+            bench.bias_nodesets(broken)
+
+
+def test_lane_deck_seeds_its_op_only_when_given_nodesets(monkeypatch, tmp_path):
+    seeded = deck_lines(monkeypatch, tmp_path, die_vcc=2.30, nodesets={"xlane.vbn": 0.63612, "xlane.xbias.base": 0.6534})
+    assert [line for line in seeded if line.startswith(".nodeset")] == [".nodeset v(xlane.vbn)=0.6361 v(xlane.xbias.base)=0.6534"]
+    assert seeded.index(".nodeset v(xlane.vbn)=0.6361 v(xlane.xbias.base)=0.6534") < seeded.index("op")
+    assert not any(line.startswith(".nodeset") for line in deck_lines(monkeypatch, tmp_path))

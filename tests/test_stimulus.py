@@ -76,3 +76,51 @@ def test_package_puts_vcc_behind_both_rails_and_the_aggressor_on_the_die():
     assert cards["lpackagevcc"][1] == "VCC_LANE" and cards["lpackagevss"][1] == "0"
     assert cards["iaggressor"] == ["VCC_LANE", "0"]
     assert cards["vvdd"] == ["VDD_LANE", "0"]
+
+
+def test_package_drops_the_lane_current_over_both_rails_and_carries_its_own_capacitance():
+    lines = stimulus.package_supplies(2.375, 1.14, 40e-9)
+    cards = [line.split() for line in lines if not line.startswith("*")]
+    assert not any(card[0].startswith(("rdecap", "cdecap")) for card in cards)
+
+    # each rail's capacitance from its die end to the board's ground
+    capacitors = {card[0]: ({card[1], card[2]}, float(card[3])) for card in cards if card[0].startswith("c")}
+    assert capacitors == {"cpackagevcc": ({"VCC_LANE", "BOARD_GND"}, 2e-12), "cpackagevss": ({"0", "BOARD_GND"}, 2e-12)}
+
+    # DC solution with inductors shorted, capacitors open and 85 mA drawn by the lane
+    nodes = sorted({word for card in cards for word in card[1:3]} - {"0"})
+    index = {name: k for k, name in enumerate(nodes)}
+    size = len(nodes) + 2
+    matrix, right = np.zeros((size, size)), np.zeros(size)
+
+    def conductance(a, b, siemens):
+        for node, sign in ((a, 1), (b, -1)):
+            if node == "0":
+                continue
+            for other, other_sign in ((a, 1), (b, -1)):
+                if other != "0":
+                    matrix[index[node], index[other]] += sign * other_sign * siemens
+
+    def source(row, plus, minus, volts):
+        for node, sign in ((plus, 1), (minus, -1)):
+            if node != "0":
+                matrix[index[node], row] += sign
+                matrix[row, index[node]] += sign
+        right[row] = volts
+
+    for card in cards:
+        if card[0].startswith("r"):
+            conductance(card[1], card[2], 1 / float(card[3]))
+        elif card[0].startswith("l"):
+            conductance(card[1], card[2], 1e6)
+    source(len(nodes), "VCC_BOARD", "BOARD_GND", 2.375)
+    source(len(nodes) + 1, "VDD_LANE", "0", 1.14)
+    right[index["VCC_LANE"]] -= 0.085
+    volts = np.linalg.solve(matrix, right)
+    assert volts[index["VCC_LANE"]] == pytest.approx(2.375 - 0.085 * 0.2, abs=1e-5)
+    assert volts[index["BOARD_GND"]] == pytest.approx(-0.085 * 0.1, abs=1e-5)
+
+    # the inductance lies in each rail, not across it
+    inductors = {card[0]: {card[1], card[2]} for card in cards if card[0].startswith("l")}
+    assert inductors == {"lpackagevcc": {"VCC_BALL", "VCC_LANE"}, "lpackagevss": {"VSS_BALL", "0"}}
+    assert all(float(card[3]) == 1e-9 for card in cards if card[0].startswith("l"))

@@ -113,7 +113,7 @@ These figures come from the clean-clone CI run of the commit "The model's decks 
 
 ### Lane with rail noise
 
-Bench `lane_noisy` is the lane bench with VCC behind a package. Each of VCC and VSS comes through 1 nH, the die's VCC has 100 pF of decoupling with 0.5 ohm in series, which damps the package's ring, and an aggressor on the same die rail switches 6 mA on or off at random whole nanoseconds, with 100 ps edges, from a fixed seed, so a run repeats exactly. The lane's ground is the die's, behind the VSS package, while the far-end driver, the channel and the 5 GHz sources stay on the die's ground, so the lane's inputs see none of the board's ground bounce. VDD stays an ideal source at the die, which keeps the 2.5 V rail's noise apart from the CMOS rail's. The bench takes its codes from the same model steps as the lane bench at the corner and leaves out the energy, because VCC's current holds the aggressor's.
+Bench `lane_noisy` is the lane bench with VCC behind a package. Each of VCC and VSS comes through 0.1 ohm and 1 nH, with the package's own 2 pF from the die end to the board's ground, the die's VCC is decoupled by the lane's own 103 pF of MIM (Floorplan sketch and wire loads), and an aggressor on the same die rail switches 6 mA on or off at random whole nanoseconds, with 100 ps edges, from a fixed seed, so a run repeats exactly. The lane's ground is the die's, behind the VSS package, while the far-end driver, the channel and the 5 GHz sources stay on the die's ground, so the lane's inputs see none of the board's ground bounce. VDD stays an ideal source at the die, which keeps the 2.5 V rail's noise apart from the CMOS rail's. The bench takes its codes from the same model steps as the lane bench at the corner and leaves out the energy, because VCC's current holds the aggressor's. The package's resistance and the lane's 85 mA put the die's VCC about 17 mV under the pins. Bench `lane_low_vcc` holds the lane at slow with the die's VCC at 2.30 V, from its operating point to its first compared word, at the middle codes.
 
 The bench runs in the lane's sign-off at both slow corners, and `make noisy` runs it the same way (`signoff sim signoff/lane.toml lane_noisy --corner CORNER`). The table comes from the CI run.
 

@@ -228,7 +228,7 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 
 **Trapezoidal integration moved the sampling margin by 1%, toward a finer step.** With trapezoidal integration the tt lane run placed DCK 1.1 ps later against the data (clock offset 10.34 against 9.20 ps) and gave a sampling margin of 264.8 against 262.1 mV, with the same errors and latency. In 8 ns windows of the tt lane deck we compared DCK's rising crossings from 2.5 to 5 ns with a run at a 1.25 ps largest step. Gear at 5 ps lay 0.75 ps late, trapezoidal at 5 ps 0.37 ps, and Gear at 1.25 ps within 0.06 ps. So the trapezoidal rule is the more accurate one at the lane's step, and we took it, although the margin moved by a little more than the 1% that we hold a step change to.
 
-**The lane's lost operating point at a lower VCC is KLU's, not the circuit's.** On a scratch copy of the slow lane deck of the clean-clone CI run of commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ...", we solved the operating point alone with the die's VCC at 2.375, 2.35, 2.30, 2.25 and 2.20 V. On KLU it converged at 2.375, 2.35 and 2.20 V and failed at 2.30 and 2.25 V, every stepping method included, with a singular matrix at the sink of the second div2's one-unit quadrature follower (xdivide4's SINKQN). The sparse solver found the operating point at 2.30 V, with VBN at 0.636 V as at 2.375 V. The bias cell alone at slow, with the lane's 773 unit tails on VBN, holds VBN within 0.632 to 0.637 V from 1.8 to 2.7 V swept up and down alike. So the cell has no cliff, and the failure is the solver's at that one node. The lane deck does not yet carry a package, and no row holds its operating point at 2.30 V (package_rlc).
+**The lane's operating point at a lower VCC is lost while the bias cell starts up inside it.** On a scratch copy of the slow lane deck we solved the operating point alone with the die's VCC stepped from 2.375 down to 2.20 V. With the clock balanced at rest it failed at 2.25 and 2.30 V, on KLU and on the sparse solver alike at 2.25 V, and converged at 2.20, 2.35 and 2.375 V. Every failure ended on a singular matrix at the second div2's one-unit quadrature follower (xdivide4's SINKQN), with ngspice naming the bias cell's Q1. That follower is not the cause. At ten units, or with the kit's induced-gate-noise switch off, it failed the same way, and the dividers alone converge at every VCC from 2.20 to 2.375 V. With an ideal VBN at the cell's own 0.636 V in place of the bias cell, every operating point converged, at 2.25, 2.275 and 2.30 V. So the failures come when gmin stepping has to start the cell up with 773 tails on VBN, which we infer but have not shown inside ngspice. The bias cell alone is flat from 1.8 to 2.7 V. With every clock pair resting switched through the operating point the deck converges at 2.30 V and behind the package, and once the cell's nets are seeded from its own operating point it also converges at 2.25 V, but not at 2.275 V. Bench lane_low_vcc and the noisy lane start that way, and the start-up of the cell inside the lane's operating point is not mended.
 
 **KLU lost operating points that the sparse solver finds.** With the lane deck's 1 Tohm shunts, KLU found no operating point at slow (NaN in every node, after dynamic and true gmin stepping and source stepping), and a transient started from a sparse operating point failed the same way. With 10 Gohm from every node the operating point converges at every corner, with the quiet and the noisy supplies, so the lane deck now carries 10 Gohm. On KLU the stress bench's transient operating point failed at slow, the dividers bench's at fast, the sampler bench's first operating point at slow_cold and the rotator bench's at code 13 at tt, each with a singular matrix reported at a PSP noise node, so those decks stay on the sparse solver. The front-end bench converged on KLU, but two samplers' holding latches rested balanced instead of resolved, which moved its 5 GHz gain by 0.006 dB, so it stays on sparse too. In the offset bench one sample of three settled its four latches the other way at the operating point on KLU and trimmed to a residual 1.5 mV higher, so it stays on sparse.
 

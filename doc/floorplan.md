@@ -8,6 +8,8 @@ Nothing is drawn yet except what the kit gives, so the wire loads in the schemat
         clock inputs --- ck_inbuf x2 --- pi x2 --- clk_buf x2 --- 150 um to the samplers and div2
 ```
 
+VCC is decoupled on the die by a band of the kit's MIM capacitor (cap_cmim) along the strip, 14 plates of 70 by 70 um, which is 68,600 um2 of capacitor, a band about 115 um wide beside the 600 um strip before spacing. It gives 103 pF at typical and 93 to 113 pF over the corners, with about 4 mohm in series, and it sits in rx_lane, so every lane deck carries it. VDD has no decoupling yet, because every bench holds VDD at the die with an ideal source.
+
 | Net | Length | Estimate | Where it is drawn |
 |---|---|---|---|
 | pad parasitic | | 200 fF | rx_pad, beside the kit's empty bondpad |
