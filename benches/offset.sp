@@ -1,6 +1,8 @@
 Sampler offset after trim: front end and four samplers, trimmed under CAL, residual with CAL off
 
 .include $ROOT/spice/sampler.spice
+.include $ROOT/spice/div2.spice
+.include $ROOT/spice/retime.spice
 
 * CAL and the four trim codes for the operating point, which the control block then changes on the
 * sources themselves
@@ -36,19 +38,25 @@ XTERM RXP RXN VTERM VCC_BENCH 0 rx_term
 XCTLE1 RXP RXN CTP CTN VDD_BENCH CAL VTERM VBN VCC_BENCH VDD_BENCH 0 ctle1
 XCTLE2 CTP CTN SP SN VDD_BENCH VBN VCC_BENCH VDD_BENCH 0 ctle2
 
-* 5 GHz data and edge clocks as the interpolators deliver them, 490 mVppd about VCC - 0.61 V
-* behind 100 ohm, into the two clock buffers, the edge clock 50 ps later
+* 5 GHz I and Q, 400 mVppd behind 50 ohm a side, Q a quarter period late
 * Each side rests at its midpoint through the operating point, so every clock pair starts balanced
-* and no latch has two states to choose from. With the clocks held at their peaks the operating point
-* failed to converge at slow for some mismatch samples.
-VDPIP DPIP_SRC 0 sin({vcc-0.61} 0.122 5g)
-VDPIN DPIN_SRC 0 sin({vcc-0.61} -0.122 5g)
-VEPIP EPIP_SRC 0 sin({vcc-0.61} 0.122 5g 50p)
-VEPIN EPIN_SRC 0 sin({vcc-0.61} -0.122 5g 50p)
-RDPIP DPIP_SRC DPIP 100
-RDPIN DPIN_SRC DPIN 100
-REPIP EPIP_SRC EPIP 100
-REPIN EPIN_SRC EPIN 100
+* and no latch has two states to choose from.
+VCKIP CKIP_SRC 0 sin({vcc-0.2} 0.2 5g 100p 0 0)
+VCKIN CKIN_SRC 0 sin({vcc-0.2} -0.2 5g 100p 0 0)
+VCKQP CKQP_SRC 0 sin({vcc-0.2} 0.2 5g 150p 0 0)
+VCKQN CKQN_SRC 0 sin({vcc-0.2} -0.2 5g 150p 0 0)
+RCKIP CKIP_SRC CKIP 50
+RCKIN CKIN_SRC CKIN 50
+RCKQP CKQP_SRC CKQP 50
+RCKQN CKQN_SRC CKQN 50
+
+* rotator at the lane's typical codes, data code 0 and edge code 16
+XCKINBUFI CKIP CKIN IIP IIN VBN VCC_BENCH 0 ck_inbuf
+XCKINBUFQ CKQP CKQN IQP IQN VBN VCC_BENCH 0 ck_inbuf
+XPIDATA IIP IIN IQP IQN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 DPIP DPIN VBN VCC_BENCH VDD_BENCH 0 pi
+XPIEDGE IIP IIN IQP IQN VDD_BENCH VDD_BENCH VDD_BENCH VDD_BENCH VDD_BENCH VDD_BENCH VDD_BENCH VDD_BENCH
++ VDD_BENCH VDD_BENCH VDD_BENCH VDD_BENCH VDD_BENCH VDD_BENCH VDD_BENCH VDD_BENCH 0
++ EPIP EPIN VBN VCC_BENCH VDD_BENCH 0 pi
 XBUFDATA DPIP DPIN DCKP DCKN VBN VCC_BENCH 0 clk_buf
 XBUFEDGE EPIP EPIN ECKP ECKN VBN VCC_BENCH 0 clk_buf
 CWIREDCKP DCKP 0 50f
@@ -57,8 +65,9 @@ CWIREECKP ECKP 0 30f
 CWIREECKN ECKN 0 30f
 
 * test voltage in series between ctle2 and the sampler bus, half on each side, zero while trimming
-VTESTP BUSP SP {opbus/2}
-VTESTN SN BUSN {opbus/2}
+* The search lays out a whole round of trials on these tables at each pause.
+VTESTP BUSP SP PWL(0 {opbus/2} 1n {opbus/2} 1.005n 0)
+VTESTN SN BUSN PWL(0 {opbus/2} 1n {opbus/2} 1.005n 0)
 
 * trim codes as the logic drives them, offset binary, bit 4 first
 VTRIMD04 TD04 0 {vdd*floor(code_d0/16)}
@@ -90,9 +99,28 @@ XSAMPD1 BUSP BUSN DCKN DCKP S1P S1N TD14 TD13 TD12 TD11 TD10 VBN VCC_BENCH VDD_B
 XSAMPE0 BUSP BUSN ECKP ECKN T0P T0N TE04 TE03 TE02 TE01 TE00 VBN VCC_BENCH VDD_BENCH 0 sampler
 XSAMPE1 BUSP BUSN ECKN ECKP T1P T1N TE14 TE13 TE12 TE11 TE10 VBN VCC_BENCH VDD_BENCH 0 sampler
 
+* dividers, I2 and Q2 at 2.5 GHz, C1 at 1.25 GHz, and C1S, C1 retimed on Q2
+XDIVIDE2 DCKP DCKN I2P I2N Q2P Q2N I2CKP I2CKN Q2CKP Q2CKN VBN VCC_BENCH 0 div2
+XDIVIDE4 I2CKP I2CKN C1P C1N C1QP C1QN C1CKP C1CKN C1QCKP C1QCKN VBN VCC_BENCH 0 div2 ni=10 nq=1
+XRETIME C1P C1N Q2CKP Q2CKN C1SP C1SN C1SCKP C1SCKN VBN VCC_BENCH 0 retime
+CWIREC1P C1CKP 0 30f
+CWIREC1N C1CKN 0 30f
+CWIREC1SP C1SCKP 0 30f
+CWIREC1SN C1SCKN 0 30f
+CWIREI2P I2CKP 0 20f
+CWIREI2N I2CKN 0 20f
+CWIREQ2P Q2CKP 0 20f
+CWIREQ2N Q2CKN 0 20f
+
+* next stages: the two input latches of each demux14 and the master of each edge flop
+XLOADD0A S0P S0N I2CKN I2CKP L0AP L0AN VBN VCC_BENCH 0 cml_latch
+XLOADD0B S0P S0N I2CKP I2CKN L0BP L0BN VBN VCC_BENCH 0 cml_latch
+XLOADD1A S1P S1N Q2CKN Q2CKP L1AP L1AN VBN VCC_BENCH 0 cml_latch
+XLOADD1B S1P S1N Q2CKP Q2CKN L1BP L1BN VBN VCC_BENCH 0 cml_latch
+XLOADE0 T0P T0N C1CKN C1CKP LE0P LE0N VBN VCC_BENCH 0 cml_latch
+XLOADE1 T1P T1N C1SCKN C1SCKP LE1P LE1N VBN VCC_BENCH 0 cml_latch
+
 * sampler outputs, about 150 um to the demux row at 0.2 fF/um
-* The demux row itself is left out, because it sits behind the slave, which only passes on the
-* decision that the master has already made.
 CWIRES0P S0P 0 30f
 CWIRES0N S0N 0 30f
 CWIRES1P S1P 0 30f
@@ -113,19 +141,18 @@ set num_threads=1
 save v(vdd_bench) v(dckp) v(dckn) v(eckp) v(eckn) v(s0p) v(s0n) v(s1p) v(s1n) v(t0p) v(t0n) v(t1p) v(t1n)
 
 * One transient carries the whole trim under CAL and then the search with CAL off, paused every
-* 600 ps to read the decisions and set the next codes, and twice in every 800 ps trial of the search. A second operating point at
-* the trimmed codes failed to converge in two of ten samples at slow, and pausing needs none.
+* 600 ps to read the decisions and set the next codes, and once a round of the search. A second
+* operating point at the trimmed codes failed to converge in two of ten samples at slow, and pausing
+* needs none.
 stop when time > 1n
 tran 1p 88n 0 5p
 let vddv = v(vdd_bench)[0]
-alter vtestp dc = 0
-alter vtestn dc = 0
 
-* capture edges of D0, D1, E0 and E1, as phases of the 200 ps clock period
-meas tran capture_d0 when v(dckp)=v(dckn) rise=2
-meas tran capture_d1 when v(dckp)=v(dckn) fall=2
-meas tran capture_e0 when v(eckp)=v(eckn) rise=2
-meas tran capture_e1 when v(eckp)=v(eckn) fall=2
+* capture edges of D0, D1, E0 and E1, as phases of the 200 ps clock period, once the rotator runs
+meas tran capture_d0 when v(dckp)=v(dckn) rise=1 td=600p
+meas tran capture_d1 when v(dckp)=v(dckn) fall=1 td=600p
+meas tran capture_e0 when v(eckp)=v(eckn) rise=1 td=600p
+meas tran capture_e1 when v(eckp)=v(eckn) fall=1 td=600p
 let captures = vector(4)
 let captures[0] = capture_d0
 let captures[1] = capture_d1
@@ -249,72 +276,122 @@ let f3 = railed[3]
 echo "offset_codes $&c0 $&c1 $&c2 $&c3"
 echo "offset_railed $&f0 $&f1 $&f2 $&f3"
 
+* An unfinished walk fails the sample, so its search is not run.
+if vecmax(walking) > 0
+  rusage all
+  quit
+end
+
 * residual with CAL off and the codes held, 2 ns after CAL falls, when ctle1 has settled on its main
 * pair. A sampler holds its last decision over a band of test voltages, so both edges of the band are
 * found: the rising edge from zeros and the falling edge from ones. Each trial first drives the bus
-* 64 mV below or above for one clock period, to set that state, and then applies the trial voltage,
-* bisected over +-64 mV in 9 steps to 0.25 mV, for one sampler and edge after another.
+* 64 mV below or above for one clock period, to set that state, and then applies the trial voltage
+* for 600 ps. Every edge is bisected over +-64 mV in 9 steps to 0.25 mV, all eight edges a step at a
+* time in one round of trials laid out between two pauses. Every sampler decides on the one bus, so
+* edges of one kind whose brackets share a midpoint share a trial.
 alter vcal dc = 0
-let first = 1n + n*600p + 2n
-let low = 0
-let high = 0
+let start = 1n + n*600p + 2n
+let low = 0*vector(8) - 64m
+let high = 0*vector(8) + 64m
+let slot = 0*vector(8)
+let last = 0
 let trial = 0
-while trial lt 72
-  let k = floor(trial/18)
-  let rising = 1 - (floor(trial/9) - 2*floor(trial/18))
-  if trial - 9*floor(trial/9) eq 0
-    let low = -64m
-    let high = 64m
-  end
-  let test = (low + high)/2
-  let start = first + trial*800p
+let step = 0
+while step lt 9
 
-  * the old state
-  let half = (1 - 2*rising)*32m
-  alter vtestp dc = $&half
-  alter vtestn dc = $&half
-  let until = start + 200p
+  * the round's trials, rising edges first
+  let count = 0
+  let tests = 0*vector(8)
+  let kinds = 0*vector(8)
+  foreach kind 0 1
+    foreach k 0 1 2 3
+      let e = 2*$k + $kind
+      let middle = (low[e] + high[e])/2
+      let found = -1
+      let j = 0
+      while j lt count
+        if kinds[j] eq $kind
+          if abs(tests[j] - middle) lt 1u
+            let found = j
+          end
+        end
+        let j = j + 1
+      end
+      if found lt 0
+        let tests[count] = middle
+        let kinds[count] = $kind
+        let found = count
+        let count = count + 1
+      end
+      let slot[e] = found
+    end
+  end
+
+  * the round as one table: the old state for one period, then the trial voltage
+  let table = 0*vector(8*count + 2)
+  let j = 0
+  while j lt count
+    let begin = start + j*800p
+    let half = (2*kinds[j] - 1)*32m
+    let table[8*j] = begin
+    let table[8*j + 1] = last
+    let table[8*j + 2] = begin + 5p
+    let table[8*j + 3] = half
+    let table[8*j + 4] = begin + 200p
+    let table[8*j + 5] = half
+    let table[8*j + 6] = begin + 205p
+    let table[8*j + 7] = tests[j]/2
+    let last = tests[j]/2
+    let j = j + 1
+  end
+  let until = start + count*800p
+  let table[8*count] = until
+  let table[8*count + 1] = last
+  alter @vtestp[pwl] = table
+  alter @vtestn[pwl] = table
   delete all
   stop when time > $&until
   resume
 
-  * the trial
-  let half = test/2
-  alter vtestp dc = $&half
-  alter vtestn dc = $&half
-  let until = start + 800p
-  delete all
-  stop when time > $&until
-  resume
-  let instant = start + 200p + settled[k]
-  if k eq 0
-    meas tran qp find v(s0p) at=$&instant
-    meas tran qn find v(s0n) at=$&instant
+  * each edge's decision; a one puts the edge below the trial voltage
+  foreach k 0 1 2 3
+    foreach kind 0 1
+      let e = 2*$k + $kind
+      let j = slot[e]
+      let instant = start + j*800p + 200p + settled[$k]
+      if $k eq 0
+        meas tran qp find v(s0p) at=$&instant
+        meas tran qn find v(s0n) at=$&instant
+      end
+      if $k eq 1
+        meas tran qp find v(s1p) at=$&instant
+        meas tran qn find v(s1n) at=$&instant
+      end
+      if $k eq 2
+        meas tran qp find v(t0p) at=$&instant
+        meas tran qn find v(t0n) at=$&instant
+      end
+      if $k eq 3
+        meas tran qp find v(t1p) at=$&instant
+        meas tran qn find v(t1n) at=$&instant
+      end
+      let decision = qp - qn
+      let test = tests[j]
+      let index = trial + j
+      echo "offset_search $&step $&e $&index $&test $&decision"
+      if decision gt 0
+        let high[e] = test
+      else
+        let low[e] = test
+      end
+    end
   end
-  if k eq 1
-    meas tran qp find v(s1p) at=$&instant
-    meas tran qn find v(s1n) at=$&instant
-  end
-  if k eq 2
-    meas tran qp find v(t0p) at=$&instant
-    meas tran qn find v(t0n) at=$&instant
-  end
-  if k eq 3
-    meas tran qp find v(t1p) at=$&instant
-    meas tran qn find v(t1n) at=$&instant
-  end
-  let decision = qp - qn
-  echo "offset_search $&trial $&test $&decision"
-
-  * a one puts the edge below the trial voltage
-  if decision gt 0
-    let high = test
-  else
-    let low = test
-  end
-  let trial = trial + 1
+  let trial = trial + count
+  let start = until
+  let step = step + 1
 end
-rusage time
+echo "offset_trials $&trial"
+rusage all
 .endc
 
 .end

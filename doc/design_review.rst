@@ -252,7 +252,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Load and clock the samplers as bench sampler does, and rerun the ten samples at each slow corner before the third attempt on offset_trimmed.
      - offset_trimmed at both slow corners.
-     - not yet: a version with ck_inbuf, both pi, both dividers and the samplers' own loads lost an operating point in sample 6 at both slow corners and cost over 4.8 CPU minutes a sample (Design failures, Sampler offset bench), so the committed bench is the lighter one (offset_bench)
+     - done for the bench, not for the row: bench ``offset`` clocks the samplers through ck_inbuf, both pi and clk_buf and loads them with their demux14 latches and edge-flop masters, with both dividers and the retime latch. In ``signoff sim`` at both slow corners (schematic) the worst residual was 17.4 mV at slow, above 12 mV in four of eight samples that gave a figure, and 12.1 mV at slow_cold, in one of nine, against 16.4 and 9.6 mV with the lighter bench, so the lighter bench was optimistic. Three samples gave no figure, and a sample costs 209 to 341 CPU s (offset_bench). The bench also showed the clock path's duty cycle bent by mismatch, DCK high for 30.5 to 131 ps of 200 ps (clock_path_mismatch). offset_trimmed stays open
    * - S6
      - The model held every sampler offset at zero and took an assumed 1.3 mV trim step, so no slip near the samplers could reach a model row.
      - major

@@ -13,11 +13,17 @@ START_CODE = 16
 LAST_CODE = 31
 REVERSALS = 3
 
-# the deck's search: for each sampler in turn its rising edge, then its falling edge, each a bisection
+# The deck's search bisects the eight edges a step at a time, each sampler's rising edge then its
+# falling edge, and edges of one kind whose brackets share a midpoint share a trial.
 SPAN_VOLTS = 0.064
 BISECTION_STEPS = 9
 EDGES = ("rising", "falling")
-SEARCH_TRIALS = len(SAMPLERS) * len(EDGES) * BISECTION_STEPS
+SEARCH_STEPS = len(SAMPLERS) * len(EDGES) * BISECTION_STEPS
+
+# The deck reads each sampler 80 ps after one of its capture edges, which fall once a 200 ps clock
+# period, D0 and E0 on the rising edge of DCK and ECK, D1 and E1 on the falling edge.
+PERIOD_PS = 200
+READ_DELAY_PS = 80
 
 # a decision read from the slave smaller than this has not resolved
 RESOLVED_VOLTS = 0.05
@@ -41,12 +47,13 @@ def _numbers(words, line):
 
 
 def read_log(text):
-    """The trim windows, final codes, rails and search trials that the deck echoed.
+    """The read instants, trim windows, final codes, rails, search steps and count of search trials that the deck echoed.
 
-    A trim window is (index, [(code, decision volts) for D0, D1, E0, E1]), and a search trial
-    (index, test voltage, decision volts of the sampler under test).
+    A trim window is (index, [(code, decision volts) for D0, D1, E0, E1]), and a search step
+    (step, edge, trial, test voltage, decision volts of the edge's sampler), edge 2k being sampler
+    k's rising edge and 2k + 1 its falling edge.
     """
-    trim, search, codes, railed = [], [], None, None
+    trim, search, codes, railed, trials, reads = [], [], None, None, None, None
     for line in text.splitlines():
         words = line.split()
         if not words or not words[0].startswith("offset_"):
@@ -58,10 +65,10 @@ def read_log(text):
             values = _numbers(words[1:], line)
             trim.append((int(values[0]), [(values[1 + 2 * k], values[2 + 2 * k]) for k in range(4)]))
         elif kind == "offset_search":
-            if len(words) != 4:
-                raise OffsetError(f"a search trial needs an index, a test voltage and a decision: {line}")
+            if len(words) != 6:
+                raise OffsetError(f"a search step needs a step, an edge, a trial, a test voltage and a decision: {line}")
             values = _numbers(words[1:], line)
-            search.append((int(values[0]), values[1], values[2]))
+            search.append((int(values[0]), int(values[1]), int(values[2]), values[3], values[4]))
         elif kind in ("offset_codes", "offset_railed"):
             if len(words) != 5:
                 raise OffsetError(f"four values expected: {line}")
@@ -70,18 +77,35 @@ def read_log(text):
                 codes = values
             else:
                 railed = values
+        elif kind == "offset_reads":
+            if len(words) != 5:
+                raise OffsetError(f"four read instants expected: {line}")
+            reads = _numbers(words[1:], line)
+        elif kind == "offset_trials":
+            if len(words) != 2:
+                raise OffsetError(f"one count expected: {line}")
+            trials = int(_numbers(words[1:], line)[0])
         elif kind == "offset_trim_unfinished":
             raise OffsetError("the trim walks did not end within the deck's 40 windows")
     if not trim:
         raise OffsetError("the log holds no trim window")
+    if reads is None:
+        raise OffsetError("the log holds no read instants")
     if codes is None or railed is None:
         raise OffsetError("the log holds no final codes")
-    if len(search) != SEARCH_TRIALS:
-        raise OffsetError(f"the log holds {len(search)} search trials, not {SEARCH_TRIALS}")
-    for windows in (trim, search):
-        if [window[0] for window in windows] != list(range(len(windows))):
-            raise OffsetError("windows are missing or out of order")
-    return trim, codes, railed, search
+    if len(search) != SEARCH_STEPS:
+        raise OffsetError(f"the log holds {len(search)} search steps, not {SEARCH_STEPS}")
+    if trials is None:
+        raise OffsetError("the log holds no count of search trials")
+    if [window[0] for window in trim] != list(range(len(trim))):
+        raise OffsetError("trim windows are missing or out of order")
+    return reads, trim, codes, railed, search, trials
+
+
+def clock_high_ps(reads):
+    """How long DCK and ECK stay high in a period, from the read instants of D0, D1, E0 and E1."""
+    phases = [(seconds * 1e12 - READ_DELAY_PS) % PERIOD_PS for seconds in reads]
+    return (phases[1] - phases[0]) % PERIOD_PS, (phases[3] - phases[2]) % PERIOD_PS
 
 
 def _decision(volts):
@@ -156,39 +180,66 @@ def replay_trim(trim, codes, railed):
     return loops
 
 
-def replay_search(search, span=SPAN_VOLTS):
+def _check_trials(search):
+    """Every trial serves edges of one kind at one test voltage, and the trials run in order."""
+    trials = {}
+    for step, edge, trial, test, _ in search:
+        kind = edge % len(EDGES)
+        first = trials.setdefault(trial, (step, kind, test))
+        if first[:2] != (step, kind) or abs(first[2] - test) > 1e-6 * SPAN_VOLTS:
+            raise OffsetError(f"search trial {trial} serves different steps, kinds of edge or test voltages")
+    if sorted(trials) != list(range(len(trials))):
+        raise OffsetError("search trials are missing or out of order")
+    steps = [trials[trial][0] for trial in sorted(trials)]
+    if steps != sorted(steps):
+        raise OffsetError("search trials are missing or out of order")
+    return len(trials)
+
+
+def replay_search(search, trials, span=SPAN_VOLTS):
     """Each sampler's (rising, falling) edges, in volts of test voltage on the bus, from the search in the log.
 
     A sampler that read zeros reads ones above its rising edge, and one that read ones reads zeros
     below its falling edge. An edge that the search could not bracket inside the span fails, as
     does an unresolved decision farther than NEAR_EDGE_VOLTS from the edge that the search found.
     """
+    count = len(SAMPLERS) * len(EDGES)
+    steps = [[] for _ in range(count)]
+    for record in search:
+        step, edge = record[:2]
+        if not 0 <= edge < count:
+            raise OffsetError(f"search step names edge {edge}")
+        if step != len(steps[edge]):
+            raise OffsetError(f"edge {edge}'s search steps are missing or out of order")
+        steps[edge].append(record)
+    named = _check_trials(search)
+    if named != trials:
+        raise OffsetError(f"the search ran {trials} trials, and its steps name {named}")
+
     edges = [[None, None] for _ in SAMPLERS]
-    low = high = 0.0
-    unresolved = []
-    for index, test, volts in search:
-        k, edge = divmod(index // BISECTION_STEPS, len(EDGES))
-        step = index % BISECTION_STEPS
-        if step == 0:
-            low, high, unresolved = -span, span, []
-        middle = (low + high) / 2
-        if abs(test - middle) > 1e-6 * span:
-            raise OffsetError(f"search trial {index} tried {test:g} V where the bisection gives {middle:g} V")
-        if abs(volts) < RESOLVED_VOLTS:
-            unresolved.append((index, middle, volts))
-        if volts > 0:
-            high = middle
-        else:
-            low = middle
-        if step == BISECTION_STEPS - 1:
-            if low <= -span or high >= span:
-                raise OffsetError(f"{SAMPLERS[k]}'s {EDGES[edge]} edge does not lie inside +-{span * 1000:g} mV")
-            found = (low + high) / 2
-            for trial, tried, decision in unresolved:
-                if abs(tried - found) > NEAR_EDGE_VOLTS:
-                    raise OffsetError(f"search trial {trial}: a decision of {decision * 1000:.1f} mV has not resolved "
-                                      f"{(tried - found) * 1000:.2f} mV from its edge")
-            edges[k][edge] = found
+    for edge, records in enumerate(steps):
+        k, kind = divmod(edge, len(EDGES))
+        if len(records) != BISECTION_STEPS:
+            raise OffsetError(f"{SAMPLERS[k]}'s {EDGES[kind]} edge has {len(records)} search steps, not {BISECTION_STEPS}")
+        low, high, unresolved = -span, span, []
+        for step, _, trial, test, volts in records:
+            middle = (low + high) / 2
+            if abs(test - middle) > 1e-6 * span:
+                raise OffsetError(f"search trial {trial} tried {test:g} V where the bisection gives {middle:g} V")
+            if abs(volts) < RESOLVED_VOLTS:
+                unresolved.append((trial, middle, volts))
+            if volts > 0:
+                high = middle
+            else:
+                low = middle
+        if low <= -span or high >= span:
+            raise OffsetError(f"{SAMPLERS[k]}'s {EDGES[kind]} edge does not lie inside +-{span * 1000:g} mV")
+        found = (low + high) / 2
+        for trial, tried, decision in unresolved:
+            if abs(tried - found) > NEAR_EDGE_VOLTS:
+                raise OffsetError(f"search trial {trial}: a decision of {decision * 1000:.1f} mV has not resolved "
+                                  f"{(tried - found) * 1000:.2f} mV from its edge")
+        edges[k][kind] = found
     return [tuple(pair) for pair in edges]
 
 
@@ -201,7 +252,7 @@ def worst(residuals):
 
 def figures(text):
     """Figures of one run of bench offset, from its log."""
-    trim, codes, railed, search = read_log(text)
+    reads, trim, codes, railed, search, trials = read_log(text)
     loops = replay_trim(trim, codes, railed)
 
     # The chain behaves as if it added the offset to the input, so the decision flips where the test
@@ -209,7 +260,7 @@ def figures(text):
     # the edge farther from zero, the largest input that it can still decide wrongly.
     values = {}
     residuals = []
-    for name, loop, (rising, falling) in zip(SAMPLERS, loops, replay_search(search)):
+    for name, loop, (rising, falling) in zip(SAMPLERS, loops, replay_search(search, trials)):
         residual = -1000 * max(rising, falling, key=abs)
         residuals.append(residual)
         values[f"residual_{name}_mv"] = residual
@@ -219,6 +270,8 @@ def figures(text):
     values = {"residual_mv": abs(worst(residuals)), **values}
     values["trim_windows"] = len(trim)
     values["trim_rails"] = sum(loop.failed for loop in loops)
+    values["search_trials"] = trials
+    values["dck_high_ps"], values["eck_high_ps"] = clock_high_ps(reads)
     times = re.findall(rf"Total analysis time \(seconds\) = ({NUMBER})", text)
     if times:
         values["ngspice_analysis_s"] = float(times[-1])

@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import pytest
 
@@ -13,7 +14,8 @@ def read(name):
 
 # known.log: D0 reads ones up to code 18, D1 up to 13, E0 up to 16 and E1 up to 20 under CAL. With CAL
 # off, from zeros they read ones above +3.7, -6.7, +1.4 and -11.3 mV on the bus, and from ones they read
-# zeros below +2.9, -7.5, -0.6 and -11.9 mV.
+# zeros below +2.9, -7.5, -0.6 and -11.9 mV. The search bisects the eight edges a step at a time, and
+# edges of one kind whose brackets share a midpoint share a trial, 51 trials in all.
 def test_known_codes():
     values = offset.figures(read("known.log"))
     assert [values[f"code_{name}"] for name in offset.SAMPLERS] == [18, 14, 16, 20]
@@ -54,6 +56,18 @@ def test_worst_in_both_orders():
     assert offset.worst([5.0, -2.0]) == 5.0
 
 
+def test_clock_high_time():
+    # known.log reads D0 at 446.0 ps and D1 at 545.5 ps, so DCK rises at 166.0 and falls at 65.5 ps in
+    # the period, and ECK rises at 16.2 and falls at 113.3 ps
+    values = offset.figures(read("known.log"))
+    assert values["dck_high_ps"] == pytest.approx(99.54, abs=0.01)
+    assert values["eck_high_ps"] == pytest.approx(97.14, abs=0.01)
+
+    # a DCK high for 31 ps and an ECK high for 74 ps, and both in the other order
+    assert offset.clock_high_ps([535.667e-12, 566.884e-12, 561.408e-12, 435.522e-12]) == pytest.approx((31.217, 74.114))
+    assert offset.clock_high_ps([566.884e-12, 535.667e-12, 435.522e-12, 561.408e-12]) == pytest.approx((168.783, 125.886))
+
+
 def test_walk_as_the_logic():
     # ones up to code 18: up to 19, then three reversals between 18 and 19, ending on 18
     visited, loop = offset.walk(lambda code: code <= 18)
@@ -92,32 +106,69 @@ def test_walk_off_the_rule_fails():
 
 
 def test_search_off_the_bisection_fails():
-    text = read("known.log").replace("offset_search 1 0.032 0.3", "offset_search 1 0.016 0.3")
+    # trial 4 serves D0's falling edge alone
+    text = read("known.log").replace("offset_search 1 1 4 0.032 0.3", "offset_search 1 1 4 0.016 0.3")
     with pytest.raises(offset.OffsetError, match="bisection gives"):
         offset.figures(text)
 
     # every edge starts from the whole span, so its first trial is at zero
-    text = read("known.log").replace("offset_search 9 0 ", "offset_search 9 0.001 ")
+    text = read("known.log")
+    for edge in (1, 3, 5, 7):
+        text = re.sub(rf"offset_search 0 {edge} 1 0 ", f"offset_search 0 {edge} 1 0.001 ", text)
     with pytest.raises(offset.OffsetError, match="bisection gives"):
         offset.figures(text)
 
 
+def test_shared_trials():
+    # trial 20 at 2 mV serves the rising edges of D0, which reads zeros, and E0, which reads ones
+    assert offset.figures(read("known.log"))["search_trials"] == 51
+    lines = [line for line in read("known.log").splitlines() if line.startswith("offset_search ") and line.split()[3] == "20"]
+    assert lines == ["offset_search 5 0 20 0.002 -0.31", "offset_search 5 4 20 0.002 0.3"]
+
+
+def test_trial_shared_across_kinds_or_voltages_fails():
+    # D0's falling edge moved onto the rising edges' first trial
+    text = read("known.log").replace("offset_search 0 1 1 0 -0.31", "offset_search 0 1 0 0 -0.31")
+    with pytest.raises(offset.OffsetError, match="different steps, kinds of edge or test voltages"):
+        offset.figures(text)
+
+    # E0's rising edge on D1's trial of the same step at another voltage, still on its own bisection
+    text = read("known.log").replace("offset_search 5 4 20 0.002 0.3", "offset_search 5 4 21 0.002 0.3")
+    with pytest.raises(offset.OffsetError, match="different steps, kinds of edge or test voltages"):
+        offset.figures(text)
+
+
+def test_missing_or_reordered_search_fails():
+    with pytest.raises(offset.OffsetError, match="ran 50 trials, and its steps name 51"):
+        offset.figures(read("known.log").replace("offset_trials 51", "offset_trials 50"))
+
+    text = read("known.log").replace("offset_search 8 7 50 ", "offset_search 8 7 52 ")
+    with pytest.raises(offset.OffsetError, match="trials are missing or out of order"):
+        offset.figures(text)
+
+    lines = read("known.log").splitlines()
+    first, second = lines.index("offset_search 6 0 27 0.003 -0.31"), lines.index("offset_search 7 0 35 0.0035 -0.31")
+    lines[first], lines[second] = lines[second], lines[first]
+    with pytest.raises(offset.OffsetError, match="steps are missing or out of order"):
+        offset.figures("\n".join(lines))
+
+
 def test_unresolved_decision_far_from_its_edge_fails():
-    text = read("known.log").replace("offset_search 0 0 -0.31", "offset_search 0 0 -0.01")
+    text = read("known.log").replace("offset_search 0 0 0 0 -0.31", "offset_search 0 0 0 0 -0.01")
     with pytest.raises(offset.OffsetError, match="trial 0: .* has not resolved"):
         offset.figures(text)
-    text = read("known.log").replace("offset_search 5 0.002 -0.31", "offset_search 5 0.002 -0.01")
-    with pytest.raises(offset.OffsetError, match="trial 5: .* has not resolved"):
+    text = read("known.log").replace("offset_search 5 0 20 0.002 -0.31", "offset_search 5 0 20 0.002 -0.01")
+    with pytest.raises(offset.OffsetError, match="trial 20: .* has not resolved"):
         offset.figures(text)
     with pytest.raises(offset.OffsetError, match="trial 0: .* has not resolved"):
-        offset.figures(read("known.log").replace("offset_search 0 0 -0.31", "offset_search 0 0 0"))
+        offset.figures(read("known.log").replace("offset_search 0 0 0 0 -0.31", "offset_search 0 0 0 0 0"))
 
 
 def test_unresolved_decision_at_its_edge_is_taken_by_its_sign():
     known = offset.figures(read("known.log"))
-    text = read("known.log").replace("offset_search 8 0.00375 0.3", "offset_search 8 0.00375 0.016")
+    text = read("known.log").replace("offset_search 8 0 43 0.00375 0.3", "offset_search 8 0 43 0.00375 0.016")
     assert offset.figures(text) == known
-    text = read("known.log").replace("offset_search 8 0.00375 0.3", "offset_search 8 0.00375 -0.016")
+    text = read("known.log").replace("offset_search 8 0 43 0.00375 0.3", "offset_search 8 0 43 0.00375 -0.016")
     lower = offset.figures(text)
     assert lower["offset_d0_mv"] == pytest.approx(known["offset_d0_mv"] - 0.125)
     assert lower["hysteresis_d0_mv"] == pytest.approx(known["hysteresis_d0_mv"] + 0.25)
@@ -129,8 +180,16 @@ def test_garbled_log_fails():
     text = read("known.log")
     with pytest.raises(offset.OffsetError, match="not a number"):
         offset.figures(text.replace("offset_trim 3 19 -0.3", "offset_trim 3 19 nan?"))
-    with pytest.raises(offset.OffsetError, match="search trials"):
-        offset.figures(text.replace("offset_search 9", "offset_serch 9"))
+    with pytest.raises(offset.OffsetError, match="search steps, not 72"):
+        offset.figures(text.replace("offset_search 8 7", "offset_serch 8 7"))
+    with pytest.raises(offset.OffsetError, match="a search step needs"):
+        offset.figures(text.replace("offset_search 8 7 50 ", "offset_search 8 7 "))
+    with pytest.raises(offset.OffsetError, match="no read instants"):
+        offset.figures(text.replace("offset_reads", "reads"))
+    with pytest.raises(offset.OffsetError, match="four read instants"):
+        offset.figures(text.replace("offset_reads 4.45989E-10 ", "offset_reads "))
+    with pytest.raises(offset.OffsetError, match="no count of search trials"):
+        offset.figures(text.replace("offset_trials 51", ""))
     with pytest.raises(offset.OffsetError, match="final codes"):
         offset.figures(text.replace("offset_codes", "codes"))
     with pytest.raises(offset.OffsetError, match="no trim window"):
