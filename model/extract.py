@@ -3,6 +3,7 @@
 import argparse
 import os
 import resource
+import signal
 import subprocess
 import sys
 import tomllib
@@ -207,8 +208,9 @@ class Run:
         return self.process.returncode
 
     def kill(self):
+        # Popen.kill would reap an ngspice that has already ended, and wait4 would then find no child
         if self.usage is None:
-            self.process.kill()
+            os.kill(self.process.pid, signal.SIGKILL)
             self.wait()
 
     def cpu_s(self):

@@ -635,18 +635,18 @@ def heating_rise(folder, corner, vcc, vdd):
     """Self-heating rise of every npn13G2 in the running lane, from its power and the kit's rth.
 
     Power is averaged over the last five clock periods of a short run. ngspice cannot
-    save a device below a bracketed instance name (the bias cell's arrays), so those
-    static devices are read with show at the end of the run.
+    save a device below a bracketed instance name (an xschem array of instances), so
+    such devices are read with show at the end of the run.
     """
     cells = own_cells(folder)
     print_figures(self_heating_figures(cells))
     texts = [cells.read_text()] + [(ROOT / "spice" / f"{name}.spice").read_text() for name in COMPOSITES]
     try:
-        devices = [(f"xlane.{path}", nx, block) for path, nx, block in netlist.npn_devices(texts, "rx_lane")]
+        devices = [(f"xlane.{path}", *rest) for path, *rest in netlist.npn_devices(texts, "rx_lane")]
     except netlist.NetlistError as error:
         raise SystemExit(str(error)) from None
-    saved = [path for path, _, _ in devices if "[" not in path]
-    shown = [path for path, _, _ in devices if "[" in path]
+    saved = [path for path, *_ in devices if "[" not in path]
+    shown = [path for path, *_ in devices if "[" in path]
     after = []
     for path in shown:
         after += [f"echo heat {path}", f"show q.{path}.qnpn13g2 : p"]

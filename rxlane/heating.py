@@ -53,12 +53,15 @@ def shown_powers(log, paths):
 
 
 def block_rises(devices, powers):
-    """Largest rise in K of each block, and the device that has it, from (path, Nx, block) and powers."""
+    """Largest rise in K of each block, and the device that has it, from (path, Nx, m, block) and powers.
+
+    An instance's power is that of its m devices in parallel, each with its own thermal resistance.
+    """
     largest = {}
-    for path, nx, block in devices:
+    for path, nx, multiplier, block in devices:
         if path not in powers:
             raise HeatingError(f"no power for {path}")
-        rise = thermal_resistance(nx) * powers[path]
+        rise = thermal_resistance(nx) * powers[path] / multiplier
         if block not in largest or rise > largest[block][0]:
             largest[block] = (rise, path)
     if not largest:

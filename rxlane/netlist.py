@@ -53,10 +53,10 @@ def _instance(line):
 
 
 def npn_devices(texts, top):
-    """(path, Nx, block) of every npn13G2 below the subcircuit named top.
+    """(path, Nx, m, block) of every npn13G2 below the subcircuit named top.
 
-    Paths are instance names joined as ngspice joins them, and block is the
-    subcircuit of the path's first instance.
+    Paths are instance names joined as ngspice joins them, m is the instance's own
+    multiplier, and block is the subcircuit of the path's first instance.
 
     texts hold the .subckt definitions. An instance of a subcircuit not defined there
     (a kit device) ends the walk on that branch.
@@ -82,9 +82,11 @@ def npn_devices(texts, top):
             here = f"{path}.{instance}".lstrip(".").lower()
             if NPN_SUBCIRCUIT.match(subcircuit):
                 try:
-                    found.append((here, float(parameters.get("nx", "1")), block or top.lower()))
+                    nx, multiplier = float(parameters.get("nx", "1")), float(parameters.get("m", "1"))
                 except ValueError:
-                    raise NetlistError(f"{here}: Nx={parameters['nx']} is not a number") from None
+                    raise NetlistError(f"{here}: Nx={parameters.get('nx')} or m={parameters.get('m')} "
+                                       "is not a number") from None
+                found.append((here, nx, multiplier, block or top.lower()))
             elif subcircuit.lower() in bodies:
                 waiting.append((here, subcircuit.lower(), block or subcircuit.lower()))
     return found

@@ -41,7 +41,7 @@ def test_shown_powers_read_after_their_markers():
 
 
 def test_block_rise_is_the_largest_in_either_order():
-    devices = [("a.q1", 1, "pair"), ("a.q2", 4, "pair"), ("b.q1", 2, "follower")]
+    devices = [("a.q1", 1, 1, "pair"), ("a.q2", 4, 1, "pair"), ("b.q1", 2, 1, "follower")]
     powers = {"a.q1": 1e-3, "a.q2": 2e-3, "b.q1": 1e-3}
     for order in (devices, devices[::-1]):
         rises = heating.block_rises(order, powers)
@@ -63,3 +63,15 @@ def test_lane_prints_the_largest_rise_in_either_order(rises, capsys):
     assert printed.out.splitlines()[0] == "rise_max_k = 7.5"
     assert f"rise_pair_k = {rises['pair'][0]:.3g}" in printed.out.splitlines()
     assert "# pair: a.q2" in printed.err
+
+
+def test_an_instance_of_m_devices_shares_its_power_among_them():
+    # 32 devices drawing 3.2 mW together rise as one drawing 0.1 mW, below a single device at 1 mW
+    devices = [("bias.q2", 1, 32, "bias"), ("bias.q1", 1, 1, "bias")]
+    powers = {"bias.q2": 3.2e-3, "bias.q1": 1e-3}
+    for order in (devices, devices[::-1]):
+        rise, path = heating.block_rises(order, powers)["bias"]
+        assert path == "bias.q1"
+        assert rise == pytest.approx(3260 * 4**0.9 * 1e-3)
+    alone = heating.block_rises([("bias.q2", 1, 32, "bias")], powers)["bias"][0]
+    assert alone == pytest.approx(3260 * 4**0.9 * 1e-4)

@@ -147,3 +147,16 @@ def test_committed_typical_pulse_matches_a_fresh_transistor_run(tmp_path, monkey
     assert len(fresh) == len(committed)
     assert int(np.argmax(fresh)) == int(np.argmax(committed))
     assert np.max(np.abs(fresh - committed)) < 0.005 * committed.max()
+
+
+def test_a_run_that_has_already_ended_can_still_be_killed(tmp_path, monkeypatch):
+    import subprocess
+    import time
+
+    popen = subprocess.Popen
+    monkeypatch.setattr(extract.subprocess, "Popen", lambda command, **options: popen(["true"], **options))
+    run = extract.Run(tmp_path, "ended", "* nothing\n")
+    time.sleep(0.2)
+    run.kill()
+    assert run.usage is not None
+    assert run.process.returncode == 0

@@ -64,11 +64,11 @@ def test_walks_the_hierarchy_with_nx_and_block():
     texts = [(CASES / name).read_text() for name in ("top.spice", "cells.spice", "composite.spice")]
     devices = netlist.npn_devices(texts, "top")
     assert len(devices) == 10
-    found = {path: (nx, block) for path, nx, block in devices}
-    assert found["xleft.xq3"] == (2.0, "pair")
-    assert found["xright.xq4"] == (1.0, "pair")
-    assert found["xf.xq"] == (1.0, "follower")
-    assert found["xq0"] == (4.0, "top")
+    found = {path: (nx, multiplier, block) for path, nx, multiplier, block in devices}
+    assert found["xleft.xq3"] == (2.0, 1.0, "pair")
+    assert found["xright.xq4"] == (1.0, 1.0, "pair")
+    assert found["xf.xq"] == (1.0, 1.0, "follower")
+    assert found["xq0"] == (4.0, 3.0, "top")
     assert "xf.xd" not in found
     with pytest.raises(netlist.NetlistError):
         netlist.npn_devices(texts, "absent")

@@ -51,6 +51,8 @@ cckn CKN VSS 8f
 bstate VSS x i = 1m * (0.5 * (1 + tanh((v(CKP) - v(CKN)) / 0.03)) * tanh(v(DP, DN) / 0.04)
 + + (0.5 - 0.5 * tanh((v(CKP) - v(CKN)) / 0.03)) * tanh(1.5 * v(x)) - v(x))
 cstate x VSS 10f
+* a short kick off the balanced state, which a noiseless transient never leaves
+ikick VSS x pwl(0 0 20p 10u 40p 0)
 bp qp0 VSS v = v(VCC) - 0.125 + 0.125 * v(x)
 bn qn0 VSS v = v(VCC) - 0.125 - 0.125 * v(x)
 rp qp0 QP 50
@@ -104,7 +106,8 @@ cout OUT VSS 20f
 
 * master follows D while CK is low, slave follows the master while CK is high
 .subckt behavioural_dff D CK Q VDD VSS
-bmaster VSS m i = 1m * ((0.5 - 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * (2 * v(D) / v(VDD) - 1)
+* D is compared with half of VDD, not divided by VDD, which is zero through the operating point
+bmaster VSS m i = 1m * ((0.5 - 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * tanh((v(D) - v(VDD) / 2) / 0.05)
 + + (0.5 + 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * tanh(1.5 * v(m)) - v(m))
 cmaster m VSS 20f
 bslave VSS s i = 1m * ((0.5 + 0.5 * tanh((v(CK) - v(VDD) / 2) / 0.05)) * tanh(2 * v(m))

@@ -3,5 +3,5 @@
 xleft a b c vcc vss pair
 xright a b c vcc vss pair
 xf a b vcc vss follower
-xq0 vcc a b vss npn13G2 Nx=4 selft=0
+xq0 vcc a b vss npn13G2 Nx=4 m=3 selft=0
 .ends
