@@ -36,7 +36,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - CAL sits in ctle1, whose twin shares its tails and loads. Pair devices are built from four instances or more.
      - Bench ``offset``, ten mismatch samples at slow and slow_cold, trimmed by the logic's rule, residual with CAL off, outside CI (``make offset``).
-     - open after two attempts: worst 16.4 mV at slow as committed. With the twin's emitters 110 times RE apart, 14.6 mV at slow (3 of 10 samples above 12 mV) and 9.1 mV at slow_cold (schematic), but that repair left the model's pulse deck without an operating point at slow and is not in the lane. The band over which a sampler keeps its last decision then sets the residual at slow
+     - open after two attempts: worst 17.4 mV at slow and 12.1 mV at slow_cold as committed, with the samplers clocked and loaded as in the lane (S5), against 16.4 and 9.6 mV on the lighter bench. On that lighter bench, with the twin's emitters 110 times RE apart, 14.6 mV at slow (3 of 10 samples above 12 mV) and 9.1 mV at slow_cold (schematic), but that repair left the model's pulse deck without an operating point at slow and is not in the lane. The band over which a sampler keeps its last decision then sets the residual at slow
    * - 5
      - A CDR latency of 10 words makes the bang-bang loop dither over 59 ps, and a combinational phase decode can glitch through a far code.
      - major
@@ -101,8 +101,8 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - With the kit's default self-heating every npn13G2 instance gets a thermal node, and groups of identical instances in parallel stop the lane's transient with "timestep too small" (14.9 ns, bias cell Q1).
      - blocker
      - Every npn13G2 carries selft=0 and every device runs at the corner's junction temperature. The rise that the kit's thermal resistance would give is stated once in the datasheet.
-     - Bench ``lane`` at tt prints ``npn_self_heating`` and the PRBS rows. Bench ``heating`` (``make heating``) gives the rise per block.
-     - done: 0 errors in 280 bits at each of the four corners with the trained codes; the largest rise left out is 13.3 K, in a clk_buf follower
+     - Bench ``lane`` at tt prints ``npn_self_heating`` and the PRBS rows. Bench ``heating``, in the sign-off, gives the rise per block, and row self_heating_rise holds the largest at 20 K.
+     - done: 0 errors in 280 bits at each of the four corners with the trained codes; the largest rise left out is 13.4 K, in a div2 and a clk_buf follower
    * - L2
      - The transistor lane costs about 70 CPU minutes a corner at 470 bits, far above the plan's budget, so CI cannot hold near 30 minutes.
      - blocker
@@ -240,7 +240,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Package RLC per rail, on-die MIM in the lane top with its area in the floorplan, and a row for the lane's operating point and first word at slow with the die's VCC at 2.30 V.
      - That row, and the noisy rows.
-     - done: the noisy lane's package is 0.1 ohm, 1 nH and 2 pF a rail, and rx_lane holds 103 pF of kit MIM on VCC, 68,600 um2 in the floorplan. Bench ``lane_low_vcc`` found the operating point (VBN 0.636 V, 80.4 mA) and decoded its first word, 40 bits without error, at slow with the die's VCC at 2.30 V, and ``lane_noisy`` behind the new package gave eyes of 568.5 and 574.9 mV, rails of 69.4 and 68.4 mVpp and no error at slow and slow_cold (``signoff sim`` of each bench, schematic). The lost operating point is not KLU's: it comes with the bias cell's start-up inside the lane's operating point, which converges with an ideal VBN. Both benches start with the clock pairs resting switched, and lane_low_vcc seeds the cell from its own operating point, but the operating point still fails at 2.275 V, which is not mended (Design failures, CPU levers)
+     - done: the noisy lane's package is 0.1 ohm, 1 nH and 2 pF a rail, and rx_lane holds 103 pF of kit MIM on VCC, 68,600 um2 in the floorplan. Bench ``lane_low_vcc`` found the operating point (VBN 0.636 V, 80.3 mA) and decoded its first word, 40 bits without error, at slow with the die's VCC at 2.30 V, and ``lane_noisy`` behind the new package gave eyes of 568.5 and 574.9 mV, rails of 69.4 and 68.4 mVpp and no error at slow and slow_cold (clean-clone CI run of the commit "The offset bench clocks the samplers through ck_inbuf, both pi and clk_buf ..."). The lost operating point is not KLU's: it comes with the bias cell's start-up inside the lane's operating point, which converges with an ideal VBN. Both benches start with the clock pairs resting switched, and lane_low_vcc seeds the cell from its own operating point, but the operating point still fails at 2.275 V, which is not mended (Design failures, CPU levers)
    * - S4
      - No row holds the bias cell's start-up, so a cell that rests in its off state fails only through a device voltage.
      - major
@@ -252,7 +252,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - major
      - Load and clock the samplers as bench sampler does, and rerun the ten samples at each slow corner before the third attempt on offset_trimmed.
      - offset_trimmed at both slow corners.
-     - done for the bench, not for the row: bench ``offset`` clocks the samplers through ck_inbuf, both pi and clk_buf and loads them with their demux14 latches and edge-flop masters, with both dividers and the retime latch. In ``signoff sim`` at both slow corners (schematic) the worst residual was 17.4 mV at slow, above 12 mV in four of eight samples that gave a figure, and 12.1 mV at slow_cold, in one of nine, against 16.4 and 9.6 mV with the lighter bench, so the lighter bench was optimistic. Three samples gave no figure, and a sample costs 209 to 341 CPU s (offset_bench). The bench also showed the clock path's duty cycle bent by mismatch, DCK high for 30.5 to 131 ps of 200 ps (clock_path_mismatch). offset_trimmed stays open
+     - done for the bench, not for the row: bench ``offset`` clocks the samplers through ck_inbuf, both pi and clk_buf and loads them with their demux14 latches and edge-flop masters, with both dividers and the retime latch. In the clean-clone CI run of the commit "The offset bench clocks the samplers through ck_inbuf, both pi and clk_buf ..." the worst residual was 17.4 mV at slow, above 12 mV in four of eight samples that gave a figure, and 12.1 mV at slow_cold, in one of nine, against 16.4 and 9.6 mV with the lighter bench, so the lighter bench was optimistic. Three samples gave no figure, and a sample cost 215 to 329 CPU s (offset_bench). The bench also showed the clock path's duty cycle bent by mismatch, DCK high for 30.5 to 131 ps of 200 ps (clock_path_mismatch). offset_trimmed stays open
    * - S6
      - The model held every sampler offset at zero and took an assumed 1.3 mV trim step, so no slip near the samplers could reach a model row.
      - major
@@ -270,7 +270,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - medium
      - Every table of the datasheet comes from one named clean-clone CI run of the design as it stands, and history moves to Design failures.
      - Reading.
-     - partly: the lane, block, stress and CPU tables name the clean-clone CI run they come from, but the bring-up steps, the corner crossings and the long sweeps still come from earlier runs (datasheet_one_run)
+     - done: the datasheet's transistor and model tables, the self-heating table among them from bench ``heating``, which now runs in the sign-off, come from one clean-clone CI run, named under Lane at every corner. The bring-up on behavioural leaves, the phase scan on transistors and the crossed corners take longer than CI allows, so they moved to Long runs, rerun on the lane as it stands, each naming its run, and the model's long sweeps were made again from the committed sets (Long sweeps). The phase scan has not been run at slow_cold or fast (long_sweeps)
    * - S9
      - A clean clone failed its channel test on an AVX2 host, because the regenerated vector fit was compared byte for byte.
      - blocker
@@ -282,7 +282,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - No lane or model deck stops and resumes, and ``make lane`` follows each transient from ngspice's own report in its log. KLU runs every transient that holds on it. The largest step and a leaner back end follow.
      - Every bench's ``cpu_s``, CI's time, and a full tt lane run against the run before each lever.
-     - partly: the ratios are in Design failures, section CPU levers. The clean-clone CI run of the commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ..." took 356 CPU minutes and 3228 s on 8 cores, within the plan's 400 CPU minutes and 60 minutes. The lane deck, now on the trapezoidal rule with a dynamic load register, took 600 and 550 CPU s at tt and slow, within its 10 minutes, but 681 and 737 s at slow_cold and fast. The model steps (572 to 738 s), the offset samples above 2 minutes and the faults (59 CPU minutes) are still over their own budgets (lane_cost)
+     - partly: the ratios are in Design failures, section CPU levers. The clean-clone CI run of the commit "The offset bench clocks the samplers through ck_inbuf, both pi and clk_buf ..." took 426 CPU minutes and 4458 s on 8 cores, over the plan's 400 CPU minutes and 60 minutes, mostly because the offset bench now clocks and loads its samplers as in the lane (S5), which doubled its cost to 78 CPU minutes. The lane deck took 608 to 825 CPU s a corner against 600, the model steps 570 to 841 s against 360 and the faults 60 CPU minutes against 40. Shorter holds, a 3 or 4 ps step and reltol 2e-3 in the model's rotator sweep, and one word less of fill in the lane deck, saved too little or failed (lane_cost)
    * - S11
      - Block decks, stress and the flow ran under ``nice``, and a starved stress bench timed out in a loaded clean-clone run.
      - major

@@ -13,7 +13,7 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. Unless the Run column says otherwise, the runs are the clean-clone CI run (`bash .ci/run`) of the commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ...", and the datasheet (doc/datasheet.md) gives the full tables.
+Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. Unless the Run column says otherwise, the runs are the clean-clone CI run (`bash .ci/run`) of the commit "The offset bench clocks the samplers through ck_inbuf, both pi and clk_buf ...", and the datasheet (doc/datasheet.md) gives the full tables.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -23,7 +23,8 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, exc
 | latency from the sampler input to the D pins | 0.94, 1.00, 1.02 and 0.91 words, the model 1 word | within one word | lane, tt, slow, slow_cold, fast |
 | energy per bit | 22.1 pJ/bit | 24 pJ/bit | lane, tt |
 | eye height at the sampler input, no rail noise | 546 mV | (60 mV at slow with rail noise) | lane, tt |
-| with VCC behind the package and a 6 mA aggressor on the die's rail: errors, eye height, rail noise at the die | 0 in 280, 568 and 575 mV, 64.3 and 63.1 mVpp | 0, 60 mV, at least 50 mVpp | lane_noisy, slow and slow_cold |
+| with VCC behind the package's R, L and C and a 6 mA aggressor on the die's rail: errors, eye height, rail noise at the die | 0 in 280, 569 and 575 mV, 69.4 and 68.4 mVpp | 0, 60 mV, at least 50 mVpp | lane_noisy, slow and slow_cold |
+| operating point and first word at slow with the die's VCC at 2.30 V | found, 0 errors in 40 bits | found, 0 errors | lane_low_vcc, slow |
 | trained on the model | at every corner | | model |
 | estimated BER at plus and minus 200 ppm | below 1e-300 | 1e-12 | model |
 | sinusoidal jitter tolerated at 2 MHz, with and without +100 ppm | 0.6 UIpp | 0.3 UIpp | model |
@@ -33,16 +34,16 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, exc
 | largest npn13G2 VCE at VCC 2.625 V | 1.46 to 1.56 V | 1.6 V | stress |
 | largest voltage across an sg13_lv device at VDD 1.26 V | 1.48 to 1.52 V | 1.32 V, not met | stress |
 | sampler decisions on a 60 mVppd PRBS7 eye at ctle2's common mode | none wrong of 254 at each corner | | sampler |
-| sampler offset after trim, worst of ten samples | 16.4 mV at slow, 4 of 10 samples above 12 mV, and 9.6 mV at slow_cold | 12 mV, not met | offset (no pi) |
+| sampler offset after trim, worst of ten samples, samplers clocked and loaded as in the lane | 17.4 mV at slow, 4 of the 8 samples with a figure above 12 mV, and 12.1 mV at slow_cold, 1 of 9, three samples with no figure | 12 mV, not met | offset |
 | logic bench, failed cases (Icarus around the model) | 0 of 10 | 0 of at least 8 | logic_bench |
 | output bits unknown after reset (Icarus) | 0 of 91 | 0 of at least 64 | logic_reset |
 | logic's slack at the slow and fast library corners, 5% derate, setup and hold | 1.019 and 0.268 ns, 1.513 and 0.080 ns | 0 ns | logic_flow |
 | logic's routing DRC and antenna violations | 0 and 0 | 0 | logic_flow |
 | planted faults caught | 4 of 4 in the lane's configuration, 1 of 1 in pi's | every one | faults |
-| blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure holds at every crossing | | `make crossed`, outside CI, schematic pi, before pi was drawn |
-| largest self-heating rise that selft=0 leaves out | 13.3 K, clk_buf follower | | make heating (heating, tt, schematic pi) |
+| blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure of seven block benches holds at every crossing, and the model bench has run at two of them | | `make crossed`, outside CI, schematic pi (Long runs) |
+| largest self-heating rise that selft=0 leaves out | 13.4 K, div2 and clk_buf followers | 20 K (project row) | heating, tt |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
-| CPU time of a whole CI run | 356 CPU minutes (297 in the lane's rows and the interpolator's, 59 in the faults), 3228 s on 8 cores | 400 CPU minutes and 60 minutes planned | CI |
+| CPU time of a whole CI run | 426 CPU minutes (366 in the lane's rows and the interpolator's, 60 in the faults), 4458 s on 8 cores | 400 CPU minutes and 60 minutes planned, not met | CI |
 
 The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN at best, with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off. The drawn interpolator on its own, `signoff run signoff/pi.toml`, ends in SIGNOFF PASS.
 
@@ -78,4 +79,4 @@ Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib
 
 ## Status
 
-This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.1% of the transistors on the sampling margin and within a code on the sampling instant. With VCC behind a package and an aggressor ringing the die's rail to about 64 mVpp, it decoded every bit at both slow corners with the eye unchanged. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. Every locked row runs in the sign-off, every bench simulates what it measures, and the whole run took 54 minutes and 356 CPU minutes on 8 cores, although the lane deck at slow_cold and fast, the model steps and the faults still cost more than their own budgets. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, and the samplers' trimmed offset misses 12 mV at slow. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.1% of the transistors on the sampling margin and within a code on the sampling instant. With VCC behind a package of 0.1 ohm, 1 nH and 2 pF a rail, the lane's own 103 pF of MIM and an aggressor ringing the die's rail to about 69 mVpp, it decoded every bit at both slow corners with the eye unchanged, and it finds its operating point and first word at slow with the die's VCC at 2.30 V. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. Every locked row runs in the sign-off, every bench simulates what it measures, and the whole run took 74 minutes and 426 CPU minutes on 8 cores, over the plan's 60 and 400, mostly since the offset bench clocks and loads its samplers as in the lane. The lane deck, the model steps, each offset sample and the faults cost more than their own budgets. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, the samplers' trimmed offset misses 12 mV at both slow corners, and mismatch in the clock path bends the clock's duty cycle far from 50%. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

@@ -13,12 +13,12 @@ Each locked row of the specification, with its worst figure over the corners it 
 | energy | 24 pJ/bit | 22.1 pJ/bit | tt | transistors | lane |
 | model_agreement | 20% | 3.1% (slow_cold) | all four | model against transistors | lane |
 | eye_height | at least 60 mV | 568 mV (slow) | slow, slow_cold | transistors | lane_noisy |
-| rail_noise | at least 50 mVpp | 63.1 mVpp (slow_cold) | slow, slow_cold | transistors | lane_noisy |
+| rail_noise | at least 50 mVpp | 68.4 mVpp (slow_cold) | slow, slow_cold | transistors | lane_noisy |
 | prbs_errors_noisy | 0 | 0 in 280 at each | slow, slow_cold | transistors | lane_noisy |
 | rotator_inl | 16 deg | 0.99 deg (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
 | rotator_step | 7 ps | 3.34 ps (slow_cold) | slow, slow_cold | transistors, extracted pi | model |
 | pi_step_extracted | 7 ps | 3.34 ps (slow_cold) | slow, slow_cold | extracted pi | rotator, pi configuration |
-| offset_trimmed | 12 mV | 16.4 mV at slow, not met, 4 of 10 samples above 12 mV (9.6 mV at slow_cold) | slow, slow_cold | transistors with mismatch | offset |
+| offset_trimmed | 12 mV | 17.4 mV at slow, not met, 4 of the 8 samples with a figure above 12 mV, and 12.1 mV at slow_cold, 1 of 9, three samples with no figure | slow, slow_cold | transistors with mismatch | offset |
 | hbt_vce | 1.6 V | 1.561 V (slow_cold) | all four, VCC 2.625 V | transistors | stress |
 | mos_voltage | 1.32 V | 1.522 V (slow_cold), not met | all four, VDD 1.26 V | transistors | stress |
 | trained | 1 | 1 at each | all four | model and logic | model |
@@ -107,9 +107,9 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one com
 | demux15 load register, setup and hold | 396, 382 ps | 371, 398 ps | 315, 453 ps | 409, 373 ps | shift outputs against each load clock, 300 ps needed |
 | D and E against CLK250, setup and hold | 1926, 2037 ps | 1922, 2028 ps | 1971, 1972 ps | 1934, 2041 ps | 1.5 ns needed |
 | energy | 22.1 pJ/bit | 22.5 pJ/bit | 15.1 pJ/bit | 21.6 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
-| CPU time, model steps and deck | 572 s, 600 s | 572 s, 550 s | 652 s, 681 s | 738 s, 737 s | one ngspice thread, the lane bench's own model steps |
+| CPU time, model steps and deck | 672 s, 662 s | 665 s, 608 s | 755 s, 742 s | 841 s, 825 s | one ngspice thread, the lane bench's own model steps |
 
-These figures come from the clean-clone CI run of the commit "The model's decks join VBN's two halves and drop the pulse deck's shunt, ..." (`bash .ci/run` with CI=true and an empty HOME on 8 cores), which we call the CI run below. Its lane bench simulates the extracted pi and every other cell from its schematic, with trapezoidal integration and a 5 ps largest step. The energy row of the specification holds at tt alone. DCK crosses 7 to 12 ps after the eye centre, but the samplers decide 6.9 to 8.6 ps before DCK crosses, so the instant the samplers see lies within 4 ps of the centre, and the model places it within a third of a code of where the lane puts it. The lane deck carries 10 Gohm from every node to ground, without which its operating point failed at slow on the extracted pi (Design failures, CPU levers).
+These figures come from the clean-clone CI run of the commit "The offset bench clocks the samplers through ck_inbuf, both pi and clk_buf ..." (`bash .ci/run` with CI=true and an empty HOME on 8 cores), which we call the CI run below. Its lane bench simulates the extracted pi and every other cell from its schematic, with the lane top's 103 pF of MIM on VCC, trapezoidal integration and a 5 ps largest step. The energy row of the specification holds at tt alone. DCK crosses 7 to 12 ps after the eye centre, but the samplers decide 6.9 to 8.6 ps before DCK crosses, so the instant the samplers see lies within 4 ps of the centre, and the model places it within a third of a code of where the lane puts it. The lane deck carries 10 Gohm from every node to ground, without which its operating point failed at slow on the extracted pi (Design failures, CPU levers).
 
 ### Lane with rail noise
 
@@ -121,59 +121,44 @@ The bench runs in the lane's sign-off at both slow corners, and `make noisy` run
 |---|---|---|---|
 | codes from the logic: phase, CTLE, trims | 7, 3, 16 | 6, 3, 16 | |
 | bits compared, errors | 280, 0 | 280, 0 | 0 errors |
-| edge samples against the edge table, differing | 0 of 33 | 0 of 36 | |
-| eye height at the sampler input | 568 mV | 575 mV | at least 60 mV |
-| VCC at the die, peak to peak over the compared words | 64.3 mV | 63.1 mV | at least 50 mV |
-| model against transistors | 0.3% | 3.2% | |
-| demux15 load register, setup and hold | 370, 395 ps | 293, 453 ps | |
-| CPU time, model steps and deck | 572 s, 566 s | 652 s, 690 s | |
+| edge samples against the edge table, differing | 0 of 32 | 0 of 36 | |
+| eye height at the sampler input | 569 mV | 575 mV | at least 60 mV |
+| VCC at the die, peak to peak over the compared words | 69.4 mV | 68.4 mV | at least 50 mV |
+| VCC at the die, mean and lowest over the compared words | 2.356 V, 2.320 V | 2.362 V, 2.327 V | |
+| model against transistors | 0.4% | 3.4% | |
+| demux15 load register, setup and hold | 369, 398 ps | 290, 454 ps | |
+| CPU time, model steps and deck | 669 s, 618 s | 763 s, 762 s | |
 
-The die's VCC rings at about 280 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (568 and 576 mV), as the CML loads carry the ripple to both outputs alike. The rail noise takes 22 ps of setup from the load register at slow_cold, which keeps 293 ps against the 300 ps of the timing table. No row holds that margin in the noisy lane, and every bit was still decoded. In the CI run the noisy deck cost within 4% of the quiet one.
+The die's VCC rings at about 285 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (568 and 576 mV), as the CML loads carry the ripple to both outputs alike. The rail noise takes 25 ps of setup from the load register at slow_cold, which keeps 290 ps against the 300 ps of the timing table. No row holds that margin in the noisy lane, and every bit was still decoded. In the CI run the noisy deck cost within 3% of the quiet one.
+
+Bench `lane_low_vcc` found the lane's operating point at slow with the die's VCC at 2.30 V, VBN at 0.636 V and 80.3 mA from VCC, and decoded its first compared word, 40 bits, without error, in 284 CPU s (CI run). Its deck rests every clock pair switched through the operating point and seeds the bias cell's nets from the cell's own operating point, because without them the operating point was lost at 2.25 and 2.30 V while the cell starts up inside it, and even with them it is lost at 2.275 V (Design failures, CPU levers).
 
 ![eye at the sampler input with rail noise](eye_noisy.png)
 
-### Phase scan
+### Runs outside CI
 
-`make scan` runs the lane deck (schematic) at eight phase codes (0, 8, ... 56) with 160 bits each at tt, middle trims and CTLE code 3. Every code decoded its 80 compared bits without error, so at tt the scan finds no edge of the eye to centre on. This scan was made before demux15 took its data delay.
-
-### Bring-up on behavioural leaves
-
-`make bringup` runs the lane deck (schematic) with 150 bits at tt, first on behavioural stand-ins of every leaf (`benches/behavioural/leaves.spice`), then with the leaves swapped for their transistors one at a time in the order below, each step keeping the swaps before it.
-
-| Step | Leaf on transistors from this step | Result |
-|---|---|---|
-| 0 | none | 80 bits, no error |
-| 1 to 6 | bias, rx_pad, rx_term, ctle1, ctle2, ck_inbuf | 80 bits each, no error |
-| 7 | pi | 40 bits, no error |
-| 8 | clk_buf | 80 bits, no error |
-| 9 | cml_latch | 40 bits, no error |
-| 10 | trim_dac | stopped at 4.05 ns on "timestep too small" |
-| 11 | cml2cmos | no operating point |
-| 12 | cmos_dff | 80 bits, no error |
-| 13 | div5, so the whole lane | 80 bits, no error |
-
-Steps 7 and 9 fit one whole word fewer into the compared window. The two failed steps are described in the design failures. This run was made before the back end's flops became shift_dff and load_dff and before the bias cell's reference groups became single instances, and it has not been repeated since.
+The bring-up on behavioural leaves, the phase scan on transistors and the block benches at the crossed corners take longer than CI allows, so make runs them and Long runs records what they found. The model's frequency-offset sweep, jitter-tolerance curve, training trace and bathtub are on their own page, Long sweeps. The transistor and model tables of this datasheet come from the clean-clone CI run named under Lane at every corner.
 
 ## Self-heating
 
-The benches simulate every npn13G2 with `selft=0`, so each junction sits at the corner's temperature. The kit's thermal resistance, 3.26 K/mW times (4/Nx)^0.9, would add the rise below. It comes from each device's power averaged over the last five clock periods of a 3 ns run of the whole lane at tt (`make heating`, bench `heating`, schematic), and the table gives the hottest device of each block.
+The benches simulate every npn13G2 with `selft=0`, so each junction sits at the corner's temperature. The kit's thermal resistance, 3.26 K/mW times (4/Nx)^0.9 for each device of an instance, would add the rise below. Bench `heating`, in the lane's sign-off, takes each device's power averaged over the last five clock periods of a 3 ns run of the whole lane at tt, and the table gives the hottest device of each block, from the CI run. Its row self_heating_rise holds the largest rise to 20 K, so that no junction at slow would pass the 125 C to which the kit's HBT model is characterised.
 
 | Block | Hottest device | Rise |
 |---|---|---|
-| clk_buf | follower, Nx=1 | 13.3 K |
-| div2 | clock follower, Nx=1 | 12.3 K |
-| retime | clock follower, Nx=1 | 12.2 K |
+| div2 | clock follower, Nx=1 | 13.4 K |
+| clk_buf | output follower, Nx=1 | 13.4 K |
+| retime | clock follower, Nx=1 | 12.3 K |
 | edge_flop | clock pair, Nx=1 | 7.2 K |
-| demux14 | clock pair, Nx=1 | 7.1 K |
-| ck_inbuf | follower, Nx=1 | 6.1 K |
-| ctle1 | steering device, Nx=1 | 6.1 K |
+| demux14 | clock pair, Nx=1 | 7.0 K |
+| ck_inbuf | output follower, Nx=1 | 6.1 K |
+| ctle1 | CAL steering device, Nx=2 | 6.1 K |
 | sampler | slave clock pair, Nx=1 | 6.0 K |
 | ctle2 | input device, Nx=1 | 5.2 K |
 | pi | interpolating pair, Nx=4 | 2.8 K |
-| cml2cmos | input pair, Nx=1 | 1.3 K |
-| bias | reference device, Nx=1 | 0.1 K |
+| cml2cmos | input follower, Nx=1 | 1.3 K |
+| bias | reference diode, one of four, Nx=1 | 0.1 K |
 
-The followers of clk_buf and the dividers are the hottest, so at the slow corner their junctions would reach about 118 C, which no run covers.
+The CI run gave the bias cell 0.57 K, because the bench then put the power of the 32 devices of its mirror instance against one device's thermal resistance. The bench now shares an instance's power among its m devices, and a `signoff sim` run of it at tt gave 0.1 K for the bias cell and every other figure as above. The followers of clk_buf and the dividers are the hottest. The same bench at slow, outside CI, gave 14.1 K in div2 and 13.9 K in clk_buf, so those junctions would reach about 119 C, which no run covers.
 
 ## Channel
 
@@ -221,7 +206,7 @@ Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_
 | duty cycle | 50.0% | 50.0% | 49.9 to 50.1% | 50.0% | |
 | VCC current, without the bias cell | 12.1 mA | 13.0 mA | 8.5 mA | 11.1 mA | |
 | largest move of a code over its two periods | 0.17 ps | 0.17 ps | 0.24 ps | 0.13 ps | |
-| CPU time | 77 s | 71 s | 77 s | 84 s | |
+| CPU time | 82 s | 76 s | 78 s | 81 s | |
 
 The table comes from the CI run. The swing and current follow the bias cell's tail current, which is 70 uA at slow_cold and 113 uA at slow (bench bias).
 
@@ -282,24 +267,26 @@ Bench `sampler` runs pads, termination and both CTLE stages on the bias cell wit
 | eye at the sampler pins | 50.9 mV | 45.1 mV | 50.1 mV | 56.1 mV |
 | smallest data sample on its bit's side | 20.1 mV | 18.1 mV | 18.7 mV | 20.9 mV |
 | ECK's clearance from the crossing it samples, least | 15.9 ps | 15.3 ps | 18.1 ps | 16.3 ps |
-| CPU time | 202 s | 220 s | 226 s | 229 s |
+| CPU time | 188 s | 210 s | 225 s | 238 s |
 
 The table comes from the CI run, with a largest step of 2^-38 s. The eye at the sampler pins is smaller than the source's 60 mV, because ctle2's output resistance with the samplers' load filters the source once more, so the samplers decide a smaller eye than the row asks. The same filtering delays the pin waveform by 13 to 15 ps, which places DCK that much early against the best instant at the pins and gives each edge decision a single right answer.
 
 ### Sampler offset after trim
 
-Bench `offset` (`benches/offset.sp`, in the lane's sign-off, `make offset`) runs the bias cell, pads, termination, ctle1 with CAL, ctle2 at code 3 and the four samplers with the kit's mismatch, the samplers clocked from two clk_buf driven by 5 GHz sines. With CAL on, each sampler's trim walks by the logic's rule, one code a decision towards balance until it reverses. With CAL off and the codes held, a test voltage on the sampler bus finds both edges of each sampler's decision from a set state, and the residual is the edge farther from zero, referred to the sampler input. A decision that has not resolved when it is read is taken by its sign if it lies within 1 mV of the edge the search finds, and fails the sample otherwise. The figures come from the CI run, ten samples at each slow corner (schematic, with the kit's mismatch).
+Bench `offset` (`benches/offset.sp`, in the lane's sign-off, `make offset`) runs the bias cell, pads, termination, ctle1 with CAL, ctle2 at code 3 and the four samplers with the kit's mismatch. The samplers are clocked as in the lane, from 5 GHz I and Q through both ck_inbuf, both pi at the lane's typical codes (data 0, edge 16) and both clk_buf, and loaded as in the lane, D0 and D1 by their demux14 input latches on I2 and Q2, E0 and E1 by their edge-flop masters on C1 and C1S, with both div2 and the retime latch running. With CAL on, each sampler's trim walks by the logic's rule, one code a decision towards balance until it reverses. With CAL off and the codes held, a test voltage on the sampler bus finds both edges of each sampler's decision from a set state, and the residual is the edge farther from zero, referred to the sampler input. The eight edges are bisected a step at a time to 0.25 mV, and edges of one kind whose brackets meet share a trial, since every sampler decides on the one bus. A decision that has not resolved when it is read is taken by its sign if it lies within 1 mV of the edge the search finds, and fails the sample otherwise. The figures come from the CI run, ten samples at each slow corner (schematic cells and the extracted pi, with the kit's mismatch).
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| worst residual at slow | 16.4 mV | 13.4 mV | 10.1 mV | 14.4 mV | 14.6 mV | 10.9 mV | 6.6 mV | 11.6 mV | 10.6 mV | 7.9 mV |
-| trim codes D0, D1, E0, E1 at slow | 17, 22, 19, 17 | 16, 19, 14, 16 | 10, 12, 10, 12 | 17, 17, 16, 15 | 13, 12, 14, 12 | 13, 12, 15, 11 | 12, 14, 17, 13 | 14, 14, 14, 15 | 17, 20, 17, 17 | 17, 19, 18, 14 |
-| worst residual at slow_cold | 8.1 mV | 6.9 mV | 5.1 mV | 9.6 mV | 6.4 mV | 5.9 mV | 5.9 mV | 4.6 mV | 8.4 mV | 6.6 mV |
-| trim codes D0, D1, E0, E1 at slow_cold | 17, 19, 19, 16 | 17, 19, 17, 19 | 11, 12, 10, 12 | 19, 17, 17, 15 | 11, 11, 13, 13 | 13, 14, 15, 11 | 11, 14, 18, 13 | 16, 17, 18, 14 | 18, 21, 17, 17 | 17, 18, 17, 14 |
+| worst residual at slow | 17.4 mV | 10.1 mV | none | 17.1 mV | 12.9 mV | none | 9.4 mV | 13.6 mV | 7.9 mV | 9.6 mV |
+| trim codes D0, D1, E0, E1 at slow | 15, 19, 19, 17 | 18, 19, 15, 19 | | 18, 14, 17, 16 | 11, 12, 12, 12 | | 14, 14, 15, 17 | 12, 17, 17, 13 | 17, 17, 17, 19 | 17, 16, 16, 19 |
+| worst residual at slow_cold | 7.4 mV | 7.4 mV | 9.6 mV | 12.1 mV | 6.9 mV | 5.4 mV | 4.4 mV | none | 6.1 mV | 6.1 mV |
+| trim codes D0, D1, E0, E1 at slow_cold | 14, 17, 17, 16 | 19, 19, 17, 19 | 12, 6, 10, 8 | 22, 15, 17, 16 | 10, 10, 10, 12 | 15, 14, 16, 12 | 14, 15, 15, 16 | | 17, 17, 17, 19 | 17, 14, 14, 16 |
 
-A sample took 99 to 147 CPU s, against the plan's 2 minutes. Sample 5 at slow_cold found no operating point and ran again with the bus 20 mV off through it, and in sample 3 at slow_cold one decision 0.5 mV from its edge had not resolved.
+A sample took 215 to 329 CPU s, against the plan's 2 minutes, in 33 to 47 trials. Slow sample 6 and slow_cold sample 8 found no operating point, with the bus at zero and 20 mV either way through it, and slow sample 3's trim walk had not ended after its 40 windows, so those three give no figure. Seven other samples needed the bus 20 mV off through the operating point.
 
-The row offset_trimmed (12 mV at most) is met at slow_cold, worst 9.6 mV, and missed at slow in 4 of 10 samples, worst 16.4 mV. Its largest cause is ctle1's CAL twin, whose own VBE mismatch the trim nulls in place of the main pair's, because the twin carries its own copy of RE. With the twin's emitters 110 times RE apart, each twin side passes its own tail to its load and only the main pair's mismatch stays untrimmed, and the row then held at slow_cold (worst 9.1 mV) and was missed at slow in 3 of 10 samples (worst 14.6 mV). That repair is not in the lane, because with it the model's pulse deck found no operating point at slow. What is left at slow is the band over which a sampler keeps its last decision, 0 to 9.5 mV in the CI run against 0.75 to 6 mV at slow_cold, which both widens the residual and leaves the trim walk's end anywhere within it. The runs and the causes are in the design failures.
+The row offset_trimmed (12 mV at most) is missed at slow in 4 of the 8 samples that gave a figure, worst 17.4 mV, and at slow_cold in 1 of 9, worst 12.1 mV. Before the samplers were clocked and loaded as in the lane, the same row gave 16.4 and 9.6 mV, so that lighter bench was optimistic. The band over which a sampler keeps its last decision is 1.25 to 19 mV at slow in the CI run against 0.75 to 9.25 mV at slow_cold, and it both widens the residual and leaves the trim walk's end anywhere within it. Another part is ctle1's CAL twin, whose own VBE mismatch the trim nulls in place of the main pair's, because the twin carries its own copy of RE. With the twin's emitters 110 times RE apart, on the lighter bench, the row was missed at slow in 3 of 10 samples (worst 14.6 mV), and that repair is not in the lane, because with it the model's pulse deck found no operating point at slow.
+
+The clock path itself bends under mismatch. Over the samples DCK is high for 48 to 131 ps of its 200 ps period and ECK for 54 to 156 ps, where the same deck without mismatch gives 100 ps, and in slow sample 3, whose trim never ended, DCK was high for 30.5 ps in a `signoff sim` run of the same bench. No other bench runs the clock path with mismatch, and this is an open item (clock_path_mismatch). The runs and the causes are in the design failures.
 
 ### Timing margins
 
@@ -336,74 +323,6 @@ The tail is within 2% of its operating point when either ramp ends, so the start
 
 The current is VT ln 8 over an rppd resistor, so it follows absolute temperature and the resistor's corner, and a CML swing of current times an rppd load follows VT alone.
 
-## Crossed corners
-
-The four locked corners pair fast MOS with best-case passives, the high supplies and -40 C, and slow MOS with worst-case passives and the low supplies. The specification's supply and temperature ranges also allow the five crossings below, so we ran each block's shortest bench once at each of them, outside CI, with `signoff sim` on `benches/crossed.toml`, which holds the same benches and these corners (schematic, every npn13G2 at `selft=0`). `make crossed` runs the whole set. The lane, stress and offset benches were not run at the crossings.
-
-| Crossing | MOS | HBT, R, C | VDD | VCC | Temperature |
-|---|---|---|---|---|---|
-| ff_hot_low | ff | bcs | 1.14 V | 2.375 V | 105 C |
-| ss_cold_high | ss | wcs | 1.26 V | 2.625 V | -40 C |
-| ss_bcs | ss | bcs | 1.14 V | 2.375 V | 105 C |
-| ff_wcs | ff | wcs | 1.26 V | 2.625 V | -40 C |
-| tt_hot_low | tt | typ | 1.14 V | 2.375 V | 105 C |
-
-The table gives each figure at the five crossings, its range over tt, slow, slow_cold and fast, and what the plan asks. The locked ranges are those quoted in the sections above, except for four benches that changed since those tables were taken or have none. Bench `frontend` now loads ctle2 with the four samplers, so its range comes from that bench at tt (quoted above), slow and fast. Bench `sampler` has no table yet, demux15 now holds its data back through DIND, and the div2 followers of bench `levels` now drop 0.7 V, so the ranges of these three come from runs of the same benches at the locked corners made alongside the crossings (sampler at tt and slow only).
-
-| Bench, figure | ff_hot_low | ss_cold_high | ss_bcs | ff_wcs | tt_hot_low | Locked corners | Needed |
-|---|---|---|---|---|---|---|---|
-| rotator, INL | 1.27 deg | 0.92 deg | 1.23 deg | 0.95 deg | 0.76 deg | 0.87 to 3.79 deg | 16 deg at most |
-| rotator, largest step | 3.41 ps | 3.31 ps | 3.41 ps | 3.31 ps | 3.26 ps | 3.31 to 4.13 ps | 7 ps at most |
-| rotator, output swing, least over codes | 494 mVppd | 584 mVppd | 481 mVppd | 601 mVppd | 522 mVppd | 529 to 555 mVppd | |
-| model, sweep INL and largest step | 1.68 deg, 3.49 ps | 0.93 deg, 3.31 ps | 1.66 deg, 3.49 ps | 0.89 deg, 3.30 ps | 1.06 deg, 3.33 ps | 0.79 to 3.99 deg, 3.26 to 4.17 ps | 16 deg, 7 ps |
-| model, pulse peak at the sampler input | 276 mV | 431 mV | 273 mV | 435 mV | 320 mV | 322 to 421 mV | |
-| model, vertical margin at 1e-12 | 185 mV | 250 mV | 186 mV | 252 mV | 215 mV | 203 to 250 mV | |
-| model, horizontal opening at 1e-12 | 76.3 ps | 70.6 ps | 76.2 ps | 70.4 ps | 74.6 ps | 70.6 to 74.4 ps | |
-| model, trained, phase code | 1, 13 | 1, 7 | 1, 13 | 1, 7 | 1, 10 | 1, codes 7 to 12 | 1 |
-| model, estimated BER at +200 and -200 ppm | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | 1e-12 at most |
-| model, jitter tolerated at 2 MHz | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.3 UIpp |
-| model, log10 of the estimated BER at 0.6 UIpp | -49.2 | -15.8 | -41.8 | -18.6 | -29.8 | -15.7 to -28.1 | |
-| sampler, wrong decisions on settled steps (earlier bench) | 0 of 106 | 0 of 114 | 0 of 106 | 0 of 114 | 0 of 106 | 0 of 106 and 0 of 114 | 0 |
-| sampler, slowest clock to Q (earlier bench) | 13.7 ps | 17.5 ps | 13.7 ps | 17.5 ps | 16.5 ps | 15.5 and 20.3 ps | |
-| dividers, sampler to demux12 | 104, 96 ps | 104, 95 ps | 104, 96 ps | 104, 96 ps | 104, 95 ps | 103 to 105 ps, 94 to 97 ps | 40 ps each |
-| dividers, edge sampler to edge flop on C1 | 77, 123 ps | 82, 118 ps | 77, 122 ps | 81, 118 ps | 82, 118 ps | 72 to 88 ps, 112 to 128 ps | 40 ps each |
-| dividers, edge sampler to edge flop on C1S | 68, 131 ps | 72, 128 ps | 69, 131 ps | 72, 128 ps | 72, 127 ps | 65 to 76 ps, 123 to 135 ps | 40 ps each |
-| dividers, demux14 outputs against the middle of their bit | 370, 426 ps | 366, 430 ps | 370, 426 ps | 366, 430 ps | 365, 430 ps | 360 to 376 ps, 422 to 435 ps | 150 ps each |
-| dividers, edge-flop outputs against the middle of their bit | 380, 417 ps | 376, 420 ps | 380, 417 ps | 377, 420 ps | 376, 420 ps | 373 to 384 ps, 414 to 424 ps | 150 ps each |
-| dividers, divider and demux14 errors | 0, 0 of 128 | 0, 0 of 128 | 0, 0 of 128 | 0, 0 of 128 | 0, 0 of 128 | | 0 |
-| demux15, data to shift flops at DIND | 380, 374 ps | 430, 337 ps | 441, 318 ps | 390, 374 ps | 408, 349 ps | 392 to 476 ps, 302 to 371 ps | 150 ps each |
-| demux15, shift to load register | 420, 358 ps | 398, 381 ps | 392, 380 ps | 412, 373 ps | 408, 369 ps | 368 to 412 ps, 372 to 406 ps | 300 ps each |
-| demux15, Q outputs to CLK250 | 1887, 2071 ps | 1890, 2052 ps | 1865, 2066 ps | 1913, 2051 ps | 1878, 2068 ps | 1867 to 1912 ps, 2040 to 2063 ps | 1.5 ns each |
-| demux15, bit errors | 0 of 125 | 0 of 125 | 0 of 125 | 0 of 125 | 0 of 125 | 0 of 125 | 0 |
-| levels, data input common mode, swing | 2.261 V, 0.279 V | 2.494 V, 0.317 V | 2.263 V, 0.274 V | 2.490 V, 0.323 V | 2.252 V, 0.295 V | 2.245 to 2.509 V, 0.293 to 0.307 V | |
-| levels, clock input common mode, swing | 1.378 V, 0.249 V | 1.471 V, 0.246 V | 1.381 V, 0.249 V | 1.466 V, 0.246 V | 1.356 V, 0.248 V | 1.225 to 1.519 V, 0.246 to 0.248 V | |
-| levels, tail drain, lowest | 0.608 V | 0.557 V | 0.612 V | 0.551 V | 0.574 V | 0.316 to 0.623 V | |
-| levels, follower sink drain, lowest and highest | 0.669 V, 0.871 V | 0.642 V, 0.863 V | 0.691 V, 0.889 V | 0.615 V, 0.840 V | 0.593 V, 0.803 V | 0.458 to 0.782 V, 0.657 to 0.990 V | 0.3 V, 1.32 V |
-| levels, data pair VCE, VBC at most | 0.786 V, 0.227 V | 0.932 V, 0.261 V | 0.784 V, 0.221 V | 0.933 V, 0.268 V | 0.797 V, 0.242 V | 0.811 to 0.931 V, 0.233 to 0.254 V | 1.6 V VCE |
-| levels, hold pair VCE, VBC at most | 0.786 V, 0.236 V | 0.928 V, 0.272 V | 0.785 V, 0.231 V | 0.929 V, 0.279 V | 0.797 V, 0.250 V | 0.810 to 0.926 V, 0.250 to 0.263 V | 1.6 V VCE |
-| levels, clock pair and follower VCE at most | 1.170 V, 1.066 V | 1.296 V, 1.242 V | 1.168 V, 1.059 V | 1.300 V, 1.251 V | 1.190 V, 1.094 V | 1.209 to 1.289 V, 1.121 to 1.219 V | 1.6 V |
-| frontend, low-frequency gain | -0.20 dB | 0.52 dB | -0.25 dB | 0.57 dB | -0.32 dB | -0.49 to 0.88 dB | |
-| frontend, peaking at codes 0 and 3 | 2.9, 10.1 dB | 4.3, 13.1 dB | 3.0, 9.9 dB | 4.3, 13.2 dB | 3.8, 11.2 dB | 2.7 to 4.6 dB, 10.6 to 11.9 dB | about 4 and 12 dB |
-| frontend, VTERM and ctle2 output common mode | 1.894 V, 2.090 V | 2.092 V, 2.294 V | 1.894 V, 2.096 V | 2.092 V, 2.285 V | 1.888 V, 2.072 V | 1.878 to 2.096 V, 2.056 to 2.325 V | |
-| frontend, VCC current, pads to ctle2 | 7.09 mA | 6.91 mA | 6.93 mA | 7.10 mA | 6.89 mA | 6.56 to 7.34 mA | |
-| frontend, compression at 800 mVppd, 100 MHz | 0.16 dB | 0.06 dB | 0.18 dB | 0.06 dB | 0.12 dB | 0.06 and 0.13 dB (slow, fast) | under 1 dB |
-| frontend, 1 dB compression at the input, 100 MHz | 1403 mVppd | 1456 mVppd | 1375 mVppd | 1492 mVppd | 1461 mVppd | 1360 to 1530 mVppd (fast, slow) | above 800 mVppd |
-| frontend, largest npn13G2 VCE at 800 mVppd | 1.21 V | 1.39 V | 1.22 V | 1.40 V | 1.21 V | 1.23 to 1.40 V | 1.6 V |
-| bias, unit tail current | 139.1 uA | 70.3 uA | 135.7 uA | 72.9 uA | 124.9 uA | 70.2 to 112.9 uA | |
-| bias, VBN | 0.571 V | 0.566 V | 0.674 V | 0.469 V | 0.602 V | 0.488 to 0.636 V | |
-| bias, start-up from a 1 us ramp | 721 ns | 567 ns | 777 ns | 521 ns | 733 ns | 537 to 747 ns | |
-| bias, VCC current of the cell | 0.74 mA | 0.39 mA | 0.74 mA | 0.39 mA | 0.67 mA | 0.39 to 0.61 mA | |
-
-The sampler rows come from the bench as it was before it took PRBS7 (Samplers, above), which judged only decisions on a settled 60 mVppd step, and the PRBS7 bench has not been run at the crossings. The dividers column of tt_hot_low and the frontend's large-signal rows of ff_hot_low, ss_bcs and tt_hot_low come from later runs than the rest of the table, after the two repairs described below.
-
-Every figure that the plan bounds holds at every crossing, and the model trains at all five.
-
-Two benches first failed at the hot crossings, and both are mended. The front end's 30 ns runs at 100 MHz stopped on "timestep too small" in ctle1's input device (xqinpa) within the first 70 ps at ff_hot_low, ss_bcs and tt_hot_low, at some amplitudes and not others, while ctle1's tail, gain and VCE were normal in every run that finished. The stops came with ngspice's own largest step of 20 ps. With the largest step held to 5 ps every amplitude finishes at the three crossings and at tt, and `compression_short_runs` is 0 in each, but we have not found what in the input device's model at 105 C made the longer steps fail. At tt the 5 ps step gives 0.11 dB of compression at 800 mVppd and the 1 dB point at 1426 mVppd. Bench `dividers` found no operating point at tt_hot_low, and none at tt either once div2's follower drop was cut to 0.7 V. Its own `.ic` and its stand-in clock followers, whose sinks sat on the emitters, caused it (Design failures). Without the `.ic` and with drop resistors on those followers it runs at tt_hot_low with every margin held and no bit lost.
-
-The hot crossings with best-case passives sit outside the locked ranges without missing a bound. Their pulse peaks (276 and 273 mV) and vertical margins (185 and 186 mV) are the lowest we have seen, 14% and 9% under fast, and they come with the lowest code 3 peaking (10.1 and 9.9 dB against 10.6 dB at fast) and a low-frequency gain about 1.1 dB under fast's. The rotator's output swing falls to 481 mVppd at ss_bcs against 529 mVppd at fast. The cold crossings on the high supplies give the latches their largest swing (0.323 V) and forward base-collector voltage (0.279 V on the hold pair, against 0.263 V at slow).
-
-The bias cell gives 139 uA a unit tail at ff_hot_low, 23% over slow, because VT ln 8 over an rppd resistor is largest when hot on best-case resistors, and 70 uA at the cold wcs crossings. In those runs only bench `sampler` ran on the bias cell, and the other benches on an ideal 100 uA. Every block bench now runs on the bias cell, but of them only bench `rotator` has been run at a crossing since, at ss_bcs alone (INL 2.04 deg, largest step 3.59 ps, swing 646 mVppd), so the table above is not the design as it stands.
-
 ## Link model
 
 The link model (`model/`) describes the lane by one pulse response at the sampler input and builds a statistical eye from it over all bit patterns, with Gaussian input noise, random jitter and, where asked, CDR dither and sinusoidal jitter. The model bench (`signoff sim signoff/lane.toml model --corner CORNER`) runs decks cut from the lane deck's own lines, so the bias cell, both interpolators on one ck_inbuf pair with the edge one at code + 16, each clk_buf with its lane load and the four clocked samplers are in every one. It takes each corner's pulse from two transistor runs of the pads, termination and both CTLE stages through the channel, PRBS7 in both and differing only in the first bit, so that the samplers' kicks cancel. The phase table, the rotator's jitter and the samplers' aperture delay come from the one-transient rotator sweep, the noise from `.noise` of the front end with the clocks held, and the place of code 0 from the pulse's delay, the sweep and the aperture. The logic then trains on that model in Icarus, holds lock at plus and minus 200 ppm, and rides sinusoidal jitter at 2 MHz. The committed sets `model/corners/CORNER.json` come from the same steps run outside signoff with `--write-corner`. The pulse, noise and phase table come from transistor runs on the schematic cells and the extracted pi, and the margin, opening and BER are the model's. Every rate is an estimate under the noise and jitter in the table.
@@ -423,7 +342,7 @@ The link model (`model/`) describes the lane by one pulse response at the sample
 | estimated BER at +200 and -200 ppm, the worse | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 |
 | sinusoidal jitter tolerated at 2 MHz, 1e-12 | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
 | the same with the far end at +100 ppm | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
-| CPU time of the bench, its own model steps and training | 557 s | 616 s | 686 s | 706 s |
+| CPU time of the bench, its own model steps and training | 570 s | 720 s | 801 s | 748 s |
 
 These figures come from the model bench in the CI run, with the extracted pi. The bench runs its own model decks, on KLU except the noise decks, and the lane and noisy-lane benches run theirs.
 
@@ -443,7 +362,7 @@ Bench `stress` (`signoff sim signoff/lane.toml stress --corner CORNER`, schemati
 |---|---|---|---|---|---|
 | largest npn13G2 VCE | 1.486 V | 1.459 V | 1.561 V | 1.560 V | 1.6 V |
 | largest voltage across an sg13_lv device | 1.484 V | 1.481 V | 1.522 V | 1.490 V | 1.32 V |
-| CPU time | 174 s | 166 s | 173 s | 207 s | |
+| CPU time | 180 s | 172 s | 203 s | 202 s | |
 
 The table comes from the CI run.
 
@@ -471,7 +390,7 @@ The figures come from benches `logic_bench` and `logic_reset` in the CI run (76 
 | setup and hold slack, fast library (1.32 V, -40 C) | 1.513 ns, 0.080 ns | 0 ns |
 | routing DRC violations, antenna violations | 0, 0 | 0, 0 |
 | standard cells (fill excluded), cell area, utilisation | 7,216, 120,814 um2, 45% | |
-| CPU time, wall time | 809 s, 543 s | |
+| CPU time, wall time | 792 s, 571 s | |
 
 REFCLK is constrained at 10 ns and CLK250 at 4 ns, with the word clock CLK250 divided by two. D and E arrive in a window of 1.5 to 2.5 ns after CLK250, the lane's 1.5 ns margin either side of mid-period, and the APB and lane control ports get 2 ns. The slowest setup path is in the CDR filter (the early-vote count into the edge thermometer), and the tightest hold is the register block's crossing into the word domain. One parasitic extraction serves both corners, so the figures carry no separate worst and best RC. The figures come from the CI run (809 CPU s and 543 s of wall time), which gave the same figures as earlier runs on loaded machines. In an earlier run on a loaded machine detailed routing took about 27 of 35 CPU minutes. With logic_bench and logic_reset the logic's three benches took 15 CPU minutes in the CI run, against the plan's 12.
 
@@ -494,7 +413,7 @@ The sequencer's states, read in STATUS bits 3:0, are 0 WAIT_VTERM (3.2 ms on REF
 
 ## Planted faults
 
-Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures come from the CI run, whose fault check took 869 s.
+Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures come from the CI run, whose fault check took 932 s.
 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
@@ -508,27 +427,28 @@ The specification asks that one circuit slip move a row of the model, and pi_pol
 
 ## CPU time
 
-Every bench prints its own CPU time as `cpu_s`, one ngspice thread a run, and the lane and noisy-lane benches print their model steps apart as `cpu_s_model`. The table comes from the CI run, in which `signoff run` took 2308 s for the lane's rows and 869 s for its planted faults, the interpolator's sign-off ran beside it, and the whole of `bash .ci/run` took 3228 s on 8 cores.
+Every bench prints its own CPU time as `cpu_s`, one ngspice thread a run, and the lane and noisy-lane benches print their model steps apart as `cpu_s_model`. The table comes from the CI run, in which `signoff run` took 3453 s for the lane's rows and 932 s for its planted faults, the interpolator's sign-off ran beside it, and the whole of `bash .ci/run` took 4458 s on 8 cores.
 
 | Bench | tt | slow | slow_cold | fast | Sum |
 |---|---|---|---|---|---|
-| lane, model steps and deck | 572 s, 600 s | 572 s, 550 s | 652 s, 681 s | 738 s, 737 s | 5102 s |
-| lane_noisy, model steps and deck | | 572 s, 566 s | 652 s, 690 s | | 2480 s |
-| model | 557 s | 616 s | 686 s | 706 s | 2565 s |
-| offset, ten samples | | 1108 s | 1296 s | | 2404 s |
-| sampler | 202 s | 220 s | 226 s | 229 s | 877 s |
-| stress | 174 s | 166 s | 173 s | 207 s | 720 s |
-| dividers | 140 s | 180 s | 151 s | 206 s | 677 s |
-| frontend | 178 s | 179 s | 165 s | 160 s | 682 s |
-| rotator | 77 s | 71 s | 77 s | 84 s | 309 s |
-| demux15 | 56 s | 55 s | 55 s | 52 s | 218 s |
-| levels, bias, term_powerup | 4 s | 5 s | 4 s | 5 s | 18 s |
-| logic_flow, logic_bench, logic_reset | 775 s, 69 s, 1 s | | | | 845 s |
-| rotator of the pi configuration | | 424 s | 467 s | | 891 s |
-| fault div5_feedback_tap, bench demux15 | 53 s | 55 s | 58 s | 58 s | 224 s |
-| fault pi_polarity_swap, bench model | | 497 s | 548 s | | 1045 s |
-| fault trim_dac_outputs_swapped, bench model | 499 s | 516 s | 568 s | 644 s | 2227 s |
-| fault cdr_vote_sign, bench logic_bench | 55 s | | | | 55 s |
-| whole run | | | | | 21341 s, 356 CPU minutes |
+| lane, model steps and deck | 672 s, 662 s | 665 s, 608 s | 755 s, 742 s | 841 s, 825 s | 5770 s |
+| lane_noisy, model steps and deck | | 669 s, 618 s | 763 s, 762 s | | 2812 s |
+| lane_low_vcc | | 284 s | | | 284 s |
+| model | 570 s | 720 s | 801 s | 748 s | 2839 s |
+| offset, ten samples | | 2292 s | 2371 s | | 4663 s |
+| sampler | 188 s | 210 s | 225 s | 238 s | 861 s |
+| stress | 180 s | 172 s | 203 s | 202 s | 757 s |
+| dividers | 174 s | 201 s | 172 s | 227 s | 774 s |
+| frontend | 175 s | 181 s | 158 s | 161 s | 675 s |
+| rotator | 82 s | 76 s | 78 s | 81 s | 317 s |
+| demux15 | 54 s | 52 s | 55 s | 55 s | 216 s |
+| levels, bias, term_powerup | 5 s | 4 s | 4 s | 4 s | 17 s |
+| logic_flow, logic_bench, logic_reset | 792 s, 76 s, 1 s | | | | 869 s |
+| rotator of the pi configuration | | 504 s | 561 s | | 1065 s |
+| fault div5_feedback_tap, bench demux15 | 59 s | 57 s | 56 s | 57 s | 230 s |
+| fault pi_polarity_swap, bench model | | 518 s | 562 s | | 1080 s |
+| fault trim_dac_outputs_swapped, bench model | 515 s | 533 s | 572 s | 624 s | 2244 s |
+| fault cdr_vote_sign, bench logic_bench | 60 s | | | | 60 s |
+| whole run | | | | | 25533 s, 426 CPU minutes |
 
-The plan's budgets are 400 CPU minutes and 60 minutes for the whole run, which the CI run meets, and for each bench a corner: the lane deck 10 CPU minutes, the model steps 6, the noisy deck 14, a block bench 5, an offset sample 2 and the faults 40 in all. The lane deck meets its budget at tt and slow and misses it at slow_cold and fast (11.4 and 12.3 minutes), the model steps (9.5 to 12.3 minutes), the offset samples above 120 s (one at slow, every one at slow_cold) and the faults (59 CPU minutes, of which the trim DAC slip's four model benches take 37) are over theirs. The levers and their ratios are in Design failures, section CPU levers.
+Bench `heating` prints no CPU time of its own (a `signoff sim` run of it took 54 s), and the two offset samples that found no operating point printed none either, so the whole run took a little more than the table's sum. The plan's budgets are 400 CPU minutes and 60 minutes for the whole run, and for each bench a corner: the lane deck 10 CPU minutes, the model steps 6, the noisy deck 14, a block bench 5, an offset sample 2 and the faults 40 in all. The CI run missed the whole run's budgets, at 426 CPU minutes and 74 minutes, mostly because the offset bench now clocks and loads its samplers as in the lane (78 CPU minutes against 40 before). The lane deck misses its budget at every corner (11.0, 10.1, 12.4 and 13.8 minutes at tt, slow, slow_cold and fast), and the model steps (9.5 to 14.0 minutes), every offset sample (215 to 329 s) and the faults (60 CPU minutes, of which the trim DAC slip's four model benches take 37) are over theirs. The same lane deck took 600, 550, 681 and 737 s in the CI run before, on a less loaded machine, and the MIM on VCC does not change its cost (130 against 133 s in an 8 ns window at tt). The levers and their ratios are in Design failures, section CPU levers.

@@ -132,7 +132,7 @@ Each failure we met while building the lane, with its cause and the fix. The run
 
 **The lane had no operating point that ngspice could find.** Gmin and source stepping failed once the hundred bistable CMOS flops of the back end were in the deck, while the CML part alone converged. VDD and the CMOS controls now rest at zero through the operating point and rise in the first nanosecond, which is also the usual power-up order. The transient's own operating point still failed from a cold start, and a plain `op` run first leaves a solution from which it converges.
 
-**Two bring-up steps stop, and we have not found why.** `make bringup` at tt runs the lane on behavioural leaves and then swaps one leaf at a time for its transistors. The behavioural lane and the steps up to cml_latch on transistors (steps 0 to 9), and the last two steps (cmos_dff, then div5 and with it the whole lane on transistors), decode PRBS7 with no error. With trim_dac swapped in (step 10) the transient stopped at 4.05 ns on "timestep too small", and with cml2cmos swapped in as well (step 11) ngspice found no operating point. In an earlier run of the same bench step 10 ran through, and step 12 stopped at 100 ps, the instant VDD starts to rise. Between the two runs only the stand-in div5's feedback changed, from VDD times (1 - max(q1, q2) / VDD), which is 0/0 while VDD rests at zero, to the equal VDD - max(q1, q2), so these failures move with changes that should not matter. ngspice names one of the bias cell's reference devices each time, which sit in groups of 4 and 32 identical instances in parallel. The stand-ins only serve the bring-up, and the lane on transistors, which the PRBS rows judge, runs through.
+**Two bring-up steps stopped because of the stand-ins, not the leaves.** `make bringup` at tt runs the lane on behavioural leaves and then swaps one leaf at a time for its transistors. Rerun on the lane with shift_dff and load_dff, steps 0 to 8 lost half their bits, steps 11 and 12 (cml2cmos, shift_dff) found no operating point with every node NaN, and steps 9 and 10 decoded every bit but were marked failed. The stand-in cml_latch has an exactly balanced state, and a transient with no noise never leaves it, so the second div2 woke there and stayed. A probe run showed C1P and C1N equal while the first div2 toggled, CK125 at half VDD and the stand-in div5 ringing. The stand-in flop took its input as 2 v(D)/v(VDD) - 1, and VDD is zero through the operating point. A two-line deck gives 0/0 as 0 but 1 nV/0 as 2e23, so once transistor outputs sat slightly off zero at a flop's input, its state ran away. The singular matrices that those runs reported at ctle1's devices and at the bias cell follow from that one expression. The older stop of step 10 at 4.05 ns did not come back. Steps 9 and 10 had too few words in their 150 bits for the lane's timing measurement. The stand-in latch now takes a 10 uA kick for 40 ps at the start, the stand-in flop compares D with half of VDD through a tanh, and bring-up sends 200 bits. A run with those three changes passed every step (Long runs, Bring-up on behavioural leaves).
 
 **Behavioural latches had no slope at the clock's midpoint.** The stand-in latch weighted its regeneration term by half when the clock sat at its midpoint, and with a gain of 2 the state node's conductance vanished, so the operating point met a singular matrix. A regeneration gain of 1.5 keeps a slope there and still holds the state.
 
