@@ -270,7 +270,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - medium
      - Every table of the datasheet comes from one named clean-clone CI run of the design as it stands, and history moves to Design failures.
      - Reading.
-     - done: the datasheet's transistor and model tables, the self-heating table among them from bench ``heating``, which now runs in the sign-off, come from one clean-clone CI run, named under Lane at every corner. The bring-up on behavioural leaves, the phase scan on transistors and the crossed corners take longer than CI allows, so they moved to Long runs, rerun on the lane as it stands, each naming its run, and the model's long sweeps were made again from the committed sets (Long sweeps). The phase scan has not been run at slow_cold or fast (long_sweeps)
+     - done: the datasheet's transistor and model tables, the self-heating table among them from bench ``heating``, which now runs in the sign-off, come from one clean-clone CI run, named under Lane at every corner. The bring-up on behavioural leaves, the phase scan on transistors and the crossed corners take longer than CI allows, so they moved to Long runs, rerun on the lane as it stands, each naming its run, and the model's long sweeps were made again from the committed sets (Long sweeps). The phase scan now has results at all four corners
    * - S9
      - A clean clone failed its channel test on an AVX2 host, because the regenerated vector fit was compared byte for byte.
      - blocker

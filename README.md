@@ -41,6 +41,8 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, exc
 | logic's routing DRC and antenna violations | 0 and 0 | 0 | logic_flow |
 | planted faults caught | 4 of 4 in the lane's configuration, 1 of 1 in pi's | every one | faults |
 | blocks at crossed corners (fast hot at low supply, slow cold at high supply, passives against transistors) | every bounded figure of seven block benches holds at every crossing, and the model bench has run at two of them | | `make crossed`, outside CI, schematic pi (Long runs) |
+| bring-up from behavioural leaves, one leaf swapped for its transistors at a time | 0 errors in 120 bits at every one of the 15 steps | | `make bringup`, outside CI, tt, schematic pi (Long runs) |
+| phase scan on transistors, eight codes at each corner | every code decodes at tt and fast, codes 24 and 56 lose a quarter of their bits at slow and slow_cold | | `make scan`, outside CI, schematic pi (Long runs) |
 | largest self-heating rise that selft=0 leaves out | 13.4 K, div2 and clk_buf followers | 20 K (project row) | heating, tt |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
 | CPU time of a whole CI run | 426 CPU minutes (366 in the lane's rows and the interpolator's, 60 in the faults), 4458 s on 8 cores | 400 CPU minutes and 60 minutes planned, not met | CI |
@@ -74,7 +76,7 @@ Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib
 | flow/ | the stock flow's configuration, constraints and timing script for the logic |
 | layout/ | the layout script of pi, the generator of the netlist lvs compares it with, its picture and the rotator bench on its extracted netlist |
 | signoff/ | the sign-off configurations of the lane and of the drawn interpolator, the locked limits and the list of open items |
-| doc/ | the datasheet, the long sweeps' results, the logic's description, block interfaces, floorplan sketch, design review, design failures, the bit and edge tables, and the plots |
+| doc/ | the datasheet, the long runs' and long sweeps' results, the logic's description, block interfaces, floorplan sketch, design review, design failures, the bit and edge tables, and the plots |
 | tests/ | unit tests of the measurements, the comparison, the netlist checks, the channel, the model and the logic's runner, with their inputs in tests/cases/ |
 
 ## Status

@@ -25,18 +25,18 @@ The run was made on a copy of the lane with the two stand-in repairs and the 200
 
 `make scan CORNER=...` runs the lane deck at eight phase codes (0, 8, ... 56) with 160 bits each, middle trims and CTLE code 3, and compares 80 bits at each. DCK's place is given against the centre of the eye, late positive, wrapped at 100 ps.
 
-| Code | tt, errors | tt, DCK against the eye centre | slow, errors | slow, DCK against the eye centre |
+| Code | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| 0 | 0 of 80 | -24.8 ps | 0 of 80 | -16.8 ps |
-| 8 | 0 of 80 | +0.6 ps | 0 of 80 | +8.6 ps |
-| 16 | 0 of 80 | +25.3 ps | 0 of 80 | +33.2 ps |
-| 24 | 0 of 80 | -49.3 ps | 20 of 80 | -41.3 ps |
-| 32 | 0 of 80 | -24.8 ps | 0 of 80 | -16.8 ps |
-| 40 | 0 of 80 | +0.8 ps | 0 of 80 | +8.7 ps |
-| 48 | 0 of 80 | +25.2 ps | 0 of 80 | +33.2 ps |
-| 56 | 0 of 80 | -49.3 ps | 21 of 80 | -41.2 ps |
+| 0 | 0 of 80, -24.8 ps | 0 of 80, -16.8 ps | 0 of 80, -17.6 ps | 0 of 80, -35.2 ps |
+| 8 | 0 of 80, +0.6 ps | 0 of 80, +8.6 ps | 0 of 80, +7.5 ps | 0 of 80, -9.3 ps |
+| 16 | 0 of 80, +25.3 ps | 0 of 80, +33.2 ps | 0 of 80, +32.4 ps | 0 of 80, +14.8 ps |
+| 24 | 0 of 80, -49.3 ps | 20 of 80, -41.3 ps | 10 of 40, -42.5 ps | 0 of 80, +40.7 ps |
+| 32 | 0 of 80, -24.8 ps | 0 of 80, -16.8 ps | 0 of 80, -17.6 ps | 0 of 80, -35.2 ps |
+| 40 | 0 of 80, +0.8 ps | 0 of 80, +8.7 ps | 0 of 80, +7.6 ps | 0 of 80, -9.2 ps |
+| 48 | 0 of 80, +25.2 ps | 0 of 80, +33.2 ps | 0 of 80, +32.4 ps | 0 of 80, +14.7 ps |
+| 56 | 0 of 80, -49.3 ps | 21 of 80, -41.2 ps | 20 of 80, -42.4 ps | 0 of 80, +40.7 ps |
 
-The eye at the sampler input was 544 to 549 mV at tt and 571 to 573 mV at slow whatever the code, and a run cost 297 to 370 CPU s. At tt every code decodes, so the scan finds no edge of the eye. At slow, codes 24 and 56, one bit apart, put the decision about 41 ps before the eye centre, near the bit boundary, and lose a quarter of the bits, so the eye's early edge at slow lies between codes 16 and 24 of this scan. The scan has not been run at slow_cold or fast.
+Each cell gives the errors and DCK against the eye centre. The eye at the sampler input was 544 to 549 mV at tt, 571 to 573 mV at slow, 575 to 578 mV at slow_cold and 487 to 488 mV at fast whatever the code, and at tt and slow a run cost 297 to 370 CPU s. At tt and fast every code decodes, so the scan finds no edge of the eye there. At slow and slow_cold, codes 24 and 56, one bit apart, put the decision about 42 ps before the eye centre, near the bit boundary, and lose a quarter of the bits, so the eye's early edge there lies between codes 16 and 24 of this scan. At slow_cold code 24 fitted one word fewer into its window, and the bench marked that run failed, because its timing measurement needs two rises of CLK250. At fast codes 16 and 24 decoded every bit, but the bench marked them failed, because one demux15's stream had no data transition between two clock edges in the short run. The scans at tt and slow ran on working copies that already held the lane top's MIM, and the scans at slow_cold and fast on the commit "The offset bench clocks the samplers through ck_inbuf, both pi and clk_buf ...", all with the same lane deck.
 
 ## Crossed corners
 
@@ -101,4 +101,4 @@ The model bench failed at every crossing in these runs, because `benches/crossed
 | estimated BER at plus and minus 200 ppm | below 1e-300 | below 1e-300 | |
 | jitter tolerated at 2 MHz, with and without +100 ppm | 0.6, 0.6 UIpp | 0.6, 0.6 UIpp | |
 
-At ff_hot_low the rotator deck found no operating point, with ngspice reporting trouble at the bias cell's Q1 and a singular matrix in the edge pi, and the pulse deck's transient stopped at 1.08 ns. We have not found why. ss_bcs and ff_wcs mix process corners, which `--at` cannot reach, so the model has not been run there.
+At ff_hot_low the rotator deck found no operating point, with ngspice reporting trouble at the bias cell's Q1 and a singular matrix in the edge pi, and the pulse deck's transient stopped at 1.08 ns. With `benches/crossed.toml` giving the model bench the lane's cells, on the commit "Self-heating shares an instance's power among its m devices, ...", the pulse deck's transient again stopped at ff_hot_low, and at ss_bcs too, on singular matrices reported at a PSP noise node of the data pi and at an rppd's inner node in clk_buf. So the model's decks, on KLU, do not run at the two hot crossings with best-case passives, and we have not found why. ss_bcs and ff_wcs mix process corners, which `--at` cannot reach, and the model bench has not been run at ff_wcs to its end.
