@@ -282,7 +282,7 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - blocker
      - No lane or model deck stops and resumes, and ``make lane`` follows each transient from ngspice's own report in its log. KLU runs every transient that holds on it. The largest step and a leaner back end follow.
      - Every bench's ``cpu_s``, CI's time, and a full tt lane run against the run before each lever.
-     - partly: the ratios are in Design failures, section CPU levers. The clean-clone CI run of the commit "The offset bench clocks the samplers through ck_inbuf, both pi and clk_buf ..." took 426 CPU minutes and 4458 s on 8 cores, over the plan's 400 CPU minutes and 60 minutes, mostly because the offset bench now clocks and loads its samplers as in the lane (S5), which doubled its cost to 78 CPU minutes. The lane deck took 608 to 825 CPU s a corner against 600, the model steps 570 to 841 s against 360 and the faults 60 CPU minutes against 40. Shorter holds, a 3 or 4 ps step and reltol 2e-3 in the model's rotator sweep, and one word less of fill in the lane deck, saved too little or failed (lane_cost)
+     - partly: the ratios are in Design failures, section CPU levers. The clean-clone CI run of the commit "Documents: the datasheet's tables from the clean-clone CI run of the offset bench's clocked and loaded samplers, ..." took 359 CPU minutes and 3364 s on 8 cores, within the plan's 400 CPU minutes and 60 minutes, with the offset bench clocking and loading its samplers as in the lane (S5) at 62 CPU minutes. The lane deck took 559 and 525 CPU s at tt and slow, within its 600, and 660 and 688 s at slow_cold and fast. The model steps (514 to 666 s against 360), the offset samples (133 to 251 s against 120) and the faults (56 CPU minutes against 40) are still over their own budgets. Shorter holds, a 3 or 4 ps step and reltol 2e-3 in the model's rotator sweep, and one word less of fill in the lane deck, saved too little or failed (lane_cost)
    * - S11
      - Block decks, stress and the flow ran under ``nice``, and a starved stress bench timed out in a loaded clean-clone run.
      - major

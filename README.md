@@ -13,7 +13,7 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. Unless the Run column says otherwise, the runs are the clean-clone CI run (`bash .ci/run`) of the commit "The offset bench clocks the samplers through ck_inbuf, both pi and clk_buf ...", and the datasheet (doc/datasheet.md) gives the full tables.
+Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. Unless the Run column says otherwise, the runs are the clean-clone CI run (`bash .ci/run`) of the commit "Documents: the datasheet's tables from the clean-clone CI run of the offset bench's clocked and loaded samplers, ...", and the datasheet (doc/datasheet.md) gives the full tables.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -45,7 +45,7 @@ Every figure here comes from the schematic, with every npn13G2 at `selft=0`, exc
 | phase scan on transistors, eight codes at each corner | every code decodes at tt and fast, codes 24 and 56 lose a quarter of their bits at slow and slow_cold | | `make scan`, outside CI, schematic pi (Long runs) |
 | largest self-heating rise that selft=0 leaves out | 13.4 K, div2 and clk_buf followers | 20 K (project row) | heating, tt |
 | channel loss at 5 GHz | 14.00 dB | 14 dB | make channel (model) |
-| CPU time of a whole CI run | 426 CPU minutes (366 in the lane's rows and the interpolator's, 60 in the faults), 4458 s on 8 cores | 400 CPU minutes and 60 minutes planned, not met | CI |
+| CPU time of a whole CI run | 359 CPU minutes (303 in the lane's rows and the interpolator's, 56 in the faults), 3364 s on 8 cores | 400 CPU minutes and 60 minutes planned | CI |
 
 The lane is not signed off: `signoff run signoff/lane.toml` ends in SIGNOFF OPEN at best, with the rows of signoff/pending still to be met, and only SIGNOFF PASS on its last line is a sign-off. The drawn interpolator on its own, `signoff run signoff/pi.toml`, ends in SIGNOFF PASS.
 
@@ -81,4 +81,4 @@ Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib
 
 ## Status
 
-This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.1% of the transistors on the sampling margin and within a code on the sampling instant. With VCC behind a package of 0.1 ohm, 1 nH and 2 pF a rail, the lane's own 103 pF of MIM and an aggressor ringing the die's rail to about 69 mVpp, it decoded every bit at both slow corners with the eye unchanged, and it finds its operating point and first word at slow with the die's VCC at 2.30 V. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. Every locked row runs in the sign-off, every bench simulates what it measures, and the whole run took 74 minutes and 426 CPU minutes on 8 cores, over the plan's 60 and 400, mostly since the offset bench clocks and loads its samplers as in the lane. The lane deck, the model steps, each offset sample and the faults cost more than their own budgets. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, the samplers' trimmed offset misses 12 mV at both slow corners, and mismatch in the clock path bends the clock's duty cycle far from 50%. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.1% of the transistors on the sampling margin and within a code on the sampling instant. With VCC behind a package of 0.1 ohm, 1 nH and 2 pF a rail, the lane's own 103 pF of MIM and an aggressor ringing the die's rail to about 69 mVpp, it decoded every bit at both slow corners with the eye unchanged, and it finds its operating point and first word at slow with the die's VCC at 2.30 V. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. Every locked row runs in the sign-off, every bench simulates what it measures, and the whole run took 56 minutes and 359 CPU minutes on 8 cores, within the plan's 60 and 400, although the lane deck at slow_cold and fast, the model steps, each offset sample and the faults cost more than their own budgets. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, the samplers' trimmed offset misses 12 mV at both slow corners, and mismatch in the clock path bends the clock's duty cycle far from 50%. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

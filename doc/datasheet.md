@@ -107,9 +107,9 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner CORNER`) is one com
 | demux15 load register, setup and hold | 396, 382 ps | 371, 398 ps | 315, 453 ps | 409, 373 ps | shift outputs against each load clock, 300 ps needed |
 | D and E against CLK250, setup and hold | 1926, 2037 ps | 1922, 2028 ps | 1971, 1972 ps | 1934, 2041 ps | 1.5 ns needed |
 | energy | 22.1 pJ/bit | 22.5 pJ/bit | 15.1 pJ/bit | 21.6 pJ/bit | from VCC and VDD over the compared words, clock-source terminations included, logic excluded |
-| CPU time, model steps and deck | 672 s, 662 s | 665 s, 608 s | 755 s, 742 s | 841 s, 825 s | one ngspice thread, the lane bench's own model steps |
+| CPU time, model steps and deck | 527 s, 559 s | 531 s, 525 s | 587 s, 660 s | 666 s, 688 s | one ngspice thread, the lane bench's own model steps |
 
-These figures come from the clean-clone CI run of the commit "The offset bench clocks the samplers through ck_inbuf, both pi and clk_buf ..." (`bash .ci/run` with CI=true and an empty HOME on 8 cores), which we call the CI run below. Its lane bench simulates the extracted pi and every other cell from its schematic, with the lane top's 103 pF of MIM on VCC, trapezoidal integration and a 5 ps largest step. The energy row of the specification holds at tt alone. DCK crosses 7 to 12 ps after the eye centre, but the samplers decide 6.9 to 8.6 ps before DCK crosses, so the instant the samplers see lies within 4 ps of the centre, and the model places it within a third of a code of where the lane puts it. The lane deck carries 10 Gohm from every node to ground, without which its operating point failed at slow on the extracted pi (Design failures, CPU levers).
+These figures come from the clean-clone CI run of the commit "Documents: the datasheet's tables from the clean-clone CI run of the offset bench's clocked and loaded samplers, ..." (`bash .ci/run` with CI=true and an empty HOME on 8 cores), which we call the CI run below. Its lane bench simulates the extracted pi and every other cell from its schematic, with the lane top's 103 pF of MIM on VCC, trapezoidal integration and a 5 ps largest step. The energy row of the specification holds at tt alone. DCK crosses 7 to 12 ps after the eye centre, but the samplers decide 6.9 to 8.6 ps before DCK crosses, so the instant the samplers see lies within 4 ps of the centre, and the model places it within a third of a code of where the lane puts it. The lane deck carries 10 Gohm from every node to ground, without which its operating point failed at slow on the extracted pi (Design failures, CPU levers).
 
 ### Lane with rail noise
 
@@ -127,11 +127,11 @@ The bench runs in the lane's sign-off at both slow corners, and `make noisy` run
 | VCC at the die, mean and lowest over the compared words | 2.356 V, 2.320 V | 2.362 V, 2.327 V | |
 | model against transistors | 0.4% | 3.4% | |
 | demux15 load register, setup and hold | 369, 398 ps | 290, 454 ps | |
-| CPU time, model steps and deck | 669 s, 618 s | 763 s, 762 s | |
+| CPU time, model steps and deck | 528 s, 530 s | 593 s, 651 s | |
 
-The die's VCC rings at about 285 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (568 and 576 mV), as the CML loads carry the ripple to both outputs alike. The rail noise takes 25 ps of setup from the load register at slow_cold, which keeps 290 ps against the 300 ps of the timing table. No row holds that margin in the noisy lane, and every bit was still decoded. In the CI run the noisy deck cost within 3% of the quiet one.
+The die's VCC rings at about 285 MHz, the package's resonance with the decoupling, and the eye at the sampler input is all but unchanged from the quiet runs (568 and 576 mV), as the CML loads carry the ripple to both outputs alike. The rail noise takes 25 ps of setup from the load register at slow_cold, which keeps 290 ps against the 300 ps of the timing table. No row holds that margin in the noisy lane, and every bit was still decoded. In the CI run the noisy deck cost within 1% of the quiet one.
 
-Bench `lane_low_vcc` found the lane's operating point at slow with the die's VCC at 2.30 V, VBN at 0.636 V and 80.3 mA from VCC, and decoded its first compared word, 40 bits, without error, in 284 CPU s (CI run). Its deck rests every clock pair switched through the operating point and seeds the bias cell's nets from the cell's own operating point, because without them the operating point was lost at 2.25 and 2.30 V while the cell starts up inside it, and even with them it is lost at 2.275 V (Design failures, CPU levers).
+Bench `lane_low_vcc` found the lane's operating point at slow with the die's VCC at 2.30 V, VBN at 0.636 V and 80.3 mA from VCC, and decoded its first compared word, 40 bits, without error, in 266 CPU s (CI run). Its deck rests every clock pair switched through the operating point and seeds the bias cell's nets from the cell's own operating point, because without them the operating point was lost at 2.25 and 2.30 V while the cell starts up inside it, and even with them it is lost at 2.275 V (Design failures, CPU levers).
 
 ![eye at the sampler input with rail noise](eye_noisy.png)
 
@@ -158,7 +158,7 @@ The benches simulate every npn13G2 with `selft=0`, so each junction sits at the 
 | cml2cmos | input follower, Nx=1 | 1.3 K |
 | bias | reference diode, one of four, Nx=1 | 0.1 K |
 
-The CI run gave the bias cell 0.57 K, because the bench then put the power of the 32 devices of its mirror instance against one device's thermal resistance. The bench now shares an instance's power among its m devices, and a `signoff sim` run of it at tt gave 0.1 K for the bias cell and every other figure as above. The followers of clk_buf and the dividers are the hottest. The same bench at slow, outside CI, gave 14.1 K in div2 and 13.9 K in clk_buf, so those junctions would reach about 119 C, which no run covers.
+The bench shares an instance's power among its m devices, each with its own thermal resistance, which the bias cell's mirror of 32 devices needs. The followers of clk_buf and the dividers are the hottest. The same bench at slow, outside CI, gave 14.1 K in div2 and 13.9 K in clk_buf, so those junctions would reach about 119 C, which no run covers.
 
 ## Channel
 
@@ -206,7 +206,7 @@ Bench `rotator` runs the rotator alone (two ck_inbuf, the extracted pi, one clk_
 | duty cycle | 50.0% | 50.0% | 49.9 to 50.1% | 50.0% | |
 | VCC current, without the bias cell | 12.1 mA | 13.0 mA | 8.5 mA | 11.1 mA | |
 | largest move of a code over its two periods | 0.17 ps | 0.17 ps | 0.24 ps | 0.13 ps | |
-| CPU time | 82 s | 76 s | 78 s | 81 s | |
+| CPU time | 75 s | 70 s | 75 s | 80 s | |
 
 The table comes from the CI run. The swing and current follow the bias cell's tail current, which is 70 uA at slow_cold and 113 uA at slow (bench bias).
 
@@ -267,7 +267,7 @@ Bench `sampler` runs pads, termination and both CTLE stages on the bias cell wit
 | eye at the sampler pins | 50.9 mV | 45.1 mV | 50.1 mV | 56.1 mV |
 | smallest data sample on its bit's side | 20.1 mV | 18.1 mV | 18.7 mV | 20.9 mV |
 | ECK's clearance from the crossing it samples, least | 15.9 ps | 15.3 ps | 18.1 ps | 16.3 ps |
-| CPU time | 188 s | 210 s | 225 s | 238 s |
+| CPU time | 187 s | 194 s | 204 s | 207 s |
 
 The table comes from the CI run, with a largest step of 2^-38 s. The eye at the sampler pins is smaller than the source's 60 mV, because ctle2's output resistance with the samplers' load filters the source once more, so the samplers decide a smaller eye than the row asks. The same filtering delays the pin waveform by 13 to 15 ps, which places DCK that much early against the best instant at the pins and gives each edge decision a single right answer.
 
@@ -282,7 +282,7 @@ Bench `offset` (`benches/offset.sp`, in the lane's sign-off, `make offset`) runs
 | worst residual at slow_cold | 7.4 mV | 7.4 mV | 9.6 mV | 12.1 mV | 6.9 mV | 5.4 mV | 4.4 mV | none | 6.1 mV | 6.1 mV |
 | trim codes D0, D1, E0, E1 at slow_cold | 14, 17, 17, 16 | 19, 19, 17, 19 | 12, 6, 10, 8 | 22, 15, 17, 16 | 10, 10, 10, 12 | 15, 14, 16, 12 | 14, 15, 15, 16 | | 17, 17, 17, 19 | 17, 14, 14, 16 |
 
-A sample took 215 to 329 CPU s, against the plan's 2 minutes, in 33 to 47 trials. Slow sample 6 and slow_cold sample 8 found no operating point, with the bus at zero and 20 mV either way through it, and slow sample 3's trim walk had not ended after its 40 windows, so those three give no figure. Seven other samples needed the bus 20 mV off through the operating point.
+A sample that gave a figure took 175 to 251 CPU s, against the plan's 2 minutes, in 33 to 47 trials. Slow sample 6 and slow_cold sample 8 found no operating point, with the bus at zero and 20 mV either way through it, and slow sample 3's trim walk had not ended after its 40 windows, so those three give no figure. Seven other samples needed the bus 20 mV off through the operating point.
 
 The row offset_trimmed (12 mV at most) is missed at slow in 4 of the 8 samples that gave a figure, worst 17.4 mV, and at slow_cold in 1 of 9, worst 12.1 mV. Before the samplers were clocked and loaded as in the lane, the same row gave 16.4 and 9.6 mV, so that lighter bench was optimistic. The band over which a sampler keeps its last decision is 1.25 to 19 mV at slow in the CI run against 0.75 to 9.25 mV at slow_cold, and it both widens the residual and leaves the trim walk's end anywhere within it. Another part is ctle1's CAL twin, whose own VBE mismatch the trim nulls in place of the main pair's, because the twin carries its own copy of RE. With the twin's emitters 110 times RE apart, on the lighter bench, the row was missed at slow in 3 of 10 samples (worst 14.6 mV), and that repair is not in the lane, because with it the model's pulse deck found no operating point at slow.
 
@@ -342,7 +342,7 @@ The link model (`model/`) describes the lane by one pulse response at the sample
 | estimated BER at +200 and -200 ppm, the worse | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 |
 | sinusoidal jitter tolerated at 2 MHz, 1e-12 | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
 | the same with the far end at +100 ppm | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp |
-| CPU time of the bench, its own model steps and training | 570 s | 720 s | 801 s | 748 s |
+| CPU time of the bench, its own model steps and training | 514 s | 567 s | 624 s | 652 s |
 
 These figures come from the model bench in the CI run, with the extracted pi. The bench runs its own model decks, on KLU except the noise decks, and the lane and noisy-lane benches run theirs.
 
@@ -362,7 +362,7 @@ Bench `stress` (`signoff sim signoff/lane.toml stress --corner CORNER`, schemati
 |---|---|---|---|---|---|
 | largest npn13G2 VCE | 1.486 V | 1.459 V | 1.561 V | 1.560 V | 1.6 V |
 | largest voltage across an sg13_lv device | 1.484 V | 1.481 V | 1.522 V | 1.490 V | 1.32 V |
-| CPU time | 180 s | 172 s | 203 s | 202 s | |
+| CPU time | 162 s | 148 s | 179 s | 173 s | |
 
 The table comes from the CI run.
 
@@ -378,7 +378,7 @@ The logic behind the lane (`rtl/`, SystemVerilog, top `lane_logic`) captures D a
 | `logic_reset` (Icarus, every flop unknown at time zero) | output bits unknown after reset | 0 of 91 | 0, with at least 64 checked |
 | `logic_bench`, case `cdr_latency` | sampler to rotator pins | 4.0 and 3.5 words | 4 words |
 
-The figures come from benches `logic_bench` and `logic_reset` in the CI run (76 and 1 CPU s), logic simulation in Icarus with the lane stood in for by the link model's word source.
+The figures come from benches `logic_bench` and `logic_reset` in the CI run (65 and 1 CPU s), logic simulation in Icarus with the lane stood in for by the link model's word source.
 
 ### Stock flow
 
@@ -390,7 +390,7 @@ The figures come from benches `logic_bench` and `logic_reset` in the CI run (76 
 | setup and hold slack, fast library (1.32 V, -40 C) | 1.513 ns, 0.080 ns | 0 ns |
 | routing DRC violations, antenna violations | 0, 0 | 0, 0 |
 | standard cells (fill excluded), cell area, utilisation | 7,216, 120,814 um2, 45% | |
-| CPU time, wall time | 792 s, 571 s | |
+| CPU time, wall time | 720 s, 491 s | |
 
 REFCLK is constrained at 10 ns and CLK250 at 4 ns, with the word clock CLK250 divided by two. D and E arrive in a window of 1.5 to 2.5 ns after CLK250, the lane's 1.5 ns margin either side of mid-period, and the APB and lane control ports get 2 ns. The slowest setup path is in the CDR filter (the early-vote count into the edge thermometer), and the tightest hold is the register block's crossing into the word domain. One parasitic extraction serves both corners, so the figures carry no separate worst and best RC. The figures come from the CI run (809 CPU s and 543 s of wall time), which gave the same figures as earlier runs on loaded machines. In an earlier run on a loaded machine detailed routing took about 27 of 35 CPU minutes. With logic_bench and logic_reset the logic's three benches took 15 CPU minutes in the CI run, against the plan's 12.
 
@@ -413,7 +413,7 @@ The sequencer's states, read in STATUS bits 3:0, are 0 WAIT_VTERM (3.2 ms on REF
 
 ## Planted faults
 
-Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures come from the CI run, whose fault check took 932 s.
+Each planted fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug. The sign-off plants it in a copy of the project, rebuilds what it touches and requires a passing row to fail. The figures come from the CI run, whose fault check took 789 s.
 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
@@ -427,28 +427,28 @@ The specification asks that one circuit slip move a row of the model, and pi_pol
 
 ## CPU time
 
-Every bench prints its own CPU time as `cpu_s`, one ngspice thread a run, and the lane and noisy-lane benches print their model steps apart as `cpu_s_model`. The table comes from the CI run, in which `signoff run` took 3453 s for the lane's rows and 932 s for its planted faults, the interpolator's sign-off ran beside it, and the whole of `bash .ci/run` took 4458 s on 8 cores.
+Every bench prints its own CPU time as `cpu_s`, one ngspice thread a run, and the lane and noisy-lane benches print their model steps apart as `cpu_s_model`. The table comes from the CI run, in which `signoff run` took 2516 s for the lane's rows and 789 s for its planted faults, the interpolator's sign-off ran beside it, and the whole of `bash .ci/run` took 3364 s on 8 cores.
 
 | Bench | tt | slow | slow_cold | fast | Sum |
 |---|---|---|---|---|---|
-| lane, model steps and deck | 672 s, 662 s | 665 s, 608 s | 755 s, 742 s | 841 s, 825 s | 5770 s |
-| lane_noisy, model steps and deck | | 669 s, 618 s | 763 s, 762 s | | 2812 s |
-| lane_low_vcc | | 284 s | | | 284 s |
-| model | 570 s | 720 s | 801 s | 748 s | 2839 s |
-| offset, ten samples | | 2292 s | 2371 s | | 4663 s |
-| sampler | 188 s | 210 s | 225 s | 238 s | 861 s |
-| stress | 180 s | 172 s | 203 s | 202 s | 757 s |
-| dividers | 174 s | 201 s | 172 s | 227 s | 774 s |
-| frontend | 175 s | 181 s | 158 s | 161 s | 675 s |
-| rotator | 82 s | 76 s | 78 s | 81 s | 317 s |
-| demux15 | 54 s | 52 s | 55 s | 55 s | 216 s |
-| levels, bias, term_powerup | 5 s | 4 s | 4 s | 4 s | 17 s |
-| logic_flow, logic_bench, logic_reset | 792 s, 76 s, 1 s | | | | 869 s |
-| rotator of the pi configuration | | 504 s | 561 s | | 1065 s |
-| fault div5_feedback_tap, bench demux15 | 59 s | 57 s | 56 s | 57 s | 230 s |
-| fault pi_polarity_swap, bench model | | 518 s | 562 s | | 1080 s |
-| fault trim_dac_outputs_swapped, bench model | 515 s | 533 s | 572 s | 624 s | 2244 s |
-| fault cdr_vote_sign, bench logic_bench | 60 s | | | | 60 s |
-| whole run | | | | | 25533 s, 426 CPU minutes |
+| lane, model steps and deck | 527 s, 559 s | 531 s, 525 s | 587 s, 660 s | 666 s, 688 s | 4743 s |
+| lane_noisy, model steps and deck | | 528 s, 530 s | 593 s, 651 s | | 2302 s |
+| lane_low_vcc | | 266 s | | | 266 s |
+| model | 514 s | 567 s | 624 s | 652 s | 2357 s |
+| offset, ten samples | | 1815 s | 1887 s | | 3702 s |
+| sampler | 187 s | 194 s | 204 s | 207 s | 792 s |
+| stress | 162 s | 148 s | 179 s | 173 s | 662 s |
+| dividers | 135 s | 158 s | 146 s | 185 s | 624 s |
+| frontend | 158 s | 166 s | 150 s | 153 s | 627 s |
+| rotator | 75 s | 70 s | 75 s | 80 s | 300 s |
+| demux15 | 50 s | 49 s | 51 s | 51 s | 202 s |
+| levels, bias, term_powerup | 4 s | 4 s | 4 s | 4 s | 17 s |
+| logic_flow, logic_bench, logic_reset | 720 s, 65 s, 1 s | | | | 786 s |
+| rotator of the pi configuration | | 393 s | 427 s | | 820 s |
+| fault div5_feedback_tap, bench demux15 | 53 s | 52 s | 55 s | 56 s | 214 s |
+| fault pi_polarity_swap, bench model | | 473 s | 517 s | | 990 s |
+| fault trim_dac_outputs_swapped, bench model | 476 s | 485 s | 535 s | 589 s | 2084 s |
+| fault cdr_vote_sign, bench logic_bench | 54 s | | | | 54 s |
+| whole run | | | | | 21543 s, 359 CPU minutes |
 
-Bench `heating` prints no CPU time of its own (a `signoff sim` run of it took 54 s), and the two offset samples that found no operating point printed none either, so the whole run took a little more than the table's sum. The plan's budgets are 400 CPU minutes and 60 minutes for the whole run, and for each bench a corner: the lane deck 10 CPU minutes, the model steps 6, the noisy deck 14, a block bench 5, an offset sample 2 and the faults 40 in all. The CI run missed the whole run's budgets, at 426 CPU minutes and 74 minutes, mostly because the offset bench now clocks and loads its samplers as in the lane (78 CPU minutes against 40 before). The lane deck misses its budget at every corner (11.0, 10.1, 12.4 and 13.8 minutes at tt, slow, slow_cold and fast), and the model steps (9.5 to 14.0 minutes), every offset sample (215 to 329 s) and the faults (60 CPU minutes, of which the trim DAC slip's four model benches take 37) are over theirs. The same lane deck took 600, 550, 681 and 737 s in the CI run before, on a less loaded machine, and the MIM on VCC does not change its cost (130 against 133 s in an 8 ns window at tt). The levers and their ratios are in Design failures, section CPU levers.
+Bench `heating` prints no CPU time of its own (a `signoff sim` run of it took 54 s), and the two offset samples that found no operating point printed none either, so the whole run took a little more than the table's sum. The plan's budgets are 400 CPU minutes and 60 minutes for the whole run, and for each bench a corner: the lane deck 10 CPU minutes, the model steps 6, the noisy deck 14, a block bench 5, an offset sample 2 and the faults 40 in all. The CI run meets the whole run's two, with 359 CPU minutes and 56 minutes. The lane deck meets its budget at tt and slow and misses it at slow_cold and fast (11.0 and 11.5 minutes), and the model steps (8.6 to 11.1 minutes), every offset sample (133 to 251 s) and the faults (56 CPU minutes, of which the trim DAC slip's four model benches take 35) are over theirs. The offset bench doubled its cost when it came to clock and load its samplers as in the lane (62 CPU minutes against 40 before). The clean-clone CI run of the commit "The offset bench clocks the samplers through ck_inbuf, both pi and clk_buf ...", with the same lane and benches on a machine loaded with other runs, took 426 CPU minutes and 4458 s and gave every row the same figure, and the MIM on VCC does not change the lane deck's cost (130 against 133 s in an 8 ns window at tt). The levers and their ratios are in Design failures, section CPU levers.

@@ -224,7 +224,7 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 | largest step 3 ps instead of 2 ps | model's rotator sweep, tt, scratch copy | 328.5 s, 279.1 s (28,987 and 19,475 time points) | 0.85 | no, the table moved by 0.05 ps at most and INL from 1.375 to 1.362 deg, but each point took more Newton iterations, and the model steps stay far over their 6 minutes while every committed set would change |
 | largest step 4 ps instead of 2 ps | model's rotator sweep, tt, scratch copy | 328.5 s, none | none | no, the transient stopped on "timestep too small" at 32.2 ns, where code 35's pins switch, with a time step of 5e-24 s, also with a 1 ps first step |
 | trapezoidal integration instead of Gear | model's pulse deck, tt, scratch copy | 60.2 s, 71.3 s | 1.18 | no |
-| the lane top's 103 pF of MIM on VCC left out | lane deck, 8 ns window at tt, scratch copy of the CI run's deck | 130.4 s with it, 133.2 s without (1,787 time points in both) | 1.02 | the MIM stays, as it costs nothing. The lane deck's 608 to 825 CPU s in the CI run that took it, against 550 to 737 s before, came with a machine loaded by other runs |
+| the lane top's 103 pF of MIM on VCC left out | lane deck, 8 ns window at tt, scratch copy of the CI run's deck | 130.4 s with it, 133.2 s without (1,787 time points in both) | 1.02 | the MIM stays, as it costs nothing. The lane deck's 608 to 825 CPU s in the CI run that took it, against 550 to 737 s before, came with a machine loaded by other runs, and the next CI run of the same deck took 525 to 688 s |
 | one word of pipeline fill after the channel instead of two, and 320 bits sent instead of 360 (a 37.5 ns run instead of 41.5 ns) | bench lane, fast, scratch copy | none | none | no, the transient ran and the logic trained, but the latency measurement found an output of the first compared word changing before its bit reached the sampler input, so the bench stopped without figures |
 
 **Trapezoidal integration moved the sampling margin by 1%, toward a finer step.** With trapezoidal integration the tt lane run placed DCK 1.1 ps later against the data (clock offset 10.34 against 9.20 ps) and gave a sampling margin of 264.8 against 262.1 mV, with the same errors and latency. In 8 ns windows of the tt lane deck we compared DCK's rising crossings from 2.5 to 5 ns with a run at a 1.25 ps largest step. Gear at 5 ps lay 0.75 ps late, trapezoidal at 5 ps 0.37 ps, and Gear at 1.25 ps within 0.06 ps. So the trapezoidal rule is the more accurate one at the lane's step, and we took it, although the margin moved by a little more than the 1% that we hold a step change to.
