@@ -1,7 +1,7 @@
 Design review
 =============
 
-Reviewers who had no part in the plan, with only the specification and the plan in hand, worked concrete cases through it and reported the faults they could show. Findings 1 to 10 come from the first review, and findings 11 to 14 from a second reading of the plan. Findings L1 to L9 come from a reading of the first lane (its netlists, benches, lane deck, documents and CI, with short runs on a scratch copy), and C1 to C4 from a further reading of the plan as changed for them. Findings R1 to R8 come from a reading of the lane with its logic, link model and four corners: the RTL, the model and its decks, the benches, the open items and the documents, with a clean-clone CI run, short block decks on a scratch copy, a statistical eye written apart from ours, and slips planted in a scratch copy to see whether the unit tests fail. Findings S1 to S12 come from a reading of the lane with its drawn interpolator, noisy-lane and offset benches, stock flow and planted faults, with a clean-clone CI run and a profile of the lane deck's CPU time on a scratch copy. Each row says how the design answers the case and which run covers it. A run named here is one that was actually made, and the status says whether that run has been made yet.
+Reviewers who had no part in the plan, with only the specification and the plan in hand, worked concrete cases through it and reported the faults they could show. Findings 1 to 10 come from the first review, and findings 11 to 14 from a second reading of the plan. Findings L1 to L9 come from a reading of the first lane (its netlists, benches, lane deck, documents and CI, with short runs on a scratch copy), and C1 to C4 from a further reading of the plan as changed for them. Findings R1 to R8 come from a reading of the lane with its logic, link model and four corners: the RTL, the model and its decks, the benches, the open items and the documents, with a clean-clone CI run, short block decks on a scratch copy, a statistical eye written apart from ours, and slips planted in a scratch copy to see whether the unit tests fail. Findings S1 to S12 come from a reading of the lane with its drawn interpolator, noisy-lane and offset benches, stock flow and planted faults, with a clean-clone CI run and a profile of the lane deck's CPU time on a scratch copy. Finding T1 comes from a reading of the lane after the CI and cost work, with short runs of the offset bench's netlist under the kit's mismatch. Each row says how the design answers the case and which run covers it. A run named here is one that was actually made, and the status says whether that run has been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +295,9 @@ Reviewers who had no part in the plan, with only the specification and the plan 
      - The stress bench builds its two figures in ``stress_figures``, and the sweeps take their eye at the trained trims.
      - ``tests/test_stress.py`` builds both figures from a record in which the largest VCE and the largest lv voltage differ, each way round and with the devices in either order. ``tests/test_sweeps.py`` takes a sweep eye on a set with offsets of 2, -6, 20 and -20 mV, where the trained trims move the data sampler's offset from -40.65 to -19.85 mV, both beyond the 12 mV that the eye takes at least.
      - done: both pass in the unit tests
+   * - T1
+     - With mismatch, DC-coupled offsets from ck_inbuf and pi hold DCK high for 30.5 to 131 ps of 200, and stop a clock where they exceed pi's swing.
+     - blocker
+     - MIM coupling into clk_buf, not built yet.
+     - Bench ``offset``.
+     - open

@@ -13,7 +13,7 @@ CKI, CKQ (5 GHz) -> ck_inbuf x2 -> pi (data) -> clk_buf -> DCK -> div2 (I2, Q2) 
 
 ## Results
 
-Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. Logic figures come from Icarus and the stock flow. Unless the Run column says otherwise, the runs are the clean-clone CI run (`bash .ci/run`) of the commit "Documents: the datasheet's tables from the clean-clone CI run of the offset bench's clocked and loaded samplers, ...", and the datasheet (doc/datasheet.md) gives the full tables.
+Every figure here comes from the schematic, with every npn13G2 at `selft=0`, except pi, which every bench of the lane simulates from its drawn layout's extracted netlist. The transistor figures are for a die without mismatch, except the sampler offset row. Logic figures come from Icarus and the stock flow. Unless the Run column says otherwise, the runs are the clean-clone CI run (`bash .ci/run`) of the commit "Documents: the datasheet's tables from the clean-clone CI run of the offset bench's clocked and loaded samplers, ...", and the datasheet (doc/datasheet.md) gives the full tables.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -81,4 +81,4 @@ Both install the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib
 
 ## Status
 
-This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.1% of the transistors on the sampling margin and within a code on the sampling instant. With VCC behind a package of 0.1 ohm, 1 nH and 2 pF a rail, the lane's own 103 pF of MIM and an aggressor ringing the die's rail to about 69 mVpp, it decoded every bit at both slow corners with the eye unchanged, and it finds its operating point and first word at slow with the die's VCC at 2.30 V. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. Every locked row runs in the sign-off, every bench simulates what it measures, and the whole run took 56 minutes and 359 CPU minutes on 8 cores, within the plan's 60 and 400, although the lane deck at slow_cold and fast, the model steps, each offset sample and the faults cost more than their own budgets. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, the samplers' trimmed offset misses 12 mV at both slow corners, and mismatch in the clock path bends the clock's duty cycle far from 50%. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.
+This is the first lane, and every block is a first cut. At each of the four corners the lane bench builds the link model from the blocks on transistors, wired as the lane is, lets the logic train on it in Icarus, and then carries PRBS7 through the channel on the transistor lane with the codes it found. The interpolator pi is drawn, signs off on its own, and every bench of the lane simulates its extracted netlist. In the last clean-clone CI run the lane carried 280 bits without error at each corner with the codes the logic found, with the model within 3.1% of the transistors on the sampling margin and within a code on the sampling instant. With VCC behind a package of 0.1 ohm, 1 nH and 2 pF a rail, the lane's own 103 pF of MIM and an aggressor ringing the die's rail to about 69 mVpp, it decoded every bit at both slow corners with the eye unchanged, and it finds its operating point and first word at slow with the die's VCC at 2.30 V. The logic passes the stock flow with positive slack at both library corners and no routing or antenna violation. Every locked row runs in the sign-off, every bench simulates what it measures, and the whole run took 56 minutes and 359 CPU minutes on 8 cores, within the plan's 60 and 400, although the lane deck at slow_cold and fast, the model steps, each offset sample and the faults cost more than their own budgets. The stress bench finds sg13_lv devices above 1.32 V in the CMOS back end after three attempts at a repair, the samplers' trimmed offset misses 12 mV at both slow corners, and mismatch in the clock path bends the clock's duty cycle far from 50% and can stop a clock at some codes, so no run shows the lane working on a die with mismatch. The list of what is not met or not built yet is `signoff/pending`, which CI prints at the end of every run.

@@ -4,7 +4,7 @@ The lane receives 10 Gb/s NRZ on RXP and RXN and delivers it as forty 250 Mb/s C
 
 ## Specification
 
-Each locked row of the specification, with its worst figure over the corners it is held at. The source says whether the figure comes from transistors (schematic, with pi from its extracted layout), from the link model built on them, or from the logic. Unless the Run column says otherwise, the figures come from the clean-clone CI run named under Lane at every corner, and the rows on the pending list (signoff/pending) are marked not met.
+Each locked row of the specification, with its worst figure over the corners it is held at. The source says whether the figure comes from transistors (schematic, with pi from its extracted layout), from the link model built on them, or from the logic. Unless the Run column says otherwise, the figures come from the clean-clone CI run named under Lane at every corner, and the rows on the pending list (signoff/pending) are marked not met. Every transistor figure is for a die without mismatch, except offset_trimmed, whose bench runs the kit's mismatch.
 
 | Row | Limit | Figure | Corners | Source | Run |
 |---|---|---|---|---|---|
@@ -286,7 +286,7 @@ A sample that gave a figure took 175 to 251 CPU s, against the plan's 2 minutes,
 
 The row offset_trimmed (12 mV at most) is missed at slow in 4 of the 8 samples that gave a figure, worst 17.4 mV, and at slow_cold in 1 of 9, worst 12.1 mV. Before the samplers were clocked and loaded as in the lane, the same row gave 16.4 and 9.6 mV, so that lighter bench was optimistic. The band over which a sampler keeps its last decision is 1.25 to 19 mV at slow in the CI run against 0.75 to 9.25 mV at slow_cold, and it both widens the residual and leaves the trim walk's end anywhere within it. Another part is ctle1's CAL twin, whose own VBE mismatch the trim nulls in place of the main pair's, because the twin carries its own copy of RE. With the twin's emitters 110 times RE apart, on the lighter bench, the row was missed at slow in 3 of 10 samples (worst 14.6 mV), and that repair is not in the lane, because with it the model's pulse deck found no operating point at slow.
 
-The clock path itself bends under mismatch. Over the samples DCK is high for 48 to 131 ps of its 200 ps period and ECK for 54 to 156 ps, where the same deck without mismatch gives 100 ps, and in slow sample 3, whose trim never ended, DCK was high for 30.5 ps in a `signoff sim` run of the same bench. No other bench runs the clock path with mismatch, and this is an open item (clock_path_mismatch). The runs and the causes are in the design failures.
+The clock path itself bends under mismatch. Over the samples DCK is high for 48 to 131 ps of its 200 ps period and ECK for 54 to 156 ps, where the same deck without mismatch gives 100 ps, and in slow sample 3, whose trim never ended, DCK was high for 30.5 ps in a `signoff sim` run of the same bench. Where the offset that reaches clk_buf's slicing pair exceeds pi's swing at a code, that clock stops toggling at that code, so no run shows the lane carrying data on a die with mismatch. No other bench runs the clock path with mismatch, and this is an open item (clock_path_mismatch). The runs and the causes are in the design failures.
 
 ### Timing margins
 

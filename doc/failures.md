@@ -259,7 +259,7 @@ We compared each lever on the run before it at tt, the same deck with one thing 
 
 **Loading and clocking the samplers as in the lane costs twice the plan's sample.** A first version of the deck with ck_inbuf, both interpolators, both dividers, the retime latch and each sampler's demux or edge-flop latches, whose search packed its 72 trials into nine pauses, found no transient operating point in sample 6 at both slow corners and had spent 4.8 CPU minutes a sample when we stopped it. The committed deck carries the same clock path and loads (the two demux14 input latches of D0 and D1, the edge-flop masters of E0 and E1, both div2 and the retime latch) and bisects all eight band edges a step at a time, so that edges of one kind whose brackets meet share a trial on the one bus. That takes 33 to 47 trials a sample in nine pauses instead of 72 trials in 144, and 209 to 341 CPU s a sample at both slow corners on a loaded machine, against the plan's 120. On a 6 ns window of slow sample 1, ck_inbuf and both pi took 57% of the transient and the dividers 2%. A 6.25 ps largest step stopped at 0.72 ns in one sample, and reltol 2e-3 or KLU lost the transient operating point, so none of those is in the deck. Slow sample 6 and slow_cold sample 8 find no operating point with the bus at 0 or 20 mV either way, and seeding the load latches' outputs mended sample 6 but lost another's, so it is not in the deck.
 
-**Mismatch in the clock path bends the clock's duty cycle.** With the kit's mismatch on ck_inbuf, pi and clk_buf, DCK stays high for 30.5 to 131 ps and ECK for 54 to 156 ps of their 200 ps period over the samples at slow, where the same deck without mismatch gives 100.0 ps at every node. In slow sample 3 ck_inbuf's I output sits 13.7 mV off on a swing of 32 mV either way, and the data pi's output 96 mV off on its 120 mV swing, so DCK is high for 30.5 ps and that sample's trim walk never ends. ck_inbuf's pair is one instance a side. No lane bench runs the clock path with mismatch, so nothing else sees this, and it is not repaired (clock_path_mismatch).
+**Mismatch in the clock path bends the clock's duty cycle.** With the kit's mismatch on ck_inbuf, pi and clk_buf, DCK stays high for 30.5 to 131 ps and ECK for 54 to 156 ps of their 200 ps period over the samples at slow, where the same deck without mismatch gives 100.0 ps at every node. In slow sample 3 ck_inbuf's I output sits 13.7 mV off on a swing of 32 mV either way, and the data pi's output 96 mV off on its 120 mV swing, so DCK is high for 30.5 ps and that sample's trim walk never ends. Where the offset that reaches clk_buf's slicing pair exceeds pi's swing at a code, the clock stops toggling at that code. ck_inbuf's pair is one instance a side. No lane bench runs the clock path with mismatch, so nothing else sees this, and it is not repaired (clock_path_mismatch).
 
 **Packing the search into nine pauses moved the residuals.** The same packed search on the committed deck, with every edge's trial in one pause a bisection step and each trial held 390 ps before its read instead of 600 ps, cost 76 to 130 CPU s a sample against 109 to 155 s, but it moved the worst residuals by up to 3 mV either way (slow sample 1 19.4 against 16.4 mV, sample 2 11.4 against 13.4 mV), still four of ten above 12 mV at slow and none at slow_cold. A search that reads a different figure and still misses the 2 minutes at slow_cold is not a saving we keep, so the search still pauses twice a trial.
 
